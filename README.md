@@ -102,6 +102,6 @@ figure; CI prints that list.
   stage loads its driver the same as in operation (a 1 pF dummy samples vin
   in place of Cs).
 
-More: `docs/design-notes.md` (each design failure met: cause and fix),
-`docs/review.md` (the plan's review findings R1-R8 and what shows each
+More: `doc/design-notes.md` (each design failure met: cause and fix),
+`doc/review.md` (the plan's review findings R1-R8 and what shows each
 handled), `doc/design_review.rst` (the second review's cases).

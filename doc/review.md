@@ -14,7 +14,7 @@ circuits.
 | R2 | trim step ~6 % of the mid code (wider than 3 %: the PM moves ~0.5 deg a code); phi1e switch 12/16 um; the phi1 loop measured with the stage's own switches and gs_bias | ota bench, pm_min_deg over 16 codes and both loops: 51.8 / 54.0 / 48.6 deg at tt / ss_cold / ff_hot (the run; row: at least 45). The design target of 50 deg at beta = 1 is met at tt and ss_cold; at ff_hot code 0 gives 48.6. phi1e Ron: 103 / 115 / 94 ohm (tgate bench, signoff sim at the three corners; limit 200). Crossings: open (not run for the OTA). |
 | R3 | out sampled onto Ct through a switch identical to the hold switch (both 1/2 um with matched dummies); the comparator compares the two held caps; a reset PMOS on the comparator's tail | comparator bench, error at t = h: within 0.004 mV (the bench's search resolution) at tt, ss_cold and ff_hot (signoff sim comp, with the stage's 1/2 um switches). The wake bench's code equals the loop bench's at tt (9 and 9), ss_cold (0 and 0) and ff_hot (9 and 9) (the run). Against the model's best code: open (the model is not built). |
 | R4 | CsB's vin switch gated by phi1 and not cal, a phi1-and-cal switch to vref; while cal = 1 a 1 pF dummy samples vin in place of Cs | the wake bench runs calibration with vin a 0.2 V, 97.3 kHz tone (benches/wake_harness.inc): err_pct 0.0010 / 0.0028 / 0.0012 % at tt / ss_cold / ff_hot after calibration (the run; row: 0.1 %). |
-| R5 | stb made on chip from phi2 by gs_strobe, an RC of res_high_po and MIM against a divider of its own drive | strobe bench: delay / RC = 0.8406 / 0.8441 / 0.8414 at tt / ss_cold / ff_hot (signoff sim strobe), within 0.3 %; at the passives-against-transistors crossings +4.8 % / -3.4 % (reported by gs_strobe's first-cut work, docs/design-notes.md 13, not rerun since). Codes and loop PM at the three corners: 9 at 75.1 deg, 0 at 72.5 deg, 9 at 73.4 deg (loop bench, the run). ss_cold sits on code 0, the span's end: the search there would go lower (docs/design-notes.md, 18). |
+| R5 | stb made on chip from phi2 by gs_strobe, an RC of res_high_po and MIM against a divider of its own drive | strobe bench: delay / RC = 0.8406 / 0.8441 / 0.8414 at tt / ss_cold / ff_hot (signoff sim strobe), within 0.3 %; at the passives-against-transistors crossings +4.8 % / -3.4 % (reported by gs_strobe's first-cut work, doc/design-notes.md 13, not rerun since). Codes and loop PM at the three corners: 9 at 75.1 deg, 0 at 72.5 deg, 9 at 73.4 deg (loop bench, the run). ss_cold sits on code 0, the span's end: the search there would go lower (doc/design-notes.md, 18). |
 | R6 | strobe at the crossing instant (gs_strobe lr = 56 um in the stage, ~14.6 ns at tt) | phase_margin 72.5-75.1 deg over the three corners; phase_margin_mismatch 73.7-76.8 deg over 8 fixed-seed samples at tt (the run; rows: 62-78). cal_vs_best: open (from the model, which is not built). |
 | R7 | per-code damping fitted from small-step transients, slew separately | open: the real-number model is not built (signoff/pending: model). |
 | R8 | NB = 13 periods (rtl/gs_cal.sv); pd high during the supply ramp is an interface rule (README); the bias starts after a ramp with pd low too, and a weak pull-up keeps its start-up armed | bias bench, both starts: t_start_us 0.080 / 0.188 / 0.069 at tt / ss_cold / ff_hot from pd release; after a supply ramp with pd low the bias is within 1 % at the ramp's end (0) (the run; row: 5 us); the planted start-up fault is caught (the run, faults). The logic's reset test and the logic bench with a late bias in the model: open (not built; signoff/pending: logic-bench, logic-reset). |
