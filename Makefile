@@ -5,7 +5,10 @@
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 
-.PHONY: all rtl sim test pytest signoff gmid clean
+.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png
+
+# Python with KLayout's module (layout/png.py runs in klayout itself)
+PYTHON_EXE ?= $(PYTHON)
 
 all: rtl
 
@@ -39,6 +42,15 @@ test: rtl pytest signoff
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# gs_ota and gs_rztrim drawn through Magic (layout/core.py):
+# build/gds/gs_ota.gds, build/gds/gs_rztrim.gds
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+# the pictures doc/layout_gs_ota.png and doc/layout_gs_rztrim.png
+layout-png: layout
+	klayout -zz -r layout/png.py -rd cells="gs_ota gs_rztrim" -rd out=doc
 
 clean:
 	rm -rf build

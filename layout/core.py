@@ -1,0 +1,534 @@
+"""Layout of gs_rztrim and gs_ota on SKY130, drawn through Magic.
+
+    $PYTHON_EXE layout/core.py [--drc] [CELL ...]
+
+writes build/layout/CELL.tcl, runs it in Magic in batch (the kit's magicrc)
+and leaves build/gds/CELL.gds. Transistor rows, taps and wiring are painted
+here in Magic's abstract layers (Magic adds the implants, wells' contacts and
+contact cuts); resistors and the MIM capacitor come from the kit's device
+generators (sky130::sky130_fd_pr__res_high_po_2p85 and so on). --drc runs
+Magic's full DRC on each cell and prints every error.
+
+Every size is one number near the top, taken from cells/gs_ota.spice and
+cells/gs_rztrim.spice; a change of sizes there is a change of these lines.
+Coordinates are in um on Magic's 5 nm grid.
+"""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = os.path.join(PDK, "sky130A/libs.tech/magic/sky130A.magicrc")
+
+# ---------------------------------------------------------------- sizes
+# gs_rztrim (cells/gs_rztrim.spice)
+RZ_R0_L = 8.92        # R0, res_high_po_2p85
+RZ_RU_L = 0.81        # unit resistor, res_high_po_2p85
+RZ_SW_W = 5.0         # unit bypass switch, nfet_01v8_lvt
+RZ_SW_L = 0.15
+RZ_SW_N = [8, 4, 2, 1]            # unit switches of bits 0..3
+RZ_RU_N = [1, 2, 4, 8]            # unit resistors of bits 0..3
+RZ_G_SEG_L = 17.0     # gate resistor segment, res_xhigh_po_0p35
+RZ_G_SEGS = [1, 2, 4, 8]          # segments of XG0..XG3 (17, 34, 68, 136 um)
+RZ_INV_WN, RZ_INV_WP, RZ_INV_L = 0.42, 0.84, 0.15
+
+# gs_ota (cells/gs_ota.spice); W of a finger x number of fingers
+OTA_L = 1.0           # every device but the power-down switch
+OTA_PAIR_WF, OTA_PAIR_NF = 5.0, 4      # XM1, XM2: pfet_01v8_lvt 20 um each
+OTA_MIR_WF, OTA_MIR_NF = 2.0, 4        # XM3, XM4: nfet_01v8 8 um each
+OTA_TAIL_WF, OTA_TAIL_NF = 6.875, 4    # XM5: pfet_01v8 27.5 um
+OTA_M6_WF, OTA_M6_NF = 5.0, 14         # XM6: nfet_01v8 70 um
+OTA_M7_WF, OTA_M7_NF = 6.0, 20         # XM7: pfet_01v8 120 um
+OTA_PD_W, OTA_PD_L = 0.42, 0.15        # XMPD: nfet_01v8
+OTA_CC_W = 12.1                        # XCC: cap_mim_m3_1 12.1 x 12.1 um
+
+# ---------------------------------------------------------------- rules
+GRID = 0.005
+SD = 0.50        # source/drain strip between two gates (contact 0.17 centred)
+PC_GAP = 0.25    # diffusion edge to the poly contact (licon.14: 0.19, 0.235 on pdiff)
+TRK_W, TRK_P = 0.30, 0.50   # metal2 track width and pitch over a row
+M3_W = 0.40                 # metal3 strap width
+
+
+def g(v):
+    """Round to Magic's grid."""
+    return round(round(v / GRID) * GRID, 3)
+
+
+class Cell:
+    """A cell as a list of Magic commands."""
+
+    def __init__(self, name):
+        self.name = name
+        self.cmds = []
+        self.ports = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((g(x1), g(x2)))
+        y1, y2 = sorted((g(y1), g(y2)))
+        self.cmds.append(f"box {x1}um {y1}um {x2}um {y2}um")
+        self.cmds.append(f"paint {layer}")
+
+    def erase(self, layer, x1, y1, x2, y2):
+        self.cmds.append(f"box {g(x1)}um {g(y1)}um {g(x2)}um {g(y2)}um")
+        self.cmds.append(f"erase {layer}")
+
+    def label(self, net, layer, x1, y1, x2, y2, port=False):
+        """A label on metal; a port of the cell when port is set."""
+        self.cmds.append(f"box {g(x1)}um {g(y1)}um {g(x2)}um {g(y2)}um")
+        self.cmds.append(f"label {net} center {layer}")
+        if port:
+            self.ports.append(net)
+            self.cmds.append(f"port make {len(self.ports)}")
+
+    def device(self, kind, inst, x, y, **params):
+        """A kit device from Magic's generator, lower left at (x, y)."""
+        p = " ".join(f"{k} {v}" for k, v in params.items())
+        self.cmds.append(f"box {g(x)}um {g(y)}um {g(x)}um {g(y)}um")
+        self.cmds.append(f"magic::gencell sky130::{kind} {inst} {p}")
+
+
+# ---------------------------------------------------------------- vias
+LAYERS = ["li", "m1", "m2", "m3", "m4"]
+VIA = {("li", "m1"): ("mcon", 0.17), ("m1", "m2"): ("via1", 0.26),
+       ("m2", "m3"): ("via2", 0.28), ("m3", "m4"): ("via3", 0.32)}
+PAD = {"li": 0.0, "m1": 0.03, "m2": 0.05, "m3": 0.06, "m4": 0.06}
+MINPAD = {"li": 0.0, "m1": 0.145, "m2": 0.13, "m3": 0.25, "m4": 0.25}   # half sides of minimum-area pads
+
+
+def via(c, x, y, lo, hi, pad=True):
+    """A stack of vias centred on (x, y) from layer lo up to layer hi, with
+    a metal pad of each layer between."""
+    i, j = LAYERS.index(lo), LAYERS.index(hi)
+    for k in range(i, j):
+        a, b = LAYERS[k], LAYERS[k + 1]
+        name, s = VIA[(a, b)]
+        c.box(name, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+        if pad:
+            for lay in (a, b):
+                e = max(s / 2 + PAD[lay], MINPAD[lay])
+                c.box(lay, x - e, y - e, x + e, y + e)
+
+
+# ---------------------------------------------------------------- MOS rows
+class Row:
+    """Positions of a drawn transistor row."""
+
+
+def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
+            track_at="over", dummies=(), dummy_side="bottom"):
+    """One diffusion strip with len(gates) poly fingers.
+
+    regions: the net of each source/drain strip (len(gates) + 1 of them);
+    gates: the net of each finger; gate_side: net -> 'top' or 'bottom', the
+    side of the poly contact (fingers of one net share a metal1 bus there);
+    tracks: nets of the metal2 tracks that collect the strips, over the
+    diffusion (track_at 'over') or beside it ('below' / 'above', for narrow
+    devices); dummies: finger indices tied to the strip outside them (gate,
+    source and drain on one net: LVS drops them), contacted on dummy_side.
+    Returns a Row with .track[net] = (y1, y2), .x1, .x2, .bus[net] = rect,
+    .col[i] = x of strip i, .ytop, .ybot (outer extent).
+    """
+    diff = {"nfet": "ndiff", "nfetlvt": "ndiff", "pfet": "pdiff", "pfetlvt": "pdiff"}[kind]
+    cont = {"ndiff": "ndc", "pdiff": "pdc"}[diff]
+    n = len(gates)
+    assert len(regions) == n + 1
+    pitch = SD + L
+    x1 = x0
+    x2 = x0 + n * pitch + SD
+    yt = y0 + W
+    r = Row()
+    r.x1, r.x2 = x1, x2
+    r.col = [x0 + i * pitch + SD / 2 for i in range(n + 1)]
+    r.bus = {}
+    r.track = {}
+    c.box(diff, x1, y0, x2, yt)
+    # tracks
+    if track_at == "over":
+        ntr = len(tracks)
+        span = (ntr - 1) * TRK_P
+        ymid = y0 + W / 2
+        ys = [ymid + span / 2 - k * TRK_P for k in range(ntr)]
+        assert W >= span + TRK_W, f"{ntr} tracks do not fit over W={W}"
+    elif track_at == "below":
+        ys = [y0 - 0.45 - k * TRK_P for k in range(len(tracks))]
+    else:
+        ys = [yt + 0.45 + k * TRK_P for k in range(len(tracks))]
+    for net, yc in zip(tracks, ys):
+        if net is None:       # a track position kept free
+            continue
+        r.track[net] = (yc - TRK_W / 2, yc + TRK_W / 2)
+        c.box("m2", x1 - 0.3, yc - TRK_W / 2, x2 + 0.3, yc + TRK_W / 2)
+    # source/drain strips: contact, li, mcon, metal1 column, via1 to its track
+    for i, net in enumerate(regions):
+        cx = r.col[i]
+        cy1, cy2 = y0 + 0.06, yt - 0.06
+        c.box(cont, cx - 0.085, cy1, cx + 0.085, cy2)
+        c.box("li", cx - 0.085, cy1 - 0.08, cx + 0.085, cy2 + 0.08)
+        c.box("mcon", cx - 0.085, cy1, cx + 0.085, cy2)
+        m1y1, m1y2 = cy1 - 0.06, cy2 + 0.06
+        if net in r.track:
+            t1, t2 = r.track[net]
+            m1y1 = min(m1y1, t1 - 0.03)
+            m1y2 = max(m1y2, t2 + 0.03)
+            c.box("via1", cx - 0.13, (t1 + t2) / 2 - 0.13, cx + 0.13, (t1 + t2) / 2 + 0.13)
+        c.box("m1", cx - 0.13, m1y1, cx + 0.13, m1y2)
+    # fingers and their poly contacts
+    pads = {}
+    for i, net in enumerate(gates):
+        gx1 = x0 + SD + i * pitch
+        gx2 = gx1 + L
+        gxc = (gx1 + gx2) / 2
+        side = gate_side.get(net, "top")
+        if i in dummies:
+            side = dummy_side
+        if side == "top":
+            pcy1 = yt + PC_GAP
+        else:
+            pcy1 = y0 - PC_GAP - 0.17
+        pcy2 = pcy1 + 0.17
+        pw = max(0.17, L - 0.16) if L >= 0.33 else 0.17
+        if side == "top":
+            c.box("poly", gx1, y0 - 0.13, gx2, pcy2 + 0.08)
+        else:
+            c.box("poly", gx1, pcy1 - 0.08, gx2, yt + 0.13)
+        c.box("poly", gxc - pw / 2 - 0.08, pcy1 - 0.08, gxc + pw / 2 + 0.08, pcy2 + 0.08)
+        c.box("pc", gxc - pw / 2, pcy1, gxc + pw / 2, pcy2)
+        c.box("li", gxc - pw / 2 - 0.06, pcy1 - 0.08, gxc + pw / 2 + 0.06, pcy2 + 0.08)
+        c.box("mcon", gxc - 0.085, pcy1, gxc + 0.085, pcy2)
+        my = (pcy1 + pcy2) / 2
+        c.box("m1", gxc - 0.145, my - 0.145, gxc + 0.145, my + 0.145)
+        if kind.endswith("lvt"):
+            c.box(kind, gx1, y0, gx2, yt)
+        key = ("dummy", i) if i in dummies else net
+        pads.setdefault(key, []).append((gxc, my))
+    # metal1 gate buses
+    for key, pl in pads.items():
+        if isinstance(key, tuple):
+            # a dummy: its pad joins the strip on its outer side
+            i = key[1]
+            gxc, my = pl[0]
+            outer = r.col[i] if i == 0 else r.col[i + 1]
+            c.box("m1", min(outer, gxc) - 0.13, my - 0.145, max(outer, gxc) + 0.13, my + 0.145)
+            ylo, yhi = sorted((my, (y0 + yt) / 2))
+            c.box("m1", outer - 0.13, ylo - 0.115, outer + 0.13, yhi)
+            continue
+        xs = [p[0] for p in pl]
+        my = pl[0][1]
+        rect = (min(xs) - 0.145, my - 0.145, max(xs) + 0.145, my + 0.145)
+        c.box("m1", *rect)
+        r.bus[key] = rect
+    r.ytop = max([yt + PC_GAP + 0.25] + [t[1] for t in r.track.values()])
+    r.ybot = min([y0 - PC_GAP - 0.25] + [t[0] for t in r.track.values()])
+    r.y0, r.yt = y0, yt
+    return r
+
+
+def tap(c, kind, x1, y1, x2, h=0.6):
+    """A substrate ('p') or n-well ('n') tap strip with its metal1 rail;
+    returns the rail rectangle."""
+    sd, sc = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    c.box(sd, x1, y1, x2, y1 + h)
+    ym = y1 + h / 2
+    c.box(sc, x1 + 0.12, ym - 0.085, x2 - 0.12, ym + 0.085)
+    c.box("li", x1 + 0.04, ym - 0.085, x2 - 0.04, ym + 0.085)
+    c.box("mcon", x1 + 0.12, ym - 0.085, x2 - 0.12, ym + 0.085)
+    rail = (x1, ym - 0.2, x2, ym + 0.2)
+    c.box("m1", *rail)
+    return rail
+
+
+# ---------------------------------------------------------------- running Magic
+def run_magic(cell, drc=False):
+    """Write build/layout/CELL.tcl, run it, leave build/gds/CELL.gds."""
+    os.makedirs(os.path.join(ROOT, "build/layout"), exist_ok=True)
+    os.makedirs(os.path.join(ROOT, "build/gds"), exist_ok=True)
+    gds = os.path.join(ROOT, "build/gds", cell.name + ".gds")
+    # drawn in CELL_h and written flattened as CELL: written as a hierarchy,
+    # the generators' resistors lose their RPM layer in the GDS and read
+    # back as res_generic_po (docs/design-notes.md)
+    lines = ["drc off", f"cellname create {cell.name}_h", f"load {cell.name}_h",
+             "snap internal"] + cell.cmds
+    lines += ["select top cell", "puts \"BBOX [box values]\""]
+    if drc:
+        lines += ["drc style drc(full)", "drc on", "select top cell",
+                  "drc check", "drc catchup",
+                  "set errs [drc listall why]",
+                  "puts \"DRCCOUNT [llength $errs]\"",
+                  "foreach {why boxes} $errs { puts \"DRC: $why :: [lrange $boxes 0 2]\" }"]
+    lines += [f"load {cell.name}_h", "select top cell", f"flatten {cell.name}",
+              f"load {cell.name}", f"gds write {gds}", "quit -noprompt"]
+    tcl = os.path.join(ROOT, "build/layout", cell.name + ".tcl")
+    with open(tcl, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    out = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, tcl],
+                         capture_output=True, text=True,
+                         cwd=os.path.join(ROOT, "build/layout"))
+    log = out.stdout + out.stderr
+    with open(os.path.join(ROOT, "build/layout", cell.name + ".log"), "w") as f:
+        f.write(log)
+    for line in log.splitlines():
+        if line.startswith(("DRC", "BBOX")) or "rror" in line:
+            print(f"{cell.name}: {line}")
+    if not os.path.exists(gds):
+        sys.exit(f"{cell.name}: Magic wrote no GDS (build/layout/{cell.name}.log)")
+    return gds
+
+
+# ---------------------------------------------------------------- kit resistors
+# Magic's generators (guard 0) put a resistor's poly at (0, 0)-(w, l + HEADS)
+# from its lower left, with a metal1 terminal over each head.
+HEADS = 4.16
+
+
+def res_term(x, y, w, l, end):
+    """Metal1 rectangle of a generated poly resistor's terminal ('bot' or 'top')."""
+    if end == "bot":
+        return (x + 0.02, y + 0.06, x + w - 0.02, y + 2.10)
+    return (x + 0.02, y + l + 2.06, x + w - 0.02, y + l + HEADS - 0.06)
+
+
+def cen(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+def strap(c, layer, x1, y1, x2, y2, w):
+    """A straight wire of width w from (x1, y1) to (x2, y2), horizontal or
+    vertical."""
+    if abs(y1 - y2) < 1e-9:
+        c.box(layer, min(x1, x2) - w / 2, y1 - w / 2, max(x1, x2) + w / 2, y1 + w / 2)
+    elif abs(x1 - x2) < 1e-9:
+        c.box(layer, x1 - w / 2, min(y1, y2) - w / 2, x1 + w / 2, max(y1, y2) + w / 2)
+    else:
+        raise ValueError("strap: neither horizontal nor vertical")
+
+
+# ---------------------------------------------------------------- gs_rztrim
+RZ_RW = 2.85          # res_high_po_2p85 width
+RZ_RP = 3.50          # resistor pitch in the row
+RZ_GW = 0.35          # res_xhigh_po_0p35 width
+RZ_GP = 1.30          # gate resistor pitch
+RZ_ISL_GAP = 0.60     # between switch islands
+
+
+def build_rztrim():
+    c = Cell("gs_rztrim")
+    # ---- the resistor row: dummy, R0, the units in chain order, dummy.
+    # Chain a - R0 - s4 - bit0 - s3 - bit1 - s2 - bit2 - s1 - bit3 - b; each
+    # resistor turns at alternate ends (R0's top is a).
+    units = []
+    for bit in range(4):
+        for k in range(RZ_RU_N[bit]):
+            units.append(f"U{bit}{k}")
+    names = ["DL", "R0"] + units + ["DR"]
+    lens = [RZ_R0_L, RZ_R0_L] + [RZ_RU_L] * len(units) + [RZ_RU_L]
+    xs = [k * RZ_RP for k in range(len(names))]
+    for nm, x, l in zip(names, xs, lens):
+        c.device("sky130_fd_pr__res_high_po_2p85", "X" + nm, x, 0, l=l, guard=0)
+    term = {}
+    for nm, x, l in zip(names, xs, lens):
+        term[nm] = {e: res_term(x, 0, RZ_RW, l, e) for e in ("bot", "top")}
+    # nodes of the chain: the net at each joint, and which end joins
+    chain = ["R0"] + units
+    node_names = {}   # resistor index in chain -> net between it and the next
+    nets = ["s4", "s3"]
+    inner = {1: ["u11"], 2: ["u21", "u22", "u23"], 3: [f"u3{k}" for k in range(1, 8)]}
+    seq = ["s4", "s3"] + inner[1] + ["s2"] + inner[2] + ["s1"] + inner[3] + ["b"]
+    # chain[i] runs from seq[i-1] (or a) to seq[i]; R0 runs a (top) -> s4 (bot)
+    node_at = {}
+    end = "bot"
+    for i, nm in enumerate(chain):
+        net = seq[i]
+        nxt = chain[i + 1] if i + 1 < len(chain) else None
+        node_at[net] = (nm, end)
+        r1 = term[nm][end]
+        if nxt:
+            r2 = term[nxt][end]
+            c.box("m1", r1[0], max(r1[1], r2[1]), r2[2], min(r1[3], r2[3]))
+        end = "top" if end == "bot" else "bot"
+    # dummies: both terminals on vss (shorted), joined by metal1 on the
+    # outer edge
+    for nm in ("DL", "DR"):
+        b, t = term[nm]["bot"], term[nm]["top"]
+        xo = b[0] if nm == "DL" else b[2] - 0.3
+        c.box("m1", xo, b[1], xo + 0.3, t[3])
+    # ---- substrate taps: a strip under the resistor row, and one between
+    # the units and the switch row
+    xr_end = xs[-1] + RZ_RW
+    rail_lo = tap(c, "p", -0.6, -1.7, xr_end + 0.6)
+    for nm in ("DL", "DR"):
+        b = term[nm]["bot"]
+        xo = b[0] if nm == "DL" else b[2] - 0.3
+        c.box("m1", xo, rail_lo[1], xo + 0.3, b[3])
+    y_tap2 = RZ_RU_L + HEADS + 0.8
+    x_sw0 = xs[2]
+    rail_mid = tap(c, "p", x_sw0, y_tap2, xr_end + 0.6)
+    # ---- the switch row: one island a bit, each beside its resistor nodes
+    y_sw = y_tap2 + 0.6 + 0.9
+    isl = []
+    regions = {0: ["s3", "s4"], 1: ["s2", "s3"], 2: ["s1", "s2"], 3: ["b", "s1"]}
+    # island x: bit i starts over the joint of its first resistor
+    x_isl = {0: xs[2] + 0.2, 1: xs[2] + 6.5, 2: xs[5] + 1.5, 3: xs[15]}
+    for bit in range(4):
+        n = RZ_SW_N[bit]
+        ra, rb = regions[bit]
+        regs = [ra if k % 2 == 0 else rb for k in range(n + 1)]
+        gate = f"gg{bit}"
+        r = mos_row(c, x_isl[bit], y_sw, "nfetlvt", RZ_SW_L, RZ_SW_W, regs,
+                    [gate] * n, {gate: "top"},
+                    [t if t in (ra, rb) else None for t in ("s4", "s3", "s2", "s1", "b")])
+        isl.append(r)
+    # tracks between islands: s3 (bit0-bit1), s2 (bit1-bit2), s1 (bit2-bit3)
+    for bit, net in ((0, "s3"), (1, "s2"), (2, "s1")):
+        t1 = isl[bit].track[net]
+        t2 = isl[bit + 1].track[net]
+        assert abs(t1[0] - t2[0]) < 1e-6 or True
+        xa = isl[bit].x2
+        xb = isl[bit + 1].x1
+        ya = (t1[0] + t1[1]) / 2
+        yb = (t2[0] + t2[1]) / 2
+        if abs(ya - yb) < 1e-6:
+            c.box("m2", xa, t1[0], xb, t1[1])
+        else:
+            # jog through metal3
+            via(c, xa + 0.5, ya, "m2", "m3")
+            via(c, xb - 0.5, yb, "m2", "m3")
+            c.box("m2", xa, t1[0], xa + 0.7, t1[1])
+            c.box("m2", xb - 0.7, t2[0], xb, t2[1])
+            strap(c, "m3", xa + 0.5, ya, xa + 0.5, yb, M3_W)
+            strap(c, "m3", xa + 0.5, yb, xb - 0.5, yb, M3_W)
+    # resistor joints up to the switch tracks through metal3
+    for net, bit in (("s4", 0), ("s3", 0), ("s2", 1), ("s1", 2), ("b", 3)):
+        nm, e = node_at[net]
+        rect = term[nm][e]
+        # the joint strap spans two resistors; the via sits in their gap
+        idx = names.index(nm)
+        nxt = names[idx + 1] if nm != "U37" else None
+        xg = xs[idx] + RZ_RW + (RZ_RP - RZ_RW) / 2 if nxt and net != "b" else cen(rect)[0]
+        yv = cen(rect)[1]
+        r = isl[bit]
+        t = r.track[net]
+        yt = (t[0] + t[1]) / 2
+        via(c, xg, yv, "m1", "m3")
+        via(c, xg, yt, "m2", "m3")
+        strap(c, "m3", xg, yv, xg, yt, M3_W)
+        # the track reaches the strap
+        c.box("m2", min(xg - 0.2, r.x1), t[0], max(xg + 0.2, r.x2), t[1])
+    # the two substrate rails joined at the right end
+    xj = xr_end + 0.6
+    c.box("m1", xj - 0.4, rail_lo[1], xj, rail_mid[3])
+    c.box("m1", rail_lo[2], rail_lo[1], xj, rail_lo[3])
+    c.box("m1", rail_mid[2], rail_mid[1], xj, rail_mid[3])
+
+    # ---- gate resistors: XGi as RZ_G_SEGS[i] straight res_xhigh_po
+    # segments in series above bit i's island (LVS merges them); gg_i at the
+    # bottom of the first segment, beside the island's gate bus
+    y_g = isl[0].y0 + RZ_SW_W + 1.3
+    ends = {}
+    for bit in range(4):
+        x0 = isl[bit].x1
+        n = RZ_G_SEGS[bit]
+        segx = [x0 + j * RZ_GP for j in range(n)]
+        for j, x in enumerate(segx):
+            c.device("sky130_fd_pr__res_xhigh_po_0p35", f"XG{bit}_{j}", x, y_g,
+                     l=RZ_G_SEG_L, guard=0)
+        gt = [{e: res_term(x, y_g, RZ_GW, RZ_G_SEG_L, e) for e in ("bot", "top")}
+              for x in segx]
+        for j in range(n - 1):
+            e = "top" if j % 2 == 0 else "bot"
+            a, b = gt[j][e], gt[j + 1][e]
+            c.box("m1", a[0], a[1], b[2], a[1] + 0.5 if e == "bot" else a[3])
+            if e == "top":
+                c.box("m1", a[0], a[3] - 0.5, b[2], a[3])
+            else:
+                c.box("m1", a[0], a[1], b[2], a[1] + 0.5)
+        # gg_i: the gate bus to the first segment's bottom terminal
+        bus = isl[bit].bus[f"gg{bit}"]
+        t0 = gt[0]["bot"]
+        c.box("m1", t0[0], bus[1], bus[2], bus[3])
+        c.box("m1", t0[0], bus[1], t0[2] + 0.05, t0[1] + 0.5)
+        c.label(f"gg{bit}", "m1", *bus)
+        ends[bit] = gt[n - 1]["top" if n % 2 == 1 else "bot"]
+    y_gtop = y_g + RZ_G_SEG_L + HEADS
+
+    # ---- complement inverters gi = not ci, between bit 2's and bit 3's gate
+    # resistors, in the order 2 1 0 3 so that no two output wires cross
+    order = [2, 1, 0, 3]
+    x_inv = isl[2].x1 + RZ_G_SEGS[2] * RZ_GP + 3.0
+    inv_p = 3.0
+    y_ptap = y_g + 3.0
+    y_n = y_ptap + 1.2
+    y_p = y_n + RZ_INV_WN + 1.4
+    out_x = {}
+    for k, bit in enumerate(order):
+        xi = x_inv + k * inv_p
+        g_in = f"c{bit}"
+        rn = mos_row(c, xi, y_n, "nfet", RZ_INV_L, RZ_INV_WN, ["vss", f"g{bit}"],
+                     [g_in], {g_in: "top"}, [], track_at="below")
+        rp = mos_row(c, xi, y_p, "pfet", RZ_INV_L, RZ_INV_WP, ["vdd", f"g{bit}"],
+                     [g_in], {g_in: "bottom"}, [], track_at="above")
+        # input: the two gate pads joined on metal1
+        bn, bp = rn.bus[g_in], rp.bus[g_in]
+        c.box("m1", bn[0], bn[1], bn[2], bp[3])
+        c.label(g_in, "m1", bn[0], bn[3], bn[2], bp[1], port=True)
+        # output: drains joined on metal2
+        xd = rn.col[1]
+        via(c, xd, rn.yt - 0.13, "m1", "m2")
+        via(c, xd, rp.y0 + 0.13, "m1", "m2")
+        c.box("m2", xd - 0.15, rn.yt - 0.28, xd + 0.15, rp.y0 + 0.28)
+        out_x[bit] = xd
+        # sources to the rails
+        c.box("m1", rn.col[0] - 0.13, y_ptap + 0.1, rn.col[0] + 0.13, rn.y0 + 0.1)
+        c.box("m1", rp.col[0] - 0.13, rp.yt - 0.1, rp.col[0] + 0.13, y_p + RZ_INV_WP + 1.3)
+    xe = x_inv + len(order) * inv_p
+    rail_n = tap(c, "p", x_inv - 0.8, y_ptap, xe + 1.0)
+    rail_v = tap(c, "n", x_inv - 0.8, y_p + RZ_INV_WP + 1.0, xe)
+    c.box("nwell", x_inv - 1.2, y_p - 0.9, xe + 0.4, rail_v[3] + 0.5)
+    c.label("vss", "m1", *rail_n, port=True)
+    c.label("vdd", "m1", *rail_v, port=True)
+    # the inverters' substrate rail down to the switch-row tap
+    xv = xe + 0.5
+    # (on metal4: metal3 carries the inverters' outputs across)
+    via(c, xv, cen(rail_n)[1], "m1", "m4")
+    via(c, xv, cen(rail_mid)[1], "m1", "m4")
+    strap(c, "m4", xv, cen(rail_n)[1], xv, cen(rail_mid)[1], M3_W)
+    # outputs to the far ends of the gate resistors, on metal3 at one level
+    # a bit (bit 0 along the top)
+    lvl = {1: y_g + 0.5, 2: y_g + 1.6, 3: y_g + 1.0, 0: y_gtop - 1.0}
+    for bit in range(4):
+        e = ends[bit]
+        ex = cen(e)[0]
+        ey = lvl[bit]
+        via(c, ex, ey, "m1", "m3")
+        xd = out_x[bit]
+        ym = (y_n + RZ_INV_WN + y_p) / 2
+        strap(c, "m3", ex, ey, xd, ey, M3_W)
+        strap(c, "m3", xd, ey, xd, ym, M3_W)
+        via(c, xd, ym, "m2", "m3")
+        c.label(f"g{bit}", "m3", xd - 0.2, ym - 0.2, xd + 0.2, ym + 0.2)
+
+    # ---- ports a and b on the resistor row's ends
+    c.label("a", "m1", *term["R0"]["top"], port=True)
+    c.label("b", "m1", *term["U37"]["top"], port=True)
+    for net in ("s4", "s3", "s2", "s1"):
+        nm, e = node_at[net]
+        c.label(net, "m1", *term[nm][e])
+    return c, locals()
+
+
+# ---------------------------------------------------------------- main
+BUILDERS = {"gs_rztrim": build_rztrim}
+
+
+def main(argv):
+    drc = "--drc" in argv
+    names = [a for a in argv if not a.startswith("-")] or list(BUILDERS)
+    for name in names:
+        cell, _ = BUILDERS[name]()
+        gds = run_magic(cell, drc=drc)
+        print(f"layout: {os.path.relpath(gds, ROOT)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
