@@ -117,7 +117,7 @@ class Row:
 
 
 def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
-            track_at="over", dummies=(), dummy_side="bottom"):
+            track_at="over", dummies=(), dummy_side="bottom", to_rail=None):
     """One diffusion strip with len(gates) poly fingers.
 
     regions: the net of each source/drain strip (len(gates) + 1 of them);
@@ -126,7 +126,9 @@ def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
     tracks: nets of the metal2 tracks that collect the strips, over the
     diffusion (track_at 'over') or beside it ('below' / 'above', for narrow
     devices); dummies: finger indices tied to the strip outside them (gate,
-    source and drain on one net: LVS drops them), contacted on dummy_side.
+    source and drain on one net: LVS drops them), contacted on dummy_side;
+    to_rail = (net, y): the metal1 columns of that net's strips run on to y
+    (a supply rail).
     Returns a Row with .track[net] = (y1, y2), .x1, .x2, .bus[net] = rect,
     .col[i] = x of strip i, .ytop, .ybot (outer extent).
     """
@@ -142,7 +144,8 @@ def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
     r.x1, r.x2 = x1, x2
     r.col = [x0 + i * pitch + SD / 2 for i in range(n + 1)]
     r.bus = {}
-    r.track = {}
+    r.track = {}      # net -> its first track
+    r.tracks = []     # (net, y1, y2) of every track
     c.box(diff, x1, y0, x2, yt)
     # tracks
     if track_at == "over":
@@ -158,7 +161,8 @@ def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
     for net, yc in zip(tracks, ys):
         if net is None:       # a track position kept free
             continue
-        r.track[net] = (yc - TRK_W / 2, yc + TRK_W / 2)
+        r.track.setdefault(net, (yc - TRK_W / 2, yc + TRK_W / 2))
+        r.tracks.append((net, yc - TRK_W / 2, yc + TRK_W / 2))
         c.box("m2", x1 - 0.3, yc - TRK_W / 2, x2 + 0.3, yc + TRK_W / 2)
     # source/drain strips: contact, li, mcon, metal1 column, via1 to its track
     for i, net in enumerate(regions):
@@ -168,11 +172,15 @@ def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
         c.box("li", cx - 0.085, cy1 - 0.08, cx + 0.085, cy2 + 0.08)
         c.box("mcon", cx - 0.085, cy1, cx + 0.085, cy2)
         m1y1, m1y2 = cy1 - 0.06, cy2 + 0.06
-        if net in r.track:
-            t1, t2 = r.track[net]
+        for tnet, t1, t2 in r.tracks:
+            if tnet != net:
+                continue
             m1y1 = min(m1y1, t1 - 0.03)
             m1y2 = max(m1y2, t2 + 0.03)
             c.box("via1", cx - 0.13, (t1 + t2) / 2 - 0.13, cx + 0.13, (t1 + t2) / 2 + 0.13)
+        if to_rail and net == to_rail[0]:
+            m1y1 = min(m1y1, to_rail[1])
+            m1y2 = max(m1y2, to_rail[1])
         c.box("m1", cx - 0.13, m1y1, cx + 0.13, m1y2)
     # fingers and their poly contacts
     pads = {}
@@ -219,8 +227,8 @@ def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
         rect = (min(xs) - 0.145, my - 0.145, max(xs) + 0.145, my + 0.145)
         c.box("m1", *rect)
         r.bus[key] = rect
-    r.ytop = max([yt + PC_GAP + 0.25] + [t[1] for t in r.track.values()])
-    r.ybot = min([y0 - PC_GAP - 0.25] + [t[0] for t in r.track.values()])
+    r.ytop = max([yt + PC_GAP + 0.25] + [t[2] for t in r.tracks])
+    r.ybot = min([y0 - PC_GAP - 0.25] + [t[1] for t in r.tracks])
     r.y0, r.yt = y0, yt
     return r
 
@@ -517,8 +525,187 @@ def build_rztrim():
     return c, locals()
 
 
+# ---------------------------------------------------------------- gs_ota
+def tap_v(c, kind, x1, y1, y2, w=0.6):
+    """A vertical tap strip; returns its metal1 rectangle."""
+    sd, sc = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    c.box(sd, x1, y1, x1 + w, y2)
+    xm = x1 + w / 2
+    c.box(sc, xm - 0.085, y1 + 0.12, xm + 0.085, y2 - 0.12)
+    c.box("li", xm - 0.085, y1 + 0.04, xm + 0.085, y2 - 0.04)
+    c.box("mcon", xm - 0.085, y1 + 0.12, xm + 0.085, y2 - 0.12)
+    rect = (xm - 0.2, y1, xm + 0.2, y2)
+    c.box("m1", *rect)
+    return rect
+
+
+def tmid(r, net):
+    t = r.track[net]
+    return (t[0] + t[1]) / 2
+
+
+def link(c, x, y1, lo1, y2, lo2, layer="m3"):
+    """A vertical strap on layer at x from (x, y1) on layer lo1 to (x, y2)
+    on layer lo2, with its via stacks."""
+    via(c, x, y1, lo1, layer)
+    via(c, x, y2, lo2, layer)
+    strap(c, layer, x, y1, x, y2, M3_W)
+
+
+def common_centroid(nf, a_drain, b_drain, src, a_gate, b_gate):
+    """Strips and gates of a pair in one row, A A B B ... B B A A with a
+    dummy at each end: nf fingers a device (even), drains shared between
+    finger pairs, sources between; the dummies' strips are on src."""
+    half = nf // 2
+    order = ["A"] * half + ["B"] * nf + ["A"] * half
+    regions = [src, src]
+    gates = [src]
+    for k, dev in enumerate(order):
+        drain = a_drain if dev == "A" else b_drain
+        regions.append(drain if k % 2 == 0 else src)
+        gates.append(a_gate if dev == "A" else b_gate)
+    regions.append(src)
+    gates.append(src)
+    return regions, gates
+
+
+def build_ota():
+    c = Cell("gs_ota")
+    L = OTA_L
+    pitch = SD + L
+    xa = 1.5                               # column A: first stage
+    y_vss = 0.0
+    y_n = 1.5                              # NMOS rows
+    # ---- the substrate rail along the bottom
+    # (its extent is set once the columns are placed; drawn at the end)
+    # ---- mirror XM3 (diode, nm) / XM4 (n1): A A B B B B A A, dummies on vss
+    regs, gates = common_centroid(OTA_MIR_NF, "nm", "n1", "vss", "nm", "nm")
+    mir = mos_row(c, xa, y_n, "nfet", L, OTA_MIR_WF, regs, gates, {"nm": "top"},
+                  ["nm", "vss", "n1"], dummies=(0, len(gates) - 1),
+                  dummy_side="bottom", to_rail=("vss", y_vss + 0.3))
+    # ---- input pair XM1 (inn -> nm) / XM2 (inp -> n1), common centroid,
+    # in its own n-well on tail
+    y_p = y_n + OTA_MIR_WF + 3.0
+    regs, gates = common_centroid(OTA_PAIR_NF, "nm", "n1", "tail", "inn", "inp")
+    pair = mos_row(c, xa, y_p, "pfetlvt", L, OTA_PAIR_WF, regs, gates,
+                   {"inn": "top", "inp": "bottom"}, ["nm", "tail", "n1"],
+                   dummies=(0, len(gates) - 1), dummy_side="bottom")
+    # n-well of the pair with its tap on tail at the left
+    xw1, xw2 = xa - 1.6, pair.x2 + 1.6
+    yw1, yw2 = y_p - 0.9, y_p + OTA_PAIR_WF + 0.9
+    c.box("nwell", xw1, yw1, xw2, yw2)
+    tw = tap_v(c, "n", xa - 1.2, y_p, y_p + OTA_PAIR_WF)
+    yt_ = tmid(pair, "tail")
+    c.box("m2", tw[0], yt_ - TRK_W / 2, pair.x1, yt_ + TRK_W / 2)
+    via(c, cen(tw)[0], yt_, "m1", "m2")
+    # and a second tap at the right end (every p-diffusion within 15 um of one)
+    tw2 = tap_v(c, "n", pair.x2 + 0.5, y_p, y_p + OTA_PAIR_WF)
+    c.box("m2", pair.x2, yt_ - TRK_W / 2, tw2[2], yt_ + TRK_W / 2)
+    via(c, cen(tw2)[0], yt_, "m1", "m2")
+    # ---- tail XM5 (vbp, tail) above the pair, and the second-stage load
+    # XM7 in column B, their bottoms aligned so that one metal1 line joins
+    # their vbp buses
+    y_t = yw2 + 1.27 + 0.9
+    n5 = OTA_TAIL_NF
+    regs = ["vdd", "vdd"] + ["tail" if k % 2 == 0 else "vdd" for k in range(n5)] + ["vdd"]
+    gates = ["vdd"] + ["vbp"] * n5 + ["vdd"]
+    m5 = mos_row(c, xa, y_t, "pfet", L, OTA_TAIL_WF, regs, gates, {"vbp": "bottom"},
+                 ["tail", "vdd"], dummies=(0, n5 + 1), dummy_side="top",
+                 to_rail=("vdd", y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 1.2))
+    xb = xw2 + 1.27 + 2.0                  # column B: second stage
+    n7 = OTA_M7_NF
+    regs = ["vdd", "vdd"] + ["out" if k % 2 == 0 else "vdd" for k in range(n7)] + ["vdd"]
+    gates = ["vdd"] + ["vbp"] * n7 + ["vdd"]
+    y_top = y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 0.9
+    m7 = mos_row(c, xb, y_t, "pfet", L, OTA_M7_WF, regs, gates, {"vbp": "bottom"},
+                 ["out", "vdd", None, "vdd", "out"], dummies=(0, n7 + 1),
+                 dummy_side="top", to_rail=("vdd", y_top + 0.3))
+    # ---- second stage XM6 (n1 -> out) under XM7
+    n6 = OTA_M6_NF
+    regs = ["vss", "vss"] + ["out" if k % 2 == 0 else "vss" for k in range(n6)] + ["vss"]
+    gates = ["vss"] + ["n1"] * n6 + ["vss"]
+    m6 = mos_row(c, xb, y_n, "nfet", L, OTA_M6_WF, regs, gates, {"n1": "top"},
+                 ["out", "vss", "out"], dummies=(0, n6 + 1), dummy_side="bottom",
+                 to_rail=("vss", y_vss + 0.3))
+    # ---- power-down switch XMPD (pd, n1 to vss) right of the mirror, on
+    # the mirror's n1 track
+    ypd = tmid(mir, "n1") - OTA_PD_W / 2
+    xpd = mir.x2 + 1.6
+    mpd = mos_row(c, xpd, ypd, "nfet", OTA_PD_L, OTA_PD_W, ["vss", "n1"], ["pd"],
+                  {"pd": "top"}, [], track_at="below", to_rail=("vss", y_vss + 0.3))
+    t = mir.track["n1"]
+    c.box("m2", mir.x2, t[0], mpd.col[1] + 0.15, t[1])
+    via(c, mpd.col[1], tmid(mir, "n1"), "m1", "m2")
+    c.label("pd", "m1", *mpd.bus["pd"], port=True)
+
+    # ---- rails and wells
+    x_end = m7.x2 + 0.3
+    rail_vss = tap(c, "p", xa - 1.6, y_vss, max(m6.x2, x_end) + 0.3)
+    rail_vdd = tap(c, "n", xa - 0.6, y_top, x_end + 0.3)
+    c.box("nwell", xa - 1.0, y_t - 0.9, x_end + 0.7, y_top + 0.9)
+    c.label("vss", "m1", *rail_vss, port=True)
+    c.label("vdd", "m1", *rail_vdd, port=True)
+
+    # ---- first-stage wiring on metal3 straps
+    # nm: mirror track - mirror gate bus (the diode) - pair track
+    xs_nm = mir.col[2]
+    link(c, xs_nm, tmid(mir, "nm"), "m2", tmid(pair, "nm"), "m2")
+    via(c, xs_nm, cen(mir.bus["nm"])[1], "m1", "m3")
+    # n1: mirror track - pair track
+    xs_n1 = mir.col[4]
+    link(c, xs_n1, tmid(mir, "n1"), "m2", tmid(pair, "n1"), "m2")
+    # tail: pair track - XM5 track (two straps)
+    for k in (3, 5):
+        link(c, m5.col[k], tmid(pair, "tail"), "m2", tmid(m5, "tail"), "m2")
+    # vbp: XM5's bus to XM7's bus on metal1
+    b5, b7 = m5.bus["vbp"], m7.bus["vbp"]
+    c.box("m1", b5[0], b5[1], b7[2], b5[3])
+    c.label("vbp", "m1", b5[2], b5[1], b7[0], b5[3], port=True)
+    # n1 to XM6's gate bus: from the mirror's n1 track past XMPD, on metal3
+    b6 = m6.bus["n1"]
+    yb6 = cen(b6)[1]
+    xn = mir.x2 + 0.7
+    via(c, xn, tmid(mir, "n1"), "m2", "m3")
+    strap(c, "m3", xn, tmid(mir, "n1"), xn, yb6, M3_W)
+    c.box("m1", m6.x1 - 1.0, b6[1], b6[2], b6[3])
+    via(c, m6.x1 - 0.7, yb6, "m1", "m3")
+    strap(c, "m3", xn, yb6, m6.x1 - 0.7, yb6, M3_W)
+    c.label("n1", "m2", mir.x2 - 2.0, t[0], mir.x2, t[1], port=True)
+    c.label("nm", "m2", *(mir.x1, mir.track["nm"][0], mir.x1 + 1.0, mir.track["nm"][1]))
+    c.label("tail", "m2", *(pair.x1, pair.track["tail"][0], pair.x1 + 1.0, pair.track["tail"][1]))
+    c.label("inn", "m1", *pair.bus["inn"], port=True)
+    c.label("inp", "m1", *pair.bus["inp"], port=True)
+
+    # ---- out: XM6's tracks to XM7's tracks, straps across column B
+    xs_out = [m6.col[k] for k in range(2, n6 + 2, 4)]
+    for x in xs_out:
+        # from XM6's lower out track to XM7's upper one, touching the others
+        outs6 = [(t1 + t2) / 2 for n, t1, t2 in m6.tracks if n == "out"]
+        outs7 = [(t1 + t2) / 2 for n, t1, t2 in m7.tracks if n == "out"]
+        link(c, x, min(outs6), "m2", max(outs7), "m2")
+        for y in outs6 + outs7:
+            via(c, x, y, "m2", "m3")
+    c.label("out", "m2", m6.x2 - 1.0, m6.track["out"][0], m6.x2, m6.track["out"][1], port=True)
+
+    # ---- Cc: cap_mim_m3_1 beside the second stage, bottom plate (metal3)
+    # on out, top plate (metal4) on cz
+    xc = max(m6.x2, m7.x2) + 2.0
+    yc = y_n
+    c.device("sky130_fd_pr__cap_mim_m3_1", "XCC", xc, yc, w=OTA_CC_W, l=OTA_CC_W)
+    # bottom plate: metal3 from x to x + w + 1.86, y to y + w + 0.4
+    yo = tmid(m6, "out")
+    xl = xs_out[-1]
+    strap(c, "m3", xl, yo, xc + 0.2, yo, M3_W)
+    c.label("cz", "m4", xc + 0.5, yc + 0.5, xc + OTA_CC_W - 0.5, yc + OTA_CC_W - 0.5, port=True)
+    # vbn: a port of the interface that the OTA does not use (the stage
+    # mirrors from vbp): a labelled metal1 pad
+    c.box("m1", xa - 1.0, y_top - 1.4, xa - 0.4, y_top - 0.8)
+    c.label("vbn", "m1", xa - 1.0, y_top - 1.4, xa - 0.4, y_top - 0.8, port=True)
+    return c, locals()
+
+
 # ---------------------------------------------------------------- main
-BUILDERS = {"gs_rztrim": build_rztrim}
+BUILDERS = {"gs_rztrim": build_rztrim, "gs_ota": build_ota}
 
 
 def main(argv):
