@@ -35,11 +35,14 @@ RZ_INV_WN, RZ_INV_WP, RZ_INV_L = 0.42, 0.84, 0.15
 
 # gs_ota (cells/gs_ota.spice); W of a finger x number of fingers
 OTA_L = 1.0           # every device but the power-down switch
-OTA_PAIR_WF, OTA_PAIR_NF = 5.0, 4      # XM1, XM2: pfet_01v8_lvt 20 um each
-OTA_MIR_WF, OTA_MIR_NF = 2.0, 4        # XM3, XM4: nfet_01v8 8 um each
+# Fingers are wide: the kit's models lose gain in narrow ones (a 20 um input
+# device drawn as four 5 um fingers reads 2.2 dB less open-loop gain at
+# ff_hot than one 20 um device; as two 10 um fingers, nothing: design notes)
+OTA_PAIR_WF = 10.0                     # XM1, XM2: pfet_01v8_lvt 20 um each, 2 fingers
+OTA_MIR_WF = 4.0                       # XM3, XM4: nfet_01v8 8 um each, 2 fingers
 OTA_TAIL_WF, OTA_TAIL_NF = 6.875, 4    # XM5: pfet_01v8 27.5 um
-OTA_M6_WF, OTA_M6_NF = 5.0, 14         # XM6: nfet_01v8 70 um
-OTA_M7_WF, OTA_M7_NF = 6.0, 20         # XM7: pfet_01v8 120 um
+OTA_M6_WF, OTA_M6_NF = 8.75, 8         # XM6: nfet_01v8 70 um
+OTA_M7_WF, OTA_M7_NF = 12.0, 10        # XM7: pfet_01v8 120 um
 OTA_PD_W, OTA_PD_L = 0.42, 0.15        # XMPD: nfet_01v8
 OTA_CC_W = 12.1                        # XCC: cap_mim_m3_1 12.1 x 12.1 um
 
@@ -552,21 +555,18 @@ def link(c, x, y1, lo1, y2, lo2, layer="m3"):
     strap(c, layer, x, y1, x, y2, M3_W)
 
 
-def common_centroid(nf, a_drain, b_drain, src, a_gate, b_gate):
-    """Strips and gates of a pair in one row, A A B B ... B B A A with a
-    dummy at each end: nf fingers a device (even), drains shared between
-    finger pairs, sources between; the dummies' strips are on src."""
-    half = nf // 2
-    order = ["A"] * half + ["B"] * nf + ["A"] * half
-    regions = [src, src]
-    gates = [src]
-    for k, dev in enumerate(order):
-        drain = a_drain if dev == "A" else b_drain
-        regions.append(drain if k % 2 == 0 else src)
-        gates.append(a_gate if dev == "A" else b_gate)
-    regions.append(src)
-    gates.append(src)
-    return regions, gates
+def abba(a_drain, b_drain, src, a_gate, b_gate):
+    """Strips and gates of a matched pair in one row, A B B A: two fingers a
+    device, sources shared, B's drain in the middle, A's at the ends; the
+    centroids of A and B coincide."""
+    return [a_drain, src, b_drain, src, a_drain], [a_gate, b_gate, b_gate, a_gate]
+
+
+def dummy_island(c, x, y0, kind, L, W, net, tracks, side, to_rail=None):
+    """A one-finger dummy beside a row, in its own diffusion at the row's
+    finger pitch: gate, source and drain on net (LVS drops it)."""
+    return mos_row(c, x, y0, kind, L, W, [net, net], [net], {}, tracks,
+                   dummies=(0,), dummy_side=side, to_rail=to_rail)
 
 
 def build_ota():
@@ -578,28 +578,37 @@ def build_ota():
     y_n = 1.5                              # NMOS rows
     # ---- the substrate rail along the bottom
     # (its extent is set once the columns are placed; drawn at the end)
-    # ---- mirror XM3 (diode, nm) / XM4 (n1): A A B B B B A A, dummies on vss
-    regs, gates = common_centroid(OTA_MIR_NF, "nm", "n1", "vss", "nm", "nm")
-    mir = mos_row(c, xa, y_n, "nfet", L, OTA_MIR_WF, regs, gates, {"nm": "top"},
-                  ["nm", "vss", "n1"], dummies=(0, len(gates) - 1),
-                  dummy_side="bottom", to_rail=("vss", y_vss + 0.3))
+    # ---- mirror XM3 (diode, nm) / XM4 (n1): A B B A, dummy islands on vss
+    # at both ends
+    regs, gates = abba("nm", "n1", "vss", "nm", "nm")
+    dgap = SD + 0.3                        # island to row: diffusion spacing
+    isl_w = 2 * SD + L
+    xm = xa + isl_w + dgap
+    mir = mos_row(c, xm, y_n, "nfet", L, OTA_MIR_WF, regs, gates, {"nm": "top"},
+                  ["nm", "vss", "n1"], to_rail=("vss", y_vss + 0.3))
+    for xd in (xa, mir.x2 + dgap):
+        dummy_island(c, xd, y_n, "nfet", L, OTA_MIR_WF, "vss", [], "bottom",
+                     to_rail=("vss", y_vss + 0.3))
     # ---- input pair XM1 (inn -> nm) / XM2 (inp -> n1), common centroid,
     # in its own n-well on tail
     y_p = y_n + OTA_MIR_WF + 3.0
-    regs, gates = common_centroid(OTA_PAIR_NF, "nm", "n1", "tail", "inn", "inp")
-    pair = mos_row(c, xa, y_p, "pfetlvt", L, OTA_PAIR_WF, regs, gates,
-                   {"inn": "top", "inp": "bottom"}, ["nm", "tail", "n1"],
-                   dummies=(0, len(gates) - 1), dummy_side="bottom")
+    regs, gates = abba("nm", "n1", "tail", "inn", "inp")
+    pair = mos_row(c, xm, y_p, "pfetlvt", L, OTA_PAIR_WF, regs, gates,
+                   {"inn": "top", "inp": "bottom"}, ["nm", "tail", "n1"])
+    for xd in (xa, pair.x2 + dgap):
+        dummy_island(c, xd, y_p, "pfetlvt", L, OTA_PAIR_WF, "tail",
+                     [None, "tail", None], "bottom")
     # n-well of the pair with its tap on tail at the left
-    xw1, xw2 = xa - 1.6, pair.x2 + 1.6
+    xw1, xw2 = xa - 1.6, pair.x2 + dgap + isl_w + 1.6
     yw1, yw2 = y_p - 0.9, y_p + OTA_PAIR_WF + 0.9
     c.box("nwell", xw1, yw1, xw2, yw2)
     tw = tap_v(c, "n", xa - 1.2, y_p, y_p + OTA_PAIR_WF)
     yt_ = tmid(pair, "tail")
     c.box("m2", tw[0], yt_ - TRK_W / 2, pair.x1, yt_ + TRK_W / 2)
+    c.box("nwell", xw1, yw1, xw2, yw2)
     via(c, cen(tw)[0], yt_, "m1", "m2")
     # and a second tap at the right end (every p-diffusion within 15 um of one)
-    tw2 = tap_v(c, "n", pair.x2 + 0.5, y_p, y_p + OTA_PAIR_WF)
+    tw2 = tap_v(c, "n", xw2 - 1.2, y_p, y_p + OTA_PAIR_WF)
     c.box("m2", pair.x2, yt_ - TRK_W / 2, tw2[2], yt_ + TRK_W / 2)
     via(c, cen(tw2)[0], yt_, "m1", "m2")
     # ---- tail XM5 (vbp, tail) above the pair, and the second-stage load
@@ -618,23 +627,23 @@ def build_ota():
     gates = ["vdd"] + ["vbp"] * n7 + ["vdd"]
     y_top = y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 0.9
     m7 = mos_row(c, xb, y_t, "pfet", L, OTA_M7_WF, regs, gates, {"vbp": "bottom"},
-                 ["out", "vdd", None, "vdd", "out"], dummies=(0, n7 + 1),
+                 ["out", "vdd", "out", "vdd", "out", "vdd"], dummies=(0, n7 + 1),
                  dummy_side="top", to_rail=("vdd", y_top + 0.3))
     # ---- second stage XM6 (n1 -> out) under XM7
     n6 = OTA_M6_NF
     regs = ["vss", "vss"] + ["out" if k % 2 == 0 else "vss" for k in range(n6)] + ["vss"]
     gates = ["vss"] + ["n1"] * n6 + ["vss"]
     m6 = mos_row(c, xb, y_n, "nfet", L, OTA_M6_WF, regs, gates, {"n1": "top"},
-                 ["out", "vss", "out"], dummies=(0, n6 + 1), dummy_side="bottom",
+                 ["out", "vss", "out", "vss", "out"], dummies=(0, n6 + 1), dummy_side="bottom",
                  to_rail=("vss", y_vss + 0.3))
     # ---- power-down switch XMPD (pd, n1 to vss) right of the mirror, on
     # the mirror's n1 track
     ypd = tmid(mir, "n1") - OTA_PD_W / 2
-    xpd = mir.x2 + 1.6
+    xpd = mir.x2 + dgap + isl_w + 1.6
     mpd = mos_row(c, xpd, ypd, "nfet", OTA_PD_L, OTA_PD_W, ["vss", "n1"], ["pd"],
                   {"pd": "top"}, [], track_at="below", to_rail=("vss", y_vss + 0.3))
     t = mir.track["n1"]
-    c.box("m2", mir.x2, t[0], mpd.col[1] + 0.15, t[1])
+    c.box("m2", mir.x2, t[0], mpd.col[1] + 0.15, t[1])   # (over the dummy)
     via(c, mpd.col[1], tmid(mir, "n1"), "m1", "m2")
     c.label("pd", "m1", *mpd.bus["pd"], port=True)
 
@@ -648,14 +657,14 @@ def build_ota():
 
     # ---- first-stage wiring on metal3 straps
     # nm: mirror track - mirror gate bus (the diode) - pair track
-    xs_nm = mir.col[2]
+    xs_nm = mir.col[1]
     link(c, xs_nm, tmid(mir, "nm"), "m2", tmid(pair, "nm"), "m2")
     via(c, xs_nm, cen(mir.bus["nm"])[1], "m1", "m3")
     # n1: mirror track - pair track
-    xs_n1 = mir.col[4]
+    xs_n1 = mir.col[3]
     link(c, xs_n1, tmid(mir, "n1"), "m2", tmid(pair, "n1"), "m2")
     # tail: pair track - XM5 track (two straps)
-    for k in (3, 5):
+    for k in (2, 4):
         link(c, m5.col[k], tmid(pair, "tail"), "m2", tmid(m5, "tail"), "m2")
     # vbp: XM5's bus to XM7's bus on metal1
     b5, b7 = m5.bus["vbp"], m7.bus["vbp"]
@@ -664,7 +673,7 @@ def build_ota():
     # n1 to XM6's gate bus: from the mirror's n1 track past XMPD, on metal3
     b6 = m6.bus["n1"]
     yb6 = cen(b6)[1]
-    xn = mir.x2 + 0.7
+    xn = mir.x2 + dgap + isl_w + 0.7
     via(c, xn, tmid(mir, "n1"), "m2", "m3")
     strap(c, "m3", xn, tmid(mir, "n1"), xn, yb6, M3_W)
     c.box("m1", m6.x1 - 1.0, b6[1], b6[2], b6[3])

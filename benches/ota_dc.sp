@@ -1,0 +1,66 @@
+gs_ota alone: open-loop DC gain at the stage's operating point, on a transistor bias
+* The OTA is open loop: inp = vref (0.6 V, as the stage ties it), inn =
+* vref + vd, vd swept; out (og) loaded by 1 pF (DC: no load). The nulling
+* resistor from n1 to cz is a plain 3.3 kohm (the design point's Rz): at DC
+* no current flows in it, so it only gives cz its level. vbn is unused
+* inside gs_ota and is tied to vss. pd is low.
+* Bias: the stage's own gs_bias (beta multiplier of transistors and a
+* res_high_po, pd low), no ideal source between blocks, so the OTA sits at
+* the stage's operating point at each corner. (A plain res_high_po-fed
+* diode, tried first, ran 14.7 uA at ff_hot where gs_bias runs ~10 uA, and
+* read 1 dB less gain there.) Its DC solution is not unique (the beta
+* multiplier's zero-current state solves it too): the guard below voids
+* the figures unless the OTA draws current all through the sweep.
+* Figures: gain_db, the least -d(og)/d(vd) in dB where og lies in 0.6 ..
+* 1.1 V (the stage's output range); i_ota_ua, the OTA's supply current at
+* og = 0.85 V; ibias_ua, the bias cell's supply current. No figure is printed when the
+* OTA draws under 20 uA anywhere in the sweep (the bias is not running) or
+* when og does not span 0.6 .. 1.1 V in the sweep.
+.param vd=0
+Vdd vdd 0 {vdd}
+Vdo vdo 0 {vdd}
+Xbias 0 vbp vbn vdd 0 gs_bias
+Vref vref 0 0.6
+Vvd xg vref {vd}
+XOTA vref xg og n1 cz vbp 0 0 vdo 0 gs_ota
+Rz n1 cz 3.3k
+Cl og 0 1p
+.control
+set num_threads=1
+* a coarse sweep finds vd0, where og falls through 0.85 V
+dc Vvd -4m 4m 200u
+meas dc vd0 when v(og)=0.85 fall=1
+set vdz = "$&vd0"
+* the supply currents at that point
+alterparam vd = $vdz
+reset
+op
+let iota = -i(vdo) * 1e6
+let ib = -i(vdd) * 1e6
+set i_ota = "$&iota"
+set i_b = "$&ib"
+* a fine sweep (5 uV steps, +-400 uV around vd0: 0.85 +- 0.25 V at
+* 625 V/V) reads the gain; og must reach both ends of the window
+let vlo = $vdz - 400e-6
+let vhi = $vdz + 400e-6
+dc Vvd $&vlo $&vhi 5u
+let ag = -deriv(v(og))
+let igmin = vecmin(-i(vdo))
+let inr = (v(og) ge 0.6) * (v(og) le 1.1)
+let npts = mean(inr) * length(inr)
+let spans = (vecmin(v(og)) le 0.6) * (vecmax(v(og)) ge 1.1)
+if igmin lt 20e-6
+  echo "ota_dc: the OTA draws under 20 uA in the sweep: the bias is not running; no figures"
+else
+  if (npts > 2) & (spans > 0)
+    let agm = ag * inr + 1e12 * (1 - inr)
+    let gdb = db(abs(vecmin(agm)))
+    echo "gain_db = $&gdb"
+    echo "i_ota_ua = $i_ota"
+    echo "ibias_ua = $i_b"
+  else
+    echo "ota_dc: og does not span 0.6 .. 1.1 V in the fine sweep; no figures"
+  end
+end
+.endc
+.end
