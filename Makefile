@@ -1,7 +1,9 @@
 # grus-settle: build, the main wake-up run, and the tests that CI runs.
 #   make sim    the wake-up run at tt (pd release, bias start, calibration
 #               through d_cosim, then the 0.5 V step), printing its figures
-#   make test   what CI runs: build, pytest, the whole sign-off, the pending list
+#   make test   what CI runs: build (gs_cal, the drawn cells), pytest, the
+#               whole sign-off, the pending list
+#   make layout gs_ota and gs_rztrim drawn: build/gds/*.gds (Magic)
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 
@@ -31,13 +33,17 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's last line is the verdict; only SIGNOFF PASS is signed off
-signoff: rtl
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off.
+# The drawn cells first: each alone (DRC, LVS, extraction, its own row and
+# the layout fault), then the stage on their extracted netlists.
+signoff: rtl layout
+	signoff run signoff/rztrim.toml
+	signoff run signoff/ota.toml
 	signoff run signoff/stage.toml; rc=$$?; \
 	echo "== signoff/pending: every figure or part not met yet =="; \
 	cat signoff/pending; exit $$rc
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:

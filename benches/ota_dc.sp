@@ -4,22 +4,30 @@ gs_ota alone: open-loop DC gain at the stage's operating point, on a transistor 
 * resistor from n1 to cz is a plain 3.3 kohm (the design point's Rz): at DC
 * no current flows in it, so it only gives cz its level. vbn is unused
 * inside gs_ota and is tied to vss. pd is low.
-* Bias: the stage's own gs_bias (beta multiplier of transistors and a
-* res_high_po, pd low), no ideal source between blocks, so the OTA sits at
-* the stage's operating point at each corner. (A plain res_high_po-fed
-* diode, tried first, ran 14.7 uA at ff_hot where gs_bias runs ~10 uA, and
-* read 1 dB less gain there.) Its DC solution is not unique (the beta
-* multiplier's zero-current state solves it too): the guard below voids
-* the figures unless the OTA draws current all through the sweep.
+* Bias: a constant-gm mirror source of transistors and a kit resistor, no
+* ideal source between blocks: the core of gs_bias, as sized there (nfet
+* W=2 L=1 diode on vbn, nfet W=8 L=1 with a res_high_po_1p41 l=40 in its
+* source, pfet W=5 L=1 diode on vbp and its mirror), ~10 uA a branch; so
+* the OTA runs at the stage's operating point (within 2% of the stage's
+* ota bench in supply current), with no other cell in the bench. (A plain
+* res_high_po-fed vbp diode, tried first, ran 14.7 uA at ff_hot and put the
+* OTA 10% above it.) The beta multiplier also solves at zero current: a
+* .nodeset points the operating point at the running state, and the guard
+* below voids the figures unless the OTA draws current all through the sweep.
 * Figures: gain_db, the least -d(og)/d(vd) in dB where og lies in 0.6 ..
 * 1.1 V (the stage's output range); i_ota_ua, the OTA's supply current at
-* og = 0.85 V; ibias_ua, the bias cell's supply current. No figure is printed when the
+* og = 0.85 V; ibias_ua, the bias core's supply current. No figure is printed when the
 * OTA draws under 20 uA anywhere in the sweep (the bias is not running) or
 * when og does not span 0.6 .. 1.1 V in the sweep.
 .param vd=0
 Vdd vdd 0 {vdd}
 Vdo vdo 0 {vdd}
-Xbias 0 vbp vbn vdd 0 gs_bias
+XBN1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN2 vbp vbn ns 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBRS ns 0 0 sky130_fd_pr__res_high_po_1p41 l=40
+XBP3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBP4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.nodeset v(vbp)=1.0 v(vbn)=0.75
 Vref vref 0 0.6
 Vvd xg vref {vd}
 XOTA vref xg og n1 cz vbp 0 0 vdo 0 gs_ota

@@ -29,8 +29,9 @@
 * linear (x moves ~0.1 V at first), so the decision reads the loop's
 * damping, not its slewing (design notes). Hold and track caps 0.25 pF =
 * 11.03 x 11.03 um; the input-load dummy 2 x 0.5 pF (15.66 um).
-* Plain C elements are estimated wire loads only (x, n1, cz, out, h, t), kept
-* until the block is drawn.
+* Plain C elements are estimated wire loads only (x, n1, cz, out, h, t): the
+* wiring between blocks, which is not drawn yet (gs_ota and gs_rztrim are
+* drawn; their inner wiring comes from their extracted netlists).
 *
 * Switch sizes (gs_tgate wn/wp, Ron from benches/tgate.sp at ss_cold):
 *   sig 10/20  vin sampling: <= 814 ohm over 0.35-1.2 V (limit 1 kohm)
@@ -125,10 +126,22 @@ XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=56
 Xcmp t h stb cmpeni dec vdd vss gs_comp
 
-* ---- estimated wire loads (until drawn)
+* ---- estimated wire loads outside the drawn cells. gs_ota and gs_rztrim
+* are drawn and extracted (their own wiring is in their netlists); what is
+* left here are the wires between blocks, which are not drawn yet:
+*   n1, cz  the two links from gs_ota to gs_rztrim. gs_ota has n1 on its
+*           mirror track and cz (Cc's top plate) along its lower edge,
+*           gs_rztrim has a (R0) and b (the last unit resistor) along its
+*           lower edge; with gs_rztrim under gs_ota, flipped so those edges
+*           face, each link is ~20 um of metal3 with its vias: ~2 fF,
+*           rounded up to 3 fF (each was 10 fF while both cells were
+*           schematic, for their inner wiring too)
+*   x       gs_ota's inn pin to the Cs and Cf arrays and the reset switch
+*   out     gs_ota's out to Cf, the hold, track and load switches
+*   h, t    the hold and track caps to the comparator
 Cwx  x   vss 10f
-Cwn1 n1  vss 10f
-Cwcz cz  vss 10f
+Cwn1 n1  vss 3f
+Cwcz cz  vss 3f
 Cwo  out vss 20f
 Cwh  h   vss 5f
 Cwt  t   vss 5f

@@ -11,7 +11,9 @@ SystemVerilog that runs in the wake-up simulation through ngspice's d_cosim.
 
 Everything here is transistor-level schematic on the kit's devices
 (cap_mim_m3_1 capacitors, res_high_po resistors) with estimated wire loads;
-no block is drawn yet.
+gs_ota and gs_rztrim are drawn
+(`make layout`, layout/core.py; doc/layout.md) and the stage simulates their
+extracted netlists; the other blocks are schematic.
 
 ## Block diagram
 
@@ -102,6 +104,7 @@ figure; CI prints that list.
   stage loads its driver the same as in operation (a 1 pF dummy samples vin
   in place of Cs).
 
-More: `docs/design-notes.md` (each design failure met: cause and fix),
+More: `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
+figures), `docs/design-notes.md` (each design failure met: cause and fix),
 `docs/review.md` (the plan's review findings R1-R8 and what shows each
 handled), `doc/design_review.rst` (the second review's cases).

@@ -201,3 +201,62 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
     deck names ./gs_cal.vvp; a missing vvp stops it with a message
     (tests/test_loop.py covers both; signoff sim loop at tt from a copy under
     /tmp/CapsTest: code 9, 75.1 deg).
+
+## Layout (gs_ota, gs_rztrim)
+
+Entries from drawing the two cells with layout/core.py (`make layout`,
+Magic in batch). "extract" means `signoff extract signoff/ota.toml` (or
+rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
+
+22. **Every resistor of gs_rztrim extracted as res_generic_po.** LVS (extract,
+    first cut): res_generic_po 9 in the layout, res_high_po and res_xhigh_po
+    0. Magic's kit generators draw the resistors as subcells; written to GDS
+    as a hierarchy, those subcells carried no RPM/URPM layer (Magic put only
+    slivers of it in the parent), so read back the poly was plain
+    res_generic_po. Fix: core.py draws into CELL_h and writes it flattened
+    as CELL; the resistors read back as res_high_po_2p85 and
+    res_xhigh_po_0p35 with their lengths.
+
+23. **An inverter output of gs_rztrim on vss.** LVS (extract): "port vss also
+    has 1 nfet_01v8 source/drain, 1 pfet_01v8 source/drain, 1 res_xhigh_po
+    end". Two causes in turn: the metal3 strap that joins the inverters'
+    substrate rail to the switch-row rail overlapped the last inverter's
+    output strap, and once moved it crossed bit 3's output wire, which runs
+    on metal3 too. Fix: that supply strap is on metal4, which nothing else
+    in the cell uses.
+
+24. **Magic DRC on gs_rztrim's first cut.** met1.2 between a gate pad and its
+    bus (pads 0.29 um tall, bus 0.23: a notch), met1.6 on the single gate
+    pad of bit 3, met3.6 at via stacks, via2.4a, li.5 (local interconnect
+    over diffusion contacts), and poly.9 (a substrate tap 0.35 um from R0's
+    poly, 0.48 needed). Fixes: buses as tall as the pads, minimum-area pads
+    in every via stack, li 0.08 um past each contact, the tap started past
+    R0. Also the first placement of the switch islands overlapped bit 0 and
+    bit 1 (li.3).
+
+25. **Floating metal2 in gs_ota.** The extracted netlist had nets named
+    net_21_57_... with capacitance and no device: XM6 and XM7 have two
+    tracks of out and vdd each, and the row drawer kept only the last track
+    of a net, so the first got no vias. Fix: a row keeps every track, and
+    each strip joins every track of its net.
+
+26. **The drawn OTA lost 4 dB of open-loop gain at ff_hot.** ota_dc bench
+    (then on a res_high_po-fed bias), ff_hot: 61.6 dB extracted against
+    65.6 dB on the schematic. Not parasitics: the schematic with each
+    device split into the drawn fingers read the same 61.7 dB. The kit's
+    models give a narrow finger less gain than one wide device; one device
+    at a time (ngspice on that bench, ff_hot): pair 4 x 5 um -2.2 dB,
+    mirror 4 x 2 um -0.7, XM7 20 x 6 um -0.65, XM6 14 x 5 um -0.5; with
+    10 um pair fingers, 8.75 um XM6 fingers and 30 um XM7 fingers nothing
+    or ~0.15 dB. Fix: the pair and the mirror are A B B A with two fingers a
+    device (10 um and 4 um) and dummy islands at the ends, XM6 8 x 8.75 um,
+    XM7 10 x 12 um. Left: 65.48 dB at ff_hot on the drawn cell against
+    66.15 dB on its schematic (signoff run signoff/ota.toml; row 66 dB):
+    the mirror's 4 um fingers and XM7's 12 um fingers cost the rest, and
+    the OTA's current rises 3.5% (XM7's fingers against XM5's). The row is
+    pending: the OTA needs margin in its sizes; a schematic written finger
+    by finger, as drawn, would show it.
+
+27. **n-well of the input pair without a tap in reach (Magic DRC LU.3).** The
+    pair's well had one tap, at its left end, 16 um from the right-hand
+    p-diffusion (15 um allowed). Fix: a tap at each end, both on tail.
