@@ -106,8 +106,18 @@ extracted, the rest schematic) against the same with `--schematic`:
 
 | figure | extracted | schematic |
 |---|---|---|
-| gain_db | 72.57 | SCHEMATIC_GAIN |
-| pm_min_deg | 49.29 | SCHEMATIC_PM |
+| gain_db | 72.57 | 73.12 |
+| pm_min_deg | 49.29 (phi1 loop, code 15) | 51.83 (phi1 loop, code 0) |
+| phi2 loop PM at codes 0 / 8 / 15 | 69.1 / 73.2 / 77.0 deg | 69.0 / 73.0 / 76.6 deg |
+| phi1 loop PM at codes 0 / 15 | 51.2 / 49.3 deg | 51.8 / 52.7 deg |
+| i_ota_ua | 267.5 | 257.6 |
+
+The phi1 (beta = 1) loop loses ~3.4 deg at code 15: the capacitance of the
+drawn trim bank's segment nodes and of n1 weighs most where Rz is highest
+(cells/gs_rztrim.spice names this loop's sensitivity). It stays above the
+stability row's 45 deg at tt. benches/ota.sp still adds its own 20 fF on
+n1, cz, x and out of each OTA copy, which on the extracted cells counts the
+drawn wiring twice on n1 and cz.
 
 ## The layout fault
 
