@@ -260,3 +260,13 @@ rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
 27. **n-well of the input pair without a tap in reach (Magic DRC LU.3).** The
     pair's well had one tap, at its left end, 16 um from the right-hand
     p-diffusion (15 um allowed). Fix: a tap at each end, both on tail.
+
+28. **The ota_dc bench's first bias ran the OTA 10% hot at ff_hot.** A vbp
+    diode (pfet W 5 L 1) fed by a res_high_po from vbp to vss, sized for
+    10 uA at tt, ran 14.7 uA at ff_hot (res low, VSG lower, vdd 1.9 V), and
+    the schematic OTA read 65.6 dB there where the stage's ota bench reads
+    66.15 dB (signoff sim signoff/ota.toml ota_dc --corner ff_hot
+    --schematic). Fix: the bench biases the OTA with gs_bias's constant-gm
+    core (four transistors and its res_high_po_1p41), written in the deck,
+    so the block alone sits at the stage's operating point: 66.15 dB on the
+    schematic at ff_hot, the stage's figure.
