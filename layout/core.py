@@ -342,8 +342,6 @@ def build_rztrim():
         term[nm] = {e: res_term(x, 0, RZ_RW, l, e) for e in ("bot", "top")}
     # nodes of the chain: the net at each joint, and which end joins
     chain = ["R0"] + units
-    node_names = {}   # resistor index in chain -> net between it and the next
-    nets = ["s4", "s3"]
     inner = {1: ["u11"], 2: ["u21", "u22", "u23"], 3: [f"u3{k}" for k in range(1, 8)]}
     seq = ["s4", "s3"] + inner[1] + ["s2"] + inner[2] + ["s1"] + inner[3] + ["b"]
     # chain[i] runs from seq[i-1] (or a) to seq[i]; R0 runs a (top) -> s4 (bot)
@@ -390,25 +388,12 @@ def build_rztrim():
                     [gate] * n, {gate: "top"},
                     [t if t in (ra, rb) else None for t in ("s4", "s3", "s2", "s1", "b")])
         isl.append(r)
-    # tracks between islands: s3 (bit0-bit1), s2 (bit1-bit2), s1 (bit2-bit3)
+    # tracks between islands, at one height a net over every island:
+    # s3 (bit0-bit1), s2 (bit1-bit2), s1 (bit2-bit3)
     for bit, net in ((0, "s3"), (1, "s2"), (2, "s1")):
         t1 = isl[bit].track[net]
-        t2 = isl[bit + 1].track[net]
-        assert abs(t1[0] - t2[0]) < 1e-6 or True
-        xa = isl[bit].x2
-        xb = isl[bit + 1].x1
-        ya = (t1[0] + t1[1]) / 2
-        yb = (t2[0] + t2[1]) / 2
-        if abs(ya - yb) < 1e-6:
-            c.box("m2", xa, t1[0], xb, t1[1])
-        else:
-            # jog through metal3
-            via(c, xa + 0.5, ya, "m2", "m3")
-            via(c, xb - 0.5, yb, "m2", "m3")
-            c.box("m2", xa, t1[0], xa + 0.7, t1[1])
-            c.box("m2", xb - 0.7, t2[0], xb, t2[1])
-            strap(c, "m3", xa + 0.5, ya, xa + 0.5, yb, M3_W)
-            strap(c, "m3", xa + 0.5, yb, xb - 0.5, yb, M3_W)
+        assert t1 == isl[bit + 1].track[net]
+        c.box("m2", isl[bit].x2, t1[0], isl[bit + 1].x1, t1[1])
     # resistor joints up to the switch tracks through metal3
     for net, bit in (("s4", 0), ("s3", 0), ("s2", 1), ("s1", 2), ("b", 3)):
         nm, e = node_at[net]
