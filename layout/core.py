@@ -1,0 +1,715 @@
+"""Layout of gs_rztrim and gs_ota on SKY130, drawn through Magic.
+
+    $PYTHON_EXE layout/core.py [--drc] [CELL ...]
+
+writes build/layout/CELL.tcl, runs it in Magic in batch (the kit's magicrc)
+and leaves build/gds/CELL.gds. Transistor rows, taps and wiring are painted
+here in Magic's abstract layers (Magic adds the implants, wells' contacts and
+contact cuts); resistors and the MIM capacitor come from the kit's device
+generators (sky130::sky130_fd_pr__res_high_po_2p85 and so on). --drc runs
+Magic's full DRC on each cell and prints every error.
+
+Every size is one number near the top, taken from cells/gs_ota.spice and
+cells/gs_rztrim.spice; a change of sizes there is a change of these lines.
+Coordinates are in um on Magic's 5 nm grid.
+"""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = os.path.join(PDK, "sky130A/libs.tech/magic/sky130A.magicrc")
+
+# ---------------------------------------------------------------- sizes
+# gs_rztrim (cells/gs_rztrim.spice)
+RZ_R0_L = 8.92        # R0, res_high_po_2p85
+RZ_RU_L = 0.81        # unit resistor, res_high_po_2p85
+RZ_SW_W = 5.0         # unit bypass switch, nfet_01v8_lvt
+RZ_SW_L = 0.15
+RZ_SW_N = [8, 4, 2, 1]            # unit switches of bits 0..3
+RZ_RU_N = [1, 2, 4, 8]            # unit resistors of bits 0..3
+RZ_G_SEG_L = 17.0     # gate resistor segment, res_xhigh_po_0p35
+RZ_G_SEGS = [1, 2, 4, 8]          # segments of XG0..XG3 (17, 34, 68, 136 um)
+RZ_INV_WN, RZ_INV_WP, RZ_INV_L = 0.42, 0.84, 0.15
+
+# gs_ota (cells/gs_ota.spice); W of a finger x number of fingers
+OTA_L = 1.0           # every device but the power-down switch
+# Fingers are wide: the kit's models lose gain in narrow ones (a 20 um input
+# device drawn as four 5 um fingers reads 2.2 dB less open-loop gain at
+# ff_hot than one 20 um device; as two 10 um fingers, nothing: design notes)
+OTA_PAIR_WF = 10.0                     # XM1, XM2: pfet_01v8_lvt 20 um each, 2 fingers
+OTA_MIR_WF = 4.0                       # XM3, XM4: nfet_01v8 8 um each, 2 fingers
+OTA_TAIL_WF, OTA_TAIL_NF = 6.875, 4    # XM5: pfet_01v8 27.5 um
+OTA_M6_WF, OTA_M6_NF = 8.75, 8         # XM6: nfet_01v8 70 um
+OTA_M7_WF, OTA_M7_NF = 12.0, 10        # XM7: pfet_01v8 120 um
+OTA_PD_W, OTA_PD_L = 0.42, 0.15        # XMPD: nfet_01v8
+OTA_CC_W = 12.1                        # XCC: cap_mim_m3_1 12.1 x 12.1 um
+
+# ---------------------------------------------------------------- rules
+GRID = 0.005
+SD = 0.50        # source/drain strip between two gates (contact 0.17 centred)
+PC_GAP = 0.25    # diffusion edge to the poly contact (licon.14: 0.19, 0.235 on pdiff)
+TRK_W, TRK_P = 0.30, 0.50   # metal2 track width and pitch over a row
+M3_W = 0.40                 # metal3 strap width
+
+
+def g(v):
+    """Round to Magic's grid."""
+    return round(round(v / GRID) * GRID, 3)
+
+
+class Cell:
+    """A cell as a list of Magic commands."""
+
+    def __init__(self, name):
+        self.name = name
+        self.cmds = []
+        self.ports = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((g(x1), g(x2)))
+        y1, y2 = sorted((g(y1), g(y2)))
+        self.cmds.append(f"box {x1}um {y1}um {x2}um {y2}um")
+        self.cmds.append(f"paint {layer}")
+
+    def erase(self, layer, x1, y1, x2, y2):
+        self.cmds.append(f"box {g(x1)}um {g(y1)}um {g(x2)}um {g(y2)}um")
+        self.cmds.append(f"erase {layer}")
+
+    def label(self, net, layer, x1, y1, x2, y2, port=False):
+        """A label on metal; a port of the cell when port is set."""
+        self.cmds.append(f"box {g(x1)}um {g(y1)}um {g(x2)}um {g(y2)}um")
+        self.cmds.append(f"label {net} center {layer}")
+        if port:
+            self.ports.append(net)
+            self.cmds.append(f"port make {len(self.ports)}")
+
+    def device(self, kind, inst, x, y, **params):
+        """A kit device from Magic's generator, lower left at (x, y)."""
+        p = " ".join(f"{k} {v}" for k, v in params.items())
+        self.cmds.append(f"box {g(x)}um {g(y)}um {g(x)}um {g(y)}um")
+        self.cmds.append(f"magic::gencell sky130::{kind} {inst} {p}")
+
+
+# ---------------------------------------------------------------- vias
+LAYERS = ["li", "m1", "m2", "m3", "m4"]
+VIA = {("li", "m1"): ("mcon", 0.17), ("m1", "m2"): ("via1", 0.26),
+       ("m2", "m3"): ("via2", 0.28), ("m3", "m4"): ("via3", 0.32)}
+PAD = {"li": 0.0, "m1": 0.03, "m2": 0.05, "m3": 0.06, "m4": 0.06}
+MINPAD = {"li": 0.0, "m1": 0.145, "m2": 0.13, "m3": 0.25, "m4": 0.25}   # half sides of minimum-area pads
+
+
+def via(c, x, y, lo, hi, pad=True):
+    """A stack of vias centred on (x, y) from layer lo up to layer hi, with
+    a metal pad of each layer between."""
+    i, j = LAYERS.index(lo), LAYERS.index(hi)
+    for k in range(i, j):
+        a, b = LAYERS[k], LAYERS[k + 1]
+        name, s = VIA[(a, b)]
+        c.box(name, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+        if pad:
+            for lay in (a, b):
+                e = max(s / 2 + PAD[lay], MINPAD[lay])
+                c.box(lay, x - e, y - e, x + e, y + e)
+
+
+# ---------------------------------------------------------------- MOS rows
+class Row:
+    """Positions of a drawn transistor row."""
+
+
+def mos_row(c, x0, y0, kind, L, W, regions, gates, gate_side, tracks,
+            track_at="over", dummies=(), dummy_side="bottom", to_rail=None):
+    """One diffusion strip with len(gates) poly fingers.
+
+    regions: the net of each source/drain strip (len(gates) + 1 of them);
+    gates: the net of each finger; gate_side: net -> 'top' or 'bottom', the
+    side of the poly contact (fingers of one net share a metal1 bus there);
+    tracks: nets of the metal2 tracks that collect the strips, over the
+    diffusion (track_at 'over') or beside it ('below' / 'above', for narrow
+    devices); dummies: finger indices tied to the strip outside them (gate,
+    source and drain on one net: LVS drops them), contacted on dummy_side;
+    to_rail = (net, y): the metal1 columns of that net's strips run on to y
+    (a supply rail).
+    Returns a Row with .track[net] = (y1, y2), .x1, .x2, .bus[net] = rect,
+    .col[i] = x of strip i, .ytop, .ybot (outer extent).
+    """
+    diff = {"nfet": "ndiff", "nfetlvt": "ndiff", "pfet": "pdiff", "pfetlvt": "pdiff"}[kind]
+    cont = {"ndiff": "ndc", "pdiff": "pdc"}[diff]
+    n = len(gates)
+    assert len(regions) == n + 1
+    pitch = SD + L
+    x1 = x0
+    x2 = x0 + n * pitch + SD
+    yt = y0 + W
+    r = Row()
+    r.x1, r.x2 = x1, x2
+    r.col = [x0 + i * pitch + SD / 2 for i in range(n + 1)]
+    r.bus = {}
+    r.track = {}      # net -> its first track
+    r.tracks = []     # (net, y1, y2) of every track
+    c.box(diff, x1, y0, x2, yt)
+    # tracks
+    if track_at == "over":
+        ntr = len(tracks)
+        span = (ntr - 1) * TRK_P
+        ymid = y0 + W / 2
+        ys = [ymid + span / 2 - k * TRK_P for k in range(ntr)]
+        assert W >= span + TRK_W, f"{ntr} tracks do not fit over W={W}"
+    elif track_at == "below":
+        ys = [y0 - 0.45 - k * TRK_P for k in range(len(tracks))]
+    else:
+        ys = [yt + 0.45 + k * TRK_P for k in range(len(tracks))]
+    for net, yc in zip(tracks, ys):
+        if net is None:       # a track position kept free
+            continue
+        r.track.setdefault(net, (yc - TRK_W / 2, yc + TRK_W / 2))
+        r.tracks.append((net, yc - TRK_W / 2, yc + TRK_W / 2))
+        c.box("m2", x1 - 0.3, yc - TRK_W / 2, x2 + 0.3, yc + TRK_W / 2)
+    # source/drain strips: contact, li, mcon, metal1 column, via1 to its track
+    for i, net in enumerate(regions):
+        cx = r.col[i]
+        cy1, cy2 = y0 + 0.06, yt - 0.06
+        c.box(cont, cx - 0.085, cy1, cx + 0.085, cy2)
+        c.box("li", cx - 0.085, cy1 - 0.08, cx + 0.085, cy2 + 0.08)
+        c.box("mcon", cx - 0.085, cy1, cx + 0.085, cy2)
+        m1y1, m1y2 = cy1 - 0.06, cy2 + 0.06
+        for tnet, t1, t2 in r.tracks:
+            if tnet != net:
+                continue
+            m1y1 = min(m1y1, t1 - 0.03)
+            m1y2 = max(m1y2, t2 + 0.03)
+            c.box("via1", cx - 0.13, (t1 + t2) / 2 - 0.13, cx + 0.13, (t1 + t2) / 2 + 0.13)
+        if to_rail and net == to_rail[0]:
+            m1y1 = min(m1y1, to_rail[1])
+            m1y2 = max(m1y2, to_rail[1])
+        c.box("m1", cx - 0.13, m1y1, cx + 0.13, m1y2)
+    # fingers and their poly contacts
+    pads = {}
+    for i, net in enumerate(gates):
+        gx1 = x0 + SD + i * pitch
+        gx2 = gx1 + L
+        gxc = (gx1 + gx2) / 2
+        side = gate_side.get(net, "top")
+        if i in dummies:
+            side = dummy_side
+        if side == "top":
+            pcy1 = yt + PC_GAP
+        else:
+            pcy1 = y0 - PC_GAP - 0.17
+        pcy2 = pcy1 + 0.17
+        pw = max(0.17, L - 0.16) if L >= 0.33 else 0.17
+        if side == "top":
+            c.box("poly", gx1, y0 - 0.13, gx2, pcy2 + 0.08)
+        else:
+            c.box("poly", gx1, pcy1 - 0.08, gx2, yt + 0.13)
+        c.box("poly", gxc - pw / 2 - 0.08, pcy1 - 0.08, gxc + pw / 2 + 0.08, pcy2 + 0.08)
+        c.box("pc", gxc - pw / 2, pcy1, gxc + pw / 2, pcy2)
+        c.box("li", gxc - pw / 2 - 0.06, pcy1 - 0.08, gxc + pw / 2 + 0.06, pcy2 + 0.08)
+        c.box("mcon", gxc - 0.085, pcy1, gxc + 0.085, pcy2)
+        my = (pcy1 + pcy2) / 2
+        c.box("m1", gxc - 0.145, my - 0.145, gxc + 0.145, my + 0.145)
+        if kind.endswith("lvt"):
+            c.box(kind, gx1, y0, gx2, yt)
+        key = ("dummy", i) if i in dummies else net
+        pads.setdefault(key, []).append((gxc, my))
+    # metal1 gate buses
+    for key, pl in pads.items():
+        if isinstance(key, tuple):
+            # a dummy: its pad joins the strip on its outer side
+            i = key[1]
+            gxc, my = pl[0]
+            outer = r.col[i] if i == 0 else r.col[i + 1]
+            c.box("m1", min(outer, gxc) - 0.13, my - 0.145, max(outer, gxc) + 0.13, my + 0.145)
+            ylo, yhi = sorted((my, (y0 + yt) / 2))
+            c.box("m1", outer - 0.13, ylo - 0.115, outer + 0.13, yhi)
+            continue
+        xs = [p[0] for p in pl]
+        my = pl[0][1]
+        rect = (min(xs) - 0.145, my - 0.145, max(xs) + 0.145, my + 0.145)
+        c.box("m1", *rect)
+        r.bus[key] = rect
+    r.ytop = max([yt + PC_GAP + 0.25] + [t[2] for t in r.tracks])
+    r.ybot = min([y0 - PC_GAP - 0.25] + [t[1] for t in r.tracks])
+    r.y0, r.yt = y0, yt
+    return r
+
+
+def tap(c, kind, x1, y1, x2, h=0.6):
+    """A substrate ('p') or n-well ('n') tap strip with its metal1 rail;
+    returns the rail rectangle."""
+    sd, sc = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    c.box(sd, x1, y1, x2, y1 + h)
+    ym = y1 + h / 2
+    c.box(sc, x1 + 0.12, ym - 0.085, x2 - 0.12, ym + 0.085)
+    c.box("li", x1 + 0.04, ym - 0.085, x2 - 0.04, ym + 0.085)
+    c.box("mcon", x1 + 0.12, ym - 0.085, x2 - 0.12, ym + 0.085)
+    rail = (x1, ym - 0.2, x2, ym + 0.2)
+    c.box("m1", *rail)
+    return rail
+
+
+# ---------------------------------------------------------------- running Magic
+def run_magic(cell, drc=False):
+    """Write build/layout/CELL.tcl, run it, leave build/gds/CELL.gds."""
+    os.makedirs(os.path.join(ROOT, "build/layout"), exist_ok=True)
+    os.makedirs(os.path.join(ROOT, "build/gds"), exist_ok=True)
+    gds = os.path.join(ROOT, "build/gds", cell.name + ".gds")
+    # drawn in CELL_h and written flattened as CELL: written as a hierarchy,
+    # the generators' resistors lose their RPM layer in the GDS and read
+    # back as res_generic_po (docs/design-notes.md)
+    lines = ["drc off", f"cellname create {cell.name}_h", f"load {cell.name}_h",
+             "snap internal"] + cell.cmds
+    lines += ["select top cell", "puts \"BBOX [box values]\""]
+    if drc:
+        lines += ["drc style drc(full)", "drc on", "select top cell",
+                  "drc check", "drc catchup",
+                  "set errs [drc listall why]",
+                  "puts \"DRCCOUNT [llength $errs]\"",
+                  "foreach {why boxes} $errs { puts \"DRC: $why :: [lrange $boxes 0 2]\" }"]
+    lines += [f"load {cell.name}_h", "select top cell", f"flatten {cell.name}",
+              f"load {cell.name}", f"gds write {gds}", "quit -noprompt"]
+    tcl = os.path.join(ROOT, "build/layout", cell.name + ".tcl")
+    with open(tcl, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    out = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, tcl],
+                         capture_output=True, text=True,
+                         cwd=os.path.join(ROOT, "build/layout"))
+    log = out.stdout + out.stderr
+    with open(os.path.join(ROOT, "build/layout", cell.name + ".log"), "w") as f:
+        f.write(log)
+    for line in log.splitlines():
+        if line.startswith(("DRC", "BBOX")) or "rror" in line:
+            print(f"{cell.name}: {line}")
+    if not os.path.exists(gds):
+        sys.exit(f"{cell.name}: Magic wrote no GDS (build/layout/{cell.name}.log)")
+    return gds
+
+
+# ---------------------------------------------------------------- kit resistors
+# Magic's generators (guard 0) put a resistor's poly at (0, 0)-(w, l + HEADS)
+# from its lower left, with a metal1 terminal over each head.
+HEADS = 4.16
+
+
+def res_term(x, y, w, l, end):
+    """Metal1 rectangle of a generated poly resistor's terminal ('bot' or 'top')."""
+    if end == "bot":
+        return (x + 0.02, y + 0.06, x + w - 0.02, y + 2.10)
+    return (x + 0.02, y + l + 2.06, x + w - 0.02, y + l + HEADS - 0.06)
+
+
+def cen(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+def strap(c, layer, x1, y1, x2, y2, w):
+    """A straight wire of width w from (x1, y1) to (x2, y2), horizontal or
+    vertical."""
+    if abs(y1 - y2) < 1e-9:
+        c.box(layer, min(x1, x2) - w / 2, y1 - w / 2, max(x1, x2) + w / 2, y1 + w / 2)
+    elif abs(x1 - x2) < 1e-9:
+        c.box(layer, x1 - w / 2, min(y1, y2) - w / 2, x1 + w / 2, max(y1, y2) + w / 2)
+    else:
+        raise ValueError("strap: neither horizontal nor vertical")
+
+
+# ---------------------------------------------------------------- gs_rztrim
+RZ_RW = 2.85          # res_high_po_2p85 width
+RZ_RP = 3.50          # resistor pitch in the row
+RZ_GW = 0.35          # res_xhigh_po_0p35 width
+RZ_GP = 1.30          # gate resistor pitch
+RZ_ISL_GAP = 0.60     # between switch islands
+
+
+def build_rztrim():
+    c = Cell("gs_rztrim")
+    # ---- the resistor row: dummy, R0, the units in chain order, dummy.
+    # Chain a - R0 - s4 - bit0 - s3 - bit1 - s2 - bit2 - s1 - bit3 - b; each
+    # resistor turns at alternate ends (R0's top is a).
+    units = []
+    for bit in range(4):
+        for k in range(RZ_RU_N[bit]):
+            units.append(f"U{bit}{k}")
+    names = ["DL", "R0"] + units + ["DR"]
+    lens = [RZ_R0_L, RZ_R0_L] + [RZ_RU_L] * len(units) + [RZ_RU_L]
+    xs = [k * RZ_RP for k in range(len(names))]
+    for nm, x, l in zip(names, xs, lens):
+        c.device("sky130_fd_pr__res_high_po_2p85", "X" + nm, x, 0, l=l, guard=0)
+    term = {}
+    for nm, x, l in zip(names, xs, lens):
+        term[nm] = {e: res_term(x, 0, RZ_RW, l, e) for e in ("bot", "top")}
+    # nodes of the chain: the net at each joint, and which end joins
+    chain = ["R0"] + units
+    inner = {1: ["u11"], 2: ["u21", "u22", "u23"], 3: [f"u3{k}" for k in range(1, 8)]}
+    seq = ["s4", "s3"] + inner[1] + ["s2"] + inner[2] + ["s1"] + inner[3] + ["b"]
+    # chain[i] runs from seq[i-1] (or a) to seq[i]; R0 runs a (top) -> s4 (bot)
+    node_at = {}
+    end = "bot"
+    for i, nm in enumerate(chain):
+        net = seq[i]
+        nxt = chain[i + 1] if i + 1 < len(chain) else None
+        node_at[net] = (nm, end)
+        r1 = term[nm][end]
+        if nxt:
+            r2 = term[nxt][end]
+            c.box("m1", r1[0], max(r1[1], r2[1]), r2[2], min(r1[3], r2[3]))
+        end = "top" if end == "bot" else "bot"
+    # dummies: both terminals on vss (shorted), joined by metal1 on the
+    # outer edge
+    for nm in ("DL", "DR"):
+        b, t = term[nm]["bot"], term[nm]["top"]
+        xo = b[0] if nm == "DL" else b[2] - 0.3
+        c.box("m1", xo, b[1], xo + 0.3, t[3])
+    # ---- substrate taps: a strip under the resistor row, and one between
+    # the units and the switch row
+    xr_end = xs[-1] + RZ_RW
+    rail_lo = tap(c, "p", -0.6, -1.7, xr_end + 0.6)
+    for nm in ("DL", "DR"):
+        b = term[nm]["bot"]
+        xo = b[0] if nm == "DL" else b[2] - 0.3
+        c.box("m1", xo, rail_lo[1], xo + 0.3, b[3])
+    y_tap2 = RZ_RU_L + HEADS + 0.8
+    x_sw0 = xs[2]
+    rail_mid = tap(c, "p", x_sw0, y_tap2, xr_end + 0.6)
+    # ---- the switch row: one island a bit, each beside its resistor nodes
+    y_sw = y_tap2 + 0.6 + 0.9
+    isl = []
+    regions = {0: ["s3", "s4"], 1: ["s2", "s3"], 2: ["s1", "s2"], 3: ["b", "s1"]}
+    # island x: bit i starts over the joint of its first resistor
+    x_isl = {0: xs[2] + 0.2, 1: xs[2] + 6.5, 2: xs[5] + 1.5, 3: xs[15]}
+    for bit in range(4):
+        n = RZ_SW_N[bit]
+        ra, rb = regions[bit]
+        regs = [ra if k % 2 == 0 else rb for k in range(n + 1)]
+        gate = f"gg{bit}"
+        r = mos_row(c, x_isl[bit], y_sw, "nfetlvt", RZ_SW_L, RZ_SW_W, regs,
+                    [gate] * n, {gate: "top"},
+                    [t if t in (ra, rb) else None for t in ("s4", "s3", "s2", "s1", "b")])
+        isl.append(r)
+    # tracks between islands, at one height a net over every island:
+    # s3 (bit0-bit1), s2 (bit1-bit2), s1 (bit2-bit3)
+    for bit, net in ((0, "s3"), (1, "s2"), (2, "s1")):
+        t1 = isl[bit].track[net]
+        assert t1 == isl[bit + 1].track[net]
+        c.box("m2", isl[bit].x2, t1[0], isl[bit + 1].x1, t1[1])
+    # resistor joints up to the switch tracks through metal3
+    for net, bit in (("s4", 0), ("s3", 0), ("s2", 1), ("s1", 2), ("b", 3)):
+        nm, e = node_at[net]
+        rect = term[nm][e]
+        # the joint strap spans two resistors; the via sits in their gap
+        idx = names.index(nm)
+        nxt = names[idx + 1] if nm != "U37" else None
+        xg = xs[idx] + RZ_RW + (RZ_RP - RZ_RW) / 2 if nxt and net != "b" else cen(rect)[0]
+        yv = cen(rect)[1]
+        r = isl[bit]
+        t = r.track[net]
+        yt = (t[0] + t[1]) / 2
+        via(c, xg, yv, "m1", "m3")
+        via(c, xg, yt, "m2", "m3")
+        strap(c, "m3", xg, yv, xg, yt, M3_W)
+        # the track reaches the strap
+        c.box("m2", min(xg - 0.2, r.x1), t[0], max(xg + 0.2, r.x2), t[1])
+    # the two substrate rails joined at the right end
+    xj = xr_end + 0.6
+    c.box("m1", xj - 0.4, rail_lo[1], xj, rail_mid[3])
+    c.box("m1", rail_lo[2], rail_lo[1], xj, rail_lo[3])
+    c.box("m1", rail_mid[2], rail_mid[1], xj, rail_mid[3])
+
+    # ---- gate resistors: XGi as RZ_G_SEGS[i] straight res_xhigh_po
+    # segments in series above bit i's island (LVS merges them); gg_i at the
+    # bottom of the first segment, beside the island's gate bus
+    y_g = isl[0].y0 + RZ_SW_W + 1.3
+    ends = {}
+    for bit in range(4):
+        x0 = isl[bit].x1
+        n = RZ_G_SEGS[bit]
+        segx = [x0 + j * RZ_GP for j in range(n)]
+        for j, x in enumerate(segx):
+            c.device("sky130_fd_pr__res_xhigh_po_0p35", f"XG{bit}_{j}", x, y_g,
+                     l=RZ_G_SEG_L, guard=0)
+        gt = [{e: res_term(x, y_g, RZ_GW, RZ_G_SEG_L, e) for e in ("bot", "top")}
+              for x in segx]
+        for j in range(n - 1):
+            e = "top" if j % 2 == 0 else "bot"
+            a, b = gt[j][e], gt[j + 1][e]
+            c.box("m1", a[0], a[1], b[2], a[1] + 0.5 if e == "bot" else a[3])
+            if e == "top":
+                c.box("m1", a[0], a[3] - 0.5, b[2], a[3])
+            else:
+                c.box("m1", a[0], a[1], b[2], a[1] + 0.5)
+        # gg_i: the gate bus to the first segment's bottom terminal
+        bus = isl[bit].bus[f"gg{bit}"]
+        t0 = gt[0]["bot"]
+        c.box("m1", t0[0], bus[1], bus[2], bus[3])
+        c.box("m1", t0[0], bus[1], t0[2] + 0.05, t0[1] + 0.5)
+        c.label(f"gg{bit}", "m1", *bus)
+        ends[bit] = gt[n - 1]["top" if n % 2 == 1 else "bot"]
+    y_gtop = y_g + RZ_G_SEG_L + HEADS
+
+    # ---- complement inverters gi = not ci, between bit 2's and bit 3's gate
+    # resistors, in the order 2 1 0 3 so that no two output wires cross
+    order = [2, 1, 0, 3]
+    x_inv = isl[2].x1 + RZ_G_SEGS[2] * RZ_GP + 3.0
+    inv_p = 3.0
+    y_ptap = y_g + 3.0
+    y_n = y_ptap + 1.2
+    y_p = y_n + RZ_INV_WN + 1.4
+    out_x = {}
+    for k, bit in enumerate(order):
+        xi = x_inv + k * inv_p
+        g_in = f"c{bit}"
+        rn = mos_row(c, xi, y_n, "nfet", RZ_INV_L, RZ_INV_WN, ["vss", f"g{bit}"],
+                     [g_in], {g_in: "top"}, [], track_at="below")
+        rp = mos_row(c, xi, y_p, "pfet", RZ_INV_L, RZ_INV_WP, ["vdd", f"g{bit}"],
+                     [g_in], {g_in: "bottom"}, [], track_at="above")
+        # input: the two gate pads joined on metal1
+        bn, bp = rn.bus[g_in], rp.bus[g_in]
+        c.box("m1", bn[0], bn[1], bn[2], bp[3])
+        c.label(g_in, "m1", bn[0], bn[3], bn[2], bp[1], port=True)
+        # output: drains joined on metal2
+        xd = rn.col[1]
+        via(c, xd, rn.yt - 0.13, "m1", "m2")
+        via(c, xd, rp.y0 + 0.13, "m1", "m2")
+        c.box("m2", xd - 0.15, rn.yt - 0.28, xd + 0.15, rp.y0 + 0.28)
+        out_x[bit] = xd
+        # sources to the rails
+        c.box("m1", rn.col[0] - 0.13, y_ptap + 0.1, rn.col[0] + 0.13, rn.y0 + 0.1)
+        c.box("m1", rp.col[0] - 0.13, rp.yt - 0.1, rp.col[0] + 0.13, y_p + RZ_INV_WP + 1.3)
+    xe = x_inv + len(order) * inv_p
+    rail_n = tap(c, "p", x_inv - 0.8, y_ptap, xe + 1.0)
+    rail_v = tap(c, "n", x_inv - 0.8, y_p + RZ_INV_WP + 1.0, xe)
+    c.box("nwell", x_inv - 1.2, y_p - 0.9, xe + 0.4, rail_v[3] + 0.5)
+    c.label("vss", "m1", *rail_n, port=True)
+    c.label("vdd", "m1", *rail_v, port=True)
+    # the inverters' substrate rail down to the switch-row tap
+    xv = xe + 0.5
+    # (on metal4: metal3 carries the inverters' outputs across)
+    via(c, xv, cen(rail_n)[1], "m1", "m4")
+    via(c, xv, cen(rail_mid)[1], "m1", "m4")
+    strap(c, "m4", xv, cen(rail_n)[1], xv, cen(rail_mid)[1], M3_W)
+    # outputs to the far ends of the gate resistors, on metal3 at one level
+    # a bit (bit 0 along the top)
+    lvl = {1: y_g + 0.5, 2: y_g + 1.6, 3: y_g + 1.0, 0: y_gtop - 1.0}
+    for bit in range(4):
+        e = ends[bit]
+        ex = cen(e)[0]
+        ey = lvl[bit]
+        via(c, ex, ey, "m1", "m3")
+        xd = out_x[bit]
+        ym = (y_n + RZ_INV_WN + y_p) / 2
+        strap(c, "m3", ex, ey, xd, ey, M3_W)
+        strap(c, "m3", xd, ey, xd, ym, M3_W)
+        via(c, xd, ym, "m2", "m3")
+        c.label(f"g{bit}", "m3", xd - 0.2, ym - 0.2, xd + 0.2, ym + 0.2)
+
+    # ---- ports a and b on the resistor row's ends
+    c.label("a", "m1", *term["R0"]["top"], port=True)
+    c.label("b", "m1", *term["U37"]["top"], port=True)
+    for net in ("s4", "s3", "s2", "s1"):
+        nm, e = node_at[net]
+        c.label(net, "m1", *term[nm][e])
+    return c, locals()
+
+
+# ---------------------------------------------------------------- gs_ota
+def tap_v(c, kind, x1, y1, y2, w=0.6):
+    """A vertical tap strip; returns its metal1 rectangle."""
+    sd, sc = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    c.box(sd, x1, y1, x1 + w, y2)
+    xm = x1 + w / 2
+    c.box(sc, xm - 0.085, y1 + 0.12, xm + 0.085, y2 - 0.12)
+    c.box("li", xm - 0.085, y1 + 0.04, xm + 0.085, y2 - 0.04)
+    c.box("mcon", xm - 0.085, y1 + 0.12, xm + 0.085, y2 - 0.12)
+    rect = (xm - 0.2, y1, xm + 0.2, y2)
+    c.box("m1", *rect)
+    return rect
+
+
+def tmid(r, net):
+    t = r.track[net]
+    return (t[0] + t[1]) / 2
+
+
+def link(c, x, y1, lo1, y2, lo2, layer="m3"):
+    """A vertical strap on layer at x from (x, y1) on layer lo1 to (x, y2)
+    on layer lo2, with its via stacks."""
+    via(c, x, y1, lo1, layer)
+    via(c, x, y2, lo2, layer)
+    strap(c, layer, x, y1, x, y2, M3_W)
+
+
+def abba(a_drain, b_drain, src, a_gate, b_gate):
+    """Strips and gates of a matched pair in one row, A B B A: two fingers a
+    device, sources shared, B's drain in the middle, A's at the ends; the
+    centroids of A and B coincide."""
+    return [a_drain, src, b_drain, src, a_drain], [a_gate, b_gate, b_gate, a_gate]
+
+
+def dummy_island(c, x, y0, kind, L, W, net, tracks, side, to_rail=None):
+    """A one-finger dummy beside a row, in its own diffusion at the row's
+    finger pitch: gate, source and drain on net (LVS drops it)."""
+    return mos_row(c, x, y0, kind, L, W, [net, net], [net], {}, tracks,
+                   dummies=(0,), dummy_side=side, to_rail=to_rail)
+
+
+def build_ota():
+    c = Cell("gs_ota")
+    L = OTA_L
+    pitch = SD + L
+    xa = 1.5                               # column A: first stage
+    y_vss = 0.0
+    y_n = 1.5                              # NMOS rows
+    # ---- the substrate rail along the bottom
+    # (its extent is set once the columns are placed; drawn at the end)
+    # ---- mirror XM3 (diode, nm) / XM4 (n1): A B B A, dummy islands on vss
+    # at both ends
+    regs, gates = abba("nm", "n1", "vss", "nm", "nm")
+    dgap = SD + 0.3                        # island to row: diffusion spacing
+    isl_w = 2 * SD + L
+    xm = xa + isl_w + dgap
+    mir = mos_row(c, xm, y_n, "nfet", L, OTA_MIR_WF, regs, gates, {"nm": "top"},
+                  ["nm", "vss", "n1"], to_rail=("vss", y_vss + 0.3))
+    for xd in (xa, mir.x2 + dgap):
+        dummy_island(c, xd, y_n, "nfet", L, OTA_MIR_WF, "vss", [], "bottom",
+                     to_rail=("vss", y_vss + 0.3))
+    # ---- input pair XM1 (inn -> nm) / XM2 (inp -> n1), common centroid,
+    # in its own n-well on tail
+    y_p = y_n + OTA_MIR_WF + 3.0
+    regs, gates = abba("nm", "n1", "tail", "inn", "inp")
+    pair = mos_row(c, xm, y_p, "pfetlvt", L, OTA_PAIR_WF, regs, gates,
+                   {"inn": "top", "inp": "bottom"}, ["nm", "tail", "n1"])
+    for xd in (xa, pair.x2 + dgap):
+        dummy_island(c, xd, y_p, "pfetlvt", L, OTA_PAIR_WF, "tail",
+                     [None, "tail", None], "bottom")
+    # n-well of the pair with its tap on tail at the left
+    xw1, xw2 = xa - 1.6, pair.x2 + dgap + isl_w + 1.6
+    yw1, yw2 = y_p - 0.9, y_p + OTA_PAIR_WF + 0.9
+    c.box("nwell", xw1, yw1, xw2, yw2)
+    tw = tap_v(c, "n", xa - 1.2, y_p, y_p + OTA_PAIR_WF)
+    yt_ = tmid(pair, "tail")
+    c.box("m2", tw[0], yt_ - TRK_W / 2, pair.x1, yt_ + TRK_W / 2)
+    c.box("nwell", xw1, yw1, xw2, yw2)
+    via(c, cen(tw)[0], yt_, "m1", "m2")
+    # and a second tap at the right end (every p-diffusion within 15 um of one)
+    tw2 = tap_v(c, "n", xw2 - 1.2, y_p, y_p + OTA_PAIR_WF)
+    c.box("m2", pair.x2, yt_ - TRK_W / 2, tw2[2], yt_ + TRK_W / 2)
+    via(c, cen(tw2)[0], yt_, "m1", "m2")
+    # ---- tail XM5 (vbp, tail) above the pair, and the second-stage load
+    # XM7 in column B, their bottoms aligned so that one metal1 line joins
+    # their vbp buses
+    y_t = yw2 + 1.27 + 0.9
+    n5 = OTA_TAIL_NF
+    regs = ["vdd", "vdd"] + ["tail" if k % 2 == 0 else "vdd" for k in range(n5)] + ["vdd"]
+    gates = ["vdd"] + ["vbp"] * n5 + ["vdd"]
+    m5 = mos_row(c, xa, y_t, "pfet", L, OTA_TAIL_WF, regs, gates, {"vbp": "bottom"},
+                 ["tail", "vdd"], dummies=(0, n5 + 1), dummy_side="top",
+                 to_rail=("vdd", y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 1.2))
+    xb = xw2 + 1.27 + 2.0                  # column B: second stage
+    n7 = OTA_M7_NF
+    regs = ["vdd", "vdd"] + ["out" if k % 2 == 0 else "vdd" for k in range(n7)] + ["vdd"]
+    gates = ["vdd"] + ["vbp"] * n7 + ["vdd"]
+    y_top = y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 0.9
+    m7 = mos_row(c, xb, y_t, "pfet", L, OTA_M7_WF, regs, gates, {"vbp": "bottom"},
+                 ["out", "vdd", "out", "vdd", "out", "vdd"], dummies=(0, n7 + 1),
+                 dummy_side="top", to_rail=("vdd", y_top + 0.3))
+    # ---- second stage XM6 (n1 -> out) under XM7
+    n6 = OTA_M6_NF
+    regs = ["vss", "vss"] + ["out" if k % 2 == 0 else "vss" for k in range(n6)] + ["vss"]
+    gates = ["vss"] + ["n1"] * n6 + ["vss"]
+    m6 = mos_row(c, xb, y_n, "nfet", L, OTA_M6_WF, regs, gates, {"n1": "top"},
+                 ["out", "vss", "out", "vss", "out"], dummies=(0, n6 + 1), dummy_side="bottom",
+                 to_rail=("vss", y_vss + 0.3))
+    # ---- power-down switch XMPD (pd, n1 to vss) right of the mirror, on
+    # the mirror's n1 track
+    ypd = tmid(mir, "n1") - OTA_PD_W / 2
+    xpd = mir.x2 + dgap + isl_w + 1.6
+    mpd = mos_row(c, xpd, ypd, "nfet", OTA_PD_L, OTA_PD_W, ["vss", "n1"], ["pd"],
+                  {"pd": "top"}, [], track_at="below", to_rail=("vss", y_vss + 0.3))
+    t = mir.track["n1"]
+    c.box("m2", mir.x2, t[0], mpd.col[1] + 0.15, t[1])   # (over the dummy)
+    via(c, mpd.col[1], tmid(mir, "n1"), "m1", "m2")
+    c.label("pd", "m1", *mpd.bus["pd"], port=True)
+
+    # ---- rails and wells
+    x_end = m7.x2 + 0.3
+    rail_vss = tap(c, "p", xa - 1.6, y_vss, max(m6.x2, x_end) + 0.3)
+    rail_vdd = tap(c, "n", xa - 0.6, y_top, x_end + 0.3)
+    c.box("nwell", xa - 1.0, y_t - 0.9, x_end + 0.7, y_top + 0.9)
+    c.label("vss", "m1", *rail_vss, port=True)
+    c.label("vdd", "m1", *rail_vdd, port=True)
+
+    # ---- first-stage wiring on metal3 straps
+    # nm: mirror track - mirror gate bus (the diode) - pair track
+    xs_nm = mir.col[1]
+    link(c, xs_nm, tmid(mir, "nm"), "m2", tmid(pair, "nm"), "m2")
+    via(c, xs_nm, cen(mir.bus["nm"])[1], "m1", "m3")
+    # n1: mirror track - pair track
+    xs_n1 = mir.col[3]
+    link(c, xs_n1, tmid(mir, "n1"), "m2", tmid(pair, "n1"), "m2")
+    # tail: pair track - XM5 track (two straps)
+    for k in (2, 4):
+        link(c, m5.col[k], tmid(pair, "tail"), "m2", tmid(m5, "tail"), "m2")
+    # vbp: XM5's bus to XM7's bus on metal1
+    b5, b7 = m5.bus["vbp"], m7.bus["vbp"]
+    c.box("m1", b5[0], b5[1], b7[2], b5[3])
+    c.label("vbp", "m1", b5[2], b5[1], b7[0], b5[3], port=True)
+    # n1 to XM6's gate bus: from the mirror's n1 track past XMPD, on metal3
+    b6 = m6.bus["n1"]
+    yb6 = cen(b6)[1]
+    xn = mir.x2 + dgap + isl_w + 0.7
+    via(c, xn, tmid(mir, "n1"), "m2", "m3")
+    strap(c, "m3", xn, tmid(mir, "n1"), xn, yb6, M3_W)
+    c.box("m1", m6.x1 - 1.0, b6[1], b6[2], b6[3])
+    via(c, m6.x1 - 0.7, yb6, "m1", "m3")
+    strap(c, "m3", xn, yb6, m6.x1 - 0.7, yb6, M3_W)
+    c.label("n1", "m2", mir.x2 - 2.0, t[0], mir.x2, t[1], port=True)
+    c.label("nm", "m2", *(mir.x1, mir.track["nm"][0], mir.x1 + 1.0, mir.track["nm"][1]))
+    c.label("tail", "m2", *(pair.x1, pair.track["tail"][0], pair.x1 + 1.0, pair.track["tail"][1]))
+    c.label("inn", "m1", *pair.bus["inn"], port=True)
+    c.label("inp", "m1", *pair.bus["inp"], port=True)
+
+    # ---- out: XM6's tracks to XM7's tracks, straps across column B
+    xs_out = [m6.col[k] for k in range(2, n6 + 2, 4)]
+    for x in xs_out:
+        # from XM6's lower out track to XM7's upper one, touching the others
+        outs6 = [(t1 + t2) / 2 for n, t1, t2 in m6.tracks if n == "out"]
+        outs7 = [(t1 + t2) / 2 for n, t1, t2 in m7.tracks if n == "out"]
+        link(c, x, min(outs6), "m2", max(outs7), "m2")
+        for y in outs6 + outs7:
+            via(c, x, y, "m2", "m3")
+    c.label("out", "m2", m6.x2 - 1.0, m6.track["out"][0], m6.x2, m6.track["out"][1], port=True)
+
+    # ---- Cc: cap_mim_m3_1 beside the second stage, bottom plate (metal3)
+    # on out, top plate (metal4) on cz
+    xc = max(m6.x2, m7.x2) + 2.0
+    yc = y_n
+    c.device("sky130_fd_pr__cap_mim_m3_1", "XCC", xc, yc, w=OTA_CC_W, l=OTA_CC_W)
+    # bottom plate: metal3 from x to x + w + 1.86, y to y + w + 0.4
+    yo = tmid(m6, "out")
+    xl = xs_out[-1]
+    strap(c, "m3", xl, yo, xc + 0.2, yo, M3_W)
+    c.label("cz", "m4", xc + 0.5, yc + 0.5, xc + OTA_CC_W - 0.5, yc + OTA_CC_W - 0.5, port=True)
+    # vbn: a port of the interface that the OTA does not use (the stage
+    # mirrors from vbp): a labelled metal1 pad
+    c.box("m1", xa - 1.0, y_top - 1.4, xa - 0.4, y_top - 0.8)
+    c.label("vbn", "m1", xa - 1.0, y_top - 1.4, xa - 0.4, y_top - 0.8, port=True)
+    return c, locals()
+
+
+# ---------------------------------------------------------------- main
+BUILDERS = {"gs_rztrim": build_rztrim, "gs_ota": build_ota}
+
+
+def main(argv):
+    drc = "--drc" in argv
+    names = [a for a in argv if not a.startswith("-")] or list(BUILDERS)
+    for name in names:
+        cell, _ = BUILDERS[name]()
+        gds = run_magic(cell, drc=drc)
+        print(f"layout: {os.path.relpath(gds, ROOT)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
