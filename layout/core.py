@@ -258,7 +258,7 @@ def run_magic(cell, drc=False):
     gds = os.path.join(ROOT, "build/gds", cell.name + ".gds")
     # drawn in CELL_h and written flattened as CELL: written as a hierarchy,
     # the generators' resistors lose their RPM layer in the GDS and read
-    # back as res_generic_po (docs/design-notes.md)
+    # back as res_generic_po (doc/design-notes.md)
     lines = ["drc off", f"cellname create {cell.name}_h", f"load {cell.name}_h",
              "snap internal"] + cell.cmds
     lines += ["select top cell", "puts \"BBOX [box values]\""]

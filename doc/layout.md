@@ -65,7 +65,7 @@ tt, ss_cold and ff_hot on the extracted netlist). The stage
 - Ports on metal: inp, inn (the pair's gate buses), out, n1, cz, vbp, vbn
   (a lone labelled pad: the OTA does not use it), pd, vdd, vss.
 - Finger widths: the kit's models give a narrow finger less gain than one
-  wide device (docs/design-notes.md, 26), so the fingers are wide; the
+  wide device (doc/design-notes.md, 26), so the fingers are wide; the
   mirror's 4 um and XM7's 12 um fingers still cost ~0.55 dB at ff_hot.
 
 ## Figures of the drawn cells
