@@ -14,6 +14,10 @@ gs_stage wake-up: pd release, bias start, calibration through d_cosim, then samp
 *   t_settle_ns   phi2 rise (50%) to the last exit from that band, period 23
 *   gain_err_pct  |(out23 - out25) / (vin23 - vin25) / 2 - 1|, 150 ns phases
 *   code          the trim code gs_cal chose (read at 9.5 us, after ready)
+*   offset_mv     output offset: the mean of out - (vref + 2 (vin - vref)) at
+*                 the two gain levels (periods 23 and 25, out at the end of
+*                 its 150 ns phase, vref there, vin as sampled), in mV, signed
+*   offset_abs_mv its magnitude
 * A wake whose ready is still low at 9.5 us prints no figures (each row then
 * fails for want of its figure).
 
@@ -39,7 +43,7 @@ Adac [dcal dhold dtrack dcmpen dc3 dc2 dc1 dc0 drdy] [lcal lhold ltrack lcmpen l
 
 .control
 set num_threads=1
-save v(out) v(vin) v(vdd) v(phi2) v(lrdy) v(lc3) v(lc2) v(lc1) v(lc0) i(Vdd) v(xst.x) v(xst.xc.n1) v(xst.xc.h) v(xst.xc.t) v(xst.xc.vbn) v(lcal)
+save v(out) v(vin) v(vref) v(vdd) v(phi2) v(lrdy) v(lc3) v(lc2) v(lc1) v(lc0) i(Vdd) v(xst.x) v(xst.xc.n1) v(xst.xc.h) v(xst.xc.t) v(xst.xc.vbn) v(lcal)
 tran 0.1n 12.7u 0 0.2n
 * ---- values at the ends of phases (where phi2 starts to fall)
 meas tran o23 find v(out) at=9.575u
@@ -50,6 +54,13 @@ meas tran vi25 find v(vin) at=12.0u
 let err_pct = 100 * abs(o23 - ofin) / 0.5
 let gain = (o23 - o25) / (vi23 - vi25)
 let gain_err_pct = 100 * abs(gain / 2 - 1)
+* ---- output offset: each level's error against vref + 2 (vin - vref)
+meas tran vr23 find v(vref) at=9.575u
+meas tran vr25 find v(vref) at=12.225u
+let e23 = o23 - (vr23 + 2 * (vi23 - vr23))
+let e25 = o25 - (vr25 + 2 * (vi25 - vr25))
+let offset_mv = 1000 * (e23 + e25) / 2
+let offset_abs_mv = abs(offset_mv)
 * ---- settling: last exit from +-0.5 mV about the final value, period 23
 let bhi = ofin + 0.5e-3
 let blo = ofin - 0.5e-3
@@ -89,6 +100,8 @@ if rdy gt vdd_v / 2
   echo "code = $&code"
   echo "ready_v = $&rdy"
   echo "out_final_v = $&ofin"
+  echo "offset_mv = $&offset_mv"
+  echo "offset_abs_mv = $&offset_abs_mv"
 else
   echo "wake: ready is $&rdy V at 9.5 us: calibration did not finish; no figures"
 end

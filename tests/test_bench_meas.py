@@ -70,6 +70,8 @@ def last_exit_ns(f, t1, fin=1.1, dt=2e-12):
 
 # ---- wake --------------------------------------------------------------
 
+WAKE = dict(ea=-0.5, tau="5e-9", per=0, rdyv=1.8, oo=0)
+
 def test_wake_settles_from_below(tmp_path):
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp")
     assert fig["t_settle_ns"] == pytest.approx(5 * math.log(1000), abs=0.3)
@@ -83,7 +85,7 @@ def test_wake_settles_from_below(tmp_path):
 def test_wake_settles_from_above(tmp_path):
     # the upper edge is the last exit; the lower is crossed only at the jump
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp",
-                 dict(ea=0.02, tau="10e-9", per=0, rdyv=1.8))
+                 dict(WAKE, ea=0.02, tau="10e-9"))
     assert fig["t_settle_ns"] == pytest.approx(10 * math.log(40), abs=0.3)
 
 
@@ -92,17 +94,39 @@ def test_wake_ringing_takes_the_later_edge(tmp_path, per, edge):
     want, got_edge = last_exit_ns(out_wave(-0.5, 8e-9, per), 9.575e-6)
     assert got_edge == edge
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp",
-                 dict(ea=-0.5, tau="8e-9", per=per, rdyv=1.8))
+                 dict(WAKE, tau="8e-9", per=per))
     assert fig["t_settle_ns"] == pytest.approx(want, abs=0.3)
 
 
 def test_wake_not_settled(tmp_path):
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp",
-                 dict(ea=-0.5, tau="30e-9", per=0, rdyv=1.8))
+                 dict(WAKE, tau="30e-9"))
     err = 100 * 0.5 * math.exp(-149.5 / 30) / 0.5
     assert fig["err_pct"] == pytest.approx(err, rel=0.01)
     assert fig["t_settle_ns"] == 150
     assert fig["t_wake_us"] == pytest.approx(9.575 - 1.0105, abs=1e-4)
+
+
+def test_wake_offset_known(tmp_path):
+    # 0 at period 23, -3 mV at period 25: the mean, -1.5 mV (not the sum)
+    fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp")
+    assert fig["offset_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert fig["offset_abs_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("oo,want", [(0.01, 8.5), (-0.01, -11.5)])
+def test_wake_offset_both_signs(tmp_path, oo, want):
+    fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp", dict(WAKE, oo=oo))
+    assert fig["offset_mv"] == pytest.approx(want, abs=0.01)
+    assert fig["offset_abs_mv"] == pytest.approx(abs(want), abs=0.01)
+    # an offset on both levels moves neither the gain nor the settling
+    assert fig["gain_err_pct"] == pytest.approx(1.0, abs=0.01)
+    assert fig["err_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_wake_offset_without_vref_prints_nothing(tmp_path):
+    fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp", drop=("Vref",))
+    assert "offset_mv" not in fig and "offset_abs_mv" not in fig
 
 
 def test_wake_without_out_prints_no_figures(tmp_path):
@@ -113,10 +137,10 @@ def test_wake_without_out_prints_no_figures(tmp_path):
 
 def test_wake_without_ready_prints_no_figures(tmp_path):
     fig, stdout = run(tmp_path, "wake_synth.cir", "wake.sp",
-                      dict(ea=-0.5, tau="5e-9", per=0, rdyv=0))
+                      dict(WAKE, rdyv=0))
     assert "did not finish" in stdout
     for name in ("err_pct", "t_settle_ns", "gain_err_pct", "t_wake_us",
-                 "i_active_ua", "code"):
+                 "i_active_ua", "code", "offset_mv", "offset_abs_mv"):
         assert name not in fig
 
 
@@ -203,41 +227,44 @@ def test_rztrim_without_bank_prints_no_figures(tmp_path):
 
 # ---- bias start-up ------------------------------------------------------
 
-BIAS = dict(tpa="0.2u", tna="0.1u", tpb="0.3u", tnb="0.5u", fa="60u", fb="60u")
+BIAS = dict(ta="0.2u", tb="0.5u", fa="258u", fb="258u")
 
 
 def test_bias_start_times_known(tmp_path):
-    # (a): PMOS later (0.2 ln 100 = 0.921 us); (b): NMOS later (0.5 ln 10 =
-    # 1.151 us); the row's figure is the later of the two events
+    # (a): 0.2 ln 100 = 0.921 us; (b): 0.5 ln 10 = 1.151 us, the later, so
+    # the row's figure
     fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", BIAS)
     assert fig["t_start_pd_us"] == pytest.approx(0.2 * math.log(100), abs=0.01)
     assert fig["t_start_ramp_us"] == pytest.approx(0.5 * math.log(10), abs=0.01)
     assert fig["t_start_us"] == pytest.approx(0.5 * math.log(10), abs=0.01)
     assert fig["t_ramp_half_us"] == pytest.approx(10 * 0.5 / 0.9, abs=0.01)
-    assert fig["iref_ua"] == pytest.approx(10, rel=1e-3)
+    assert fig["i_ota_ua"] == pytest.approx(258, rel=1e-3)
     assert fig["i_bias_ua"] == pytest.approx(20, rel=1e-3)
+    assert fig["iref_ua"] == pytest.approx(10, rel=1e-3)
     assert fig["i_bias_pd_na"] == pytest.approx(5, rel=1e-3)
 
 
 def test_bias_start_times_other_order(tmp_path):
-    # (a): NMOS later (0.6 ln 100 = 2.763 us), and now (a) is the later event
-    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp",
-                 dict(BIAS, tpa="0.1u", tna="0.6u", tpb="0.3u", tnb="0.2u"))
+    # (a): 0.6 ln 100 = 2.763 us, now the later event; (b): 0.2 ln 10
+    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", dict(BIAS, ta="0.6u", tb="0.2u"))
     assert fig["t_start_pd_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
-    assert fig["t_start_ramp_us"] == pytest.approx(0.3 * math.log(10), abs=0.01)
+    assert fig["t_start_ramp_us"] == pytest.approx(0.2 * math.log(10), abs=0.01)
     assert fig["t_start_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
 
 
 def test_bias_no_start_reads_the_whole_run(tmp_path):
-    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", dict(BIAS, fa="10u"))
+    # a final OTA current under 50 uA is no start: the whole run after the event
+    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", dict(BIAS, fa="20u"))
     assert fig["t_start_pd_us"] == pytest.approx(18, abs=1e-6)
     assert fig["t_start_us"] == pytest.approx(18, abs=1e-6)
-    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", dict(BIAS, fb="10u"))
+    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", dict(BIAS, fb="20u"))
     assert fig["t_start_ramp_us"] == pytest.approx(10, abs=1e-6)
+    assert fig["t_ramp_half_us"] == pytest.approx(20, abs=1e-6)
+    assert fig["t_start_us"] == pytest.approx(10, abs=1e-6)
 
 
-def test_bias_without_mirror_current_prints_no_figures(tmp_path):
-    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", BIAS, drop=("Vspa", "Bpa"))
+def test_bias_without_ota_current_prints_no_figures(tmp_path):
+    fig, _ = run(tmp_path, "bias_synth.cir", "bias.sp", BIAS, drop=("Vdoa", "Boa"))
     assert "t_start_us" not in fig
 
 

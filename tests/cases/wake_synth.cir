@@ -7,12 +7,16 @@
 *   vin: 0.85 V, then 0.70 V from 11.85 us: gain (1.1 - 0.797)/0.15 = 2.02
 *   vdd: 300 uA over periods 25-26 (11.85-12.65 us), 900 uA elsewhere
 *   code bits lc3..lc0 = 1 0 1 0 (code 10; 5 if read in the wrong order)
-.param ea=-0.5 tau=5e-9 per=0 rdyv=1.8
+*   vref: 0.6 V; out's offset: 0 at period 23 (1.1 = 0.6 + 2 x 0.25) and
+*        -3 mV at period 25 (0.797 against 0.6 + 2 x 0.1), so -1.5 mV, plus
+*        oo on both levels
+.param ea=-0.5 tau=5e-9 per=0 rdyv=1.8 oo=0
 .param w = {per > 0 ? 6.283185307/per : 0}
 Vdd vdd 0 1.8
 Bld vdd 0 I = (time > 11.85e-6 && time < 12.65e-6) ? 300e-6 : 900e-6
-Bout out 0 V = time < 9.4255e-6 ? 0.6 : (time < 11.85e-6 ?
+Bout out 0 V = time < 9.4255e-6 ? 0.6 : oo + (time < 11.85e-6 ?
 + 1.1 + ea*exp(-(time-9.4255e-6)/tau)*cos(w*(time-9.4255e-6)) : 0.797)
+Vref vref 0 0.6
 Bvin vin 0 V = time < 11.85e-6 ? 0.85 : 0.70
 Vp2 phi2 0 0
 Vr lrdy 0 {rdyv}
