@@ -2,10 +2,23 @@
 #   make sim    the wake-up run at tt (pd release, bias start, calibration
 #               through d_cosim, then the 0.5 V step), printing its figures
 #   make test   what CI runs: build, pytest, the whole sign-off, the pending list
+# Records outside CI (each writes its page in doc/, its logs in build/):
+#   make mst        the OTA's MST Rz against the trim span, every corner and
+#                   crossing (doc/mst.md)
+#   make crossings  each block's bench, the wake and the loop at the
+#                   crossings (doc/crossings.md)
+#   make mismatch   SAMPLES (30) fixed-seed samples of wake and loop at
+#                   MCORNERS (tt ss_cold) (doc/mismatch.md)
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
+# the crossings of the specification's ranges (crossings/crossings.toml)
+XCORNERS := x_ss_hot,x_ff_lowv,x_ss_rclo,x_ff_rchi
+SAMPLES ?= 30
+MCORNERS ?= tt ss_cold
+# what made a record: the commit (dirty if the tree differs) and the date
+RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean
+.PHONY: all rtl sim test pytest signoff gmid clean mst crossings mismatch
 
 all: rtl
 
@@ -35,6 +48,40 @@ signoff: rtl
 	cat signoff/pending; exit $$rc
 
 test: rtl pytest signoff
+
+# The mstop bench at the three sign-off corners and the four crossings, with
+# the schematic (it probes devices); the wake's code from any wake log in
+# build/crossings or build/wake. Two simulations at once.
+mst: rtl
+	mkdir -p build/mst
+	signoff sim signoff/stage.toml mstop --corner tt,ss_cold,ff_hot --schematic \
+	  -j 2 --out build/mst/signoff > build/mst/mst.log 2>&1; \
+	signoff sim crossings/crossings.toml mstop --corner $(XCORNERS) --schematic \
+	  -j 2 --out build/mst/crossings >> build/mst/mst.log 2>&1; \
+	$(PYTHON) tools/simlog.py mst build/mst/mst.log \
+	  --wake $(wildcard build/crossings/crossings.log build/wake/*.log) \
+	  --out doc/mst.md --run "make mst, $(RUNID); schematic"
+
+# Each block's shortest bench, the wake and the loop at the four crossings,
+# once; three simulations at once.
+crossings: rtl
+	mkdir -p build/crossings
+	signoff sim crossings/crossings.toml ota bias tgate comp rztrim strobe pd wake loop \
+	  --corner $(XCORNERS) --samples 0 -j 3 --out build/crossings/signoff \
+	  > build/crossings/crossings.log 2>&1; \
+	$(PYTHON) tools/simlog.py crossings build/crossings/crossings.log \
+	  --out doc/crossings.md --run "make crossings, $(RUNID); schematic"
+
+# SAMPLES fixed-seed mismatch samples of wake and loop at tt and ss_cold;
+# three simulations at once.
+mismatch: rtl
+	mkdir -p build/mismatch
+	for c in $(MCORNERS); do \
+	  signoff sim signoff/stage.toml wake loop --corner $$c --samples $(SAMPLES) \
+	    -j 3 --out build/mismatch/$$c > build/mismatch/$$c.log 2>&1; \
+	done; \
+	$(PYTHON) tools/simlog.py mismatch $(foreach c,$(MCORNERS),build/mismatch/$(c).log) \
+	  --out doc/mismatch.md --run "make mismatch SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); schematic"
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:

@@ -42,6 +42,7 @@
 *              between the two caps by ~16 mV: 7 codes; design notes)
 *   ref  4/8   bottom plates to vref or vss: <= 372 ohm
 *   rst 12/16  phi1e, x to out: 115 ohm (limit 200 ohm, design review R2)
+*   rd  5 (NMOS alone, D and S on x)  the reset's dummy: takes back its charge
 .subckt gs_core vin vref out phi1 phi1e phi2 phi2e pd cal hold track cmpen c3 c2 c1 c0 dec x xo vdd vss
 
 * ---- logic buffers: first inverter gives the complement, second the true level
@@ -105,6 +106,18 @@ XCf1 x out sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCf2 x out sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCf3 x out sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 Xrst x out phi1e vdd vdd vss gs_tgate wn=12 wp=16
+* dummy on x for the reset switch's charge: when phi1e opens, Xrst's NMOS
+* (still on after its PMOS is off) leaves its channel charge mostly on x,
+* which put +16.3 mV on out at tt (wake bench offset_mv; -0.04 mV with an
+* ideal switch in a scratch run). XMrd (D and S on x, nfet_01v8_lvt like
+* Xrst's NMOS) turns on three inverter delays after phi1e falls, after
+* Xrst's NMOS (two delays), and takes that charge back: W = 5, not 6 (half
+* of 12), because x takes more than half of it (W 4 / 5 / 6: +3.8 / +0.8 /
+* -2.6 mV at tt, wake bench).
+Xrd1 phi1e rd1 vdd vss gs_inv wn=0.84
+Xrd2 rd1 rd2 vdd vss gs_inv wn=0.84
+Xrd3 rd2 rd3 vdd vss gs_inv wn=0.84
+XMrd x rd3 x vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- hold and track caps (matched pair side by side, identical switches, R3).
 * Each has a dummy that stands in on out whenever it is off line, so the

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""simlog.py: the records of `signoff sim` runs made outside CI, as tables in
+doc/: the OTA's MST operating point per corner (make mst -> doc/mst.md), each
+block's bench at the crossings (make crossings -> doc/crossings.md) and the
+mismatch samples of the wake and loop benches (make mismatch ->
+doc/mismatch.md).
+
+`signoff sim` prints one line for each run of a bench:
+    BENCH WHERE: name=value, name=value, ...
+where WHERE is a corner, or a corner and "sample N"; a run that failed prints
+    BENCH WHERE: the reason
+instead. Lines of other forms ("row ...", "Not a sign-off ...") are skipped.
+
+Usage
+  python3 tools/simlog.py mst LOG... --out doc/mst.md [--run TEXT] [--wake LOG...]
+  python3 tools/simlog.py crossings LOG... --out doc/crossings.md [--run TEXT]
+  python3 tools/simlog.py mismatch LOG... --out doc/mismatch.md [--run TEXT]
+Exit status 0 when the table was written and every run in the logs gave its
+figures; 1 when the table was written but a run failed (recorded as failed in
+the table, never dropped); 2 with "simlog.py: error: ..." and no table when a
+log holds no run of the benches the table needs, or a figure it needs is
+garbled.
+"""
+import argparse
+import math
+import re
+import sys
+
+RUN = re.compile(r"^(?P<bench>[a-z_][a-z0-9_]*) (?P<where>[a-z0-9_]+(?: sample \d+)?): (?P<rest>.*)$")
+PAIR = re.compile(r"^(?P<k>[A-Za-z_][\w.]*)=(?P<v>\S+)$")
+
+
+class LogError(Exception):
+    """A log that can't give the table."""
+
+
+def parse(text):
+    """Records of a `signoff sim` output: a list of dicts with bench,
+    corner, sample (None or an int), figures ({name: float}, empty for a
+    failed run) and error (None, or the reason a run failed)."""
+    out = []
+    for line in text.splitlines():
+        m = RUN.match(line.strip())
+        if not m or m.group("bench") == "row":
+            continue
+        where = m.group("where").split(" sample ")
+        corner = where[0]
+        sample = int(where[1]) if len(where) > 1 else None
+        rest = m.group("rest")
+        parts = [p.strip() for p in rest.split(",")]
+        pairs = [PAIR.match(p) for p in parts]
+        rec = {"bench": m.group("bench"), "corner": corner, "sample": sample,
+               "figures": {}, "error": None}
+        if parts and all(pairs):
+            for p in pairs:
+                try:
+                    v = float(p.group("v"))
+                except ValueError:
+                    raise LogError(f"{m.group('bench')} {m.group('where')}: "
+                                   f"{p.group('k')}: not a number: {p.group('v')!r}")
+                rec["figures"][p.group("k")] = v
+        else:
+            rec["error"] = rest.strip()
+        out.append(rec)
+    return out
+
+
+def read_logs(paths):
+    recs = []
+    for p in paths:
+        try:
+            with open(p, encoding="utf-8") as fh:
+                recs += parse(fh.read())
+        except OSError as exc:
+            raise LogError(f"cannot read {p}: {exc.strerror}")
+    return recs
+
+
+def fmt(v, digits=4):
+    if v is None:
+        return "-"
+    if v == int(v) and abs(v) < 1e6:
+        return str(int(v))
+    return f"{v:.{digits}g}"
+
+
+# ---- mst ------------------------------------------------------------------
+
+SPARE = 2           # codes that must stay spare at each end of the span
+
+
+def span_verdict(code):
+    """Inside the span with SPARE codes spare at each end, or how it misses."""
+    if code < 0 or code > 15:
+        return "outside the span"
+    if code < SPARE or code > 15 - SPARE:
+        return f"inside, fewer than {SPARE} codes spare"
+    return f"inside, {SPARE} codes spare"
+
+
+def mst_table(recs, wake_recs=()):
+    rows = [r for r in recs if r["bench"] == "mstop"]
+    if not rows:
+        raise LogError("no run of the mstop bench in the logs")
+    wake_code = {r["corner"]: r["figures"].get("code")
+                 for r in wake_recs if r["bench"] == "wake" and r["sample"] is None
+                 and not r["error"] and "code" in r["figures"]}
+    lines = [
+        "| Corner | Rz MST (ohm) | Cc MST (pF) | PM design (deg) | Span code 0 .. 15 (ohm) | MST code | Two codes spare each end | Wake's code | f | cl (pF) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        f = r["figures"]
+        if r["error"]:
+            lines.append(f"| {r['corner']} | failed: {r['error']} | | | | | | | | |")
+            continue
+        need = ("rz_mst_ohm", "cc_mst_pf", "pm_design_deg", "rz_c0_ohm", "rz_c15_ohm",
+                "rz_mst_code", "f", "cl_pf")
+        missing = [k for k in need if k not in f]
+        if missing:
+            raise LogError(f"mstop {r['corner']}: missing " + ", ".join(missing))
+        code = f["rz_mst_code"]
+        wc = wake_code.get(r["corner"])
+        lines.append(
+            f"| {r['corner']} | {f['rz_mst_ohm']:.0f} | {f['cc_mst_pf']:.3f} | {f['pm_design_deg']:.1f} "
+            f"| {f['rz_c0_ohm']:.0f} .. {f['rz_c15_ohm']:.0f} | {code:.2f} | {span_verdict(code)} "
+            f"| {fmt(wc) if wc is not None else 'not run'} | {f['f']:.4f} | {f['cl_pf']:.3f} |")
+    return lines
+
+
+# ---- crossings ----------------------------------------------------------
+
+def row_lines(text):
+    """The sign-off's verdict on each row, as it printed them ('row ...')."""
+    return [l.strip() for l in text.splitlines() if l.startswith("row ")]
+
+
+def crossings_table(recs, rows=()):
+    if not recs:
+        raise LogError("no bench run in the logs")
+    lines = []
+    benches = []
+    for r in recs:
+        if r["bench"] not in benches:
+            benches.append(r["bench"])
+    for b in benches:
+        lines += ["", f"### {b}", "", "| Corner | Figures |", "|---|---|"]
+        for r in (r for r in recs if r["bench"] == b):
+            where = r["corner"] + (f" sample {r['sample']}" if r["sample"] is not None else "")
+            if r["error"]:
+                lines.append(f"| {where} | FAILED: {r['error']} |")
+            else:
+                lines.append(f"| {where} | " + ", ".join(
+                    f"{k} = {fmt(v, 5)}" for k, v in r["figures"].items()) + " |")
+    if rows:
+        lines += ["", "### Rows at these corners, as the sign-off tool judged them", ""]
+        lines += [f"- {r}" for r in rows]
+    return lines
+
+
+# ---- mismatch -------------------------------------------------------------
+
+MISMATCH = (("wake", "code"), ("wake", "err_pct"), ("wake", "t_settle_ns"),
+            ("wake", "offset_mv"), ("loop", "code"), ("loop", "pm_deg"))
+
+
+def mismatch_table(recs):
+    rows = [r for r in recs if r["bench"] in ("wake", "loop") and r["sample"] is not None]
+    if not rows:
+        raise LogError("no sample of the wake or loop bench in the logs")
+    corners = []
+    for r in rows:
+        if r["corner"] not in corners:
+            corners.append(r["corner"])
+    lines = []
+    for c in corners:
+        samples = sorted({r["sample"] for r in rows if r["corner"] == c})
+        got = {(r["bench"], r["sample"]): r for r in rows if r["corner"] == c}
+        head = "| Sample | " + " | ".join(f"{b} {k}" for b, k in MISMATCH) + " |"
+        lines += ["", f"### {c}", "", head, "|" + "---|" * (len(MISMATCH) + 1)]
+        cols = {bk: [] for bk in MISMATCH}
+        for s in samples:
+            cells = []
+            for b, k in MISMATCH:
+                r = got.get((b, s))
+                if r is None:
+                    cells.append("not run")
+                elif r["error"]:
+                    cells.append("FAILED")
+                elif k not in r["figures"]:
+                    cells.append("missing")
+                else:
+                    cols[(b, k)].append(r["figures"][k])
+                    cells.append(fmt(r["figures"][k], 5))
+            lines.append(f"| {s} | " + " | ".join(cells) + " |")
+        for name, fn in (("min", min), ("max", max), ("mean", lambda v: sum(v) / len(v))):
+            lines.append(f"| {name} | " + " | ".join(
+                fmt(fn(cols[bk]), 5) if cols[bk] else "-" for bk in MISMATCH) + " |")
+        fails = [f"{b} sample {s}: {got[(b, s)]['error']}" for s in samples for b in ("wake", "loop")
+                 if (b, s) in got and got[(b, s)]["error"]]
+        if fails:
+            lines += ["", "Failed runs:"] + [f"- {f}" for f in fails]
+    return lines
+
+
+HEADS = {
+    "mst": """# The OTA's MST operating point against the trim span
+
+Written by `make mst` (tools/simlog.py) from the mstop bench
+(benches/mstop.py) at the sign-off corners (signoff/stage.toml) and at the
+crossings (crossings/crossings.toml), each run as `signoff sim CONFIG mstop
+--corner C --schematic` (schematic: the bench probes devices). For each
+corner: the MST Rz and Cc that tools/mst.py gives for gs_ota's operating point
+inside the stage in phi2 (code 8, out at its DC rest), the trim bank's Rz at
+codes 0 and 15 at the same corner (on transistors, end a at n1's level), and
+where the MST Rz falls among the 16 codes (a fractional code, by linear
+interpolation between codes; beyond an end by the end step). The span holds
+the MST point with two codes spare at each end when that code lies in
+2 .. 13. f and cl: the feedback factor and the load of the stage's phi2
+network, measured in the same deck (benches/mstop.cir). The wake's code is
+the code that calibration chose in a wake run at that corner, where a log of
+one was given (make crossings; make sim), else 'not run'. The OTA's own Cc is
+fixed in gs_ota; Cc MST is what the equations would choose with Rz.
+""",
+    "crossings": """# Each block's bench at the crossings
+
+Written by `make crossings` (tools/simlog.py): each block's shortest bench
+(ota, bias, tgate, comp, rztrim, strobe, pd) and the wake and loop benches,
+once each, at the crossings of the specification's ranges, from
+crossings/crossings.toml (the stage's configuration with four corners added):
+  x_ss_hot   ss, 1.7 V, 85 C, res and cap high (slow and hot)
+  x_ff_lowv  ff, 1.7 V, 85 C, res and cap low (fast and hot at low supply)
+  x_ss_rclo  ss, 1.7 V, -40 C, res and cap low (passives against transistors)
+  x_ff_rchi  ff, 1.9 V, 85 C, res and cap high (passives against transistors)
+Schematic simulations with junction areas and estimated wire loads. Every
+figure that each bench printed is listed; a run that failed is listed with its
+reason. Rows: the sign-off rows of those benches, judged at these corners,
+are in the log (build/crossings/crossings.log) and summarised below the
+tables by `make crossings`.
+""",
+    "mismatch": """# Mismatch samples of the wake and loop benches
+
+Written by `make mismatch` (tools/simlog.py): `signoff sim signoff/stage.toml
+wake loop --corner C --samples N` at tt and ss_cold, fixed seeds (the sign-off
+tool's), schematic. Per sample: the code that calibration chose and the
+figures of the wake (err_pct, t_settle_ns, offset_mv) and of the loop bench
+(its own calibration's code and pm_deg). The wake and the loop bench each
+calibrate in their own run, with the same sample's mismatch.
+""",
+}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="simlog.py", description=__doc__.split("\n\n")[0])
+    ap.add_argument("table", choices=("mst", "crossings", "mismatch"))
+    ap.add_argument("logs", nargs="+")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--run", default="", help="what made the logs, for the page")
+    ap.add_argument("--wake", nargs="*", default=[], help="logs of wake runs (mst: the wake's code)")
+    args = ap.parse_args(argv)
+    try:
+        recs = read_logs(args.logs)
+        if args.table == "mst":
+            body = mst_table(recs, read_logs(args.wake))
+        elif args.table == "crossings":
+            text = ""
+            for p in args.logs:
+                text += open(p, encoding="utf-8").read()
+            body = crossings_table(recs, row_lines(text))
+        else:
+            body = mismatch_table(recs)
+        head = HEADS[args.table]
+    except (LogError, OSError) as exc:
+        print(f"simlog.py: error: {exc}", file=sys.stderr)
+        return 2
+    text = head + (f"\nRun: {args.run}\n" if args.run else "") + "\n" + "\n".join(body) + "\n"
+    with open(args.out, "w", encoding="utf-8") as fh:
+        fh.write(text)
+    failed = [r for r in recs if r["error"]]
+    if failed:
+        print(f"simlog.py: {len(failed)} run(s) failed; recorded in {args.out}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -82,6 +82,16 @@ On a fresh machine with the kit and tools of this project's environment
     make test    # what CI runs (.ci/run): build, pytest, the whole sign-off,
                  # and the list of what is not met yet (signoff/pending)
 
+Records made outside CI, each writing a page in doc/ that names its run:
+
+    make mst        # the OTA's MST Rz and Cc (tools/mst.py on the mstop
+                    # bench's operating point) against the trim span, at the
+                    # three corners and the four crossings: doc/mst.md
+    make crossings  # each block's bench, the wake and the loop at the
+                    # crossings (crossings/crossings.toml): doc/crossings.md
+    make mismatch   # 30 fixed-seed samples of wake and loop at tt and
+                    # ss_cold (SAMPLES=, MCORNERS= to change): doc/mismatch.md
+
 `signoff` is the project's sign-off tool, and the project needs it: `signoff
 run signoff/stage.toml` runs every bench at the three corners (tt; ss, 1.7 V,
 -40 C; ff, 1.9 V, 85 C) and the fixed-seed mismatch samples, and holds each
