@@ -203,6 +203,16 @@ def check_values(values):
         raise ValueError(f"load cl = {values['cl']:g} F is not positive")
 
 
+ERROR_LINE = re.compile(r"^\s*error\b|\baborted\b|timestep too small|singular matrix", re.I)
+
+
+def ngspice_errors(text):
+    """ngspice's error lines. Its warnings are not errors: an operating point
+    that dynamic gmin stepping fails to find and true gmin stepping then
+    finds is a converged operating point (the values are checked anyway)."""
+    return [l.strip() for l in text.splitlines() if ERROR_LINE.search(l)]
+
+
 def build_deck(root, header, netlist_path):
     netlist = open(netlist_path).read()
     stage = open(os.path.join(root, "stage", "gs_stage.spice")).read()
@@ -236,8 +246,7 @@ def main():
         f.write(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit(f"mstop.py: ngspice exited with {run.returncode}; see {rundir}/mstop.log")
-    errors = [l for l in (run.stdout + run.stderr).splitlines()
-              if re.search(r"\berror\b|failed", l, re.I)]
+    errors = ngspice_errors(run.stdout + run.stderr)
     if errors:
         sys.exit("mstop.py: ngspice reported: " + errors[0].strip())
     try:

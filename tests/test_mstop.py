@@ -130,6 +130,16 @@ def test_ota_instance_in_the_stage():
         mstop.instance_of(stage, "gs_nothing")
 
 
+def test_ngspice_errors_and_warnings():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: Dynamic gmin stepping failed\n"
+           "Note: True gmin stepping completed\n")
+    assert mstop.ngspice_errors(log) == []
+    assert mstop.ngspice_errors(log + "Error: no such vector v(xa.n1)\n") == [
+        "Error: no such vector v(xa.n1)"]
+    assert mstop.ngspice_errors("op simulation(s) aborted\n") == ["op simulation(s) aborted"]
+
+
 def test_outside_signoff_fails():
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
     run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mstop.py")],
