@@ -157,6 +157,11 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
     1/wu, not in the strobe. Lowering the span further raises the phi1 loop's
     margin at high codes but takes it from ff_hot at code 0 (48.6 deg, the
     least there). Not yet traced further.
+    The mstop bench (note 22's section; doc/mst.md) puts the MST Rz of the
+    OTA at ss_cold at code 8.3 of the span (2104-5204 ohm), where the search
+    chose 0: the span holds the MST point there, with codes to spare; the
+    search's end on code 0 is the decision's (design review F1, F2), not
+    the span's.
 
 19. **The ota bench biased its OTAs from a stand-in.** Its first cut fed
     the mirrors from ideal controlled sources scaled as 1/R_hpo, because
@@ -201,3 +206,50 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
     deck names ./gs_cal.vvp; a missing vvp stops it with a message
     (tests/test_loop.py covers both; signoff sim loop at tt from a copy under
     /tmp/CapsTest: code 9, 75.1 deg).
+
+## From the benches of the first cut's review (F2, F4, F5, F7)
+
+22. **Output offset +16.3 mV at tt (F5).** The wake bench's new offset_mv
+    (the mean of out - (vref + 2 (vin - vref)) at its two gain levels):
+    +16.25 / +12.45 / +16.37 mV at tt / ss_cold / ff_hot (signoff sim wake,
+    schematic, commit 23877fc). Traced at tt in scratch copies of the
+    project, one change at a time: with the phi1e reset switch (Xrst) replaced
+    by an ideal switch, -0.04 mV. So the reset switch's charge is all of it:
+    the OTA's own offset, stored by the reset, reaches out once and is
+    -0.58 mV at tt (mstop bench, out_v - vref at its DC operating point); the
+    bottom-plate switches' charge lands on plates that phi2 then drives to
+    vref; finite gain moves the two levels apart (gain_err_pct 0.04 %), not
+    together. Cause: gs_tgate opens its PMOS (gate from the NAND) one gate
+    delay before its NMOS (gate after the inverter), so the NMOS opens alone
+    and leaves its channel charge, about 8 fC, mostly on x (Cf turns 8 fC into
+    16 mV). Fix in stage/gs_stage.spice's switch section (after Xrst): XMrd,
+    an nfet_01v8_lvt with drain and source on x, whose gate rises three
+    gs_inv delays after phi1e falls, after Xrst's NMOS has opened, and takes
+    the charge back. Its width from three wake runs at tt: W = 4 / 5 / 6 um:
+    +3.84 / +0.78 / -2.59 mV (x takes more than half of the switch's charge,
+    so less than half of Xrst's 12 um). With W = 5: +0.78 / +1.21 / -4.24 mV
+    at tt / ss_cold / ff_hot. The other wake figures at tt: code 9 -> 8,
+    err_pct 0.001 -> 0.005 %, t_settle_ns 53.7 -> 56.4, gain_err_pct
+    0.040 -> 0.042 %, i_active_ua 279.3 -> 279.5, t_wake_us 8.469 -> 8.471;
+    loop bench at tt 75.1 deg (code 9) -> 74.6 deg (code 8); pd bench at
+    ff_hot 0.041 uA (the three added inverters leak nothing that shows).
+
+23. **The calibrated code moves with out's DC level (open).** At ff_hot the
+    wake's code was 9 with the +16.4 mV offset, 7 with an ideal reset switch
+    (offset -0.03 mV), and 5 with the dummy (-4.2 mV, loop bench 71.7 deg at
+    code 5); at tt 9 -> 8, at ss_cold 0 -> 0 (wake runs as in note 22). A
+    level shift of a few mV should cancel between h and t, which the
+    comparator compares; that it moves the search by ~1 code per 4 mV at
+    ff_hot says that the decisions there are marginal (design review F1: the
+    response at the strobe hardly changes with the code). Not traced
+    further; the phase margin stays inside its row.
+
+24. **mstop bench: no figures in its first runs.** (a) The n1 level taken
+    from the first op was out of sight after the second op (a new plot), and
+    `ac lin 1` gives scalars, which do not take an index [0]: kept as
+    variables, no index. (b) At tt the stage's DC point needs true gmin
+    stepping after dynamic gmin stepping fails, and ngspice says "Warning:
+    Dynamic gmin stepping failed"; the script took "failed" for an error
+    (as benches/loop.py's filter still does). Its filter now takes ngspice's
+    error lines only; the values are checked in any case (the stage must draw
+    100 uA, every value must be there and finite).
