@@ -7,7 +7,7 @@
 #                   crossing (doc/mst.md)
 #   make crossings  each block's bench, the wake and the loop at the
 #                   crossings (doc/crossings.md)
-#   make mismatch   SAMPLES (30) fixed-seed samples of wake and loop at
+#   make mismatch   SAMPLES (30; at least 2) fixed-seed samples of wake and loop at
 #                   MCORNERS (tt ss_cold) (doc/mismatch.md)
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
@@ -80,7 +80,7 @@ mismatch: rtl
 	  signoff sim signoff/stage.toml wake loop --corner $$c --samples $(SAMPLES) \
 	    -j 3 --out build/mismatch/$$c > build/mismatch/$$c.log 2>&1; \
 	done; \
-	$(PYTHON) tools/simlog.py mismatch $(foreach c,$(MCORNERS),build/mismatch/$(c).log) \
+	$(PYTHON) tools/simlog.py mismatch $(foreach c,$(MCORNERS),build/mismatch/$(c)) \
 	  --out doc/mismatch.md --run "make mismatch SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); schematic"
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models

@@ -18,11 +18,11 @@ def case(name):
     return open(os.path.join(CASES, name)).read()
 
 
-def test_parse_runs_samples_and_failures():
-    recs = simlog.parse(case("simlog_mismatch.txt"))
-    assert [(r["bench"], r["corner"], r["sample"]) for r in recs][:3] == [
-        ("wake", "tt", 1), ("wake", "tt", 2), ("loop", "tt", 1)]
-    assert recs[0]["figures"]["code"] == 9 and recs[0]["figures"]["err_pct"] == 0.0012
+def test_parse_runs_and_failures():
+    recs = simlog.parse(case("simlog_mst.txt"))
+    assert [(r["bench"], r["corner"]) for r in recs] == [
+        ("mstop", "tt"), ("mstop", "x_lo"), ("mstop", "x_hi"), ("mstop", "x_bad")]
+    assert recs[0]["figures"]["rz_mst_code"] == 9.1438 and recs[0]["sample"] is None
     fail = [r for r in recs if r["error"]]
     assert len(fail) == 1 and "exited with 1" in fail[0]["error"]
     assert fail[0]["figures"] == {}
@@ -60,22 +60,40 @@ def test_mst_without_runs_fails():
         simlog.mst_table(simlog.parse("wake tt: code=9\n"))
 
 
+MM = os.path.join(CASES, "simlog_mismatch")
+
+
+def test_sample_runs_read_each_samples_log():
+    recs = simlog.sample_runs(MM)
+    # the nominal run (spec/wake/tt) is not a sample
+    assert [(r["bench"], r["corner"], r["sample"]) for r in recs][:4] == [
+        ("loop", "ss_cold", 1), ("wake", "ss_cold", 1), ("loop", "ss_cold", 2),
+        ("wake", "ss_cold", 2)]
+    assert all(r["figures"].get("code") != 15 for r in recs)
+    fail = [r for r in recs if r["error"]]
+    assert [(r["bench"], r["corner"], r["sample"]) for r in fail] == [("loop", "ss_cold", 2)]
+    assert "calibration did not finish" in fail[0]["error"]
+
+
 def test_mismatch_table_known():
-    lines = simlog.mismatch_table(simlog.parse(case("simlog_mismatch.txt")))
+    lines = simlog.mismatch_table(simlog.sample_runs(MM))
     text = "\n".join(lines)
-    # err_pct over the two samples: 0.0012 and 0.0030 (unequal, both orders
-    # of min and max); pm_deg 75.5 and 74.1
-    assert "| min | 8 | 0.0012 |" in text
-    assert "| max | 9 | 0.003 |" in text
-    mean = next(l for l in lines if l.startswith("| mean "))
-    assert "0.0021" in mean and "74.8" in mean
+    tt = lines[lines.index("### tt"):]
+    # err_pct 0.0012 and 0.0030 (the least first), offset +16.1 and -15.8
+    # (the greatest first): min, max and mean of each
+    assert "| min | 8 | 0.0012 | 53.7 | -15.8 | 8 | 74.1 |" in tt
+    assert "| max | 9 | 0.003 | 55.2 | 16.1 | 9 | 75.5 |" in tt
+    assert "| mean | 8.5 | 0.0021 | 54.45 | 0.15 | 8.5 | 74.8 |" in tt
     # the failed loop run of sample 2 at ss_cold is listed, not dropped
-    assert "FAILED" in text and "loop sample 2: the command of bench loop exited with 1" in text
+    assert "| 2 | 1 | 0.0025 | 56.4 | 1.4 | FAILED | FAILED |" in text
+    assert "loop sample 2: no figures: loop.py: calibration did not finish" in text
 
 
-def test_mismatch_without_samples_fails():
+def test_mismatch_without_samples_fails(tmp_path):
     with pytest.raises(simlog.LogError, match="no sample"):
         simlog.mismatch_table(simlog.parse("wake tt: code=9\n"))
+    with pytest.raises(simlog.LogError, match="not a signoff sim output"):
+        simlog.sample_runs(str(tmp_path))
 
 
 def test_crossings_lists_every_figure_and_failure():

@@ -14,7 +14,10 @@ instead. Lines of other forms ("row ...", "Not a sign-off ...") are skipped.
 Usage
   python3 tools/simlog.py mst LOG... --out doc/mst.md [--run TEXT] [--wake LOG...]
   python3 tools/simlog.py crossings LOG... --out doc/crossings.md [--run TEXT]
-  python3 tools/simlog.py mismatch LOG... --out doc/mismatch.md [--run TEXT]
+  python3 tools/simlog.py mismatch OUTDIR... --out doc/mismatch.md [--run TEXT]
+(mismatch reads the run folders of `signoff sim ... --samples N --out
+OUTDIR`: signoff prints one summary line for all samples, so each sample's
+figures come from its own log, OUTDIR/spec/BENCH/CORNER_sample_N/)
 Exit status 0 when the table was written and every run in the logs gave its
 figures; 1 when the table was written but a run failed (recorded as failed in
 the table, never dropped); 2 with "simlog.py: error: ..." and no table when a
@@ -63,6 +66,58 @@ def parse(text):
             rec["error"] = rest.strip()
         out.append(rec)
     return out
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SAMPLE_DIR = re.compile(r"^(?P<corner>[a-z0-9_]+?)_sample_(?P<n>\d+)$")
+
+
+def sample_runs(outdir, benches=("wake", "loop")):
+    """Records of each mismatch sample's run in a `signoff sim --samples N
+    --out OUTDIR` folder: OUTDIR/spec/BENCH/CORNER_sample_N/ holds run.log
+    (a deck) or command.log (a command bench), whose 'name = number' lines
+    are the run's figures. A run that printed none is recorded as failed,
+    with its log's last line."""
+    import os
+    recs = []
+    spec = os.path.join(outdir, "spec")
+    if not os.path.isdir(spec):
+        raise LogError(f"{outdir}: no spec folder (not a signoff sim output)")
+    for bench in benches:
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        for name in sorted(os.listdir(bdir)):
+            m = SAMPLE_DIR.match(name)
+            if not m:
+                continue
+            rec = {"bench": bench, "corner": m.group("corner"), "sample": int(m.group("n")),
+                   "figures": {}, "error": None}
+            log = None
+            for f in ("command.log", "run.log"):
+                if os.path.isfile(os.path.join(bdir, name, f)):
+                    log = os.path.join(bdir, name, f)
+                    break
+            if log is None:
+                rec["error"] = "no log"
+                recs.append(rec)
+                continue
+            lines = open(log, encoding="utf-8", errors="replace").read().splitlines()
+            for ln in lines:
+                fm = FIGURE_LINE.match(ln)
+                if fm:
+                    try:
+                        v = float(fm.group(2))
+                    except ValueError:
+                        continue
+                    if math.isfinite(v):
+                        rec["figures"][fm.group(1)] = v
+            if "code" not in rec["figures"]:
+                last = [ln.strip() for ln in lines if ln.strip()]
+                rec["error"] = "no figures: " + (last[-1] if last else "empty log")
+                rec["figures"] = {}
+            recs.append(rec)
+    return sorted(recs, key=lambda r: (r["corner"], r["sample"], r["bench"]))
 
 
 def read_logs(paths):
@@ -244,8 +299,11 @@ Written by `make mismatch` (tools/simlog.py): `signoff sim signoff/stage.toml
 wake loop --corner C --samples N` at tt and ss_cold, fixed seeds (the sign-off
 tool's), schematic. Per sample: the code that calibration chose and the
 figures of the wake (err_pct, t_settle_ns, offset_mv) and of the loop bench
-(its own calibration's code and pm_deg). The wake and the loop bench each
-calibrate in their own run, with the same sample's mismatch.
+(its own calibration's code and pm_deg), read from each sample's own log in
+build/mismatch/CORNER/spec/BENCH/CORNER_sample_N/ (the sign-off tool prints
+one summary line for all samples). The wake and the loop bench each
+calibrate in their own run, with the same sample's mismatch. The sign-off
+tool takes 0 or at least 2 samples.
 """,
 }
 
@@ -259,7 +317,12 @@ def main(argv=None):
     ap.add_argument("--wake", nargs="*", default=[], help="logs of wake runs (mst: the wake's code)")
     args = ap.parse_args(argv)
     try:
-        recs = read_logs(args.logs)
+        if args.table == "mismatch":
+            recs = []
+            for d in args.logs:
+                recs += sample_runs(d)
+        else:
+            recs = read_logs(args.logs)
         if args.table == "mst":
             body = mst_table(recs, read_logs(args.wake))
         elif args.table == "crossings":
