@@ -253,3 +253,16 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
     (as benches/loop.py's filter still does). Its filter now takes ngspice's
     error lines only; the values are checked in any case (the stage must draw
     100 uA, every value must be there and finite).
+
+25. **At every crossing the search ends on code 0 (open, no row missed).**
+    make crossings (doc/crossings.md, commit 50afde3, schematic): the wake
+    and the loop bench both calibrate to code 0 at x_ss_hot, x_ff_lowv,
+    x_ss_rclo and x_ff_rchi, where the MST Rz lies at codes 8.9 / 9.5 / 5.5 /
+    11.6 of the span (make mst, doc/mst.md). Every row still holds there
+    (phase margin 70.1-73.7 deg, settling error <= 0.0032 %, 41.8-69.5 ns),
+    two thinly: dc_gain 66.08 dB at x_ff_lowv (row: 66) and stability
+    45.56 deg at x_ss_rclo (row: 45, the phi1 loop at code 15). With ss_cold
+    (note 18) the search is on its rail at five of the seven corners, so it
+    reads the span's end, not the optimum: the decision, not the span (the
+    span holds the MST point with two codes spare everywhere), is what the
+    first cut's review F1 and F2 ask to mend.
