@@ -214,12 +214,14 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
     +16.25 / +12.45 / +16.37 mV at tt / ss_cold / ff_hot (signoff sim wake,
     schematic, commit 23877fc). Traced at tt in scratch copies of the
     project, one change at a time: with the phi1e reset switch (Xrst) replaced
-    by an ideal switch, -0.04 mV. So the reset switch's charge is all of it:
-    the OTA's own offset, stored by the reset, reaches out once and is
-    -0.58 mV at tt (mstop bench, out_v - vref at its DC operating point); the
-    bottom-plate switches' charge lands on plates that phi2 then drives to
-    vref; finite gain moves the two levels apart (gain_err_pct 0.04 %), not
-    together. Cause: gs_tgate opens its PMOS (gate from the NAND) one gate
+    by an ideal switch, -0.04 mV; with the seven bottom-plate switches ideal
+    as well, -0.04 mV again (their charge lands on plates that phi2 then
+    drives to vref). So the reset switch's charge is all of it. Of the
+    -0.04 mV left: the OTA's own offset, stored by the reset, reaches out
+    once and is -0.58 mV at tt (mstop bench, out_v - vref at its DC
+    operating point); finite gain moves the two levels apart (gain_err_pct
+    0.04 %) and their mean by about -0.06 mV (75.8 dB, f 0.32, computed);
+    the remaining ~+0.6 mV was not traced further. Cause: gs_tgate opens its PMOS (gate from the NAND) one gate
     delay before its NMOS (gate after the inverter), so the NMOS opens alone
     and leaves its channel charge, about 8 fC, mostly on x (Cf turns 8 fC into
     16 mV). Fix in stage/gs_stage.spice's switch section (after Xrst): XMrd,
