@@ -103,7 +103,7 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
 ## From the first whole sign-off run
 
 16. **Phase margin with mismatch: 78.72 deg at tt sample 6 (row: at most
-    78).** First whole `signoff run` of this session (schematic): seven
+    78).** First whole `signoff run` (schematic): seven
     samples calibrated to codes 5-7 at 74.3-76.9 deg, sample 6 to code 8 at
     78.72 deg. Cause: the trim bank's steps were unequal. Its bypass
     switches were four equal W = 20 devices, and a closed switch leaves its
