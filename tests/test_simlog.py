@@ -1,0 +1,124 @@
+"""tools/simlog.py: reading `signoff sim` output, and the tables of make mst,
+make crossings and make mismatch; failed runs are recorded, garbled or empty
+logs refused."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import simlog  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return open(os.path.join(CASES, name)).read()
+
+
+def test_parse_runs_and_failures():
+    recs = simlog.parse(case("simlog_mst.txt"))
+    assert [(r["bench"], r["corner"]) for r in recs] == [
+        ("mstop", "tt"), ("mstop", "x_lo"), ("mstop", "x_hi"), ("mstop", "x_bad")]
+    assert recs[0]["figures"]["rz_mst_code"] == 9.1438 and recs[0]["sample"] is None
+    fail = [r for r in recs if r["error"]]
+    assert len(fail) == 1 and "exited with 1" in fail[0]["error"]
+    assert fail[0]["figures"] == {}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(simlog.LogError, match="pm_deg: not a number"):
+        simlog.parse("loop tt sample 1: pm_deg=7.5.1, code=9\n")
+
+
+def test_mst_table_known():
+    recs = simlog.parse(case("simlog_mst.txt"))
+    wake = simlog.parse("wake tt: err_pct=0.001, code=9\nwake ss_cold: err_pct=0.002, code=0\n")
+    lines = simlog.mst_table(recs, wake)
+    tt = next(l for l in lines if l.startswith("| tt "))
+    assert "| 3514 |" in tt and "| 9.14 |" in tt and "inside, 2 codes spare" in tt and "| 9 |" in tt
+    lo = next(l for l in lines if l.startswith("| x_lo "))
+    assert "| 1.50 |" in lo and "fewer than 2 codes spare" in lo and "| not run |" in lo
+    hi = next(l for l in lines if l.startswith("| x_hi "))
+    assert "| 16.20 |" in hi and "outside the span" in hi
+    bad = next(l for l in lines if l.startswith("| x_bad "))
+    assert "failed: the command of bench mstop exited with 1" in bad
+
+
+@pytest.mark.parametrize("code,words", [
+    (2.0, "inside, 2 codes spare"), (13.0, "inside, 2 codes spare"),
+    (1.99, "fewer than 2"), (13.01, "fewer than 2"),
+    (-0.01, "outside"), (15.01, "outside")])
+def test_span_verdict_both_ends(code, words):
+    assert words in simlog.span_verdict(code)
+
+
+def test_mst_without_runs_fails():
+    with pytest.raises(simlog.LogError, match="no run of the mstop bench"):
+        simlog.mst_table(simlog.parse("wake tt: code=9\n"))
+
+
+MM = os.path.join(CASES, "simlog_mismatch")
+
+
+def test_sample_runs_read_each_samples_log():
+    recs = simlog.sample_runs(MM)
+    # the nominal run (spec/wake/tt) is not a sample
+    assert [(r["bench"], r["corner"], r["sample"]) for r in recs][:4] == [
+        ("loop", "ss_cold", 1), ("wake", "ss_cold", 1), ("loop", "ss_cold", 2),
+        ("wake", "ss_cold", 2)]
+    assert all(r["figures"].get("code") != 15 for r in recs)
+    fail = [r for r in recs if r["error"]]
+    assert [(r["bench"], r["corner"], r["sample"]) for r in fail] == [("loop", "ss_cold", 2)]
+    assert "calibration did not finish" in fail[0]["error"]
+
+
+def test_mismatch_table_known():
+    lines = simlog.mismatch_table(simlog.sample_runs(MM))
+    text = "\n".join(lines)
+    tt = lines[lines.index("### tt"):]
+    # err_pct 0.0012 and 0.0030 (the least first), offset +16.1 and -15.8
+    # (the greatest first): min, max and mean of each
+    assert "| min | 8 | 0.0012 | 53.7 | -15.8 | 8 | 74.1 |" in tt
+    assert "| max | 9 | 0.003 | 55.2 | 16.1 | 9 | 75.5 |" in tt
+    assert "| mean | 8.5 | 0.0021 | 54.45 | 0.15 | 8.5 | 74.8 |" in tt
+    # the failed loop run of sample 2 at ss_cold is listed, not dropped
+    assert "| 2 | 1 | 0.0025 | 56.4 | 1.4 | FAILED | FAILED |" in text
+    assert "loop sample 2: no figures: loop.py: calibration did not finish" in text
+
+
+def test_mismatch_without_samples_fails(tmp_path):
+    with pytest.raises(simlog.LogError, match="no sample"):
+        simlog.mismatch_table(simlog.parse("wake tt: code=9\n"))
+    with pytest.raises(simlog.LogError, match="not a signoff sim output"):
+        simlog.sample_runs(str(tmp_path))
+
+
+def test_crossings_lists_every_figure_and_failure():
+    text = case("simlog_mst.txt")
+    rows = simlog.row_lines(text)
+    assert rows == ["row something, met on the schematic: 1 (at most 2) at tt"]
+    lines = simlog.crossings_table(simlog.parse(text), rows)
+    assert lines[-1] == "- " + rows[0]
+    assert "### mstop" in lines
+    assert any("rz_mst_code = 16.2" in l for l in lines)
+    assert any(l.startswith("| x_bad | FAILED:") for l in lines)
+
+
+def test_cli_writes_and_refuses(tmp_path):
+    out = tmp_path / "mst.md"
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "simlog.py"), "mst",
+                        os.path.join(CASES, "simlog_mst.txt"), "--out", str(out),
+                        "--run", "make mst at abc123"], capture_output=True, text=True)
+    # the case holds a failed run: the page is written, and the exit says so
+    assert r.returncode == 1 and "1 run(s) failed" in r.stderr
+    text = out.read_text()
+    assert text.startswith("# The OTA's MST") and "Run: make mst at abc123" in text
+    empty = tmp_path / "empty.log"
+    empty.write_text("Not a sign-off.\n")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "simlog.py"), "mst",
+                        str(empty), "--out", str(tmp_path / "x.md")], capture_output=True, text=True)
+    assert r.returncode == 2 and "no run of the mstop bench" in r.stderr
+    assert not (tmp_path / "x.md").exists()

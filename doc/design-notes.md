@@ -103,7 +103,7 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
 ## From the first whole sign-off run
 
 16. **Phase margin with mismatch: 78.72 deg at tt sample 6 (row: at most
-    78).** First whole `signoff run` of this session (schematic): seven
+    78).** First whole `signoff run` (schematic): seven
     samples calibrated to codes 5-7 at 74.3-76.9 deg, sample 6 to code 8 at
     78.72 deg. Cause: the trim bank's steps were unequal. Its bypass
     switches were four equal W = 20 devices, and a closed switch leaves its
@@ -157,6 +157,11 @@ means `signoff sim signoff/stage.toml BENCH --corner C` from the project root.
     1/wu, not in the strobe. Lowering the span further raises the phi1 loop's
     margin at high codes but takes it from ff_hot at code 0 (48.6 deg, the
     least there). Not yet traced further.
+    The mstop bench (note 31; doc/mst.md) puts the MST Rz of the
+    OTA at ss_cold at code 8.3 of the span (2104-5204 ohm), where the search
+    chose 0: the span holds the MST point there, with codes to spare; the
+    search's end on code 0 is the decision's (design review F1, F2), not
+    the span's.
 
 19. **The ota bench biased its OTAs from a stand-in.** Its first cut fed
     the mirrors from ideal controlled sources scaled as 1/R_hpo, because
@@ -270,3 +275,65 @@ rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
     core (four transistors and its res_high_po_1p41), written in the deck,
     so the block alone sits at the stage's operating point: 66.15 dB on the
     schematic at ff_hot, the stage's figure.
+
+## From the benches of the first cut's review (F2, F4, F5, F7)
+
+29. **Output offset +16.3 mV at tt (F5).** The wake bench's new offset_mv
+    (the mean of out - (vref + 2 (vin - vref)) at its two gain levels):
+    +16.25 / +12.45 / +16.37 mV at tt / ss_cold / ff_hot (signoff sim wake,
+    schematic, commit 23877fc). Traced at tt in scratch copies of the
+    project, one change at a time: with the phi1e reset switch (Xrst) replaced
+    by an ideal switch, -0.04 mV; with the seven bottom-plate switches ideal
+    as well, -0.04 mV again (their charge lands on plates that phi2 then
+    drives to vref). So the reset switch's charge is all of it. Of the
+    -0.04 mV left: the OTA's own offset, stored by the reset, reaches out
+    once and is -0.58 mV at tt (mstop bench, out_v - vref at its DC
+    operating point); finite gain moves the two levels apart (gain_err_pct
+    0.04 %) and their mean by about -0.06 mV (75.8 dB, f 0.32, computed);
+    the remaining ~+0.6 mV was not traced further. Cause: gs_tgate opens its PMOS (gate from the NAND) one gate
+    delay before its NMOS (gate after the inverter), so the NMOS opens alone
+    and leaves its channel charge, about 8 fC, mostly on x (Cf turns 8 fC into
+    16 mV). Fix in stage/gs_stage.spice's switch section (after Xrst): XMrd,
+    an nfet_01v8_lvt with drain and source on x, whose gate rises three
+    gs_inv delays after phi1e falls, after Xrst's NMOS has opened, and takes
+    the charge back. Its width from three wake runs at tt: W = 4 / 5 / 6 um:
+    +3.84 / +0.78 / -2.59 mV (x takes more than half of the switch's charge,
+    so less than half of Xrst's 12 um). With W = 5: +0.78 / +1.21 / -4.24 mV
+    at tt / ss_cold / ff_hot. The other wake figures at tt: code 9 -> 8,
+    err_pct 0.001 -> 0.005 %, t_settle_ns 53.7 -> 56.4, gain_err_pct
+    0.040 -> 0.042 %, i_active_ua 279.3 -> 279.5, t_wake_us 8.469 -> 8.471;
+    loop bench at tt 75.1 deg (code 9) -> 74.6 deg (code 8); pd bench at
+    ff_hot 0.041 uA (the three added inverters leak nothing that shows).
+
+30. **The calibrated code moves with out's DC level (open).** At ff_hot the
+    wake's code was 9 with the +16.4 mV offset, 7 with an ideal reset switch
+    (offset -0.03 mV), and 5 with the dummy (-4.2 mV, loop bench 71.7 deg at
+    code 5); at tt 9 -> 8, at ss_cold 0 -> 0 (wake runs as in note 29). A
+    level shift of a few mV should cancel between h and t, which the
+    comparator compares; that it moves the search by ~1 code per 4 mV at
+    ff_hot says that the decisions there are marginal (design review F1: the
+    response at the strobe hardly changes with the code). Not traced
+    further; the phase margin stays inside its row.
+
+31. **mstop bench: no figures in its first runs.** (a) The n1 level taken
+    from the first op was out of sight after the second op (a new plot), and
+    `ac lin 1` gives scalars, which do not take an index [0]: kept as
+    variables, no index. (b) At tt the stage's DC point needs true gmin
+    stepping after dynamic gmin stepping fails, and ngspice says "Warning:
+    Dynamic gmin stepping failed"; the script took "failed" for an error
+    (as benches/loop.py's filter still does). Its filter now takes ngspice's
+    error lines only; the values are checked in any case (the stage must draw
+    100 uA, every value must be there and finite).
+
+32. **At every crossing the search ends on code 0 (open, no row missed).**
+    make crossings (doc/crossings.md, commit 50afde3, schematic): the wake
+    and the loop bench both calibrate to code 0 at x_ss_hot, x_ff_lowv,
+    x_ss_rclo and x_ff_rchi, where the MST Rz lies at codes 8.9 / 9.5 / 5.5 /
+    11.6 of the span (make mst, doc/mst.md). Every row still holds there
+    (phase margin 70.1-73.7 deg, settling error <= 0.0032 %, 41.8-69.5 ns),
+    two thinly: dc_gain 66.08 dB at x_ff_lowv (row: 66) and stability
+    45.56 deg at x_ss_rclo (row: 45, the phi1 loop at code 15). With ss_cold
+    (note 18) the search is on its rail at five of the seven corners, so it
+    reads the span's end, not the optimum: the decision, not the span (the
+    span holds the MST point with two codes spare everywhere), is what the
+    first cut's review F1 and F2 ask to mend.
