@@ -39,6 +39,16 @@ def parse_figures(text, names=FIGURES):
     return found
 
 
+ERROR_LINE = re.compile(r"^\s*error\b|\baborted\b|timestep too small|singular matrix", re.I)
+
+
+def ngspice_errors(text):
+    """ngspice's error lines. Its warnings are not errors: "Warning: Dynamic
+    gmin stepping failed" before true gmin stepping finds the operating point
+    is a converged point (the figures are checked in any case)."""
+    return [l.strip() for l in text.splitlines() if ERROR_LINE.search(l)]
+
+
 def check_calibrated(fig):
     """The code must be an integer 0..15 and ready high (above half of vdd:
     ready_v is the bridge's level, about vdd, checked against 0.5 V here)."""
@@ -91,8 +101,7 @@ def main():
         f.write(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit(f"loop.py: ngspice exited with {run.returncode}; see {rundir}/loop.log")
-    errors = [l for l in (run.stdout + run.stderr).splitlines()
-              if re.search(r"\berror\b|failed", l, re.I)]
+    errors = ngspice_errors(run.stdout + run.stderr)
     if errors:
         sys.exit("loop.py: ngspice reported: " + errors[0].strip())
     try:

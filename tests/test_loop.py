@@ -79,3 +79,12 @@ def test_cosim_path_survives_lowercasing(tmp_path):
 def test_missing_vvp_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make rtl"):
         loop.link_cosim(str(tmp_path), str(tmp_path))
+
+
+def test_ngspice_warnings_are_not_errors():
+    log = ("Warning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert loop.ngspice_errors(log) == []
+    assert loop.ngspice_errors(log + "Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]
+    assert loop.ngspice_errors("doAnalyses: TRAN:  Timestep too small\n") != []
+    assert loop.ngspice_errors("tran simulation(s) aborted\n") == ["tran simulation(s) aborted"]
