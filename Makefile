@@ -2,10 +2,12 @@
 #   make sim    the wake-up run at tt (pd release, bias start, calibration
 #               through d_cosim, then the 0.5 V step), printing its figures
 #   make test   what CI runs: build, pytest, the whole sign-off, the pending list
+#   make sweep  outside CI: the sweep bench (the 0.5 V step at every trim code)
+#               and the ota bench at tt, ss_cold and ff_hot, into doc/sweep.md
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 
-.PHONY: all rtl sim test pytest signoff gmid clean
+.PHONY: all rtl sim test pytest signoff sweep gmid clean
 
 all: rtl
 
@@ -35,6 +37,17 @@ signoff: rtl
 	cat signoff/pending; exit $$rc
 
 test: rtl pytest signoff
+
+# The sweep bench is named by no row, so `signoff run` leaves it out (its
+# note says so); here it runs with the ota bench (phase margin per code) one
+# bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
+SWEEP_CORNERS := tt,ss_cold,ff_hot
+sweep: rtl
+	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep
+	$(PYTHON) tools/sweep_table.py build/sweep \
+	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes'), \
+	  signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS)" > build/sweep/sweep.md
+	cp build/sweep/sweep.md doc/sweep.md
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:

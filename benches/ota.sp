@@ -148,6 +148,8 @@ if (-i(vda) lt 100e-6) | (-i(vdb) lt 100e-6) | (-i(vdg) lt 20e-6)
 end
 * ---- 16 codes, both loops ----
 set pmmin = 360
+set pm2l = ( )
+set pm1l = ( )
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
@@ -212,8 +214,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let pmin = p1
   end
   set pmmin = "$&pmin"
-  set pm2_$code = "$&p2"
-  set pm1_$code = "$&p1"
+  set pm2l = ( $pm2l "$&p2" )
+  set pm1l = ( $pm1l "$&p1" )
   set fc2_$code = "$&fca"
   echo "code $code: phi2 pm $&p2 deg at $&fca Hz; phi1 pm $&p1 deg"
   destroy all
@@ -223,12 +225,19 @@ if $biasok = 1
   echo "gain_db = $gain_db"
   echo "pm_min_deg = $pmmin"
   echo "ugf_mhz = $&ugf"
-  echo "pm_phi2_c0 = $pm2_0"
-  echo "pm_phi2_c8 = $pm2_8"
-  echo "pm_phi2_c15 = $pm2_15"
-  echo "pm_phi1_c0 = $pm1_0"
-  echo "pm_phi1_c15 = $pm1_15"
   echo "i_ota_ua = $i_ota_ua"
+  * the phase margin of both loops at every code (the sweep's table reads
+  * the phi2 loop's beside each code's settling time)
+  let k = 0
+  foreach p $pm2l
+    echo "pm_phi2_c$&k = $p"
+    let k = k + 1
+  end
+  let k = 0
+  foreach p $pm1l
+    echo "pm_phi1_c$&k = $p"
+    let k = k + 1
+  end
 else
   echo "ota: gs_bias is not running in the operating point (an OTA under 100 uA); no figures"
 end
