@@ -11,6 +11,8 @@
 #                   crossings (doc/crossings.md)
 #   make mismatch   SAMPLES (30; at least 2) fixed-seed samples of wake and loop at
 #                   MCORNERS (tt ss_cold) (doc/mismatch.md)
+#   make sweep      the sweep bench (the 0.5 V step at every trim code)
+#                   and the ota bench at tt, ss_cold and ff_hot (doc/sweep.md)
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 # the crossings of the specification's ranges (crossings/crossings.toml)
@@ -20,7 +22,7 @@ MCORNERS ?= tt ss_cold
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png mst crossings mismatch
+.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png mst crossings mismatch sweep
 
 # Python with KLayout's module (layout/png.py runs in klayout itself)
 PYTHON_EXE ?= $(PYTHON)
@@ -91,6 +93,17 @@ mismatch: rtl
 	done; \
 	$(PYTHON) tools/simlog.py mismatch $(foreach c,$(MCORNERS),build/mismatch/$(c)) \
 	  --out doc/mismatch.md --run "make mismatch SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); schematic"
+
+# The sweep bench is named by no row, so `signoff run` leaves it out (its
+# note says so); here it runs with the ota bench (phase margin per code) one
+# bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
+SWEEP_CORNERS := tt,ss_cold,ff_hot
+sweep: rtl
+	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep
+	$(PYTHON) tools/sweep_table.py build/sweep \
+	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes'), \
+	  signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS)" > build/sweep/sweep.md
+	cp build/sweep/sweep.md doc/sweep.md
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:
