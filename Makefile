@@ -98,7 +98,7 @@ mismatch: rtl
 # note says so); here it runs with the ota bench (phase margin per code) one
 # bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
 SWEEP_CORNERS := tt,ss_cold,ff_hot
-sweep: rtl
+sweep: rtl layout
 	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep
 	$(PYTHON) tools/sweep_table.py build/sweep \
 	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes'), \

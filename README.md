@@ -93,6 +93,11 @@ Records made outside CI, each writing a page in doc/ that names its run:
                     # crossings (crossings/crossings.toml): doc/crossings.md
     make mismatch   # 30 fixed-seed samples of wake and loop at tt and
                     # ss_cold (SAMPLES=, MCORNERS= to change): doc/mismatch.md
+    make sweep      # the 0.5 V step at each fixed trim code 0-15 and the
+                    # ota bench's phase margin per code, at the three
+                    # corners: doc/sweep.md
+    make layout     # gs_ota and gs_rztrim drawn (Magic): build/gds/
+    make layout-png # their pictures, doc/layout_gs_*.png
 
 `signoff` is the project's sign-off tool, and the project needs it: `signoff
 run signoff/stage.toml` runs every bench at the three corners (tt; ss, 1.7 V,
@@ -116,5 +121,7 @@ figure; CI prints that list.
 
 More: `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
 figures), `doc/design-notes.md` (each design failure met: cause and fix),
-`doc/review.md` (the plan's review findings R1-R8 and what shows each
-handled), `doc/design_review.rst` (the second review's cases).
+`doc/review.md` (the plan's review findings R1-R8 and the first cut's
+F1-F7, G1-G5, and what shows each handled), `doc/design_review.rst` (the
+second review's cases), `doc/sweep.md`, `doc/mst.md`, `doc/crossings.md`,
+`doc/mismatch.md` (the records above).

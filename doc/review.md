@@ -28,3 +28,15 @@ circuits.
 | F5 | the wake bench prints offset_mv and offset_abs_mv; the phi1e reset switch's charge, all of the offset, is taken back by a 5 um NMOS dummy on x | wake bench: +16.25 -> +0.78 mV at tt, +12.45 -> +1.21 at ss_cold, +16.37 -> -4.24 at ff_hot (signoff sim wake, schematic; doc/design-notes.md 29); tests/test_bench_meas.py (known answer, both signs, no vref no figure) |
 | F7 | benches/bias.sp loads gs_bias with gs_ota and gs_rztrim as the stage wires them (phi1 closure with the stage's switch sizes, code bits through gs_inv) and reads the start on the OTA's supply current | t_start_us 0.29 / 0.46 / 0.25 us at tt / ss_cold / ff_hot (pd release; the ramp's end already within 1 %), 0.34 / 0.29 / 0.37 / 0.28 us at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi (signoff sim bias, commit 23877fc); the planted start-up fault reads 18 us at all seven (signoff sim bias in a copy with the patch applied) |
 | G5 | the mstop bench is run with --schematic by make mst, outside CI | make mst (doc/mst.md) |
+
+## The first cut's review: F1, F3, F6, G1-G4
+
+| # | handled by | shown by, and result |
+|---|---|---|
+| F1 | open: the sweep bench (benches/sweep.py, `make sweep`) is built and measures the code's effect on the 0.5 V step; the mend of the circuit is not in the product yet | doc/sweep.md (make sweep on the committed circuits, the drawn cells extracted); the attempts at the mend, made in scratch copies and not committed, are in doc/design-notes.md 33; signoff/pending: settle-mend, stage:spec:settle_fast |
+| F3 | open: DC gain 66.15 dB at ff_hot on the schematic (ota bench), 65.60 dB with gs_ota and gs_rztrim extracted (the drawn OTA's fingers; doc/design-notes.md 26) | signoff/pending: stage:spec:dc_gain, ota:spec:dc_gain, gain-margin |
+| F6 | one documentation folder, doc/: the design notes (doc/design-notes.md) and this table moved there from docs/ | the tree (no docs/) |
+| G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | open: settle_fast fails on the first-cut circuit and stands in signoff/pending with its best figure; doc/sweep.md gives the ratio per corner |
+| G2 | the calibration step stays at 0.3 V (linear; design note 4); bringing the 0.5 V step's optimum to the small step's is the mend of F1 | open (F1) |
+| G3 | open until the real-number model is built: the circuit fault that must move a model figure needs a row on a model figure | signoff/pending: model, fault-model |
+| G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they now stand only for the two ~20 um links between the cells; the cells' own wiring comes with their extracted netlists (n1 21.5 fF and cz 14.9 fF inside gs_ota; a 1.2 fF and b 3.6 fF inside gs_rztrim) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |
