@@ -99,11 +99,15 @@ mismatch: rtl
 # bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
 SWEEP_CORNERS := tt,ss_cold,ff_hot
 sweep: rtl layout
-	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep
+# A row that the ota bench misses (signoff sim then exits 1) still leaves its
+# figures: the table is written, failures too, and make reports the exit.
+	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep; \
+	rc=$$?; \
 	$(PYTHON) tools/sweep_table.py build/sweep \
 	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes'), \
-	  signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS)" > build/sweep/sweep.md
-	cp build/sweep/sweep.md doc/sweep.md
+	  signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS)" > build/sweep/sweep.md && \
+	cp build/sweep/sweep.md doc/sweep.md; \
+	exit $$rc
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:

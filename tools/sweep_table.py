@@ -56,7 +56,8 @@ def page(outdir, run, corners):
     out = ["# Settling of the 0.5 V step at every trim code",
            "",
            "Written by `make sweep` (tools/sweep_table.py) from the sweep and ota",
-           "benches; schematic simulations. Run: " + run + ".",
+           "benches; gs_ota and gs_rztrim as signoff/stage.toml gives them (extracted\n"
+           "once drawn), the other blocks schematic. Run: " + run + ".",
            "",
            "The sweep bench (benches/sweep.py) holds each code fixed (no calibration)",
            "and gives the wake bench's 0.5 V step, phases and load: t_settle is phi2's",

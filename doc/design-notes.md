@@ -337,3 +337,35 @@ rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
     reads the span's end, not the optimum: the decision, not the span (the
     span holds the MST point with two codes spare everywhere), is what the
     first cut's review F1 and F2 ask to mend.
+
+## The code does not set the settling (design review F1): open
+
+33. **The 0.5 V step settles alike at every trim code (open; rows
+    settle_fast and the sweep's gate missed).** make sweep on the committed
+    circuits (gs_ota and gs_rztrim extracted, the rest schematic; doc/sweep.md,
+    the run it names): at tt every fixed code settles in 70.4-72.8 ns while
+    the first overshoot falls from 4.3 % (code 0) to 0.7 % (code 15) of the
+    step; the slowest code takes 1.03x the fastest (gate: at least 1.3x), and
+    the fastest is code 15, the span's end (gate: codes 2-13). At ss_cold
+    69.2-72.0 ns (1.04x, fastest code 7), at ff_hot 69.4-71.2 ns (1.02x,
+    fastest code 7), the overshoot 4.9-1.6 % and 3.5-0.6 %: the odd and even
+    codes differ more than the ends of the span do. What sets it
+    is what the first cut's review traced: the bias tail on vbp after the
+    output's rise, and an overshoot after the slew that no code in the span
+    damps. The wake bench at tt (schematic, 8ddc1f0) took 56.4 ns at its
+    calibrated code 8; the row settle_fast asks for 40 ns.
+    A candidate mend was tried in scratch copies only (not in the product,
+    neither drawn nor calibrated by the wake bench): XM7's gate taken off
+    vbp and coupled to n1 by a capacitor (2 pF), with a 100 kohm resistor from
+    vbp holding its DC level, so that the second-stage load follows n1 above
+    ~1 MHz (push-pull: the rise no longer kicks vbp, and the output slews on
+    both devices), Cc 0.30 -> 0.39 pF and the trim span moved. In the sweep
+    deck at fixed codes (schematic, ideal R and C for the two new parts): the
+    fastest code 5 at 25.1 / 29.9 / 21.0 ns at tt / ss_cold / ff_hot, the
+    slowest code 1.58 / 1.56 / 1.57 times as long, but code 4 at 38.1 ns
+    beside code 5 at 25.1 ns (tt): the first peak crosses the 0.1 % band
+    between them, so a search that ends one code low loses 50 %. Its kit
+    devices (a res_high_po of ~100 um, a 31 um MIM), its wake runs, the
+    strobe reset for its crossing instant, and its layout are not done. It is
+    the first recorded attempt at the row settle_fast (before: 56.4 ns at tt,
+    wake bench; after: 25.1 ns at code 5 in the sweep deck, not calibrated).
