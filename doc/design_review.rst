@@ -41,3 +41,13 @@ at stage 1's strobe) and stage 2's switch charge. The project keeps the row
 ``signoff/stage.toml``. That row judges the consequence (settling after a
 chained calibration); the code shift itself is read from the codes that the
 bench prints beside it.
+
+*Since.* With the phi1e reset's charge taken back (design note 29) and
+gs_ota and gs_rztrim extracted, the whole sign-off run of 82d29eb (CI on a
+clean clone) gives stage 1 in the chain code 0 at tt, ss_cold and ff_hot,
+where the stage alone chooses 3 / 0 / 0 (wake bench), and err1_pct 0.010 /
+0.008 / 0.0124 %. With both on the span's rail at ss_cold and ff_hot, the
+run can no longer show a shift there; the first cut's decision reads a
+response that the code hardly changes at the strobe (the first cut's review,
+F1), and that mend comes first. The case stays open in signoff/pending
+(chain-code).

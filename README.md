@@ -40,38 +40,50 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 
 ## Results
 
-From `spec/table.md` of the whole `signoff run signoff/stage.toml` of the
-circuits as committed in a0721a1 (schematic simulations with junction areas
-and estimated wire loads; nothing is drawn yet). Its verdict: SIGNOFF OPEN,
-every failing row on `signoff/pending` (the model, the logic's bench, reset
-test and flow are not built yet). CI on a clean clone of 0f932a7 gave the
-same table (wall time 11 min 55 s). At tt the wake-up run chose code 9 and
-settled the 0.5 V step to 0.001% in 53.7 ns; it was back 8.47 us after pd
-fell, drawing 279 uA.
+From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
+(`.ci/run`) made on a clean clone of 82d29eb (wall time 32 min 54 s on 8
+cores, with other simulations running beside it). gs_ota and gs_rztrim are
+simulated from their extracted netlists (capacitance only; signoff's notes
+name only gs_tgate, gs_inv, gs_bias, gs_strobe and gs_comp as simulated
+without a layout), the other blocks from their schematics with estimated wire
+loads; the status column's words are signoff's. Its verdict: every failing
+row is on `signoff/pending`. At tt the wake-up run chose code 3 and settled
+the 0.5 V step to 0.0052% at the end of the phase, within 0.1% after
+70.9 ns; it was back 8.49 us after pd fell, drawing 289 uA; the output offset
+was +0.70 mV. The trim code does not yet set the settling time (doc/sweep.md,
+doc/design-notes.md 33), and the drawn OTA's DC gain misses 66 dB at ff_hot
+by 0.4 dB: both are on the pending list.
+
+The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
+same CI run): DRC zero and LVS match for both, and the planted layout fault caught; gs_ota 1887 um^2, its DC gain
+least 65.48 dB (ff_hot), most 75.34 dB (ss_cold) over the three corners (ota_dc bench, extracted;
+pending at ff_hot); gs_rztrim 2345 um^2, its Rz step ratio met at
+the three corners (SIGNOFF PASS).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0028 | % | ss_cold | 0.001 | 0.0028 | met on the schematic |
-| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 75.099 | deg | tt | 72.543 | 75.099 | met on the schematic |
-| Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 66.151 | dB | ff_hot | 66.151 | 75.802 | met on the schematic |
-| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 8.4714 | us | ss_cold | 8.4681 | 8.4714 | met on the schematic |
-| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 279.29 | uA | tt | 279.29 | 279.29 | met on the schematic |
-| Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040524 | uA | ff_hot | 0.040524 | 0.040524 | met on the schematic |
+| Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0076 | % | ss_cold | 0.0032 | 0.0076 | met on the schematic |
+| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 73.001 | deg | ss_cold | 70.05 | 73.001 | met on the schematic |
+| Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 65.604 | dB | ff_hot | 65.604 | 75.332 | missed on the schematic |
+| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 8.4875 | us | ss_cold | 8.4851 | 8.4875 | met on the schematic |
+| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 289.38 | uA | tt | 289.38 | 289.38 | met on the schematic |
+| Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040526 | uA | ff_hot | 0.040526 | 0.040526 | met on the schematic |
 | Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 |  | % |  |  |  | not measured |
-| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 56.407 | ns | ss_cold | 53.066 | 56.407 | met on the schematic (stretch) |
+| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 72.484 | ns | ss_cold | 70.065 | 72.484 | met on the schematic (stretch) |
 | How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 |  | % |  |  |  | not measured (stretch) |
-| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.04 | % | tt | 0.04 | 0.04 | met on the schematic |
-| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.1202 | % | ff_hot | 0.0094267 | 0.1202 | met on the schematic |
-| Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.639 | deg | ff_hot | 48.639 | 53.982 | met on the schematic |
-| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 0.18792 | us | ss_cold | 0.069079 | 0.18792 | met on the schematic |
-| Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.0128 | % | tt sample 4 | 0.0002 | 0.0128 | met on the schematic |
-| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.849 | deg | tt sample 8 | 73.698 | 76.849 | met on the schematic |
+| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.045187 | % | tt | 0.045187 | 0.045187 | met on the schematic |
+| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.1334 | % | ff_hot | 0.011213 | 0.1334 | met on the schematic |
+| Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.291 | deg | ff_hot | 48.291 | 49.701 | met on the schematic |
+| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 1.3708 | us | ss_cold | 0.2706 | 1.3708 | met on the schematic |
+| Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.0072 | % | tt sample 7 | 0.0042 | 0.0072 | met on the schematic |
+| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 75.912 | deg | tt sample 8 | 70.834 | 75.912 | met on the schematic |
 | Failed checks of the self-checking bench of the calibration logic around the stage model | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Outputs of the calibration logic still unknown after reset | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the calibration logic through the kit's OpenROAD flow | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack of the calibration logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the calibration logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.0286 | % | ff_hot | 0.0044 | 0.0286 | met on the schematic |
+| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.0124 | % | ff_hot | 0.008 | 0.0124 | met on the schematic |
+| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 72.484 | ns | ss_cold | 70.065 | 72.484 | missed on the schematic |
 
 ## Commands
 
