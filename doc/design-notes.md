@@ -369,3 +369,15 @@ rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
     strobe reset for its crossing instant, and its layout are not done. It is
     the first recorded attempt at the row settle_fast (before: 56.4 ns at tt,
     wake bench; after: 25.1 ns at code 5 in the sweep deck, not calibrated).
+    A second version, with the two new parts as kit devices (a res_high_po
+    from a local copy of vbp to XM7's gate, a 2 pF MIM to n1), Cc 0.45 pF, a
+    60 uA tail, the input pair at L = 1.2 and a trim bank of 124 ohm units
+    with no fixed resistor (strobe lr 125), was run through make sweep on the
+    schematic outside the product: the fastest code 6 / 7 / 5 at 24.0 / 28.4
+    / 19.7 ns at tt / ss_cold / ff_hot, at a phi2-loop phase margin of 75.0 /
+    76.9 / 73.5 deg; the slowest code (0) 1.56 / 1.53 / 1.56 times as long;
+    DC gain 73.8 / 76.6 / 67.2 dB (ff_hot: 1.2 dB above the row, short of
+    the 3 dB margin); least phase margin over codes and loops 52.5 / 56.5 /
+    49.7 deg. Its wake runs (the calibrated code against the fastest), its
+    start-up on the stage's load and its layout were not done in time; it is
+    the second recorded attempt, and it is not in the product.
