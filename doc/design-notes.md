@@ -380,4 +380,14 @@ rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
     the 3 dB margin); least phase margin over codes and loops 52.5 / 56.5 /
     49.7 deg. Its wake runs (the calibrated code against the fastest), its
     start-up on the stage's load and its layout were not done in time; it is
-    the second recorded attempt, and it is not in the product.
+    the second recorded attempt, and it is not in the product. Its OTA, as
+    run (the first cut's XM6 and XMPD unchanged):
+        XM5 tail vbp vdd vdd pfet_01v8 W=34.5 L=1
+        XM1/XM2 nm inn tail / n1 inp tail, pfet_01v8_lvt W=24 L=1.2
+        XM3/XM4 nfet_01v8 W=10 L=1
+        XM7 out g7 vdd vdd pfet_01v8 W=120 L=1
+        XM8 p8 p8 vdd vdd pfet_01v8 W=5 L=1;  XN8 p8 vbn vss vss nfet_01v8 W=2 L=1
+        XRF p8 g7 res_high_po_0p35 l=60;  XCB g7 n1 cap_mim_m3_1 31.47 x 31.47
+        XCC cz out cap_mim_m3_1 14.847 x 14.847
+    its trim bank 15 units of res_high_po_5p73 l=0.9 (no R0), its strobe
+    lr = 125.
