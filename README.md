@@ -42,7 +42,9 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 
 From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
 (`.ci/run`) made on a clean clone of 82d29eb (wall time 32 min 54 s on 8
-cores, with other simulations running beside it). gs_ota and gs_rztrim are
+cores, with other simulations running beside it); CI on a clean clone of
+060f26d (the same circuits and benches, the pending list mended) gave the
+same table and ended SIGNOFF OPEN in 26 min 37 s. gs_ota and gs_rztrim are
 simulated from their extracted netlists (capacitance only; signoff's notes
 name only gs_tgate, gs_inv, gs_bias, gs_strobe and gs_comp as simulated
 without a layout), the other blocks from their schematics with estimated wire
