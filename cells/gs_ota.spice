@@ -1,5 +1,4 @@
-* gs_ota: two-stage Miller OTA, PMOS input, second stage dominant before
-* compensation (R1'C1' = 79 ns < R2'C2' = 87 ns with the phi2 load, tt).
+* gs_ota: two-stage Miller OTA, PMOS input, class-AB second stage.
 * Ports: inp (non-inverting; the stage ties it to vref), inn (inverting; the
 * summing node x), out, n1 (first-stage output = second-stage gate), cz (the
 * top of Cc), vbp, vbn (bias; the stage mirrors from vbp only, vbn is kept
@@ -7,54 +6,78 @@
 * The nulling resistor is outside: the stage connects gs_rztrim from n1 (a) to
 * cz (b). Cc (MIM) is here, cz to out.
 * Sized from gmid/*.csv (tt, 27 C, |VDS| 0.6 V) at these currents (tt, Iref
-* 10 uA): tail 48 uA, second stage 210 uA, 258 uA in all.
+* 10 uA): tail 59 uA, second stage 210 uA, 269 uA in all (budget 300 uA).
+* Operating point (tt, out 0.68 V, open loop): gm1 = 243 uS (gm/ID 8.2),
+* gm2 = 2.56 mS (XM6, gm/ID 12.2) plus 1.77 mS of XM7 above ~1 MHz (class AB,
+* below); first stage 43 V/V, second stage 120 V/V (74 dB).
 *
-* Compensation from tools/mst.py (Yang, "Design Considerations for
-* Fast-Settling Operational Amplifiers", Sections 2.3 and 3.2), run on the
-* operating point tests/cases/mst_ota_tt.txt (this cell, out = 0.6 V, tt):
-*   python3 tools/mst.py tests/cases/mst_ota_tt.txt --f 0.32 --cl 1.85e-12
-*   inputs : gm1 = 212 uS, R1' = 186 kohm, C1' = 0.43 pF, gm2 = 2.56 mS,
-*            R2' = 44.7 kohm, C2' = 0.107 pF + 1.85 pF phi2 load, Cgd = 17.7 fF;
-*            f = 0.32 (Cf/(Cf + Cs + Cin + wire) = 0.49/(0.49 + 0.98 + 0.065))
-*   outputs: Rz = 3.46 kohm, Cc = 0.300 pF; design point PM 74.1 deg,
-*            damping 0.911, crossover 31.4 MHz, linear settling 16.8 ns (0.1 %);
-*            the full small-signal network with these values: PM 77.8 deg.
-* The design point's Rz lies inside gs_rztrim's span (~1.7-4.7 kohm at tt).
-* benches/ota.sp (a whole sign-off run, schematic, tt) puts the phi2 loop at
-* 69.0 / 73.0 / 76.6 deg at codes 0 / 8 / 15 (~1.7 / 3.3 / 4.7 kohm); the
-* search chose code 9 at tt, where the stage's own loop reads 75.1 deg (loop
-* bench). The trim bank's capacitance and the stage's switches cost the few
-* degrees between the design point and the bench.
+* What sets the sizes (docs/design-notes.md, the sweep bench's notes):
+* - the 0.5 V step's settling is to be set by the damping that the trim
+*   code chooses. Two things hid it in the first cut: the output's rise
+*   kicked the bias line vbp through XM7's gate-drain capacitance, and vbp
+*   recovered in ~25 ns through the bias's diode (a tail of ~1 mV at 40 ns);
+*   and the step's slewing left a post-slew overshoot of 1-5 % at every code.
+* - XM7's gate is therefore a local node g7, fed from vbp through XRF and
+*   coupled to n1 through XCB: out's kick lands on g7 (held by 2.5 pF and
+*   the loop through n1), not on the bias line, and XM7 follows n1 above
+*   ~0.6 MHz, so the second stage pushes and pulls (class AB: Yang, "Design
+*   Considerations for Fast-Settling Operational Amplifiers", Chapter V, for
+*   steps near 0.5 V), which makes the large step settle more like the small one.
+* - Cc = 0.45 pF (not 0.30) with a 60 uA tail: the loop crosses at ~24 MHz at
+*   the stage's feedback factor (tt), the minimum-settling Rz falls to ~1 kohm
+*   (the Rz zero further out), and the reset loop (beta = 1) keeps >= 52 deg
+*   at every code (ota bench).
+*
+* Compensation: tools/mst.py (Yang, Sections 2.3 and 3.2) gave the first
+* cut's Rz = 3.46 kohm, Cc = 0.30 pF from tests/cases/mst_ota_tt.txt; with the
+* large step's slewing the fastest code sits at lower damping-per-phase-margin
+* than that two-pole model (the sweep bench), and Cc and the trim span here
+* are set from the sweep bench: the fastest code of the 0.5 V step is 6 / 7 / 5
+* at tt / ss_cold / ff_hot, where the phi2 loop reads ~75 deg (ota bench).
 .subckt gs_ota inp inn out n1 cz vbp vbn pd vdd vss
-* tail: pfet_01v8 L=1 as the vbp diode (W=5, 10 uA); W ratio 5.5 -> 48 uA
-* (the diode sits at |VDS| = VSG, the tail at 0.6 V). Slew on Cc:
-* 48 uA / 0.30 pF = 160 V/us.
-XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=27.5 L=1 ad=7.975 as=7.975 pd=55.58 ps=55.58
-* input pair: pfet_01v8_lvt (VSG ~0.55 V at 24 uA leaves the tail 0.35 V at
-* ss_cold with inp = 0.6 V); L=1 for gm/gds ~58 (L=0.5 gives ~22); W=20 at
-* 1.2 uA/um, gm/ID ~8.8: gm1 = 212 uS. Small W keeps Cgg at 87 fF each (the
-* input adds ~45 fF at x, beta 0.32) and the mirror node light. Bulk on the
-* common source (own n-well): no body effect. XM1 (inn) feeds the mirror
-* diode, XM2 (inp) the output n1: inn -> n1 non-inverting, out inverting.
-XM1 nm inn tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* mirror load: nfet_01v8 L=1, W=8: 3 uA/um, the current density of XM6, so
+* tail: pfet_01v8 L=1 as the vbp diode (W=5, 10 uA); W ratio 6.9 -> 59 uA
+* (the diode sits at |VDS| = VSG, the tail at 0.5 V). Slew on Cc:
+* 59 uA / 0.45 pF = 130 V/us.
+XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=34.5 L=1 ad=10.0 as=10.0 pd=69.58 ps=69.58
+* input pair: pfet_01v8_lvt (VSG ~0.70 V at 30 uA leaves the tail 0.2 V at
+* ss_cold, 1.7 V, with inp = 0.6 V); L=1.2 for gm/gds ~70 (L=1: ~57, and the
+* first stage's gain at ff_hot is what the 66 dB row is closest to); L=1.5
+* and longer put the pair's own pole near the reset loop's ~90 MHz
+* crossover (scratch runs: 44-49 deg there). W=24 at 1.24 uA/um, gm/ID ~8.2:
+* gm1 = 243 uS; Cgg ~0.13 pF each. Bulk on the common source (own n-well): no
+* body effect. XM1 (inn) feeds the mirror diode, XM2 (inp) the output n1:
+* inn -> n1 non-inverting, out inverting.
+XM1 nm inn tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mirror load: nfet_01v8 L=1, W=10: 3 uA/um, the current density of XM6, so
 * n1 rests at XM6's VGS and the systematic offset is ~0; gm/gds ~170.
-* Mirror pole gm3/(2 Cgg) ~2.5 Grad/s, 4x above the beta = 1 crossover.
-XM3 nm nm vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 n1 nm vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* second stage: nfet_01v8 W=70 L=1 (8.75 x XM4 at 8.75 x the current):
-* gm2 = 2.56 mS at gm/ID ~12, gm/gds ~150; L=1 for gain (stage 2: 114 V/V)
-* while its 0.39 pF gate keeps the second stage dominant.
+* Mirror pole gm3/(2 Cgg) ~2.5 Grad/s, far above the beta = 1 crossover.
+XM3 nm nm vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 n1 nm vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* second stage: nfet_01v8 W=70 L=1 (7 x XM4 at 7 x the current):
+* gm2 = 2.56 mS at gm/ID ~12, gm/gds ~160; L=1 for gain while its 0.3 pF
+* gate keeps n1 light.
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-* second-stage load: pfet_01v8 L=1, W ratio 24 to the vbp diode -> 210 uA;
-* rising slew ~210 uA / (1.85 + 0.30) pF ~ 98 V/us ideal, 80 V/us measured
-* (unity follower, 1.85 pF, tt): short of 100 V/us. More current here lowers
-* R2'C2' below R1'C1' (first stage dominant) unless XM6 gets shorter, which costs gain.
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-* power-down: n1 to vss (XM6 off); the bias lifts vbp to vdd (XM5, XM7 off).
-* Minimum size: it only has to win against leakage.
+* second-stage load: pfet_01v8 L=1, W ratio 24 to the vbp diode -> 210 uA
+* (its gate rests at vbp: XRF carries no DC current). Its gate is g7, not vbp.
+XM7 out g7 vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* XRF: res_high_po 0.35 um, 99.5 um: ~100 kohm from vbp to g7. With XCB and
+* XM7's gate (~2.5 pF) it sets g7's corner at ~0.6 MHz (tau ~0.25 us): far
+* below the loop's crossover, so XM7 follows n1 through XCB in every step,
+* and short enough that after pd falls g7 reaches vbp within 1 mV (XM7's
+* current within 1 %) in ~7 tau ~1.8 us at tt, inside the 5 us start-up
+* row. A larger resistor keeps g7's kick longer; a smaller one lets g7
+* drift toward vbp within the 150 ns phase.
+XRF vbp g7 vss sky130_fd_pr__res_high_po_0p35 l=99.5
+* XCB: MIM 31.47 x 31.47 um = 2.0 pF from g7 to n1 (the bottom plate on g7,
+* the node that carries no signal of its own): XM7's gate (~0.5 pF) follows
+* n1 by ~0.8. 1 pF left the 0.5 V step's fastest code ~1.3 deg higher in
+* phase margin (scratch sweep runs, tt).
+XCB g7 n1 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+* power-down: n1 to vss (XM6 off); the bias lifts vbp to vdd (XM5 off), and
+* g7 follows through XRF (XM7 off). Minimum size: it only has to win
+* against leakage.
 XMPD n1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Cc: cap_mim_m3_1 12.1 x 12.1 um = 0.300 pF (2.0 fF/um2 + 0.15 fF/um edge)
-XCC cz out sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+* Cc: cap_mim_m3_1 14.847 x 14.847 um = 0.45 pF (2.0 fF/um2 (W + 0.153)(L + 0.153))
+XCC cz out sky130_fd_pr__cap_mim_m3_1 W=14.847 L=14.847 MF=1
 .ends gs_ota

@@ -122,7 +122,13 @@ Xtd  out td vdd  trackb vdd vss gs_tgate wn=1 wp=2
 XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 
 * ---- strobe (tracks 1/wu of the OTA, R5) and comparator (t against h)
-Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=56
+* lr = 125 um (~26 ns at tt): the instant where the 0.3 V calibration step
+* crosses its final value at codes 5-6 (25.7 / 27.2 ns, sweep bench's deck
+* with a 0.3 V step, tt), the codes where the 0.5 V step settles fastest
+* (sweep bench: code 6 at tt). Wake runs: lr 70 -> code 0 at every corner
+* (all trials read undershoot), lr 125 -> codes 7 / 0 / 11 at tt / ss_cold /
+* ff_hot (docs/design-notes.md).
+Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=125
 Xcmp t h stb cmpeni dec vdd vss gs_comp
 
 * ---- estimated wire loads (until drawn)
