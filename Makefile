@@ -42,11 +42,11 @@ test: rtl pytest signoff
 # note says so); here it runs with the ota bench (phase margin per code) one
 # bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
 SWEEP_CORNERS := tt,ss_cold,ff_hot
+SWEEP_SIM := signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0
+SWEEP_REV = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes')
 sweep: rtl
-	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep
-	$(PYTHON) tools/sweep_table.py build/sweep \
-	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes'), \
-	  signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS)" > build/sweep/sweep.md
+	$(SWEEP_SIM) -j 1 --out build/sweep
+	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM)" > build/sweep/sweep.md
 	cp build/sweep/sweep.md doc/sweep.md
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models

@@ -1,8 +1,8 @@
 * gs_ota: two-stage Miller OTA, PMOS input, class-AB second stage.
 * Ports: inp (non-inverting; the stage ties it to vref), inn (inverting; the
 * summing node x), out, n1 (first-stage output = second-stage gate), cz (the
-* top of Cc), vbp, vbn (bias; the stage mirrors from vbp only, vbn is kept
-* for the interface), pd (active high), vdd, vss.
+* top of Cc), vbp, vbn (bias: the tail mirrors vbp; XN8 mirrors vbn for the
+* local copy of vbp at XM7's gate), pd (active high), vdd, vss.
 * The nulling resistor is outside: the stage connects gs_rztrim from n1 (a) to
 * cz (b). Cc (MIM) is here, cz to out.
 * Sized from gmid/*.csv (tt, 27 C, |VDS| 0.6 V) at these currents (tt, Iref
@@ -17,10 +17,10 @@
 *   kicked the bias line vbp through XM7's gate-drain capacitance, and vbp
 *   recovered in ~25 ns through the bias's diode (a tail of ~1 mV at 40 ns);
 *   and the step's slewing left a post-slew overshoot of 1-5 % at every code.
-* - XM7's gate is therefore a local node g7, fed from vbp through XRF and
-*   coupled to n1 through XCB: out's kick lands on g7 (held by 2.5 pF and
-*   the loop through n1), not on the bias line, and XM7 follows n1 above
-*   ~0.6 MHz, so the second stage pushes and pulls (class AB: Yang, "Design
+* - XM7's gate is therefore a local node g7, fed from a local copy of vbp
+*   (p8) through XRF and coupled to n1 through XCB: out's kick lands on g7
+*   (held by 2.5 pF and the loop through n1), not on the bias line, and XM7
+*   follows n1 above ~1 MHz, so the second stage pushes and pulls (class AB: Yang, "Design
 *   Considerations for Fast-Settling Operational Amplifiers", Chapter V, for
 *   steps near 0.5 V), which makes the large step settle more like the small one.
 * - Cc = 0.45 pF (not 0.30) with a 60 uA tail: the loop crosses at ~24 MHz at
@@ -58,24 +58,34 @@ XM4 n1 nm vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 * gm2 = 2.56 mS at gm/ID ~12, gm/gds ~160; L=1 for gain while its 0.3 pF
 * gate keeps n1 light.
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 W=70 L=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
-* second-stage load: pfet_01v8 L=1, W ratio 24 to the vbp diode -> 210 uA
-* (its gate rests at vbp: XRF carries no DC current). Its gate is g7, not vbp.
+* second-stage load: pfet_01v8 L=1, W ratio 24 to the vbp diode's copy XM8
+* -> 205 uA (its gate rests at p8: XRF carries no DC current).
 XM7 out g7 vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-* XRF: res_high_po 0.35 um, 99.5 um: ~100 kohm from vbp to g7. With XCB and
-* XM7's gate (~2.5 pF) it sets g7's corner at ~0.6 MHz (tau ~0.25 us): far
-* below the loop's crossover, so XM7 follows n1 through XCB in every step,
-* and short enough that after pd falls g7 reaches vbp within 1 mV (XM7's
-* current within 1 %) in ~7 tau ~1.8 us at tt, inside the 5 us start-up
-* row. A larger resistor keeps g7's kick longer; a smaller one lets g7
-* drift toward vbp within the 150 ns phase.
-XRF vbp g7 vss sky130_fd_pr__res_high_po_0p35 l=99.5
+* g7's DC level: a local copy of vbp, so that g7's charge never loads the bias.
+* XN8 mirrors vbn (the vbn diode's W=2 L=1: 10 uA) into XM8, a copy of the
+* vbp diode (W=5 L=1), so p8 sits at vbp's level and XM7 carries 24 x 10 uA
+* (~205 uA at tt). Fed from vbp itself, XRF and XCB (~2.5 pF) loaded the
+* bias: after pd fell, vbp took ~4 us at ss_cold to settle, and XM7's
+* current reached 1 % of its final value in 4.6 / 6.3 / 3.5 us at tt /
+* ss_cold / ff_hot (scratch start-up runs); with p8, 1.9 / 2.4 / 1.5 us
+* (row: 5 us, on the second stage's current). In pd vbn is at vss, XN8 is
+* off and XM8 lifts p8 and g7 to vdd: XM7 off. 10 uA more in all.
+XM8 p8 p8 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN8 p8 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XRF: res_high_po 0.35 um, 60 um: ~60 kohm from p8 to g7. With XCB and
+* XM7's gate (~2.5 pF) it sets g7's corner at ~1 MHz (tau ~0.15 us): far
+* below the loop's crossover, so XM7 follows n1 through XCB in every step;
+* g7 reaches p8 within 1 mV ~1 us after p8 itself. A larger resistor keeps
+* the kick from out on g7 longer and slows the start-up; a smaller one lets
+* g7 drift toward p8 within the 150 ns phase.
+XRF p8 g7 vss sky130_fd_pr__res_high_po_0p35 l=60
 * XCB: MIM 31.47 x 31.47 um = 2.0 pF from g7 to n1 (the bottom plate on g7,
 * the node that carries no signal of its own): XM7's gate (~0.5 pF) follows
 * n1 by ~0.8. 1 pF left the 0.5 V step's fastest code ~1.3 deg higher in
 * phase margin (scratch sweep runs, tt).
 XCB g7 n1 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
 * power-down: n1 to vss (XM6 off); the bias lifts vbp to vdd (XM5 off), and
-* g7 follows through XRF (XM7 off). Minimum size: it only has to win
+* XM8 lifts p8 and g7 (XM7 off). Minimum size: it only has to win
 * against leakage.
 XMPD n1 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Cc: cap_mim_m3_1 14.847 x 14.847 um = 0.45 pF (2.0 fF/um2 (W + 0.153)(L + 0.153))
