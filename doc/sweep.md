@@ -1,7 +1,7 @@
 # Settling of the 0.5 V step at every trim code
 
 Written by `make sweep` (tools/sweep_table.py) from the sweep and ota
-benches; schematic simulations. Run: commit 5c5c22a, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
+benches; schematic simulations. Run: commit 088d357, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
 
 The sweep bench (benches/sweep.py) holds each code fixed (no calibration)
 and gives the wake bench's 0.5 V step, phases and load: t_settle is phi2's
@@ -13,69 +13,69 @@ crosses). PM: the ota bench's loop phase margins at that code, the phi2
 
 ## tt
 
-Fastest code 6: 24.0 ns, phi2-loop PM 75.0 deg; slowest code 0: 37.4 ns; slowest / fastest 1.56. Periodic steady state: t_settle moves 0.07 ns at most from the period before. Stage current 291 uA; OTA DC gain 73.8 dB, least PM over codes and loops 52.5 deg.
+Fastest code 7: 25.0 ns, phi2-loop PM 75.1 deg; slowest code 0: 38.2 ns; slowest / fastest 1.53. Periodic steady state: t_settle moves 0.08 ns at most from the period before. Stage current 295 uA; OTA DC gain 74.0 dB, least PM over codes and loops 52.2 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 37.4 | 0.49 | 72.8 | 52.5 |
-| 1 | 35.4 | 0.37 | 73.2 | 53.2 |
-| 2 | 35.7 | 0.31 | 73.5 | 54.0 |
-| 3 | 33.5 | 0.22 | 73.9 | 54.7 |
-| 4 | 34.5 | 0.19 | 74.3 | 55.7 |
-| 5 | 31.5 | 0.12 | 74.6 | 56.4 |
-| 6 (fastest) | 24.0 | 0.09 | 75.0 | 57.1 |
-| 7 | 25.0 | 0.05 | 75.3 | 57.8 |
-| 8 | 26.2 | 0.03 | 75.9 | 58.8 |
-| 9 | 27.3 | 0.01 | 76.2 | 59.5 |
-| 10 | 28.5 | 0.01 | 76.6 | 60.1 |
-| 11 | 29.4 | 0.00 | 76.9 | 60.8 |
-| 12 | 31.1 | 0.00 | 77.3 | 61.3 |
-| 13 | 31.6 | 0.00 | 77.6 | 62.0 |
-| 14 | 33.0 | 0.00 | 78.0 | 62.4 |
-| 15 | 33.2 | 0.00 | 78.3 | 63.0 |
+| 0 | 38.2 | 0.51 | 72.6 | 52.2 |
+| 1 | 36.3 | 0.39 | 72.9 | 52.9 |
+| 2 | 36.7 | 0.34 | 73.3 | 53.7 |
+| 3 | 34.5 | 0.24 | 73.6 | 54.4 |
+| 4 | 35.8 | 0.21 | 74.1 | 55.4 |
+| 5 | 33.1 | 0.14 | 74.4 | 56.0 |
+| 6 | 32.0 | 0.11 | 74.8 | 56.8 |
+| 7 (fastest) | 25.0 | 0.06 | 75.1 | 57.5 |
+| 8 | 26.1 | 0.05 | 75.7 | 58.5 |
+| 9 | 27.2 | 0.03 | 75.9 | 59.2 |
+| 10 | 28.2 | 0.02 | 76.4 | 59.8 |
+| 11 | 29.1 | 0.01 | 76.6 | 60.4 |
+| 12 | 30.7 | 0.01 | 77.1 | 61.0 |
+| 13 | 31.3 | 0.01 | 77.4 | 61.6 |
+| 14 | 32.6 | 0.01 | 77.8 | 62.0 |
+| 15 | 32.9 | 0.01 | 78.1 | 62.7 |
 
 ## ss_cold
 
-Fastest code 7: 28.4 ns, phi2-loop PM 76.9 deg; slowest code 0: 43.5 ns; slowest / fastest 1.53. Periodic steady state: t_settle moves 0.13 ns at most from the period before. Stage current 208 uA; OTA DC gain 76.6 dB, least PM over codes and loops 56.5 deg.
+Fastest code 8: 29.5 ns, phi2-loop PM 77.0 deg; slowest code 0: 44.5 ns; slowest / fastest 1.51. Periodic steady state: t_settle moves 0.24 ns at most from the period before. Stage current 206 uA; OTA DC gain 76.6 dB, least PM over codes and loops 55.7 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 43.5 | 0.49 | 74.5 | 56.5 |
-| 1 | 41.7 | 0.39 | 74.8 | 57.2 |
-| 2 | 41.9 | 0.34 | 75.2 | 58.0 |
-| 3 | 40.0 | 0.25 | 75.5 | 58.7 |
-| 4 | 40.7 | 0.22 | 75.9 | 59.6 |
-| 5 | 38.4 | 0.16 | 76.2 | 60.3 |
-| 6 | 37.1 | 0.12 | 76.6 | 61.0 |
-| 7 (fastest) | 28.4 | 0.08 | 76.9 | 61.7 |
-| 8 | 29.9 | 0.05 | 77.5 | 62.6 |
-| 9 | 30.8 | 0.03 | 77.8 | 63.3 |
-| 10 | 32.1 | 0.01 | 78.2 | 63.9 |
-| 11 | 33.0 | 0.01 | 78.5 | 64.6 |
-| 12 | 34.9 | 0.00 | 78.9 | 65.1 |
-| 13 | 35.6 | 0.00 | 79.2 | 65.7 |
-| 14 | 37.1 | 0.00 | 79.6 | 66.1 |
-| 15 | 37.5 | 0.00 | 79.9 | 66.7 |
+| 0 | 44.5 | 0.54 | 74.0 | 55.7 |
+| 1 | 42.8 | 0.44 | 74.3 | 56.4 |
+| 2 | 43.2 | 0.38 | 74.7 | 57.2 |
+| 3 | 41.3 | 0.30 | 75.0 | 57.9 |
+| 4 | 42.2 | 0.26 | 75.4 | 58.8 |
+| 5 | 40.1 | 0.19 | 75.7 | 59.5 |
+| 6 | 39.5 | 0.15 | 76.1 | 60.2 |
+| 7 | 35.7 | 0.10 | 76.4 | 60.8 |
+| 8 (fastest) | 29.5 | 0.07 | 77.0 | 61.8 |
+| 9 | 30.4 | 0.04 | 77.3 | 62.5 |
+| 10 | 31.6 | 0.03 | 77.7 | 63.0 |
+| 11 | 32.5 | 0.02 | 78.0 | 63.7 |
+| 12 | 34.3 | 0.01 | 78.2 | 64.2 |
+| 13 | 35.0 | 0.01 | 78.7 | 64.8 |
+| 14 | 36.5 | 0.01 | 78.9 | 65.2 |
+| 15 | 36.9 | 0.01 | 79.4 | 65.8 |
 
 ## ff_hot
 
-Fastest code 5: 19.7 ns, phi2-loop PM 73.5 deg; slowest code 0: 30.6 ns; slowest / fastest 1.56. Periodic steady state: t_settle moves 0.01 ns at most from the period before. Stage current 410 uA; OTA DC gain 67.2 dB, least PM over codes and loops 49.7 deg.
+Fastest code 7: 20.9 ns, phi2-loop PM 74.0 deg; slowest code 0: 31.8 ns; slowest / fastest 1.52. Periodic steady state: t_settle moves 0.08 ns at most from the period before. Stage current 421 uA; OTA DC gain 67.2 dB, least PM over codes and loops 49.7 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 30.6 | 0.47 | 71.9 | 49.7 |
-| 1 | 28.7 | 0.34 | 72.2 | 50.3 |
-| 2 | 28.9 | 0.29 | 72.6 | 51.1 |
-| 3 | 26.7 | 0.18 | 72.8 | 51.7 |
-| 4 | 27.6 | 0.16 | 73.3 | 52.6 |
-| 5 (fastest) | 19.7 | 0.09 | 73.5 | 53.2 |
-| 6 | 20.4 | 0.06 | 73.9 | 53.8 |
-| 7 | 21.4 | 0.01 | 74.1 | 54.4 |
-| 8 | 22.6 | 0.01 | 74.7 | 55.3 |
-| 9 | 23.6 | -0.01 | 74.9 | 56.0 |
-| 10 | 24.8 | -0.01 | 75.3 | 56.5 |
-| 11 | 25.6 | -0.01 | 75.6 | 57.1 |
-| 12 | 27.2 | -0.01 | 76.0 | 57.5 |
-| 13 | 27.6 | -0.01 | 76.2 | 58.1 |
-| 14 | 28.8 | -0.01 | 76.6 | 58.5 |
-| 15 | 28.8 | -0.01 | 76.9 | 59.1 |
+| 0 | 31.8 | 0.51 | 71.8 | 49.7 |
+| 1 | 30.0 | 0.39 | 72.0 | 50.2 |
+| 2 | 30.4 | 0.34 | 72.4 | 51.0 |
+| 3 | 28.4 | 0.23 | 72.7 | 51.6 |
+| 4 | 29.5 | 0.21 | 73.1 | 52.5 |
+| 5 | 27.0 | 0.13 | 73.4 | 53.1 |
+| 6 | 25.3 | 0.10 | 73.7 | 53.8 |
+| 7 (fastest) | 20.9 | 0.05 | 74.0 | 54.4 |
+| 8 | 22.0 | 0.04 | 74.5 | 55.2 |
+| 9 | 22.9 | 0.02 | 74.8 | 55.9 |
+| 10 | 23.9 | 0.01 | 75.1 | 56.4 |
+| 11 | 24.6 | 0.00 | 75.4 | 57.0 |
+| 12 | 26.0 | -0.00 | 75.8 | 57.4 |
+| 13 | 26.5 | -0.00 | 76.1 | 58.0 |
+| 14 | 27.7 | -0.00 | 76.4 | 58.4 |
+| 15 | 27.8 | -0.00 | 76.7 | 59.0 |
