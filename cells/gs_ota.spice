@@ -72,6 +72,14 @@ XM7 out g7 vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 ad=34.8 as=34.8 pd=240.58 p
 * off and XM8 lifts p8 and g7 to vdd: XM7 off. 10 uA more in all.
 XM8 p8 p8 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XN8 p8 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XPU: p8 to vdd in pd (gate pdb, from XIN/XIP), so that p8 is not left to
+* XM8's leakage balance, a node the operating point of a powered-down stage
+* then finds only by gmin stepping. Minimum width, L=0.35 (an off pfet_01v8
+* at L=0.15 leaks ~50 nA/um at ff, 1.9 V, 85 C); the inverter L=0.5 as
+* gs_bias's pd inverter, for the same reason.
+XPU p8 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * XRF: res_high_po 0.35 um, 60 um: ~60 kohm from p8 to g7. With XCB and
 * XM7's gate (~2.5 pF) it sets g7's corner at ~1 MHz (tau ~0.15 us): far
 * below the loop's crossover, so XM7 follows n1 through XCB in every step;
