@@ -98,14 +98,14 @@ mismatch: rtl
 # note says so); here it runs with the ota bench (phase margin per code) one
 # bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
 SWEEP_CORNERS := tt,ss_cold,ff_hot
+SWEEP_SIM := signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0
+SWEEP_REV = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches layout || echo ' with uncommitted changes')
 sweep: rtl layout
 # A row that the ota bench misses (signoff sim then exits 1) still leaves its
 # figures: the table is written, failures too, and make reports the exit.
-	signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/sweep; \
+	$(SWEEP_SIM) -j 1 --out build/sweep; \
 	rc=$$?; \
-	$(PYTHON) tools/sweep_table.py build/sweep \
-	  "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches || echo ' with uncommitted changes'), \
-	  signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS)" > build/sweep/sweep.md && \
+	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM)" > build/sweep/sweep.md && \
 	cp build/sweep/sweep.md doc/sweep.md; \
 	exit $$rc
 

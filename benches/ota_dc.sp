@@ -1,9 +1,9 @@
 gs_ota alone: open-loop DC gain at the stage's operating point, on a transistor bias
 * The OTA is open loop: inp = vref (0.6 V, as the stage ties it), inn =
 * vref + vd, vd swept; out (og) loaded by 1 pF (DC: no load). The nulling
-* resistor from n1 to cz is a plain 3.3 kohm (the design point's Rz): at DC
-* no current flows in it, so it only gives cz its level. vbn is unused
-* inside gs_ota and is tied to vss. pd is low.
+* resistor from n1 to cz is a plain 1 kohm (near the fastest code's Rz): at
+* DC no current flows in it, so it only gives cz its level. vbn feeds gs_ota's
+* local copy of vbp (XN8, XM8), which sets XM7's gate level. pd is low.
 * Bias: a constant-gm mirror source of transistors and a kit resistor, no
 * ideal source between blocks: the core of gs_bias, as sized there (nfet
 * W=2 L=1 diode on vbn, nfet W=8 L=1 with a res_high_po_1p41 l=40 in its
@@ -30,8 +30,8 @@ XBP4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps
 .nodeset v(vbp)=1.0 v(vbn)=0.75
 Vref vref 0 0.6
 Vvd xg vref {vd}
-XOTA vref xg og n1 cz vbp 0 0 vdo 0 gs_ota
-Rz n1 cz 3.3k
+XOTA vref xg og n1 cz vbp vbn 0 vdo 0 gs_ota
+Rz n1 cz 1k
 Cl og 0 1p
 .control
 set num_threads=1

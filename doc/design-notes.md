@@ -391,3 +391,93 @@ rztrim.toml); "Magic DRC" means `layout/core.py --drc`, Magic's full rules.
         XCC cz out cap_mim_m3_1 14.847 x 14.847
     its trim bank 15 units of res_high_po_5p73 l=0.9 (no R0), its strobe
     lr = 125.
+
+## The mend of F1 in the product (sweep bench)
+
+"sweep" means `signoff sim signoff/stage.toml sweep --corner C` (benches/sweep.py:
+the stage at each fixed code 0-15, the wake bench's 0.5 V step, phases and
+load, started from the operating point; no calibration). "Scratch" runs are
+the same deck on copies of the cells outside the project, some with an
+ideal part that the product never uses; they are named as such.
+
+34. **The code did not set the step's settling (first cut, commit 3e853da).**
+    sweep: 52.8-56.2 ns over the 16 codes at tt, 49.4-57.6 at ss_cold,
+    52.3-54.5 at ff_hot (slowest / fastest 1.06 / 1.17 / 1.04); first
+    overshoot 5.1 % (code 0) to 1.2 % (code 15) at tt. Two causes:
+    - the output's rise kicked vbp by ~4 mV through XM7's gate-drain
+      overlap (120 um); vbp (~1.2 pF of gate) recovered through the bias's
+      5 um diode with tau ~25-30 ns, and out followed it (+0.8 mV at 40 ns).
+      A scratch run with an ideal buffer on vbp took code 15 from 53.0 to
+      28.2 ns;
+    - with that gone the whole span was underdamped for the large step, and
+      the large step needed more damping than the small one (below).
+35. **A cascode on XM7 shielded vbp but left the runs noisy (scratch).**
+    A pfet cascode between XM7 and out (gate from an ideal source) cut the
+    kick to 0.3 mV and code 15 to 30.1 ns, but the 50 mV step's final value
+    then moved by up to 1 mV from one period to the next at 0.2 ns steps
+    (consistent only at 0.05 ns): not kept, since the wake bench runs at 0.2
+    ns. XM7's gate on its own node g7, fed through 100-300 kohm and held by
+    1-5 pF to vdd, gave the ideal buffer's figures (code 15: 28.2-30.2 ns)
+    with every period alike.
+36. **The large step needs more damping than the small one.** With ideal Rz
+    (scratch, Cc 0.45 pF): a 0.15 V step settles fastest at Rz ~0.35-0.4
+    kohm at both tt and ss_cold (loop phase margin ~74.3 / 75.0 deg); the
+    0.5 V step at ~0.75 kohm at tt (~75.9 deg) and ~1.05 kohm at ss_cold
+    (~78.0 deg). x jumps 0.16 V at the step, and the input pair (gm/ID ~8 at
+    tt, ~12 at ss_cold) is out of its linear range for ~10-15 ns. Tried,
+    each a scratch sweep: 20 % more second-stage current (the fastest code's
+    margin unchanged), a narrower pair with more tail current (-1 deg at
+    ss_cold, but the pair's VSG leaves the tail 0.14 V at ss_cold), larger
+    Cc (Rz and the margin at the fastest code fall together), and XM7's
+    gate coupled to n1 (class AB: XM7 follows n1 through 1-3 pF): the last
+    moved the large step's fastest code 1.3-1.5 deg lower at tt. Kept:
+    class AB with 2 pF, Cc 0.45 pF, tail 60 uA.
+37. **Start-up: g7's 2.5 pF loaded the bias.** With XRF fed from vbp, vbp
+    took ~4 us to settle after pd fell at ss_cold, and XM7's current
+    reached 1 % of its final value 4.6 / 6.3 / 3.5 us after pd fell at tt /
+    ss_cold / ff_hot (scratch start-up runs: gs_bias and gs_ota as a
+    follower; the bias bench, whose load is not gs_ota, still read 0.19 us).
+    Fix: a local copy of vbp (XN8 from vbn, XM8 as the vbp diode) feeds
+    XRF (60 kohm): 1.9 / 2.4 / 1.5 us. A pd pull-up on p8 (XPU) followed:
+    without it p8 was left to XM8's leakage in pd, and the loop bench's
+    operating point needed gmin stepping, which loop.py reads as a failure.
+38. **The trim bank's first peak rose at codes 4 and 8 (scratch sweeps).**
+    With bit 0's eight switches next to n1 the 0.5 V step's first peak went
+    0.100 -> 0.148 % (codes 3 -> 4) and 0.028 -> 0.090 % (7 -> 8) at tt:
+    the closed switches' channel capacitance, which toggles with the count
+    of closed unit switches (13 at code 4, 3 at code 3), not with Rz. Dummy
+    switches that hold that count constant made it monotonic but cost ~1
+    deg at the fastest code; the gate resistors removed gave half the
+    effect and a phase margin that fell at codes 4, 8 and 12. Kept: the bank
+    in the other order (bit 3 at n1, bit 0 at cz), monotonic at every
+    corner, and no fixed resistor (the fastest code's Rz, ~1 kohm, is near
+    the switches' 0.48 kohm floor), 124-ohm units for ~0.3 deg a code.
+39. **DC gain (F3: 69 dB at ff_hot) not reached.** The first stage's gain at
+    ff_hot is 21 V/V (the lvt pair's gm/gds ~27 there). A pair cascode
+    (pfet_01v8 gate at vss) gave ~72 dB at ff_hot, but left the pair at 0.26 V
+    (in its linear region) and the reset loop and ff_hot's fastest code far
+    apart (scratch sweeps: the fastest code at tt / ss_cold / ff_hot moved
+    to 3 / 7 / 0); a pair of L=2 put its own pole near the reset loop's
+    crossover (reset-loop margin 26-35 deg); L=1.5 gave 68.3 dB at ff_hot,
+    and with XM6 at L=1.5 as well 69.4 dB but 44 deg in the reset loop at
+    code 0 (row 45); XM7 at L=2 made every code overshoot 5-8 %. Kept: pair L=1.2 (+1 dB): 67.2 dB
+    at ff_hot, 67.3 at ff, 1.7 V, 85 C (ota bench; row 66 dB).
+40. **Note 33's second version in the product (commits 5c5c22a, 088d357, 68d932f, with the start-up fixes of note 37): the
+    calibration does not find the fastest code at ss_cold and ff_hot.**
+    sweep (make sweep, doc/sweep.md): fastest code 7 / 8 / 7 at tt /
+    ss_cold / ff_hot, 25.0 / 29.5 / 20.9 ns, slowest / fastest 1.53 / 1.51 /
+    1.52, phi2-loop margin there 75.1 / 77.0 / 74.0 deg (ota bench). Wake
+    with gs_strobe lr 125 (lr 70 gave code 0 at every corner): code 7 / 0 /
+    11, t_settle 25.0 / 44.5 / 24.5 ns. At tt the calibrated code is the
+    fastest; at ss_cold and ff_hot the search runs 7-8 codes low and 4 codes
+    high. Cause: near the fastest code the 0.3 V calibration step's first
+    peak is 0.1-0.4 mV (0.03-0.13 %) and out at the strobe moves only
+    ~0.1-0.2 mV a code (sweep deck with a 0.3 V step), while the decision
+    path (track-switch lag, hold and track injection on different edges)
+    errs by ~1 mV one way at ss_cold and the other at ff_hot: at ss_cold the
+    search read undershoot where out was 1.0 mV above its final value.
+    Hold and track switches of 2/4 um (scratch of the stage) moved every
+    corner 4-6 codes up (codes 11 / 6 / 15) and kept the spread. The
+    specification's decision error (~1 % of the step) needs a first peak of
+    that order at the code the search is to find; an MST response's first
+    peak is 0.1 % by definition.

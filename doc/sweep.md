@@ -1,8 +1,7 @@
 # Settling of the 0.5 V step at every trim code
 
 Written by `make sweep` (tools/sweep_table.py) from the sweep and ota
-benches; gs_ota and gs_rztrim as signoff/stage.toml gives them (extracted
-once drawn), the other blocks schematic. Run: commit 82d29eb (gs_ota and gs_rztrim extracted), signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot.
+benches; schematic simulations. Run: commit 088d357, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
 
 The sweep bench (benches/sweep.py) holds each code fixed (no calibration)
 and gives the wake bench's 0.5 V step, phases and load: t_settle is phi2's
@@ -14,69 +13,69 @@ crosses). PM: the ota bench's loop phase margins at that code, the phi2
 
 ## tt
 
-Fastest code 15: 70.4 ns, phi2-loop PM 77.0 deg; slowest code 0: 72.8 ns; slowest / fastest 1.03. Periodic steady state: t_settle moves 0.03 ns at most from the period before. Stage current 289 uA; OTA DC gain 72.6 dB, least PM over codes and loops 49.3 deg.
+Fastest code 7: 25.0 ns, phi2-loop PM 75.1 deg; slowest code 0: 38.2 ns; slowest / fastest 1.53. Periodic steady state: t_settle moves 0.08 ns at most from the period before. Stage current 295 uA; OTA DC gain 74.0 dB, least PM over codes and loops 52.2 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 72.8 | 4.28 | 69.1 | 51.2 |
-| 1 | 70.9 | 3.99 | 69.7 | 52.2 |
-| 2 | 72.3 | 3.69 | 70.3 | 53.0 |
-| 3 | 70.4 | 3.39 | 70.8 | 53.8 |
-| 4 | 72.6 | 3.17 | 71.4 | 54.4 |
-| 5 | 71.4 | 2.87 | 71.9 | 54.9 |
-| 6 | 72.1 | 2.61 | 72.5 | 55.2 |
-| 7 | 70.8 | 2.31 | 73.1 | 55.4 |
-| 8 | 72.3 | 2.33 | 73.2 | 55.5 |
-| 9 | 71.7 | 2.03 | 73.8 | 55.4 |
-| 10 | 72.4 | 1.81 | 74.4 | 55.1 |
-| 11 | 70.5 | 1.50 | 74.9 | 54.4 |
-| 12 | 72.2 | 1.43 | 75.3 | 53.8 |
-| 13 | 71.0 | 1.12 | 75.9 | 52.5 |
-| 14 | 71.7 | 0.99 | 76.4 | 51.2 |
-| 15 (fastest) | 70.4 | 0.71 | 77.0 | 49.3 |
+| 0 | 38.2 | 0.51 | 72.6 | 52.2 |
+| 1 | 36.3 | 0.39 | 72.9 | 52.9 |
+| 2 | 36.7 | 0.34 | 73.3 | 53.7 |
+| 3 | 34.5 | 0.24 | 73.6 | 54.4 |
+| 4 | 35.8 | 0.21 | 74.1 | 55.4 |
+| 5 | 33.1 | 0.14 | 74.4 | 56.0 |
+| 6 | 32.0 | 0.11 | 74.8 | 56.8 |
+| 7 (fastest) | 25.0 | 0.06 | 75.1 | 57.5 |
+| 8 | 26.1 | 0.05 | 75.7 | 58.5 |
+| 9 | 27.2 | 0.03 | 75.9 | 59.2 |
+| 10 | 28.2 | 0.02 | 76.4 | 59.8 |
+| 11 | 29.1 | 0.01 | 76.6 | 60.4 |
+| 12 | 30.7 | 0.01 | 77.1 | 61.0 |
+| 13 | 31.3 | 0.01 | 77.4 | 61.6 |
+| 14 | 32.6 | 0.01 | 77.8 | 62.0 |
+| 15 | 32.9 | 0.01 | 78.1 | 62.7 |
 
 ## ss_cold
 
-Fastest code 7: 69.2 ns, phi2-loop PM 75.3 deg; slowest code 8: 72.0 ns; slowest / fastest 1.04. Periodic steady state: t_settle moves 0.00 ns at most from the period before. Stage current 208 uA; OTA DC gain 75.3 dB, least PM over codes and loops 49.7 deg.
+Fastest code 8: 29.5 ns, phi2-loop PM 77.0 deg; slowest code 0: 44.5 ns; slowest / fastest 1.51. Periodic steady state: t_settle moves 0.24 ns at most from the period before. Stage current 206 uA; OTA DC gain 76.6 dB, least PM over codes and loops 55.7 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 71.7 | 4.91 | 71.1 | 55.4 |
-| 1 | 70.2 | 4.65 | 71.7 | 56.3 |
-| 2 | 71.1 | 4.37 | 72.4 | 57.1 |
-| 3 | 69.4 | 4.11 | 73.0 | 57.7 |
-| 4 | 71.5 | 3.91 | 73.5 | 58.1 |
-| 5 | 70.0 | 3.65 | 74.1 | 58.5 |
-| 6 | 70.9 | 3.41 | 74.7 | 58.6 |
-| 7 (fastest) | 69.2 | 3.15 | 75.3 | 58.4 |
-| 8 | 72.0 | 3.16 | 75.4 | 58.5 |
-| 9 | 70.4 | 2.89 | 76.0 | 58.0 |
-| 10 | 71.3 | 2.68 | 76.6 | 57.4 |
-| 11 | 69.7 | 2.42 | 77.2 | 56.2 |
-| 12 | 71.9 | 2.30 | 77.6 | 55.2 |
-| 13 | 70.3 | 2.03 | 78.2 | 53.5 |
-| 14 | 71.2 | 1.85 | 78.7 | 51.9 |
-| 15 | 69.5 | 1.58 | 79.4 | 49.7 |
+| 0 | 44.5 | 0.54 | 74.0 | 55.7 |
+| 1 | 42.8 | 0.44 | 74.3 | 56.4 |
+| 2 | 43.2 | 0.38 | 74.7 | 57.2 |
+| 3 | 41.3 | 0.30 | 75.0 | 57.9 |
+| 4 | 42.2 | 0.26 | 75.4 | 58.8 |
+| 5 | 40.1 | 0.19 | 75.7 | 59.5 |
+| 6 | 39.5 | 0.15 | 76.1 | 60.2 |
+| 7 | 35.7 | 0.10 | 76.4 | 60.8 |
+| 8 (fastest) | 29.5 | 0.07 | 77.0 | 61.8 |
+| 9 | 30.4 | 0.04 | 77.3 | 62.5 |
+| 10 | 31.6 | 0.03 | 77.7 | 63.0 |
+| 11 | 32.5 | 0.02 | 78.0 | 63.7 |
+| 12 | 34.3 | 0.01 | 78.2 | 64.2 |
+| 13 | 35.0 | 0.01 | 78.7 | 64.8 |
+| 14 | 36.5 | 0.01 | 78.9 | 65.2 |
+| 15 | 36.9 | 0.01 | 79.4 | 65.8 |
 
 ## ff_hot
 
-Fastest code 7: 69.4 ns, phi2-loop PM 71.7 deg; slowest code 8: 71.2 ns; slowest / fastest 1.02. Periodic steady state: t_settle moves 0.00 ns at most from the period before. Stage current 406 uA; OTA DC gain 65.6 dB, least PM over codes and loops 48.3 deg.
+Fastest code 7: 20.9 ns, phi2-loop PM 74.0 deg; slowest code 0: 31.8 ns; slowest / fastest 1.52. Periodic steady state: t_settle moves 0.08 ns at most from the period before. Stage current 421 uA; OTA DC gain 67.2 dB, least PM over codes and loops 49.7 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 71.1 | 3.53 | 68.2 | 48.3 |
-| 1 | 70.1 | 3.25 | 68.7 | 49.1 |
-| 2 | 70.6 | 2.97 | 69.2 | 50.0 |
-| 3 | 69.6 | 2.69 | 69.7 | 50.6 |
-| 4 | 71.0 | 2.51 | 70.2 | 51.2 |
-| 5 | 69.9 | 2.22 | 70.7 | 51.7 |
-| 6 | 70.5 | 2.00 | 71.2 | 52.1 |
-| 7 (fastest) | 69.4 | 1.71 | 71.7 | 52.4 |
-| 8 | 71.2 | 1.76 | 71.8 | 52.6 |
-| 9 | 70.2 | 1.47 | 72.3 | 52.6 |
-| 10 | 70.7 | 1.31 | 72.8 | 52.5 |
-| 11 | 69.7 | 1.03 | 73.3 | 52.1 |
-| 12 | 71.0 | 1.03 | 73.7 | 51.8 |
-| 13 | 70.0 | 0.78 | 74.2 | 51.0 |
-| 14 | 70.6 | 0.73 | 74.7 | 50.1 |
-| 15 | 69.5 | 0.55 | 75.2 | 48.7 |
+| 0 | 31.8 | 0.51 | 71.8 | 49.7 |
+| 1 | 30.0 | 0.39 | 72.0 | 50.2 |
+| 2 | 30.4 | 0.34 | 72.4 | 51.0 |
+| 3 | 28.4 | 0.23 | 72.7 | 51.6 |
+| 4 | 29.5 | 0.21 | 73.1 | 52.5 |
+| 5 | 27.0 | 0.13 | 73.4 | 53.1 |
+| 6 | 25.3 | 0.10 | 73.7 | 53.8 |
+| 7 (fastest) | 20.9 | 0.05 | 74.0 | 54.4 |
+| 8 | 22.0 | 0.04 | 74.5 | 55.2 |
+| 9 | 22.9 | 0.02 | 74.8 | 55.9 |
+| 10 | 23.9 | 0.01 | 75.1 | 56.4 |
+| 11 | 24.6 | 0.00 | 75.4 | 57.0 |
+| 12 | 26.0 | -0.00 | 75.8 | 57.4 |
+| 13 | 26.5 | -0.00 | 76.1 | 58.0 |
+| 14 | 27.7 | -0.00 | 76.4 | 58.4 |
+| 15 | 27.8 | -0.00 | 76.7 | 59.0 |
