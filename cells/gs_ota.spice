@@ -90,8 +90,10 @@ XRF p8 g7 vss sky130_fd_pr__res_high_po_0p35 l=60
 * XCB: MIM 31.47 x 31.47 um = 2.0 pF from g7 to n1 (the bottom plate on g7,
 * the node that carries no signal of its own): XM7's gate (~0.5 pF) follows
 * n1 by ~0.8. 1 pF left the 0.5 V step's fastest code ~1.3 deg higher in
-* phase margin (scratch sweep runs, tt).
-XCB g7 n1 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
+* phase margin (scratch sweep runs, tt). The kit's MIM takes its top plate
+* (metal4) first: n1, then g7 on the bottom plate (the model is one
+* capacitor between its two terminals, so the order is only the drawing's).
+XCB n1 g7 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1
 * power-down: n1 to vss (XM6 off); the bias lifts vbp to vdd (XM5 off), and
 * XM8 lifts p8 and g7 (XM7 off). Minimum size: it only has to win
 * against leakage.

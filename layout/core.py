@@ -34,17 +34,24 @@ RZ_G_SEGS = [1, 2, 4, 8]          # segments of XG0..XG3 (17, 34, 68, 136 um)
 RZ_INV_WN, RZ_INV_WP, RZ_INV_L = 0.42, 0.84, 0.15
 
 # gs_ota (cells/gs_ota.spice); W of a finger x number of fingers
-OTA_L = 1.0           # every device but the power-down switch
+OTA_L = 1.0           # every device but the pair and the small ones below
 # Fingers are wide: the kit's models lose gain in narrow ones (a 20 um input
-# device drawn as four 5 um fingers reads 2.2 dB less open-loop gain at
+# device drawn as four 5 um fingers read 2.2 dB less open-loop gain at
 # ff_hot than one 20 um device; as two 10 um fingers, nothing: design notes)
-OTA_PAIR_WF = 10.0                     # XM1, XM2: pfet_01v8_lvt 20 um each, 2 fingers
-OTA_MIR_WF = 4.0                       # XM3, XM4: nfet_01v8 8 um each, 2 fingers
-OTA_TAIL_WF, OTA_TAIL_NF = 6.875, 4    # XM5: pfet_01v8 27.5 um
+OTA_PAIR_L = 1.2
+OTA_PAIR_WF = 12.0                     # XM1, XM2: pfet_01v8_lvt 24 um each, 2 fingers
+OTA_MIR_WF = 5.0                       # XM3, XM4: nfet_01v8 10 um each, 2 fingers
+OTA_TAIL_WF, OTA_TAIL_NF = 8.625, 4    # XM5: pfet_01v8 34.5 um
 OTA_M6_WF, OTA_M6_NF = 8.75, 8         # XM6: nfet_01v8 70 um
 OTA_M7_WF, OTA_M7_NF = 12.0, 10        # XM7: pfet_01v8 120 um
+OTA_M8_W = 5.0                         # XM8: pfet_01v8, the local vbp diode, 1 finger
+OTA_N8_W = 2.0                         # XN8: nfet_01v8 on vbn, 1 finger
+OTA_PU_W, OTA_PU_L = 0.42, 0.35        # XPU: pfet_01v8, p8 to vdd in pd
+OTA_INV_WN, OTA_INV_WP, OTA_INV_L = 0.42, 0.84, 0.5   # XIN, XIP: pdb = not pd
 OTA_PD_W, OTA_PD_L = 0.42, 0.15        # XMPD: nfet_01v8
-OTA_CC_W = 12.1                        # XCC: cap_mim_m3_1 12.1 x 12.1 um
+OTA_RF_L, OTA_RF_SEGS = 60.0, 2        # XRF: res_high_po_0p35, 2 straight segments of 30 um
+OTA_CB_W = 31.47                       # XCB: cap_mim_m3_1 31.47 x 31.47 um
+OTA_CC_W = 14.847                      # XCC: cap_mim_m3_1 14.847 x 14.847 um
 
 # ---------------------------------------------------------------- rules
 GRID = 0.005
@@ -554,19 +561,50 @@ def dummy_island(c, x, y0, kind, L, W, net, tracks, side, to_rail=None):
                    dummies=(0,), dummy_side=side, to_rail=to_rail)
 
 
+def mim(c, x, y, w, l):
+    """A cap_mim_m3_1 of w x l um painted as the kit's generator draws one
+    (capm w x l; its metal3 bottom plate 0.2 um around it; the contact cut
+    area 0.2 um inside it under the metal4 top plate), without the
+    generator's metal4 strip on the bottom plate, so that metal4 may cross
+    the capacitor's edge. Lower left of the bottom plate at (x, y). Returns
+    the bottom plate (metal3) and the top plate (metal4) rectangles."""
+    w, l = g(w), g(l)
+    cx1, cy1 = x + 0.2, y + 0.2
+    cx2, cy2 = cx1 + w, cy1 + l
+    bot = (x, y, cx2 + 0.2, cy2 + 0.2)
+    c.box("m3", *bot)
+    c.box("mimcap", cx1, cy1, cx2, cy2)
+    c.box("mimcc", cx1 + 0.2, cy1 + 0.2, cx2 - 0.2, cy2 - 0.2)
+    top = (cx1 + 0.195, cy1 + 0.195, cx2 - 0.195, cy2 - 0.195)
+    c.box("m4", *top)
+    return bot, top
+
+
 def build_ota():
     c = Cell("gs_ota")
     L = OTA_L
-    pitch = SD + L
+    dgap = SD + 0.3                        # island to row: diffusion spacing
     xa = 1.5                               # column A: first stage
     y_vss = 0.0
-    y_n = 1.5                              # NMOS rows
-    # ---- the substrate rail along the bottom
-    # (its extent is set once the columns are placed; drawn at the end)
+    y_n = 1.5                              # bottom of the NMOS rows
+    # ---- the vertical plan. Column A: mirror, pair (own n-well), tail.
+    # Column B: XM6, the small NMOS (XN8, XIN, XMPD), the small PMOS (XM8,
+    # XPU, XIP) and XM7 in one n-well. XCB and XRF between the columns.
+    y_p = y_n + OTA_MIR_WF + 3.0           # the pair
+    yw1, yw2 = y_p - 0.9, y_p + OTA_PAIR_WF + 0.9
+    y_t = yw2 + 1.27 + 0.9                 # the tail (n-well 1.27 from the pair's)
+    y_sn = y_n + OTA_M6_WF + 1.45          # small NMOS, above XM6's n1 bus
+    nwb = y_sn + OTA_N8_W + 0.9            # column B's n-well bottom
+    y_sp = nwb + 0.9                       # small PMOS
+    y_v = y_sp + OTA_M8_W + 0.5            # their vdd line (metal2)
+    y7 = y_v + 1.2                         # XM7
+    y_rf = 1.3                             # XRF (poly 0.48 from the substrate tap)
+    seg_l = OTA_RF_L / OTA_RF_SEGS
+    y_top = max(y_t + OTA_TAIL_WF, y7 + OTA_M7_WF, y_rf + seg_l + HEADS - 0.4) + 0.9
+
     # ---- mirror XM3 (diode, nm) / XM4 (n1): A B B A, dummy islands on vss
     # at both ends
     regs, gates = abba("nm", "n1", "vss", "nm", "nm")
-    dgap = SD + 0.3                        # island to row: diffusion spacing
     isl_w = 2 * SD + L
     xm = xa + isl_w + dgap
     mir = mos_row(c, xm, y_n, "nfet", L, OTA_MIR_WF, regs, gates, {"nm": "top"},
@@ -576,125 +614,224 @@ def build_ota():
                      to_rail=("vss", y_vss + 0.3))
     # ---- input pair XM1 (inn -> nm) / XM2 (inp -> n1), common centroid,
     # in its own n-well on tail
-    y_p = y_n + OTA_MIR_WF + 3.0
+    Lp = OTA_PAIR_L
+    isl_p = 2 * SD + Lp
+    xp = xa + isl_p + dgap
     regs, gates = abba("nm", "n1", "tail", "inn", "inp")
-    pair = mos_row(c, xm, y_p, "pfetlvt", L, OTA_PAIR_WF, regs, gates,
+    pair = mos_row(c, xp, y_p, "pfetlvt", Lp, OTA_PAIR_WF, regs, gates,
                    {"inn": "top", "inp": "bottom"}, ["nm", "tail", "n1"])
     for xd in (xa, pair.x2 + dgap):
-        dummy_island(c, xd, y_p, "pfetlvt", L, OTA_PAIR_WF, "tail",
+        dummy_island(c, xd, y_p, "pfetlvt", Lp, OTA_PAIR_WF, "tail",
                      [None, "tail", None], "bottom")
-    # n-well of the pair with its tap on tail at the left
-    xw1, xw2 = xa - 1.6, pair.x2 + dgap + isl_w + 1.6
-    yw1, yw2 = y_p - 0.9, y_p + OTA_PAIR_WF + 0.9
+    # n-well of the pair with a tap on tail at each end (every p-diffusion
+    # within 15 um of one)
+    xw1, xw2 = xa - 1.6, pair.x2 + dgap + isl_p + 1.6
     c.box("nwell", xw1, yw1, xw2, yw2)
-    tw = tap_v(c, "n", xa - 1.2, y_p, y_p + OTA_PAIR_WF)
     yt_ = tmid(pair, "tail")
+    tw = tap_v(c, "n", xa - 1.2, y_p, y_p + OTA_PAIR_WF)
     c.box("m2", tw[0], yt_ - TRK_W / 2, pair.x1, yt_ + TRK_W / 2)
-    c.box("nwell", xw1, yw1, xw2, yw2)
     via(c, cen(tw)[0], yt_, "m1", "m2")
-    # and a second tap at the right end (every p-diffusion within 15 um of one)
     tw2 = tap_v(c, "n", xw2 - 1.2, y_p, y_p + OTA_PAIR_WF)
     c.box("m2", pair.x2, yt_ - TRK_W / 2, tw2[2], yt_ + TRK_W / 2)
     via(c, cen(tw2)[0], yt_, "m1", "m2")
-    # ---- tail XM5 (vbp, tail) above the pair, and the second-stage load
-    # XM7 in column B, their bottoms aligned so that one metal1 line joins
-    # their vbp buses
-    y_t = yw2 + 1.27 + 0.9
+    # ---- tail XM5 (vbp, tail) above the pair, dummies on vdd
     n5 = OTA_TAIL_NF
     regs = ["vdd", "vdd"] + ["tail" if k % 2 == 0 else "vdd" for k in range(n5)] + ["vdd"]
     gates = ["vdd"] + ["vbp"] * n5 + ["vdd"]
     m5 = mos_row(c, xa, y_t, "pfet", L, OTA_TAIL_WF, regs, gates, {"vbp": "bottom"},
                  ["tail", "vdd"], dummies=(0, n5 + 1), dummy_side="top",
-                 to_rail=("vdd", y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 1.2))
-    xb = xw2 + 1.27 + 2.0                  # column B: second stage
-    n7 = OTA_M7_NF
-    regs = ["vdd", "vdd"] + ["out" if k % 2 == 0 else "vdd" for k in range(n7)] + ["vdd"]
-    gates = ["vdd"] + ["vbp"] * n7 + ["vdd"]
-    y_top = y_t + max(OTA_TAIL_WF, OTA_M7_WF) + 0.9
-    m7 = mos_row(c, xb, y_t, "pfet", L, OTA_M7_WF, regs, gates, {"vbp": "bottom"},
-                 ["out", "vdd", "out", "vdd", "out", "vdd"], dummies=(0, n7 + 1),
-                 dummy_side="top", to_rail=("vdd", y_top + 0.3))
-    # ---- second stage XM6 (n1 -> out) under XM7
-    n6 = OTA_M6_NF
-    regs = ["vss", "vss"] + ["out" if k % 2 == 0 else "vss" for k in range(n6)] + ["vss"]
-    gates = ["vss"] + ["n1"] * n6 + ["vss"]
-    m6 = mos_row(c, xb, y_n, "nfet", L, OTA_M6_WF, regs, gates, {"n1": "top"},
-                 ["out", "vss", "out", "vss", "out"], dummies=(0, n6 + 1), dummy_side="bottom",
-                 to_rail=("vss", y_vss + 0.3))
-    # ---- power-down switch XMPD (pd, n1 to vss) right of the mirror, on
-    # the mirror's n1 track
-    ypd = tmid(mir, "n1") - OTA_PD_W / 2
-    xpd = mir.x2 + dgap + isl_w + 1.6
-    mpd = mos_row(c, xpd, ypd, "nfet", OTA_PD_L, OTA_PD_W, ["vss", "n1"], ["pd"],
-                  {"pd": "top"}, [], track_at="below", to_rail=("vss", y_vss + 0.3))
-    t = mir.track["n1"]
-    c.box("m2", mir.x2, t[0], mpd.col[1] + 0.15, t[1])   # (over the dummy)
-    via(c, mpd.col[1], tmid(mir, "n1"), "m1", "m2")
-    c.label("pd", "m1", *mpd.bus["pd"], port=True)
-
-    # ---- rails and wells
-    x_end = m7.x2 + 0.3
-    rail_vss = tap(c, "p", xa - 1.6, y_vss, max(m6.x2, x_end) + 0.3)
-    rail_vdd = tap(c, "n", xa - 0.6, y_top, x_end + 0.3)
-    c.box("nwell", xa - 1.0, y_t - 0.9, x_end + 0.7, y_top + 0.9)
-    c.label("vss", "m1", *rail_vss, port=True)
-    c.label("vdd", "m1", *rail_vdd, port=True)
+                 to_rail=("vdd", y_top + 0.3))
+    c.box("nwell", xa - 1.0, y_t - 0.9, m5.x2 + 1.0, y_top + 0.9)
+    c.label("vbp", "m1", *m5.bus["vbp"], port=True)
 
     # ---- first-stage wiring on metal3 straps
     # nm: mirror track - mirror gate bus (the diode) - pair track
     xs_nm = mir.col[1]
     link(c, xs_nm, tmid(mir, "nm"), "m2", tmid(pair, "nm"), "m2")
     via(c, xs_nm, cen(mir.bus["nm"])[1], "m1", "m3")
-    # n1: mirror track - pair track
+    # n1: mirror track - pair track, and on metal4 to XCB's top plate
     xs_n1 = mir.col[3]
     link(c, xs_n1, tmid(mir, "n1"), "m2", tmid(pair, "n1"), "m2")
     # tail: pair track - XM5 track (two straps)
     for k in (2, 4):
         link(c, m5.col[k], tmid(pair, "tail"), "m2", tmid(m5, "tail"), "m2")
-    # vbp: XM5's bus to XM7's bus on metal1
-    b5, b7 = m5.bus["vbp"], m7.bus["vbp"]
-    c.box("m1", b5[0], b5[1], b7[2], b5[3])
-    c.label("vbp", "m1", b5[2], b5[1], b7[0], b5[3], port=True)
-    # n1 to XM6's gate bus: from the mirror's n1 track past XMPD, on metal3
-    b6 = m6.bus["n1"]
-    yb6 = cen(b6)[1]
-    xn = mir.x2 + dgap + isl_w + 0.7
-    via(c, xn, tmid(mir, "n1"), "m2", "m3")
-    strap(c, "m3", xn, tmid(mir, "n1"), xn, yb6, M3_W)
-    c.box("m1", m6.x1 - 1.0, b6[1], b6[2], b6[3])
-    via(c, m6.x1 - 0.7, yb6, "m1", "m3")
-    strap(c, "m3", xn, yb6, m6.x1 - 0.7, yb6, M3_W)
-    c.label("n1", "m2", mir.x2 - 2.0, t[0], mir.x2, t[1], port=True)
     c.label("nm", "m2", *(mir.x1, mir.track["nm"][0], mir.x1 + 1.0, mir.track["nm"][1]))
     c.label("tail", "m2", *(pair.x1, pair.track["tail"][0], pair.x1 + 1.0, pair.track["tail"][1]))
     c.label("inn", "m1", *pair.bus["inn"], port=True)
     c.label("inp", "m1", *pair.bus["inp"], port=True)
 
-    # ---- out: XM6's tracks to XM7's tracks, straps across column B
+    # ---- XCB: 2 pF from g7 (bottom plate, metal3) to n1 (top plate,
+    # metal4), between the columns
+    x_cb = xw2 + 1.5
+    cb_bot, cb_top = mim(c, x_cb, y_n, OTA_CB_W, OTA_CB_W)
+    yn1 = tmid(pair, "n1")
+    via(c, xs_n1, yn1, "m3", "m4")
+    strap(c, "m4", xs_n1, yn1, cb_top[0] + 1.0, yn1, M3_W)
+    c.label("n1", "m4", cb_top[0] + 2.0, cb_top[1] + 2.0, cb_top[2] - 2.0, cb_top[3] - 2.0,
+            port=True)
+
+    # ---- XRF: res_high_po_0p35, OTA_RF_SEGS straight segments in series
+    # right of XCB (LVS merges them); joined at the top, so both ends are
+    # at the bottom: g7 (left) beside XCB's bottom plate, p8 (right)
+    x_rf = cb_bot[2] + 1.5
+    rf = []
+    for j in range(OTA_RF_SEGS):
+        x = x_rf + j * RZ_GP
+        c.device("sky130_fd_pr__res_high_po_0p35", f"XRF_{j}", x, y_rf, l=seg_l, guard=0)
+        rf.append({e: res_term(x, y_rf, RZ_GW, seg_l, e) for e in ("bot", "top")})
+    for j in range(OTA_RF_SEGS - 1):
+        e = "top" if j % 2 == 0 else "bot"
+        a, b = rf[j][e], rf[j + 1][e]
+        if e == "top":
+            c.box("m1", a[0], a[3] - 0.5, b[2], a[3])
+        else:
+            c.box("m1", a[0], a[1], b[2], a[1] + 0.5)
+    assert OTA_RF_SEGS % 2 == 0, "both ends of XRF at the bottom"
+    g7_end, p8_end = cen(rf[0]["bot"]), cen(rf[-1]["bot"])
+    via(c, g7_end[0], g7_end[1], "m1", "m3")
+    strap(c, "m3", cb_bot[2] - 0.3, g7_end[1], g7_end[0], g7_end[1], M3_W)
+
+    # ---- column B
+    xb = x_rf + (OTA_RF_SEGS - 1) * RZ_GP + RZ_GW + 2.5
+    # second stage XM6 (n1 -> out), dummies on vss
+    n6 = OTA_M6_NF
+    regs = ["vss", "vss"] + ["out" if k % 2 == 0 else "vss" for k in range(n6)] + ["vss"]
+    gates = ["vss"] + ["n1"] * n6 + ["vss"]
+    m6 = mos_row(c, xb, y_n, "nfet", L, OTA_M6_WF, regs, gates, {"n1": "top"},
+                 ["out", "vss", "out", "vss", "out"], dummies=(0, n6 + 1), dummy_side="bottom",
+                 to_rail=("vss", y_vss + 0.3))
+    # its load XM7 (g7 -> out), dummies on vdd
+    n7 = OTA_M7_NF
+    regs = ["vdd", "vdd"] + ["out" if k % 2 == 0 else "vdd" for k in range(n7)] + ["vdd"]
+    gates = ["vdd"] + ["g7"] * n7 + ["vdd"]
+    m7 = mos_row(c, xb, y7, "pfet", L, OTA_M7_WF, regs, gates, {"g7": "bottom"},
+                 ["out", "vdd", "out", "vdd", "out", "vdd"], dummies=(0, n7 + 1),
+                 dummy_side="top", to_rail=("vdd", y_top + 0.3))
+    # out: XM6's tracks to XM7's tracks, straps across column B
     xs_out = [m6.col[k] for k in range(2, n6 + 2, 4)]
+    outs6 = [(t1 + t2) / 2 for n, t1, t2 in m6.tracks if n == "out"]
+    outs7 = [(t1 + t2) / 2 for n, t1, t2 in m7.tracks if n == "out"]
     for x in xs_out:
-        # from XM6's lower out track to XM7's upper one, touching the others
-        outs6 = [(t1 + t2) / 2 for n, t1, t2 in m6.tracks if n == "out"]
-        outs7 = [(t1 + t2) / 2 for n, t1, t2 in m7.tracks if n == "out"]
         link(c, x, min(outs6), "m2", max(outs7), "m2")
         for y in outs6 + outs7:
             via(c, x, y, "m2", "m3")
     c.label("out", "m2", m6.x2 - 1.0, m6.track["out"][0], m6.x2, m6.track["out"][1], port=True)
+    # n1 from XCB's top plate to XM6's gate bus on metal4, down between two
+    # out straps
+    b6 = m6.bus["n1"]
+    yb6 = cen(b6)[1]
+    xv6 = m6.col[4]
+    strap(c, "m4", cb_top[2] - 1.0, yb6, xv6, yb6, M3_W)
+    via(c, xv6, yb6, "m1", "m4")
+    # g7: XM7's gate bus on to the left of the row, up to metal3 and on to
+    # XCB's bottom plate
+    b7 = m7.bus["g7"]
+    yb7 = cen(b7)[1]
+    xg7 = xb - 1.2
+    c.box("m1", xg7 - 0.145, b7[1], b7[0] + 0.3, b7[3])
+    via(c, xg7, yb7, "m1", "m3")
+    strap(c, "m3", cb_bot[2] - 0.3, yb7, xg7, yb7, M3_W)
+    c.label("g7", "m3", xg7 - 1.0, yb7 - 0.2, xg7, yb7 + 0.2)
 
-    # ---- Cc: cap_mim_m3_1 beside the second stage, bottom plate (metal3)
-    # on out, top plate (metal4) on cz
-    xc = max(m6.x2, m7.x2) + 2.0
-    yc = y_n
-    c.device("sky130_fd_pr__cap_mim_m3_1", "XCC", xc, yc, w=OTA_CC_W, l=OTA_CC_W)
-    # bottom plate: metal3 from x to x + w + 1.86, y to y + w + 0.4
+    # ---- the small NMOS: XN8 (vbn: p8 to vss), XIN (pd: pdb to vss), XMPD
+    # (pd: n1 to vss); sources on a metal2 vss line below them
+    x_n8 = xb + 0.3
+    x_in = x_n8 + 2 * SD + L + 2.7
+    x_pd = x_in + 2 * SD + OTA_INV_L + 0.5
+    n8 = mos_row(c, x_n8, y_sn, "nfet", L, OTA_N8_W, ["vss", "p8"], ["vbn"],
+                 {"vbn": "top"}, [], track_at="below")
+    nin = mos_row(c, x_in, y_sn, "nfet", OTA_INV_L, OTA_INV_WN, ["vss", "pdb"], ["pd"],
+                  {"pd": "top"}, [], track_at="below")
+    npd = mos_row(c, x_pd, y_sn, "nfet", OTA_PD_L, OTA_PD_W, ["vss", "n1"], ["pd"],
+                  {"pd": "top"}, [], track_at="below")
+    y_sv = y_sn - 0.45
+    xv = xb - 0.9
+    for r in (n8, nin, npd):
+        x = r.col[0]
+        c.box("m1", x - 0.13, y_sv, x + 0.13, y_sn + 0.1)
+        via(c, x, y_sv, "m1", "m2")
+    strap(c, "m2", xv, y_sv, npd.col[0], y_sv, TRK_W)
+    strap(c, "m2", xv, y_vss + 0.3, xv, y_sv, TRK_W)
+    via(c, xv, y_vss + 0.3, "m1", "m2")
+    # XMPD's drain down to XM6's gate bus (n1)
+    x = npd.col[1]
+    c.box("m1", x - 0.13, b6[1], x + 0.13, y_sn + 0.1)
+    # pd: XIN's and XMPD's gate pads
+    bi, bp = nin.bus["pd"], npd.bus["pd"]
+    c.box("m1", bi[0], bi[1], bp[2], bi[3])
+    c.label("pd", "m1", bi[0], bi[1], bp[2], bi[3], port=True)
+    c.label("vbn", "m1", *n8.bus["vbn"], port=True)
+
+    # ---- the small PMOS: XM8 (p8 diode), XPU (pdb: p8 to vdd), XIP (pd:
+    # pdb to vdd); sources on a metal2 vdd line above them
+    m8 = mos_row(c, x_n8, y_sp, "pfet", L, OTA_M8_W, ["vdd", "p8"], ["p8"],
+                 {"p8": "bottom"}, [], track_at="above")
+    x_pu = m8.x2 + 0.6
+    pu = mos_row(c, x_pu, y_sp, "pfet", OTA_PU_L, OTA_PU_W, ["p8", "vdd"], ["pdb"],
+                 {"pdb": "bottom"}, [], track_at="above")
+    ip = mos_row(c, x_in, y_sp, "pfet", OTA_INV_L, OTA_INV_WP, ["vdd", "pdb"], ["pd"],
+                 {"pd": "bottom"}, [], track_at="above")
+    # n-well tap beside them
+    x_tp = ip.x2 + 0.8
+    tn = tap_v(c, "n", x_tp, y_sp, y_sp + OTA_M8_W)
+    x_vdd = m7.x2 + 0.8
+    for x in (m8.col[0], pu.col[1], ip.col[0], cen(tn)[0]):
+        c.box("m1", x - 0.13, y_sp + 0.1, x + 0.13, y_v)
+        via(c, x, y_v, "m1", "m2")
+    strap(c, "m2", m8.col[0], y_v, x_vdd, y_v, TRK_W)
+    strap(c, "m2", x_vdd, y_v, x_vdd, y_top + 0.3, TRK_W)
+    via(c, x_vdd, y_top + 0.3, "m1", "m2")
+    # p8: XN8's drain, XM8's drain and gate, XPU's drain, XRF's right end
+    x = m8.col[1]
+    assert abs(x - n8.col[1]) < 1e-6
+    c.box("m1", x - 0.13, y_sn + 0.1, x + 0.13, y_sp + 0.1)
+    b8 = m8.bus["p8"]
+    c.box("m1", b8[0], b8[1], x + 0.13, b8[3])
+    ypu = y_sp + OTA_PU_W / 2
+    c.box("m1", x - 0.13, ypu - 0.13, pu.col[0] + 0.13, ypu + 0.13)
+    y_p8 = (n8.bus["vbn"][3] + b8[1]) / 2
+    via(c, x, y_p8, "m1", "m2")
+    via(c, p8_end[0], p8_end[1], "m1", "m2")
+    strap(c, "m2", p8_end[0], p8_end[1], p8_end[0], y_p8, TRK_W)
+    strap(c, "m2", p8_end[0], y_p8, x, y_p8, TRK_W)
+    c.label("p8", "m2", p8_end[0] + 0.3, y_p8 - 0.15, p8_end[0] + 1.0, y_p8 + 0.15)
+    # pd: XIN's gate pad up to XIP's
+    bi, bq = nin.bus["pd"], ip.bus["pd"]
+    c.box("m1", bi[0], bi[1], bi[2], bq[3])
+    # pdb: XIN's and XIP's drains on metal2, and on to XPU's gate pad
+    xd = nin.col[1]
+    assert abs(xd - ip.col[1]) < 1e-6
+    yd1, yd2 = y_sn + OTA_INV_WN / 2, y_sp + OTA_INV_WP / 2
+    via(c, xd, yd1, "m1", "m2")
+    via(c, xd, yd2, "m1", "m2")
+    strap(c, "m2", xd, yd1, xd, yd2, TRK_W)
+    bu = pu.bus["pdb"]
+    via(c, cen(bu)[0], cen(bu)[1], "m1", "m2")
+    strap(c, "m2", cen(bu)[0], cen(bu)[1], xd, cen(bu)[1], TRK_W)
+    strap(c, "m2", xd, cen(bu)[1], xd, yd2, TRK_W)
+    c.label("pdb", "m2", xd - 0.15, yd1, xd + 0.15, yd1 + 0.5)
+    # column B's n-well
+    c.box("nwell", xb - 1.0, nwb, m7.x2 + 0.7, y_top + 0.9)
+
+    # ---- Cc: beside the second stage, bottom plate (metal3) on out, top
+    # plate (metal4) on cz
+    xc = m7.x2 + 1.6
+    cc_bot, cc_top = mim(c, xc, y_n, OTA_CC_W, OTA_CC_W)
     yo = tmid(m6, "out")
-    xl = xs_out[-1]
-    strap(c, "m3", xl, yo, xc + 0.2, yo, M3_W)
-    c.label("cz", "m4", xc + 0.5, yc + 0.5, xc + OTA_CC_W - 0.5, yc + OTA_CC_W - 0.5, port=True)
-    # vbn: a port of the interface that the OTA does not use (the stage
-    # mirrors from vbp): a labelled metal1 pad
-    c.box("m1", xa - 1.0, y_top - 1.4, xa - 0.4, y_top - 0.8)
-    c.label("vbn", "m1", xa - 1.0, y_top - 1.4, xa - 0.4, y_top - 0.8, port=True)
+    strap(c, "m3", xs_out[-1], yo, xc + 0.2, yo, M3_W)
+    c.label("cz", "m4", cc_top[0] + 0.5, cc_top[1] + 0.5, cc_top[2] - 0.5, cc_top[3] - 0.5,
+            port=True)
+
+    # ---- rails: substrate tap along the bottom (vss), n-well taps along
+    # the top of both n-wells (vdd), one metal1 rail across
+    x_end = cc_bot[2] + 0.3
+    rail_vss = tap(c, "p", xa - 1.6, y_vss, x_end)
+    ra = tap(c, "n", xa - 0.6, y_top, m5.x2 + 0.6)
+    rb = tap(c, "n", xb - 0.6, y_top, m7.x2 + 0.3)
+    rail_vdd = (ra[0], ra[1], x_vdd + 0.3, ra[3])      # on over the small PMOS's vdd riser
+    c.box("m1", *rail_vdd)
+    c.label("vss", "m1", *rail_vss, port=True)
+    c.label("vdd", "m1", *rail_vdd, port=True)
     return c, locals()
 
 
