@@ -23,8 +23,7 @@ MAGICRC = os.path.join(PDK, "sky130A/libs.tech/magic/sky130A.magicrc")
 
 # ---------------------------------------------------------------- sizes
 # gs_rztrim (cells/gs_rztrim.spice)
-RZ_R0_L = 8.92        # R0, res_high_po_2p85
-RZ_RU_L = 0.81        # unit resistor, res_high_po_2p85
+RZ_RU_L = 0.9         # unit resistor, res_high_po_5p73
 RZ_SW_W = 5.0         # unit bypass switch, nfet_01v8_lvt
 RZ_SW_L = 0.15
 RZ_SW_N = [8, 4, 2, 1]            # unit switches of bits 0..3
@@ -323,92 +322,92 @@ def strap(c, layer, x1, y1, x2, y2, w):
 
 
 # ---------------------------------------------------------------- gs_rztrim
-RZ_RW = 2.85          # res_high_po_2p85 width
-RZ_RP = 3.50          # resistor pitch in the row
-RZ_GW = 0.35          # res_xhigh_po_0p35 width
+RZ_RW = 5.73          # res_high_po_5p73 width
+RZ_RP = 6.38          # resistor pitch in the row
+RZ_GW = 0.35          # res_xhigh_po_0p35 width (and res_high_po_0p35)
 RZ_GP = 1.30          # gate resistor pitch
-RZ_ISL_GAP = 0.60     # between switch islands
 
 
 def build_rztrim():
     c = Cell("gs_rztrim")
-    # ---- the resistor row: dummy, R0, the units in chain order, dummy.
-    # Chain a - R0 - s4 - bit0 - s3 - bit1 - s2 - bit2 - s1 - bit3 - b; each
-    # resistor turns at alternate ends (R0's top is a).
-    units = []
-    for bit in range(4):
-        for k in range(RZ_RU_N[bit]):
-            units.append(f"U{bit}{k}")
-    names = ["DL", "R0"] + units + ["DR"]
-    lens = [RZ_R0_L, RZ_R0_L] + [RZ_RU_L] * len(units) + [RZ_RU_L]
+    # ---- the resistor row: a dummy, the units in chain order (bit 3's
+    # eight, bit 2's four, bit 1's two, bit 0's one), a dummy. Each unit
+    # turns at alternate ends: a is the top of U30, so s1, s2 and s3 are
+    # joints at the top and b is the bottom of U00.
+    units = [f"U{bit}{k}" for bit in (3, 2, 1, 0) for k in range(RZ_RU_N[bit])]
+    names = ["DL"] + units + ["DR"]
     xs = [k * RZ_RP for k in range(len(names))]
-    for nm, x, l in zip(names, xs, lens):
-        c.device("sky130_fd_pr__res_high_po_2p85", "X" + nm, x, 0, l=l, guard=0)
-    term = {}
-    for nm, x, l in zip(names, xs, lens):
-        term[nm] = {e: res_term(x, 0, RZ_RW, l, e) for e in ("bot", "top")}
-    # nodes of the chain: the net at each joint, and which end joins
-    chain = ["R0"] + units
-    inner = {1: ["u11"], 2: ["u21", "u22", "u23"], 3: [f"u3{k}" for k in range(1, 8)]}
-    seq = ["s4", "s3"] + inner[1] + ["s2"] + inner[2] + ["s1"] + inner[3] + ["b"]
-    # chain[i] runs from seq[i-1] (or a) to seq[i]; R0 runs a (top) -> s4 (bot)
-    node_at = {}
+    for nm, x in zip(names, xs):
+        c.device("sky130_fd_pr__res_high_po_5p73", "X" + nm, x, 0, l=RZ_RU_L, guard=0)
+    term = {nm: {e: res_term(x, 0, RZ_RW, RZ_RU_L, e) for e in ("bot", "top")}
+            for nm, x in zip(names, xs)}
+    inner = {3: [f"u3{k}" for k in range(1, 8)], 2: ["u21", "u22", "u23"], 1: ["u11"], 0: []}
+    seq = inner[3] + ["s1"] + inner[2] + ["s2"] + inner[1] + ["s3"] + ["b"]
+    # units[i] runs from seq[i-1] (or a) to seq[i]; the joint seq[i] is at
+    # the bottom for even i, at the top for odd i
+    node_at = {"a": ("U30", "top")}
     end = "bot"
-    for i, nm in enumerate(chain):
+    for i, nm in enumerate(units):
         net = seq[i]
-        nxt = chain[i + 1] if i + 1 < len(chain) else None
         node_at[net] = (nm, end)
-        r1 = term[nm][end]
-        if nxt:
-            r2 = term[nxt][end]
+        if i + 1 < len(units):
+            r1, r2 = term[nm][end], term[units[i + 1]][end]
             c.box("m1", r1[0], max(r1[1], r2[1]), r2[2], min(r1[3], r2[3]))
         end = "top" if end == "bot" else "bot"
-    # dummies: both terminals on vss (shorted), joined by metal1 on the
-    # outer edge
-    for nm in ("DL", "DR"):
-        b, t = term[nm]["bot"], term[nm]["top"]
-        xo = b[0] if nm == "DL" else b[2] - 0.3
-        c.box("m1", xo, b[1], xo + 0.3, t[3])
-    # ---- substrate taps: a strip under the resistor row, and one between
-    # the units and the switch row
+    assert node_at["b"] == ("U00", "bot") and node_at["s1"][1] == "top"
+    # dummies: both terminals on vss, joined by metal1 on the outer edge
+    # and down to the substrate rail below the row
     xr_end = xs[-1] + RZ_RW
     rail_lo = tap(c, "p", -0.6, -1.7, xr_end + 0.6)
     for nm in ("DL", "DR"):
-        b = term[nm]["bot"]
+        b, t = term[nm]["bot"], term[nm]["top"]
         xo = b[0] if nm == "DL" else b[2] - 0.3
-        c.box("m1", xo, rail_lo[1], xo + 0.3, b[3])
+        c.box("m1", xo, rail_lo[1], xo + 0.3, t[3])
+    # ---- a substrate tap between the row and the switches
     y_tap2 = RZ_RU_L + HEADS + 0.8
-    x_sw0 = xs[2]
-    rail_mid = tap(c, "p", x_sw0, y_tap2, xr_end + 0.6)
-    # ---- the switch row: one island a bit, each beside its resistor nodes
+    rail_mid = tap(c, "p", -0.6, y_tap2, xr_end + 0.6)
+    # the two substrate rails joined at both ends
+    for xj in (-0.6, xr_end + 0.2):
+        c.box("m1", xj, rail_lo[1], xj + 0.4, rail_mid[3])
+
+    # ---- the switch row: one island a bit, beside the joints it bypasses:
+    # bit 3 (a - s1) right of s1's joint's left side (a is on n1, which
+    # takes the long wire), bit 2 and bit 1 midway between their joints,
+    # bit 0 over U00 (s3 - b)
     y_sw = y_tap2 + 0.6 + 0.9
-    isl = []
-    regions = {0: ["s3", "s4"], 1: ["s2", "s3"], 2: ["s1", "s2"], 3: ["b", "s1"]}
-    # island x: bit i starts over the joint of its first resistor
-    x_isl = {0: xs[2] + 0.2, 1: xs[2] + 6.5, 2: xs[5] + 1.5, 3: xs[15]}
+    def gap_x(nm):                       # the gap right of resistor nm
+        return xs[names.index(nm)] + RZ_RW + (RZ_RP - RZ_RW) / 2
+    x_s1, x_s2, x_s3 = gap_x("U37"), gap_x("U23"), gap_x("U11")
+    width = {bit: RZ_SW_N[bit] * (SD + RZ_SW_L) + SD for bit in range(4)}
+    x_isl = {3: x_s1 - 6.0,
+             2: (x_s1 + x_s2 - width[2]) / 2,
+             1: (x_s2 + x_s3 - width[1]) / 2,
+             0: xs[names.index("U00")]}
+    # the island's strips: the outer strips (one more) on the net named
+    # first: b for bit 0, whose eight fingers would otherwise load s3
+    regions = {3: ("a", "s1"), 2: ("s2", "s1"), 1: ("s2", "s3"), 0: ("b", "s3")}
+    order = ("a", "s1", "s2", "s3", "b")      # track heights, top to bottom
+    isl = {}
     for bit in range(4):
         n = RZ_SW_N[bit]
         ra, rb = regions[bit]
         regs = [ra if k % 2 == 0 else rb for k in range(n + 1)]
         gate = f"gg{bit}"
-        r = mos_row(c, x_isl[bit], y_sw, "nfetlvt", RZ_SW_L, RZ_SW_W, regs,
-                    [gate] * n, {gate: "top"},
-                    [t if t in (ra, rb) else None for t in ("s4", "s3", "s2", "s1", "b")])
-        isl.append(r)
-    # tracks between islands, at one height a net over every island:
-    # s3 (bit0-bit1), s2 (bit1-bit2), s1 (bit2-bit3)
-    for bit, net in ((0, "s3"), (1, "s2"), (2, "s1")):
-        t1 = isl[bit].track[net]
-        assert t1 == isl[bit + 1].track[net]
-        c.box("m2", isl[bit].x2, t1[0], isl[bit + 1].x1, t1[1])
-    # resistor joints up to the switch tracks through metal3
-    for net, bit in (("s4", 0), ("s3", 0), ("s2", 1), ("s1", 2), ("b", 3)):
+        isl[bit] = mos_row(c, x_isl[bit], y_sw, "nfetlvt", RZ_SW_L, RZ_SW_W, regs,
+                           [gate] * n, {gate: "top"},
+                           [t if t in (ra, rb) else None for t in order])
+    # tracks between islands, at one height a net: s1 (bit 3 - bit 2),
+    # s2 (bit 2 - bit 1), s3 (bit 1 - bit 0)
+    for b1, b2, net in ((3, 2, "s1"), (2, 1, "s2"), (1, 0, "s3")):
+        t1 = isl[b1].track[net]
+        assert t1 == isl[b2].track[net]
+        c.box("m2", isl[b1].x2, t1[0], isl[b2].x1, t1[1])
+    # resistor joints up to the switch tracks through metal3 (a and b at
+    # their terminal's middle, the joints in the gap between two units)
+    for net, bit in (("a", 3), ("s1", 3), ("s2", 2), ("s3", 1), ("b", 0)):
         nm, e = node_at[net]
         rect = term[nm][e]
-        # the joint strap spans two resistors; the via sits in their gap
-        idx = names.index(nm)
-        nxt = names[idx + 1] if nm != "U37" else None
-        xg = xs[idx] + RZ_RW + (RZ_RP - RZ_RW) / 2 if nxt and net != "b" else cen(rect)[0]
+        xg = cen(rect)[0] if net in ("a", "b") else gap_x(nm)
         yv = cen(rect)[1]
         r = isl[bit]
         t = r.track[net]
@@ -418,17 +417,17 @@ def build_rztrim():
         strap(c, "m3", xg, yv, xg, yt, M3_W)
         # the track reaches the strap
         c.box("m2", min(xg - 0.2, r.x1), t[0], max(xg + 0.2, r.x2), t[1])
-    # the two substrate rails joined at the right end
-    xj = xr_end + 0.6
-    c.box("m1", xj - 0.4, rail_lo[1], xj, rail_mid[3])
-    c.box("m1", rail_lo[2], rail_lo[1], xj, rail_lo[3])
-    c.box("m1", rail_mid[2], rail_mid[1], xj, rail_mid[3])
 
     # ---- gate resistors: XGi as RZ_G_SEGS[i] straight res_xhigh_po
     # segments in series above bit i's island (LVS merges them); gg_i at the
-    # bottom of the first segment, beside the island's gate bus
-    y_g = isl[0].y0 + RZ_SW_W + 1.3
-    ends = {}
+    # bottom of the first segment, beside the island's gate bus. Below them
+    # a channel of four metal3 lines from the inverters (left) to each
+    # resistor's far end: bit 3's, the nearest end, on top, bit 0's at the
+    # bottom, so that no line crosses another's riser
+    y_bus = isl[0].y0 + RZ_SW_W + PC_GAP + 0.085
+    y_ch = {bit: y_bus + 1.2 + 0.8 * bit for bit in range(4)}
+    y_g = y_bus + 1.2 + 0.8 * 3 + 1.2
+    far = {}
     for bit in range(4):
         x0 = isl[bit].x1
         n = RZ_G_SEGS[bit]
@@ -441,7 +440,6 @@ def build_rztrim():
         for j in range(n - 1):
             e = "top" if j % 2 == 0 else "bot"
             a, b = gt[j][e], gt[j + 1][e]
-            c.box("m1", a[0], a[1], b[2], a[1] + 0.5 if e == "bot" else a[3])
             if e == "top":
                 c.box("m1", a[0], a[3] - 0.5, b[2], a[3])
             else:
@@ -452,19 +450,19 @@ def build_rztrim():
         c.box("m1", t0[0], bus[1], bus[2], bus[3])
         c.box("m1", t0[0], bus[1], t0[2] + 0.05, t0[1] + 0.5)
         c.label(f"gg{bit}", "m1", *bus)
-        ends[bit] = gt[n - 1]["top" if n % 2 == 1 else "bot"]
+        far[bit] = gt[n - 1]["top" if n % 2 == 1 else "bot"]
     y_gtop = y_g + RZ_G_SEG_L + HEADS
 
-    # ---- complement inverters gi = not ci, between bit 2's and bit 3's gate
-    # resistors, in the order 2 1 0 3 so that no two output wires cross
-    order = [2, 1, 0, 3]
-    x_inv = isl[2].x1 + RZ_G_SEGS[2] * RZ_GP + 3.0
+    # ---- complement inverters gi = not ci, left of bit 3's gate
+    # resistors, in the order 0 1 2 3 from the left (bit 0's output takes
+    # the lowest line, which no later output crosses)
+    x_inv = isl[3].x1 - 4 * 3.0 - 3.0
     inv_p = 3.0
-    y_ptap = y_g + 3.0
+    y_ptap = y_g + 1.0
     y_n = y_ptap + 1.2
     y_p = y_n + RZ_INV_WN + 1.4
     out_x = {}
-    for k, bit in enumerate(order):
+    for k, bit in enumerate((0, 1, 2, 3)):
         xi = x_inv + k * inv_p
         g_in = f"c{bit}"
         rn = mos_row(c, xi, y_n, "nfet", RZ_INV_L, RZ_INV_WN, ["vss", f"g{bit}"],
@@ -484,37 +482,33 @@ def build_rztrim():
         # sources to the rails
         c.box("m1", rn.col[0] - 0.13, y_ptap + 0.1, rn.col[0] + 0.13, rn.y0 + 0.1)
         c.box("m1", rp.col[0] - 0.13, rp.yt - 0.1, rp.col[0] + 0.13, y_p + RZ_INV_WP + 1.3)
-    xe = x_inv + len(order) * inv_p
-    rail_n = tap(c, "p", x_inv - 0.8, y_ptap, xe + 1.0)
+    xe = x_inv + 4 * inv_p
+    rail_n = tap(c, "p", x_inv - 1.4, y_ptap, xe)
     rail_v = tap(c, "n", x_inv - 0.8, y_p + RZ_INV_WP + 1.0, xe)
     c.box("nwell", x_inv - 1.2, y_p - 0.9, xe + 0.4, rail_v[3] + 0.5)
     c.label("vss", "m1", *rail_n, port=True)
     c.label("vdd", "m1", *rail_v, port=True)
-    # the inverters' substrate rail down to the switch-row tap
-    xv = xe + 0.5
-    # (on metal4: metal3 carries the inverters' outputs across)
-    via(c, xv, cen(rail_n)[1], "m1", "m4")
-    via(c, xv, cen(rail_mid)[1], "m1", "m4")
-    strap(c, "m4", xv, cen(rail_n)[1], xv, cen(rail_mid)[1], M3_W)
-    # outputs to the far ends of the gate resistors, on metal3 at one level
-    # a bit (bit 0 along the top)
-    lvl = {1: y_g + 0.5, 2: y_g + 1.6, 3: y_g + 1.0, 0: y_gtop - 1.0}
+    # the inverters' substrate rail down to the switch-row tap on metal1,
+    # left of the channel's lines
+    xv = x_inv - 1.1
+    c.box("m1", xv - 0.2, rail_mid[1], xv + 0.2, rail_n[3])
+    # outputs: metal3 down to the channel, along it, and up to the far end
+    # of the gate resistor
+    ym = (y_n + RZ_INV_WN + y_p) / 2
     for bit in range(4):
-        e = ends[bit]
-        ex = cen(e)[0]
-        ey = lvl[bit]
-        via(c, ex, ey, "m1", "m3")
-        xd = out_x[bit]
-        ym = (y_n + RZ_INV_WN + y_p) / 2
-        strap(c, "m3", ex, ey, xd, ey, M3_W)
-        strap(c, "m3", xd, ey, xd, ym, M3_W)
+        xd, yc = out_x[bit], y_ch[bit]
+        ex, ey = cen(far[bit])
         via(c, xd, ym, "m2", "m3")
+        strap(c, "m3", xd, ym, xd, yc, M3_W)
+        strap(c, "m3", xd, yc, ex, yc, M3_W)
+        strap(c, "m3", ex, yc, ex, ey, M3_W)
+        via(c, ex, ey, "m1", "m3")
         c.label(f"g{bit}", "m3", xd - 0.2, ym - 0.2, xd + 0.2, ym + 0.2)
 
     # ---- ports a and b on the resistor row's ends
-    c.label("a", "m1", *term["R0"]["top"], port=True)
-    c.label("b", "m1", *term["U37"]["top"], port=True)
-    for net in ("s4", "s3", "s2", "s1"):
+    c.label("a", "m1", *term["U30"]["top"], port=True)
+    c.label("b", "m1", *term["U00"]["bot"], port=True)
+    for net in ("s1", "s2", "s3"):
         nm, e = node_at[net]
         c.label(net, "m1", *term[nm][e])
     return c, locals()
