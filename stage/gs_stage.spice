@@ -148,13 +148,15 @@ Xcmp t h stb cmpeni dec vdd vss gs_comp
 * ---- estimated wire loads outside the drawn cells. gs_ota and gs_rztrim
 * are drawn and extracted (their own wiring is in their netlists); what is
 * left here are the wires between blocks, which are not drawn yet:
-*   n1, cz  the two links from gs_ota to gs_rztrim. gs_ota has n1 on its
-*           mirror track and cz (Cc's top plate) along its lower edge,
-*           gs_rztrim has a (R0) and b (the last unit resistor) along its
-*           lower edge; with gs_rztrim under gs_ota, flipped so those edges
-*           face, each link is ~20 um of metal3 with its vias: ~2 fF,
-*           rounded up to 3 fF (each was 10 fF while both cells were
-*           schematic, for their inner wiring too)
+*   n1, cz  the two links from gs_ota to gs_rztrim. gs_ota has n1 on XCB's
+*           top plate (metal4, from 18 um to 49 um along its lower edge)
+*           and cz on Cc's (metal4, its right end, 76-90 um), both 1.9 um
+*           above that edge; gs_rztrim has a (the top of its first unit,
+*           6-12 um) and b (the foot of its last, 96-101 um) in its
+*           resistor row along its lower edge; with gs_rztrim under gs_ota,
+*           flipped so those edges face, the links are ~15 and ~11 um of
+*           metal with their vias: ~2 fF, rounded up to 3 fF each (each was
+*           10 fF while both cells were schematic, for their inner wiring too)
 *   x       gs_ota's inn pin to the Cs and Cf arrays and the reset switch
 *   out     gs_ota's out to Cf, the hold, track and load switches
 *   h, t    the hold and track caps to the comparator

@@ -481,3 +481,31 @@ ideal part that the product never uses; they are named as such.
     specification's decision error (~1 % of the step) needs a first peak of
     that order at the code the search is to find; an MST response's first
     peak is 0.1 % by definition.
+
+## Layout of the mended cells (gs_ota, gs_rztrim redrawn)
+
+"extract" and "Magic DRC" as in the layout notes above (22-28).
+
+41. **XCB's plates swapped in LVS.** extract: "port n1 lacks 1
+    cap_mim_m3_1 bottom plate and also has 1 cap_mim_m3_1 top plate;
+    unmatched nets ... g7 (1 cap_mim_m3_1 bottom plate ...) against g7 (1
+    cap_mim_m3_1 top plate ...)". Cause: the netlist read `XCB g7 n1`, and
+    the kit's MIM takes its top plate (metal4) first, while its own comment,
+    and the drawing, put the bottom plate (metal3, ~18 fF to the substrate)
+    on g7, the node with no signal of its own. Fix: `XCB n1 g7`; the model
+    is one capacitor between its two terminals, so the circuit is the same.
+    On the way: the kit's Magic generator limits a cap_mim_m3_1 to 30 x 30
+    um (a 31.47 um request came out 30 um, silently), and it draws a metal4
+    strip over the bottom plate along one edge, which would have shorted
+    n1's metal4 leaving XCB for XM6. core.py paints both MIMs itself in the
+    generator's geometry (capm, its contact area, the metal3 plate 0.2 um
+    around, metal4 over the contacts); a scratch extraction of one 31.47 um
+    capacitor each way gave the same device, and 84.4 against 86.8 fF
+    between the plates' edges.
+42. **A source of gs_ota reached vdd only through its n-well.** signoff's
+    lvs: "the device at (58.995, 15.71) reaches the rest of its net only
+    through the well or substrate" (XPU), though netgen matched. Cause: the
+    metal2 line of the small PMOS's sources (XM8, XPU, XIP and their n-well
+    tap) rose to the top rail 0.35 um past the rail's end, which stopped at
+    XM7's n-well tap, so that net met vdd only through the well's taps.
+    Fix: the metal1 rail runs on over the riser.
