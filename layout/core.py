@@ -5,8 +5,9 @@
 writes build/layout/CELL.tcl, runs it in Magic in batch (the kit's magicrc)
 and leaves build/gds/CELL.gds. Transistor rows, taps and wiring are painted
 here in Magic's abstract layers (Magic adds the implants, wells' contacts and
-contact cuts); resistors and the MIM capacitor come from the kit's device
-generators (sky130::sky130_fd_pr__res_high_po_2p85 and so on). --drc runs
+contact cuts); the poly resistors come from the kit's device generators
+(sky130::sky130_fd_pr__res_high_po_5p73 and so on), and the MIM capacitors
+are painted in the generator's geometry (mim, below). --drc runs
 Magic's full DRC on each cell and prints every error.
 
 Every size is one number near the top, taken from cells/gs_ota.spice and
