@@ -129,7 +129,7 @@ um would give back ~0.07 dB.
 
 From `signoff run signoff/rztrim.toml` and `signoff run signoff/ota.toml`
 (build/signoff/NAME/report.json) on the cells as committed; both SIGNOFF
-PASS, 5.6 s and 6.9 s of wall time with -j 2:
+PASS, 5.7 s and 6.3 s of wall time with -j 2:
 
 | | gs_rztrim | gs_ota |
 |---|---|---|
