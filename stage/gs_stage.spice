@@ -122,17 +122,34 @@ XMrd x rd3 x vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58
 
 * ---- hold and track caps (matched pair side by side, identical switches, R3).
 * Each has a dummy that stands in on out whenever it is off line, so the
-* OTA's phi2 load is the same in hold, compare and normal periods. The
-* dummies and Ct are on out through phi1 too, so each starts phi2 at the reset
-* level and gives the step no kick; only Ch, in its own hold period, starts
-* phi2 from its last held value (that period's step is not judged).
-Xhs  out h  phi2e holdi  vdd vss gs_tgate wn=1 wp=2
+* OTA's load is the same in hold, compare and normal periods. Ct is on out
+* through phi1 and phi2 until the strobe, and Ch, in its hold period, through
+* phi1 and phi2e (hph = phi1 OR phi2e): each is on out when phi1e opens the
+* reset switch, whose charge divides between x and out by their loads. With
+* Ch on out only in phi2e, the hold period's phi1 ran one cap (0.25 pF)
+* lighter, and its output settled 0.3-1.0 mV away from the compare period's
+* at the same code (a decision error of that size; doc/design-notes.md 43).
+* Only Ch, in its own hold period, starts phi2 from its last held value (that
+* period's step is not judged).
+* Switches wn=2 wp=4: at ss_cold (1.7 V, -40 C) with out at 0.9 V, the 1/2 um
+* switch gave Ct a time constant of ~5 ns, so t lagged out by ~1.8 mV at the
+* strobe; at 2/4 um the lag and the two switches' charge left a decision
+* error of +0.3 to +0.8 mV at the three corners (scratch scans, note 43).
+* The NOR is sized as gs_inv (NMOS L=0.18, PMOS L=0.35 for leakage in pd),
+* PMOS 2 x 4 wn in series; the inverter after it gives hph an edge like
+* gs_strobe's stbb, so that Ch and Ct open on alike edges.
+XHN1 hphb phi1  vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHN2 hphb phi2e vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHP1 hphm phi1  vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XHP2 hphb phi2e hphm vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+Xhph hphb hph vdd vss gs_inv wn=1
+Xhs  out h  hph holdi  vdd vss gs_tgate wn=2 wp=4
 XCh  h vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Xhd  out hd vdd  holdb  vdd vss gs_tgate wn=1 wp=2
+Xhd  out hd vdd  holdb  vdd vss gs_tgate wn=2 wp=4
 XChd hd vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Xts  out t  stbb tracki vdd vss gs_tgate wn=1 wp=2
+Xts  out t  stbb tracki vdd vss gs_tgate wn=2 wp=4
 XCt  t vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Xtd  out td vdd  trackb vdd vss gs_tgate wn=1 wp=2
+Xtd  out td vdd  trackb vdd vss gs_tgate wn=2 wp=4
 XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 
 * ---- strobe (tracks 1/wu of the OTA, R5) and comparator (t against h)
