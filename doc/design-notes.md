@@ -509,3 +509,57 @@ ideal part that the product never uses; they are named as such.
     tap) rose to the top rail 0.35 um past the rail's end, which stopped at
     XM7's n-well tap, so that net met vdd only through the well's taps.
     Fix: the metal1 rail runs on over the riser.
+
+## The calibration's decision path (hold and track caps)
+
+"scan" runs are scratch decks outside the project (not product code): the
+stage in its calibration configuration at one fixed code, a hold period then
+a compare period, reading t - h just before the comparator fires and out at
+the strobe against that compare period's own final value; the gap between
+the two is the decision error. "wake" is `signoff sim signoff/stage.toml
+wake --schematic` at the commit named.
+
+43. **The search missed the fastest code by 8 codes low at ss_cold and 4
+    high at ff_hot (note 40), from a decision error of -1.4 / +0.25 / +1.25
+    mV at ss_cold / tt / ff_hot** (wake at 68d932f with t, h and out
+    written out: at ss_cold the trials at codes 4, 2 and 1 read undershoot
+    while out at the strobe stood 0.46-0.84 mV above its final value).
+    Against it, out at the strobe moves only 0.15-0.25 mV a code near the
+    fastest code (0.3 V step, 124-ohm units). Three parts, each seen in the
+    waveforms:
+    - Ct lagged out at ss_cold: with out at 0.9 V on a 1.7 V supply at -40 C
+      both halves of the 1/2 um track switch are near their thresholds, and
+      t followed out with a time constant of ~5 ns, 1.8 mV behind at the
+      strobe (0.2-0.5 mV at tt and ff_hot);
+    - the hold period's output settled 0.3-1.0 mV away from the compare
+      period's at the same code: in the hold period's phi1 neither Ch nor
+      its dummy was on out (Ch joined only in phi2e), so when phi1e opened
+      the reset switch its charge divided between x and a lighter out;
+    - the two switches' charge: +0.7 / +1.8 / -0.45 mV on h (tt / ff_hot /
+      ss_cold), +0.9 / +2.6 / ~0 mV on t.
+    Scans at codes 4-10 (errors at tt / ss_cold / ff_hot): as committed
+    -0.3 / -1.4 / +0.3 mV; phi2e buffered like stbb, -0.3 / -1.4 / +0.1;
+    4/8 um switches, +2.4 / +0.2 / -0.4 (the charge then dominates and
+    changes sign with the corner; 8/16 um not better); Ch on out through
+    phi1 and phi2e (hph = phi1 OR phi2e), 1/2 um, -0.3 / -1.6 / +0.5;
+    the same with 2/4 um switches, +0.75 / +0.4 / +0.5 mV: one sign at all
+    three corners, a spread of ~0.35 mV (about two codes). Kept: the last
+    (stage/gs_stage.spice). Wake (schematic, this change, lr 125): codes
+    6 / 5 / 5, t_settle 24.8 / 27.9 / 19.9 ns at tt / ss_cold / ff_hot (was
+    7 / 0 / 11, 25.0 / 44.5 / 24.5 ns); with the strobe at lr 136 (a
+    scratch copy), codes 6 / 6 / 7, 24.8 / 28.8 / 21.5 ns.
+44. **On the drawn cells the search landed one to two codes lower, on the
+    cliff.** wake (signoff sim wake, gs_ota and gs_rztrim extracted,
+    commit 9bba8d0, strobe lr 125): codes 4 / 3 / 3 at tt / ss_cold /
+    ff_hot, t_settle 34.8 / 39.4 / 28.0 ns, where make sweep on the same
+    cells (doc/sweep.md) gives the fastest code 5 at all three corners
+    (25.5 / 29.2 / 22.1 ns) and code 4 at 35.2 / 39.8 / 28.5 ns: one code
+    below the fastest, the first peak (0.11-0.13 %) leaves the 0.1 % band.
+    On the schematic the same circuit had landed on 6 / 5 / 5. Fix: a later
+    strobe. Wake decks of that run with only lr changed (scratch copies):
+    lr 131 -> codes 5 / 4 / 4; 137 -> 6 / 5 / 4; 143 -> 6 / 6 / 5, t_settle
+    26.4 / 30.3 / 21.9 ns, err_pct 0.014 / 0.013 / 0.007 %. Kept: lr 143
+    (about one code per 6 um). The decision's own error (note 43, ~0.35 mV
+    across the corners) is about two codes, and the comparator's offset
+    (1.1 mV sigma, gs_comp) about five: the mismatch samples land where
+    their offset puts them (doc/mismatch.md).
