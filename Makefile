@@ -19,6 +19,7 @@ VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 XCORNERS := x_ss_hot,x_ff_lowv,x_ss_rclo,x_ff_rchi
 SAMPLES ?= 30
 MCORNERS ?= tt ss_cold
+MJOBS ?= 3
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
@@ -75,24 +76,24 @@ mst: rtl
 
 # Each block's shortest bench, the wake and the loop at the four crossings,
 # once; three simulations at once.
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	signoff sim crossings/crossings.toml ota bias tgate comp rztrim strobe pd wake loop \
 	  --corner $(XCORNERS) --samples 0 -j 3 --out build/crossings/signoff \
 	  > build/crossings/crossings.log 2>&1; \
 	$(PYTHON) tools/simlog.py crossings build/crossings/crossings.log \
-	  --out doc/crossings.md --run "make crossings, $(RUNID); schematic"
+	  --out doc/crossings.md --run "make crossings, $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
 
 # SAMPLES fixed-seed mismatch samples of wake and loop at tt and ss_cold;
 # three simulations at once.
-mismatch: rtl
+mismatch: rtl layout
 	mkdir -p build/mismatch
 	for c in $(MCORNERS); do \
 	  signoff sim signoff/stage.toml wake loop --corner $$c --samples $(SAMPLES) \
-	    -j 3 --out build/mismatch/$$c > build/mismatch/$$c.log 2>&1; \
+	    -j $(MJOBS) --out build/mismatch/$$c > build/mismatch/$$c.log 2>&1; \
 	done; \
 	$(PYTHON) tools/simlog.py mismatch $(foreach c,$(MCORNERS),build/mismatch/$(c)) \
-	  --out doc/mismatch.md --run "make mismatch SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); schematic"
+	  --out doc/mismatch.md --run "make mismatch SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
 
 # The sweep bench is named by no row, so `signoff run` leaves it out (its
 # note says so); here it runs with the ota bench (phase margin per code) one
