@@ -16,14 +16,14 @@ the code that calibration chose in a wake run at that corner, where a log of
 one was given (make crossings; make sim), else 'not run'. The OTA's own Cc is
 fixed in gs_ota; Cc MST is what the equations would choose with Rz.
 
-Run: make mst, 50afde3, 2026-12-25; schematic
+Run: make mst, 14dc57e, 2026-12-25; schematic
 
 | Corner | Rz MST (ohm) | Cc MST (pF) | PM design (deg) | Span code 0 .. 15 (ohm) | MST code | Two codes spare each end | Wake's code | f | cl (pF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3528 | 0.304 | 74.1 | 1676 .. 4692 | 9.21 | inside, 2 codes spare | 8 | 0.3189 | 1.939 |
-| ss_cold | 3818 | 0.331 | 74.0 | 2104 .. 5204 | 8.29 | inside, 2 codes spare | 0 | 0.3208 | 2.163 |
-| ff_hot | 3136 | 0.283 | 74.3 | 1449 .. 4138 | 9.41 | inside, 2 codes spare | 5 | 0.3192 | 1.746 |
-| x_ss_hot | 4117 | 0.321 | 74.1 | 2235 .. 5405 | 8.90 | inside, 2 codes spare | 0 | 0.3201 | 2.188 |
-| x_ff_lowv | 3208 | 0.282 | 74.3 | 1616 .. 4138 | 9.47 | inside, 2 codes spare | 0 | 0.3191 | 1.751 |
-| x_ss_rclo | 2637 | 0.302 | 74.1 | 1880 .. 3956 | 5.49 | inside, 2 codes spare | 0 | 0.3168 | 1.700 |
-| x_ff_rchi | 4610 | 0.306 | 74.1 | 1776 .. 5446 | 11.59 | inside, 2 codes spare | 0 | 0.3214 | 2.208 |
+| tt | 3407 | 0.323 | 74.1 | 456 .. 1856 | 31.60 | outside the span | not run | 0.3131 | 1.954 |
+| ss_cold | 3707 | 0.357 | 74.0 | 686 .. 2066 | 32.78 | outside the span | not run | 0.3166 | 2.175 |
+| ff_hot | 3027 | 0.297 | 74.2 | 378 .. 1633 | 31.65 | outside the span | not run | 0.3116 | 1.766 |
+| x_ss_hot | 3970 | 0.342 | 74.1 | 735 .. 2134 | 34.62 | outside the span | not run | 0.3153 | 2.204 |
+| x_ff_lowv | 3122 | 0.299 | 74.2 | 502 .. 1633 | 34.72 | outside the span | not run | 0.3114 | 1.772 |
+| x_ss_rclo | 2591 | 0.324 | 74.1 | 706 .. 1575 | 32.46 | outside the span | not run | 0.3099 | 1.712 |
+| x_ff_rchi | 4403 | 0.322 | 74.1 | 379 .. 2143 | 34.21 | outside the span | not run | 0.3162 | 2.229 |

@@ -25,18 +25,18 @@ circuits.
 |---|---|---|
 | F2 | the mstop bench (benches/mstop.py) puts the OTA's MST Rz in the trim span at every corner and crossing; `make mst` | doc/mst.md (make mst, schematic): the MST Rz falls at code 9.2 / 8.3 / 9.4 at tt / ss_cold / ff_hot and 8.9 / 9.5 / 5.5 / 11.6 at the crossings x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi: inside the span with two codes spare at each end everywhere. The wake's code at ss_cold is still 0 (doc/design-notes.md, 18 and 30): the search's, not the span's. |
 | F4 | mst.py's input comes from the mstop bench, a command bench of the project: gs_ota inside the stage (gs_core) in phi2, biased by gs_bias; f and cl measured from the stage's phi2 network in the same deck; it writes the operating point in tools/mst.py's device form into its run folder and runs tools/mst.py on it | `signoff sim signoff/stage.toml mstop --corner C --schematic` at every corner and crossing (make mst); tests/test_mstop.py (a known answer through tools/mst.py, a missing or garbled probe fails, a stopped bias fails) |
-| F5 | the wake bench prints offset_mv and offset_abs_mv; the phi1e reset switch's charge, all of the offset, is taken back by a 5 um NMOS dummy on x | wake bench: +16.25 -> +0.78 mV at tt, +12.45 -> +1.21 at ss_cold, +16.37 -> -4.24 at ff_hot (signoff sim wake, schematic; doc/design-notes.md 29); tests/test_bench_meas.py (known answer, both signs, no vref no figure) |
-| F7 | benches/bias.sp loads gs_bias with gs_ota and gs_rztrim as the stage wires them (phi1 closure with the stage's switch sizes, code bits through gs_inv) and reads the start on the OTA's supply current | t_start_us 0.29 / 0.46 / 0.25 us at tt / ss_cold / ff_hot (pd release; the ramp's end already within 1 %), 0.34 / 0.29 / 0.37 / 0.28 us at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi (signoff sim bias, commit 23877fc); the planted start-up fault reads 18 us at all seven (signoff sim bias in a copy with the patch applied) |
+| F5 | the wake bench prints offset_mv and offset_abs_mv; the phi1e reset switch's charge, all of the offset, is taken back by a 5 um NMOS dummy on x | wake bench: +16.25 -> +0.78 mV at tt, +12.45 -> +1.21 at ss_cold, +16.37 -> -4.24 at ff_hot (signoff sim wake, schematic; doc/design-notes.md 29); with the mend and the drawn cells +1.05 / +1.36 / -3.25 mV at tt / ss_cold / ff_hot (signoff sim wake, gs_ota and gs_rztrim extracted, commit 9bba8d0); tests/test_bench_meas.py (known answer, both signs, no vref no figure) |
+| F7 | benches/bias.sp loads gs_bias with gs_ota (now with its local vbp copy and g7 node) and gs_rztrim as the stage wires them (phi1 closure with the stage's switch sizes, code bits through gs_inv) and reads the start on the OTA's supply current | t_start_us 2.33 / 3.32 / 1.79 us at tt / ss_cold / ff_hot from pd release, 0.88 / 1.12 / 0.62 us after the supply ramp (signoff sim bias, gs_ota and gs_rztrim extracted, commit 9bba8d0; row 5 us); the planted start-up fault is caught in the whole sign-off (CI) |
 | G5 | the mstop bench is run with --schematic by make mst, outside CI | make mst (doc/mst.md) |
 
 ## The first cut's review: F1, F3, F6, G1-G4
 
 | # | handled by | shown by, and result |
 |---|---|---|
-| F1 | open: the sweep bench (benches/sweep.py, `make sweep`) is built and measures the code's effect on the 0.5 V step; the mend of the circuit is not in the product yet | doc/sweep.md (make sweep on the committed circuits, the drawn cells extracted); the attempts at the mend, made in scratch copies and not committed, are in doc/design-notes.md 33; signoff/pending: settle-mend, stage:spec:settle_fast |
-| F3 | open: DC gain 66.15 dB at ff_hot on the schematic (ota bench), 65.60 dB with gs_ota and gs_rztrim extracted (the drawn OTA's fingers; doc/design-notes.md 26) | signoff/pending: stage:spec:dc_gain, ota:spec:dc_gain, gain-margin |
+| F1 | the mend in the product: XM7's gate on its own node g7, fed from a local copy of vbp (XM8, XN8) through a 60 kohm res_high_po and coupled to n1 by a 2 pF MIM (class AB: no bias tail, both devices drive the step), Cc 0.45 pF, a 60 uA tail, a trim bank of 124-ohm units with no fixed resistor (doc/design-notes.md 34-40); the decision path made alike for hold and compare periods, Ch on out through phi1 and phi2e and 2/4 um hold and track switches (note 43); the strobe at lr 143 (note 44) | make sweep (doc/sweep.md, commit 9bba8d0, gs_ota and gs_rztrim extracted): fastest code 5 at tt / ss_cold / ff_hot, 25.5 / 29.2 / 22.1 ns, slowest / fastest 1.54 / 1.52 / 1.49, phi2-loop PM there 74.4 / 75.7 / 73.6 deg; wake (extracted, lr 143): calibrated codes 6 / 6 / 5, t_settle 26.4 / 30.3 / 21.9 ns, within 3.7 % of the fastest code (before the mend: 70.1-72.5 ns at every code, CI of 060f26d) |
+| F3 | open (three recorded attempts, doc/design-notes.md 39): the input pair at L = 1.2 (+1 dB); a pair cascode, L = 1.5 and 2 for the pair, XM6 and XM7 at longer L each cost the reset loop's margin or the step's settling | ota_dc bench: 67.20 dB at ff_hot on the schematic, 66.88 dB on the drawn gs_ota (signoff run signoff/ota.toml); the row (66 dB) is met, the 3 dB margin is not; signoff/pending: gain-margin |
 | F6 | one documentation folder, doc/: the design notes (doc/design-notes.md) and this table moved there from docs/ | the tree (no docs/) |
-| G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | open: settle_fast fails on the first-cut circuit and stands in signoff/pending with its best figure; doc/sweep.md gives the ratio per corner |
-| G2 | the calibration step stays at 0.3 V (linear; design note 4); bringing the 0.5 V step's optimum to the small step's is the mend of F1 | open (F1) |
+| G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code, which settles within 10 % of it) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | met: doc/sweep.md (ratios 1.49-1.54, fastest code 5) against the wake's codes 6 / 6 / 5 (extracted, lr 143); settle_fast 21.9-30.3 ns |
+| G2 | the calibration step stays at 0.3 V (linear; design note 4); the 0.5 V step's fastest code and the small step's search meet through the strobe's instant (lr 143) once the decision path's error was brought to one sign and ~0.35 mV across the corners (notes 43, 44) | the wake against make sweep (F1's line) |
 | G3 | open until the real-number model is built: the circuit fault that must move a model figure needs a row on a model figure | signoff/pending: model, fault-model |
-| G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they now stand only for the two ~20 um links between the cells; the cells' own wiring comes with their extracted netlists (n1 21.5 fF and cz 14.9 fF inside gs_ota; a 1.2 fF and b 3.6 fF inside gs_rztrim) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |
+| G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they stand only for the two links between the cells (~15 and ~11 um); the cells' own wiring comes with their extracted netlists (inside gs_ota n1 112.1 fF, 84.6 of it to g7 at XCB's edge, cz 21.2 fF; inside gs_rztrim a 7.4 fF, b 10.6 fF) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |
