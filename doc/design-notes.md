@@ -563,3 +563,16 @@ wake --schematic` at the commit named.
     across the corners) is about two codes, and the comparator's offset
     (1.1 mV sigma, gs_comp) about five: the mismatch samples land where
     their offset puts them (doc/mismatch.md).
+45. **Two chained stages at ff_hot: stage 1 one code below the stage
+    alone (open, no row missed).** wake2 (signoff sim wake2 --corner
+    ff_hot, gs_ota and gs_rztrim extracted, commit 68c0764, lr 143): stage 1
+    code 4, stage 2 code 7, err1_pct 0.0164 % (row chain_settle: 0.1 %),
+    t_settle1 29.3 ns; the stage alone lands on code 5 and settles in 21.9
+    ns (wake, note 44), and code 4 is the first below the fastest, where the
+    first peak leaves the band. On the first cut the gap was 6 codes (codes
+    3 and 9, a0721a1), and at lr 125 on the mended circuit it was 3 (stage 1
+    code 2 against 5 alone; stage 2 code 4). While both calibrate, stage 1's
+    load is stage 2's 2 Cu input dummy (XsD1, XCd) in place of its Cs, and
+    stage 2's reset opens at stage 1's phi2e; what moves stage 1's decision
+    by one code was not traced (the decision's own spread across corners is
+    about two codes, note 43).
