@@ -33,6 +33,26 @@ def test_garbled_figure_fails():
         simlog.parse("loop tt sample 1: pm_deg=7.5.1, code=9\n")
 
 
+def test_none_is_unset_not_a_figure():
+    recs = simlog.parse("wake tt: thi=none, code=6, t_settle_ns=26.4\n")
+    assert recs[0]["figures"] == {"code": 6.0, "t_settle_ns": 26.4}
+    assert recs[0]["unset"] == ["thi"]
+    lines = simlog.crossings_table(recs)
+    assert lines[-1] == "| tt | code = 6, t_settle_ns = 26.4, thi = none |"
+    # a table that needs the figure still refuses it
+    with pytest.raises(simlog.LogError, match="missing"):
+        simlog.mst_table(simlog.parse("mstop tt: rz_mst_ohm=none\n"))
+
+
+def test_shortened_line_keeps_its_figures():
+    recs = simlog.parse("ota x1: gain_db=72.7, pm_phi1_c8=60.949 and 7 more\n")
+    assert recs[0]["error"] is None and recs[0]["more"] == 7
+    assert recs[0]["figures"] == {"gain_db": 72.7, "pm_phi1_c8": 60.949}
+    assert simlog.crossings_table(recs)[-1].endswith("and 7 more (in the run's own log) |")
+    # anything else that is not name=value is still a failed run
+    assert simlog.parse("ota x1: gain_db=72.7, oops and 7 more\n")[0]["error"]
+
+
 def test_mst_table_known():
     recs = simlog.parse(case("simlog_mst.txt"))
     wake = simlog.parse("wake tt: err_pct=0.001, code=9\nwake ss_cold: err_pct=0.002, code=0\n")

@@ -31,6 +31,7 @@ import sys
 
 RUN = re.compile(r"^(?P<bench>[a-z_][a-z0-9_]*) (?P<where>[a-z0-9_]+(?: sample \d+)?): (?P<rest>.*)$")
 PAIR = re.compile(r"^(?P<k>[A-Za-z_][\w.]*)=(?P<v>\S+)$")
+MORE = re.compile(r"^(\S+=\S+) and (\d+) more$")
 
 
 class LogError(Exception):
@@ -40,7 +41,9 @@ class LogError(Exception):
 def parse(text):
     """Records of a `signoff sim` output: a list of dicts with bench,
     corner, sample (None or an int), figures ({name: float}, empty for a
-    failed run) and error (None, or the reason a run failed)."""
+    failed run), unset (the names the tool printed as "none": a measure that
+    found no instant, such as a band's upper edge that the output never
+    crosses; never a figure) and error (None, or the reason a run failed)."""
     out = []
     for line in text.splitlines():
         m = RUN.match(line.strip())
@@ -51,11 +54,19 @@ def parse(text):
         sample = int(where[1]) if len(where) > 1 else None
         rest = m.group("rest")
         parts = [p.strip() for p in rest.split(",")]
+        more = MORE.match(parts[-1]) if parts else None
+        if more:
+            # the tool shortens a long line: "..., k=v and 7 more"
+            parts[-1] = more.group(1)
         pairs = [PAIR.match(p) for p in parts]
         rec = {"bench": m.group("bench"), "corner": corner, "sample": sample,
-               "figures": {}, "error": None}
+               "figures": {}, "unset": [], "more": int(more.group(2)) if more else 0,
+               "error": None}
         if parts and all(pairs):
             for p in pairs:
+                if p.group("v") == "none":
+                    rec["unset"].append(p.group("k"))
+                    continue
                 try:
                     v = float(p.group("v"))
                 except ValueError:
@@ -206,7 +217,9 @@ def crossings_table(recs, rows=()):
                 lines.append(f"| {where} | FAILED: {r['error']} |")
             else:
                 lines.append(f"| {where} | " + ", ".join(
-                    f"{k} = {fmt(v, 5)}" for k, v in r["figures"].items()) + " |")
+                    [f"{k} = {fmt(v, 5)}" for k, v in r["figures"].items()]
+                    + [f"{k} = none" for k in r.get("unset", [])]
+                    + ([f"and {r['more']} more (in the run's own log)"] if r.get("more") else [])) + " |")
     if rows:
         lines += ["", "### Rows at these corners, as the sign-off tool judged them", ""]
         lines += [f"- {r}" for r in rows]
@@ -287,8 +300,10 @@ crossings/crossings.toml (the stage's configuration with four corners added):
   x_ff_lowv  ff, 1.7 V, 85 C, res and cap low (fast and hot at low supply)
   x_ss_rclo  ss, 1.7 V, -40 C, res and cap low (passives against transistors)
   x_ff_rchi  ff, 1.9 V, 85 C, res and cap high (passives against transistors)
-Schematic simulations with junction areas and estimated wire loads. Every
-figure that each bench printed is listed; a run that failed is listed with its
+gs_ota and gs_rztrim as crossings/crossings.toml gives them (extracted once
+drawn), the other blocks schematic with junction areas and estimated wire
+loads (the run line below says which). Every figure that each bench printed
+is listed (where the tool shortened a line, how many it left out); a run that failed is listed with its
 reason. Rows: the sign-off rows of those benches, judged at these corners,
 are in the log (build/crossings/crossings.log) and summarised below the
 tables by `make crossings`.

@@ -8,59 +8,61 @@ crossings/crossings.toml (the stage's configuration with four corners added):
   x_ff_lowv  ff, 1.7 V, 85 C, res and cap low (fast and hot at low supply)
   x_ss_rclo  ss, 1.7 V, -40 C, res and cap low (passives against transistors)
   x_ff_rchi  ff, 1.9 V, 85 C, res and cap high (passives against transistors)
-Schematic simulations with junction areas and estimated wire loads. Every
-figure that each bench printed is listed; a run that failed is listed with its
+gs_ota and gs_rztrim as crossings/crossings.toml gives them (extracted once
+drawn), the other blocks schematic with junction areas and estimated wire
+loads (the run line below says which). Every figure that each bench printed
+is listed (where the tool shortened a line, how many it left out); a run that failed is listed with its
 reason. Rows: the sign-off rows of those benches, judged at these corners,
 are in the log (build/crossings/crossings.log) and summarised below the
 tables by `make crossings`.
 
-Run: make crossings, 50afde3, 2026-12-25; schematic
+Run: make crossings, 14dc57e, 2026-12-25; gs_ota and gs_rztrim extracted, the rest schematic
 
 
 ### wake
 
 | Corner | Figures |
 |---|---|
-| x_ss_hot | o23 = 1.0999, ofin = 1.0999, o25 = 0.35012, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, thi = 9.4867e-06, tlo = 9.4422e-06, b3 = 0, b2 = 0, b1 = 0, b0 = 0, rdy = 1.7, iavg = -0.00027439, vdd_v = 1.7, err_pct = 0.0012, t_settle_ns = 61.179, t_wake_us = 8.4762, gain_err_pct = 0.03556, i_active_ua = 274.39, code = 0, ready_v = 1.7, out_final_v = 1.0999, offset_mv = -0.0121, offset_abs_mv = 0.0121 |
-| x_ff_lowv | o23 = 1.0936, ofin = 1.0936, o25 = 0.34429, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, thi = 9.4814e-06, tlo = 9.4368e-06, b3 = 0, b2 = 0, b1 = 0, b0 = 0, rdy = 1.7, iavg = -0.0003806, vdd_v = 1.7, err_pct = 0.0026, t_settle_ns = 55.932, t_wake_us = 8.4709, gain_err_pct = 0.09332, i_active_ua = 380.6, code = 0, ready_v = 1.7, out_final_v = 1.0936, offset_mv = -6.0559, offset_abs_mv = 6.0559 |
-| x_ss_rclo | o23 = 1.1017, ofin = 1.1017, o25 = 0.35158, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, thi = 9.4673e-06, tlo = 9.4349e-06, b3 = 0, b2 = 0, b1 = 0, b0 = 0, rdy = 1.7, iavg = -0.00031235, vdd_v = 1.7, err_pct = 0.001, t_settle_ns = 41.821, t_wake_us = 8.4568, gain_err_pct = 0.018987, i_active_ua = 312.35, code = 0, ready_v = 1.7, out_final_v = 1.1017, offset_mv = 1.6476, offset_abs_mv = 1.6476 |
-| x_ff_rchi | o23 = 1.0963, ofin = 1.0963, o25 = 0.34688, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, thi = 9.495e-06, tlo = 9.4433e-06, b3 = 0, b2 = 0, b1 = 0, b0 = 0, rdy = 1.9, iavg = -0.00024261, vdd_v = 1.9, err_pct = 0.0032, t_settle_ns = 69.536, t_wake_us = 8.4845, gain_err_pct = 0.071533, i_active_ua = 242.61, code = 0, ready_v = 1.9, out_final_v = 1.0963, offset_mv = -3.3938, offset_abs_mv = 3.3938 |
+| x_ss_hot | o23 = 1.1001, ofin = 1.1001, o25 = 0.35038, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, tlo = 9.4587e-06, b3 = 0, b2 = 0, b1 = 1.7, b0 = 0, rdy = 1.7, iavg = -0.00029631, vdd_v = 1.7, err_pct = 0.0052, t_settle_ns = 33.244, t_wake_us = 8.4482, gain_err_pct = 0.032533, i_active_ua = 296.31, code = 2, ready_v = 1.7, out_final_v = 1.1001, offset_mv = 0.2612, offset_abs_mv = 0.2612, thi = none |
+| x_ff_lowv | o23 = 1.0944, ofin = 1.0944, o25 = 0.34508, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, tlo = 9.4492e-06, b3 = 0, b2 = 1.7, b1 = 1.7, b0 = 0, rdy = 1.7, iavg = -0.00041187, vdd_v = 1.7, err_pct = 0.001, t_settle_ns = 23.665, t_wake_us = 8.4387, gain_err_pct = 0.08468, i_active_ua = 411.87, code = 6, ready_v = 1.7, out_final_v = 1.0944, offset_mv = -5.2364, offset_abs_mv = 5.2364, thi = none |
+| x_ss_rclo | o23 = 1.1019, ofin = 1.1019, o25 = 0.35171, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, tlo = 9.4436e-06, b3 = 1.7, b2 = 1.7, b1 = 0, b0 = 1.7, rdy = 1.7, iavg = -0.00032934, vdd_v = 1.7, err_pct = 0.0102, t_settle_ns = 18.062, t_wake_us = 8.4331, gain_err_pct = 0.027987, i_active_ua = 329.34, code = 13, ready_v = 1.7, out_final_v = 1.1019, offset_mv = 1.8147, offset_abs_mv = 1.8147, thi = none |
+| x_ff_rchi | o23 = 1.0973, ofin = 1.0973, o25 = 0.34783, vi23 = 0.85, vi25 = 0.475, vr23 = 0.6, vr25 = 0.6, tlo = 9.4627e-06, b3 = 0, b2 = 0, b1 = 0, b0 = 0, rdy = 1.9, iavg = -0.00027251, vdd_v = 1.9, err_pct = 0.0058, t_settle_ns = 37.181, t_wake_us = 8.4522, gain_err_pct = 0.069667, i_active_ua = 272.51, code = 0, ready_v = 1.9, out_final_v = 1.0973, offset_mv = -2.4287, offset_abs_mv = 2.4287, thi = none |
 
 ### loop
 
 | Corner | Figures |
 |---|---|
-| x_ss_hot | pm_deg = 73.659, code = 0, fc_mhz = 24.583, ready_v = 1.7 |
-| x_ff_lowv | pm_deg = 70.158, code = 0, fc_mhz = 34.128, ready_v = 1.7 |
-| x_ss_rclo | pm_deg = 70.097, code = 0, fc_mhz = 43.765, ready_v = 1.7 |
-| x_ff_rchi | pm_deg = 72.225, code = 0, fc_mhz = 21.157, ready_v = 1.9 |
+| x_ss_hot | pm_deg = 76.925, code = 3, fc_mhz = 18.874, ready_v = 1.7 |
+| x_ff_lowv | pm_deg = 75.243, code = 6, fc_mhz = 25.852, ready_v = 1.7 |
+| x_ss_rclo | pm_deg = 77.165, code = 15, fc_mhz = 33.468, ready_v = 1.7 |
+| x_ff_rchi | pm_deg = 75.266, code = 0, fc_mhz = 16.255, ready_v = 1.9 |
 
 ### ota
 
 | Corner | Figures |
 |---|---|
-| x_ss_hot | vd0 = -6.4762e-05, gain_db = 72.301, pm_min_deg = 56.03, ugf_mhz = 24.739, pm_phi2_c0 = 72.075, pm_phi2_c8 = 76.068, pm_phi2_c15 = 79.767, pm_phi1_c0 = 56.03, pm_phi1_c15 = 56.891, i_ota_ua = 253.44 |
-| x_ff_lowv | vd0 = -5.2279e-05, gain_db = 66.082, pm_min_deg = 49.204, ugf_mhz = 34.151, pm_phi2_c0 = 68.629, pm_phi2_c8 = 71.898, pm_phi2_c15 = 74.77, pm_phi1_c0 = 49.204, pm_phi1_c15 = 52.063, i_ota_ua = 352.15 |
-| x_ss_rclo | vd0 = -6.7746e-06, gain_db = 74.83, pm_min_deg = 45.56, ugf_mhz = 43.74, pm_phi2_c0 = 68.32, pm_phi2_c8 = 71.525, pm_phi2_c15 = 74.288, pm_phi1_c0 = 49.205, pm_phi1_c15 = 45.56, i_ota_ua = 288.4 |
-| x_ff_rchi | vd0 = -7.4035e-05, gain_db = 69.433, pm_min_deg = 55.602, ugf_mhz = 21.285, pm_phi2_c0 = 70.956, pm_phi2_c8 = 75.074, pm_phi2_c15 = 78.887, pm_phi1_c0 = 55.602, pm_phi1_c15 = 60.845, i_ota_ua = 222.81 |
+| x_ss_hot | vd0 = -0.00021977, gain_db = 72.706, pm_min_deg = 55.056, ugf_mhz = 18.655, i_ota_ua = 274.84, pm_phi2_c0 = 74.923, pm_phi2_c1 = 75.217, pm_phi2_c2 = 75.572, pm_phi2_c3 = 75.86, pm_phi2_c4 = 76.312, pm_phi2_c5 = 76.592, pm_phi2_c6 = 76.948, pm_phi2_c7 = 77.222, pm_phi2_c8 = 77.858, pm_phi2_c9 = 78.127, pm_phi2_c10 = 78.484, pm_phi2_c11 = 78.749, pm_phi2_c12 = 79.212, pm_phi2_c13 = 79.374, pm_phi2_c14 = 79.83, pm_phi2_c15 = 80.09, pm_phi1_c0 = 55.056, pm_phi1_c1 = 55.687, pm_phi1_c2 = 56.438, pm_phi1_c3 = 57.068, pm_phi1_c4 = 57.956, pm_phi1_c5 = 58.584, pm_phi1_c6 = 59.243, pm_phi1_c7 = 59.87, pm_phi1_c8 = 60.949, and 7 more (in the run's own log) |
+| x_ff_lowv | vd0 = -0.00039557, gain_db = 66.989, pm_min_deg = 49.826, ugf_mhz = 25.451, i_ota_ua = 382.87, pm_phi2_c0 = 72.527, pm_phi2_c1 = 72.761, pm_phi2_c2 = 73.071, pm_phi2_c3 = 73.301, pm_phi2_c4 = 73.706, pm_phi2_c5 = 73.931, pm_phi2_c6 = 74.242, pm_phi2_c7 = 74.464, pm_phi2_c8 = 75.035, pm_phi2_c9 = 75.254, pm_phi2_c10 = 75.563, pm_phi2_c11 = 75.779, pm_phi2_c12 = 76.327, pm_phi2_c13 = 76.402, pm_phi2_c14 = 76.708, pm_phi2_c15 = 76.922, pm_phi1_c0 = 49.826, pm_phi1_c1 = 50.325, pm_phi1_c2 = 50.974, pm_phi1_c3 = 51.475, pm_phi1_c4 = 52.25, pm_phi1_c5 = 52.747, pm_phi1_c6 = 53.302, pm_phi1_c7 = 53.802, pm_phi1_c8 = 54.737, and 7 more (in the run's own log) |
+| x_ss_rclo | vd0 = -0.00019881, gain_db = 75.278, pm_min_deg = 49.202, ugf_mhz = 32.232, i_ota_ua = 304.77, pm_phi2_c0 = 71.762, pm_phi2_c1 = 71.966, pm_phi2_c2 = 72.262, pm_phi2_c3 = 72.466, pm_phi2_c4 = 72.859, pm_phi2_c5 = 73.064, pm_phi2_c6 = 73.355, pm_phi2_c7 = 73.561, pm_phi2_c8 = 74.105, pm_phi2_c9 = 74.312, pm_phi2_c10 = 74.596, pm_phi2_c11 = 74.806, pm_phi2_c12 = 75.177, pm_phi2_c13 = 75.389, pm_phi2_c14 = 75.666, pm_phi2_c15 = 75.882, pm_phi1_c0 = 49.202, pm_phi1_c1 = 49.646, pm_phi1_c2 = 50.147, pm_phi1_c3 = 50.592, pm_phi1_c4 = 51.159, pm_phi1_c5 = 51.591, pm_phi1_c6 = 51.984, pm_phi1_c7 = 52.412, pm_phi1_c8 = 53.033, and 7 more (in the run's own log) |
+| x_ff_rchi | vd0 = -0.0001802, gain_db = 69.943, pm_min_deg = 55.276, ugf_mhz = 16.208, i_ota_ua = 252.06, pm_phi2_c0 = 74.385, pm_phi2_c1 = 74.735, pm_phi2_c2 = 75.115, pm_phi2_c3 = 75.457, pm_phi2_c4 = 75.926, pm_phi2_c5 = 76.257, pm_phi2_c6 = 76.643, pm_phi2_c7 = 76.966, pm_phi2_c8 = 77.637, pm_phi2_c9 = 77.95, pm_phi2_c10 = 78.341, pm_phi2_c11 = 78.646, pm_phi2_c12 = 79.146, pm_phi2_c13 = 79.444, pm_phi2_c14 = 79.838, pm_phi2_c15 = 80.13, pm_phi1_c0 = 55.276, pm_phi1_c1 = 56.019, pm_phi1_c2 = 56.946, pm_phi1_c3 = 57.689, pm_phi1_c4 = 58.801, pm_phi1_c5 = 59.545, pm_phi1_c6 = 60.382, pm_phi1_c7 = 61.127, pm_phi1_c8 = 62.498, and 7 more (in the run's own log) |
 
 ### pd
 
 | Corner | Figures |
 |---|---|
-| x_ss_hot | ipd = -1.5017e-09, i_pd_ua = 0.0015017 |
-| x_ff_lowv | ipd = -2.9215e-08, i_pd_ua = 0.029215 |
-| x_ss_rclo | ipd = -1.9547e-10, i_pd_ua = 0.00019547 |
-| x_ff_rchi | ipd = -4.0541e-08, i_pd_ua = 0.040541 |
+| x_ss_hot | ipd = -1.5019e-09, i_pd_ua = 0.0015019 |
+| x_ff_lowv | ipd = -2.9239e-08, i_pd_ua = 0.029239 |
+| x_ss_rclo | ipd = -2.1407e-10, i_pd_ua = 0.00021407 |
+| x_ff_rchi | ipd = -4.0574e-08, i_pd_ua = 0.040574 |
 
 ### bias
 
 | Corner | Figures |
 |---|---|
-| x_ss_hot | ioa_fin = 0.00025344, iob_fin = 0.00025344, iba_fin = 1.939e-05, iba_pd = 3.4308e-11, t_start_us = 0.34086, t_start_pd_us = 0.34086, t_start_ramp_us = 0, t_ramp_half_us = 7.7109, i_ota_ua = 253.44, i_bias_ua = 19.39, iref_ua = 9.6951, i_bias_pd_na = 0.034308 |
-| x_ff_lowv | ioa_fin = 0.00035215, iob_fin = 0.00035215, iba_fin = 2.7069e-05, iba_pd = 5.2694e-11, t_start_us = 0.29185, t_start_pd_us = 0.29185, t_start_ramp_us = 0, t_ramp_half_us = 7.3899, i_ota_ua = 352.15, i_bias_ua = 27.069, iref_ua = 13.535, i_bias_pd_na = 0.052694 |
-| x_ss_rclo | ioa_fin = 0.0002884, iob_fin = 0.0002884, iba_fin = 2.2589e-05, iba_pd = 1.1143e-11, t_start_us = 0.37233, t_start_pd_us = 0.37233, t_start_ramp_us = 0, t_ramp_half_us = 8.9268, i_ota_ua = 288.4, i_bias_ua = 22.589, iref_ua = 11.295, i_bias_pd_na = 0.011143 |
-| x_ff_rchi | ioa_fin = 0.00022281, iob_fin = 0.00022281, iba_fin = 1.7661e-05, iba_pd = 5.5861e-11, t_start_us = 0.27939, t_start_pd_us = 0.27939, t_start_ramp_us = 0, t_ramp_half_us = 6.6834, i_ota_ua = 222.81, i_bias_ua = 17.661, iref_ua = 8.8307, i_bias_pd_na = 0.055861 |
+| x_ss_hot | ioa_fin = 0.00027484, iob_fin = 0.00027484, iba_fin = 1.939e-05, iba_pd = 3.431e-11, t_start_us = 3.3049, t_start_pd_us = 3.3049, t_start_ramp_us = 1.117, t_ramp_half_us = 7.7509, i_ota_ua = 274.84, i_bias_ua = 19.39, iref_ua = 9.6951, i_bias_pd_na = 0.03431 |
+| x_ff_lowv | ioa_fin = 0.00038287, iob_fin = 0.00038287, iba_fin = 2.7069e-05, iba_pd = 5.2694e-11, t_start_us = 1.7648, t_start_pd_us = 1.7648, t_start_ramp_us = 0.589, t_ramp_half_us = 7.5048, i_ota_ua = 382.87, i_bias_ua = 27.069, iref_ua = 13.535, i_bias_pd_na = 0.052694 |
+| x_ss_rclo | ioa_fin = 0.00030477, iob_fin = 0.00030477, iba_fin = 2.2589e-05, iba_pd = 1.1143e-11, t_start_us = 1.9066, t_start_pd_us = 1.9066, t_start_ramp_us = 0.567, t_ramp_half_us = 8.8226, i_ota_ua = 304.77, i_bias_ua = 22.589, iref_ua = 11.295, i_bias_pd_na = 0.011143 |
+| x_ff_rchi | ioa_fin = 0.00025206, iob_fin = 0.00025206, iba_fin = 1.7661e-05, iba_pd = 5.586e-11, t_start_us = 2.9635, t_start_pd_us = 2.9635, t_start_ramp_us = 1.297, t_ramp_half_us = 6.6855, i_ota_ua = 252.06, i_bias_ua = 17.661, iref_ua = 8.8307, i_bias_pd_na = 0.055861 |
 
 ### tgate
 
@@ -84,10 +86,10 @@ Run: make crossings, 50afde3, 2026-12-25; schematic
 
 | Corner | Figures |
 |---|---|
-| x_ss_hot | rz0_ohm = 2325.3, rz15_ohm = 5404.9, step_min_ohm = 204.54, step_max_ohm = 208.83, step_ratio = 1.021, gate_excursion_v = 0 |
-| x_ff_lowv | rz0_ohm = 1658.9, rz15_ohm = 4137.7, step_min_ohm = 164.97, step_max_ohm = 166.48, step_ratio = 1.0091, gate_excursion_v = 0 |
-| x_ss_rclo | rz0_ohm = 1743.2, rz15_ohm = 3956.2, step_min_ohm = 146.88, step_max_ohm = 150.5, step_ratio = 1.0246, gate_excursion_v = 0 |
-| x_ff_rchi | rz0_ohm = 1819.2, rz15_ohm = 5445.9, step_min_ohm = 241.63, step_max_ohm = 242.44, step_ratio = 1.0033, gate_excursion_v = 0 |
+| x_ss_hot | rz0_ohm = 803.33, rz15_ohm = 2134.4, step_min_ohm = 87.533, step_max_ohm = 88.988, step_ratio = 1.0166, gate_excursion_v = 0 |
+| x_ff_lowv | rz0_ohm = 536.78, rz15_ohm = 1633, step_min_ohm = 72.62, step_max_ohm = 73.174, step_ratio = 1.0076, gate_excursion_v = 0 |
+| x_ss_rclo | rz0_ohm = 635.53, rz15_ohm = 1575.3, step_min_ohm = 61.647, step_max_ohm = 62.85, step_ratio = 1.0195, gate_excursion_v = 0 |
+| x_ff_rchi | rz0_ohm = 414.72, rz15_ohm = 2142.6, step_min_ohm = 114.89, step_max_ohm = 115.25, step_ratio = 1.0031, gate_excursion_v = 0 |
 
 ### strobe
 
@@ -100,14 +102,15 @@ Run: make crossings, 50afde3, 2026-12-25; schematic
 
 ### Rows at these corners, as the sign-off tool judged them
 
-- row settle_error, met on the schematic: 0.0032 % (at most 0.1) at x_ff_rchi; 4 values from 0.001 to 0.0032
-- row phase_margin, met on the schematic: 73.6591 deg (at least 62, at most 78) at x_ss_hot; 4 values from 70.097 to 73.659
-- row dc_gain, met on the schematic: 66.0822 dB (at least 66) at x_ff_lowv; 4 values from 66.082 to 74.83
-- row wake_time, met on the schematic: 8.48454 us (at most 20) at x_ff_rchi; 4 values from 8.4568 to 8.4845
-- row active_current, met on the schematic: 380.603 uA (at most 600) at x_ff_lowv; 4 values from 242.61 to 380.6
-- row pd_current, met on the schematic: 0.0405412 uA (at most 2) at x_ff_rchi; 4 values from 0.00019547 to 0.040541
-- row settle_100ns, met on the schematic: 69.536 ns (at most 100) at x_ff_rchi; 4 values from 41.821 to 69.536
-- row function_tt, met on the schematic: 0.0933198 % (at most 0.5) at x_ff_lowv; 4 values from 0.018987 to 0.09332
-- row function, met on the schematic: 0.0933198 % (at most 0.5) at x_ff_lowv; 4 values from 0.018987 to 0.09332
-- row stability, met on the schematic: 45.5605 deg (at least 45) at x_ss_rclo; 4 values from 45.56 to 56.03
-- row startup, met on the schematic: 0.372326 us (at most 5) at x_ss_rclo; 4 values from 0.27939 to 0.37233
+- row settle_error, met on the schematic: 0.0102 % (at most 0.1) at x_ss_rclo; 4 values from 0.001 to 0.0102
+- row phase_margin, met on the schematic: 77.1647 deg (at least 62, at most 78) at x_ss_rclo; 4 values from 75.243 to 77.165
+- row dc_gain, met on the schematic: 66.9886 dB (at least 66) at x_ff_lowv; 4 values from 66.989 to 75.278
+- row wake_time, met on the schematic: 8.45218 us (at most 20) at x_ff_rchi; 4 values from 8.4331 to 8.4522
+- row active_current, met on the schematic: 411.868 uA (at most 600) at x_ff_lowv; 4 values from 272.51 to 411.87
+- row pd_current, met on the schematic: 0.0405736 uA (at most 2) at x_ff_rchi; 4 values from 0.00021407 to 0.040574
+- row settle_100ns, met on the schematic: 37.181 ns (at most 100) at x_ff_rchi; 4 values from 18.062 to 37.181
+- row function_tt, met on the schematic: 0.08468 % (at most 0.5) at x_ff_lowv; 4 values from 0.027987 to 0.08468
+- row function, met on the schematic: 0.08468 % (at most 0.5) at x_ff_lowv; 4 values from 0.027987 to 0.08468
+- row stability, met on the schematic: 49.2019 deg (at least 45) at x_ss_rclo; 4 values from 49.202 to 55.276
+- row startup, met on the schematic: 3.30487 us (at most 5) at x_ss_hot; 4 values from 1.7648 to 3.3049
+- row settle_fast, met on the schematic: 37.181 ns (at most 40) at x_ff_rchi; 4 values from 18.062 to 37.181
