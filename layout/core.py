@@ -24,7 +24,7 @@ MAGICRC = os.path.join(PDK, "sky130A/libs.tech/magic/sky130A.magicrc")
 
 # ---------------------------------------------------------------- sizes
 # gs_rztrim (cells/gs_rztrim.spice)
-RZ_RU_L = 0.9         # unit resistor, res_high_po_5p73
+RZ_RU_L = 1.8         # unit resistor: two res_high_po_5p73 of this L in parallel
 RZ_SW_W = 5.0         # unit bypass switch, nfet_01v8_lvt
 RZ_SW_L = 0.15
 RZ_SW_N = [8, 4, 2, 1]            # unit switches of bits 0..3
@@ -332,11 +332,13 @@ RZ_GP = 1.30          # gate resistor pitch
 def build_rztrim():
     c = Cell("gs_rztrim")
     # ---- the resistor row: a dummy, the units in chain order (bit 3's
-    # eight, bit 2's four, bit 1's two, bit 0's one), a dummy. Each unit
-    # turns at alternate ends: a is the top of U30, so s1, s2 and s3 are
-    # joints at the top and b is the bottom of U00.
+    # eight, bit 2's four, bit 1's two, bit 0's one), each as two strips in
+    # parallel, a dummy. Each unit turns at alternate ends: a is the top of
+    # U30, so s1, s2 and s3 are joints at the top and b is the bottom of U00.
     units = [f"U{bit}{k}" for bit in (3, 2, 1, 0) for k in range(RZ_RU_N[bit])]
-    names = ["DL"] + units + ["DR"]
+    # each unit is two strips side by side in parallel, Ua and Ub
+    strips = [u + h for u in units for h in "ab"]
+    names = ["DL"] + strips + ["DR"]
     xs = [k * RZ_RP for k in range(len(names))]
     for nm, x in zip(names, xs):
         c.device("sky130_fd_pr__res_high_po_5p73", "X" + nm, x, 0, l=RZ_RU_L, guard=0)
@@ -345,17 +347,24 @@ def build_rztrim():
     inner = {3: [f"u3{k}" for k in range(1, 8)], 2: ["u21", "u22", "u23"], 1: ["u11"], 0: []}
     seq = inner[3] + ["s1"] + inner[2] + ["s2"] + inner[1] + ["s3"] + ["b"]
     # units[i] runs from seq[i-1] (or a) to seq[i]; the joint seq[i] is at
-    # the bottom for even i, at the top for odd i
-    node_at = {"a": ("U30", "top")}
+    # the bottom for even i, at the top for odd i. One metal1 bar at each
+    # joint spans both strips of both units, so it also puts each unit's
+    # two strips in parallel; the chain's two ends get a bar of their own.
+    def bar(n1, n2, e):
+        r1, r2 = term[n1][e], term[n2][e]
+        c.box("m1", r1[0], max(r1[1], r2[1]), r2[2], min(r1[3], r2[3]))
+    node_at = {"a": ("U30b", "top")}
+    bar("U30a", "U30b", "top")
     end = "bot"
     for i, nm in enumerate(units):
         net = seq[i]
-        node_at[net] = (nm, end)
+        node_at[net] = (nm + "b", end)
         if i + 1 < len(units):
-            r1, r2 = term[nm][end], term[units[i + 1]][end]
-            c.box("m1", r1[0], max(r1[1], r2[1]), r2[2], min(r1[3], r2[3]))
+            bar(nm + "a", units[i + 1] + "b", end)
+        else:
+            bar(nm + "a", nm + "b", end)
         end = "top" if end == "bot" else "bot"
-    assert node_at["b"] == ("U00", "bot") and node_at["s1"][1] == "top"
+    assert node_at["b"] == ("U00b", "bot") and node_at["s1"][1] == "top"
     # dummies: both terminals on vss, joined by metal1 on the outer edge
     # and down to the substrate rail below the row
     xr_end = xs[-1] + RZ_RW
@@ -378,12 +387,12 @@ def build_rztrim():
     y_sw = y_tap2 + 0.6 + 0.9
     def gap_x(nm):                       # the gap right of resistor nm
         return xs[names.index(nm)] + RZ_RW + (RZ_RP - RZ_RW) / 2
-    x_s1, x_s2, x_s3 = gap_x("U37"), gap_x("U23"), gap_x("U11")
+    x_s1, x_s2, x_s3 = gap_x("U37b"), gap_x("U23b"), gap_x("U11b")
     width = {bit: RZ_SW_N[bit] * (SD + RZ_SW_L) + SD for bit in range(4)}
     x_isl = {3: x_s1 - 6.0,
              2: (x_s1 + x_s2 - width[2]) / 2,
              1: (x_s2 + x_s3 - width[1]) / 2,
-             0: xs[names.index("U00")]}
+             0: xs[names.index("U00a")]}
     # the island's strips: the outer strips (one more) on the net named
     # first: b for bit 0, whose eight fingers would otherwise load s3
     regions = {3: ("a", "s1"), 2: ("s2", "s1"), 1: ("s2", "s3"), 0: ("b", "s3")}
@@ -507,8 +516,8 @@ def build_rztrim():
         c.label(f"g{bit}", "m3", xd - 0.2, ym - 0.2, xd + 0.2, ym + 0.2)
 
     # ---- ports a and b on the resistor row's ends
-    c.label("a", "m1", *term["U30"]["top"], port=True)
-    c.label("b", "m1", *term["U00"]["bot"], port=True)
+    c.label("a", "m1", *term["U30a"]["top"], port=True)
+    c.label("b", "m1", *term["U00b"]["bot"], port=True)
     for net in ("s1", "s2", "s3"):
         nm, e = node_at[net]
         c.label(net, "m1", *term[nm][e])
