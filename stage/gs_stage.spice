@@ -153,14 +153,15 @@ Xtd  out td vdd  trackb vdd vss gs_tgate wn=2 wp=4
 XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 
 * ---- strobe (tracks 1/wu of the OTA, R5) and comparator (t against h)
-* lr = 143 um (~29 ns at tt): the instant that puts the search on the
+* lr = 134 um (~27 ns at tt): the instant that puts the search on the
 * fastest code of the 0.5 V step or one above it (on the damped side: one
 * code below it the first peak leaves the 0.1 % band, and settling jumps by
-* ~40 %). Wake runs with gs_ota and gs_rztrim extracted (this circuit;
-* doc/design-notes.md 43, 44): lr 125 -> codes 4 / 3 / 3 at tt / ss_cold /
-* ff_hot, 131 -> 5 / 4 / 4, 137 -> 6 / 5 / 4, 143 -> 6 / 6 / 5, where the
-* sweep bench's fastest code is 5 at all three (doc/sweep.md).
-Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=143
+* ~40 %). Wake runs with gs_ota and gs_rztrim extracted (this circuit, the
+* bank of 88-ohm units; doc/design-notes.md 43, 44, 47): lr 128 -> codes
+* 10 / 9 / 8 at tt / ss_cold / ff_hot (the last two a code below the
+* fastest), 134 -> 11 / 11 / 9, 143 -> 12 / 13 / 11 (doc/sweep.md: the
+* fastest code at each corner).
+Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=134
 Xcmp t h stb cmpeni dec vdd vss gs_comp
 
 * ---- estimated wire loads outside the drawn cells. gs_ota and gs_rztrim

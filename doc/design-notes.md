@@ -576,3 +576,21 @@ wake --schematic` at the commit named.
     stage 2's reset opens at stage 1's phi2e; what moves stage 1's decision
     by one code was not traced (the decision's own spread across corners is
     about two codes, note 43).
+46. **Under mismatch the search lands anywhere in the span, and code 15 left
+    the phase-margin row.** make mismatch at tt (30 fixed-seed samples of
+    wake and loop, gs_ota and gs_rztrim extracted, commit a87c9dc, 124-ohm
+    units, lr 143; run stopped before ss_cold): the calibrated codes spread
+    over 0-15 (loop bench: 2, 5, 8, 4, 5, 6, 10, 15, 4, 15, ... for samples
+    1-10), and the loop's phase margin read 73.7-79.6 deg, above the row's
+    78 deg in samples 8, 10 and 26 (codes 15, 15, 13); CI's eight samples
+    are samples 1-8, so the row phase_margin_mismatch failed there. Every
+    sample still settled in the phase (settle_mismatch 0.0076-0.0208 %;
+    wake t_settle 24.7-40.3 ns). Two causes: the decision's per-code
+    signal (0.15-0.25 mV, note 43) is small beside gs_comp's offset (1.1
+    mV sigma), so each sample's offset picks its own code; and the span's
+    top (15 Ru = 1.86 kohm) sat at ~79 deg in the loop bench, whose margin
+    reads ~1 deg above the ota bench's at the same code. Fix: the top
+    brought down, since any code can be chosen: each unit two 1.8 um
+    res_high_po_5p73 in parallel, ~88 ohm (the kit's least L, 0.5 um, gives
+    ~101 ohm alone): rztrim bench (schematic) 0.43 .. 1.31 kohm at tt,
+    steps 58 ohm, ratio 1.006 / 1.019 / 1.003 at tt / ss_cold / ff_hot.

@@ -22,9 +22,11 @@ tt, ss_cold and ff_hot on the extracted netlist). The stage
 
 (`make layout-png`, from build/gds/gs_rztrim.gds as `make layout` drew it.)
 
-- Bottom: the resistor row, 15 units of res_high_po_5p73 (l = 0.9 um) at a
-  6.38 um pitch in chain order a - bit 3 (U30-U37) - s1 - bit 2 (U20-U23) -
-  s2 - bit 1 (U10, U11) - s3 - bit 0 (U00) - b, joined at alternate ends,
+- Bottom: the resistor row, 15 units, each two strips of res_high_po_5p73
+  (l = 1.8 um) side by side in parallel, 30 strips at a 6.38 um pitch in
+  chain order a - bit 3 (U30-U37) - s1 - bit 2 (U20-U23) -
+  s2 - bit 1 (U10, U11) - s3 - bit 0 (U00) - b, joined at alternate ends
+  by metal1 bars that span both strips of both units at a joint,
   with a dummy unit at each end (both terminals on vss). Port a is the top
   of U30 (left end), port b the bottom of U00 (right end); s1, s2 and s3
   are joints at the top of the row. A substrate tap runs under the row and
@@ -129,16 +131,18 @@ um would give back ~0.07 dB.
 
 From `signoff run signoff/rztrim.toml` and `signoff run signoff/ota.toml`
 (build/signoff/NAME/report.json) on the cells as committed; both SIGNOFF
-PASS, 5.7 s and 6.3 s of wall time with -j 2:
+PASS, 5.7 s and 6.3 s of wall time with -j 2. gs_rztrim's column is from
+its redraw with paired units (commit 6080469 onward; signoff run
+signoff/rztrim.toml, 1.7 s):
 
 | | gs_rztrim | gs_ota |
 |---|---|---|
 | DRC (KLayout deck; Magic full rules) | 0; 0 | 0; 0 |
 | LVS | match | match |
-| area (CELL.area_um2) | 4445 um2 | 3381 um2 |
-| extracted capacitance (CELL.wiring_fF) | 118.7 fF | 344.8 fF |
-| its row at tt / ss_cold / ff_hot (extracted) | Rz step ratio 1.006 / 1.022 / 1.003 (max 1.10) | open-loop gain 73.54 / 76.23 / 66.88 dB (min 66) |
-| the same on the schematic (signoff sim --schematic) | 1.006 / 1.022 / 1.003 | 73.97 / 76.58 / 67.20 dB |
+| area (CELL.area_um2) | 8522 um2 | 3381 um2 |
+| extracted capacitance (CELL.wiring_fF) | 173.7 fF | 344.8 fF |
+| its row at tt / ss_cold / ff_hot (extracted) | Rz step ratio 1.006 / 1.019 / 1.003 (max 1.10) | open-loop gain 73.54 / 76.23 / 66.88 dB (min 66) |
+| the same on the schematic (signoff sim --schematic) | 1.006 / 1.019 / 1.003 | 73.97 / 76.58 / 67.20 dB |
 | its fault | - | ota_mirror_via caught by lvs |
 
 Of gs_ota's 344.8 fF, 84.6 fF lie between XCB's plates' edges (g7 - n1)
@@ -149,13 +153,13 @@ build/signoff/CELL/netlists/CELL.spice):
 
 | net | stage's estimate | gs_ota extracted | gs_rztrim extracted |
 |---|---|---|---|
-| n1 (gs_rztrim a) | - | 112.1 fF (84.6 of it to g7 at XCB's edge; 27.4 without) | 7.4 fF |
-| cz (gs_rztrim b) | - | 21.2 fF (19.1 of it to out, at Cc's edge) | 10.6 fF (7.0 of it to s3) |
+| n1 (gs_rztrim a) | - | 112.1 fF (84.6 of it to g7 at XCB's edge; 27.4 without) | 12.2 fF |
+| cz (gs_rztrim b) | - | 21.2 fF (19.1 of it to out, at Cc's edge) | 12.3 fF |
 | g7 | - | 123.7 fF (84.6 to n1, 19.6 to vss) | - |
 | out | 20 fF (with the stage's wiring) | 75.5 fF | - |
 | inn (x) | 10 fF (with the stage's wiring) | 4.6 fF | - |
 | p8 | - | 4.4 fF | - |
-| segment nodes s1 / s2 / s3 | - | - | 8.6 / 12.3 / 15.2 fF |
+| segment nodes s1 / s2 / s3 | - | - | 12.3 / 16.5 / 18.3 fF |
 
 stage/gs_stage.spice keeps only the wiring between blocks: 3 fF each on n1
 and cz (the two links from gs_ota to gs_rztrim, ~15 um and ~11 um of metal
