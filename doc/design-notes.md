@@ -594,3 +594,16 @@ wake --schematic` at the commit named.
     res_high_po_5p73 in parallel, ~88 ohm (the kit's least L, 0.5 um, gives
     ~101 ohm alone): rztrim bench (schematic) 0.43 .. 1.31 kohm at tt,
     steps 58 ohm, ratio 1.006 / 1.019 / 1.003 at tt / ss_cold / ff_hot.
+47. **The strobe set again for the bank of 88-ohm units.** With the new
+    units the search at lr 143 landed on codes 12 / 13 / 11 at tt / ss_cold
+    / ff_hot (wake, extracted, commit 6080469), three codes above the
+    fastest; wake decks of that run with only lr changed (scratch copies):
+    lr 128 -> codes 10 / 9 / 8, t_settle 25.4 / 39.3 / 29.0 ns (ss_cold and
+    ff_hot one code below the fastest, on the cliff); lr 134 -> 11 / 11 / 9,
+    26.0 / 29.0 / 21.3 ns. make sweep on the same cells (doc/sweep.md,
+    commit 256cd22): fastest codes 10 / 11 / 9 at 25.3 / 29.0 / 21.5 ns,
+    slowest / fastest 1.57 / 1.57 / 1.55, phi2-loop margin there 74.5 /
+    75.7 / 73.5 deg. Kept: lr 134 (a code is ~4 um of lr now). Loop bench
+    with 8 mismatch samples at tt (signoff sim loop --samples 8, commit
+    256cd22): codes 0-15, margin 72.6-76.5 deg (row 62-78: met; it was
+    73.7-79.6 deg with 124-ohm units, note 46).

@@ -23,7 +23,7 @@ circuits.
 
 | # | handled by | shown by, and result |
 |---|---|---|
-| F2 | the mstop bench (benches/mstop.py) and tools/mst.py give the OTA's MST Rz at every corner and crossing (`make mst`); the wake's code lies off both ends of the span | doc/mst.md (make mst at 14dc57e, schematic): on the mended (class-AB) OTA the two-pole MST gives 2.6-4.4 kohm at its own Cc of 0.30-0.36 pF, outside the span (0.38-2.14 kohm) at every corner: open, signoff/pending mst-span (the model takes gm2 from XM6 alone and chooses its own Cc; the span is set for the 0.5 V step, doc/design-notes.md 36). The wake's codes 6 / 6 / 5 at tt / ss_cold / ff_hot (extracted, lr 143) are off both ends. |
+| F2 | the mstop bench (benches/mstop.py) and tools/mst.py give the OTA's MST Rz at every corner and crossing (`make mst`); the wake's code lies off both ends of the span | doc/mst.md (make mst at 14dc57e, schematic): on the mended (class-AB) OTA the two-pole MST gives 2.6-4.4 kohm at its own Cc of 0.30-0.36 pF, outside the span (0.38-2.14 kohm) at every corner: open, signoff/pending mst-span (the model takes gm2 from XM6 alone and chooses its own Cc; the span is set for the 0.5 V step, doc/design-notes.md 36). The wake's codes 11 / 11 / 9 at tt / ss_cold / ff_hot (extracted, lr 134) are off both ends; at the crossings (124-ohm units, lr 143) 2 / 6 / 13 / 0. |
 | F4 | mst.py's input comes from the mstop bench, a command bench of the project: gs_ota inside the stage (gs_core) in phi2, biased by gs_bias; f and cl measured from the stage's phi2 network in the same deck; it writes the operating point in tools/mst.py's device form into its run folder and runs tools/mst.py on it | `signoff sim signoff/stage.toml mstop --corner C --schematic` at every corner and crossing (make mst); tests/test_mstop.py (a known answer through tools/mst.py, a missing or garbled probe fails, a stopped bias fails) |
 | F5 | the wake bench prints offset_mv and offset_abs_mv; the phi1e reset switch's charge, all of the offset, is taken back by a 5 um NMOS dummy on x | wake bench: +16.25 -> +0.78 mV at tt, +12.45 -> +1.21 at ss_cold, +16.37 -> -4.24 at ff_hot (signoff sim wake, schematic; doc/design-notes.md 29); with the mend and the drawn cells +1.05 / +1.36 / -3.25 mV at tt / ss_cold / ff_hot (signoff sim wake, gs_ota and gs_rztrim extracted, commit 9bba8d0); tests/test_bench_meas.py (known answer, both signs, no vref no figure) |
 | F7 | benches/bias.sp loads gs_bias with gs_ota (now with its local vbp copy and g7 node) and gs_rztrim as the stage wires them (phi1 closure with the stage's switch sizes, code bits through gs_inv) and reads the start on the OTA's supply current | t_start_us 2.33 / 3.32 / 1.79 us at tt / ss_cold / ff_hot from pd release, 0.88 / 1.12 / 0.62 us after the supply ramp (signoff sim bias, gs_ota and gs_rztrim extracted, commit 9bba8d0; row 5 us); the planted start-up fault is caught in the whole sign-off (CI) |
@@ -33,10 +33,10 @@ circuits.
 
 | # | handled by | shown by, and result |
 |---|---|---|
-| F1 | the mend in the product: XM7's gate on its own node g7, fed from a local copy of vbp (XM8, XN8) through a 60 kohm res_high_po and coupled to n1 by a 2 pF MIM (class AB: no bias tail, both devices drive the step), Cc 0.45 pF, a 60 uA tail, a trim bank of 124-ohm units with no fixed resistor (doc/design-notes.md 34-40); the decision path made alike for hold and compare periods, Ch on out through phi1 and phi2e and 2/4 um hold and track switches (note 43); the strobe at lr 143 (note 44) | make sweep (doc/sweep.md, commit 9bba8d0, gs_ota and gs_rztrim extracted): fastest code 5 at tt / ss_cold / ff_hot, 25.5 / 29.2 / 22.1 ns, slowest / fastest 1.54 / 1.52 / 1.49, phi2-loop PM there 74.4 / 75.7 / 73.6 deg; wake (extracted, lr 143): calibrated codes 6 / 6 / 5, t_settle 26.4 / 30.3 / 21.9 ns, within 3.7 % of the fastest code (before the mend: 70.1-72.5 ns at every code, CI of 060f26d) |
+| F1 | the mend in the product: XM7's gate on its own node g7, fed from a local copy of vbp (XM8, XN8) through a 60 kohm res_high_po and coupled to n1 by a 2 pF MIM (class AB: no bias tail, both devices drive the step), Cc 0.45 pF, a 60 uA tail, a trim bank with no fixed resistor whose units are two 1.8 um res_high_po_5p73 in parallel (~88 ohm; doc/design-notes.md 34-40, 46); the decision path made alike for hold and compare periods, Ch on out through phi1 and phi2e and 2/4 um hold and track switches (note 43); the strobe at lr 134 (notes 44, 47) | make sweep (doc/sweep.md, commit 256cd22, gs_ota and gs_rztrim extracted): fastest code 10 / 11 / 9 at tt / ss_cold / ff_hot, 25.3 / 29.0 / 21.5 ns, slowest / fastest 1.57 / 1.57 / 1.55, phi2-loop PM there 74.5 / 75.7 / 73.5 deg; wake (extracted, lr 134, scratch copies of the wake decks of 6080469 with only lr changed; CI's figures in README): calibrated codes 11 / 11 / 9, t_settle 26.0 / 29.0 / 21.3 ns, within 2.8 % of the fastest code (before the mend: 70.1-72.5 ns at every code, CI of 060f26d) |
 | F3 | open (three recorded attempts, doc/design-notes.md 39): the input pair at L = 1.2 (+1 dB); a pair cascode, L = 1.5 and 2 for the pair, XM6 and XM7 at longer L each cost the reset loop's margin or the step's settling | ota_dc bench: 67.20 dB at ff_hot on the schematic, 66.88 dB on the drawn gs_ota (signoff run signoff/ota.toml); the row (66 dB) is met, the 3 dB margin is not; signoff/pending: gain-margin |
 | F6 | one documentation folder, doc/: the design notes (doc/design-notes.md) and this table moved there from docs/ | the tree (no docs/) |
-| G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code, which settles within 10 % of it) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | met: doc/sweep.md (ratios 1.49-1.54, fastest code 5) against the wake's codes 6 / 6 / 5 (extracted, lr 143); settle_fast 21.9-30.3 ns |
-| G2 | the calibration step stays at 0.3 V (linear; design note 4); the 0.5 V step's fastest code and the small step's search meet through the strobe's instant (lr 143) once the decision path's error was brought to one sign and ~0.35 mV across the corners (notes 43, 44) | the wake against make sweep (F1's line) |
+| G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code, which settles within 10 % of it) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | met: doc/sweep.md (ratios 1.55-1.57, fastest codes 10 / 11 / 9) against the wake's codes 11 / 11 / 9 (extracted, lr 134); settle_fast 21.3-29.0 ns |
+| G2 | the calibration step stays at 0.3 V (linear; design note 4); the 0.5 V step's fastest code and the small step's search meet through the strobe's instant (lr 134) once the decision path's error was brought to one sign and ~0.35 mV across the corners (notes 43, 44, 47) | the wake against make sweep (F1's line); under mismatch the comparator's offset (1.1 mV sigma) moves the search over the whole span (note 46), so every code is kept inside the phase-margin row |
 | G3 | open until the real-number model is built: the circuit fault that must move a model figure needs a row on a model figure | signoff/pending: model, fault-model |
 | G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they stand only for the two links between the cells (~15 and ~11 um); the cells' own wiring comes with their extracted netlists (inside gs_ota n1 112.1 fF, 84.6 of it to g7 at XCB's edge, cz 21.2 fF; inside gs_rztrim a 7.4 fF, b 10.6 fF) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |

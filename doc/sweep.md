@@ -2,7 +2,7 @@
 
 Written by `make sweep` (tools/sweep_table.py) from the sweep and ota
 benches; gs_ota and gs_rztrim as signoff/stage.toml gives them (extracted
-once drawn), the other blocks schematic. Run: commit 9bba8d0, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
+once drawn), the other blocks schematic. Run: commit 256cd22, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
 
 The sweep bench (benches/sweep.py) holds each code fixed (no calibration)
 and gives the wake bench's 0.5 V step, phases and load: t_settle is phi2's
@@ -14,69 +14,69 @@ crosses). PM: the ota bench's loop phase margins at that code, the phi2
 
 ## tt
 
-Fastest code 5: 25.5 ns, phi2-loop PM 74.4 deg; slowest code 0: 39.3 ns; slowest / fastest 1.54. Periodic steady state: t_settle moves 0.00 ns at most from the period before. Stage current 305 uA; OTA DC gain 73.5 dB, least PM over codes and loops 51.5 deg.
+Fastest code 10: 25.3 ns, phi2-loop PM 74.5 deg; slowest code 0: 39.8 ns; slowest / fastest 1.57. Periodic steady state: t_settle moves 0.00 ns at most from the period before. Stage current 305 uA; OTA DC gain 73.5 dB, least PM over codes and loops 50.5 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 39.3 | 0.37 | 72.6 | 51.5 |
-| 1 | 37.0 | 0.27 | 72.9 | 52.2 |
-| 2 | 37.3 | 0.22 | 73.3 | 53.0 |
-| 3 | 34.3 | 0.15 | 73.6 | 53.7 |
-| 4 | 35.2 | 0.13 | 74.1 | 54.7 |
-| 5 (fastest) | 25.5 | 0.08 | 74.4 | 55.4 |
-| 6 | 26.4 | 0.06 | 74.8 | 56.1 |
-| 7 | 27.5 | 0.04 | 75.1 | 56.8 |
-| 8 | 29.1 | 0.03 | 75.8 | 57.9 |
-| 9 | 30.1 | 0.02 | 76.1 | 58.6 |
-| 10 | 31.2 | 0.02 | 76.5 | 59.2 |
-| 11 | 31.9 | 0.02 | 76.7 | 59.8 |
-| 12 | 33.5 | 0.02 | 77.2 | 60.3 |
-| 13 | 33.9 | 0.02 | 77.5 | 60.9 |
-| 14 | 35.1 | 0.02 | 77.9 | 61.3 |
-| 15 | 35.1 | 0.02 | 78.2 | 61.9 |
+| 0 | 39.8 | 0.58 | 71.9 | 50.5 |
+| 1 | 38.0 | 0.49 | 72.0 | 50.9 |
+| 2 | 38.6 | 0.45 | 72.3 | 51.4 |
+| 3 | 36.7 | 0.36 | 72.5 | 51.8 |
+| 4 | 38.4 | 0.34 | 72.8 | 52.6 |
+| 5 | 36.5 | 0.27 | 73.0 | 53.0 |
+| 6 | 36.8 | 0.24 | 73.3 | 53.5 |
+| 7 | 34.7 | 0.18 | 73.5 | 53.9 |
+| 8 | 35.9 | 0.15 | 74.1 | 55.1 |
+| 9 | 32.6 | 0.11 | 74.2 | 55.6 |
+| 10 (fastest) | 25.3 | 0.09 | 74.5 | 56.0 |
+| 11 | 26.0 | 0.06 | 74.7 | 56.4 |
+| 12 | 26.8 | 0.06 | 75.0 | 57.0 |
+| 13 | 27.5 | 0.04 | 75.2 | 57.4 |
+| 14 | 28.3 | 0.03 | 75.5 | 57.7 |
+| 15 | 28.9 | 0.02 | 75.6 | 58.2 |
 
 ## ss_cold
 
-Fastest code 5: 29.2 ns, phi2-loop PM 75.7 deg; slowest code 0: 44.5 ns; slowest / fastest 1.52. Periodic steady state: t_settle moves 0.03 ns at most from the period before. Stage current 215 uA; OTA DC gain 76.2 dB, least PM over codes and loops 55.0 deg.
+Fastest code 11: 29.0 ns, phi2-loop PM 75.7 deg; slowest code 0: 45.4 ns; slowest / fastest 1.57. Periodic steady state: t_settle moves 0.04 ns at most from the period before. Stage current 215 uA; OTA DC gain 76.2 dB, least PM over codes and loops 53.6 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 44.5 | 0.36 | 73.9 | 55.0 |
-| 1 | 42.3 | 0.27 | 74.2 | 55.7 |
-| 2 | 42.3 | 0.22 | 74.6 | 56.5 |
-| 3 | 39.6 | 0.15 | 74.9 | 57.1 |
-| 4 | 39.8 | 0.13 | 75.4 | 58.0 |
-| 5 (fastest) | 29.2 | 0.08 | 75.7 | 58.7 |
-| 6 | 30.2 | 0.06 | 76.1 | 59.4 |
-| 7 | 31.3 | 0.04 | 76.4 | 60.0 |
-| 8 | 33.3 | 0.03 | 77.0 | 61.1 |
-| 9 | 34.3 | 0.02 | 77.3 | 61.7 |
-| 10 | 35.6 | 0.02 | 77.5 | 62.3 |
-| 11 | 36.4 | 0.02 | 78.0 | 62.9 |
-| 12 | 38.2 | 0.02 | 78.5 | 63.3 |
-| 13 | 38.6 | 0.02 | 78.8 | 63.9 |
-| 14 | 40.0 | 0.02 | 79.1 | 64.3 |
-| 15 | 40.1 | 0.02 | 79.4 | 64.8 |
+| 0 | 45.4 | 0.60 | 73.0 | 53.6 |
+| 1 | 43.7 | 0.51 | 73.2 | 53.9 |
+| 2 | 44.3 | 0.48 | 73.4 | 54.5 |
+| 3 | 42.6 | 0.40 | 73.6 | 54.9 |
+| 4 | 44.0 | 0.37 | 73.9 | 55.5 |
+| 5 | 42.3 | 0.31 | 74.1 | 55.9 |
+| 6 | 42.5 | 0.28 | 74.3 | 56.4 |
+| 7 | 40.7 | 0.22 | 74.5 | 56.8 |
+| 8 | 41.8 | 0.18 | 75.1 | 57.9 |
+| 9 | 39.5 | 0.14 | 75.2 | 58.3 |
+| 10 | 38.8 | 0.12 | 75.5 | 58.7 |
+| 11 (fastest) | 29.0 | 0.09 | 75.7 | 59.1 |
+| 12 | 29.8 | 0.07 | 75.8 | 59.7 |
+| 13 | 30.4 | 0.05 | 76.2 | 60.0 |
+| 14 | 31.2 | 0.04 | 76.2 | 60.4 |
+| 15 | 31.8 | 0.03 | 76.6 | 60.8 |
 
 ## ff_hot
 
-Fastest code 5: 22.1 ns, phi2-loop PM 73.6 deg; slowest code 0: 32.9 ns; slowest / fastest 1.49. Periodic steady state: t_settle moves 0.00 ns at most from the period before. Stage current 434 uA; OTA DC gain 66.8 dB, least PM over codes and loops 49.3 deg.
+Fastest code 9: 21.5 ns, phi2-loop PM 73.5 deg; slowest code 0: 33.4 ns; slowest / fastest 1.55. Periodic steady state: t_settle moves 0.00 ns at most from the period before. Stage current 434 uA; OTA DC gain 66.8 dB, least PM over codes and loops 48.3 deg.
 
 | code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |
 |---:|---:|---:|---:|---:|
-| 0 | 32.9 | 0.34 | 72.0 | 49.3 |
-| 1 | 30.7 | 0.24 | 72.3 | 49.8 |
-| 2 | 30.9 | 0.20 | 72.6 | 50.6 |
-| 3 | 28.1 | 0.13 | 72.9 | 51.2 |
-| 4 | 28.5 | 0.11 | 73.3 | 52.1 |
-| 5 (fastest) | 22.1 | 0.06 | 73.6 | 52.7 |
-| 6 | 22.9 | 0.05 | 73.9 | 53.3 |
-| 7 | 23.8 | 0.02 | 74.2 | 53.9 |
-| 8 | 25.2 | 0.02 | 74.9 | 55.0 |
-| 9 | 26.1 | 0.01 | 75.1 | 55.6 |
-| 10 | 27.0 | 0.01 | 75.5 | 56.1 |
-| 11 | 27.6 | 0.01 | 75.7 | 56.7 |
-| 12 | 29.1 | 0.00 | 76.2 | 57.2 |
-| 13 | 29.3 | 0.00 | 76.4 | 57.7 |
-| 14 | 30.4 | 0.00 | 76.8 | 58.1 |
-| 15 | 30.4 | 0.00 | 77.0 | 58.6 |
+| 0 | 33.4 | 0.54 | 71.3 | 48.3 |
+| 1 | 31.7 | 0.44 | 71.5 | 48.7 |
+| 2 | 32.2 | 0.41 | 71.7 | 49.2 |
+| 3 | 30.6 | 0.33 | 71.9 | 49.5 |
+| 4 | 32.0 | 0.31 | 72.2 | 50.2 |
+| 5 | 30.2 | 0.24 | 72.4 | 50.6 |
+| 6 | 30.4 | 0.21 | 72.6 | 51.0 |
+| 7 | 28.4 | 0.15 | 72.7 | 51.4 |
+| 8 | 29.2 | 0.13 | 73.3 | 52.5 |
+| 9 (fastest) | 21.5 | 0.08 | 73.5 | 52.9 |
+| 10 | 22.0 | 0.07 | 73.7 | 53.3 |
+| 11 | 22.6 | 0.04 | 73.9 | 53.6 |
+| 12 | 23.3 | 0.04 | 74.2 | 54.2 |
+| 13 | 23.9 | 0.02 | 74.3 | 54.5 |
+| 14 | 24.6 | 0.02 | 74.6 | 54.9 |
+| 15 | 25.2 | 0.01 | 74.7 | 55.2 |
