@@ -1,0 +1,37 @@
+# gs_cal's timing. clk is the stage's phi2: 2.5 MHz (400 ns), high 150 ns,
+# and every register of gs_cal takes its falling edge. The logic is timed at
+# twice that rate, as if the stage ran at 5 MS/s with every phase halved:
+# period 200 ns, phi2 high 75 ns, and the outputs due 12.5 ns after phi2
+# falls (half the 25 ns gap before phi1, where cal picks the sampling
+# switches). The comparator's decision is not halved: it is analog.
+current_design gs_cal
+
+set period 200.0
+set phi2_high 75.0
+create_clock -name phi2 -period $period -waveform [list 0 $phi2_high] [get_ports clk]
+set_clock_uncertainty 0.5 [get_clocks phi2]
+set_clock_transition 1.0 [get_clocks phi2]
+
+# dec: gs_comp fires 2 ns after the strobe and decides within 3 ns; the
+# strobe comes at most ~52 ns after phi2 rises (gs_strobe at the crossings,
+# doc/crossings.md), so dec is steady by 65 ns; it next changes at the
+# following strobe, no earlier than ~30 ns after a phi2 rise.
+set_input_delay -max 65.0 -clock phi2 [get_ports dec]
+set_input_delay -min 30.0 -clock phi2 [get_ports dec]
+set_input_transition 1.0 [get_ports dec]
+
+# pd comes from the codec's power control with no phase relation to phi2:
+# its assertion resets gs_cal at once and its release is asynchronous, so no
+# path from it is timed (the datasheet states the rule at release).
+set_false_path -from [get_ports pd]
+set_input_transition 1.0 [get_ports pd]
+
+# outputs: due 12.5 ns after phi2 falls; any change after the fall is safe
+set_output_delay -max [expr {$period - 12.5}] -clock phi2 -clock_fall [all_outputs]
+set_output_delay -min 0.0 -clock phi2 -clock_fall [all_outputs]
+# each output drives gs_tgate's NAND inputs and a wire: 20 fF
+set_load 0.02 [all_outputs]
+
+# 5% derate on every delay: late paths 5% slower, early paths 5% faster
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
