@@ -5,13 +5,13 @@
 //   failures = N        every failed check, each listed above as "FAIL ..."
 //   code = C, best = B  the calibrated code, the fastest code
 //
-// Three parts run side by side, each with its own models:
-//  1. 16 models at fixed codes 0-15 in operation (cal = 0): the 0.5 V output
-//     step in a 150 ns phase, sampled every 0.1 ns, against its final value
-//     from a 2 us phase; the settling time to 0.1 % of the step per code,
-//     and the fastest code (best).
-//  2. 16 models at fixed codes in calibration (cal = 1): a hold period, then
-//     a compare period; each model's decision at its code (the search's
+// Two groups of models run side by side:
+//  1. 16 models at fixed codes 0-15, in operation (cal = 0): the 0.5 V
+//     output step in a 150 ns phase, sampled every 0.1 ns, against its final
+//     value from a 2 us phase; the settling time to 0.1 % of the step per
+//     code, and the fastest code (best).
+//  2. the same 16 models then calibrating (cal = 1): a hold period, then a
+//     compare period; each model's decision at its code (the search's
 //     oracle: what a trial at that code reads).
 //  3. gs_cal clocked by phi2 and driving one model, vin a live tone: pd
 //     released at a random moment (fixed seed), a whole calibration, then
@@ -60,6 +60,28 @@ module logic_tb #(
   integer nfail = 0;
   integer seed = SEED;
 
+  // the model's bias start, read from its parameter file: the bench checks
+  // that the model keeps it, or the late-bias cases would test nothing
+  real T_BIAS_NS = -1.0;
+  initial begin : read_bias
+    integer fd, r;
+    string line, name;
+    real val;
+    fd = $fopen(`GS_PARAMS, "r");
+    if (fd == 0) begin $display("FAIL: cannot open %s", `GS_PARAMS); nfail++; end
+    else begin
+      while (!$feof(fd)) begin
+        line = "";
+        r = $fgets(line, fd);
+        name = "";
+        if (r > 0 && $sscanf(line, "%s %g", name, val) == 2 && name == "t_bias_us")
+          T_BIAS_NS = val * 1000.0;
+      end
+      $fclose(fd);
+      if (T_BIAS_NS < 0.0) begin $display("FAIL: no t_bias_us in %s", `GS_PARAMS); nfail++; end
+    end
+  end
+
   task automatic fail(input string what);
     nfail++;
     $display("FAIL %0.3f us: %s", $realtime / 1000.0, what);
@@ -82,7 +104,7 @@ module logic_tb #(
   // 1 and 2: the model at fixed codes
   // ======================================================================
   logic phi1f = 0, phi2f = 0, pdf = 1;
-  logic holdf = 0, trackf = 0;
+  logic calf = 0, holdf = 0, trackf = 0;
   real  vstep = VREF + STEP / 2.0;      // out steps 0.5 V above vref
   real  fin [0:15];                     // final value per code
   real  wf  [0:15][0:NS-1];             // the 150 ns phase per code
@@ -91,20 +113,16 @@ module logic_tb #(
   logic fixed_done = 0;
   integer best;
 
-  real  out_s [0:15], out_c [0:15];
-  logic dec_s [0:15], dec_c [0:15], ok_s [0:15], ok_c [0:15];
+  real  out_f [0:15];
+  logic dec_f [0:15], ok_f [0:15];
 
   genvar g;
   generate
     for (g = 0; g < 16; g++) begin : fx
-      gs_stage_model #(.PARAMS(`GS_PARAMS)) settle (
-        .pd(pdf), .phi1(phi1f), .phi2(phi2f), .cal(1'b0), .hold(1'b0),
-        .track(1'b0), .cmpen(1'b0), .code(4'(g)), .vin(vstep), .vref(vref),
-        .out(out_s[g]), .dec(dec_s[g]), .bias_ok(ok_s[g]));
-      gs_stage_model #(.PARAMS(`GS_PARAMS)) decide (
-        .pd(pdf), .phi1(phi1f), .phi2(phi2f), .cal(1'b1), .hold(holdf),
-        .track(trackf), .cmpen(trackf), .code(4'(g)), .vin(vtone), .vref(vref),
-        .out(out_c[g]), .dec(dec_c[g]), .bias_ok(ok_c[g]));
+      gs_stage_model #(.PARAMS(`GS_PARAMS)) fixed (
+        .pd(pdf), .phi1(phi1f), .phi2(phi2f), .cal(calf), .hold(holdf),
+        .track(trackf), .cmpen(trackf), .code(4'(g)), .vin(vstep), .vref(vref),
+        .out(out_f[g]), .dec(dec_f[g]), .bias_ok(ok_f[g]));
     end
   endgenerate
 
@@ -117,25 +135,27 @@ module logic_tb #(
     #10 pdf = 0;
     n = 0;
     // the bias: at most 30 periods (12 us) after pd falls
-    while (!(ok_s[0] && ok_c[0]) && n < 30) begin period_f(150.0); n++; end
-    if (!(ok_s[0] && ok_c[0])) fail("fixed-code models: bias_ok never rose in 12 us");
+    while (!ok_f[0] && n < 30) begin period_f(150.0); n++; end
+    if (!ok_f[0]) fail("fixed-code models: bias_ok never rose in 12 us");
     period_f(150.0);                    // one period biased before measuring
-    // period A: the 0.5 V step (settle models); the hold period (decide models)
-    holdf = 1;
+    // period A, in operation: the 0.5 V step, sampled every 0.1 ns
     phi1f = 1; #200; phi1f = 0; #25; phi2f = 1;
     for (k = 0; k < NS; k++) begin
       #0.1;
-      for (c = 0; c < 16; c++) wf[c][k] = out_s[c];
+      for (c = 0; c < 16; c++) wf[c][k] = out_f[c];
     end
-    #0.01 phi2f = 0; #12.5 holdf = 0; trackf = 1; #12.5;
-    // period B: the compare period; the decision is read before phi2 falls
-    phi1f = 1; #200; phi1f = 0; #25; phi2f = 1; #149.5;
-    for (c = 0; c < 16; c++) dd[c] = dec_c[c];
-    #0.5 phi2f = 0; #12.5 trackf = 0; #12.5;
-    // period C: a 2 us phase gives the final value of the step
+    #0.01 phi2f = 0; #25;
+    // period B: the same step in a 2 us phase gives its final value
     phi1f = 1; #200; phi1f = 0; #25; phi2f = 1; #1999.5;
-    for (c = 0; c < 16; c++) fin[c] = out_s[c];
-    #0.5 phi2f = 0; #25;
+    for (c = 0; c < 16; c++) fin[c] = out_f[c];
+    #0.5 phi2f = 0; #12.5 calf = 1; holdf = 1; #12.5;
+    // period C, calibrating: the hold period
+    phi1f = 1; #200; phi1f = 0; #25; phi2f = 1; #150;
+    phi2f = 0; #12.5 holdf = 0; trackf = 1; #12.5;
+    // period D: the compare period; the decision is read before phi2 falls
+    phi1f = 1; #200; phi1f = 0; #25; phi2f = 1; #149.5;
+    for (c = 0; c < 16; c++) dd[c] = dec_f[c];
+    #0.5 phi2f = 0; #12.5 trackf = 0; calf = 0; #12.5;
     // settling time: the last sample outside the band, plus one sample
     for (c = 0; c < 16; c++) begin
       last = -1;
@@ -266,6 +286,12 @@ module logic_tb #(
     integer b, away;
     ncal++;
     wait (fixed_done);
+    if (t_bias < 0.0 && $realtime - t_release > T_BIAS_NS + 50.0)
+      fail($sformatf("calibration %0d: bias_ok has not risen %0.3f us after pd fell (t_bias_us %0.3f)",
+                     ncal, ($realtime - t_release) / 1000.0, T_BIAS_NS / 1000.0));
+    if (t_bias >= 0.0 && (t_bias - t_release < T_BIAS_NS || t_bias - t_release > T_BIAS_NS + 50.0))
+      fail($sformatf("calibration %0d: bias_ok rose %0.4f us after pd fell, not t_bias_us = %0.3f",
+                     ncal, (t_bias - t_release) / 1000.0, T_BIAS_NS / 1000.0));
     late = (t_bias < 0.0) || (t_bias > t_hold_end[3] - 150.0);
     e0 = sar(1'b0);
     e1 = sar(1'b1);
@@ -299,13 +325,15 @@ module logic_tb #(
     end
   endtask
 
-  // a random wait of lo_ns to hi_ns whole ns, ending 0.3 ns past a whole ns,
-  // so that pd never moves at a clock edge or at a check 1 ns after one
+  // a random wait of lo_ns to hi_ns whole ns, ending 0.33 ns past a whole
+  // ns: pd never moves at a clock edge, at a check 1 ns after one, or on the
+  // model's 0.05 ns evaluation grid (where its bias start races pd's fall:
+  // doc/design-notes.md 50)
   task automatic rnd_delay(input integer lo_ns, input integer hi_ns);
     integer r;
     r = $random(seed);
     if (r < 0) r = -r;
-    #(lo_ns + r % (hi_ns - lo_ns + 1) + 0.3 - ($realtime - $floor($realtime)));
+    #(lo_ns + r % (hi_ns - lo_ns + 1) + 0.33 - ($realtime - $floor($realtime)));
   endtask
 
   // a whole calibration from pd's fall: ready after NB + 8 periods, then

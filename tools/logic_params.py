@@ -2,10 +2,13 @@
 """Parameter files of the stage model for the logic bench (benches/logic.py):
 tests/cases/logic_params_*.txt, one damping spread each.
 
-Each file gives the model the keys of its interface (rtl/gs_stage_model.sv):
-damping rising linearly with the code over its own range, a natural
-frequency per code, slew rates, gain, offset, the calibration step, the
-decision error and the bias start. The strobe instant of each file is set
+Each file gives the model every key it reads (rtl/gs_stage_model.sv):
+damping rising linearly with the code over its own range and a natural
+frequency per code, the same at the model's three step heights (small,
+calibration, 0.5 V), so that the calibration step and the 0.5 V step share
+one response; slew rates (160 and 140 V/us: no slewing at these steps and
+frequencies), gain, offset, the calibration step, the decision error and the
+bias start. The strobe instant of each file is set
 as the stage sets its own (gs_strobe): just after the response of the code
 that settles fastest crosses its final value, here a quarter of the way to
 the next code's crossing, so that the decision is one-sided at both.
@@ -32,6 +35,7 @@ Z_OPT = -math.log(D) / math.sqrt(math.pi ** 2 + math.log(D) ** 2)
 PHASE_NS = 150.0
 SR_POS, SR_NEG = 160.0, 140.0     # V/us
 CAL_STEP = 0.3                    # V
+A_SMALL, A_BIG = 0.1, 0.5         # V: the model's other fitted step heights
 
 
 def t_cross_ns(z, fn_hz):
@@ -134,8 +138,11 @@ def write_case(outdir, name, spec):
              "# the crossing of the first code with damping >= 0.9104 to the next code's;",
              f"# on the two-pole responses alone the search ends on code {land}, the fastest is {best}",
              f"t_stb_ns {t_stb}"]
-    lines += [f"fn_hz_c{c} {fns[c]:.6g}" for c in range(16)]
-    lines += [f"zeta_c{c} {zetas[c]:.5f}" for c in range(16)]
+    # one damping and natural frequency per code at every step height
+    for kind in ("", "cal_", "big_"):
+        lines += [f"fn_{kind}hz_c{c} {fns[c]:.6g}" for c in range(16)]
+        lines += [f"zeta_{kind}c{c} {zetas[c]:.5f}" for c in range(16)]
+    lines += [f"a_small_v {A_SMALL}", f"a_cal_v {CAL_STEP}", f"a_big_v {A_BIG}"]
     lines += [f"sr_pos_vus {SR_POS}", f"sr_neg_vus {SR_NEG}",
               f"vos_dec_mv {vos}", f"t_bias_us {t_bias}", "gain 1.9966",
               "offset_mv 0.7", f"cal_step_v {CAL_STEP}"]
