@@ -576,3 +576,57 @@ wake --schematic` at the commit named.
     stage 2's reset opens at stage 1's phi2e; what moves stage 1's decision
     by one code was not traced (the decision's own spread across corners is
     about two codes, note 43).
+
+## The calibration logic: its bench, reset test and flow
+
+50. **The stage model's bias started at once on a second wake.** Logic
+    bench (benches/logic.py at tt, rtl/gs_stage_model.sv as of 5851374 on
+    the model's branch, copied into a scratch tree): the first calibration
+    saw bias_ok 1.500 us after pd fell, the second 0.000 us. Cause: the
+    model checks its bias timer every 0.05 ns (`always #(DT)`) against the
+    time of pd's last fall, which `always @(pd)` writes; when pd falls on
+    that grid, the timer can read the previous fall's time first and raise
+    bias_ok at once. The bench moved pd on x.3 ns, on the grid. Fix in the
+    bench: pd moves 0.33 ns past a whole ns, off the grid, and every
+    calibration checks that bias_ok rose t_bias_us (from the parameter file,
+    +50 ns) after pd fell, so a model that starts its bias early fails the
+    bench instead of voiding the late-bias cases (with pd on the grid the
+    check reads "bias_ok rose 0.0000 us after pd fell"). The model's own
+    race is unchanged here.
+51. **Icarus 13 does not pass a string parameter on.** `gs_stage_model
+    #(.PARAMS(PARAMS))` inside the bench stopped elaboration ("Unable to
+    bind variable PARAMS"); a literal string elaborates. Fix: the parameter
+    file reaches logic_tb.sv as a macro, iverilog -DGS_PARAMS='"FILE"'.
+52. **A fixed strobe judges only a bounded damping span.** The first
+    parameter files (damping 0.45-0.975 and 0.75-1.05 with the natural
+    frequency falling, strobe half-way between two codes' crossings; a
+    scratch stand-in of the model's interface, never committed) ended
+    calibration on code 0 against a fastest code 14, and on code 9 against
+    0. Causes: the least damped codes had rung back below their final value
+    by the strobe, so the decisions were not one-sided and the search's
+    first trial (code 8) read undershoot; and below damping 0.91 the
+    settling time jumps with whichever ringing exit falls inside the band
+    (0.76 settled in 64 ns, 0.85 in 70 ns, at 20 MHz), so "every code
+    rings" has no clean fastest code. Fix: tools/logic_params.py checks each
+    file on the two-pole responses before writing it (one-sided decisions,
+    the search's code within one of the fastest), the strobe a quarter of
+    the way from the fastest code's crossing to the next code's, spans of
+    0.675-0.96 up to 1.00-2.00, and the ringing case limited to 0.80-0.915
+    (only code 15 reaches 0.9104).
+53. **The gate netlist's reset test read unknowns 1 ns after pd.** Reset
+    test on gs_cal mapped to sky130_fd_sc_hd by yosys, the kit's cell models
+    with unit delays: nine outputs unknown "1 ns after pd rose", and reset
+    values missing there. Cause: pd reaches the flops' RESET_B through an
+    inverter, two unit delays; the RTL's 1 ns check instant is too early.
+    Fix: the gate run checks 5 ns after each edge (AFTER_NS), and dec is a
+    random bit outside the compare periods (the RTL run keeps x there:
+    gates pass an x on a deselected input pessimistically). The first map
+    also used three lpflow_isobufsrc cells, which the flow's platform does
+    not use: abc now leaves lpflow cells out.
+54. **The flow's first slack read zero, and its antenna report is empty
+    when clean.** flow/sta.tcl printed sta::worst_slack_cmd, which returns
+    seconds (6.7e-9 printed as 0.0000 ns); drt_antennas.log is written only
+    with violations in it. Fix: report_worst_slack's "worst slack max/min"
+    lines are read, and the antenna count from the route log's last check
+    ("Found N net violations", "Found N pin violations"); a report without
+    them fails the bench.
