@@ -4,6 +4,9 @@
 #   make test   what CI runs: build (gs_cal, the drawn cells), pytest, the
 #               whole sign-off, the pending list
 #   make layout gs_ota and gs_rztrim drawn: build/gds/*.gds (Magic)
+#   make flow   gs_cal through the kit's OpenROAD flow (flow/run.sh) in
+#               build/flow; its final GDS as build/gds/gs_cal.gds
+#   make flow-png  its picture, doc/layout_gs_cal.png
 # Records outside CI (each writes its page in doc/, its logs in build/):
 #   make mst        the OTA's MST Rz against the trim span, every corner and
 #                   crossing (doc/mst.md)
@@ -23,7 +26,7 @@ MJOBS ?= 3
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png mst crossings mismatch sweep
+.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep
 
 # Python with KLayout's module (layout/png.py runs in klayout itself)
 PYTHON_EXE ?= $(PYTHON)
@@ -122,6 +125,17 @@ layout:
 # the pictures doc/layout_gs_ota.png and doc/layout_gs_rztrim.png
 layout-png: layout
 	klayout -zz -r layout/png.py -rd cells="gs_ota gs_rztrim" -rd out=doc
+
+# gs_cal placed and routed (sky130hd, slow and fast corners): the flow bench
+# runs the same script in its own folder
+flow:
+	flow/run.sh build/flow
+	mkdir -p build/gds
+	cp build/flow/results/sky130hd/gs_cal/base/6_final.gds build/gds/gs_cal.gds
+
+flow-png:
+	test -f build/gds/gs_cal.gds || $(MAKE) flow
+	klayout -zz -r layout/png.py -rd cells="gs_cal" -rd out=doc
 
 clean:
 	rm -rf build

@@ -240,8 +240,8 @@ module logic_tb #(
       nfail++;
       if (nlisted < 20) begin
         nlisted++;
-        $display("FAIL %0.3f us (%s, %s, period %0d after pd fell): cal hold track cmpen code ready = %b %b %b %b %b %b, want %b %b %b %b %b %b",
-                 $realtime / 1000.0, where, pd ? "pd high" : "pd low", r_n,
+        $display("FAIL %0.3f us (%s, pd %b, period %0d after pd fell): cal hold track cmpen code ready = %b %b %b %b %b %b, want %b %b %b %b %b %b",
+                 $realtime / 1000.0, where, pd, r_n,
                  got[8], got[7], got[6], got[5], got[4:1], got[0],
                  want[8], want[7], want[6], want[5], want[4:1], want[0]);
       end

@@ -20,9 +20,13 @@ set_input_delay -max 65.0 -clock phi2 [get_ports dec]
 set_input_delay -min 30.0 -clock phi2 [get_ports dec]
 set_input_transition 1.0 [get_ports dec]
 
-# pd comes from the codec's power control with no phase relation to phi2:
-# its assertion resets gs_cal at once and its release is asynchronous, so no
-# path from it is timed (the datasheet states the rule at release).
+# pd comes from the codec's power control with no phase relation to phi2,
+# so no path from it is timed. Its assertion resets every register at once.
+# Its release may fall in a register's recovery window, harmlessly: at the
+# first falling edge after it only cnt[0] (0 -> 1) and cal (0 -> 1) leave
+# their reset values (every other register's D equals its reset value), and
+# either one taking the next edge instead lengthens the 13-period wait by a
+# period at most.
 set_false_path -from [get_ports pd]
 set_input_transition 1.0 [get_ports pd]
 
