@@ -167,11 +167,13 @@ def main():
             lines += [f"reset test ({kind}): {l}" for l in listed(text)]
         # (b) the self-checking bench, once for each parameter file
         tb = os.path.join(root, "benches", "logic_tb.sv")
-        for path in cases:
+        for n, path in enumerate(cases):
             name = os.path.splitext(os.path.basename(path))[0]
             short = name[len("logic_params_"):]
             vvp = f"{name}.vvp"
-            run(["iverilog", "-g2012", f'-DGS_PARAMS="{path}"', "-o", vvp, tb, rtl, model],
+            # each file its own fixed seed: its own pd moments
+            run(["iverilog", "-g2012", f'-DGS_PARAMS="{path}"', f"-Plogic_tb.SEED={n + 1}",
+                 "-o", vvp, tb, rtl, model],
                 work, f"iverilog ({name})", os.path.join(work, f"{name}.build.log"))
             text = run(["vvp", "-n", vvp], work, f"logic bench ({name})",
                        os.path.join(work, f"{name}.log"))

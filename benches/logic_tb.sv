@@ -14,9 +14,10 @@
 //     compare period; each model's decision at its code (the search's
 //     oracle: what a trial at that code reads).
 //  3. gs_cal clocked by phi2 and driving one model, vin a live tone: pd
-//     released at a random moment (fixed seed), a whole calibration, then
-//     NPD pd pulses at random moments (during the wait, mid-search, after
-//     ready; random widths), and a last whole calibration.
+//     released at a random moment (fixed seed SEED), a whole calibration,
+//     then NPD pd pulses at random moments (every other one mid-search, the
+//     rest anywhere from the wait to after ready; widths 5-900 ns), and a
+//     last whole calibration.
 // Checks:
 //  - every period, gs_cal's outputs against a reference of the search
 //    written here (cal, hold, track, cmpen, code, ready, from the decisions
@@ -204,7 +205,14 @@ module logic_tb #(
   real        t_hold_end [0:3], t_cmp_rise [0:3];
   logic       d_seen [0:3];
 
+  integer cut_wait = 0, cut_search = 0, cut_done = 0;
   always @(posedge pd) begin
+    // where the pulse cut the calibration, then the reference's reset
+    if ($realtime > 1.0) begin
+      if (r_n < NB) cut_wait++;
+      else if (r_n < NB + 8) cut_search++;
+      else cut_done++;
+    end
     r_n = 0; r_cal = 0; r_hold = 0; r_track = 0; r_ready = 0;
     r_code = 4'b1000; r_bit = 3; t_bias = -1.0;
   end
@@ -355,12 +363,17 @@ module logic_tb #(
     pd = 1;                             // pd high from time 0 (the power-on rule)
     #1010;
     whole_calibration();
+    pd = 1;                             // pd after ready ends the first one
+    rnd_delay(5, 900);
     for (i = 0; i < NPD; i++) begin
-      // release, then pd again at a random moment up to two periods past ready
+      // release, then pd again at a random moment: every other pulse inside
+      // the search (its 8 periods after the wait), the rest anywhere up to
+      // two periods past ready
       rnd_delay(0, 399);
       pd = 0;
       r = $random(seed); if (r < 0) r = -r;
-      cut = 50 + r % integer'((NB + 10) * T);
+      if (i % 2 == 0) cut = integer'(NB * T) + r % integer'(7 * T);
+      else            cut = 50 + r % integer'((NB + 10) * T);
       rnd_delay(cut, cut);
       pd = 1;
       rnd_delay(5, 900);                // pulse widths 5-900 ns
@@ -368,6 +381,10 @@ module logic_tb #(
     whole_calibration();
     #10;
     if (ncal != 2) fail($sformatf("%0d whole calibrations judged, not 2", ncal));
+    // where each pd pulse cut a calibration (the first one's end included)
+    $display("pd rose in the wait %0d, mid-search %0d, after ready %0d times",
+             cut_wait, cut_search, cut_done);
+    if (cut_search < NPD / 2) fail($sformatf("only %0d pd pulses fell mid-search", cut_search));
     $display("code = %0d", code);
     $display("best = %0d", best);
     $display("late = %0d", late_seen);
