@@ -9,7 +9,10 @@ current_design gs_cal
 set period 200.0
 set phi2_high 75.0
 create_clock -name phi2 -period $period -waveform [list 0 $phi2_high] [get_ports clk]
-set_clock_uncertainty 0.5 [get_clocks phi2]
+# setup: 0.5 ns for the clock generator's edges and jitter; hold: the tree's
+# skew is in the propagated clock, so only jitter is left
+set_clock_uncertainty -setup 0.5 [get_clocks phi2]
+set_clock_uncertainty -hold 0.05 [get_clocks phi2]
 set_clock_transition 1.0 [get_clocks phi2]
 
 # dec: gs_comp fires 2 ns after the strobe and decides within 3 ns; the
@@ -30,9 +33,14 @@ set_input_transition 1.0 [get_ports dec]
 set_false_path -from [get_ports pd]
 set_input_transition 1.0 [get_ports pd]
 
-# outputs: due 12.5 ns after phi2 falls; any change after the fall is safe
+# outputs: due 12.5 ns after phi2 falls. The stage's last use of their
+# previous values is at phi2e's fall, 5 ns before phi2's: Ch opens there,
+# and so do the next stage's sampling capacitors (bottom-plate sampling on
+# its phi1e, which is this stage's phi2e); Ct opens earlier, at the strobe.
+# A change up to 4 ns before phi2 falls would still be safe: the hold check
+# allows 4 ns.
 set_output_delay -max [expr {$period - 12.5}] -clock phi2 -clock_fall [all_outputs]
-set_output_delay -min 0.0 -clock phi2 -clock_fall [all_outputs]
+set_output_delay -min 4.0 -clock phi2 -clock_fall [all_outputs]
 # each output drives gs_tgate's NAND inputs and a wire: 20 fF
 set_load 0.02 [all_outputs]
 
