@@ -112,6 +112,9 @@ Records made outside CI, each writing a page in doc/ that names its run:
                     # corners: doc/sweep.md
     make layout     # gs_ota and gs_rztrim drawn (Magic): build/gds/
     make layout-png # their pictures, doc/layout_gs_*.png
+    make flow       # gs_cal through the kit's OpenROAD flow (flow/run.sh):
+                    # build/flow, and its GDS as build/gds/gs_cal.gds
+    make flow-png   # its picture, doc/layout_gs_cal.png
 
 `signoff` is the project's sign-off tool, and the project needs it: `signoff
 run signoff/stage.toml` runs every bench at the three corners (tt; ss, 1.7 V,
@@ -138,4 +141,6 @@ figures), `doc/design-notes.md` (each design failure met: cause and fix),
 `doc/review.md` (the plan's review findings R1-R8 and the first cut's
 F1-F7, G1-G5, and what shows each handled), `doc/design_review.rst` (the
 second review's cases), `doc/sweep.md`, `doc/mst.md`, `doc/crossings.md`,
-`doc/mismatch.md` (the records above).
+`doc/mismatch.md` (the records above), `doc/logic.md` (gs_cal: the
+OpenROAD flow's figures, the reset test, the self-checking bench around the
+model, the logic fault).

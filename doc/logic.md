@@ -1,0 +1,147 @@
+# gs_cal: the flow, the reset test and the self-checking bench
+
+rtl/gs_cal.sv, the calibration sequencer (README, "Interface notes"), judged
+by four locked rows at tt: logic_route, logic_slack_slow, logic_slack_fast
+(bench flow) and logic_reset, logic_bench (bench logic). Both benches are
+command benches with no corners (signoff/stage.toml says why).
+
+## Through the kit's OpenROAD flow (flow/, benches/flow.py)
+
+`flow/run.sh WORK` runs OpenROAD-flow-scripts ($FLOW_HOME, platform
+sky130hd, flow/config.mk) from synthesis (yosys's read_slang) through
+floorplan, placement, clock tree, routing and the final GDS, then the
+platform's KLayout DRC deck on that GDS, then flow/sta.tcl: the routed
+database with its OpenRCX parasitics, timed at each corner alone. The flow's
+`make lvs` is not run (it fails as installed; the logic has no LVS row).
+
+- Corners: CORNERS = slow fast; slow sky130_fd_sc_hd__ss_100C_1v60, fast
+  sky130_fd_sc_hd__ff_n40C_1v95, each just outside the stage's 1.7-1.9 V,
+  -40 to 85 C. The flow repairs both (hold with 0.1 ns to spare).
+- Derate: 5 %, set_timing_derate -late 1.05 and -early 0.95 in
+  flow/constraint.sdc, which flow/sta.tcl reads too.
+- Clock: phi2 runs at 2.5 MHz (400 ns, high 150 ns) and every register
+  takes its falling edge. The logic is timed at twice that rate: period
+  200 ns, phi2 high 75 ns, the outputs due 12.5 ns after phi2 falls (half
+  the 25 ns gap before phi1, where cal picks the sampling switches). The
+  comparator's decision is not scaled: dec is steady 65 ns after phi2 rises
+  (the strobe's latest delay at the crossings, ~52 ns, plus the comparator's
+  2 ns and 3 ns), so at 200 ns it has 10 ns to reach its registers, against
+  85 ns in the stage. Setup uncertainty 0.5 ns, hold 0.05 ns (jitter; the
+  tree's skew is in the propagated clock). The outputs' hold allows 4 ns:
+  the stage last uses their old values at phi2e's fall, 5 ns before phi2's.
+- pd is not timed (a false path): it has no phase relation to phi2. Its
+  release needs none: at the first falling edge after it, only cnt[0] and
+  cal leave their reset values, and either one taking the next edge instead
+  lengthens the 13-period wait by one period at most.
+- Floorplan: a 60 x 60 um die (two of the platform's met4 straps cross the
+  core).
+
+`signoff sim signoff/stage.toml flow` at 6ac20c4 (one core; the flow in
+the bench's own folder):
+
+| figure | value |
+|---|---|
+| violations (detailed routing 0, KLayout DRC 0, antenna 0) | 0 |
+| slack_slow_ns: worst of setup 7.856 ns and hold 0.600 ns | 0.600 |
+| slack_fast_ns: worst of setup 8.991 ns and hold 0.154 ns | 0.154 |
+| the flow's wall time (flow_s) | 79.2 s |
+| design area after routing (6_report.log) | 995 um^2, 41 % of the core |
+
+The worst setup path at both corners is dec to a code register (its 10 ns
+budget); the worst hold path at the fast corner is state[2] to state[1], one
+register to the next through no gate. The same bench at 57883cb, before the
+hold uncertainty was split (0.5 ns for both, the outputs' hold at 0 ns),
+gave slack_slow_ns 1.372 and slack_fast_ns 0.137, but the flow had padded
+the paths with 34 dlygate4sd3 cells (1335 um^2).
+
+![gs_cal routed](layout_gs_cal.png)
+
+doc/layout_gs_cal.png: `make flow` then `make flow-png` at 6ac20c4 (the
+flow's 6_final.gds, 60 x 60 um; wells, diffusion, poly, li, metals and vias).
+
+benches/flow.py reads the route log's last "Number of violations", the
+items of the KLayout report database, the route log's last antenna check
+and flow/sta.tcl's "worst slack max/min" lines; a report missing, cut or
+unconstrained (INF) fails the bench (tests/test_flow.py).
+
+## The reset test (benches/logic_reset_tb.sv)
+
+gs_cal alone in Icarus, phi2 at 2.5 MHz, pd high from time 0 (the power-on
+rule), then 60 pd pulses at random moments of a fixed seed (the wait,
+mid-search and after ready; widths 3-700 ns), the last followed by a whole
+calibration. dec is a random bit in each compare period and x outside them
+(the RTL must not read it there). Every output is checked for x or z at both
+edges of phi2, 1 ns after each, and 1 ns after pd rises; while pd is high
+every output must hold its reset value. benches/logic.py runs it twice: on
+the RTL, and on a gate netlist of gs_cal that yosys maps in the bench's own
+run to sky130_fd_sc_hd (typical Liberty, no lpflow cells), simulated with the
+kit's cell models and unit delays (checks 5 ns after each edge; dec a random
+bit outside the compare periods, since gates pass an x on a deselected input).
+
+`signoff sim signoff/stage.toml logic` at e51a26b: unknown_outputs = 0 and
+no reset error, 3273 checks in each run, 10 calibrations reaching ready in
+each.
+
+## The self-checking bench (benches/logic_tb.sv)
+
+gs_cal around the stage's real-number model, rtl/gs_stage_model.sv (its
+fixed interface; the run below used the model as committed at 5851374, a
+copy in the tree that is not part of this branch). One compile for each
+parameter file tests/cases/logic_params_*.txt, each with its own seed.
+
+- 16 models at fixed codes 0-15 give the fastest code of the 0.5 V step
+  (settling to 0.1 % within the 150 ns phase, against a 2 us phase's final
+  value), then each code's decision in a hold and a compare period.
+- gs_cal and one more model, vin a live tone: a whole calibration, eight pd
+  pulses (every other one inside the search, the rest anywhere from the wait
+  to after ready), a last whole calibration.
+- Checks: gs_cal's outputs against a reference of the search written in the
+  bench, every period; every output at reset while pd is high; each whole
+  calibration's code equal to the search over the models' decisions, within
+  one code of the fastest, and the same both times; the bias starting when
+  the parameter file says; at least four pulses mid-search.
+
+The parameter files (tools/logic_params.py writes them and checks each on
+the two-pole responses: one-sided decisions at the strobe, the search's code
+within one of the fastest): damping linear in the code, the same at the
+model's three step heights; slew 160 / 140 V/us; gain 1.9966; offset 0.7 mV.
+
+| file | damping, code 0-15 | fn, MHz | t_stb_ns | t_bias_us | fastest | calibrated |
+|---|---|---|---|---|---|---|
+| spread_mid | 0.72-1.17 | 20 | 65.21 | 1.5 | 7 | 7, 7 |
+| spread_narrow | 0.80-1.10 | 22-19 | 55.92 | 1.5 | 6 | 6, 6 |
+| spread_top | 0.675-0.96 | 18-21 | 56.87 | 1.5 | 13 | 13, 13 |
+| spread_bottom | 0.89-1.40 | 20-17 | 63.52 | 1.5 | 1 | 1, 1 |
+| top_code | 0.80-0.915 | 20 | 75.33 | 1.5 | 15 | 15, 15 |
+| damped_all | 1.00-2.00 | 20 | 75.0 | 1.5 | 0 | 0, 0 |
+| decision_error (vos -0.05 mV) | 0.72-1.17 | 20 | 65.21 | 1.5 | 7 | 7, 7 |
+| bias_edge | 0.675-0.96 | 18-21 | 56.87 | 5.0 | 13 | 13, 13 |
+| bias_late | 0.675-0.96 | 18-21 | 56.87 | 6.3 | 13 | 7, 7 (predicted) |
+
+`signoff sim signoff/stage.toml logic` at e51a26b: failures = 0 (rows
+logic_bench and logic_reset met).
+
+**A late bias (design review R8).** With the bias starting 6.3 us after pd
+falls, beyond the 13-period wait (5.2 us), gs_cal does not notice: bit 3's
+strobe comes before bias_ok, the model holds out at vref and reads t = h,
+so the trial reads undershoot and clears bit 3; bit 2's hold period ended
+before the bias and its strobe after it, so it compares a step against vref
+and keeps bit 2 whatever the damping; bits 1 and 0 are decided normally.
+gs_cal still sets ready after 13 + 8 periods and holds code 7 (0111) until
+the next pd, six codes below the fastest (13): underdamped. The bench checks
+exactly that (each trial's decision from the bias's timing and the models'
+decisions, bits tried before the bias cleared, the code held) rather than
+the fastest code. The start-up row (at most 5 us, bias bench 1.37 us at
+ss_cold) keeps the bias inside the wait; gs_cal has no bias-ready input.
+
+## The logic fault (tests/faults/cal_decision_inverted.patch)
+
+gs_cal reads the comparator with the wrong sense (`if (dec)` for
+`if (!dec)`): an overshoot clears the trial bit. signoff/stage.toml names it
+with fails = "spec:logic_bench". Run of benches/logic.py on a scratch copy
+of e51a26b with the patch applied (the same model): failures = 1106, every
+parameter file failing (92-161 failures each: the calibrated code 15 where
+the fastest is 7, 6, 1 or 0, 0 where it is 13 or 15, and 8 with the late
+bias, where 7 was predicted; every period's outputs off the reference from
+the first decision on), unknown_outputs = 0 (the reset test does not read
+decisions, so it does not catch this slip).
