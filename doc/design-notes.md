@@ -580,8 +580,8 @@ wake --schematic` at the commit named.
 ## The calibration logic: its bench, reset test and flow
 
 50. **The stage model's bias started at once on a second wake.** Logic
-    bench (benches/logic.py at tt, rtl/gs_stage_model.sv as of 5851374 on
-    the model's branch, copied into a scratch tree): the first calibration
+    bench (benches/logic.py at tt, rtl/gs_stage_model.sv as committed at
+    5851374, copied into a scratch tree): the first calibration
     saw bias_ok 1.500 us after pd fell, the second 0.000 us. Cause: the
     model checks its bias timer every 0.05 ns (`always #(DT)`) against the
     time of pd's last fall, which `always @(pd)` writes; when pd falls on
@@ -630,3 +630,14 @@ wake --schematic` at the commit named.
     lines are read, and the antenna count from the route log's last check
     ("Found N net violations", "Found N pin violations"); a report without
     them fails the bench.
+55. **The flow padded gs_cal with 34 delay cells.** Flow bench at 57883cb
+    (signoff sim flow): 0 violations, slack_slow_ns 1.372, slack_fast_ns
+    0.137, but 6_final.v held 34 dlygate4sd3 cells and the design 1335 um^2
+    (55 % of the core). Cause: flow/constraint.sdc set 0.5 ns of clock
+    uncertainty for hold as well as setup, and the outputs' hold at 0 ns,
+    so hold repair padded register-to-register paths and every output by
+    about 0.5 ns. Neither holds: after the tree is built its skew is in the
+    propagated clock, and the stage last uses the outputs' old values at
+    phi2e's fall, 5 ns before phi2's. Fix: hold uncertainty 0.05 ns (jitter),
+    the outputs' hold 4 ns; at 6ac20c4 no delay cell is left, 995 um^2,
+    slack_slow_ns 0.600, slack_fast_ns 0.154 (hold state[2] to state[1]).
