@@ -592,7 +592,7 @@ wake --schematic` at the commit named.
     +50 ns) after pd fell, so a model that starts its bias early fails the
     bench instead of voiding the late-bias cases (with pd on the grid the
     check reads "bias_ok rose 0.0000 us after pd fell"). The model's own
-    race is unchanged here.
+    race is still there at 7cd848d.
 51. **Icarus 13 does not pass a string parameter on.** `gs_stage_model
     #(.PARAMS(PARAMS))` inside the bench stopped elaboration ("Unable to
     bind variable PARAMS"); a literal string elaborates. Fix: the parameter

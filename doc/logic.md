@@ -78,15 +78,16 @@ run to sky130_fd_sc_hd (typical Liberty, no lpflow cells), simulated with the
 kit's cell models and unit delays (checks 5 ns after each edge; dec a random
 bit outside the compare periods, since gates pass an x on a deselected input).
 
-`signoff sim signoff/stage.toml logic` at e51a26b: unknown_outputs = 0 and
+`signoff sim signoff/stage.toml logic` at 0345cfb: unknown_outputs = 0 and
 no reset error, 3273 checks in each run, 10 calibrations reaching ready in
 each.
 
 ## The self-checking bench (benches/logic_tb.sv)
 
 gs_cal around the stage's real-number model, rtl/gs_stage_model.sv (its
-fixed interface; the run below used the model as committed at 5851374, a
-copy in the tree that is not part of this branch). One compile for each
+fixed interface; the runs below used the model as committed at 7cd848d,
+copied into the tree, where this branch does not commit it; the model as
+committed at 5851374 gave the same figures). One compile for each
 parameter file tests/cases/logic_params_*.txt, each with its own seed.
 
 - 16 models at fixed codes 0-15 give the fastest code of the 0.5 V step
@@ -118,7 +119,7 @@ model's three step heights; slew 160 / 140 V/us; gain 1.9966; offset 0.7 mV.
 | bias_edge | 0.675-0.96 | 18-21 | 56.87 | 5.0 | 13 | 13, 13 |
 | bias_late | 0.675-0.96 | 18-21 | 56.87 | 6.3 | 13 | 7, 7 (predicted) |
 
-`signoff sim signoff/stage.toml logic` at e51a26b: failures = 0 (rows
+`signoff sim signoff/stage.toml logic` at 0345cfb: failures = 0 (rows
 logic_bench and logic_reset met).
 
 **A late bias (design review R8).** With the bias starting 6.3 us after pd
@@ -139,7 +140,7 @@ ss_cold) keeps the bias inside the wait; gs_cal has no bias-ready input.
 gs_cal reads the comparator with the wrong sense (`if (dec)` for
 `if (!dec)`): an overshoot clears the trial bit. signoff/stage.toml names it
 with fails = "spec:logic_bench". Run of benches/logic.py on a scratch copy
-of e51a26b with the patch applied (the same model): failures = 1106, every
+of 0345cfb with the patch applied (the same model): failures = 1106, every
 parameter file failing (92-161 failures each: the calibrated code 15 where
 the fastest is 7, 6, 1 or 0, 0 where it is 13 or 15, and 8 with the late
 bias, where 7 was predicted; every period's outputs off the reference from

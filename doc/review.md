@@ -17,7 +17,7 @@ circuits.
 | R5 | stb made on chip from phi2 by gs_strobe, an RC of res_high_po and MIM against a divider of its own drive | strobe bench: delay / RC = 0.8406 / 0.8441 / 0.8414 at tt / ss_cold / ff_hot (signoff sim strobe), within 0.3 %; at the passives-against-transistors crossings +4.8 % / -3.4 % (reported by gs_strobe's first-cut work, doc/design-notes.md 13, not rerun since). Codes and loop PM at the three corners: 9 at 75.1 deg, 0 at 72.5 deg, 9 at 73.4 deg (loop bench, the run). ss_cold sits on code 0, the span's end: the search there would go lower (doc/design-notes.md, 18). |
 | R6 | strobe at the crossing instant (gs_strobe lr = 56 um in the stage, ~14.6 ns at tt) | phase_margin 72.5-75.1 deg over the three corners; phase_margin_mismatch 73.7-76.8 deg over 8 fixed-seed samples at tt (the run; rows: 62-78). cal_vs_best: open (from the model, which is not built). |
 | R7 | per-code damping fitted from small-step transients, slew separately | open: the real-number model is not built (signoff/pending: model). |
-| R8 | NB = 13 periods (rtl/gs_cal.sv); pd high during the supply ramp is an interface rule (README); the bias starts after a ramp with pd low too, and a weak pull-up keeps its start-up armed | bias bench, both starts: t_start_us 0.080 / 0.188 / 0.069 at tt / ss_cold / ff_hot from pd release; after a supply ramp with pd low the bias is within 1 % at the ramp's end (0) (the run; row: 5 us); the planted start-up fault is caught (the run, faults). The logic's reset test (RTL and a sky130_fd_sc_hd gate netlist, pd high from time 0 and at random moments): unknown_outputs 0; the logic bench with the bias 6.3 us after pd (beyond the wait) in the model: the trials before the bias clear their bits and gs_cal holds code 7 against a fastest 13, as the bench predicts; with the bias at 5.0 us it lands on 13 (signoff sim logic at e51a26b, doc/logic.md). |
+| R8 | NB = 13 periods (rtl/gs_cal.sv); pd high during the supply ramp is an interface rule (README); the bias starts after a ramp with pd low too, and a weak pull-up keeps its start-up armed | bias bench, both starts: t_start_us 0.080 / 0.188 / 0.069 at tt / ss_cold / ff_hot from pd release; after a supply ramp with pd low the bias is within 1 % at the ramp's end (0) (the run; row: 5 us); the planted start-up fault is caught (the run, faults). The logic's reset test (RTL and a sky130_fd_sc_hd gate netlist, pd high from time 0 and at random moments): unknown_outputs 0; the logic bench with the bias 6.3 us after pd (beyond the wait) in the model: the trials before the bias clear their bits and gs_cal holds code 7 against a fastest 13, as the bench predicts; with the bias at 5.0 us it lands on 13 (signoff sim logic at 0345cfb, doc/logic.md). |
 
 ## The first cut's review: F2, F4, F5, F7, G5
 
