@@ -23,7 +23,7 @@ MJOBS ?= 3
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png mst crossings mismatch sweep
+.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png mst crossings mismatch sweep datasheet
 
 # Python with KLayout's module (layout/png.py runs in klayout itself)
 PYTHON_EXE ?= $(PYTHON)
@@ -99,6 +99,7 @@ mismatch: rtl layout
 # note says so); here it runs with the ota bench (phase margin per code) one
 # bench at a time (-j 1: the sweep runs 4 ngspice processes itself).
 SWEEP_CORNERS := tt,ss_cold,ff_hot
+export SWEEP_JOBS ?= 4
 SWEEP_SIM := signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0
 SWEEP_REV = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches layout || echo ' with uncommitted changes')
 sweep: rtl layout
@@ -109,6 +110,24 @@ sweep: rtl layout
 	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM)" > build/sweep/sweep.md && \
 	cp build/sweep/sweep.md doc/sweep.md; \
 	exit $$rc
+
+# The datasheet's runs (doc/datasheet.md names them): make sweep (its
+# ngspice processes at once: SWEEP_JOBS, default 4), the wake at tt through
+# the wakewave bench (benches/datasheet.py: wake.sp with its waveform written
+# in build/datasheet/wake), the psrr, noise and slew benches at the three
+# corners one at a time (figures in build/datasheet/benches/spec/table.md),
+# then tools/plots.py. A bench that fails stops the target.
+DS_RUN = make datasheet, $(SWEEP_REV); gs_ota and gs_rztrim extracted, the rest schematic
+datasheet: rtl layout
+	$(MAKE) sweep || echo "make sweep exited non-zero: a row that the ota bench missed, or a run that failed; plots.py reads only whole figures"
+	mkdir -p build/datasheet
+	signoff sim signoff/stage.toml wakewave --corner tt --samples 0 --out build/datasheet/wake \
+	  > build/datasheet.wake.log 2>&1 || { tail -20 build/datasheet.wake.log; exit 1; }
+	signoff sim signoff/stage.toml psrr noise slew --corner $(SWEEP_CORNERS) --samples 0 -j 1 \
+	  --out build/datasheet/benches > build/datasheet.benches.log 2>&1 || { tail -20 build/datasheet.benches.log; exit 1; }
+	cat build/datasheet/benches/spec/table.md
+	$(PYTHON) tools/plots.py --sweep build/sweep --wake build/datasheet/wake --out doc \
+	  --run "$(DS_RUN)"
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:

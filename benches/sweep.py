@@ -4,7 +4,7 @@ fixed trim code 0-15, with no calibration.
 
 For each code, benches/sweep.cir after the sign-off's header and cells
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) runs as its own ngspice process in
-$SIGNOFF_DIR/cN (one thread each; up to 4 at once). Each writes out(t) over
+$SIGNOFF_DIR/cN (one thread each; up to 4 at once, or $SWEEP_JOBS). Each writes out(t) over
 its last two 150 ns periods and the 2 us one that gives the final value.
 
 Figures, per code N:
@@ -42,7 +42,8 @@ T_FINAL = 2225e-9         # the long phi2 starts to fall, from its period's star
 STEP_V = 0.5
 BAND = 0.001              # 0.1 % of the step
 NOT_SETTLED_NS = 150.0
-JOBS = 4
+# ngspice processes at once (one thread each); SWEEP_JOBS overrides it
+JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
 I_MIN_UA = 100.0
 
 
