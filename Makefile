@@ -115,7 +115,7 @@ sweep: rtl layout
 # ngspice processes at once: SWEEP_JOBS, default 4), the wake at tt through
 # the wakewave bench (benches/datasheet.py: wake.sp with its waveform written
 # in build/datasheet/wake), the psrr, noise and slew benches at the three
-# corners one at a time (figures in build/datasheet/benches/spec/table.md),
+# corners one at a time (their figures in build/datasheet.benches.log),
 # then tools/plots.py. A bench that fails stops the target.
 DS_RUN = make datasheet, $(SWEEP_REV); gs_ota and gs_rztrim extracted, the rest schematic
 datasheet: rtl layout
@@ -125,7 +125,7 @@ datasheet: rtl layout
 	  > build/datasheet.wake.log 2>&1 || { tail -20 build/datasheet.wake.log; exit 1; }
 	signoff sim signoff/stage.toml psrr noise slew --corner $(SWEEP_CORNERS) --samples 0 -j 1 \
 	  --out build/datasheet/benches > build/datasheet.benches.log 2>&1 || { tail -20 build/datasheet.benches.log; exit 1; }
-	cat build/datasheet/benches/spec/table.md
+	cat build/datasheet.wake.log build/datasheet.benches.log
 	$(PYTHON) tools/plots.py --sweep build/sweep --wake build/datasheet/wake --out doc \
 	  --run "$(DS_RUN)"
 

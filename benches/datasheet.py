@@ -37,8 +37,8 @@ slew (benches/slew.cir: the whole stage at code CODE, 0.5 V steps)
   sr_rise_vus   out's mean slope from 20 % to 80 % of the rising 0.5 V step
                 (0.6 -> 1.1 V), V/us
   sr_fall_vus   the same on the falling step (0.6 -> 0.1 V), a magnitude
-wakewave (benches/wake.sp itself, with one line added after its tran that
-writes v(out) and i(Vdd) to wake_wave.txt in the run's folder; every figure
+wakewave (benches/wake.sp itself, with lines added after its tran that
+write v(out) and i(Vdd) to wake_wave.txt in the run's folder; every figure
 that wake.sp prints, and the waveform's length)
 """
 import math

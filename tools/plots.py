@@ -19,9 +19,10 @@ doc/ds_wake_tt.png, from the runs that `make datasheet` makes:
 
 Usage
   python3 tools/plots.py --sweep build/sweep --wake build/datasheet/wake \
-      --run "WORDS" [--out doc]
+      --run "WORDS" [--out doc] [--settle-corners tt,ss_cold,ff_hot]
 RUN names the run (commit, command, netlists); it is printed under each
-plot. Exits 2, naming what is missing, when a figure or the waveform is
+plot (--run-settle, --run-pm, --run-wake name a plot's own run where the
+three come from different runs). Exits 2, naming what is missing, when a figure or the waveform is
 missing or garbled: no plot is made from part of a run.
 """
 import argparse
@@ -51,11 +52,13 @@ PERIOD = 400e-9
 
 
 def sweep_figures(sweep, corner):
-    sw = figures(os.path.join(sweep, "spec", "sweep", corner, "command.log"),
-                 [f"t_settle_ns_c{c}" for c in CODES] + ["best_code"])
-    ota = figures(os.path.join(sweep, "spec", "ota", corner, "run.log"),
-                  [f"pm_phi2_c{c}" for c in CODES] + [f"pm_phi1_c{c}" for c in CODES])
-    return sw, ota
+    return figures(os.path.join(sweep, "spec", "sweep", corner, "command.log"),
+                   [f"t_settle_ns_c{c}" for c in CODES] + ["best_code"])
+
+
+def ota_figures(sweep, corner):
+    return figures(os.path.join(sweep, "spec", "ota", corner, "run.log"),
+                   [f"pm_phi2_c{c}" for c in CODES] + [f"pm_phi1_c{c}" for c in CODES])
 
 
 def footer(fig, run):
@@ -71,9 +74,9 @@ def save(fig, path):
 
 def plot_settle(data, run, path):
     fig, ax = plt.subplots(figsize=SIZE)
-    for c in CORNERS:
+    for c in data:
         col, mk = STYLE[c]
-        sw = data[c][0]
+        sw = data[c]
         ax.plot(list(CODES), [sw[f"t_settle_ns_c{k}"] for k in CODES], color=col,
                 marker=mk, ms=4, lw=1, label=f"{c} (fastest: code {int(sw['best_code'])})")
     ax.axhline(40, color="0.5", ls="--", lw=0.8)
@@ -91,9 +94,9 @@ def plot_settle(data, run, path):
 
 def plot_pm(data, run, path):
     fig, ax = plt.subplots(figsize=SIZE)
-    for c in CORNERS:
+    for c in data:
         col, mk = STYLE[c]
-        ota = data[c][1]
+        ota = data[c]
         ax.plot(list(CODES), [ota[f"pm_phi2_c{k}"] for k in CODES], color=col, marker=mk,
                 ms=4, lw=1, label=f"{c}, phi2 loop")
         ax.plot(list(CODES), [ota[f"pm_phi1_c{k}"] for k in CODES], color=col, marker=mk,
@@ -156,14 +159,23 @@ def main(argv=None):
     ap.add_argument("--sweep", required=True)
     ap.add_argument("--wake", required=True)
     ap.add_argument("--run", required=True)
+    for k in ("settle", "pm", "wake"):
+        ap.add_argument(f"--run-{k}", help=f"the run of the {k} plot, where it is not --run's")
     ap.add_argument("--out", default=os.path.join(HERE, "..", "doc"))
+    ap.add_argument("--settle-corners", default=",".join(CORNERS),
+                    help="the corners of the settling plot (default: all three)")
     a = ap.parse_args(argv)
     try:
-        data = {c: sweep_figures(a.sweep, c) for c in CORNERS}
+        sc = [c for c in a.settle_corners.split(",") if c]
+        bad = [c for c in sc if c not in CORNERS]
+        if bad or not sc:
+            raise ValueError("--settle-corners takes some of " + ", ".join(CORNERS))
+        settle = {c: sweep_figures(a.sweep, c) for c in sc}
+        pm = {c: ota_figures(a.sweep, c) for c in CORNERS}
         wave = os.path.join(a.wake, "spec", "wakewave", "tt", "wake_wave.txt")
-        plot_settle(data, a.run, os.path.join(a.out, "ds_settle_code.png"))
-        plot_pm(data, a.run, os.path.join(a.out, "ds_pm_code.png"))
-        plot_wake(wave, a.run, os.path.join(a.out, "ds_wake_tt.png"))
+        plot_settle(settle, a.run_settle or a.run, os.path.join(a.out, "ds_settle_code.png"))
+        plot_pm(pm, a.run_pm or a.run, os.path.join(a.out, "ds_pm_code.png"))
+        plot_wake(wave, a.run_wake or a.run, os.path.join(a.out, "ds_wake_tt.png"))
     except (OSError, ValueError) as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 2

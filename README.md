@@ -110,6 +110,9 @@ Records made outside CI, each writing a page in doc/ that names its run:
     make sweep      # the 0.5 V step at each fixed trim code 0-15 and the
                     # ota bench's phase margin per code, at the three
                     # corners: doc/sweep.md
+    make datasheet  # make sweep, the wake at tt with its waveform, and the
+                    # psrr, noise and slew benches at the three corners; the
+                    # datasheet's plots (tools/plots.py): doc/ds_*.png
     make layout     # gs_ota and gs_rztrim drawn (Magic): build/gds/
     make layout-png # their pictures, doc/layout_gs_*.png
 
@@ -133,7 +136,8 @@ figure; CI prints that list.
   stage loads its driver the same as in operation (a 1 pF dummy samples vin
   in place of Cs).
 
-More: `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
+More: `doc/datasheet.md` (the datasheet's first text: pins, operating
+conditions, every row's figures, PSRR, noise, slew, plots), `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
 figures), `doc/design-notes.md` (each design failure met: cause and fix),
 `doc/review.md` (the plan's review findings R1-R8 and the first cut's
 F1-F7, G1-G5, and what shows each handled), `doc/design_review.rst` (the

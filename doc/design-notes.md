@@ -576,3 +576,34 @@ wake --schematic` at the commit named.
     stage 2's reset opens at stage 1's phi2e; what moves stage 1's decision
     by one code was not traced (the decision's own spread across corners is
     about two codes, note 43).
+
+## The datasheet's benches (psrr, noise, slew, wakewave)
+
+"datasheet.py BENCH" means `signoff sim signoff/stage.toml BENCH --corner C
+--samples 0` (benches/datasheet.py), gs_ota and gs_rztrim extracted, the
+rest schematic.
+
+55. **Out's slew rate is below the OTA's 100 V/us budget in the
+    architecture's block table (no row).** slew (code 5, the mean slope from
+    20 % to 80 % of the 0.5 V step): 40.2 / 41.6 V/us rising / falling at
+    tt, 33.5 / 35.2 at ss_cold, 47.6 / 49.8 at ff_hot (make datasheet at
+    7980b52). Cause:
+    what the bench reads is mostly the closed loop's linear response, not a
+    slewing limit. The phi2 loop crosses at 22.7 MHz at tt (ota bench,
+    ugf_mhz), so tau = 7.0 ns, and a one-pole response to 0.5 V rises from
+    20 % to 80 % at 0.3 V / (1.39 tau) = 30.9 V/us. The stage reads 30 %
+    more than that: its slewing shows only in the first ~10 ns (note 36).
+    The first stage's own limit, tail 59 uA over Cc 0.45 pF, is ~130 V/us.
+    No change: no row asks for slew, and settle_100ns and settle_fast hold at
+    tt (25.5 ns at code 5, sweep). Not built: a bench of the OTA's own slew
+    limit, with a step large enough to slew across the whole edge.
+56. **The wakewave bench's first run at tt failed on the wake's searched
+    measure.** datasheet.py wakewave: "ngspice reported: meas tran thi ...
+    failed!". The upper band edge is crossed only when the step overshoots
+    beyond 0.1 %, so wake.sp's thi measure is expected to fail (it is in the
+    wake bench's may_fail). ngspice 45 reports a failed measure on two
+    lines: "Error: measure  thi  when(WHEN) : out of interval" and
+    " meas tran thi when ... failed!". The bench's first pattern matched
+    only the first. Fix: one pattern for both, with both lines in
+    tests/test_datasheet.py. A failed measure of any other name still voids
+    the run.
