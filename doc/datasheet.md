@@ -138,10 +138,11 @@ is the least or the greatest of these, whichever the row's limit names.
 
 ## Further figures (no row; the datasheet's own benches)
 
-These are estimates of their own kind, each named by its bench and all of
-the **extracted** kind, at code 5. Code 5 is the sweep bench's fastest code
-at all three corners, and the wake's calibration lands at or one code above
-it. Runs: make datasheet at 7980b52, the psrr, noise and slew benches
+Each figure is named by its bench, and all are of the **extracted** kind.
+The psrr, noise and slew benches hold the trim code at 5, the sweep bench's
+fastest code at all three corners; the wake's calibration lands at it or one
+code above (code 6 in the wakewave run at tt). The offset is the wake's,
+at its calibrated code. Runs: make datasheet at 7980b52, the psrr, noise and slew benches
 (`signoff sim signoff/stage.toml psrr noise slew --corner
 tt,ss_cold,ff_hot --samples 0`; their figures in
 build/datasheet.benches.log), the wakewave bench at tt, and make sweep. A
