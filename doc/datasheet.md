@@ -101,17 +101,17 @@ CI's `signoff run signoff/stage.toml` table fills it.
 
 | row | what | figure | limit | unit | extracted: least / tt / greatest | schematic | model | run |
 |---|---|---|---|---|---|---|---|---|
-| settle_error | Settling error at the end of the 150 ns phase, 0.5 V step, after calibration | wake.err_pct | at most 0.1 | % | from CI, to be filled / 0.0142 / from CI, to be filled | from CI, to be filled | - | wakewave tt |
+| settle_error | Settling error at the end of the 150 ns phase, 0.5 V step, after calibration | wake.err_pct | at most 0.1 | % | 0.0068 (ff_hot) / 0.0142 / 0.0142 (tt) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | phase_margin | Loop phase margin at the stage's feedback factor, at the calibrated code | loop.pm_deg | 62 to 78 | deg | from CI, to be filled | from CI, to be filled | - | - |
 | dc_gain | Open-loop DC gain of the OTA at the stage's operating point | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | from CI, to be filled | - | make sweep's ota |
-| wake_time | pd release through bias start-up and calibration to the first sample settled to 0.1 % | wake.t_wake_us | at most 20 | us | from CI, to be filled / 8.441 / from CI, to be filled | from CI, to be filled | - | wakewave tt |
+| wake_time | pd release through bias start-up and calibration to the first sample settled to 0.1 % | wake.t_wake_us | at most 20 | us | 8.437 (ff_hot) / 8.441 / 8.445 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | active_current | Active supply current of the whole stage, after calibration (tt alone) | wake.i_active_ua | at most 600 | uA | 305.7 (tt) | from CI, to be filled | - | wakewave tt |
 | pd_current | Power-down supply current of the whole stage, from a transient (ff_hot alone) | pd.i_pd_ua | at most 2 | uA | from CI, to be filled | from CI, to be filled | - | - |
 | model_agreement | Settling time to 0.1 %: the model against the transistors, same code and step | model.agree_pct | at most 10 | % | - | - | not built (signoff/pending: model) | - |
-| settle_100ns (stretch) | Settling time to 0.1 % of the 0.5 V step after calibration | wake.t_settle_ns | at most 100 | ns | from CI, to be filled / 26.44 / from CI, to be filled | from CI, to be filled | - | wakewave tt |
+| settle_100ns (stretch) | Settling time to 0.1 % of the 0.5 V step after calibration | wake.t_settle_ns | at most 100 | ns | 21.88 (ff_hot) / 26.44 / 30.28 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | cal_vs_best (stretch) | How much longer the calibrated code settles than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | - | - | not built (signoff/pending: model) | - |
 | function_tt | Gain-of-two error, two samples at 2.5 MS/s, after calibration (tt alone) | wake.gain_err_pct | at most 0.5 | % | 0.0343 (tt) | from CI, to be filled | - | wakewave tt |
-| function | Gain-of-two error, two samples at 2.5 MS/s, after calibration | wake.gain_err_pct | at most 0.5 | % | from CI, to be filled / 0.0343 / from CI, to be filled | from CI, to be filled | - | wakewave tt |
+| function | Gain-of-two error, two samples at 2.5 MS/s, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0211 (ss_cold) / 0.0343 / 0.1081 (ff_hot) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | stability | Least loop phase margin over all 16 codes, phi2 and phi1 loops | ota.pm_min_deg | at least 45 | deg | 49.27 (ff_hot) / 51.53 / 54.99 (ss_cold) | from CI, to be filled | - | make sweep's ota |
 | startup | Bias start-up: pd release to bias current within 1 % | bias.t_start_us | at most 5 | us | from CI, to be filled | from CI, to be filled | - | - |
 | settle_mismatch | Settling error after calibration, 8 fixed-seed mismatch samples | wake.err_pct | at most 0.1 | % | from CI, to be filled | from CI, to be filled | - | - |
@@ -122,16 +122,21 @@ CI's `signoff run signoff/stage.toml` table fills it.
 | logic_slack_slow | Worst setup or hold slack of gs_cal, slow corner, 5 % derate | flow.slack_slow_ns | at least 0 | ns | from CI, to be filled (not built yet) | - | - | - |
 | logic_slack_fast | Worst setup or hold slack of gs_cal, fast corner, 5 % derate | flow.slack_fast_ns | at least 0 | ns | from CI, to be filled (not built yet) | - | - | - |
 | chain_settle (project's) | Stage 1 of two chained stages that woke together: error at the end of its phase | wake2.err1_pct | at most 0.1 | % | from CI, to be filled | from CI, to be filled | - | - |
-| settle_fast (project's) | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 40 | ns | from CI, to be filled / 26.44 / from CI, to be filled | from CI, to be filled | - | wakewave tt |
+| settle_fast (project's) | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 40 | ns | 21.88 (ff_hot) / 26.44 / 30.28 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 
 The runs named in the last column:
 - **wakewave tt**: `signoff sim signoff/stage.toml wakewave --corner tt
-  --samples 0`. This is the wake bench's own deck (benches/wake.sp) with
-  lines after its tran that write its waveform; the calibration chose code 6.
+  --samples 0`, in make datasheet. This is the wake bench's own deck
+  (benches/wake.sp) with lines after its tran that write its waveform; the
+  calibration chose code 6.
+- **wakewave tt, ss_cold, ff_hot**: that run, with `signoff sim
+  signoff/stage.toml wakewave --corner ss_cold,ff_hot --samples 0` at
+  ad27040 (the circuit of 7980b52), outside make datasheet. The calibration
+  chose codes 6 / 6 / 5 at tt / ss_cold / ff_hot.
 - **make sweep's ota**: the ota bench at the three corners, in make sweep.
 
-Of the least and greatest over the corners, the page's runs give only those
-of the ota bench. CI's table gives the rest. A model figure, and the logic's
+Of the least and greatest over the corners, the page's runs give those of
+the ota and wake benches. CI's table gives the rest. A model figure, and the logic's
 bench and flow, are not built yet (signoff/pending). "Worst" in CI's table
 is the least or the greatest of these, whichever the row's limit names.
 
@@ -141,8 +146,9 @@ is the least or the greatest of these, whichever the row's limit names.
 Each figure is named by its bench, and all are of the **extracted** kind.
 The psrr, noise and slew benches hold the trim code at 5, the sweep bench's
 fastest code at all three corners; the wake's calibration lands at it or one
-code above (code 6 in the wakewave run at tt). The offset is the wake's,
-at its calibrated code. Runs: make datasheet at 7980b52, the psrr, noise and slew benches
+code above (code 6 in the wakewave run at tt). The offset is the wake's, at its
+calibrated code (wakewave at the three corners, named above the table's
+notes). Runs: make datasheet at 7980b52, the psrr, noise and slew benches
 (`signoff sim signoff/stage.toml psrr noise slew --corner
 tt,ss_cold,ff_hot --samples 0`; their figures in
 build/datasheet.benches.log), the wakewave bench at tt, and make sweep. A
@@ -151,7 +157,7 @@ made while make sweep ran, gave the same figures.
 
 | figure | ss_cold | tt | ff_hot | unit | bench |
 |---|---|---|---|---|---|
-| output offset, out - (vref + 2 (vin - vref)), mean of the two gain levels | from CI, to be filled | +1.03 | from CI, to be filled | mV | wake (wakewave at tt), offset_mv |
+| output offset, out - (vref + 2 (vin - vref)), mean of the two gain levels | +1.33 | +1.03 | -3.36 | mV | wakewave, offset_mv |
 | slew rate, rising 0.5 V step (0.6 -> 1.1 V), mean slope 20-80 % | 33.5 | 40.2 | 47.6 | V/us | slew, sr_rise_vus |
 | slew rate, falling 0.5 V step (0.6 -> 0.1 V), mean slope 20-80 % | 35.2 | 41.6 | 49.8 | V/us | slew, sr_fall_vus |
 | PSRR, vdd to out at 100 kHz, against the signal gain | 38.5 | 38.7 | 38.6 | dB | psrr, psrr_db |
