@@ -102,18 +102,18 @@ CI's `signoff run signoff/stage.toml` table fills it.
 | row | what | figure | limit | unit | extracted: least / tt / greatest | schematic | model | run |
 |---|---|---|---|---|---|---|---|---|
 | settle_error | Settling error at the end of the 150 ns phase, 0.5 V step, after calibration | wake.err_pct | at most 0.1 | % | 0.0068 (ff_hot) / 0.0142 / 0.0142 (tt) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
-| phase_margin | Loop phase margin at the stage's feedback factor, at the calibrated code | loop.pm_deg | 62 to 78 | deg | from CI, to be filled | from CI, to be filled | - | - |
+| phase_margin | Loop phase margin at the stage's feedback factor, at the calibrated code | loop.pm_deg | 62 to 78 | deg | 74.94 (ff_hot) / 75.86 / 77.21 (ss_cold) | from CI, to be filled | - | loop, bias, pd at the three corners |
 | dc_gain | Open-loop DC gain of the OTA at the stage's operating point | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | from CI, to be filled | - | make sweep's ota |
 | wake_time | pd release through bias start-up and calibration to the first sample settled to 0.1 % | wake.t_wake_us | at most 20 | us | 8.437 (ff_hot) / 8.441 / 8.445 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | active_current | Active supply current of the whole stage, after calibration (tt alone) | wake.i_active_ua | at most 600 | uA | 305.7 (tt) | from CI, to be filled | - | wakewave tt |
-| pd_current | Power-down supply current of the whole stage, from a transient (ff_hot alone) | pd.i_pd_ua | at most 2 | uA | from CI, to be filled | from CI, to be filled | - | - |
+| pd_current | Power-down supply current of the whole stage, from a transient (ff_hot alone) | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot) | from CI, to be filled | - | loop, bias, pd at the three corners |
 | model_agreement | Settling time to 0.1 %: the model against the transistors, same code and step | model.agree_pct | at most 10 | % | - | - | not built (signoff/pending: model) | - |
 | settle_100ns (stretch) | Settling time to 0.1 % of the 0.5 V step after calibration | wake.t_settle_ns | at most 100 | ns | 21.88 (ff_hot) / 26.44 / 30.28 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | cal_vs_best (stretch) | How much longer the calibrated code settles than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | - | - | not built (signoff/pending: model) | - |
 | function_tt | Gain-of-two error, two samples at 2.5 MS/s, after calibration (tt alone) | wake.gain_err_pct | at most 0.5 | % | 0.0343 (tt) | from CI, to be filled | - | wakewave tt |
 | function | Gain-of-two error, two samples at 2.5 MS/s, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0211 (ss_cold) / 0.0343 / 0.1081 (ff_hot) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
 | stability | Least loop phase margin over all 16 codes, phi2 and phi1 loops | ota.pm_min_deg | at least 45 | deg | 49.27 (ff_hot) / 51.53 / 54.99 (ss_cold) | from CI, to be filled | - | make sweep's ota |
-| startup | Bias start-up: pd release to bias current within 1 % | bias.t_start_us | at most 5 | us | from CI, to be filled | from CI, to be filled | - | - |
+| startup | Bias start-up: pd release to bias current within 1 % | bias.t_start_us | at most 5 | us | 1.787 (ff_hot) / 2.330 / 3.320 (ss_cold) | from CI, to be filled | - | loop, bias, pd at the three corners |
 | settle_mismatch | Settling error after calibration, 8 fixed-seed mismatch samples | wake.err_pct | at most 0.1 | % | from CI, to be filled | from CI, to be filled | - | - |
 | phase_margin_mismatch | Loop phase margin at the calibrated code, 8 mismatch samples | loop.pm_deg | 62 to 78 | deg | from CI, to be filled | from CI, to be filled | - | - |
 | logic_bench | Failed checks of gs_cal's self-checking bench around the model | logic.failures | 0 |  | from CI, to be filled (not built yet: signoff/pending) | - | - | - |
@@ -134,9 +134,16 @@ The runs named in the last column:
   ad27040 (the circuit of 7980b52), outside make datasheet. The calibration
   chose codes 6 / 6 / 5 at tt / ss_cold / ff_hot.
 - **make sweep's ota**: the ota bench at the three corners, in make sweep.
+- **loop, bias, pd at the three corners**: `signoff sim signoff/stage.toml
+  loop bias pd --corner tt,ss_cold,ff_hot --samples 0`, on the circuit of
+  7980b52 (the commits after it change only docs and a docstring), outside
+  make datasheet. The loop bench calibrates in its own run and chose code 6
+  at all three corners. The pd bench reads 0.0005 / 0.0002 uA at tt /
+  ss_cold (the row holds at ff_hot alone).
 
 Of the least and greatest over the corners, the page's runs give those of
-the ota and wake benches. CI's table gives the rest. A model figure, and the logic's
+the ota, wake, loop, bias and pd benches. CI's table gives the mismatch rows,
+the chained wake (wake2) and the schematic column. A model figure, and the logic's
 bench and flow, are not built yet (signoff/pending). "Worst" in CI's table
 is the least or the greatest of these, whichever the row's limit names.
 
