@@ -130,8 +130,8 @@ The runs named in the last column:
   (benches/wake.sp) with lines after its tran that write its waveform; the
   calibration chose code 6.
 - **wakewave tt, ss_cold, ff_hot**: that run, with `signoff sim
-  signoff/stage.toml wakewave --corner ss_cold,ff_hot --samples 0` at
-  ad27040 (the circuit of 7980b52), outside make datasheet. The calibration
+  signoff/stage.toml wakewave --corner ss_cold,ff_hot --samples 0` on the
+  circuit of 7980b52, outside make datasheet. The calibration
   chose codes 6 / 6 / 5 at tt / ss_cold / ff_hot.
 - **make sweep's ota**: the ota bench at the three corners, in make sweep.
 - **loop, bias, pd at the three corners**: `signoff sim signoff/stage.toml
