@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+"""Model bench (a sign-off command bench): the real-number model of the
+stage (rtl/gs_stage_model.sv), its parameters fitted from block
+simulations at this corner, the model's settling at every code and its own
+calibration (rtl/gs_cal.sv), and the transistor stage's step at the code
+that the model's calibration chose.
+
+Block simulations, each its own ngspice process (one thread each, at most
+MODEL_JOBS, default 4, at once), after the sign-off's header and cells
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
+  ota/cN     benches/model_ota.cir at code N: gs_ota with gs_rztrim in the
+             phi2 network, three steps of out (about 50 mV, 0.3 V and
+             0.5 V up, then 0.5 V down). Per code and step height, the
+             first peak's height and time give the damping and natural
+             frequency (the two-pole first-peak relations inverted,
+             fit_two_pole); the 0.5 V steps give the slew rates (steepest
+             1 ns slope, up and down); code 8's run gives the gain (out's
+             step over the plates' 0.25 V) and the output offset (its
+             operating point); the 0.3 V step's height is cal_step_v.
+  strobe     benches/model_strobe.cir: gs_strobe alone at the stage's lr:
+             t_stb_ns.
+  dec        benches/model_dec.cir: gs_comp on the stage's hold and track
+             caps and switches: the flip point vos_mv, so vos_dec_mv =
+             -vos_mv (dec = (t - h + vos_dec) > 0).
+  bias       benches/bias.sp: t_bias_us = its t_start_pd_us (pd release
+             to the bias current within 1 % of its final value).
+The model (Icarus, iverilog -g2012, standalone vvp) then runs:
+  settle     benches/model_settle_tb.sv: the model at each fixed code
+             with the wake bench's 0.5 V step and phases (as
+             benches/sweep.cir: three 150 ns periods, then a 2 us phi2 for
+             the final value); t_settle and the first peak are measured by
+             the same code as the sweep bench's (benches/sweep.py).
+  cal        benches/model_cal_tb.sv: gs_cal around the model, pd release,
+             the binary search; its code.
+and the transistors:
+  stage      benches/sweep.cir at the model's code (sweep.py's run_code):
+             the whole stage's 0.5 V step.
+
+Figures ("model_" and "fit_": from the model or its fit; "tran_": from the
+transistors):
+  agree_pct            |t_settle model - t_settle transistors| / t_settle
+                       transistors x 100, at the model's calibrated code,
+                       the same 0.5 V step
+  cal_over_best_pct    model: t_settle at its calibrated code over the
+                       least of its 16, minus 1, in %
+  overshoot_model_pct, overshoot_tran_pct   first peaks, % of 0.5 V, at
+                       that code
+  model_code, model_best_code, model_settle_ns, tran_settle_ns
+  model_t_settle_ns_cN the model's t_settle at each code
+  fit_zeta_cN, fit_fn_mhz_cN, fit_zeta_big_cN  the fitted damping and
+                       natural frequency (small step), damping (0.5 V)
+  fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns, fit_vos_dec_mv,
+  fit_t_bias_us, fit_gain
+Exits non-zero, with the reason, when a simulation fails, a waveform or a
+figure is missing or garbled, or a fit has no answer: a check that can't
+run fails.
+"""
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import sweep  # noqa: E402  (the sweep bench's waveform and settling code)
+
+CODES = range(16)
+JOBS = 4
+
+# ---- the OTA deck's schedule (benches/model_ota.cir) ----
+T_EDGE = 20e-9             # the plates start to fall
+T_EDGE50 = 20.5e-9         # ... and are half-way (the step's time origin)
+T_END_UP = 500e-9          # the up steps are read until here
+T_DOWN = 520e-9            # the 0.5 V step back down starts
+T_DOWN50 = 520.5e-9
+T_END_DOWN = 1000e-9
+T_FINAL_AVG = 20e-9        # the final value: mean of the last 20 ns
+PLATE_STEP_BIG = 0.25      # V: the plates' fall in the 0.5 V network
+SR_WINDOW = 1e-9           # the slew rate: steepest slope over 1 ns
+GAIN_CODE = 8              # the run that gives gain and offset
+OS_MIN = 1e-5              # a first peak below 0.001 % of the step is none
+I_MIN_UA = 100.0           # the OTA deck's supply current with its bias up
+
+# ---- the model runs (benches/model_settle_tb.sv) ----
+PERIOD_NS = 400.0
+NP = 3
+T0_NS = 10000.0            # the first period starts here (bias up long before)
+T_RISE_NS = 225.5          # phi2 rises, from the period's start
+T_PHASE_NS = 149.5         # phi2 rise to its fall
+T_FINAL_NS = 2225.0        # the long phi2 falls, from its period's start
+
+
+# ---------------------------------------------------------------- fits
+
+def two_pole_step(t, zeta, fn):
+    """Normalised step response of the two-pole loop at time t (s) for
+    damping zeta and natural frequency fn (Hz): Yang, eqs. 7-9."""
+    x = 2 * math.pi * fn * t
+    if x <= 0:
+        return 0.0
+    k = zeta
+    if k > 1 + 1e-9:
+        q = math.sqrt(k * k - 1)
+        k1, k2 = k - q, k + q
+        return 1 - (math.exp(-k1 * x) / k1 - math.exp(-k2 * x) / k2) / (2 * q)
+    if k >= 1 - 1e-9:
+        return 1 - (1 + x) * math.exp(-x)
+    q = math.sqrt(1 - k * k)
+    return 1 - (k / q * math.sin(q * x) + math.cos(q * x)) * math.exp(-k * x)
+
+
+def invert_first_peak(os_frac, tp):
+    """zeta and fn (Hz) of the two-pole loop whose step response peaks
+    os_frac (fraction of the step, 0 < os_frac < 1) above its final value
+    at tp (s) after the step:
+        os = exp(-pi zeta / sqrt(1 - zeta^2)),  tp = pi / (wn sqrt(1 - zeta^2))
+    Raises ValueError outside that range."""
+    if not (0 < os_frac < 1) or not (tp > 0) or not math.isfinite(tp):
+        raise ValueError(f"first peak {os_frac!r} at {tp!r} s has no two-pole answer")
+    L = math.log(os_frac)
+    zeta = -L / math.sqrt(math.pi ** 2 + L * L)
+    wn = math.pi / (tp * math.sqrt(1 - zeta * zeta))
+    return zeta, wn / (2 * math.pi)
+
+
+def step_figures(t, v, t0, t50, t1):
+    """A step of v that starts at t0 (before: the initial value) with its
+    time origin t50, read until t1. Returns dict: v_init, final (mean of
+    the last T_FINAL_AVG), height (final - v_init), os (first peak beyond
+    final, fraction of |height|; 0 if it never crosses), tp (s after t50),
+    t50r (s from t50 to the first crossing of half the step)."""
+    v_init = sweep.value_at(t, v, t0)
+    tw, vw = sweep.window(t, v, t50, t1)
+    tail = [b for a, b in zip(tw, vw) if a >= t1 - T_FINAL_AVG]
+    if len(tail) < 3:
+        raise ValueError("too few points at the end of the step to read its final value")
+    final = sum(tail) / len(tail)
+    height = final - v_init
+    if abs(height) < 1e-3:
+        raise ValueError(f"no step was seen (height {height * 1e3:.3g} mV)")
+    sense = 1.0 if height > 0 else -1.0
+    d = [sense * (b - final) for b in vw]
+    first = next((i for i, x in enumerate(d) if x > 0), None)
+    os_frac, tp = 0.0, float("nan")
+    if first is not None:
+        k = first
+        j = first
+        while j < len(d) and d[j] >= 0:
+            if d[j] > d[k]:
+                k = j
+            j += 1
+        os_frac = d[k] / abs(height)
+        tp = tw[k] - t50
+    half = v_init + height / 2
+    t50r = next((a for a, b in zip(tw, vw) if sense * (b - half) >= 0), None)
+    if t50r is None:
+        raise ValueError("the step never reaches half its height")
+    return {"v_init": v_init, "final": final, "height": height,
+            "os": os_frac, "tp": tp, "t50r": t50r - t50}
+
+
+def fit_two_pole(fig):
+    """zeta and fn (Hz) from a step's figures (step_figures): the first
+    peak inverted (invert_first_peak); a step with no first peak (below
+    OS_MIN of its height) is taken as critically damped, zeta = 1, with
+    wn from its half-height time (eq. 8: 1 - (1 + x) e^-x = 1/2 at
+    x = 1.6783)."""
+    if fig["os"] >= OS_MIN:
+        return invert_first_peak(fig["os"], fig["tp"])
+    if not fig["t50r"] > 0:
+        raise ValueError("a step with no first peak and no rise time")
+    return 1.0, 1.67835 / fig["t50r"] / (2 * math.pi)
+
+
+def steepest_slope(t, v, t0, t1, width=SR_WINDOW):
+    """The steepest slope of v in [t0, t1] over any interval of the given
+    width, V/s, signed by the step's sense (the larger magnitude)."""
+    best = 0.0
+    ta = t0
+    n = 400
+    dt = (t1 - t0 - width) / n
+    if dt <= 0:
+        raise ValueError("the slew window is shorter than the slope's width")
+    for i in range(n + 1):
+        a = t0 + i * dt
+        s = (sweep.value_at(t, v, a + width) - sweep.value_at(t, v, a)) / width
+        if abs(s) > abs(best):
+            best = s
+    return best
+
+
+def read_columns(path, ncol):
+    """An ngspice wrdata file with one scale column and ncol vectors (a
+    names line first). Returns [t, v1, ..., v_ncol]. Raises ValueError for
+    a file that is empty, garbled, short, or whose time does not rise."""
+    cols = [[] for _ in range(ncol + 1)]
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                if n == 1 and not cols[0]:
+                    continue
+                raise ValueError(f"{path}: line {n} is not numbers: {line.strip()!r}")
+            if len(vals) != ncol + 1:
+                raise ValueError(f"{path}: line {n} has {len(vals)} columns, not {ncol + 1}")
+            if not all(math.isfinite(x) for x in vals):
+                raise ValueError(f"{path}: line {n} is not finite")
+            if cols[0] and vals[0] <= cols[0][-1]:
+                raise ValueError(f"{path}: line {n}: time does not rise")
+            for c, x in zip(cols, vals):
+                c.append(x)
+    if len(cols[0]) < 3:
+        raise ValueError(f"{path}: fewer than 3 points")
+    return cols
+
+
+def fit_ota_wave(cols):
+    """The OTA deck's waveform [t, out_small, out_cal, out_big] at one
+    code. Returns dict: zeta, fn (small step), zeta_cal, fn_cal, zeta_big,
+    fn_big, a_small, a_cal, a_big (step heights, V), sr_pos, sr_neg (V/us,
+    magnitudes), gain (0.5 V step over the plates' 0.25 V)."""
+    t, vs, vm, vl = cols
+    out = {}
+    for key, v in (("", vs), ("_cal", vm), ("_big", vl)):
+        f = step_figures(t, v, T_EDGE, T_EDGE50, T_END_UP)
+        if f["height"] <= 0:
+            raise ValueError(f"the step{key or '_small'} falls; it should rise")
+        out["zeta" + key], out["fn" + key] = fit_two_pole(f)
+        out["a" + (key or "_small")] = f["height"]
+        if key == "_big":
+            out["gain"] = f["height"] / PLATE_STEP_BIG
+    down = step_figures(t, vl, T_DOWN, T_DOWN50, T_END_DOWN)
+    if down["height"] >= 0:
+        raise ValueError("the 0.5 V step back down rises")
+    sp = steepest_slope(t, vl, T_EDGE50, T_EDGE50 + 60e-9)
+    sn = steepest_slope(t, vl, T_DOWN50, T_DOWN50 + 60e-9)
+    if not (sp > 0 and sn < 0):
+        raise ValueError(f"slew rates of the wrong sign: {sp:g}, {sn:g} V/s")
+    out["sr_pos"], out["sr_neg"] = sp / 1e6, -sn / 1e6
+    return out
+
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def printed_figures(text):
+    """name = number lines of an ngspice run's output; a value that is not
+    a finite number is a ValueError."""
+    figs = {}
+    for name, val in PRINTED.findall(text):
+        try:
+            x = float(val)
+        except ValueError:
+            raise ValueError(f"{name} = {val!r} is not a number")
+        if not math.isfinite(x):
+            raise ValueError(f"{name} = {val} is not finite")
+        figs[name] = x
+    return figs
+
+
+def need(figs, name, where):
+    if name not in figs:
+        raise ValueError(f"{where}: no {name} in its output")
+    return figs[name]
+
+
+# ---------------------------------------------------------------- params
+
+def params_text(fits, t_stb_ns, vos_dec_mv, t_bias_us, offset_mv):
+    """The model's parameter file (rtl/gs_stage_model.sv's keys). fits:
+    {code: fit_ota_wave dict}."""
+    missing = [c for c in CODES if c not in fits]
+    if missing:
+        raise ValueError("codes without a fit: " + ", ".join(map(str, missing)))
+    g = fits[GAIN_CODE]
+    lines = ["# grus-settle stage model parameters (benches/model.py, this corner)",
+             "# per code: the phi2 loop's two-pole fit at three step heights"]
+    for c in CODES:
+        f = fits[c]
+        lines += [f"fn_hz_c{c} {f['fn']:.6e}", f"zeta_c{c} {f['zeta']:.6f}",
+                  f"fn_cal_hz_c{c} {f['fn_cal']:.6e}", f"zeta_cal_c{c} {f['zeta_cal']:.6f}",
+                  f"fn_big_hz_c{c} {f['fn_big']:.6e}", f"zeta_big_c{c} {f['zeta_big']:.6f}"]
+    mean = lambda k: sum(fits[c][k] for c in CODES) / len(CODES)  # noqa: E731
+    lines += [f"a_small_v {mean('a_small'):.6f}", f"a_cal_v {mean('a_cal'):.6f}",
+              f"a_big_v {mean('a_big'):.6f}",
+              f"sr_pos_vus {min(fits[c]['sr_pos'] for c in CODES):.4f}",
+              f"sr_neg_vus {min(fits[c]['sr_neg'] for c in CODES):.4f}",
+              f"t_stb_ns {t_stb_ns:.4f}", f"vos_dec_mv {vos_dec_mv:.4f}",
+              f"t_bias_us {t_bias_us:.4f}", f"gain {g['gain']:.6f}",
+              f"offset_mv {offset_mv:.4f}", f"cal_step_v {g['a_cal']:.6f}"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- model runs
+
+def read_model_waves(text):
+    """The settle driver's output: 'w CODE T_NS OUT_V' samples and 'final
+    CODE OUT_V' lines. Returns {code: (t_s, v, final)}. Raises ValueError
+    when a code is missing or a line is garbled."""
+    waves, finals = {}, {}
+    for n, line in enumerate(text.splitlines(), 1):
+        p = line.split()
+        if not p or p[0] not in ("w", "final"):
+            continue
+        try:
+            if p[0] == "w" and len(p) == 4:
+                waves.setdefault(int(p[1]), ([], []))
+                waves[int(p[1])][0].append(float(p[2]) * 1e-9)
+                waves[int(p[1])][1].append(float(p[3]))
+            elif p[0] == "final" and len(p) == 3:
+                finals[int(p[1])] = float(p[2])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"model output line {n} is garbled: {line.strip()!r}")
+    out = {}
+    for c in CODES:
+        if c not in waves or c not in finals or len(waves[c][0]) < 3:
+            raise ValueError(f"the model printed no waveform or final value for code {c}")
+        out[c] = (waves[c][0], waves[c][1], finals[c])
+    return out
+
+
+def model_settling(waves):
+    """{code: (t_settle_ns, overshoot_pct)} of the model's waveforms, by
+    the sweep bench's definitions (phi2's rise to the last exit from
+    +-0.1 % of 0.5 V about the final value)."""
+    res = {}
+    t0 = ((NP - 1) * PERIOD_NS + T_RISE_NS) * 1e-9
+    t1 = t0 + T_PHASE_NS * 1e-9
+    for c, (t, v, fin) in waves.items():
+        ts = sweep.settle_time_ns(t, v, t0, t1, fin, sweep.BAND * sweep.STEP_V)
+        os_ = sweep.overshoot_pct(t, v, t0, t1, fin, sweep.STEP_V)
+        res[c] = (ts, os_)
+    return res
+
+
+def read_model_code(text):
+    m = re.search(r"^model_code\s*=\s*(\d+)\s*$", text, re.M)
+    if not m:
+        raise ValueError("the calibration run printed no code")
+    c = int(m.group(1))
+    if c not in CODES:
+        raise ValueError(f"the calibration run's code {c} is outside 0-15")
+    return c
+
+
+def agreement(t_model, t_tran):
+    if not (t_tran > 0 and t_model > 0):
+        raise ValueError(f"settling times {t_model!r} (model), {t_tran!r} (transistors) are not positive")
+    return abs(t_model - t_tran) / t_tran * 100.0
+
+
+def cal_over_best(times, code):
+    """times: {code: t_settle_ns}. (t[code] / least - 1) x 100 and the
+    least's code (the lower code on a tie)."""
+    best, tb, _, _ = sweep.best_and_worst(times)
+    if tb <= 0:
+        raise ValueError(f"code {best} settles in {tb} ns: no step was seen")
+    return (times[code] / tb - 1.0) * 100.0, best
+
+
+# ---------------------------------------------------------------- running
+
+def run_deck(path, title, body, header, netlist):
+    d = os.path.dirname(path)
+    os.makedirs(d, exist_ok=True)
+    with open(path, "w") as f:
+        f.write(f"{title}\n.include {header}\n.include {netlist}\n" + body)
+    run = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=d,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(path + ".log", "w") as f:
+        f.write(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"{path}: ngspice exited with {run.returncode}")
+    errors = [ln for ln in log.splitlines() if sweep.is_error(ln)]
+    if errors:
+        raise RuntimeError(f"{path}: ngspice reported: {errors[0].strip()}")
+    return run.stdout
+
+
+def ota_job(root, header, netlist, rundir, code):
+    body = open(os.path.join(root, "benches", "model_ota.cir")).read()
+    for i in range(4):
+        body = body.replace(f"@B{i}@", str((code >> i) & 1))
+    d = os.path.join(rundir, "ota", f"c{code}")
+    wave = os.path.join(d, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    text = run_deck(os.path.join(d, "ota.sp"), f"grus-settle model bench: OTA steps at code {code}",
+                    body, header, netlist)
+    try:
+        figs = printed_figures(text)
+        i_ua = need(figs, "i_bias_ua", f"OTA deck, code {code}")
+        if i_ua < I_MIN_UA:
+            raise ValueError(f"the OTA deck draws {i_ua:.1f} uA: its bias is not running")
+        fit = fit_ota_wave(read_columns(wave, 3))
+        fit["offset_mv"] = need(figs, "offset_mv", f"OTA deck, code {code}")
+    except (OSError, ValueError) as e:
+        raise RuntimeError(f"OTA deck, code {code}: {e}")
+    return fit
+
+
+def stage_lr(root):
+    """gs_strobe's lr in stage/gs_stage.spice (the Xstb line)."""
+    text = open(os.path.join(root, "stage", "gs_stage.spice")).read()
+    m = re.search(r"^Xstb\b.*\bgs_strobe\s+lr\s*=\s*([0-9.eE+-]+)\s*$", text, re.M)
+    if not m:
+        raise ValueError("stage/gs_stage.spice has no Xstb ... gs_strobe lr=N line")
+    return float(m.group(1))
+
+
+def strobe_job(root, header, netlist, rundir):
+    body = open(os.path.join(root, "benches", "model_strobe.cir")).read()
+    body = body.replace("@LR@", f"{stage_lr(root):g}")
+    text = run_deck(os.path.join(rundir, "strobe", "strobe.sp"),
+                    "grus-settle model bench: the strobe alone", body, header, netlist)
+    t = need(printed_figures(text), "t_stb_ns", "strobe deck")
+    if not 0 < t < 150:
+        raise RuntimeError(f"strobe deck: stb never rose inside the phase (t_stb_ns = {t})")
+    return t
+
+
+def dec_job(root, header, netlist, rundir):
+    body = open(os.path.join(root, "benches", "model_dec.cir")).read()
+    text = run_deck(os.path.join(rundir, "dec", "dec.sp"),
+                    "grus-settle model bench: the decision path", body, header, netlist)
+    vos = need(printed_figures(text), "vos_mv", "decision deck")
+    if abs(vos) >= 16:
+        raise RuntimeError(f"decision deck: the flip point lies outside +-16 mV ({vos})")
+    return -vos
+
+
+def bias_job(root, header, netlist, rundir):
+    lines = open(os.path.join(root, "benches", "bias.sp")).read().split("\n", 1)
+    text = run_deck(os.path.join(rundir, "bias", "bias.sp"), lines[0], lines[1], header, netlist)
+    t = need(printed_figures(text), "t_start_pd_us", "bias deck")
+    if not 0 < t < 20:
+        raise RuntimeError(f"bias deck: the bias did not start (t_start_pd_us = {t})")
+    return t
+
+
+def vvp(root, d, top, sources):
+    exe = os.path.join(d, top + ".vvp")
+    cmd = ["iverilog", "-g2012", "-o", exe, "-s", top] + [os.path.join(root, s) for s in sources]
+    run = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"iverilog {top}: {(run.stdout + run.stderr).strip()}")
+    run = subprocess.run(["vvp", "-n", exe], cwd=d, capture_output=True, text=True)
+    with open(os.path.join(d, top + ".log"), "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"FATAL|fatal|ERROR", run.stdout + run.stderr):
+        raise RuntimeError(f"vvp {top} failed; see {d}/{top}.log")
+    return run.stdout
+
+
+def main():
+    t_start = time.time()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        rundir = os.environ["SIGNOFF_DIR"]
+    except KeyError as e:
+        sys.exit(f"model.py: {e.args[0]} is not set (run it through signoff)")
+    try:
+        jobs = int(os.environ.get("MODEL_JOBS", JOBS))
+    except ValueError:
+        sys.exit("model.py: MODEL_JOBS is not a number")
+    jobs = max(1, min(jobs, JOBS))
+    root = os.path.dirname(HERE)
+
+    # ---- block simulations ----
+    fits, failures, other = {}, [], {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(ota_job, root, header, netlist, rundir, c): ("ota", c) for c in CODES}
+        futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
+        futs[pool.submit(dec_job, root, header, netlist, rundir)] = ("dec", None)
+        futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
+        for fut in concurrent.futures.as_completed(futs):
+            kind, c = futs[fut]
+            try:
+                r = fut.result()
+            except (RuntimeError, ValueError, OSError) as e:
+                failures.append(str(e))
+                continue
+            if kind == "ota":
+                fits[c] = r
+            else:
+                other[kind] = r
+    if failures:
+        sys.exit("model.py: " + "; ".join(sorted(failures)))
+
+    # ---- the model ----
+    d = os.path.join(rundir, "model")
+    os.makedirs(d, exist_ok=True)
+    try:
+        ptext = params_text(fits, other["strobe"], other["dec"], other["bias"],
+                            fits[GAIN_CODE]["offset_mv"])
+        with open(os.path.join(d, "model_params.txt"), "w") as f:
+            f.write(ptext)
+        waves = read_model_waves(vvp(root, d, "model_settle_tb",
+                                     ["benches/model_settle_tb.sv", "rtl/gs_stage_model.sv"]))
+        settle = model_settling(waves)
+        code = read_model_code(vvp(root, d, "model_cal_tb",
+                                   ["benches/model_cal_tb.sv", "rtl/gs_stage_model.sv",
+                                    "rtl/gs_cal.sv"]))
+        times = {c: settle[c][0] for c in CODES}
+        cob, best = cal_over_best(times, code)
+    except (RuntimeError, ValueError, OSError) as e:
+        sys.exit(f"model.py: model: {e}")
+
+    # ---- the transistor stage at the model's code ----
+    try:
+        tran = sweep.run_code(root, header, netlist, os.path.join(rundir, "stage"), code)
+        agree = agreement(times[code], tran["t_settle_ns"])
+    except (RuntimeError, ValueError) as e:
+        sys.exit(f"model.py: transistor stage: {e}")
+
+    print("note: model_*, fit_*, agree_pct's first term and cal_over_best_pct come from "
+          "the model (rtl/gs_stage_model.sv, parameters fitted at this corner); tran_* "
+          "and overshoot_tran_pct from the transistor stage (benches/sweep.cir)")
+    printed = [("agree_pct", agree), ("cal_over_best_pct", cob),
+               ("overshoot_model_pct", settle[code][1]),
+               ("overshoot_tran_pct", tran["overshoot_pct"]),
+               ("model_code", code), ("model_best_code", best),
+               ("model_settle_ns", times[code]), ("tran_settle_ns", tran["t_settle_ns"])]
+    printed += [(f"model_t_settle_ns_c{c}", times[c]) for c in CODES]
+    printed += [(f"model_overshoot_pct_c{c}", settle[c][1]) for c in CODES]
+    for c in CODES:
+        f = fits[c]
+        printed += [(f"fit_zeta_c{c}", f["zeta"]), (f"fit_fn_mhz_c{c}", f["fn"] / 1e6),
+                    (f"fit_zeta_cal_c{c}", f["zeta_cal"]), (f"fit_zeta_big_c{c}", f["zeta_big"]),
+                    (f"fit_fn_big_mhz_c{c}", f["fn_big"] / 1e6)]
+    g = fits[GAIN_CODE]
+    printed += [("fit_sr_pos_vus", min(fits[c]["sr_pos"] for c in CODES)),
+                ("fit_sr_neg_vus", min(fits[c]["sr_neg"] for c in CODES)),
+                ("fit_t_stb_ns", other["strobe"]), ("fit_vos_dec_mv", other["dec"]),
+                ("fit_t_bias_us", other["bias"]), ("fit_gain", g["gain"]),
+                ("wall_s", time.time() - t_start)]
+    for name, value in printed:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

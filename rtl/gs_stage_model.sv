@@ -1,0 +1,243 @@
+// gs_stage_model: real-number model of the grus-settle stage (Icarus -g2012).
+//
+// The stage as gs_cal and the next stage see it, at one trim code:
+//   phi1        out is reset to vref + offset (the phi1e reset loop), and vin
+//               is sampled (its value when phi1 falls is kept)
+//   phi2        out steps from vref + offset toward
+//                 target = vref + offset + gain (vin_s - vref)    (cal = 0)
+//                 target = vref + offset + cal_step_v             (cal = 1)
+//               slew-limited, then the two-pole step response of the
+//               phi2 loop (Yang, Chapter II, eqs. 7-9)
+//   gap         out holds
+//   pd = 1      out = vref, bias_ok = 0; bias_ok rises t_bias_us after pd
+//               falls, and until then out stays at vref
+//
+// The two-pole response of a step A, with x = wn t (wn = 2 pi fn) and damping
+// k (zeta), normalised to 1 (Yang, eqs. 7-9):
+//   k > 1:  s(x) = 1 - [exp(-k1 x)/k1 - exp(-k2 x)/k2] / (2 sqrt(k^2 - 1)),
+//           k1 = k - sqrt(k^2 - 1), k2 = k + sqrt(k^2 - 1)          (7)
+//   k = 1:  s(x) = 1 - (1 + x) exp(-x)                              (8)
+//   k < 1:  s(x) = 1 - [k/sqrt(1 - k^2) sin(sqrt(1 - k^2) x)
+//                       + cos(sqrt(1 - k^2) x)] exp(-k x)            (9)
+// Slewing: the linear response's steepest slope is A wn m(k), m the peak of
+// ds/dx. Where that exceeds the slew rate SR (sr_pos_vus rising, sr_neg_vus
+// falling), out first ramps at SR until the step left, A', meets
+// A' wn m(k) = SR, then follows the two-pole response of A' from there.
+//
+// The damping and natural frequency depend on the step's height: the
+// class-AB output stage (XM7 coupled to n1) carries more current in a large
+// step, and the 0.5 V step is far better damped than a small one (design
+// notes 36 and 46). They are fitted, per code, from steps of three heights
+// in the phi2 network (benches/model.py): a_small_v (the small step:
+// zeta_cN, fn_hz_cN), a_cal_v (the calibration step's height: zeta_cal_cN,
+// fn_cal_hz_cN) and a_big_v (the 0.5 V step: zeta_big_cN, fn_big_hz_cN);
+// between those heights both are linear in the step's height, and held
+// outside them.
+//
+// Decision (as gs_strobe and gs_comp): in a period with hold = 1, Ch holds
+// out at the end of phi2 (h); in a period with track = 1 and cmpen = 1, Ct
+// holds out at the strobe, t_stb_ns after phi2 rises (t). From 3 ns after
+// the strobe until the next one, dec = (t - h + vos_dec) > 0. Before
+// bias_ok the strobe reads t = h, and dec = 0.
+`timescale 1ns/1ps
+
+module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
+  input  logic       pd,
+  input  logic       phi1, phi2,
+  input  logic       cal, hold, track, cmpen,
+  input  logic [3:0] code,
+  input  real        vin, vref,
+  output real        out,
+  output logic       dec,
+  output logic       bias_ok
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real DT = 0.05;            // ns: out is re-evaluated this often
+
+  // ---- parameters (read at time 0) ----
+  real fn_hz [16], zeta [16];           // small step
+  real fn_cal_hz [16], zeta_cal [16];   // calibration step
+  real fn_big_hz [16], zeta_big [16];   // 0.5 V step
+  real a_small_v, a_cal_v, a_big_v;
+  real sr_pos_vus, sr_neg_vus, t_stb_ns, vos_dec_mv, t_bias_us;
+  real gain, offset_mv, cal_step_v;
+
+  // one key: its value stored; returns the key's index, or -1 if unknown
+  localparam int NKEYS = 6 * 16 + 11;
+  function automatic int set_key(input string name, input real val);
+    for (int n = 0; n < 16; n++) begin
+      if (name == $sformatf("fn_hz_c%0d", n))      begin fn_hz[n] = val;     return n; end
+      if (name == $sformatf("zeta_c%0d", n))       begin zeta[n] = val;      return 16 + n; end
+      if (name == $sformatf("fn_cal_hz_c%0d", n))  begin fn_cal_hz[n] = val; return 32 + n; end
+      if (name == $sformatf("zeta_cal_c%0d", n))   begin zeta_cal[n] = val;  return 48 + n; end
+      if (name == $sformatf("fn_big_hz_c%0d", n))  begin fn_big_hz[n] = val; return 64 + n; end
+      if (name == $sformatf("zeta_big_c%0d", n))   begin zeta_big[n] = val;  return 80 + n; end
+    end
+    if (name == "a_small_v") begin a_small_v = val; return 96; end
+    if (name == "a_cal_v") begin a_cal_v = val; return 97; end
+    if (name == "a_big_v") begin a_big_v = val; return 98; end
+    if (name == "sr_pos_vus") begin sr_pos_vus = val; return 99; end
+    if (name == "sr_neg_vus") begin sr_neg_vus = val; return 100; end
+    if (name == "t_stb_ns") begin t_stb_ns = val; return 101; end
+    if (name == "vos_dec_mv") begin vos_dec_mv = val; return 102; end
+    if (name == "t_bias_us") begin t_bias_us = val; return 103; end
+    if (name == "gain") begin gain = val; return 104; end
+    if (name == "offset_mv") begin offset_mv = val; return 105; end
+    if (name == "cal_step_v") begin cal_step_v = val; return 106; end
+    return -1;
+  endfunction
+
+  bit seen [NKEYS];
+
+  initial begin : read_params
+    int fd, n, r, idx, nseen;
+    string line, name, extra;
+    real val;
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "gs_stage_model: cannot open %s", PARAMS);
+    n = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      r = $fgets(line, fd);
+      n++;
+      if (r == 0) continue;
+      // '#' starts a comment
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin line = line.substr(0, i - 1); break; end
+      name = ""; extra = "";
+      r = $sscanf(line, "%s %g %s", name, val, extra);
+      if (r <= 0 || name == "") continue;          // blank or comment only
+      if (r != 2) $fatal(1, "gs_stage_model: %s line %0d is not 'name value': %s", PARAMS, n, line);
+      idx = set_key(name, val);
+      if (idx < 0) $fatal(1, "gs_stage_model: %s line %0d: unknown key %s", PARAMS, n, name);
+      if (seen[idx]) $fatal(1, "gs_stage_model: %s line %0d: %s given twice", PARAMS, n, name);
+      seen[idx] = 1'b1;
+    end
+    $fclose(fd);
+    nseen = 0;
+    for (int i = 0; i < NKEYS; i++) nseen += seen[i];
+    if (nseen != NKEYS)
+      $fatal(1, "gs_stage_model: %s gives %0d of the %0d keys", PARAMS, nseen, NKEYS);
+    for (int c = 0; c < 16; c++)
+      if (!(fn_hz[c] > 0 && zeta[c] > 0 && fn_cal_hz[c] > 0 && zeta_cal[c] > 0 &&
+            fn_big_hz[c] > 0 && zeta_big[c] > 0))
+        $fatal(1, "gs_stage_model: code %0d: a natural frequency or damping is not positive", c);
+    if (!(sr_pos_vus > 0 && sr_neg_vus > 0 && t_stb_ns > 0 && t_bias_us >= 0 && gain > 0 &&
+          a_small_v > 0 && a_cal_v > a_small_v && a_big_v > a_cal_v))
+      $fatal(1, "gs_stage_model: a slew rate, strobe, bias time, gain or step height is out of range");
+  end
+
+  // ---- the two-pole step response, normalised (Yang, eqs. 7-9) ----
+  function automatic real s2(input real x, input real k);
+    real q, k1, k2;
+    if (x <= 0) return 0.0;
+    if (k > 1.0 + 1e-6) begin
+      q = $sqrt(k * k - 1.0); k1 = k - q; k2 = k + q;
+      return 1.0 - ($exp(-k1 * x) / k1 - $exp(-k2 * x) / k2) / (2.0 * q);       // (7)
+    end else if (k >= 1.0 - 1e-6) begin
+      return 1.0 - (1.0 + x) * $exp(-x);                                        // (8)
+    end else begin
+      q = $sqrt(1.0 - k * k);
+      return 1.0 - (k / q * $sin(q * x) + $cos(q * x)) * $exp(-k * x);          // (9)
+    end
+  endfunction
+
+  // peak of ds/dx over x (found once per step by sampling)
+  function automatic real peak_slope(input real k);
+    real m, d;
+    m = 0.0;
+    for (int i = 1; i <= 2000; i++) begin
+      d = (s2(i * 0.005, k) - s2((i - 1) * 0.005, k)) / 0.005;
+      if (d > m) m = d;
+    end
+    return m;
+  endfunction
+
+  // linear interpolation in the step's height between the three fits
+  function automatic real by_height(input real a, input real y0, input real y1, input real y2);
+    if (a <= a_small_v) return y0;
+    if (a <= a_cal_v)   return y0 + (y1 - y0) * (a - a_small_v) / (a_cal_v - a_small_v);
+    if (a <= a_big_v)   return y1 + (y2 - y1) * (a - a_cal_v) / (a_big_v - a_cal_v);
+    return y2;
+  endfunction
+
+  // ---- state of one phi2 step ----
+  real vo;                                 // out, as the model reads it back
+  assign out = vo;
+  real v0, vstep, wn, k, sr, t_sl, v_sl;   // start, step, rad/ns, damping, V/ns, slew time, out at its end
+  real t2;                                 // phi2's rise
+  real vin_s;                              // vin when phi1 fell
+  real h, t;                               // Ch and Ct
+  real t_pd_fall;
+  logic stepping;                          // a phi2 step has begun (and phi2 is high)
+
+  initial begin
+    vo = 0.0; dec = 1'b0; bias_ok = 1'b0; h = 0.0; t = 0.0; vin_s = 0.0;
+    t2 = 0.0; v0 = 0.0; vstep = 0.0; wn = 1.0; k = 1.0; sr = 1.0; t_sl = 0.0; v_sl = 0.0;
+    stepping = 1'b0; t_pd_fall = 0.0;
+  end
+
+  // bias: bias_ok t_bias_us after pd falls; pd resets it at once
+  always @(pd) begin
+    if (pd) bias_ok <= 1'b0;
+    else t_pd_fall = $realtime;
+  end
+  always #(DT) if (!pd && !bias_ok && ($realtime - t_pd_fall) >= t_bias_us * 1000.0) bias_ok <= 1'b1;
+
+  always @(negedge phi1) vin_s = vin;
+
+  // a phi2 step begins: its height, damping, frequency and slewing
+  always @(posedge phi2) begin : step_start
+    real a, fn, m, c;
+    int cd;
+    cd = code;
+    t2 = $realtime;
+    v0 = vo;
+    if (cal) vstep = vref + offset_mv * 1e-3 + cal_step_v - v0;
+    else     vstep = vref + offset_mv * 1e-3 + gain * (vin_s - vref) - v0;
+    a  = (vstep < 0) ? -vstep : vstep;
+    k  = by_height(a, zeta[cd], zeta_cal[cd], zeta_big[cd]);
+    fn = by_height(a, fn_hz[cd], fn_cal_hz[cd], fn_big_hz[cd]);
+    wn = 2.0 * PI * fn * 1e-9;                       // rad/ns
+    sr = ((vstep >= 0) ? sr_pos_vus : sr_neg_vus) * 1e-3;   // V/ns
+    m  = peak_slope(k);
+    c  = sr / (wn * m);                              // the largest step the loop takes linearly
+    if (a > c) begin
+      t_sl = (a - c) / sr;                           // ramp until A' = c is left
+      v_sl = v0 + ((vstep >= 0) ? (a - c) : -(a - c));
+    end else begin
+      t_sl = 0.0;
+      v_sl = v0;
+    end
+    stepping = 1'b1;
+  end
+  always @(negedge phi2) stepping = 1'b0;
+
+  // out, re-evaluated every DT
+  always #(DT) begin
+    real tt;
+    if (pd || !bias_ok) vo = vref;
+    else if (phi1) vo = vref + offset_mv * 1e-3;
+    else if (phi2 && stepping) begin
+      tt = $realtime - t2;
+      if (tt < t_sl) vo = v0 + ((vstep >= 0) ? sr : -sr) * tt;
+      else vo = v_sl + (v0 + vstep - v_sl) * s2(wn * (tt - t_sl), k);
+    end
+  end
+
+  // Ct at the strobe of a compare period; the decision 3 ns later
+  always @(posedge phi2) begin
+    if (track && cmpen) begin
+      #(t_stb_ns);
+      if (bias_ok && !pd) t = vo; else t = h;
+      #(3.0);
+      dec = ((t - h) * 1e3 + vos_dec_mv) > 0.0;
+      if (!bias_ok || pd) dec = 1'b0;
+    end
+  end
+
+  // Ch at the end of a hold period's phi2
+  always @(negedge phi2) if (hold) h = vo;
+
+endmodule

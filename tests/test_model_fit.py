@@ -1,0 +1,253 @@
+"""benches/model.py and rtl/gs_stage_model.sv: the two-pole fit, the slew
+rate, the model's settling time and the figures, on waveforms of known
+answer; and refusing what can't be read."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model  # noqa: E402
+
+TWO_PI = 2 * math.pi
+
+
+def max_slope(zeta, fn, step):
+    """The two-pole step's steepest slope, V/s, by fine sampling."""
+    dt = 1e-12
+    return max((model.two_pole_step((i + 1) * dt, zeta, fn)
+                - model.two_pole_step(i * dt, zeta, fn)) / dt
+               for i in range(0, 200000, 10)) * step
+
+
+def ota_wave(zs, fs, zm, fm, zl, fl, zd, fd, a_s=0.05, a_m=0.3, a_l=0.5,
+             v0=0.6, dt=0.02e-9):
+    """A synthetic OTA-deck waveform [t, small, cal, big]: two-pole steps
+    of known damping and frequency from T_EDGE50; the big one falls back
+    at T_DOWN50 with (zd, fd)."""
+    n = int(round(1020e-9 / dt))
+    t = [i * dt for i in range(n + 1)]
+    s = [v0 + a_s * model.two_pole_step(x - model.T_EDGE50, zs, fs) for x in t]
+    m = [v0 + a_m * model.two_pole_step(x - model.T_EDGE50, zm, fm) for x in t]
+    big = [v0 + a_l * model.two_pole_step(x - model.T_EDGE50, zl, fl)
+           - a_l * model.two_pole_step(x - model.T_DOWN50, zd, fd) for x in t]
+    return [t, s, m, big]
+
+
+# ---------------------------------------------------------------- the fit
+
+@pytest.mark.parametrize("zeta", [0.3, 0.55, 0.7, 0.85, 0.95])
+def test_invert_first_peak_round_trip(zeta):
+    fn = 40e6
+    os_frac = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    tp = math.pi / (TWO_PI * fn * math.sqrt(1 - zeta ** 2))
+    z, f = model.invert_first_peak(os_frac, tp)
+    assert z == pytest.approx(zeta, rel=1e-9)
+    assert f == pytest.approx(fn, rel=1e-9)
+
+
+def test_invert_first_peak_refuses():
+    for os_frac, tp in ((0.0, 10e-9), (1.2, 10e-9), (-0.1, 10e-9), (0.05, 0.0),
+                        (0.05, float("nan"))):
+        with pytest.raises(ValueError):
+            model.invert_first_peak(os_frac, tp)
+
+
+def test_fit_ota_wave_known_two_pole():
+    # three heights, each its own damping and frequency, known; the fit
+    # must return them to 1 % (a factor of 2, or swapped fits, fail)
+    cols = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.90, 43e6, 0.95, 44e6)
+    f = model.fit_ota_wave(cols)
+    assert f["zeta"] == pytest.approx(0.56, rel=0.01)
+    assert f["fn"] == pytest.approx(39e6, rel=0.01)
+    assert f["zeta_cal"] == pytest.approx(0.82, rel=0.01)
+    assert f["fn_cal"] == pytest.approx(41.5e6, rel=0.01)
+    assert f["zeta_big"] == pytest.approx(0.90, rel=0.01)
+    assert f["fn_big"] == pytest.approx(43e6, rel=0.01)
+    assert f["a_small"] == pytest.approx(0.05, rel=1e-3)
+    assert f["a_cal"] == pytest.approx(0.3, rel=1e-3)
+    assert f["gain"] == pytest.approx(0.5 / model.PLATE_STEP_BIG, rel=1e-3)
+    # slew rates: the steepest 1 ns slope, up with (zl, fl), down with (zd, fd)
+    assert f["sr_pos"] == pytest.approx(max_slope(0.90, 43e6, 0.5) / 1e6, rel=0.02)
+    assert f["sr_neg"] == pytest.approx(max_slope(0.95, 44e6, 0.5) / 1e6, rel=0.02)
+    assert f["sr_neg"] != pytest.approx(f["sr_pos"], rel=0.005)
+
+
+def test_fit_critically_damped_from_half_time():
+    # no first peak: zeta = 1 and wn from the half-height time (eq. 8)
+    cols = ota_wave(1.0, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    f = model.fit_ota_wave(cols)
+    assert f["zeta"] == 1.0
+    assert f["fn"] == pytest.approx(30e6, rel=0.01)
+
+
+def test_fit_refuses_a_falling_step():
+    t, s, m, big = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    s = [1.2 - x for x in s]          # the small step's sign swapped
+    with pytest.raises(ValueError):
+        model.fit_ota_wave([t, s, m, big])
+
+
+def test_fit_refuses_no_step():
+    t, s, m, big = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    with pytest.raises(ValueError):
+        model.fit_ota_wave([t, [0.6] * len(t), m, big])
+
+
+def test_read_columns_garbled_and_missing():
+    with pytest.raises(ValueError):
+        model.read_columns(os.path.join(CASES, "model_wave_garbled.txt"), 3)
+    with pytest.raises(ValueError):
+        model.read_columns(os.path.join(CASES, "model_wave_short.txt"), 3)
+    with pytest.raises(OSError):
+        model.read_columns(os.path.join(CASES, "no_such_wave.txt"), 3)
+
+
+def test_read_columns_good():
+    cols = model.read_columns(os.path.join(CASES, "model_wave_good.txt"), 3)
+    assert len(cols) == 4
+    assert cols[0] == [0.0, 1e-9, 2e-9]
+    assert cols[3] == [0.6, 0.7, 0.8]
+
+
+def test_printed_figures():
+    f = model.printed_figures("x\nt_stb_ns = 29.5\nvos_mv = -0.25\n")
+    assert f == {"t_stb_ns": 29.5, "vos_mv": -0.25}
+    with pytest.raises(ValueError):
+        model.printed_figures("t_stb_ns = nan\n")
+    with pytest.raises(ValueError):
+        model.need({}, "t_stb_ns", "strobe deck")
+
+
+# ---------------------------------------------------------------- settling
+
+def model_waves(zetas, fns, step=0.5, fin=1.1):
+    """The settle driver's output for 16 codes: two-pole steps from phi2's
+    rise in the last short period, sampled every 0.1 ns."""
+    lines = []
+    t0 = (model.NP - 1) * model.PERIOD_NS + model.T_RISE_NS
+    for c in range(16):
+        for i in range(1600):
+            tn = (model.NP - 1) * model.PERIOD_NS + 220.0 + 0.1 * i
+            v = fin - step + step * model.two_pole_step((tn - t0) * 1e-9, zetas[c], fns[c])
+            lines.append(f"w {c} {tn:.3f} {v:.9f}")
+        lines.append(f"final {c} {fin:.9f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_settling_known_critically_damped():
+    # zeta = 1: (1 + x) e^-x = 0.001 at x = 9.2335; fn = 40 MHz: 36.74 ns
+    text = model_waves([1.0] * 16, [40e6] * 16)
+    res = model.model_settling(model.read_model_waves(text))
+    assert res[3][0] == pytest.approx(9.2335 / (TWO_PI * 40e6) * 1e9, abs=0.05)
+    assert -1e-6 < res[3][1] <= 0              # never crosses: its closest approach
+
+
+def test_settling_known_underdamped_peak():
+    # zeta = 0.6: first peak 9.48 % of the step, above the band: t_settle
+    # is where the decaying ringing last leaves +-0.1 %
+    text = model_waves([0.6] * 16, [40e6] * 16)
+    res = model.model_settling(model.read_model_waves(text))
+    assert res[0][1] == pytest.approx(100 * math.exp(-math.pi * 0.6 / 0.8), rel=1e-3)
+    wn = TWO_PI * 40e6
+    envelope = -math.log(0.001 * 0.8) / (0.6 * wn) * 1e9     # the envelope's bound
+    assert 0.8 * envelope < res[0][0] <= envelope
+
+
+def test_read_model_waves_missing_code_and_garbled():
+    text = model_waves([1.0] * 16, [40e6] * 16)
+    cut = "\n".join(ln for ln in text.splitlines() if not ln.startswith("final 7 "))
+    with pytest.raises(ValueError):
+        model.read_model_waves(cut)
+    with pytest.raises(ValueError):
+        model.read_model_waves(text + "w 3 abc 1.0\n")
+
+
+def test_cal_over_best_both_orders():
+    times = {c: 30.0 for c in range(16)}
+    times[5], times[9] = 25.0, 27.5
+    assert model.cal_over_best(times, 9) == (pytest.approx(10.0), 5)
+    times[5], times[9] = 27.5, 25.0
+    assert model.cal_over_best(times, 5) == (pytest.approx(10.0), 9)
+    assert model.cal_over_best(times, 9) == (pytest.approx(0.0), 9)
+
+
+def test_agreement_known_and_order():
+    assert model.agreement(27.5, 25.0) == pytest.approx(10.0)
+    assert model.agreement(25.0, 27.5) == pytest.approx(100 * 2.5 / 27.5)
+    with pytest.raises(ValueError):
+        model.agreement(25.0, 0.0)
+
+
+def test_read_model_code():
+    assert model.read_model_code("trial\nmodel_code = 6\n") == 6
+    with pytest.raises(ValueError):
+        model.read_model_code("model_code = 17\n")
+    with pytest.raises(ValueError):
+        model.read_model_code("no code\n")
+
+
+def test_params_text_refuses_a_missing_code():
+    fit = {"zeta": 0.6, "fn": 40e6, "zeta_cal": 0.8, "fn_cal": 41e6, "zeta_big": 0.85,
+           "fn_big": 42e6, "a_small": 0.05, "a_cal": 0.3, "a_big": 0.5, "sr_pos": 56.0,
+           "sr_neg": 54.0, "gain": 1.999, "offset_mv": 0.0}
+    fits = {c: dict(fit) for c in range(16)}
+    text = model.params_text(fits, 29.0, 0.3, 1.4, 0.0)
+    assert "zeta_cal_c15 0.800000" in text and "cal_step_v 0.300000" in text
+    del fits[4]
+    with pytest.raises(ValueError):
+        model.params_text(fits, 29.0, 0.3, 1.4, 0.0)
+
+
+def test_stage_lr_reads_the_stage():
+    lr = model.stage_lr(ROOT)
+    assert 50 < lr < 400
+
+
+# ---------------------------------------------------------------- the SV model
+
+def run_settle(tmp_path, params):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    shutil.copy(params, tmp_path / "model_params.txt")
+    exe = tmp_path / "s.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(exe), "-s", "model_settle_tb",
+                    os.path.join(ROOT, "benches", "model_settle_tb.sv"),
+                    os.path.join(ROOT, "rtl", "gs_stage_model.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(exe)], cwd=tmp_path, capture_output=True, text=True)
+
+
+def test_sv_model_follows_eq9(tmp_path):
+    # tests/cases/model_params_twopole.txt: code 3 at zeta 0.6, 40 MHz at
+    # every height, slew rates far above the step's slope, gain 2: the
+    # model's out must be Yang's eq. 9 from phi2's rise, to 0.1 mV
+    run = run_settle(tmp_path, os.path.join(CASES, "model_params_twopole.txt"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    waves = model.read_model_waves(run.stdout)
+    t, v, fin = waves[3]
+    assert fin == pytest.approx(0.6 + 2.0 * 0.25, abs=1e-6)
+    t0 = ((model.NP - 1) * model.PERIOD_NS + model.T_RISE_NS) * 1e-9
+    worst = 0.0
+    for a, b in zip(t, v):
+        if a > t0 + 0.2e-9:
+            want = 0.6 + 0.5 * model.two_pole_step(a - t0, 0.6, 40e6)
+            worst = max(worst, abs(b - want))
+    assert worst < 0.1e-3 + 0.5 * 2 * math.pi * 40e6 * 0.05e-9   # one DT of the model's grid
+    # and code 12 (zeta 1.2 there) never crosses its final value
+    res = model.model_settling(waves)
+    assert res[12][1] < 0 < res[3][1]
+
+
+def test_sv_model_refuses_garbled_and_missing(tmp_path):
+    for name in ("model_params_garbled.txt", "model_params_missing.txt"):
+        d = tmp_path / name
+        d.mkdir()
+        run = run_settle(d, os.path.join(CASES, name))
+        assert run.returncode != 0 or "FATAL" in run.stdout + run.stderr, name
+        assert "w 0 " not in run.stdout, name
