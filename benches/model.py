@@ -9,14 +9,17 @@ Block simulations, each its own ngspice process (one thread each, at most
 MODEL_JOBS, default 4, at once), after the sign-off's header and cells
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
   ota/cN     benches/model_ota.cir at code N: gs_ota with gs_rztrim in the
-             phi2 network, three steps of out (about 50 mV, 0.3 V and
-             0.5 V up, then 0.5 V down). Per code and step height, the
-             first peak's height and time give the damping and natural
-             frequency (the two-pole first-peak relations inverted,
-             fit_two_pole); the 0.5 V steps give the slew rates (steepest
-             1 ns slope, up and down); code 8's run gives the gain (out's
-             step over the plates' 0.25 V) and the output offset (its
-             operating point); the 0.3 V step's height is cal_step_v.
+             stage's phi2 network, clocked as the stage, four networks side
+             by side: out steps up by about 50 mV, 0.3 V and 0.5 V and down
+             by 0.25 V in each phi2 (the second period is read). Per code
+             and step height, the first peak's height and time give the
+             damping and natural frequency (the two-pole first-peak
+             relations inverted; a step with no first peak above OS_MIN,
+             its 50 % and 99 % times: fit_two_pole); the 0.5 V rise and
+             the 0.25 V fall give the slew rates (steepest 1 ns slope);
+             code 8's run gives the gain (the 0.5 V network's step over
+             vin - vref) and the output offset (its out before phi2, less
+             vref); the 0.3 V step's height is cal_step_v.
   strobe     benches/model_strobe.cir: gs_strobe alone at the stage's lr:
              t_stb_ns.
   dec        benches/model_dec.cir: gs_comp on the stage's hold and track
@@ -70,18 +73,16 @@ import sweep  # noqa: E402  (the sweep bench's waveform and settling code)
 CODES = range(16)
 JOBS = 4
 
-# ---- the OTA deck's schedule (benches/model_ota.cir) ----
-T_EDGE = 20e-9             # the plates start to fall
-T_EDGE50 = 20.5e-9         # ... and are half-way (the step's time origin)
-T_END_UP = 500e-9          # the up steps are read until here
-T_DOWN = 520e-9            # the 0.5 V step back down starts
-T_DOWN50 = 520.5e-9
-T_END_DOWN = 1000e-9
-T_FINAL_AVG = 20e-9        # the final value: mean of the last 20 ns
-PLATE_STEP_BIG = 0.25      # V: the plates' fall in the 0.5 V network
+# ---- the OTA deck's schedule (benches/model_ota.cir): its second period ----
+T_EDGE = 625e-9            # phi2 starts to rise (before: the initial value)
+T_EDGE50 = 625.5e-9        # ... and is half-way (the step's time origin)
+T_END = 774.5e-9           # phi2 starts to fall: the steps are read until here
+T_FINAL_AVG = 10e-9        # the final value: mean of the phase's last 10 ns
+VIN_STEP = 0.25            # V: vin - vref in the 0.5 V network
 SR_WINDOW = 1e-9           # the slew rate: steepest slope over 1 ns
+SR_SPAN = 60e-9            # ... found in the phase's first 60 ns
 GAIN_CODE = 8              # the run that gives gain and offset
-OS_MIN = 1e-5              # a first peak below 0.001 % of the step is none
+OS_MIN = 2e-4             # a first peak below 0.02 % of the step: fit the rise
 I_MIN_UA = 100.0           # the OTA deck's supply current with its bias up
 
 # ---- the model runs (benches/model_settle_tb.sv) ----
@@ -154,25 +155,65 @@ def step_figures(t, v, t0, t50, t1):
             j += 1
         os_frac = d[k] / abs(height)
         tp = tw[k] - t50
-    half = v_init + height / 2
-    t50r = next((a for a, b in zip(tw, vw) if sense * (b - half) >= 0), None)
-    if t50r is None:
-        raise ValueError("the step never reaches half its height")
+    cross = {}
+    for frac in (0.5, 0.99):
+        lev = v_init + frac * height
+        tc = next((a for a, b in zip(tw, vw) if sense * (b - lev) >= 0), None)
+        if tc is None:
+            raise ValueError(f"the step never reaches {frac * 100:g} % of its height")
+        cross[frac] = tc - t50
     return {"v_init": v_init, "final": final, "height": height,
-            "os": os_frac, "tp": tp, "t50r": t50r - t50}
+            "os": os_frac, "tp": tp, "t50r": cross[0.5], "t99r": cross[0.99]}
+
+
+def crossing_x(level, zeta):
+    """The normalised time x = wn t at which the two-pole step response
+    (zeta) first reaches level (0 < level < 1), by bisection."""
+    lo, hi = 0.0, 1.0
+    while two_pole_step(hi, zeta, 1 / (2 * math.pi)) < level:
+        hi *= 2
+        if hi > 1e4:
+            raise ValueError(f"the two-pole response never reaches {level}")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if two_pole_step(mid, zeta, 1 / (2 * math.pi)) < level:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def invert_rise(t50, t99):
+    """zeta and fn (Hz) of the two-pole loop whose step response reaches
+    half its height at t50 and 99 % at t99 (s after the step): the ratio
+    t99 / t50 = x99(zeta) / x50(zeta) rises with zeta, and is solved for it
+    on 0.7 .. 4; then wn = x50(zeta) / t50. Raises ValueError outside."""
+    if not (0 < t50 < t99) or not math.isfinite(t99):
+        raise ValueError(f"rise times {t50!r}, {t99!r} s have no two-pole answer")
+    r = t99 / t50
+    ratio = lambda z: crossing_x(0.99, z) / crossing_x(0.5, z)  # noqa: E731
+    lo, hi = 0.7, 4.0
+    if not ratio(lo) <= r <= ratio(hi):
+        raise ValueError(f"rise ratio {r:.4g} lies outside the two-pole range")
+    for _ in range(50):
+        mid = (lo + hi) / 2
+        if ratio(mid) < r:
+            lo = mid
+        else:
+            hi = mid
+    zeta = (lo + hi) / 2
+    return zeta, crossing_x(0.5, zeta) / t50 / (2 * math.pi)
 
 
 def fit_two_pole(fig):
     """zeta and fn (Hz) from a step's figures (step_figures): the first
-    peak inverted (invert_first_peak); a step with no first peak (below
-    OS_MIN of its height) is taken as critically damped, zeta = 1, with
-    wn from its half-height time (eq. 8: 1 - (1 + x) e^-x = 1/2 at
-    x = 1.6783)."""
+    peak inverted (invert_first_peak); a step whose first peak is below
+    OS_MIN of its height (the two-pole peak is lost beside the circuit's
+    own tail) from its rise instead, the times to 50 % and 99 % of its
+    height (invert_rise)."""
     if fig["os"] >= OS_MIN:
         return invert_first_peak(fig["os"], fig["tp"])
-    if not fig["t50r"] > 0:
-        raise ValueError("a step with no first peak and no rise time")
-    return 1.0, 1.67835 / fig["t50r"] / (2 * math.pi)
+    return invert_rise(fig["t50r"], fig["t99r"])
 
 
 def steepest_slope(t, v, t0, t1, width=SR_WINDOW):
@@ -222,25 +263,28 @@ def read_columns(path, ncol):
 
 
 def fit_ota_wave(cols):
-    """The OTA deck's waveform [t, out_small, out_cal, out_big] at one
+    """The OTA deck's waveform [t, out_S, out_M, out_L, out_D, vref] at one
     code. Returns dict: zeta, fn (small step), zeta_cal, fn_cal, zeta_big,
     fn_big, a_small, a_cal, a_big (step heights, V), sr_pos, sr_neg (V/us,
-    magnitudes), gain (0.5 V step over the plates' 0.25 V)."""
-    t, vs, vm, vl = cols
+    magnitudes: the steepest 1 ns slope of L rising and of D falling),
+    gain (L's step over vin - vref), offset_mv (L's out before phi2, less
+    vref)."""
+    t, vs, vm, vl, vd, vr = cols
     out = {}
     for key, v in (("", vs), ("_cal", vm), ("_big", vl)):
-        f = step_figures(t, v, T_EDGE, T_EDGE50, T_END_UP)
+        f = step_figures(t, v, T_EDGE, T_EDGE50, T_END)
         if f["height"] <= 0:
             raise ValueError(f"the step{key or '_small'} falls; it should rise")
         out["zeta" + key], out["fn" + key] = fit_two_pole(f)
         out["a" + (key or "_small")] = f["height"]
         if key == "_big":
-            out["gain"] = f["height"] / PLATE_STEP_BIG
-    down = step_figures(t, vl, T_DOWN, T_DOWN50, T_END_DOWN)
+            out["gain"] = f["height"] / VIN_STEP
+            out["offset_mv"] = (f["v_init"] - sweep.value_at(t, vr, T_EDGE)) * 1e3
+    down = step_figures(t, vd, T_EDGE, T_EDGE50, T_END)
     if down["height"] >= 0:
-        raise ValueError("the 0.5 V step back down rises")
-    sp = steepest_slope(t, vl, T_EDGE50, T_EDGE50 + 60e-9)
-    sn = steepest_slope(t, vl, T_DOWN50, T_DOWN50 + 60e-9)
+        raise ValueError("the falling step rises")
+    sp = steepest_slope(t, vl, T_EDGE50, T_EDGE50 + SR_SPAN)
+    sn = steepest_slope(t, vd, T_EDGE50, T_EDGE50 + SR_SPAN)
     if not (sp > 0 and sn < 0):
         raise ValueError(f"slew rates of the wrong sign: {sp:g}, {sn:g} V/s")
     out["sr_pos"], out["sr_neg"] = sp / 1e6, -sn / 1e6
@@ -402,8 +446,7 @@ def ota_job(root, header, netlist, rundir, code):
         i_ua = need(figs, "i_bias_ua", f"OTA deck, code {code}")
         if i_ua < I_MIN_UA:
             raise ValueError(f"the OTA deck draws {i_ua:.1f} uA: its bias is not running")
-        fit = fit_ota_wave(read_columns(wave, 3))
-        fit["offset_mv"] = need(figs, "offset_mv", f"OTA deck, code {code}")
+        fit = fit_ota_wave(read_columns(wave, 5))
     except (OSError, ValueError) as e:
         raise RuntimeError(f"OTA deck, code {code}: {e}")
     return fit

@@ -1,26 +1,36 @@
 * Model bench, OTA deck body (benches/model.py runs it once per trim code,
-* after the sign-off's header and cells): gs_ota with gs_rztrim in the phi2
-* network of benches/ota.sp (Cs 1 pF on x through the stage's 4/8 um ref
-* switches, Cf 0.5 pF, the next stage's 1 pF through a gs_tgate, the hold
-* and track dummies 0.25 pF each, 20 fF of wire on x, n1, cz and out),
-* biased by gs_bias, with Cs's bottom plates driven by a step instead of
-* vref. Three copies of that network share the bias:
-*   S  small step: the plates fall 25 mV at 20 ns, so out rises 50 mV
-*      (x moves ~15 mV: the input pair stays linear): the two-pole fit
-*   M  the calibration step's height: the plates fall 0.15 V at 20 ns, out
-*      rises 0.3 V (in the stage CsA alone falls 0.6 V: the same charge)
-*   L  large step: the plates fall 0.25 V at 20 ns (out 0.6 -> 1.1 V, the
-*      stage's 0.5 V step) and rise again at 520 ns (out 1.1 -> 0.6 V):
-*      the slew rates, the post-slew recovery and the gain
+* after the sign-off's header and cells): gs_ota with gs_rztrim in the
+* stage's phi2 network, clocked as the stage is. Each network: Cs (2 x 0.5
+* pF MIM) on x, its bottom plates on vinN through the stage's vin switch
+* (gs_tgate 10/20) in phi1 and on vref through its ref switch (4/8) in
+* phi2; Cf 0.5 pF MIM from x to out; the reset switch (12/16) from x to
+* out in phi1e with the stage's dummy on x (XMrd, three inverter delays
+* later); on out the next stage's 1 pF through a 10/20 switch in phi2,
+* reset to vref in phi1, and the hold and track dummies (2/4, 0.25 pF);
+* wire loads as the stage's (x 10 fF, n1 and cz 3 fF, out 20 fF). Each has
+* a gs_bias of its own, so that no two steps share a bias node. A static
+* phi2 network stepped from its DC point approached the final value faster
+* than the stage at the same code; clocked, its history is the stage's
+* (doc/design-notes.md 46).
+* Four networks, their vin (out steps by 2 (vin - vref) in each phi2):
+*   S  vref + 25 mV:  out rises 50 mV (x moves ~15 mV: the pair stays
+*      linear): the two-pole fit of a small step
+*   M  vref + 0.15 V: out rises 0.3 V, the calibration step's height (in
+*      the stage CsA alone falls 0.6 V: the same charge)
+*   L  vref + 0.25 V: out rises 0.5 V, the wake bench's step: its fit, the
+*      rising slew rate, the gain and the offset
+*   D  vref - 0.125 V: out falls 0.25 V (the wake bench's second level):
+*      the falling slew rate
+* Phases as benches/sweep.cir (period 400 ns; at 50 %: phi1 0-200, phi1e
+* 0-195, phi2 225-375 ns; 1 ns edges through 100 ohm), two periods from the
+* DC point inside phi1; model.py reads the second (phi2 at 625.5 ns).
 * model.py replaces @B3@ .. @B0@ with the code's bits (0 or 1).
-* Rdc (1 Tohm, x to out) gives the floating x its DC level, as in ota.sp.
 
 Vdd vdd 0 {vdd}
 Vref vref0 0 0.6
 Rref vref0 vref 50
 Vpd pd0 0 0
 Rpd pd0 pd 100
-Xbias pd vbp vbn vdd 0 gs_bias
 
 Vb0 q0 0 {@B0@*vdd}
 Vb1 q1 0 {@B1@*vdd}
@@ -35,86 +45,124 @@ Xi2b r2 c2 vdd 0 gs_inv
 Xi3a q3 r3 vdd 0 gs_inv
 Xi3b r3 c3 vdd 0 gs_inv
 
-* ---- the plates' drives (through 50 ohm, as vref's source) ----
-VpS pS0 0 PWL(0 0.6 20n 0.6 21n 0.575)
-RpS pS0 pS 50
-VpM pM0 0 PWL(0 0.6 20n 0.6 21n 0.45)
-RpM pM0 pM 50
-VpL pL0 0 PWL(0 0.6 20n 0.6 21n 0.35 520n 0.35 521n 0.6)
-RpL pL0 pL 50
+Vp1 p1s 0 PULSE({vdd} 0 200n 1n 1n 199n 400n)
+Rp1 p1s phi1 100
+Vp1e p1es 0 PULSE({vdd} 0 195n 1n 1n 204n 400n)
+Rp1e p1es phi1e 100
+Vp2 p2s 0 PULSE(0 {vdd} 225n 1n 1n 149n 400n)
+Rp2 p2s phi2 100
+* the reset dummy's drive: phi1e through three inverters, as gs_core
+Xrd1 phi1e rd1 vdd 0 gs_inv wn=0.84
+Xrd2 rd1 rd2 vdd 0 gs_inv wn=0.84
+Xrd3 rd2 rd3 vdd 0 gs_inv wn=0.84
+
+VvS vinS 0 0.625
+VvM vinM 0 0.75
+VvL vinL 0 0.85
+VvD vinD 0 0.475
 
 * ---- network S ----
-XS vref xs os n1s czs vbp vbn pd vdd 0 gs_ota
-XTS n1s czs c0 c1 c2 c3 vdd 0 gs_rztrim
-XCsS1 xs bS1 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCsS2 xs bS2 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSS1 bS1 pS vdd vdd vdd 0 gs_tgate wn=4 wp=8
-XSS2 bS2 pS vdd vdd vdd 0 gs_tgate wn=4 wp=8
-XCfS xs os sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSLS os nlS vdd vdd vdd 0 gs_tgate wn=10 wp=20
-XCLS nlS vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XSHS os nhS vdd vdd vdd 0 gs_tgate wn=2 wp=4
-XCHS nhS 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-XSTS os ntS vdd vdd vdd 0 gs_tgate wn=2 wp=4
-XCTS ntS 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-CwxS xs 0 20f
-Cw1S n1s 0 20f
-CwzS czs 0 20f
-CwoS os 0 20f
-RdcS xs os 1T
+XbS pd vbpS vbnS vdd 0 gs_bias
+XOS vref xS oS n1S czS vbpS vbnS pd vdd 0 gs_ota
+XTS n1S czS c0 c1 c2 c3 vdd 0 gs_rztrim
+XCs1S xS bS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCs2S xS bS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSvS vinS bS phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSrS vref bS phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XCfS xS oS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSxS xS oS phi1e vdd vdd 0 gs_tgate wn=12 wp=16
+XMdS xS rd3 xS 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSlS oS lS phi2 vdd vdd 0 gs_tgate wn=10 wp=20
+XSqS vref lS phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XClS lS vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+XShS oS hS vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XChS hS 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+XStS oS tS vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XCtS tS 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+CwxS xS 0 10f
+CwnS n1S 0 3f
+CwzS czS 0 3f
+CwoS oS 0 20f
 
 * ---- network M ----
-XM vref xm om n1m czm vbp vbn pd vdd 0 gs_ota
-XTM n1m czm c0 c1 c2 c3 vdd 0 gs_rztrim
-XCsM1 xm bM1 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCsM2 xm bM2 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSM1 bM1 pM vdd vdd vdd 0 gs_tgate wn=4 wp=8
-XSM2 bM2 pM vdd vdd vdd 0 gs_tgate wn=4 wp=8
-XCfM xm om sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSLM om nlM vdd vdd vdd 0 gs_tgate wn=10 wp=20
-XCLM nlM vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XSHM om nhM vdd vdd vdd 0 gs_tgate wn=2 wp=4
-XCHM nhM 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-XSTM om ntM vdd vdd vdd 0 gs_tgate wn=2 wp=4
-XCTM ntM 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-CwxM xm 0 20f
-Cw1M n1m 0 20f
-CwzM czm 0 20f
-CwoM om 0 20f
-RdcM xm om 1T
+XbM pd vbpM vbnM vdd 0 gs_bias
+XOM vref xM oM n1M czM vbpM vbnM pd vdd 0 gs_ota
+XTM n1M czM c0 c1 c2 c3 vdd 0 gs_rztrim
+XCs1M xM bM sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCs2M xM bM sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSvM vinM bM phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSrM vref bM phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XCfM xM oM sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSxM xM oM phi1e vdd vdd 0 gs_tgate wn=12 wp=16
+XMdM xM rd3 xM 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSlM oM lM phi2 vdd vdd 0 gs_tgate wn=10 wp=20
+XSqM vref lM phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XClM lM vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+XShM oM hM vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XChM hM 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+XStM oM tM vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XCtM tM 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+CwxM xM 0 10f
+CwnM n1M 0 3f
+CwzM czM 0 3f
+CwoM oM 0 20f
 
 * ---- network L ----
-XL vref xl ol n1l czl vbp vbn pd vdd 0 gs_ota
-XTL n1l czl c0 c1 c2 c3 vdd 0 gs_rztrim
-XCsL1 xl bL1 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCsL2 xl bL2 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSL1 bL1 pL vdd vdd vdd 0 gs_tgate wn=4 wp=8
-XSL2 bL2 pL vdd vdd vdd 0 gs_tgate wn=4 wp=8
-XCfL xl ol sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSLL ol nlL vdd vdd vdd 0 gs_tgate wn=10 wp=20
-XCLL nlL vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XSHL ol nhL vdd vdd vdd 0 gs_tgate wn=2 wp=4
-XCHL nhL 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-XSTL ol ntL vdd vdd vdd 0 gs_tgate wn=2 wp=4
-XCTL ntL 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-CwxL xl 0 20f
-Cw1L n1l 0 20f
-CwzL czl 0 20f
-CwoL ol 0 20f
-RdcL xl ol 1T
+XbL pd vbpL vbnL vdd 0 gs_bias
+XOL vref xL oL n1L czL vbpL vbnL pd vdd 0 gs_ota
+XTL n1L czL c0 c1 c2 c3 vdd 0 gs_rztrim
+XCs1L xL bL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCs2L xL bL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSvL vinL bL phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSrL vref bL phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XCfL xL oL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSxL xL oL phi1e vdd vdd 0 gs_tgate wn=12 wp=16
+XMdL xL rd3 xL 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSlL oL lL phi2 vdd vdd 0 gs_tgate wn=10 wp=20
+XSqL vref lL phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XClL lL vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+XShL oL hL vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XChL hL 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+XStL oL tL vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XCtL tL 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+CwxL xL 0 10f
+CwnL n1L 0 3f
+CwzL czL 0 3f
+CwoL oL 0 20f
+
+* ---- network D ----
+XbD pd vbpD vbnD vdd 0 gs_bias
+XOD vref xD oD n1D czD vbpD vbnD pd vdd 0 gs_ota
+XTD n1D czD c0 c1 c2 c3 vdd 0 gs_rztrim
+XCs1D xD bD sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCs2D xD bD sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSvD vinD bD phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSrD vref bD phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XCfD xD oD sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XSxD xD oD phi1e vdd vdd 0 gs_tgate wn=12 wp=16
+XMdD xD rd3 xD 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSlD oD lD phi2 vdd vdd 0 gs_tgate wn=10 wp=20
+XSqD vref lD phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XClD lD vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+XShD oD hD vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XChD hD 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+XStD oD tD vdd vdd vdd 0 gs_tgate wn=2 wp=4
+XCtD tD 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+CwxD xD 0 10f
+CwnD n1D 0 3f
+CwzD czD 0 3f
+CwoD oD 0 20f
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(os) v(om) v(ol) v(vref) i(Vdd)
+save v(oS) v(oM) v(oL) v(oD) v(vref) i(Vdd)
 op
 let i_ua = -i(Vdd) * 1e6
 echo "i_bias_ua = $&i_ua"
-let off_mv = (v(os) - v(vref)) * 1e3
-echo "offset_mv = $&off_mv"
-tran 0.02n 1020n 0 0.05n
-wrdata wave.txt v(os) v(om) v(ol)
+tran 0.05n 780n 0 0.1n
+wrdata wave.txt v(oS) v(oM) v(oL) v(oD) v(vref)
 .endc
 .end

@@ -27,17 +27,16 @@ def max_slope(zeta, fn, step):
 
 
 def ota_wave(zs, fs, zm, fm, zl, fl, zd, fd, a_s=0.05, a_m=0.3, a_l=0.5,
-             v0=0.6, dt=0.02e-9):
-    """A synthetic OTA-deck waveform [t, small, cal, big]: two-pole steps
-    of known damping and frequency from T_EDGE50; the big one falls back
-    at T_DOWN50 with (zd, fd)."""
-    n = int(round(1020e-9 / dt))
+             a_d=-0.25, v0=0.6, dt=0.02e-9):
+    """A synthetic OTA-deck waveform [t, S, M, L, D, vref]: two-pole steps
+    of known damping and frequency from T_EDGE50 (D falls), flat before."""
+    n = int(round((model.T_END + 2e-9) / dt))
     t = [i * dt for i in range(n + 1)]
-    s = [v0 + a_s * model.two_pole_step(x - model.T_EDGE50, zs, fs) for x in t]
-    m = [v0 + a_m * model.two_pole_step(x - model.T_EDGE50, zm, fm) for x in t]
-    big = [v0 + a_l * model.two_pole_step(x - model.T_EDGE50, zl, fl)
-           - a_l * model.two_pole_step(x - model.T_DOWN50, zd, fd) for x in t]
-    return [t, s, m, big]
+    out = [t]
+    for a, z, f in ((a_s, zs, fs), (a_m, zm, fm), (a_l, zl, fl), (a_d, zd, fd)):
+        out.append([v0 + a * model.two_pole_step(x - model.T_EDGE50, z, f) for x in t])
+    out.append([0.6] * len(t))
+    return out
 
 
 # ---------------------------------------------------------------- the fit
@@ -72,48 +71,59 @@ def test_fit_ota_wave_known_two_pole():
     assert f["fn_big"] == pytest.approx(43e6, rel=0.01)
     assert f["a_small"] == pytest.approx(0.05, rel=1e-3)
     assert f["a_cal"] == pytest.approx(0.3, rel=1e-3)
-    assert f["gain"] == pytest.approx(0.5 / model.PLATE_STEP_BIG, rel=1e-3)
+    assert f["gain"] == pytest.approx(0.5 / model.VIN_STEP, rel=1e-3)
+    assert f["offset_mv"] == pytest.approx(0.0, abs=1e-6)
     # slew rates: the steepest 1 ns slope, up with (zl, fl), down with (zd, fd)
     assert f["sr_pos"] == pytest.approx(max_slope(0.90, 43e6, 0.5) / 1e6, rel=0.02)
-    assert f["sr_neg"] == pytest.approx(max_slope(0.95, 44e6, 0.5) / 1e6, rel=0.02)
+    assert f["sr_neg"] == pytest.approx(max_slope(0.95, 44e6, 0.25) / 1e6, rel=0.02)
     assert f["sr_neg"] != pytest.approx(f["sr_pos"], rel=0.005)
 
 
-def test_fit_critically_damped_from_half_time():
-    # no first peak: zeta = 1 and wn from the half-height time (eq. 8)
-    cols = ota_wave(1.0, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+@pytest.mark.parametrize("zeta", [0.95, 1.0, 1.3])
+def test_fit_without_a_first_peak_from_the_rise(zeta):
+    # no first peak above OS_MIN: zeta and wn from the 50 % and 99 % times
+    cols = ota_wave(zeta, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     f = model.fit_ota_wave(cols)
-    assert f["zeta"] == 1.0
+    assert f["zeta"] == pytest.approx(zeta, rel=0.01)
     assert f["fn"] == pytest.approx(30e6, rel=0.01)
 
 
+def test_invert_rise_refuses():
+    for t50, t99 in ((10e-9, 5e-9), (0.0, 5e-9), (10e-9, 11e-9)):
+        with pytest.raises(ValueError):
+            model.invert_rise(t50, t99)
+
+
 def test_fit_refuses_a_falling_step():
-    t, s, m, big = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    t, s, m, big, d, r = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     s = [1.2 - x for x in s]          # the small step's sign swapped
     with pytest.raises(ValueError):
-        model.fit_ota_wave([t, s, m, big])
+        model.fit_ota_wave([t, s, m, big, d, r])
+    with pytest.raises(ValueError):   # the falling step rising
+        model.fit_ota_wave([t, s, m, big, [1.2 - x for x in d], r])
 
 
 def test_fit_refuses_no_step():
-    t, s, m, big = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    t, s, m, big, d, r = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     with pytest.raises(ValueError):
-        model.fit_ota_wave([t, [0.6] * len(t), m, big])
+        model.fit_ota_wave([t, [0.6] * len(t), m, big, d, r])
 
 
 def test_read_columns_garbled_and_missing():
     with pytest.raises(ValueError):
-        model.read_columns(os.path.join(CASES, "model_wave_garbled.txt"), 3)
+        model.read_columns(os.path.join(CASES, "model_wave_garbled.txt"), 5)
     with pytest.raises(ValueError):
-        model.read_columns(os.path.join(CASES, "model_wave_short.txt"), 3)
+        model.read_columns(os.path.join(CASES, "model_wave_short.txt"), 5)
     with pytest.raises(OSError):
-        model.read_columns(os.path.join(CASES, "no_such_wave.txt"), 3)
+        model.read_columns(os.path.join(CASES, "no_such_wave.txt"), 5)
 
 
 def test_read_columns_good():
-    cols = model.read_columns(os.path.join(CASES, "model_wave_good.txt"), 3)
-    assert len(cols) == 4
+    cols = model.read_columns(os.path.join(CASES, "model_wave_good.txt"), 5)
+    assert len(cols) == 6
     assert cols[0] == [0.0, 1e-9, 2e-9]
     assert cols[3] == [0.6, 0.7, 0.8]
+    assert cols[4] == [0.6, 0.55, 0.5]
 
 
 def test_printed_figures():
