@@ -15,7 +15,7 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
              and step height, the first peak's height and time give the
              damping and natural frequency (the two-pole first-peak
              relations inverted; a step with no first peak above OS_MIN,
-             its 50 % and 99 % times: fit_two_pole); the 0.5 V rise and
+             its 50 % and 99.9 % times: fit_two_pole); the 0.5 V rise and
              the 0.25 V fall give the slew rates (steepest 1 ns slope);
              code 8's run gives the gain (the 0.5 V network's step over
              vin - vref) and the output offset (its out before phi2, less
@@ -156,14 +156,14 @@ def step_figures(t, v, t0, t50, t1):
         os_frac = d[k] / abs(height)
         tp = tw[k] - t50
     cross = {}
-    for frac in (0.5, 0.99):
+    for frac in (0.5, 0.999):
         lev = v_init + frac * height
         tc = next((a for a, b in zip(tw, vw) if sense * (b - lev) >= 0), None)
         if tc is None:
             raise ValueError(f"the step never reaches {frac * 100:g} % of its height")
         cross[frac] = tc - t50
     return {"v_init": v_init, "final": final, "height": height,
-            "os": os_frac, "tp": tp, "t50r": cross[0.5], "t99r": cross[0.99]}
+            "os": os_frac, "tp": tp, "t50r": cross[0.5], "t999r": cross[0.999]}
 
 
 def crossing_x(level, zeta):
@@ -183,15 +183,16 @@ def crossing_x(level, zeta):
     return (lo + hi) / 2
 
 
-def invert_rise(t50, t99):
+def invert_rise(t50, t999):
     """zeta and fn (Hz) of the two-pole loop whose step response reaches
-    half its height at t50 and 99 % at t99 (s after the step): the ratio
-    t99 / t50 = x99(zeta) / x50(zeta) rises with zeta, and is solved for it
-    on 0.7 .. 4; then wn = x50(zeta) / t50. Raises ValueError outside."""
-    if not (0 < t50 < t99) or not math.isfinite(t99):
-        raise ValueError(f"rise times {t50!r}, {t99!r} s have no two-pole answer")
-    r = t99 / t50
-    ratio = lambda z: crossing_x(0.99, z) / crossing_x(0.5, z)  # noqa: E731
+    half its height at t50 and 99.9 % (the 0.1 % band's edge) at t999 (s
+    after the step): the ratio t999 / t50 = x999(zeta) / x50(zeta) rises
+    with zeta, and is solved for it on 0.7 .. 4; then wn = x50(zeta) / t50.
+    Raises ValueError outside."""
+    if not (0 < t50 < t999) or not math.isfinite(t999):
+        raise ValueError(f"rise times {t50!r}, {t999!r} s have no two-pole answer")
+    r = t999 / t50
+    ratio = lambda z: crossing_x(0.999, z) / crossing_x(0.5, z)  # noqa: E731
     lo, hi = 0.7, 4.0
     if not ratio(lo) <= r <= ratio(hi):
         raise ValueError(f"rise ratio {r:.4g} lies outside the two-pole range")
@@ -209,11 +210,12 @@ def fit_two_pole(fig):
     """zeta and fn (Hz) from a step's figures (step_figures): the first
     peak inverted (invert_first_peak); a step whose first peak is below
     OS_MIN of its height (the two-pole peak is lost beside the circuit's
-    own tail) from its rise instead, the times to 50 % and 99 % of its
-    height (invert_rise)."""
+    own tail) from its rise instead, the times to 50 % and 99.9 % of its
+    height (invert_rise): such a step settles where it enters the 0.1 %
+    band, and the fit keeps that instant."""
     if fig["os"] >= OS_MIN:
         return invert_first_peak(fig["os"], fig["tp"])
-    return invert_rise(fig["t50r"], fig["t99r"])
+    return invert_rise(fig["t50r"], fig["t999r"])
 
 
 def steepest_slope(t, v, t0, t1, width=SR_WINDOW):

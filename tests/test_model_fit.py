@@ -81,7 +81,7 @@ def test_fit_ota_wave_known_two_pole():
 
 @pytest.mark.parametrize("zeta", [0.95, 1.0, 1.3])
 def test_fit_without_a_first_peak_from_the_rise(zeta):
-    # no first peak above OS_MIN: zeta and wn from the 50 % and 99 % times
+    # no first peak above OS_MIN: zeta and wn from the 50 % and 99.9 % times
     cols = ota_wave(zeta, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     f = model.fit_ota_wave(cols)
     assert f["zeta"] == pytest.approx(zeta, rel=0.01)
