@@ -24,7 +24,9 @@
 * Phases as benches/sweep.cir (period 400 ns; at 50 %: phi1 0-200, phi1e
 * 0-195, phi2 225-375 ns; 1 ns edges through 100 ohm), two periods from the
 * DC point inside phi1; model.py reads the second (phi2 at 625.5 ns).
-* model.py replaces @B3@ .. @B0@ with the code's bits (0 or 1).
+* model.py replaces @B3@ .. @B0@ with the code's bits (0 or 1). Time steps
+* of 0.2 ns at most, as the sweep and wake benches (0.1 ns moved the fits
+* by under 0.4 %).
 
 Vdd vdd 0 {vdd}
 Vref vref0 0 0.6
@@ -162,7 +164,7 @@ save v(oS) v(oM) v(oL) v(oD) v(vref) i(Vdd)
 op
 let i_ua = -i(Vdd) * 1e6
 echo "i_bias_ua = $&i_ua"
-tran 0.05n 780n 0 0.1n
+tran 0.1n 780n 0 0.2n
 wrdata wave.txt v(oS) v(oM) v(oL) v(oD) v(vref)
 .endc
 .end

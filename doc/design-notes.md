@@ -576,3 +576,59 @@ wake --schematic` at the commit named.
     stage 2's reset opens at stage 1's phi2e; what moves stage 1's decision
     by one code was not traced (the decision's own spread across corners is
     about two codes, note 43).
+
+## The real-number model (model bench)
+
+"model" means `signoff sim signoff/stage.toml model --corner C --samples 0`
+(benches/model.py). "Scratch" runs are the model bench's own functions and
+decks run by hand at tt on the schematic cells (gs_ota and gs_rztrim not
+extracted), outside signoff; they are named as such.
+
+46. **The OTA deck stepped from its DC point settled faster than the stage
+    (scratch, code 11).** The first OTA deck held gs_ota and gs_rztrim in a
+    static phi2 network (Cs's plates on a step source, no reset switch) and
+    stepped out from its operating point. At code 11 its 0.5 V step was
+    0.068 % below its final value 28 ns after the step, where the stage
+    (sweep deck, same code) was 0.198 % below; the decay from 20 to 30 ns
+    had a time constant of 2.7 ns against the stage's 3.5 ns, and the
+    model fitted from it settled in 26.6 ns where the stage took 30.2 ns
+    (12 %). Stepping the same network every 400 ns (the step held 150 ns)
+    gave 0.134 % at 28 ns from its second step on: the response depends on
+    the phases' history, which a step from DC does not have (which node
+    carries it was not traced; g7, coupled to n1 by XCB and fed through
+    XRF, is one candidate). One gs_bias for all the deck's networks was not the
+    cause: a bias each moved the fits by under 0.3 %. Fix: the deck is
+    clocked as the stage (its vin, ref and reset switches, the reset's
+    dummy, the next stage's switched 1 pF) for two periods, and the second
+    is read. Scratch at code 6 after it: model 26.9 ns, stage 24.8 ns
+    (8.6 %); the model's fastest code 5 and its calibrated code 6, where
+    make sweep on the drawn cells gives 5 and the wake 6.
+47. **The small step is much less damped than the large ones.** In the
+    first (static) deck the 50 mV step's first peak gave zeta 0.56-0.66
+    over the codes while the 0.3 V and 0.5 V steps gave 0.82-0.96 (code 5:
+    4.7 % against 0.16 % overshoot); a model with one damping per code
+    then overshot the 0.5 V step by 4.5 %, and neither a slew clamp on
+    out's rate nor a tanh limit on the loop's error (scratch Python
+    models) took that below 2 %. In the clocked deck the small step's
+    damping is still the lowest (code 11: 0.81 against 0.98 at 0.3 V and
+    0.97 at 0.5 V). Fix: the model keeps a damping and natural frequency
+    per code at three step heights (50 mV, the calibration step, 0.5 V;
+    keys zeta_cN, zeta_cal_cN, zeta_big_cN and their fn), linear in the
+    step's height between them.
+48. **Late first peaks of the overdamped codes read as slow poles.** With
+    first peaks of 0.001 % of the step (codes 12-15, static deck) the peak
+    was the circuit's slow tail, not the two-pole peak, and the inverted
+    relations gave 28-31 MHz against 43-48 MHz at the codes below (the
+    model's code 12 then took 45 ns, the stage's 33.5). Fix: below 0.02 %
+    (OS_MIN) the fit takes zeta and fn from the 50 % and 99.9 % times of the
+    rise (invert_rise), so that such a step enters the 0.1 % band where the
+    circuit's does.
+49. **The model read its own output port back as 0 (Icarus 13).** The
+    first settle driver gave out = 1.1 V from phi2's first instant: at the
+    same time step as phi2's rise, the 50 ps update loop evaluated the new
+    phase with the last step's start and height before the block that
+    starts the step had run, and the step then began from that value.
+    Fix: out is driven from an internal variable, and the phase is
+    evaluated only once the step has begun (stepping, cleared when phi2
+    falls); tests/test_model_fit.py checks the model against Yang's eq. 9
+    at a known damping and frequency.
