@@ -17,9 +17,10 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
              relations inverted; a step with no first peak above OS_MIN,
              its 50 % and 99.9 % times: fit_two_pole); the 0.5 V rise and
              the 0.25 V fall give the slew rates (steepest 1 ns slope);
-             code 8's run gives the gain (the 0.5 V network's step over
-             vin - vref) and the output offset (its out before phi2, less
-             vref); the 0.3 V step's height is cal_step_v.
+             code 8's run gives the gain (the 0.5 V network's final value
+             less vref, over vin - vref) and the output offset (its out
+             before phi2, less vref); the 0.3 V step's height is
+             cal_step_v.
   strobe     benches/model_strobe.cir: gs_strobe alone at the stage's lr:
              t_stb_ns.
   dec        benches/model_dec.cir: gs_comp on the stage's hold and track
@@ -269,8 +270,8 @@ def fit_ota_wave(cols):
     code. Returns dict: zeta, fn (small step), zeta_cal, fn_cal, zeta_big,
     fn_big, a_small, a_cal, a_big (step heights, V), sr_pos, sr_neg (V/us,
     magnitudes: the steepest 1 ns slope of L rising and of D falling),
-    gain (L's step over vin - vref), offset_mv (L's out before phi2, less
-    vref)."""
+    gain (L's final value less vref, over vin - vref), offset_mv (L's out
+    before phi2, where the reset leaves it, less vref)."""
     t, vs, vm, vl, vd, vr = cols
     out = {}
     for key, v in (("", vs), ("_cal", vm), ("_big", vl)):
@@ -280,8 +281,9 @@ def fit_ota_wave(cols):
         out["zeta" + key], out["fn" + key] = fit_two_pole(f)
         out["a" + (key or "_small")] = f["height"]
         if key == "_big":
-            out["gain"] = f["height"] / VIN_STEP
-            out["offset_mv"] = (f["v_init"] - sweep.value_at(t, vr, T_EDGE)) * 1e3
+            vref = sweep.value_at(t, vr, T_EDGE)
+            out["gain"] = (f["final"] - vref) / VIN_STEP
+            out["offset_mv"] = (f["v_init"] - vref) * 1e3
     down = step_figures(t, vd, T_EDGE, T_EDGE50, T_END)
     if down["height"] >= 0:
         raise ValueError("the falling step rises")

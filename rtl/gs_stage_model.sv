@@ -4,8 +4,10 @@
 //   phi1        out is reset to vref + offset (the phi1e reset loop), and vin
 //               is sampled (its value when phi1 falls is kept)
 //   phi2        out steps from vref + offset toward
-//                 target = vref + offset + gain (vin_s - vref)    (cal = 0)
+//                 target = vref + gain (vin_s - vref)             (cal = 0)
 //                 target = vref + offset + cal_step_v             (cal = 1)
+//               (offset: where the reset leaves out; gain: the final value's
+//               distance from vref over vin's, so the phi2 offset is in it)
 //               slew-limited, then the two-pole step response of the
 //               phi2 loop (Yang, Chapter II, eqs. 7-9)
 //   gap         out holds
@@ -195,7 +197,7 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     t2 = $realtime;
     v0 = vo;
     if (cal) vstep = vref + offset_mv * 1e-3 + cal_step_v - v0;
-    else     vstep = vref + offset_mv * 1e-3 + gain * (vin_s - vref) - v0;
+    else     vstep = vref + gain * (vin_s - vref) - v0;
     a  = (vstep < 0) ? -vstep : vstep;
     k  = by_height(a, zeta[cd], zeta_cal[cd], zeta_big[cd]);
     fn = by_height(a, fn_hz[cd], fn_cal_hz[cd], fn_big_hz[cd]);
