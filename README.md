@@ -36,7 +36,9 @@ extracted netlists; the other blocks are schematic.
 Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 `gs_rztrim.spice`, `gs_bias.spice`, `gs_tgate.spice`, `gs_strobe.spice`,
 `gs_comp.spice`, `gs_inv.spice`; the stage: `stage/gs_stage.spice`; the logic:
-`rtl/gs_cal.sv`; benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
+`rtl/gs_cal.sv`; the stage's real-number model: `rtl/gs_stage_model.sv`
+(its parameters fitted from block decks at each corner by the model bench,
+`benches/model.py`); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
