@@ -219,11 +219,12 @@ def fit_two_pole(fig):
     return invert_rise(fig["t50r"], fig["t999r"])
 
 
-def steepest_slope(t, v, t0, t1, width=SR_WINDOW):
-    """The steepest slope of v in [t0, t1] over any interval of the given
-    width, V/s, signed by the step's sense (the larger magnitude)."""
-    best = 0.0
-    ta = t0
+def steepest_slope(t, v, t0, t1, sense, width=SR_WINDOW):
+    """The steepest slope of v in [t0, t1] in the step's direction (sense
+    +1 rising, -1 falling) over any interval of the given width, V/s,
+    signed (the feedthrough's opposite dip at the phase's start is not a
+    slew)."""
+    best = None
     n = 400
     dt = (t1 - t0 - width) / n
     if dt <= 0:
@@ -231,7 +232,7 @@ def steepest_slope(t, v, t0, t1, width=SR_WINDOW):
     for i in range(n + 1):
         a = t0 + i * dt
         s = (sweep.value_at(t, v, a + width) - sweep.value_at(t, v, a)) / width
-        if abs(s) > abs(best):
+        if best is None or sense * s > sense * best:
             best = s
     return best
 
@@ -287,8 +288,8 @@ def fit_ota_wave(cols):
     down = step_figures(t, vd, T_EDGE, T_EDGE50, T_END)
     if down["height"] >= 0:
         raise ValueError("the falling step rises")
-    sp = steepest_slope(t, vl, T_EDGE50, T_EDGE50 + SR_SPAN)
-    sn = steepest_slope(t, vd, T_EDGE50, T_EDGE50 + SR_SPAN)
+    sp = steepest_slope(t, vl, T_EDGE50, T_EDGE50 + SR_SPAN, 1.0)
+    sn = steepest_slope(t, vd, T_EDGE50, T_EDGE50 + SR_SPAN, -1.0)
     if not (sp > 0 and sn < 0):
         raise ValueError(f"slew rates of the wrong sign: {sp:g}, {sn:g} V/s")
     out["sr_pos"], out["sr_neg"] = sp / 1e6, -sn / 1e6

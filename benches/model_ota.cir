@@ -1,9 +1,12 @@
 * Model bench, OTA deck body (benches/model.py runs it once per trim code,
 * after the sign-off's header and cells): gs_ota with gs_rztrim in the
-* stage's phi2 network, clocked as the stage is. Each network: Cs (2 x 0.5
-* pF MIM) on x, its bottom plates on vinN through the stage's vin switch
-* (gs_tgate 10/20) in phi1 and on vref through its ref switch (4/8) in
-* phi2; Cf 0.5 pF MIM from x to out; the reset switch (12/16) from x to
+* stage's phi2 network, clocked as the stage is. Each network, as
+* gs_core in normal operation: Cs in the stage's two halves of its 0.125 pF
+* units (CsA 2, CsB 6) on x, each half's bottom plates on vinN through its
+* own vin switch (gs_tgate 10/20) in phi1 and on vref through its own ref
+* switch (4/8) in phi2, with the calibration switches that stay open (CsA's
+* and CsB's vref switches of phi1, CsA's vss switch of phi2); Cf 4 units
+* from x to out; the reset switch (12/16) from x to
 * out in phi1e with the stage's dummy on x (XMrd, three inverter delays
 * later); on out the next stage's 1 pF through a 10/20 switch in phi2,
 * reset to vref in phi1, and the hold and track dummies (2/4, 0.25 pF);
@@ -67,11 +70,25 @@ VvD vinD 0 0.475
 XbS pd vbpS vbnS vdd 0 gs_bias
 XOS vref xS oS n1S czS vbpS vbnS pd vdd 0 gs_ota
 XTS n1S czS c0 c1 c2 c3 vdd 0 gs_rztrim
-XCs1S xS bS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCs2S xS bS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSvS vinS bS phi1 vdd vdd 0 gs_tgate wn=10 wp=20
-XSrS vref bS phi2 vdd vdd 0 gs_tgate wn=4 wp=8
-XCfS xS oS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCa0S xS aS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCa1S xS aS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb0S xS bS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb1S xS bS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb2S xS bS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb3S xS bS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb4S xS bS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb5S xS bS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XSvaS vinS aS phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSvbS vinS bS phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XScaS vref aS vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XScbS vref bS vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XSraS vref aS phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSrbS vref bS phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSsaS 0 aS phi2 0 vdd 0 gs_tgate wn=4 wp=8
+XCf0S xS oS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf1S xS oS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf2S xS oS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf3S xS oS sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XSxS xS oS phi1e vdd vdd 0 gs_tgate wn=12 wp=16
 XMdS xS rd3 xS 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSlS oS lS phi2 vdd vdd 0 gs_tgate wn=10 wp=20
@@ -90,11 +107,25 @@ CwoS oS 0 20f
 XbM pd vbpM vbnM vdd 0 gs_bias
 XOM vref xM oM n1M czM vbpM vbnM pd vdd 0 gs_ota
 XTM n1M czM c0 c1 c2 c3 vdd 0 gs_rztrim
-XCs1M xM bM sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCs2M xM bM sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSvM vinM bM phi1 vdd vdd 0 gs_tgate wn=10 wp=20
-XSrM vref bM phi2 vdd vdd 0 gs_tgate wn=4 wp=8
-XCfM xM oM sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCa0M xM aM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCa1M xM aM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb0M xM bM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb1M xM bM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb2M xM bM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb3M xM bM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb4M xM bM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb5M xM bM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XSvaM vinM aM phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSvbM vinM bM phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XScaM vref aM vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XScbM vref bM vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XSraM vref aM phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSrbM vref bM phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSsaM 0 aM phi2 0 vdd 0 gs_tgate wn=4 wp=8
+XCf0M xM oM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf1M xM oM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf2M xM oM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf3M xM oM sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XSxM xM oM phi1e vdd vdd 0 gs_tgate wn=12 wp=16
 XMdM xM rd3 xM 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSlM oM lM phi2 vdd vdd 0 gs_tgate wn=10 wp=20
@@ -113,11 +144,25 @@ CwoM oM 0 20f
 XbL pd vbpL vbnL vdd 0 gs_bias
 XOL vref xL oL n1L czL vbpL vbnL pd vdd 0 gs_ota
 XTL n1L czL c0 c1 c2 c3 vdd 0 gs_rztrim
-XCs1L xL bL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCs2L xL bL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSvL vinL bL phi1 vdd vdd 0 gs_tgate wn=10 wp=20
-XSrL vref bL phi2 vdd vdd 0 gs_tgate wn=4 wp=8
-XCfL xL oL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCa0L xL aL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCa1L xL aL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb0L xL bL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb1L xL bL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb2L xL bL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb3L xL bL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb4L xL bL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb5L xL bL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XSvaL vinL aL phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSvbL vinL bL phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XScaL vref aL vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XScbL vref bL vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XSraL vref aL phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSrbL vref bL phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSsaL 0 aL phi2 0 vdd 0 gs_tgate wn=4 wp=8
+XCf0L xL oL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf1L xL oL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf2L xL oL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf3L xL oL sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XSxL xL oL phi1e vdd vdd 0 gs_tgate wn=12 wp=16
 XMdL xL rd3 xL 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSlL oL lL phi2 vdd vdd 0 gs_tgate wn=10 wp=20
@@ -136,11 +181,25 @@ CwoL oL 0 20f
 XbD pd vbpD vbnD vdd 0 gs_bias
 XOD vref xD oD n1D czD vbpD vbnD pd vdd 0 gs_ota
 XTD n1D czD c0 c1 c2 c3 vdd 0 gs_rztrim
-XCs1D xD bD sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XCs2D xD bD sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-XSvD vinD bD phi1 vdd vdd 0 gs_tgate wn=10 wp=20
-XSrD vref bD phi2 vdd vdd 0 gs_tgate wn=4 wp=8
-XCfD xD oD sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
+XCa0D xD aD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCa1D xD aD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb0D xD bD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb1D xD bD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb2D xD bD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb3D xD bD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb4D xD bD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCb5D xD bD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XSvaD vinD aD phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XSvbD vinD bD phi1 vdd vdd 0 gs_tgate wn=10 wp=20
+XScaD vref aD vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XScbD vref bD vdd 0 vdd 0 gs_tgate wn=4 wp=8
+XSraD vref aD phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSrbD vref bD phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+XSsaD 0 aD phi2 0 vdd 0 gs_tgate wn=4 wp=8
+XCf0D xD oD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf1D xD oD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf2D xD oD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XCf3D xD oD sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XSxD xD oD phi1e vdd vdd 0 gs_tgate wn=12 wp=16
 XMdD xD rd3 xD 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSlD oD lD phi2 vdd vdd 0 gs_tgate wn=10 wp=20

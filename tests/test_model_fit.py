@@ -103,6 +103,24 @@ def test_fit_refuses_a_falling_step():
         model.fit_ota_wave([t, s, m, big, [1.2 - x for x in d], r])
 
 
+def test_slew_ignores_the_opposite_dip():
+    # a slow rise (10 V/us) after a fast 1 ns dip of -30 V/us: the rise's
+    # slope is the slew rate, not the dip's larger magnitude
+    t = [600e-9 + i * 0.02e-9 for i in range(5001)]
+    def f(x):
+        u = (x - model.T_EDGE50) * 1e9
+        if u < 0:
+            return 0.6
+        if u < 1:
+            return 0.6 - 0.03 * u
+        return min(0.57 + 0.01 * (u - 1), 1.1)
+    v = [f(x) for x in t]
+    s = model.steepest_slope(t, v, model.T_EDGE50 - 5e-9, model.T_EDGE50 + 40e-9, 1.0)
+    assert s == pytest.approx(10e6, rel=0.01)
+    s = model.steepest_slope(t, v, model.T_EDGE50 - 5e-9, model.T_EDGE50 + 40e-9, -1.0)
+    assert s == pytest.approx(-30e6, rel=0.05)
+
+
 def test_fit_refuses_no_step():
     t, s, m, big, d, r = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     with pytest.raises(ValueError):
