@@ -632,3 +632,27 @@ extracted), outside signoff; they are named as such.
     evaluated only once the step has begun (stepping, cleared when phi2
     falls); tests/test_model_fit.py checks the model against Yang's eq. 9
     at a known damping and frequency.
+50. **On the drawn cells the model's cliff lay one code below the
+    stage's (model at tt, commit 2a5e76f).** model: the model's fastest
+    code 3 (25.3 ns), its calibrated code 4 (26.6 ns, first peak 0.081 %
+    of 0.5 V); the stage at code 4 took 35.2 ns (first peak 0.130 %, just
+    outside the band): agree_pct 24.5 % (row: 10 %), cal_over_best_pct
+    5.0 %. make sweep on the same cells (doc/sweep.md) gives the stage's
+    fastest code 5 and code 4 at 35.2 ns: the model was about one code more
+    damped than the stage. The deck's own first peak at code 4 was 0.082 %
+    of its step. Not the cause: the four networks' shared vref (a 50 ohm
+    source each: 0.0825 -> 0.0822 %). The deck gave all of Cs one vin and
+    one ref switch, where gs_core gives each half (CsA, CsB) its own and
+    carries the open calibration switches on both: with gs_core's
+    arrangement (scratch deck at code 4, drawn cells) the first peak became
+    0.114 % of its step (0.109 % of 0.5 V), and out before phi2 0.6237 V
+    (stage 0.6215 V; 0.6127 V before). Kept: gs_core's arrangement in the
+    deck.
+51. **The fault's first run had no figure.** model on a scratch copy with
+    tests/faults/bias_rs_length.patch (commit 7cd848d's deck): "model.py:
+    OTA deck, code 0: slew rates of the wrong sign: -2.98e+07,
+    -1.50e+07 V/s" at most codes. At the faulty bias the 0.5 V rise's
+    steepest 1 ns slope was smaller than the feedthrough's opposite dip at
+    the phase's start, and the slope of the largest magnitude was taken.
+    Fix: the steepest slope in the step's own direction (steepest_slope,
+    with a test of a slow rise after a fast dip).
