@@ -41,51 +41,53 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 ## Results
 
 From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
-(`.ci/run`) made on a clean clone of 82d29eb (wall time 32 min 54 s on 8
-cores, with other simulations running beside it); CI on a clean clone of
-060f26d (the same circuits and benches, the pending list mended) gave the
-same table and ended SIGNOFF OPEN in 26 min 37 s. gs_ota and gs_rztrim are
-simulated from their extracted netlists (capacitance only; signoff's notes
-name only gs_tgate, gs_inv, gs_bias, gs_strobe and gs_comp as simulated
-without a layout), the other blocks from their schematics with estimated wire
-loads; the status column's words are signoff's. Its verdict: every failing
-row is on `signoff/pending`. At tt the wake-up run chose code 3 and settled
-the 0.5 V step to 0.0052% at the end of the phase, within 0.1% after
-70.9 ns; it was back 8.49 us after pd fell, drawing 289 uA; the output offset
-was +0.70 mV. The trim code does not yet set the settling time (doc/sweep.md,
-doc/design-notes.md 33), and the drawn OTA's DC gain misses 66 dB at ff_hot
-by 0.4 dB: both are on the pending list.
+(`.ci/run`) made on a clean clone of 256cd22 (SIGNOFF OPEN; wall time 30 min
+34 s on 8 cores, with `make crossings` running beside it). gs_ota and
+gs_rztrim are simulated from their extracted netlists (capacitance only;
+signoff's notes name only gs_tgate, gs_inv, gs_bias, gs_strobe and gs_comp as
+simulated without a layout), the other blocks from their schematics with
+estimated wire loads; the status column's words are signoff's. Its verdict:
+every failing row is on `signoff/pending`. At tt the wake-up run chose code
+11 and settled the 0.5 V step to 0.0144 % at the end of the phase, within
+0.1 % after 26.0 ns (29.0 ns at ss_cold, code 11; 21.3 ns at ff_hot, code 9);
+it was back 8.44 us after pd fell, drawing 306 uA; the output offset was
++1.05 mV (+1.37 / -3.41 mV at ss_cold / ff_hot). `make sweep` on the same
+cells (doc/sweep.md) puts the fastest of the 16 codes at 10 / 11 / 9 (25.3 /
+29.0 / 21.5 ns), the slowest 1.55-1.57 times as long: the calibrated code sets
+the settling. Two chained stages calibrate stage 1 two codes below the stage
+alone (codes 9 / 9 / 7, 33.8 / 39.1 / 27.8 ns; chain_settle met; on the
+pending list, not traced).
 
 The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
-same CI run): DRC zero and LVS match for both, and the planted layout fault caught; gs_ota 1887 um^2, its DC gain
-least 65.48 dB (ff_hot), most 75.34 dB (ss_cold) over the three corners (ota_dc bench, extracted;
-pending at ff_hot); gs_rztrim 2345 um^2, its Rz step ratio met at
-the three corners (SIGNOFF PASS).
+same CI run): DRC zero and LVS match for both, and the planted layout fault
+caught; gs_ota 3381 um^2, its DC gain least 66.88 dB (ff_hot), 73.54 dB at
+tt, 76.23 dB at ss_cold (ota_dc bench, extracted); gs_rztrim 8522 um^2, its
+Rz step ratio at most 1.019 over the three corners; both SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0076 | % | ss_cold | 0.0032 | 0.0076 | met on the schematic |
-| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 73.001 | deg | ss_cold | 70.05 | 73.001 | met on the schematic |
-| Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 65.604 | dB | ff_hot | 65.604 | 75.332 | missed on the schematic |
-| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 8.4875 | us | ss_cold | 8.4851 | 8.4875 | met on the schematic |
-| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 289.38 | uA | tt | 289.38 | 289.38 | met on the schematic |
-| Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040526 | uA | ff_hot | 0.040526 | 0.040526 | met on the schematic |
+| Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0164 | % | ss_cold | 0.0034 | 0.0164 | met on the schematic |
+| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 77.108 | deg | ss_cold | 74.667 | 77.108 | met on the schematic |
+| Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 66.803 | dB | ff_hot | 66.803 | 76.233 | met on the schematic |
+| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 8.444 | us | ss_cold | 8.4363 | 8.444 | met on the schematic |
+| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 305.66 | uA | tt | 305.66 | 305.66 | met on the schematic |
+| Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040574 | uA | ff_hot | 0.040574 | 0.040574 | met on the schematic |
 | Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 |  | % |  |  |  | not measured |
-| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 72.484 | ns | ss_cold | 70.065 | 72.484 | met on the schematic (stretch) |
+| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 29.006 | ns | ss_cold | 21.341 | 29.006 | met on the schematic (stretch) |
 | How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 |  | % |  |  |  | not measured (stretch) |
-| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.045187 | % | tt | 0.045187 | 0.045187 | met on the schematic |
-| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.1334 | % | ff_hot | 0.011213 | 0.1334 | met on the schematic |
-| Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.291 | deg | ff_hot | 48.291 | 49.701 | met on the schematic |
-| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 1.3708 | us | ss_cold | 0.2706 | 1.3708 | met on the schematic |
-| Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.0072 | % | tt sample 7 | 0.0042 | 0.0072 | met on the schematic |
-| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 75.912 | deg | tt sample 8 | 70.834 | 75.912 | met on the schematic |
+| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.03368 | % | tt | 0.03368 | 0.03368 | met on the schematic |
+| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.1126 | % | ff_hot | 0.021347 | 0.1126 | met on the schematic |
+| Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.338 | deg | ff_hot | 48.338 | 53.555 | met on the schematic |
+| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 3.3361 | us | ss_cold | 1.7874 | 3.3361 | met on the schematic |
+| Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.019 | % | tt sample 3 | 0.01 | 0.019 | met on the schematic |
+| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.547 | deg | tt sample 6 | 72.635 | 76.547 | met on the schematic |
 | Failed checks of the self-checking bench of the calibration logic around the stage model | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Outputs of the calibration logic still unknown after reset | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the calibration logic through the kit's OpenROAD flow | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack of the calibration logic at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack of the calibration logic at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.0124 | % | ff_hot | 0.008 | 0.0124 | met on the schematic |
-| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 72.484 | ns | ss_cold | 70.065 | 72.484 | missed on the schematic |
+| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.02 | % | ff_hot | 0.0194 | 0.02 | met on the schematic |
+| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 29.006 | ns | ss_cold | 21.341 | 29.006 | met on the schematic |
 
 ## Commands
 
