@@ -312,7 +312,8 @@ tables by `make crossings`.
 
 Written by `make mismatch` (tools/simlog.py): `signoff sim signoff/stage.toml
 wake loop --corner C --samples N` at tt and ss_cold, fixed seeds (the sign-off
-tool's), schematic. Per sample: the code that calibration chose and the
+tool's), gs_ota and gs_rztrim as signoff/stage.toml gives them (extracted once
+drawn), the rest schematic (the run line below says which). Per sample: the code that calibration chose and the
 figures of the wake (err_pct, t_settle_ns, offset_mv) and of the loop bench
 (its own calibration's code and pm_deg), read from each sample's own log in
 build/mismatch/CORNER/spec/BENCH/CORNER_sample_N/ (the sign-off tool prints
