@@ -16,14 +16,14 @@ the code that calibration chose in a wake run at that corner, where a log of
 one was given (make crossings; make sim), else 'not run'. The OTA's own Cc is
 fixed in gs_ota; Cc MST is what the equations would choose with Rz.
 
-Run: make mst, 14dc57e, 2026-12-25; schematic; the wake's codes from make crossings at 14dc57e (gs_ota and gs_rztrim extracted)
+Run: make mst, d1dd323-dirty, 2026-12-25; schematic
 
 | Corner | Rz MST (ohm) | Cc MST (pF) | PM design (deg) | Span code 0 .. 15 (ohm) | MST code | Two codes spare each end | Wake's code | f | cl (pF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3407 | 0.323 | 74.1 | 456 .. 1856 | 31.60 | outside the span | not run | 0.3131 | 1.954 |
-| ss_cold | 3707 | 0.357 | 74.0 | 686 .. 2066 | 32.78 | outside the span | not run | 0.3166 | 2.175 |
-| ff_hot | 3027 | 0.297 | 74.2 | 378 .. 1633 | 31.65 | outside the span | not run | 0.3116 | 1.766 |
-| x_ss_hot | 3970 | 0.342 | 74.1 | 735 .. 2134 | 34.62 | outside the span | 2 | 0.3153 | 2.204 |
-| x_ff_lowv | 3122 | 0.299 | 74.2 | 502 .. 1633 | 34.72 | outside the span | 6 | 0.3114 | 1.772 |
-| x_ss_rclo | 2591 | 0.324 | 74.1 | 706 .. 1575 | 32.46 | outside the span | 13 | 0.3099 | 1.712 |
-| x_ff_rchi | 4403 | 0.322 | 74.1 | 379 .. 2143 | 34.21 | outside the span | 0 | 0.3162 | 2.229 |
+| tt | 3407 | 0.323 | 74.1 | 413 .. 1310 | 50.04 | outside the span | not run | 0.3131 | 1.954 |
+| ss_cold | 3707 | 0.357 | 74.0 | 602 .. 1455 | 54.51 | outside the span | not run | 0.3165 | 2.175 |
+| ff_hot | 3027 | 0.297 | 74.2 | 345 .. 1154 | 49.72 | outside the span | not run | 0.3115 | 1.766 |
+| x_ss_hot | 3970 | 0.342 | 74.1 | 644 .. 1516 | 57.13 | outside the span | 6 | 0.3152 | 2.204 |
+| x_ff_lowv | 3123 | 0.299 | 74.2 | 445 .. 1154 | 56.60 | outside the span | 10 | 0.3113 | 1.772 |
+| x_ss_rclo | 2591 | 0.324 | 74.1 | 593 .. 1104 | 58.54 | outside the span | 15 | 0.3098 | 1.712 |
+| x_ff_rchi | 4403 | 0.322 | 74.1 | 353 .. 1522 | 51.96 | outside the span | 0 | 0.3161 | 2.229 |
