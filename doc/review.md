@@ -23,7 +23,7 @@ circuits.
 
 | # | handled by | shown by, and result |
 |---|---|---|
-| F2 | the mstop bench (benches/mstop.py) and tools/mst.py give the OTA's MST Rz at every corner and crossing (`make mst`); the wake's code lies off both ends of the span | doc/mst.md (make mst at 14dc57e, schematic): on the mended (class-AB) OTA the two-pole MST gives 2.6-4.4 kohm at its own Cc of 0.30-0.36 pF, outside the span (0.38-2.14 kohm) at every corner: open, signoff/pending mst-span (the model takes gm2 from XM6 alone and chooses its own Cc; the span is set for the 0.5 V step, doc/design-notes.md 36). The wake's codes 11 / 11 / 9 at tt / ss_cold / ff_hot (extracted, lr 134) are off both ends; at the crossings (124-ohm units, lr 143) 2 / 6 / 13 / 0. |
+| F2 | the mstop bench (benches/mstop.py) and tools/mst.py give the OTA's MST Rz at every corner and crossing (`make mst`); the wake's code lies off both ends of the span | doc/mst.md (make mst at d1dd323, schematic): on the mended (class-AB) OTA the two-pole MST gives 2.6-4.4 kohm at its own Cc of 0.30-0.36 pF, outside the span (0.35-1.52 kohm) at every corner: open, signoff/pending mst-span (the model takes gm2 from XM6 alone and chooses its own Cc; the span is set for the 0.5 V step, doc/design-notes.md 36). The wake's codes 11 / 11 / 9 at tt / ss_cold / ff_hot (extracted, lr 134) are off both ends; at the crossings 6 / 10 / 15 / 0 (make crossings at 1cdc37f; signoff/pending crossing-settle). |
 | F4 | mst.py's input comes from the mstop bench, a command bench of the project: gs_ota inside the stage (gs_core) in phi2, biased by gs_bias; f and cl measured from the stage's phi2 network in the same deck; it writes the operating point in tools/mst.py's device form into its run folder and runs tools/mst.py on it | `signoff sim signoff/stage.toml mstop --corner C --schematic` at every corner and crossing (make mst); tests/test_mstop.py (a known answer through tools/mst.py, a missing or garbled probe fails, a stopped bias fails) |
 | F5 | the wake bench prints offset_mv and offset_abs_mv; the phi1e reset switch's charge, all of the offset, is taken back by a 5 um NMOS dummy on x | wake bench: +16.25 -> +0.78 mV at tt, +12.45 -> +1.21 at ss_cold, +16.37 -> -4.24 at ff_hot (signoff sim wake, schematic; doc/design-notes.md 29); with the mend and the drawn cells +1.05 / +1.36 / -3.25 mV at tt / ss_cold / ff_hot (signoff sim wake, gs_ota and gs_rztrim extracted, commit 9bba8d0); tests/test_bench_meas.py (known answer, both signs, no vref no figure) |
 | F7 | benches/bias.sp loads gs_bias with gs_ota (now with its local vbp copy and g7 node) and gs_rztrim as the stage wires them (phi1 closure with the stage's switch sizes, code bits through gs_inv) and reads the start on the OTA's supply current | t_start_us 2.33 / 3.32 / 1.79 us at tt / ss_cold / ff_hot from pd release, 0.88 / 1.12 / 0.62 us after the supply ramp (signoff sim bias, gs_ota and gs_rztrim extracted, commit 9bba8d0; row 5 us); the planted start-up fault is caught in the whole sign-off (CI) |
