@@ -607,7 +607,8 @@ wake --schematic` at the commit named.
     with 8 mismatch samples at tt (signoff sim loop --samples 8, commit
     256cd22): codes 0-15, margin 72.6-76.5 deg (row 62-78: met; it was
     73.7-79.6 deg with 124-ohm units, note 46).
-    With the bank of 88-ohm units and lr 134 (CI of 256cd22, wake2 at
+48. **Two chained stages on the bank of 88-ohm units (open).** lr 134
+    (CI of 256cd22, wake2 at
     every corner): stage 1 codes 9 / 9 / 7 against the stage alone's 11 /
     11 / 9 at tt / ss_cold / ff_hot, t_settle1 33.8 / 39.1 / 27.8 ns, one
     code below each corner's fastest (doc/sweep.md); stage 2 codes 12 / 11
