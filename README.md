@@ -38,7 +38,8 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 `gs_comp.spice`, `gs_inv.spice`; the stage: `stage/gs_stage.spice`; the logic:
 `rtl/gs_cal.sv`; the stage's real-number model: `rtl/gs_stage_model.sv`
 (its parameters fitted from block decks at each corner by the model bench,
-`benches/model.py`); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
+`benches/model.py`, which is not yet a bench of the sign-off: see
+`signoff/pending`); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
@@ -144,7 +145,8 @@ figure; CI prints that list.
   in place of Cs).
 
 More: `doc/datasheet.md` (the datasheet's first text: pins, operating
-conditions, every row's figures, PSRR, noise, slew, plots), `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
+conditions, every row's figures, PSRR, noise, slew, plots; its figures are
+of the circuit before the trim bank's 88-ohm units), `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
 figures), `doc/design-notes.md` (each design failure met: cause and fix),
 `doc/review.md` (the plan's review findings R1-R8 and the first cut's
 F1-F7, G1-G5, and what shows each handled), `doc/design_review.rst` (the
