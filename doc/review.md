@@ -16,7 +16,7 @@ circuits.
 | R4 | CsB's vin switch gated by phi1 and not cal, a phi1-and-cal switch to vref; while cal = 1 a 1 pF dummy samples vin in place of Cs | the wake bench runs calibration with vin a 0.2 V, 97.3 kHz tone (benches/wake_harness.inc): err_pct 0.0010 / 0.0028 / 0.0012 % at tt / ss_cold / ff_hot after calibration (the run; row: 0.1 %). |
 | R5 | stb made on chip from phi2 by gs_strobe, an RC of res_high_po and MIM against a divider of its own drive | strobe bench: delay / RC = 0.8406 / 0.8441 / 0.8414 at tt / ss_cold / ff_hot (signoff sim strobe), within 0.3 %; at the passives-against-transistors crossings +4.8 % / -3.4 % (reported by gs_strobe's first-cut work, doc/design-notes.md 13, not rerun since). Codes and loop PM at the three corners: 9 at 75.1 deg, 0 at 72.5 deg, 9 at 73.4 deg (loop bench, the run). ss_cold sits on code 0, the span's end: the search there would go lower (doc/design-notes.md, 18). |
 | R6 | the strobe (gs_strobe, lr = 134 um in the stage, ~27 ns at tt) set at the instant that puts the search on the 0.5 V step's fastest code or one above it, on the damped side (doc/design-notes.md 43, 44, 47) | CI of 256cd22: phase_margin 74.7-77.1 deg over the three corners at codes 11 / 12 / 10 (loop bench); phase_margin_mismatch 72.6-76.5 deg over 8 fixed-seed samples at tt (rows: 62-78); the wake's codes 11 / 11 / 9 against make sweep's fastest 10 / 11 / 9. cal_vs_best: open (the model bench is not yet in the sign-off; signoff/pending). |
-| R7 | per-code damping fitted from small-step transients, slew separately | open: the real-number model is not built on this branch (signoff/pending: model). |
+| R7 | per-code damping fitted from small-step transients, slew separately | open: the real-number model is not built yet (signoff/pending: model). |
 | R8 | NB = 13 periods (rtl/gs_cal.sv); pd high during the supply ramp is an interface rule (README); the bias starts after a ramp with pd low too, and a weak pull-up keeps its start-up armed | bias bench, both starts: t_start_us 0.080 / 0.188 / 0.069 at tt / ss_cold / ff_hot from pd release; after a supply ramp with pd low the bias is within 1 % at the ramp's end (0) (the run; row: 5 us); the planted start-up fault is caught (the run, faults). The logic's reset test and the logic bench with a late bias in the model: open (not built; signoff/pending: logic-bench, logic-reset). |
 
 ## The first cut's review: F2, F4, F5, F7, G5
