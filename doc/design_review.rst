@@ -51,3 +51,15 @@ run can no longer show a shift there; the first cut's decision reads a
 response that the code hardly changes at the strobe (the first cut's review,
 F1), and that mend comes first. The case stays open in signoff/pending
 (chain-code).
+
+*With the mend of F1.* On the mended circuit (class-AB OTA, the decision
+path of design note 43, the bank of 88-ohm units, strobe lr 134), the whole
+sign-off run of 256cd22 (CI on a clean clone) gives stage 1 in the chain
+codes 9 / 9 / 7 at tt / ss_cold / ff_hot, where the stage alone chooses 11 /
+11 / 9 (wake bench) and make sweep's fastest codes are 10 / 11 / 9: stage 1
+lands one code below its corner's fastest, where the first peak leaves the
+0.1 % band, and settles in 33.8 / 39.1 / 27.8 ns against the stage alone's
+26.0 / 29.0 / 21.3 ns; err1_pct 0.019-0.020 % (chain_settle met). The shift
+is two codes at every corner, about 0.4 deg of phase margin at ~0.2 deg a
+code, inside the decision's own spread (design notes 43, 48). Its cause is
+not traced; the case stays open in signoff/pending (chain-code).
