@@ -225,10 +225,12 @@ def steepest_slope(t, v, t0, t1, sense, width=SR_WINDOW):
     signed (the feedthrough's opposite dip at the phase's start is not a
     slew)."""
     best = None
-    n = 400
-    dt = (t1 - t0 - width) / n
-    if dt <= 0:
+    if t1 - t0 - width <= 0:
         raise ValueError("the slew window is shorter than the slope's width")
+    # the interval slides in steps of width / 50 at most, so that a straight
+    # stretch as short as the width reads within 2 % of its slope
+    n = max(400, int(math.ceil(50 * (t1 - t0 - width) / width)))
+    dt = (t1 - t0 - width) / n
     for i in range(n + 1):
         a = t0 + i * dt
         s = (sweep.value_at(t, v, a + width) - sweep.value_at(t, v, a)) / width
