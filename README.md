@@ -46,8 +46,8 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
 (`.ci/run`) made on a clean clone of 692c545 (SIGNOFF OPEN, open only on
 the model's agreement; wall time 30 min 6 s on 8 cores, with `make mismatch`
-running beside it; the analog rows' figures are those of the CI run of
-256cd22, the same circuits). The calibration logic's rows come from its own
+running beside it; its analog figures equal those of the CI run of 256cd22,
+the same circuits). The calibration logic's rows come from its own
 benches: the self-checking bench around the stage model and the reset test
 (doc/logic.md), and gs_cal through the kit's OpenROAD flow (slack 0.60 /
 0.15 ns at the slow and fast corners, no violation). gs_ota and
