@@ -615,6 +615,19 @@ wake --schematic` at the commit named.
     code below each corner's fastest (doc/sweep.md); stage 2 codes 12 / 11
     / 11. Still not traced.
 
+49. **At ss_cold three of 30 mismatch samples leave the phase-margin row
+    (open; outside CI, whose mismatch samples are at tt).** make mismatch on
+    the committed circuits (doc/mismatch.md): at tt every sample is met
+    (loop margin 72.0-77.2 deg, settle error 0.0098-0.0206 %); at ss_cold
+    the margin reads 72.6-78.5 deg, above 78 in three samples whose search
+    ended at the span's top, and the settle error 0.0114-0.024 % (met),
+    t_settle 26.8-49.0 ns. The span's top at ss_cold sits ~1 deg above tt's
+    (the loop bench's nominal margin is 77.1 deg at code 12 there), and the
+    comparator's offset carries a sample to any code (note 46). Not mended:
+    the top would come down again only with the optimum (code 11 at
+    ss_cold) nearer the top, or with a decision that resolves the code
+    under mismatch; listed in signoff/pending (mismatch-ss-cold).
+
 ## The calibration logic: its bench, reset test and flow
 
 50. **The stage model's bias started at once on a second wake.** Logic

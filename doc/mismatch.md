@@ -11,7 +11,7 @@ one summary line for all samples). The wake and the loop bench each
 calibrate in their own run, with the same sample's mismatch. The sign-off
 tool takes 0 or at least 2 samples.
 
-Run: make mismatch SAMPLES=30 MJOBS=5, 2026-12-25, on the circuits of 256cd22 (the bank of 88-ohm units, lr 134; unchanged since); tt only: the ss_cold half had not finished when this page was written; gs_ota and gs_rztrim extracted, the rest schematic. The earlier run at tt on the bank of 124-ohm units (a87c9dc; loop margin 73.7-79.6 deg, three samples above 78) led to the bank's change: doc/design-notes.md 46
+Run: make mismatch SAMPLES=30 MCORNERS='tt ss_cold' MJOBS=5 at cd2816d (its tree dirty in docs only: the circuits of 256cd22, the bank of 88-ohm units, lr 134), 2026-12-25; gs_ota and gs_rztrim extracted, the rest schematic. The earlier run at tt on the bank of 124-ohm units (a87c9dc; loop margin 73.7-79.6 deg, three samples above 78) led to the bank's change: doc/design-notes.md 46
 
 
 ### tt
@@ -51,3 +51,41 @@ Run: make mismatch SAMPLES=30 MJOBS=5, 2026-12-25, on the circuits of 256cd22 (t
 | min | 0 | 0.0098 | 24.339 | -6.1339 | 0 | 72.029 |
 | max | 15 | 0.0206 | 42.24 | 8.9855 | 15 | 77.221 |
 | mean | 8.8333 | 0.014633 | 32.16 | 0.53036 | 9.1667 | 75.236 |
+
+### ss_cold
+
+| Sample | wake code | wake err_pct | wake t_settle_ns | wake offset_mv | loop code | loop pm_deg |
+|---|---|---|---|---|---|---|
+| 1 | 8 | 0.0144 | 41.341 | -2.5008 | 10 | 76.641 |
+| 2 | 4 | 0.0144 | 41.737 | 1.2014 | 4 | 75.699 |
+| 3 | 15 | 0.019 | 38.674 | 9.7081 | 15 | 76.526 |
+| 4 | 11 | 0.0124 | 29.681 | 2.995 | 12 | 77.615 |
+| 5 | 0 | 0.0144 | 46.149 | -2.1896 | 0 | 74.383 |
+| 6 | 15 | 0.0148 | 29.092 | 2.5423 | 15 | 77.533 |
+| 7 | 0 | 0.0156 | 47.714 | -2.1163 | 0 | 74.682 |
+| 8 | 0 | 0.0114 | 40.642 | -1.5457 | 0 | 73.947 |
+| 9 | 15 | 0.0162 | 33.218 | -1.6617 | 15 | 77.986 |
+| 10 | 12 | 0.019 | 41.134 | -3.3834 | 12 | 76.517 |
+| 11 | 15 | 0.0176 | 33.258 | 0.6176 | 15 | 77.991 |
+| 12 | 15 | 0.021 | 43.394 | -2.2619 | 15 | 75.565 |
+| 13 | 7 | 0.0128 | 26.764 | 2.6848 | 8 | 77.342 |
+| 14 | 8 | 0.0154 | 37.421 | 4.73 | 9 | 76.876 |
+| 15 | 1 | 0.014 | 40.952 | -5.5216 | 2 | 75.72 |
+| 16 | 15 | 0.0132 | 32.446 | 3.5999 | 15 | 78.396 |
+| 17 | 15 | 0.0188 | 30.97 | -3.3836 | 15 | 77.055 |
+| 18 | 15 | 0.0136 | 31.366 | 2.4361 | 15 | 77.701 |
+| 19 | 6 | 0.016 | 41.952 | -0.79355 | 6 | 75.038 |
+| 20 | 5 | 0.0134 | 35.739 | -1.4735 | 6 | 76.656 |
+| 21 | 5 | 0.0126 | 35.227 | 3.3362 | 6 | 76.689 |
+| 22 | 15 | 0.014 | 33.423 | 1.4813 | 15 | 78.524 |
+| 23 | 15 | 0.017 | 33.809 | 4.7108 | 15 | 78.34 |
+| 24 | 2 | 0.0204 | 46.436 | 5.9176 | 3 | 74.839 |
+| 25 | 0 | 0.014 | 45.921 | 1.3914 | 0 | 74.091 |
+| 26 | 2 | 0.02 | 47.529 | -1.5959 | 2 | 74.471 |
+| 27 | 15 | 0.024 | 46.802 | -1.1444 | 15 | 75.315 |
+| 28 | 15 | 0.0212 | 42.674 | 0.44435 | 15 | 76.034 |
+| 29 | 0 | 0.023 | 48.969 | 0.6126 | 0 | 72.63 |
+| 30 | 0 | 0.0138 | 41.824 | 6.4064 | 0 | 75.022 |
+| min | 0 | 0.0114 | 26.764 | -5.5216 | 0 | 72.63 |
+| max | 15 | 0.024 | 48.969 | 9.7081 | 15 | 78.524 |
+| mean | 8.3667 | 0.016247 | 38.875 | 0.84148 | 8.6667 | 76.194 |
