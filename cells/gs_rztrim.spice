@@ -20,8 +20,10 @@
 * the loop's phase margin at code 15 must stay inside the 62-78 deg row with
 * room for mismatch: with 124-ohm units code 15 read 78.8-79.6 deg in the
 * loop bench (tt, mismatch samples; doc/design-notes.md 46). Ru ~88 ohm
-* (two 1.8 um units in parallel) puts the top at ~1.32 kohm (~77 deg) and
-* the step Ru - Ron_0 at ~57 ohm, ~0.2 deg a code, the optimum near code 8.
+* (two 1.8 um units in parallel) puts the top at ~1.31 kohm and the step
+* Ru - Ron_0 at ~58 ohm, ~0.2 deg a code; make sweep then finds the fastest
+* code at 10 / 11 / 9 at tt / ss_cold / ff_hot (doc/sweep.md), and the loop
+* bench's margin under mismatch stays at 72.0-77.2 deg at tt (doc/mismatch.md).
 * Order a - bit3 - bit2 - bit1 - bit0 - b: bit 0's eight switches sit at cz,
 * bit 3's single one at n1. In the other order (bit 0 at n1) the switches'
 * channel capacitance toggling on n1 made the 0.5 V step's first peak rise
@@ -39,7 +41,7 @@
 *   unit resistor Ru: two res_high_po_5p73 of L = 1.8 um in parallel (the
 *     kit's least L is 0.5 um, which alone gives ~101 ohm), ~88 ohm at tt
 *     ((73 ohm of heads + 57 ohm/um of body) / 2)
-*   tt: ~0.48 kohm at code 0, ~1.32 kohm at code 15 (rztrim bench).
+*   tt: ~0.43 kohm at code 0, ~1.31 kohm at code 15 (rztrim bench, schematic).
 * Bypass switches: NMOS alone: both ends sit at n1's DC level (~0.73-0.75 V,
 * no DC current), where a PMOS has no gate drive.
 .subckt gs_rztrim a b c0 c1 c2 c3 vdd vss
