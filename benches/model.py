@@ -9,18 +9,30 @@ Block simulations, each its own ngspice process (one thread each, at most
 MODEL_JOBS, default 4, at once), after the sign-off's header and cells
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
   ota/cN     benches/model_ota.cir at code N: gs_ota with gs_rztrim in the
-             stage's phi2 network, clocked as the stage, four networks side
-             by side: out steps up by about 50 mV, 0.3 V and 0.5 V and down
-             by 0.25 V in each phi2 (the second period is read). Per code
-             and step height, the first peak's height and time give the
-             damping and natural frequency (the two-pole first-peak
-             relations inverted; a step with no first peak above OS_MIN,
-             its 50 % and 99.9 % times: fit_two_pole); the 0.5 V rise and
-             the 0.25 V fall give the slew rates (steepest 1 ns slope);
-             code 8's run gives the gain (the 0.5 V network's final value
-             less vref, over vin - vref) and the output offset (its out
+             stage's phi2 network, clocked as the stage, three networks side
+             by side, each with its own bias and vref: out steps up by
+             about 50 mV, 0.3 V and 0.5 V in each phi2 (the second phi2 is
+             read). Per code and step height, the first peak's height and
+             time give the damping and natural frequency (the two-pole
+             first-peak relations inverted; a step with no first peak above
+             OS_MIN, its 50 % and 99.9 % times: fit_two_pole); the 0.5 V
+             rise gives the rising slew rate (steepest 1 ns slope); code
+             8's run gives the output offset (the 0.5 V network's out
              before phi2, less vref); the 0.3 V step's height is
-             cal_step_v.
+             cal_step_v. Each step is fitted with the slow tail (below)
+             taken out of it, toward its final value after 2 us.
+  tail       the same deck at code 8 with the 0.5 V network and one whose
+             out falls by 0.25 V, the second phi2 held 2 us longer (as
+             benches/sweep.cir, whose final value the sweep and wake
+             benches read): after the phase, out still drifts toward its
+             final value with one slow time constant (~0.35 us at tt:
+             gs_ota's class-AB gate g7 coming back through XRF), 0.017 % of
+             the step at the phase's end at ss_cold. fit_tail gives its
+             amplitude per volt of step and its time constant from the
+             0.5 V network, and the amplitude after a fall (the class-AB
+             stage is not symmetric) from the falling one; the gain (its final value after 2 us less its
+             vref, over vin - vref); and the falling slew rate (the slew
+             is the OTA's current into its load, which Rz does not set).
   strobe     benches/model_strobe.cir: gs_strobe alone at the stage's lr:
              t_stb_ns.
   dec        benches/model_dec.cir: gs_comp on the stage's hold and track
@@ -54,7 +66,8 @@ transistors):
   fit_zeta_cN, fit_fn_mhz_cN, fit_zeta_big_cN  the fitted damping and
                        natural frequency (small step), damping (0.5 V)
   fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns, fit_vos_dec_mv,
-  fit_t_bias_us, fit_gain
+  fit_t_bias_us, fit_gain, fit_tail_rise_per_v, fit_tail_fall_per_v,
+  fit_tail_tau_ns (the slow tail after a rise and a fall)
 Exits non-zero, with the reason, when a simulation fails, a waveform or a
 figure is missing or garbled, or a fit has no answer: a check that can't
 run fails.
@@ -74,17 +87,32 @@ import sweep  # noqa: E402  (the sweep bench's waveform and settling code)
 CODES = range(16)
 JOBS = 4
 
-# ---- the OTA deck's schedule (benches/model_ota.cir): its second period ----
-T_EDGE = 625e-9            # phi2 starts to rise (before: the initial value)
-T_EDGE50 = 625.5e-9        # ... and is half-way (the step's time origin)
-T_END = 774.5e-9           # phi2 starts to fall: the steps are read until here
+# ---- the OTA deck's schedule (benches/model_ota.cir): its second phi2 ----
+T_EDGE = 475e-9            # phi2 starts to rise (before: the initial value)
+T_EDGE50 = 475.5e-9        # ... and is half-way (the step's time origin)
+T_END = 624.5e-9           # phi2 starts to fall: the steps are read until here
+T_STOP = 630e-9            # the OTA deck's end
+T_STOP_LONG = 2620e-9      # the tail deck's end (its second phi2 ends at 2625 ns)
+TAIL_FIT = (80e-9, 145e-9)  # after phi2's rise: the tail's fit, inside the phase
+                            # (the loop's own response is below a microvolt from
+                            # 80 ns on at code 8), where the settling is judged
+TAIL_TAU = (150e-9, 1000e-9)  # the tail's time constant is held inside these:
+                              # slow beside the loop (a faster decay there is
+                              # the loop's own), and gone by the 2 us final value
+TAIL_FLOOR = 2e-6          # V: below this at every point of the window, no tail
+TAIL_NONE_TAU_NS = 1000.0  # the model's tau where no tail is seen (amplitude 0)
+# the deck's networks: name, instance line's vin node; the OTA deck's
+# outputs, and the fall deck's
+NET_LINE = "X{n} vin{n} vref0 vr{n} o{n} phi1 phi1e phi2 c0 c1 c2 c3 pd vdd gs_model_net"
+OTA_NETS, OTA_VECS = ("S", "M", "L"), "v(oS) v(oM) v(oL) v(vrL)"
+TAIL_NETS, TAIL_VECS = ("L", "D"), "v(oL) v(vrL) v(oD)"
 T_FINAL_AVG = 10e-9        # the final value: mean of the phase's last 10 ns
 VIN_STEP = 0.25            # V: vin - vref in the 0.5 V network
 SR_WINDOW = 1e-9           # the slew rate: steepest slope over 1 ns
 SR_SPAN = 60e-9            # ... found in the phase's first 60 ns
-GAIN_CODE = 8              # the run that gives gain and offset
+GAIN_CODE = 8              # the code of the tail deck and of the offset's run
 OS_MIN = 2e-4             # a first peak below 0.02 % of the step: fit the rise
-I_MIN_UA = 100.0           # the OTA deck's supply current with its bias up
+I_MIN_UA = 50.0            # uA a network at least draws with its bias up (~300 at tt)
 
 # ---- the model runs (benches/model_settle_tb.sv) ----
 PERIOD_NS = 400.0
@@ -133,7 +161,8 @@ def step_figures(t, v, t0, t50, t1):
     time origin t50, read until t1. Returns dict: v_init, final (mean of
     the last T_FINAL_AVG), height (final - v_init), os (first peak beyond
     final, fraction of |height|; 0 if it never crosses), tp (s after t50),
-    t50r (s from t50 to the first crossing of half the step)."""
+    t50r (s from t50 to where v crosses half the step for good), t999r
+    (s from t50 to its first crossing of 99.9 % after that)."""
     v_init = sweep.value_at(t, v, t0)
     tw, vw = sweep.window(t, v, t50, t1)
     tail = [b for a, b in zip(tw, vw) if a >= t1 - T_FINAL_AVG]
@@ -156,15 +185,20 @@ def step_figures(t, v, t0, t50, t1):
             j += 1
         os_frac = d[k] / abs(height)
         tp = tw[k] - t50
-    cross = {}
-    for frac in (0.5, 0.999):
-        lev = v_init + frac * height
-        tc = next((a for a, b in zip(tw, vw) if sense * (b - lev) >= 0), None)
-        if tc is None:
-            raise ValueError(f"the step never reaches {frac * 100:g} % of its height")
-        cross[frac] = tc - t50
+    # half the height: where the step crosses it for good (the phase edge's
+    # sub-nanosecond spike reaches half of a 50 mV step and falls back);
+    # 99.9 %: the first crossing after that
+    lev = v_init + 0.5 * height
+    below = [i for i, x in enumerate(vw) if sense * (x - lev) < 0]
+    i50 = below[-1] + 1 if below else 0
+    if i50 >= len(vw):
+        raise ValueError("the step never reaches 50 % of its height")
+    lev = v_init + 0.999 * height
+    i999 = next((i for i in range(i50, len(vw)) if sense * (vw[i] - lev) >= 0), None)
+    if i999 is None:
+        raise ValueError("the step never reaches 99.9 % of its height")
     return {"v_init": v_init, "final": final, "height": height,
-            "os": os_frac, "tp": tp, "t50r": cross[0.5], "t999r": cross[0.999]}
+            "os": os_frac, "tp": tp, "t50r": tw[i50] - t50, "t999r": tw[i999] - t50}
 
 
 def crossing_x(level, zeta):
@@ -268,33 +302,107 @@ def read_columns(path, ncol):
     return cols
 
 
-def fit_ota_wave(cols):
-    """The OTA deck's waveform [t, out_S, out_M, out_L, out_D, vref] at one
-    code. Returns dict: zeta, fn (small step), zeta_cal, fn_cal, zeta_big,
-    fn_big, a_small, a_cal, a_big (step heights, V), sr_pos, sr_neg (V/us,
-    magnitudes: the steepest 1 ns slope of L rising and of D falling),
-    gain (L's final value less vref, over vin - vref), offset_mv (L's out
-    before phi2, where the reset leaves it, less vref)."""
-    t, vs, vm, vl, vd, vr = cols
+def untail(t, v, tail_k, tail_tau):
+    """v with the slow tail of a step taken out: from phi2's rise (T_EDGE50)
+    the tail is tail_k (per volt of step) x the step's progress so far
+    (v - its initial value) x exp(-(t - T_EDGE50) / tail_tau), as
+    rtl/gs_stage_model.sv adds it."""
+    v0 = sweep.value_at(t, v, T_EDGE)
+    return [b - tail_k * (b - v0) * math.exp(-(a - T_EDGE50) / tail_tau) if a > T_EDGE50 else b
+            for a, b in zip(t, v)]
+
+
+def fit_ota_wave(cols, tail_k=0.0, tail_tau=1e-6):
+    """The OTA deck's waveform [t, out_S, out_M, out_L, vref_L] at one
+    code, each step with the slow tail (tail_k per volt, tail_tau s:
+    fit_tail) taken out (untail). Returns dict: zeta, fn (small step),
+    zeta_cal, fn_cal, zeta_big, fn_big, a_small, a_cal, a_big (step
+    heights, V), sr_pos (V/us: the steepest 1 ns slope of L rising),
+    offset_mv (L's out before phi2, where the reset leaves it, less vref)."""
+    t, vs, vm, vl, vr = cols
+    if not tail_tau > 0:
+        raise ValueError(f"the tail's time constant {tail_tau!r} is not positive")
     out = {}
     for key, v in (("", vs), ("_cal", vm), ("_big", vl)):
-        f = step_figures(t, v, T_EDGE, T_EDGE50, T_END)
+        f = step_figures(t, untail(t, v, tail_k, tail_tau), T_EDGE, T_EDGE50, T_END)
         if f["height"] <= 0:
             raise ValueError(f"the step{key or '_small'} falls; it should rise")
         out["zeta" + key], out["fn" + key] = fit_two_pole(f)
         out["a" + (key or "_small")] = f["height"]
         if key == "_big":
             vref = sweep.value_at(t, vr, T_EDGE)
-            out["gain"] = (f["final"] - vref) / VIN_STEP
             out["offset_mv"] = (f["v_init"] - vref) * 1e3
-    down = step_figures(t, vd, T_EDGE, T_EDGE50, T_END)
-    if down["height"] >= 0:
-        raise ValueError("the falling step rises")
     sp = steepest_slope(t, vl, T_EDGE50, T_EDGE50 + SR_SPAN, 1.0)
+    if not sp > 0:
+        raise ValueError(f"the rising step's slew rate has the wrong sign: {sp:g} V/s")
+    out["sr_pos"] = sp / 1e6
+    return out
+
+
+def fit_exp_tail(t, v, final, tau=None):
+    """A slow tail r = v - final = A exp(-(t - T_EDGE50) / tau) after phi2's
+    rise, fitted on TAIL_FIT (inside the phase). Without tau given, tau
+    comes from a least-squares line through ln|r| there, held inside
+    TAIL_TAU (at the upper bound where r does not decay, or changes sign,
+    or grows); then A by least squares at that tau. Returns (A in V, tau
+    in s); (0, None) when |r| stays below TAIL_FLOOR on the whole window
+    (no tail)."""
+    pts = [(a - T_EDGE50, b - final) for a, b in zip(t, v)
+           if TAIL_FIT[0] <= a - T_EDGE50 <= TAIL_FIT[1]]
+    if len(pts) < 10:
+        raise ValueError("too few points in the tail's window")
+    if all(abs(r) <= TAIL_FLOOR for _, r in pts):
+        return 0.0, None
+    if tau is None:
+        same = all(r > TAIL_FLOOR for _, r in pts) or all(r < -TAIL_FLOOR for _, r in pts)
+        tau = TAIL_TAU[1]
+        if same:
+            n = len(pts)
+            xs = [x for x, _ in pts]
+            ys = [math.log(abs(r)) for _, r in pts]
+            mx, my = sum(xs) / n, sum(ys) / n
+            slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / \
+                sum((x - mx) ** 2 for x in xs)
+            if slope < 0:
+                tau = min(TAIL_TAU[1], max(TAIL_TAU[0], -1.0 / slope))
+    if not tau > 0:
+        raise ValueError(f"the tail's time constant {tau!r} is not positive")
+    e = [math.exp(-x / tau) for x, _ in pts]
+    a = sum(r * w for (_, r), w in zip(pts, e)) / sum(w * w for w in e)
+    return a, tau
+
+
+def fit_tail(cols):
+    """The tail deck's waveform [t, out_L, vref_L, out_D] (code 8, the
+    second phi2 2 us longer). Returns dict: tail_k (the 0.5 V rise's tail
+    amplitude at phi2's rise per volt of step, signed: + where out comes
+    down to its final value after a rise), tail_tau (s, the rise's),
+    tail_k_fall (the 0.25 V fall's amplitude per volt of its step: the
+    class-AB stage is not symmetric), gain (L's final value after 2 us
+    less its vref, over vin - vref), sr_neg (V/us, a magnitude: the
+    steepest 1 ns slope of D falling)."""
+    t, vl, vr, vd = cols
+    t_end = t[-1]
+    out = {"tail_tau": None}
+    for key, v in (("", vl), ("_fall", vd)):
+        final = sum(b for a, b in zip(t, v) if a >= t_end - T_FINAL_AVG) / \
+            max(1, sum(1 for a in t if a >= t_end - T_FINAL_AVG))
+        v0 = sweep.value_at(t, v, T_EDGE)
+        height = final - v0
+        if abs(height) < 1e-3:
+            raise ValueError(f"no step was seen in the tail deck ({key or 'rise'})")
+        if (height > 0) != (key == ""):
+            raise ValueError(f"the tail deck's {'rise falls' if key == '' else 'fall rises'}")
+        a, tau = fit_exp_tail(t, v, final, out["tail_tau"])
+        out["tail_k" + key] = a / height
+        if key == "":
+            out["tail_tau"] = tau if tau is not None else TAIL_NONE_TAU_NS * 1e-9
+            vref = sweep.value_at(t, vr, t_end)
+            out["gain"] = (final - vref) / VIN_STEP
     sn = steepest_slope(t, vd, T_EDGE50, T_EDGE50 + SR_SPAN, -1.0)
-    if not (sp > 0 and sn < 0):
-        raise ValueError(f"slew rates of the wrong sign: {sp:g}, {sn:g} V/s")
-    out["sr_pos"], out["sr_neg"] = sp / 1e6, -sn / 1e6
+    if not sn < 0:
+        raise ValueError(f"the falling step's slew rate has the wrong sign: {sn:g} V/s")
+    out["sr_neg"] = -sn / 1e6
     return out
 
 
@@ -324,9 +432,9 @@ def need(figs, name, where):
 
 # ---------------------------------------------------------------- params
 
-def params_text(fits, t_stb_ns, vos_dec_mv, t_bias_us, offset_mv):
+def params_text(fits, tail, t_stb_ns, vos_dec_mv, t_bias_us, offset_mv):
     """The model's parameter file (rtl/gs_stage_model.sv's keys). fits:
-    {code: fit_ota_wave dict}."""
+    {code: fit_ota_wave dict}; tail: fit_tail's dict."""
     missing = [c for c in CODES if c not in fits]
     if missing:
         raise ValueError("codes without a fit: " + ", ".join(map(str, missing)))
@@ -342,10 +450,12 @@ def params_text(fits, t_stb_ns, vos_dec_mv, t_bias_us, offset_mv):
     lines += [f"a_small_v {mean('a_small'):.6f}", f"a_cal_v {mean('a_cal'):.6f}",
               f"a_big_v {mean('a_big'):.6f}",
               f"sr_pos_vus {min(fits[c]['sr_pos'] for c in CODES):.4f}",
-              f"sr_neg_vus {min(fits[c]['sr_neg'] for c in CODES):.4f}",
+              f"sr_neg_vus {tail['sr_neg']:.4f}",
               f"t_stb_ns {t_stb_ns:.4f}", f"vos_dec_mv {vos_dec_mv:.4f}",
-              f"t_bias_us {t_bias_us:.4f}", f"gain {g['gain']:.6f}",
-              f"offset_mv {offset_mv:.4f}", f"cal_step_v {g['a_cal']:.6f}"]
+              f"t_bias_us {t_bias_us:.4f}", f"gain {tail['gain']:.6f}",
+              f"offset_mv {offset_mv:.4f}", f"cal_step_v {g['a_cal']:.6f}",
+              f"tail_rise_per_v {tail['tail_k']:.6e}", f"tail_fall_per_v {tail['tail_k_fall']:.6e}",
+              f"tail_tau_ns {tail['tail_tau'] * 1e9:.4f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -438,25 +548,56 @@ def run_deck(path, title, body, header, netlist):
     return run.stdout
 
 
-def ota_job(root, header, netlist, rundir, code):
+def ota_deck(root, code, nets, vecs, long=False):
+    """benches/model_ota.cir filled: the code's bits, the networks named
+    (NET_LINE each), the vectors written; long: the second phi2 held 2 us
+    longer (the tail deck)."""
     body = open(os.path.join(root, "benches", "model_ota.cir")).read()
+    for key in ("@NETS@", "@VECS@", "@LONG@", "@TSTOP@"):
+        if key not in body:
+            raise ValueError(f"benches/model_ota.cir has no {key}")
+    body = body.replace("@NETS@", "\n".join(NET_LINE.format(n=n) for n in nets))
+    body = body.replace("@VECS@", vecs)
+    body = body.replace("@LONG@", "1" if long else "0")
+    body = body.replace("@TSTOP@", f"{(T_STOP_LONG if long else T_STOP) * 1e9:g}n")
     for i in range(4):
         body = body.replace(f"@B{i}@", str((code >> i) & 1))
-    d = os.path.join(rundir, "ota", f"c{code}")
+    return body
+
+
+def wave_job(root, header, netlist, rundir, name, code, nets, vecs, title, long=False):
+    """One OTA deck run in rundir/name: its waveform's columns (read_columns)."""
+    body = ota_deck(root, code, nets, vecs, long)
+    d = os.path.join(rundir, name)
     wave = os.path.join(d, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    text = run_deck(os.path.join(d, "ota.sp"), f"grus-settle model bench: OTA steps at code {code}",
-                    body, header, netlist)
+    text = run_deck(os.path.join(d, "ota.sp"), title, body, header, netlist)
+    figs = printed_figures(text)
+    i_ua = need(figs, "i_bias_ua", title)
+    if i_ua < I_MIN_UA * len(nets):
+        raise ValueError(f"it draws {i_ua:.1f} uA: its bias is not running")
+    return read_columns(wave, len(vecs.split()))
+
+
+def ota_job(root, header, netlist, rundir, code):
+    """The OTA deck at one code: its waveform's columns (fitted once the
+    tail is known)."""
+    title = f"grus-settle model bench: OTA steps at code {code}"
     try:
-        figs = printed_figures(text)
-        i_ua = need(figs, "i_bias_ua", f"OTA deck, code {code}")
-        if i_ua < I_MIN_UA:
-            raise ValueError(f"the OTA deck draws {i_ua:.1f} uA: its bias is not running")
-        fit = fit_ota_wave(read_columns(wave, 5))
+        return wave_job(root, header, netlist, rundir, os.path.join("ota", f"c{code}"),
+                        code, OTA_NETS, OTA_VECS, title)
     except (OSError, ValueError) as e:
         raise RuntimeError(f"OTA deck, code {code}: {e}")
-    return fit
+
+
+def tail_job(root, header, netlist, rundir):
+    title = f"grus-settle model bench: the slow tail and the fall at code {GAIN_CODE}"
+    try:
+        return fit_tail(wave_job(root, header, netlist, rundir, "tail", GAIN_CODE,
+                                 TAIL_NETS, TAIL_VECS, title, long=True))
+    except (OSError, ValueError) as e:
+        raise RuntimeError(f"tail deck: {e}")
 
 
 def stage_lr(root):
@@ -527,10 +668,12 @@ def main():
     jobs = max(1, min(jobs, JOBS))
     root = os.path.dirname(HERE)
 
-    # ---- block simulations ----
-    fits, failures, other = {}, [], {}
+    # ---- block simulations (the longest, the tail deck, first) ----
+    waves_ota, failures, other = {}, [], {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(ota_job, root, header, netlist, rundir, c): ("ota", c) for c in CODES}
+        futs = {pool.submit(tail_job, root, header, netlist, rundir): ("tail", None)}
+        for c in CODES:
+            futs[pool.submit(ota_job, root, header, netlist, rundir, c)] = ("ota", c)
         futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
         futs[pool.submit(dec_job, root, header, netlist, rundir)] = ("dec", None)
         futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
@@ -542,17 +685,26 @@ def main():
                 failures.append(str(e))
                 continue
             if kind == "ota":
-                fits[c] = r
+                waves_ota[c] = r
             else:
                 other[kind] = r
     if failures:
         sys.exit("model.py: " + "; ".join(sorted(failures)))
+    tail = other["tail"]
+    fits = {}
+    for c in CODES:
+        try:
+            fits[c] = fit_ota_wave(waves_ota[c], tail["tail_k"], tail["tail_tau"])
+        except ValueError as e:
+            failures.append(f"OTA deck, code {c}: {e}")
+    if failures:
+        sys.exit("model.py: " + "; ".join(failures))
 
     # ---- the model ----
     d = os.path.join(rundir, "model")
     os.makedirs(d, exist_ok=True)
     try:
-        ptext = params_text(fits, other["strobe"], other["dec"], other["bias"],
+        ptext = params_text(fits, tail, other["strobe"], other["dec"], other["bias"],
                             fits[GAIN_CODE]["offset_mv"])
         with open(os.path.join(d, "model_params.txt"), "w") as f:
             f.write(ptext)
@@ -589,11 +741,12 @@ def main():
         printed += [(f"fit_zeta_c{c}", f["zeta"]), (f"fit_fn_mhz_c{c}", f["fn"] / 1e6),
                     (f"fit_zeta_cal_c{c}", f["zeta_cal"]), (f"fit_zeta_big_c{c}", f["zeta_big"]),
                     (f"fit_fn_big_mhz_c{c}", f["fn_big"] / 1e6)]
-    g = fits[GAIN_CODE]
     printed += [("fit_sr_pos_vus", min(fits[c]["sr_pos"] for c in CODES)),
-                ("fit_sr_neg_vus", min(fits[c]["sr_neg"] for c in CODES)),
+                ("fit_sr_neg_vus", tail["sr_neg"]),
                 ("fit_t_stb_ns", other["strobe"]), ("fit_vos_dec_mv", other["dec"]),
-                ("fit_t_bias_us", other["bias"]), ("fit_gain", g["gain"]),
+                ("fit_t_bias_us", other["bias"]), ("fit_gain", tail["gain"]),
+                ("fit_tail_rise_per_v", tail["tail_k"]), ("fit_tail_tau_ns", tail["tail_tau"] * 1e9),
+                ("fit_tail_fall_per_v", tail["tail_k_fall"]),
                 ("wall_s", time.time() - t_start)]
     for name, value in printed:
         print(f"{name} = {value:.6g}")

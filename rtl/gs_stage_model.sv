@@ -9,7 +9,8 @@
 //               (offset: where the reset leaves out; gain: the final value's
 //               distance from vref over vin's, so the phi2 offset is in it)
 //               slew-limited, then the two-pole step response of the
-//               phi2 loop (Yang, Chapter II, eqs. 7-9)
+//               phi2 loop (Yang, Chapter II, eqs. 7-9), with a slow tail
+//               (below) on top
 //   gap         out holds
 //   pd = 1      out = vref, bias_ok = 0; bias_ok rises t_bias_us after pd
 //               falls, and until then out stays at vref
@@ -25,6 +26,17 @@
 // ds/dx. Where that exceeds the slew rate SR (sr_pos_vus rising, sr_neg_vus
 // falling), out first ramps at SR until the step left, A', meets
 // A' wn m(k) = SR, then follows the two-pole response of A' from there.
+//
+// Slow tail: after the loop has settled, out still drifts toward its final
+// value with one slow time constant (gs_ota's class-AB gate g7 coming back
+// through its resistor XRF, ~0.35 us), by ~0.02 % of the step at the phase's
+// end. With s the two-pole part's progress (0 to 1) and tt the time from
+// phi2's rise, out gains
+//   vstep * tail * s * exp(-tt / tail_tau_ns),
+// tail = tail_rise_per_v for a rising step and tail_fall_per_v for a
+// falling one (the class-AB stage is not symmetric). The sweep and wake
+// benches read the final value after a 2 us phi2, so the tail sits between
+// the phase's end and that final value.
 //
 // The damping and natural frequency depend on the step's height: the
 // class-AB output stage (XM7 coupled to n1) carries more current in a large
@@ -64,9 +76,10 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
   real a_small_v, a_cal_v, a_big_v;
   real sr_pos_vus, sr_neg_vus, t_stb_ns, vos_dec_mv, t_bias_us;
   real gain, offset_mv, cal_step_v;
+  real tail_rise_per_v, tail_fall_per_v, tail_tau_ns;
 
   // one key: its value stored; returns the key's index, or -1 if unknown
-  localparam int NKEYS = 6 * 16 + 11;
+  localparam int NKEYS = 6 * 16 + 14;
   function automatic int set_key(input string name, input real val);
     for (int n = 0; n < 16; n++) begin
       if (name == $sformatf("fn_hz_c%0d", n))      begin fn_hz[n] = val;     return n; end
@@ -87,6 +100,9 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     if (name == "gain") begin gain = val; return 104; end
     if (name == "offset_mv") begin offset_mv = val; return 105; end
     if (name == "cal_step_v") begin cal_step_v = val; return 106; end
+    if (name == "tail_rise_per_v") begin tail_rise_per_v = val; return 107; end
+    if (name == "tail_fall_per_v") begin tail_fall_per_v = val; return 108; end
+    if (name == "tail_tau_ns") begin tail_tau_ns = val; return 109; end
     return -1;
   endfunction
 
@@ -128,6 +144,9 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     if (!(sr_pos_vus > 0 && sr_neg_vus > 0 && t_stb_ns > 0 && t_bias_us >= 0 && gain > 0 &&
           a_small_v > 0 && a_cal_v > a_small_v && a_big_v > a_cal_v))
       $fatal(1, "gs_stage_model: a slew rate, strobe, bias time, gain or step height is out of range");
+    if (!(tail_tau_ns > 0 && tail_rise_per_v > -0.01 && tail_rise_per_v < 0.01 &&
+          tail_fall_per_v > -0.01 && tail_fall_per_v < 0.01))
+      $fatal(1, "gs_stage_model: the tail's time constant is not positive, or its amplitude is beyond 1 %% a volt");
   end
 
   // ---- the two-pole step response, normalised (Yang, eqs. 7-9) ----
@@ -168,6 +187,7 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
   real vo;                                 // out, as the model reads it back
   assign out = vo;
   real v0, vstep, wn, k, sr, t_sl, v_sl;   // start, step, rad/ns, damping, V/ns, slew time, out at its end
+  real tail;                               // the slow tail's amplitude at phi2's rise, V
   real t2;                                 // phi2's rise
   real vin_s;                              // vin when phi1 fell
   real h, t;                               // Ch and Ct
@@ -177,6 +197,7 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
   initial begin
     vo = 0.0; dec = 1'b0; bias_ok = 1'b0; h = 0.0; t = 0.0; vin_s = 0.0;
     t2 = 0.0; v0 = 0.0; vstep = 0.0; wn = 1.0; k = 1.0; sr = 1.0; t_sl = 0.0; v_sl = 0.0;
+    tail = 0.0;
     stepping = 1'b0; t_pd_fall = 0.0;
   end
 
@@ -203,6 +224,7 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     fn = by_height(a, fn_hz[cd], fn_cal_hz[cd], fn_big_hz[cd]);
     wn = 2.0 * PI * fn * 1e-9;                       // rad/ns
     sr = ((vstep >= 0) ? sr_pos_vus : sr_neg_vus) * 1e-3;   // V/ns
+    tail = vstep * ((vstep >= 0) ? tail_rise_per_v : tail_fall_per_v);
     m  = peak_slope(k);
     c  = sr / (wn * m);                              // the largest step the loop takes linearly
     if (a > c) begin
@@ -218,13 +240,15 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
 
   // out, re-evaluated every DT
   always #(DT) begin
-    real tt;
+    real tt, vl;
     if (pd || !bias_ok) vo = vref;
     else if (phi1) vo = vref + offset_mv * 1e-3;
     else if (phi2 && stepping) begin
       tt = $realtime - t2;
-      if (tt < t_sl) vo = v0 + ((vstep >= 0) ? sr : -sr) * tt;
-      else vo = v_sl + (v0 + vstep - v_sl) * s2(wn * (tt - t_sl), k);
+      if (tt < t_sl) vl = v0 + ((vstep >= 0) ? sr : -sr) * tt;
+      else vl = v_sl + (v0 + vstep - v_sl) * s2(wn * (tt - t_sl), k);
+      vo = vl;
+      if (vstep != 0.0) vo = vl + tail * (vl - v0) / vstep * $exp(-tt / tail_tau_ns);
     end
   end
 

@@ -28,15 +28,34 @@ def max_slope(zeta, fn, step):
 
 def ota_wave(zs, fs, zm, fm, zl, fl, zd, fd, a_s=0.05, a_m=0.3, a_l=0.5,
              a_d=-0.25, v0=0.6, dt=0.02e-9):
-    """A synthetic OTA-deck waveform [t, S, M, L, D, vref]: two-pole steps
-    of known damping and frequency from T_EDGE50 (D falls), flat before."""
+    """Synthetic OTA-deck waveforms: ([t, S, M, L, vref], [t, D]), two-pole
+    steps of known damping and frequency from T_EDGE50 (D falls), flat
+    before."""
     n = int(round((model.T_END + 2e-9) / dt))
     t = [i * dt for i in range(n + 1)]
     out = [t]
     for a, z, f in ((a_s, zs, fs), (a_m, zm, fm), (a_l, zl, fl), (a_d, zd, fd)):
         out.append([v0 + a * model.two_pole_step(x - model.T_EDGE50, z, f) for x in t])
     out.append([0.6] * len(t))
-    return out
+    t, vs, vm, vl, vd, vr = out
+    return [t, vs, vm, vl, vr], [t, vd]
+
+
+def tail_wave(zl, fl, zd, fd, k_rise, k_fall, tau, a_l=0.5, a_d=-0.25, v0=0.6, dt=0.1e-9):
+    """A synthetic tail-deck waveform [t, L, vref, D] to T_STOP_LONG: two-pole
+    steps from T_EDGE50 with the slow tail of rtl/gs_stage_model.sv (step x
+    k x progress x exp(-t / tau)), flat before."""
+    n = int(round(model.T_STOP_LONG / dt))
+    t = [i * dt for i in range(n + 1)]
+    cols = [t]
+    for a, z, f, k in ((a_l, zl, fl, k_rise), (a_d, zd, fd, k_fall)):
+        v = []
+        for x in t:
+            s_ = model.two_pole_step(x - model.T_EDGE50, z, f)
+            v.append(v0 + a * s_ + a * k * s_ * math.exp(-max(0.0, x - model.T_EDGE50) / tau))
+        cols.append(v)
+    t, vl, vd = cols
+    return [t, vl, [0.6] * len(t), vd]
 
 
 # ---------------------------------------------------------------- the fit
@@ -61,7 +80,7 @@ def test_invert_first_peak_refuses():
 def test_fit_ota_wave_known_two_pole():
     # three heights, each its own damping and frequency, known; the fit
     # must return them to 1 % (a factor of 2, or swapped fits, fail)
-    cols = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.90, 43e6, 0.95, 44e6)
+    cols, _ = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.90, 43e6, 0.95, 44e6)
     f = model.fit_ota_wave(cols)
     assert f["zeta"] == pytest.approx(0.56, rel=0.01)
     assert f["fn"] == pytest.approx(39e6, rel=0.01)
@@ -71,20 +90,84 @@ def test_fit_ota_wave_known_two_pole():
     assert f["fn_big"] == pytest.approx(43e6, rel=0.01)
     assert f["a_small"] == pytest.approx(0.05, rel=1e-3)
     assert f["a_cal"] == pytest.approx(0.3, rel=1e-3)
-    assert f["gain"] == pytest.approx(0.5 / model.VIN_STEP, rel=1e-3)
     assert f["offset_mv"] == pytest.approx(0.0, abs=1e-6)
-    # slew rates: the steepest 1 ns slope, up with (zl, fl), down with (zd, fd)
+    # the rising slew rate: the steepest 1 ns slope of (zl, fl)
     assert f["sr_pos"] == pytest.approx(max_slope(0.90, 43e6, 0.5) / 1e6, rel=0.02)
+
+
+def test_fit_tail_known():
+    # a rise with a tail of 2.8e-4 per volt at 335 ns, a fall with 1.2e-4:
+    # both amplitudes, the time constant, the gain from the final value
+    # after 2 us, and the falling slew rate
+    cols = tail_wave(0.90, 43e6, 0.95, 44e6, 2.8e-4, 1.2e-4, 335e-9)
+    f = model.fit_tail(cols)
+    assert f["tail_k"] == pytest.approx(2.8e-4, rel=0.03)
+    assert f["tail_k_fall"] == pytest.approx(1.2e-4, rel=0.05)
+    assert f["tail_tau"] == pytest.approx(335e-9, rel=0.03)
+    assert f["gain"] == pytest.approx(0.5 / model.VIN_STEP, rel=1e-4)
     assert f["sr_neg"] == pytest.approx(max_slope(0.95, 44e6, 0.25) / 1e6, rel=0.02)
-    assert f["sr_neg"] != pytest.approx(f["sr_pos"], rel=0.005)
+    # swapped: a rise that overshoots its final value slowly from below
+    f = model.fit_tail(tail_wave(0.90, 43e6, 0.95, 44e6, -2.8e-4, 1.2e-4, 335e-9))
+    assert f["tail_k"] == pytest.approx(-2.8e-4, rel=0.03)
+
+
+def test_fit_tail_none_clamped_and_refused():
+    f = model.fit_tail(tail_wave(0.90, 43e6, 0.95, 44e6, 0.0, 0.0, 335e-9))
+    assert f["tail_k"] == 0.0 and f["tail_k_fall"] == 0.0
+    assert f["tail_tau"] == pytest.approx(model.TAIL_NONE_TAU_NS * 1e-9)
+    # a decay faster than the window allows (40 ns): tau held at its lower
+    # bound, and the amplitude fitted there (the fitted tail's mean over the
+    # window meets the true one's within 10 %)
+    f = model.fit_tail(tail_wave(0.90, 43e6, 0.95, 44e6, 2e-3, 0.0, 40e-9))
+    assert f["tail_tau"] == pytest.approx(model.TAIL_TAU[0])
+    xs = [model.TAIL_FIT[0] + i * 1e-9 for i in range(66)]
+    got = sum(f["tail_k"] * math.exp(-x / f["tail_tau"]) for x in xs)
+    assert got == pytest.approx(sum(2e-3 * math.exp(-x / 40e-9) for x in xs), rel=0.1)
+    t, vl, vr, vd = tail_wave(0.90, 43e6, 0.95, 44e6, 2.8e-4, 1.2e-4, 335e-9)
+    with pytest.raises(ValueError):     # the rise swapped for a fall
+        model.fit_tail([t, [1.2 - v for v in vl], vr, vd])
+    with pytest.raises(ValueError):     # no step at all
+        model.fit_tail([t, [0.6] * len(t), vr, vd])
+    with pytest.raises(ValueError):     # a wave cut before the window
+        n = sum(1 for x in t if x < model.T_EDGE50 + 60e-9)
+        model.fit_tail([t[:n], vl[:n], vr[:n], vd[:n]])
+
+
+def test_fit_ota_wave_takes_the_tail_out():
+    # the 0.5 V step of (0.90, 43 MHz) with a tail of 3e-4 per volt at
+    # 335 ns: with the tail given, the fit returns the two-pole part; the
+    # final value it reads is the one after the tail (2 us)
+    tl = tail_wave(0.90, 43e6, 0.95, 44e6, 3e-4, 0.0, 335e-9)
+    t = [x for x in tl[0] if x <= model.T_END + 2e-9]
+    n = len(t)
+    vl = tl[1][:n]
+    cols = [t, vl, vl, vl, [0.6] * n]
+    f = model.fit_ota_wave(cols, 3e-4, 335e-9)
+    assert f["zeta_big"] == pytest.approx(0.90, rel=0.005)
+    assert f["fn_big"] == pytest.approx(43e6, rel=0.005)
+    assert f["a_big"] == pytest.approx(0.5, rel=1e-4)
+    g = model.fit_ota_wave(cols)                       # the tail left in: not the same
+    assert g["a_big"] != pytest.approx(0.5, rel=1e-4)
+    with pytest.raises(ValueError):
+        model.fit_ota_wave(cols, 3e-4, 0.0)
 
 
 @pytest.mark.parametrize("zeta", [0.95, 1.0, 1.3])
 def test_fit_without_a_first_peak_from_the_rise(zeta):
     # no first peak above OS_MIN: zeta and wn from the 50 % and 99.9 % times
-    cols = ota_wave(zeta, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    cols, _ = ota_wave(zeta, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     f = model.fit_ota_wave(cols)
     assert f["zeta"] == pytest.approx(zeta, rel=0.01)
+    assert f["fn"] == pytest.approx(30e6, rel=0.01)
+
+
+def test_rise_fit_ignores_the_edge_spike():
+    # the phase edge's spike (60 % of a 50 mV step, 0.1 ns wide, at 0.25 ns)
+    # crosses half the height first; the fit must take the rise's crossing
+    (t, s, m, big, r), _ = ota_wave(1.0, 30e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    spiked = [v + (0.03 if 0.2e-9 <= x - model.T_EDGE50 < 0.3e-9 else 0.0) for x, v in zip(t, s)]
+    f = model.fit_ota_wave([t, spiked, m, big, r])
+    assert f["zeta"] == pytest.approx(1.0, rel=0.01)
     assert f["fn"] == pytest.approx(30e6, rel=0.01)
 
 
@@ -95,18 +178,19 @@ def test_invert_rise_refuses():
 
 
 def test_fit_refuses_a_falling_step():
-    t, s, m, big, d, r = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
-    s = [1.2 - x for x in s]          # the small step's sign swapped
+    (t, s, m, big, r), _ = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    s2 = [1.2 - x for x in s]         # the small step's sign swapped
     with pytest.raises(ValueError):
-        model.fit_ota_wave([t, s, m, big, d, r])
+        model.fit_ota_wave([t, s2, m, big, r])
+    t, vl, vr, vd = tail_wave(0.90, 43e6, 0.95, 44e6, 2.8e-4, 1.2e-4, 335e-9)
     with pytest.raises(ValueError):   # the falling step rising
-        model.fit_ota_wave([t, s, m, big, [1.2 - x for x in d], r])
+        model.fit_tail([t, vl, vr, [1.2 - x for x in vd]])
 
 
 def test_slew_ignores_the_opposite_dip():
     # a slow rise (10 V/us) after a fast 1 ns dip of -30 V/us: the rise's
     # slope is the slew rate, not the dip's larger magnitude
-    t = [600e-9 + i * 0.02e-9 for i in range(5001)]
+    t = [model.T_EDGE50 - 25e-9 + i * 0.02e-9 for i in range(5001)]
     def f(x):
         u = (x - model.T_EDGE50) * 1e9
         if u < 0:
@@ -122,9 +206,9 @@ def test_slew_ignores_the_opposite_dip():
 
 
 def test_fit_refuses_no_step():
-    t, s, m, big, d, r = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
+    (t, s, m, big, r), _ = ota_wave(0.56, 39e6, 0.82, 41.5e6, 0.9, 43e6, 0.95, 44e6)
     with pytest.raises(ValueError):
-        model.fit_ota_wave([t, [0.6] * len(t), m, big, d, r])
+        model.fit_ota_wave([t, [0.6] * len(t), m, big, r])
 
 
 def test_read_columns_garbled_and_missing():
@@ -224,13 +308,33 @@ def test_read_model_code():
 def test_params_text_refuses_a_missing_code():
     fit = {"zeta": 0.6, "fn": 40e6, "zeta_cal": 0.8, "fn_cal": 41e6, "zeta_big": 0.85,
            "fn_big": 42e6, "a_small": 0.05, "a_cal": 0.3, "a_big": 0.5, "sr_pos": 56.0,
-           "sr_neg": 54.0, "gain": 1.999, "offset_mv": 0.0}
+           "gain": 1.999, "offset_mv": 0.0}
     fits = {c: dict(fit) for c in range(16)}
-    text = model.params_text(fits, 29.0, 0.3, 1.4, 0.0)
+    tail = {"tail_k": 2.8e-4, "tail_k_fall": 1.2e-4, "tail_tau": 335e-9, "gain": 1.999,
+            "sr_neg": 54.0}
+    text = model.params_text(fits, tail, 29.0, 0.3, 1.4, 0.0)
     assert "zeta_cal_c15 0.800000" in text and "cal_step_v 0.300000" in text
+    assert "sr_pos_vus 56.0000" in text and "sr_neg_vus 54.0000" in text
+    assert "tail_rise_per_v 2.800000e-04" in text and "tail_fall_per_v 1.200000e-04" in text
+    assert "tail_tau_ns 335.0000" in text and "gain 1.999000" in text
     del fits[4]
     with pytest.raises(ValueError):
-        model.params_text(fits, 29.0, 0.3, 1.4, 0.0)
+        model.params_text(fits, tail, 29.0, 0.3, 1.4, 0.0)
+
+
+def test_ota_deck_fills_every_key():
+    body = model.ota_deck(ROOT, 6, model.OTA_NETS, model.OTA_VECS)
+    assert "@" not in body
+    assert "Vb0 q0 0 {0*vdd}" in body and "Vb1 q1 0 {1*vdd}" in body
+    assert "Vb2 q2 0 {1*vdd}" in body and "Vb3 q3 0 {0*vdd}" in body
+    for n in model.OTA_NETS:                  # once each, on a line of its own
+        assert body.count(model.NET_LINE.format(n=n)) == 1
+        assert "\n" + model.NET_LINE.format(n=n) + "\n" in body
+    assert "XD " not in body
+    assert "tran 0.1n 630n 0 0.2n" in body and "{-0*vdd}" in body
+    body = model.ota_deck(ROOT, 8, model.TAIL_NETS, model.TAIL_VECS, long=True)
+    assert model.NET_LINE.format(n="D") in body and "XS " not in body
+    assert "tran 0.1n 2620n 0 0.2n" in body and "{-1*vdd}" in body and "@" not in body
 
 
 def test_stage_lr_reads_the_stage():
@@ -279,3 +383,29 @@ def test_sv_model_refuses_garbled_and_missing(tmp_path):
         run = run_settle(d, os.path.join(CASES, name))
         assert run.returncode != 0 or "FATAL" in run.stdout + run.stderr, name
         assert "w 0 " not in run.stdout, name
+
+
+def test_sv_model_tail(tmp_path):
+    # the two-pole stage with a slow tail of 3e-4 per volt of a rise at
+    # 350 ns: at the phase's end out stands 0.5 V x 3e-4 x exp(-149/350)
+    # (~98 uV) above its final value after 2 us, and at 30 ns the tail adds
+    # 0.5 x 3e-4 x s(30 ns) x exp(-30/350) to the two-pole response
+    text = open(os.path.join(CASES, "model_params_twopole.txt")).read()
+    text = text.replace("tail_rise_per_v 0   # no tail", "tail_rise_per_v 3e-4")
+    assert "tail_rise_per_v 3e-4" in text
+    p = tmp_path / "p.txt"
+    p.write_text(text)
+    run = run_settle(tmp_path, str(p))
+    assert run.returncode == 0, run.stdout + run.stderr
+    t, v, fin = model.read_model_waves(run.stdout)[3]
+    t0 = ((model.NP - 1) * model.PERIOD_NS + model.T_RISE_NS) * 1e-9
+    end = model.sweep.value_at(t, v, t0 + 149e-9)
+    assert end - fin == pytest.approx(0.5 * 3e-4 * math.exp(-149 / 350), rel=0.05)
+    d0 = tmp_path / "none"
+    d0.mkdir()
+    run0 = run_settle(d0, os.path.join(CASES, "model_params_twopole.txt"))
+    t_, v_, fin0 = model.read_model_waves(run0.stdout)[3]
+    assert fin0 == pytest.approx(fin, abs=1e-6)           # the final value: the tail is gone
+    s30 = model.two_pole_step(30e-9, 0.6, 40e6)
+    added = model.sweep.value_at(t, v, t0 + 30e-9) - model.sweep.value_at(t_, v_, t0 + 30e-9)
+    assert added == pytest.approx(0.5 * 3e-4 * s30 * math.exp(-30 / 350), rel=0.05)

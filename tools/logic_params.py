@@ -145,7 +145,9 @@ def write_case(outdir, name, spec):
     lines += [f"a_small_v {A_SMALL}", f"a_cal_v {CAL_STEP}", f"a_big_v {A_BIG}"]
     lines += [f"sr_pos_vus {SR_POS}", f"sr_neg_vus {SR_NEG}",
               f"vos_dec_mv {vos}", f"t_bias_us {t_bias}", "gain 1.9966",
-              "offset_mv 0.7", f"cal_step_v {CAL_STEP}"]
+              "offset_mv 0.7", f"cal_step_v {CAL_STEP}",
+              # no slow tail: the search is judged on the two-pole responses
+              "tail_rise_per_v 0", "tail_fall_per_v 0", "tail_tau_ns 350"]
     with open(os.path.join(outdir, f"logic_params_{name}.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print(f"{name}: t_stb {t_stb} ns, search {land}, fastest {best}")
