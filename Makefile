@@ -108,9 +108,10 @@ SWEEP_REV = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cel
 sweep: rtl layout
 # A row that the ota bench misses (signoff sim then exits 1) still leaves its
 # figures: the table is written, failures too, and make reports the exit.
+# A table that can't be written (a figure missing) fails the target too.
 	$(SWEEP_SIM) -j 1 --out build/sweep; \
 	rc=$$?; \
-	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM)" > build/sweep/sweep.md && \
+	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM)" > build/sweep/sweep.md || exit 2; \
 	cp build/sweep/sweep.md doc/sweep.md; \
 	exit $$rc
 
@@ -119,10 +120,13 @@ sweep: rtl layout
 # the wakewave bench (benches/datasheet.py: wake.sp with its waveform written
 # in build/datasheet/wake), the psrr, noise and slew benches at the three
 # corners one at a time (their figures in build/datasheet.benches.log),
-# then tools/plots.py. A bench that fails stops the target.
+# then tools/plots.py. A bench that fails stops the target, and so does make
+# sweep whenever it exits non-zero, for any reason: a row that the ota bench
+# missed still leaves its table in doc/sweep.md (make sweep writes it
+# first), but no datasheet run goes on from a sweep that did not pass.
 DS_RUN = make datasheet, $(SWEEP_REV); gs_ota and gs_rztrim extracted, the rest schematic
 datasheet: rtl layout
-	$(MAKE) sweep || echo "make sweep exited non-zero: a row that the ota bench missed, or a run that failed; plots.py reads only whole figures"
+	$(MAKE) sweep
 	mkdir -p build/datasheet
 	signoff sim signoff/stage.toml wakewave --corner tt --samples 0 --out build/datasheet/wake \
 	  > build/datasheet.wake.log 2>&1 || { tail -20 build/datasheet.wake.log; exit 1; }

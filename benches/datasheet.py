@@ -12,7 +12,7 @@ fails, a file it needs is missing or garbled, or the bias is not running: a
 check that can't run fails.
 
 psrr (benches/psrr.cir on benches/phi2_net.inc: the OTA and trim bank in the
-stage's phi2 network, at code CODE, continuous time)
+stage's phi2 network, at the corner's code (CODES), continuous time)
   psrr_db       20 log10(|out/vsig| / |out/vdd|) at 100 kHz: the signal gain
                 (from Cs's bottom plates, ~2) over the supply's gain to out
   g_vdd_db      20 log10 |out/vdd| at 100 kHz
@@ -33,7 +33,7 @@ periodic noise analysis, and its devices are silent in transient)
                 (cu_ff), T the corner's temperature
   total_in_uv   both, in rms sum, referred to the stage's input by Cs/Cf
   cs_pf, cf_pf  the capacitances used
-slew (benches/slew.cir: the whole stage at code CODE, 0.5 V steps)
+slew (benches/slew.cir: the whole stage at the corner's code (CODES), 0.5 V steps)
   sr_rise_vus   out's mean slope from 20 % to 80 % of the rising 0.5 V step
                 (0.6 -> 1.1 V), V/us
   sr_fall_vus   the same on the falling step (0.6 -> 0.1 V), a magnitude
@@ -48,7 +48,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CODE = 5                  # the sweep bench's fastest code at tt, ss_cold, ff_hot (doc/sweep.md)
+# The trim code that psrr, noise and slew hold, at each corner: the code
+# that the wake bench's calibration chose there (wake.code, 11 / 11 / 9 in
+# CI's signoff run of 692c545, the committed circuits; make sweep's fastest
+# codes are 10 / 11 / 9, doc/sweep.md). A corner not listed here fails.
+CODES = {"tt": 11, "ss_cold": 11, "ff_hot": 9}
 F_PSRR = 100e3
 F_SPOT = 1e6
 K_B = 1.380649e-23
@@ -234,6 +238,14 @@ def is_error(line, may_fail=()):
     return bool(re.search(r"\berror\b|aborted|timestep too small|failed", line, re.I))
 
 
+def corner_code(corner):
+    """The trim code held at this corner (CODES); an unknown corner fails."""
+    if corner not in CODES:
+        raise RuntimeError(f"no trim code is set for corner {corner!r} "
+                           f"(CODES has {', '.join(CODES)})")
+    return CODES[corner]
+
+
 def code_params(code):
     return " ".join(f"b{i}={(code >> i) & 1}" for i in range(4))
 
@@ -292,18 +304,20 @@ def bias_running(figs, name):
 
 
 def bench_psrr(rundir):
-    out = simulate(rundir, "psrr", build_deck("psrr bench", "psrr.cir", code_params(CODE)),
+    code = corner_code(os.environ.get("SIGNOFF_CORNER", ""))
+    out = simulate(rundir, "psrr", build_deck("psrr bench", "psrr.cir", code_params(code)),
                    ("vdd_ac.txt", "sig_ac.txt"))
     figs = figures(out)
     i = bias_running(figs, "i_op_ua")
     fv, gv = read_columns(os.path.join(rundir, "vdd_ac.txt"), 2)
     fs, gs = read_columns(os.path.join(rundir, "sig_ac.txt"), 2)
     p, gsd, gvd = psrr(fs, gs, fv, gv)
-    return [("psrr_db", p), ("g_sig_db", gsd), ("g_vdd_db", gvd), ("i_op_ua", i), ("code", CODE)]
+    return [("psrr_db", p), ("g_sig_db", gsd), ("g_vdd_db", gvd), ("i_op_ua", i), ("code", code)]
 
 
 def bench_noise(rundir):
-    out = simulate(rundir, "noise", build_deck("noise bench", "noise.cir", code_params(CODE)),
+    code = corner_code(os.environ.get("SIGNOFF_CORNER", ""))
+    out = simulate(rundir, "noise", build_deck("noise bench", "noise.cir", code_params(code)),
                    ("noise.txt",))
     figs = figures(out)
     i = bias_running(figs, "i_op_ua")
@@ -325,17 +339,18 @@ def bench_noise(rundir):
             ("ota_in_nv_rthz", interp_log(f, inn, F_SPOT) * 1e9), ("noise_gain", ng),
             ("ktc_out_uv", ktc * 1e6), ("ktc_in_uv", ktc / gain * 1e6),
             ("total_in_uv", total_in * 1e6), ("cs_pf", cs * 1e12), ("cf_pf", cf * 1e12),
-            ("i_op_ua", i), ("code", CODE)]
+            ("i_op_ua", i), ("code", code)]
 
 
 def bench_slew(rundir):
-    subst = {f"@B{i}@": str((CODE >> i) & 1) for i in range(4)}
+    code = corner_code(os.environ.get("SIGNOFF_CORNER", ""))
+    subst = {f"@B{i}@": str((code >> i) & 1) for i in range(4)}
     out = simulate(rundir, "slew", build_deck("slew bench", "slew.cir", subst=subst), ("out.txt",))
     figs = figures(out)
     i = bias_running(figs, "i_stage_ua")
     t, v = read_columns(os.path.join(rundir, "out.txt"), 2)
     rise, fall = slew_both(t, v)
-    return [("sr_rise_vus", rise), ("sr_fall_vus", fall), ("i_stage_ua", i), ("code", CODE)]
+    return [("sr_rise_vus", rise), ("sr_fall_vus", fall), ("i_stage_ua", i), ("code", code)]
 
 
 # what wake.sp echoes once its calibration has finished

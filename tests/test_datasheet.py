@@ -165,3 +165,20 @@ def test_a_failed_search_measure_is_not_an_error_but_others_are():
         assert not ds.is_error(line, may_fail=("thi", "tlo"))
         assert ds.is_error(line)
     assert ds.is_error("Error: measure  o23  find(FIND) : out of interval", may_fail=("thi", "tlo"))
+
+
+# ---- the code held at each corner ----
+
+def test_corner_code_known_answers():
+    # the wake's calibrated codes: 11 at tt and ss_cold, 9 at ff_hot
+    assert ds.corner_code("tt") == 11
+    assert ds.corner_code("ss_cold") == 11
+    assert ds.corner_code("ff_hot") == 9
+    assert ds.code_params(11) == "b0=1 b1=1 b2=0 b3=1"
+    assert ds.code_params(9) == "b0=1 b1=0 b2=0 b3=1"
+
+
+def test_an_unknown_or_missing_corner_fails():
+    for corner in ("x_ss_hot", "", "TT"):
+        with pytest.raises(RuntimeError):
+            ds.corner_code(corner)
