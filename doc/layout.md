@@ -50,7 +50,8 @@ tt, ss_cold and ff_hot on the extracted netlist). The stage
   another's riser.
 - Ports on metal in the top cell: a, b, c0-c3, vdd, vss; inner labels s1-s3,
   gg0-gg3 and g0-g3 keep the schematic's names in the extracted netlist.
-- 109.3 x 40.7 um; most of the height is the gate resistors' band, most of
+- 205.0 x 41.6 um (layout/png.py on build/gds/gs_rztrim.gds); most of the
+  height is the gate resistors' band, most of
   the width the 5.73 um units.
 
 ## gs_ota
