@@ -149,10 +149,10 @@ figure; CI prints that list.
   stage loads its driver the same as in operation (a 1 pF dummy samples vin
   in place of Cs).
 
-More: `doc/datasheet.md` (the datasheet's first text: pins, operating
-conditions, every row's figures, PSRR, noise, slew, plots; its figures are
-of the circuit before the trim bank's 88-ohm units), `doc/layout.md` (the drawn cells, their DRC, LVS and extracted
-figures), `doc/design-notes.md` (each design failure met: cause and fix),
+More: `doc/datasheet.md` (pins, operating conditions, every row's
+figures extracted and on the schematic, offset, PSRR, noise, slew, area,
+plots; each figure names its run), `doc/layout.md` (the drawn cells, their
+DRC, LVS and extracted figures), `doc/design-notes.md` (each design failure met: cause and fix),
 `doc/review.md` (the plan's review findings R1-R8 and the first cut's
 F1-F7, G1-G5, and what shows each handled), `doc/design_review.rst` (the
 second review's cases), `doc/sweep.md`, `doc/mst.md`, `doc/crossings.md`,

@@ -1,33 +1,61 @@
-# grus-settle: datasheet (first text)
+# grus-settle: datasheet
 
 A switched-capacitor gain-of-two stage for SKY130 (sky130A, 1.8 V devices),
 for the filter banks of a duty-cycled telecom codec. In its 150 ns
-amplification phase at 2.5 MS/s it settles a 0.5 V output step to 0.1 %.
-After every wake-up it is back at that figure within 20 us: while it wakes,
-it trims the nulling resistor of its two-stage Miller OTA against its own
-step response. This is minimum-settling-time compensation, after H. C. Yang,
+amplification phase at 2.5 MS/s it settles a 0.5 V output step to 0.1 %,
+and after every wake-up it is back at that figure within 20 us. While it
+wakes it trims the nulling resistor of its two-stage Miller OTA against its
+own step response: minimum-settling-time compensation, after H. C. Yang,
 "Design Considerations for Fast-Settling Operational Amplifiers", 1989. A
 binary search in synthesisable SystemVerilog (rtl/gs_cal.sv) sets the
-resistor.
+resistor's 4-bit code (gs_rztrim: 16 codes, 0.43 to 1.31 kohm in steps of
+~58 ohm at tt).
 
-What the figures here come from:
-- **extracted**: the stage with gs_ota and gs_rztrim simulated from their
-  drawn and extracted netlists (capacitance only), and the other blocks from
-  their schematics with estimated wire loads. This is what signoff/stage.toml
-  simulates. Every figure in this page is of this kind.
-- **schematic**: every block from its schematic (`--schematic`). No such run
-  was made for this page.
-- **model**: the real-number model. It is not built yet (signoff/pending:
-  model).
+Deliverables: the stage's netlist (stage/gs_stage.spice, subcircuit
+gs_stage), its leaf cells (cells/), the calibration logic (rtl/gs_cal.sv),
+the drawn OTA and trim bank (layout/core.py, `make layout`), and the stage's
+real-number model (rtl/gs_stage_model.sv).
 
-The page's own runs come from `make datasheet` at commit 7980b52 (the
-circuit as committed; tools/plots.py names the run under each plot):
-- `make sweep`: the sweep and ota benches at tt, ss_cold and ff_hot, one
-  ngspice process at a time (SWEEP_JOBS=1);
-- the wakewave bench at tt;
-- the psrr, noise and slew benches at the three corners.
+## Where each figure comes from
 
-The sign-off's own corners are:
+Every figure on this page names its run and its netlist source:
+
+- **extracted**: gs_ota and gs_rztrim simulated from their drawn and
+  extracted netlists (capacitance only), the other blocks from their
+  schematics with estimated wire loads: what signoff/stage.toml simulates.
+  - **CI 692c545**: CI (`bash .ci/run`) on a clean clone of commit 692c545:
+    `signoff run` of signoff/rztrim.toml, signoff/ota.toml and
+    signoff/stage.toml (SIGNOFF PASS, PASS, OPEN), its tables
+    build/signoff/stage/spec/table.md and values.csv, and
+    build/signoff/ota and build/signoff/rztrim. The circuits of 692c545
+    equal this page's: `git diff 692c545 HEAD -- cells stage layout rtl
+    benches` changes only comments in cells/gs_rztrim.spice and the
+    datasheet's own benches (benches/datasheet.py), which no row reads.
+  - **make datasheet**: `make datasheet SWEEP_JOBS=2` at commit a8a6134
+    (begun at 19a4087; see Plots), on the same circuits: make sweep (the sweep and ota benches at tt, ss_cold and
+    ff_hot), the wakewave bench at tt, and the psrr, noise and slew benches
+    at the three corners.
+- **schematic**: every block from its schematic (`signoff sim ...
+  --schematic`), on the same circuits (sch and sch-cells at commit 19a4087,
+  sch-mm at a8a6134):
+  - **sch**: `signoff sim signoff/stage.toml ota wake loop bias pd wake2
+    --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 2 --out
+    build/datasheet/schematic` (log build/datasheet/schematic.log);
+  - **sch-mm**: `signoff sim signoff/stage.toml wake loop --corner tt
+    --schematic --samples 8 -j 2 --out build/datasheet/schematic_mm` (log
+    build/datasheet/schematic_mm.log): the nominal run and the 8 fixed-seed
+    mismatch samples of the rows that have samples;
+  - **sch-cells**: `signoff sim signoff/ota.toml ota_dc --corner
+    tt,ss_cold,ff_hot --schematic -j 1` and `signoff sim
+    signoff/rztrim.toml rztrim --corner tt,ss_cold,ff_hot --schematic -j 1`
+    (build/datasheet/schematic_ota_dc, build/datasheet/schematic_rztrim).
+
+  Both stage runs went at two simulations at once (-j 2), beside make
+  datasheet, to keep within four cores.
+- **model**: the real-number model through the model bench. model bench:
+  to be filled.
+
+The corners (signoff/stage.limits.toml):
 
 | corner | process | vdd | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -68,187 +96,247 @@ ngspice's d_cosim (Icarus).
 | output step, held to 0.1 % in 150 ns | | 0.5 | | V |
 | load on out: the next stage's sampling capacitor through its switch | | 1 | | pF |
 
-Phases, at 50 % of each edge within a 400 ns period (the benches' clock, with
-1 ns edges through 100 ohm):
-- phi1: 0-200 ns;
-- phi1e: 0-195 ns;
-- phi2: 225-375 ns;
-- phi2e: 225-370 ns.
-
-The phases do not overlap, with 25 ns between phi1 and phi2.
+Phases, at 50 % of each edge within a 400 ns period (the benches' clock,
+1 ns edges through 100 ohm): phi1 0-200 ns, phi1e 0-195 ns, phi2
+225-375 ns, phi2e 225-370 ns. They do not overlap: 25 ns lie between phi1
+and phi2.
 
 The benches read out over 0.35-1.1 V: the wake bench's two gain levels, and
 the 0.6-1.1 V over which the DC gain row holds. The slew bench's falling step
 ends at 0.1 V.
 
-pd rule:
-- pd must be high while the supply ramps. The codec's power-on reset holds
+pd and the wake:
+- pd must be high while the supply ramps; the codec's power-on reset holds
   it there.
-- pd high at any moment resets gs_cal (code 1000b, cal low). The next wake
+- pd high at any moment resets gs_cal (code 1000b, cal low); the next wake
   recalibrates from scratch.
-- After pd falls, gs_cal waits 13 periods for the bias and the OTA. It then
-  runs 4 hold and compare pairs (8 periods) and sets ready. The wake bench's
-  schedule has ready at 9.175 us after t = 0, with pd falling at 1.01 us.
+- After pd falls, gs_cal waits 13 periods for the bias and the OTA, then
+  runs 4 hold and compare pairs (8 periods) and sets ready: in the wake
+  bench pd falls at 1.01 us and ready rises at 9.175 us.
 - vin may carry signal all through the wake.
 
 ## Figures against the specification
 
 Every row of signoff/stage.limits.toml (locked) and signoff/stage.toml (the
-project's own rows). Each cell gives least / typical (tt) / greatest over
-tt, ss_cold and ff_hot. A row that holds at one corner only gives that corner
-alone. "from CI, to be filled" marks what the runs named here did not make:
-CI's `signoff run signoff/stage.toml` table fills it.
+project's own), and the one row each of signoff/ota.toml and
+signoff/rztrim.toml (the drawn cells alone). Each cell gives least / tt /
+greatest over tt, ss_cold and ff_hot, with the corner of each extreme; a
+row that the specification holds at one corner gives that corner alone.
+The mismatch rows give the least and greatest of their 8 fixed-seed samples
+at tt.
 
-| row | what | figure | limit | unit | extracted: least / tt / greatest | schematic | model | run |
-|---|---|---|---|---|---|---|---|---|
-| settle_error | Settling error at the end of the 150 ns phase, 0.5 V step, after calibration | wake.err_pct | at most 0.1 | % | 0.0068 (ff_hot) / 0.0142 / 0.0142 (tt) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
-| phase_margin | Loop phase margin at the stage's feedback factor, at the calibrated code | loop.pm_deg | 62 to 78 | deg | 74.94 (ff_hot) / 75.86 / 77.21 (ss_cold) | from CI, to be filled | - | loop, bias, pd at the three corners |
-| dc_gain | Open-loop DC gain of the OTA at the stage's operating point | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | from CI, to be filled | - | make sweep's ota |
-| wake_time | pd release through bias start-up and calibration to the first sample settled to 0.1 % | wake.t_wake_us | at most 20 | us | 8.437 (ff_hot) / 8.441 / 8.445 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
-| active_current | Active supply current of the whole stage, after calibration (tt alone) | wake.i_active_ua | at most 600 | uA | 305.7 (tt) | from CI, to be filled | - | wakewave tt |
-| pd_current | Power-down supply current of the whole stage, from a transient (ff_hot alone) | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot) | from CI, to be filled | - | loop, bias, pd at the three corners |
-| model_agreement | Settling time to 0.1 %: the model against the transistors, same code and step | model.agree_pct | at most 10 | % | - | - | not built (signoff/pending: model) | - |
-| settle_100ns (stretch) | Settling time to 0.1 % of the 0.5 V step after calibration | wake.t_settle_ns | at most 100 | ns | 21.88 (ff_hot) / 26.44 / 30.28 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
-| cal_vs_best (stretch) | How much longer the calibrated code settles than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | - | - | not built (signoff/pending: model) | - |
-| function_tt | Gain-of-two error, two samples at 2.5 MS/s, after calibration (tt alone) | wake.gain_err_pct | at most 0.5 | % | 0.0343 (tt) | from CI, to be filled | - | wakewave tt |
-| function | Gain-of-two error, two samples at 2.5 MS/s, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0211 (ss_cold) / 0.0343 / 0.1081 (ff_hot) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
-| stability | Least loop phase margin over all 16 codes, phi2 and phi1 loops | ota.pm_min_deg | at least 45 | deg | 49.27 (ff_hot) / 51.53 / 54.99 (ss_cold) | from CI, to be filled | - | make sweep's ota |
-| startup | Bias start-up: pd release to bias current within 1 % | bias.t_start_us | at most 5 | us | 1.787 (ff_hot) / 2.330 / 3.320 (ss_cold) | from CI, to be filled | - | loop, bias, pd at the three corners |
-| settle_mismatch | Settling error after calibration, 8 fixed-seed mismatch samples | wake.err_pct | at most 0.1 | % | from CI, to be filled | from CI, to be filled | - | - |
-| phase_margin_mismatch | Loop phase margin at the calibrated code, 8 mismatch samples | loop.pm_deg | 62 to 78 | deg | from CI, to be filled | from CI, to be filled | - | - |
-| logic_bench | Failed checks of gs_cal's self-checking bench around the model | logic.failures | 0 |  | from CI, to be filled (not built yet: signoff/pending) | - | - | - |
-| logic_reset | gs_cal outputs still unknown after reset (Icarus) | logic.unknown_outputs | 0 |  | from CI, to be filled (not built yet) | - | - | - |
-| logic_route | Routing and DRC violations of gs_cal through the kit's OpenROAD flow | flow.violations | 0 |  | from CI, to be filled (not built yet) | - | - | - |
-| logic_slack_slow | Worst setup or hold slack of gs_cal, slow corner, 5 % derate | flow.slack_slow_ns | at least 0 | ns | from CI, to be filled (not built yet) | - | - | - |
-| logic_slack_fast | Worst setup or hold slack of gs_cal, fast corner, 5 % derate | flow.slack_fast_ns | at least 0 | ns | from CI, to be filled (not built yet) | - | - | - |
-| chain_settle (project's) | Stage 1 of two chained stages that woke together: error at the end of its phase | wake2.err1_pct | at most 0.1 | % | from CI, to be filled | from CI, to be filled | - | - |
-| settle_fast (project's) | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 40 | ns | 21.88 (ff_hot) / 26.44 / 30.28 (ss_cold) | from CI, to be filled | - | wakewave tt, ss_cold, ff_hot |
+| row | what | figure | limit | unit | extracted (CI 692c545): least / tt / greatest | schematic (sch, sch-mm; sch-cells for the last two rows): least / tt / greatest | model |
+|---|---|---|---|---|---|---|---|
+| settle_error | Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | wake.err_pct | at most 0.1 | % | 0.0034 (ff_hot) / 0.0144 / 0.0164 (ss_cold) | 0.0052 (tt) / 0.0052 / 0.0076 (ss_cold) | model bench: to be filled |
+| phase_margin | Loop phase margin at the stage's feedback factor, at the code that calibration chose | loop.pm_deg | 62 to 78 | deg | 74.67 (ff_hot) / 75.71 / 77.11 (ss_cold) | 75.13 (ff_hot) / 76.23 / 77.51 (ss_cold) | model bench: to be filled |
+| dc_gain | Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | 67.19 (ff_hot) / 73.97 / 76.57 (ss_cold) | model bench: to be filled |
+| wake_time | Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | wake.t_wake_us | at most 20 | us | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | model bench: to be filled |
+| active_current | Active supply current of the whole stage, averaged over whole sample periods after calibration | wake.i_active_ua | at most 600 | uA | 305.7 (tt alone) | 295.7 (tt alone) | model bench: to be filled |
+| pd_current | Power-down supply current of the whole stage, taken from a transient | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot alone) | 0.0406 (ff_hot alone) | model bench: to be filled |
+| model_agreement | Settling time to 0.1% from the real-number model against the transistors, same code and step | model.agree_pct | at most 10 | % | model bench: to be filled | model bench: to be filled | model bench: to be filled |
+| settle_100ns (stretch) | Settling time to 0.1% of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 100 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | model bench: to be filled |
+| cal_vs_best (stretch) | How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | model bench: to be filled | model bench: to be filled | model bench: to be filled |
+| function_tt | Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0337 (tt alone) | 0.0432 (tt alone) | model bench: to be filled |
+| function | Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0213 (ss_cold) / 0.0337 / 0.1126 (ff_hot) | 0.0107 (ss_cold) / 0.0432 / 0.1186 (ff_hot) | model bench: to be filled |
+| stability | Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | ota.pm_min_deg | at least 45 | deg | 48.34 (ff_hot) / 50.46 / 53.55 (ss_cold) | 49.06 (ff_hot) / 51.48 / 54.58 (ss_cold) | model bench: to be filled |
+| startup | Bias start-up: power-down release to bias current within 1% of its final value | bias.t_start_us | at most 5 | us | 1.787 (ff_hot) / 2.325 / 3.336 (ss_cold) | 1.647 (ff_hot) / 2.073 / 5.809 (ss_cold); missed: 5.809 | model bench: to be filled |
+| settle_mismatch | Settling error after calibration, with mismatch, fixed seeds | wake.err_pct | at most 0.1 | % | 0.0100 (s2) .. 0.0190 (s3), 8 samples | 0.0016 (s8) .. 0.0086 (s3), 8 samples | model bench: to be filled |
+| phase_margin_mismatch | Loop phase margin at the calibrated code, with mismatch, fixed seeds | loop.pm_deg | 62 to 78 | deg | 72.64 (s8) .. 76.55 (s6), 8 samples | 72.34 (s3) .. 77.33 (s8), 8 samples | model bench: to be filled |
+| chain_settle (project's) | Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | wake2.err1_pct | at most 0.1 | % | 0.0194 (tt) / 0.0194 / 0.0200 (ff_hot) | 0.0094 (tt) / 0.0094 / 0.0196 (ff_hot) | model bench: to be filled |
+| settle_fast (project's) | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | wake.t_settle_ns | at most 40 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | model bench: to be filled |
+| dc_gain (signoff/ota.toml) | Open-loop DC gain of gs_ota alone, least over out 0.6 .. 1.1 V | ota_dc.gain_db | at least 66 | dB | 66.88 (ff_hot) / 73.54 / 76.23 (ss_cold) | 67.20 (ff_hot) / 73.97 / 76.58 (ss_cold) | - |
+| rz_step_ratio (signoff/rztrim.toml) | Largest over least of the 15 code-to-code steps of Rz, gs_rztrim alone | rztrim.rz_step_ratio | at most 1.1 | | 1.003 (ff_hot) / 1.006 / 1.019 (ss_cold) | 1.003 (ff_hot) / 1.006 / 1.019 (ss_cold) | - |
 
-The runs named in the last column:
-- **wakewave tt**: `signoff sim signoff/stage.toml wakewave --corner tt
-  --samples 0`, in make datasheet. This is the wake bench's own deck
-  (benches/wake.sp) with lines after its tran that write its waveform; the
-  calibration chose code 6.
-- **wakewave tt, ss_cold, ff_hot**: that run, with `signoff sim
-  signoff/stage.toml wakewave --corner ss_cold,ff_hot --samples 0` on the
-  circuit of 7980b52, outside make datasheet. The calibration
-  chose codes 6 / 6 / 5 at tt / ss_cold / ff_hot.
-- **make sweep's ota**: the ota bench at the three corners, in make sweep.
-- **loop, bias, pd at the three corners**: `signoff sim signoff/stage.toml
-  loop bias pd --corner tt,ss_cold,ff_hot --samples 0`, on the circuit of
-  7980b52 (the commits after it change only docs and a docstring), outside
-  make datasheet. The loop bench calibrates in its own run and chose code 6
-  at all three corners. The pd bench reads 0.0005 / 0.0002 uA at tt /
-  ss_cold (the row holds at ff_hot alone).
+The calibration logic's rows are of no analog netlist: gs_cal in Icarus
+(its self-checking bench around the real-number model, and the reset test)
+and through the kit's OpenROAD flow; figures from CI 692c545:
 
-Of the least and greatest over the corners, the page's runs give those of
-the ota, wake, loop, bias and pd benches. CI's table gives the mismatch rows,
-the chained wake (wake2) and the schematic column. A model figure, and the logic's
-bench and flow, are not built yet (signoff/pending). "Worst" in CI's table
-is the least or the greatest of these, whichever the row's limit names.
+| row | what | figure | limit | value |
+|---|---|---|---|---|
+| logic_bench | Failed checks of the self-checking bench of gs_cal around the stage model | logic.failures | 0 | 0 |
+| logic_reset | gs_cal outputs still unknown after reset (Icarus) | logic.unknown_outputs | 0 | 0 |
+| logic_route | Routing and DRC violations of gs_cal through the kit's OpenROAD flow | flow.violations | 0 | 0 |
+| logic_slack_slow | Worst setup or hold slack of gs_cal, slow corner, 5 % derate | flow.slack_slow_ns | at least 0 | 0.600 ns |
+| logic_slack_fast | Worst setup or hold slack of gs_cal, fast corner, 5 % derate | flow.slack_fast_ns | at least 0 | 0.154 ns |
 
+What the table's words mean:
+- least / tt / greatest: over the three corners, with the corner of each
+  extreme in brackets; "(tt alone)" and "(ff_hot alone)" mark a row that
+  the specification holds at that corner only. The sch run also simulated
+  those rows' other corners; their figures are in the notes below.
+- sN: fixed-seed mismatch sample N at tt (signoff's seeds, the same in
+  both runs).
+- "missed": a figure outside the row's limit. It is marked where it
+  occurs, and one note below says what it is.
 
-## Further figures (no row; the datasheet's own benches)
+Notes on the rows:
+- **startup, schematic, ss_cold: 5.809 us, over the row's 5 us.** This is
+  the only figure on this page outside its limit; the extracted netlist
+  reads 3.336 us at the same corner (CI 692c545). The bias bench
+  (benches/bias.sp) takes the start as the last instant after pd's release
+  at which the OTA's supply current lies outside 1 % of its final value.
+  Its deck, as the sch run wrote it, was rerun by hand in ngspice at
+  ss_cold on the schematic cells (build/scratch, outside signoff), with
+  more nodes saved. From ~5 us on, every saved node of the released copy
+  was constant to five digits: vbn 0.7994 V, vbp 0.4032 V, gs_bias's
+  start-up node 0.0146 V, n1 0.7447 V, x and out 0.5999 V.
+  Its supply currents still drifted: the OTA's sat 0.9-1.1 % below its
+  final value, and gs_bias's own 11 % below. Both jumped to their final
+  values at the instant the bench's other copy ended its supply ramp. That
+  happened at 10 us, and at 15 us when the ramp was moved to end at 15 us.
+  The two copies share only ground, so the drift comes from the
+  simulation, not the circuit. The same deck reads 3.21 us with a 0.5 ns
+  largest step in place of 2 ns, and 2.78 us with gear integration in
+  place of the trapezoidal default. Those are scratch runs, not figures of
+  the row. CI's extracted deck, rerun the same way, reads its 3.336 us on
+  the same kind of drift, there inside the band (-0.62 % at 10 us). So the row's figure at ss_cold
+  measures the integration of the supply current, not the bias's start.
+  The bench is not mended here.
+- **Calibrated codes.** The wake's calibration chose codes 11 / 11 / 9 at
+  tt / ss_cold / ff_hot on the extracted netlists (CI 692c545) and
+  12 / 12 / 11 on the schematic (sch). The loop bench calibrates in its own
+  run, and chose 11 / 12 / 10 (extracted) and 12 / 13 / 12 (schematic). Two
+  runs of one netlist land up to one code apart: the comparator's decision
+  limits the search to about one code. make sweep's fastest codes are
+  10 / 11 / 9 (extracted; doc/sweep.md).
+- **Mismatch.** Over the 8 samples at tt the wake's calibration chose codes
+  10, 6, 15, 11, 1, 15, 0, 0 (s1-s8, extracted, CI 692c545) and 8, 15, 0,
+  15, 0, 8, 8, 12 (schematic, sch-mm). Four of the eight samples in each
+  run end at an end of the trim span (code 0 or 15), and both mismatch
+  rows still hold. The settling time t_settle at tt with mismatch reached
+  41.6 ns (s7, code 0, extracted) and 40.1 ns (s3, code 0, schematic),
+  against 26.0 / 25.6 ns nominal. The project's settle_fast row (40 ns) is
+  judged at the three corners without mismatch, so no row reads these
+  samples' t_settle.
+- **active_current** at the other corners: 215.6 / 434.9 uA at ss_cold /
+  ff_hot extracted (CI 692c545, wake bench), 207.3 / 422.1 uA on the
+  schematic (sch). The specification sets the row at tt.
+- **pd_current** at tt / ss_cold on the schematic (sch): 0.0005 / 0.0002 uA.
+  CI runs the pd bench at ff_hot alone.
+- **function_tt and function** are the same figure: function_tt holds it
+  at tt alone.
+- **The drawn cells' own rows** (signoff/ota.toml, signoff/rztrim.toml):
+  each cell on its own bench, with no other cell in it. benches/ota_dc.sp
+  biases gs_ota through a transistor copy of gs_bias's core and closes
+  n1-cz with 1 kohm. benches/rztrim.sp gives each of the 16 codes its own
+  gs_rztrim, with 1 uA drawn through it at n1's level. The schematic column
+  of these rows is sch-cells.
+- Every figure in the "extracted" column is CI 692c545's, from its
+  values.csv. That file's "netlist" column reads "schematic" for the
+  stage's rows, because the stage holds schematic blocks beside the two
+  drawn ones. The stage's benches ran on the extracted gs_ota and gs_rztrim
+  (signoff's notes name only gs_tgate, gs_inv, gs_bias, gs_strobe and
+  gs_comp as simulated without a layout).
 
-Each figure is named by its bench, and all are of the **extracted** kind.
-The psrr, noise and slew benches hold the trim code at 5, the sweep bench's
-fastest code at all three corners; the wake's calibration lands at it or one
-code above (code 6 in the wakewave run at tt). The offset is the wake's, at its
-calibrated code (wakewave at the three corners, named above the table's
-notes). Runs: make datasheet at 7980b52, the psrr, noise and slew benches
-(`signoff sim signoff/stage.toml psrr noise slew --corner
-tt,ss_cold,ff_hot --samples 0`; their figures in
-build/datasheet.benches.log), the wakewave bench at tt, and make sweep. A
-scratch run of psrr, noise and slew at ss_cold and ff_hot (build/dscheck),
-made while make sweep ran, gave the same figures.
+## Further figures (no row)
 
-| figure | ss_cold | tt | ff_hot | unit | bench |
+Each figure names its bench, run and netlist. The psrr, noise and slew
+benches hold the trim code that the wake's calibration chose at each corner
+on the extracted netlists: 11 / 11 / 9 at tt / ss_cold / ff_hot
+(benches/datasheet.py, CODES).
+
+| figure | ss_cold | tt | ff_hot | unit | bench.figure; run; netlist |
 |---|---|---|---|---|---|
-| output offset, out - (vref + 2 (vin - vref)), mean of the two gain levels | +1.33 | +1.03 | -3.36 | mV | wakewave, offset_mv |
-| slew rate, rising 0.5 V step (0.6 -> 1.1 V), mean slope 20-80 % | 33.5 | 40.2 | 47.6 | V/us | slew, sr_rise_vus |
-| slew rate, falling 0.5 V step (0.6 -> 0.1 V), mean slope 20-80 % | 35.2 | 41.6 | 49.8 | V/us | slew, sr_fall_vus |
-| PSRR, vdd to out at 100 kHz, against the signal gain | 38.5 | 38.7 | 38.6 | dB | psrr, psrr_db |
-| supply to out gain at 100 kHz | -32.6 | -32.8 | -32.6 | dB | psrr, g_vdd_db |
-| OTA input-referred noise density at 1 MHz (estimate) | 37.2 | 43.2 | 48.5 | nV/rtHz | noise, ota_in_nv_rthz |
-| phi2 network's output noise, 1 kHz - 1 GHz (estimate) | 382 | 500 | 680 | uV rms | noise, ota_out_uv |
-| the same referred to the OTA's input (/ noise gain 3.0-3.1) | 127 | 165 | 221 | uV rms | noise, ota_in_uv |
-| sampled kT/C at out, sqrt(kT (Cs + Cf)) / Cf (computed) | 130 | 158 | 185 | uV rms | noise, ktc_out_uv |
-| both, rms sum, referred to the stage's input (/ Cs/Cf = 2) | 202 | 262 | 352 | uV rms | noise, total_in_uv |
-| Cs, Cf at the corner (8 and 4 units of one measured Cu/4) | 1.140, 0.570 | 0.999, 0.499 | 0.867, 0.434 | pF | noise, cs_pf, cf_pf |
-| fastest trim code of the 0.5 V step, and its t_settle | 5, 29.2 | 5, 25.5 | 5, 22.1 | -, ns | sweep, best_code, t_best_ns |
-| OTA: phi2 loop crossover at code 8; current with its trim bank | 20.5; 198 | 22.7; 283 | 26.1; 404 | MHz; uA | ota, ugf_mhz, i_ota_ua |
-| stage supply current at code 5, one short period (sweep) | 215 | 305 | 434 | uA | sweep, i_stage_ua |
+| trim code that the wake's calibration chose | 11 | 11 | 9 | - | wake.code; CI 692c545; extracted |
+| the same | 12 | 12 | 11 | - | wake.code; sch; schematic |
+| output offset, out - (vref + 2 (vin - vref)), mean of the two gain levels | +1.37 | +1.05 | -3.41 | mV | wake.offset_mv; CI 692c545; extracted |
+| the same | +1.42 | +1.10 | -3.34 | mV | wake.offset_mv; sch; schematic |
+| output offset with mismatch, 8 samples at tt: least .. greatest | | -2.66 .. +8.99 | | mV | wake.offset_mv; CI 692c545; extracted |
+| the same | | -7.15 .. +3.86 | | mV | wake.offset_mv; sch-mm; schematic |
+| slew rate, rising 0.5 V step (0.6 -> 1.1 V), mean slope 20-80 % | 33.5 | 40.1 | 47.5 | V/us | slew.sr_rise_vus; make datasheet; extracted |
+| slew rate, falling 0.5 V step (0.6 -> 0.1 V), mean slope 20-80 % | 35.2 | 41.4 | 49.6 | V/us | slew.sr_fall_vus; make datasheet; extracted |
+| PSRR, vdd to out at 100 kHz, against the signal gain | 38.5 | 38.7 | 38.5 | dB | psrr.psrr_db; make datasheet; extracted |
+| supply to out gain at 100 kHz | -32.6 | -32.8 | -32.5 | dB | psrr.g_vdd_db; make datasheet; extracted |
+| OTA input-referred noise density at 1 MHz (estimate, .noise) | 37.3 | 43.2 | 48.5 | nV/rtHz | noise.ota_in_nv_rthz; make datasheet; extracted |
+| phi2 network's output noise, 1 kHz - 1 GHz (estimate, .noise) | 380 | 499 | 680 | uV rms | noise.ota_out_uv; make datasheet; extracted |
+| the same referred to the OTA's input (/ noise gain 3.01 / 3.03 / 3.08) | 126 | 165 | 221 | uV rms | noise.ota_in_uv; make datasheet; extracted |
+| sampled kT/C at out, sqrt(kT (Cs + Cf)) / Cf (computed, not simulated) | 130 | 158 | 185 | uV rms | noise.ktc_out_uv; make datasheet |
+| both, rms sum, referred to the stage's input (/ Cs/Cf = 2) (estimate) | 201 | 262 | 352 | uV rms | noise.total_in_uv; make datasheet; extracted |
+| Cs, Cf at the corner (8 and 4 units of the measured Cu/4) | 1.140, 0.570 | 0.999, 0.499 | 0.867, 0.434 | pF | noise.cs_pf, cf_pf; make datasheet |
+| fastest fixed code of the 0.5 V step, and its t_settle | 11, 29.0 | 10, 25.3 | 9, 21.5 | -, ns | sweep.best_code, t_best_ns; make datasheet (make sweep); extracted |
+| slowest code (0) over fastest, t_settle | 1.57 | 1.57 | 1.55 | - | sweep.slow_over_fast; make datasheet (make sweep); extracted |
+| stage supply current at the fastest code, one short period | 215 | 305 | 434 | uA | sweep.i_stage_ua; make datasheet (make sweep); extracted |
+| OTA: phi2 loop crossover at code 8; the OTA's current with its trim bank | 20.3; 198 | 22.4; 283 | 25.8; 404 | MHz; uA | ota.ugf_mhz, i_ota_ua; make datasheet (make sweep); extracted |
+| the same | 20.9; 190 | 23.4; 274 | 27.3; 392 | MHz; uA | ota.ugf_mhz, i_ota_ua; sch; schematic |
+| stage loop crossover at the loop bench's calibrated code | 20.8 | 23.0 | 26.4 | MHz | loop.fc_mhz; CI 692c545; extracted |
+| bias reference current Iref (each branch of gs_bias) | 7.43 | 10.09 | 13.99 | uA | bias.iref_ua; CI 692c545 and sch (equal) |
+| gs_rztrim: Rz at code 0 / code 15 | 615 / 1455 | 433 / 1310 | 356 / 1154 | ohm | rztrim.rz0_ohm, rz15_ohm; CI 692c545 (signoff/rztrim.toml); extracted |
 
 What each figure is, and what it leaves out:
 - **Offset**: the wake bench's offset_mv after calibration, read at the
   end of the 150 ns phases of the two gain levels.
-- **Slew**: the whole stage in normal operation at code 5, with the next
-  stage's 1 pF load. Out starts every phi2 from the reset level (~0.62 V),
-  so the falling 0.5 V step ends at 0.1 V. The slope from 20 % to 80 % of
-  the step is mostly the closed loop's linear response: a one-pole response
-  at the phi2 loop's 22.7 MHz crossover gives 31 V/us. It is not the OTA's
-  slewing limit (doc/design-notes.md 56).
+- **Slew**: the whole stage in normal operation at the corner's code, with
+  the next stage's 1 pF load. Out starts every phi2 from the reset level
+  (~0.6 V), so the falling 0.5 V step ends at 0.1 V. The slope from 20 % to
+  80 % of the step is mostly the closed loop's linear response, not the
+  OTA's slewing limit: a one-pole response at the phi2 loop's 22.4 MHz
+  crossover (tt) would rise from 20 % to 80 % of 0.5 V at 0.3 V /
+  (1.39 tau) = 30.5 V/us (doc/design-notes.md 56 gives the argument on
+  the earlier bank).
 - **PSRR**: the OTA and trim bank in the stage's phi2 network
-  (benches/phi2_net.inc: Cs 1 pF to the reference through its closed phi2
-  switches, Cf 0.5 pF, the next stage's 1 pF, the hold and track dummies),
-  biased by gs_bias. Every supply of the network, the bias's included, moves
-  at once. It is 20 log10 of the ratio of two ac transfers at 100 kHz:
-  out / vsig, from Cs's bottom plates (the signal's path in phi2, about
-  2), over out / vdd. It is a continuous-time figure of the phi2
-  configuration. The phi1 reset stores the OTA's offset on Cf, and its
-  effect on a supply tone (a sampled, correlated-double-sampling rejection)
-  is not in it.
-- **Noise**, estimates. ngspice has no periodic noise analysis, and its
+  (benches/phi2_net.inc), biased by gs_bias. Every supply of the network
+  moves at once, the bias's included. The figure is 20 log10 of the ratio
+  of two ac transfers at 100 kHz: out / vsig, from Cs's bottom plates (the
+  signal's path in phi2, about 2), over out / vdd. It is a continuous-time
+  figure of the phi2 configuration. The phi1 reset stores the OTA's offset
+  on Cf, and the effect of that on a supply tone (a sampled,
+  correlated-double-sampling rejection) is not in it.
+- **Noise**: estimates. ngspice has no periodic noise analysis, and its
   devices are silent in transient.
   - The OTA's part is .noise of the same phi2 network: the output density
     of the OTA, bias, trim bank and closed phi2 switches, integrated from
-    1 kHz to 1 GHz, where the closed loop has cut it off. The same figure
-    referred to the OTA's input divides by the noise gain (1/beta, 3.0 at
+    1 kHz to 1 GHz. The closed loop has cut it off by 1 GHz. Referred to
+    the OTA's input, it is divided by the noise gain (1/beta, out / inp at
     1 kHz).
-  - The sampled part is computed, not simulated: kT (Cs + Cf) of charge left
-    on the summing node by the phi1 sampling and reset, read at out through
-    Cf. Cs and Cf come from the unit capacitance that the bench measures at
-    the corner (ac of one Cu/4), and T is the corner's temperature.
+  - The sampled part is computed, not simulated: the kT (Cs + Cf) of charge
+    that the phi1 sampling and reset leave on the summing node, read at out
+    through Cf. Cs and Cf come from the unit capacitance that the bench
+    measures at the corner (ac of one Cu/4), and T is the corner's
+    temperature.
   - Left out: the phi1 reset samples the OTA's noise once more. Its stored
-    sample cancels the noise slower than a period (1/f, which dominates
-    below ~100 kHz in the integral) and adds its wideband part a second
-    time. The next stage's own kT/C on its 1 pF is that stage's.
-  - Where the output's variance lies, at tt / ss_cold / ff_hot: 11 / 14 / 8 %
-    below 100 kHz, 41 / 48 / 30 % from 100 kHz to 10 MHz, 44 / 35 / 56 % from
-    10 to 100 MHz, and 4-6 % above. The 0.1 % settling band is 0.5 mV, so the
-    estimated rms noise at out (0.4-0.7 mV) is of the same order.
-
+    sample cancels the noise slower than a period (1/f), and adds the
+    wideband part a second time. The next stage's own kT/C on its 1 pF
+    belongs to that stage.
+  - The 0.1 % settling band is 0.5 mV, so the estimated rms noise at out
+    (0.38-0.68 mV from the OTA's part alone) is of the same order as the
+    band.
+- **Crossover and OTA current**: the ota bench's ugf_mhz is the phi2 loop's
+  crossover at code 8, found by Tian's probe at the OTA's output. i_ota_ua
+  is the OTA's supply current with its trim bank.
 
 ## Area of the drawn cells
 
-From signoff's CELL.area_um2 (doc/layout.md, `signoff run signoff/ota.toml`
-and `signoff run signoff/rztrim.toml`):
+From signoff's CELL.area_um2 (CI 692c545, `signoff run signoff/ota.toml`
+and `signoff run signoff/rztrim.toml`); the outlines from layout/png.py on
+build/gds as `make layout` draws them (doc/layout.md):
 
 | cell | width x height | area |
 |---|---|---|
 | gs_ota (OTA with Cc and XCB) | 91.4 x 37.0 um | 3381 um^2 |
-| gs_rztrim (trim bank, 15 res_high_po units, switches, gate resistors) | 109.3 x 40.7 um | 4445 um^2 |
+| gs_rztrim (trim bank: 15 units of two res_high_po_5p73 strips, bypass switches, gate resistors, dummies) | 205.0 x 41.6 um | 8522 um^2 |
 
 Both are DRC-clean (the kit's KLayout deck and Magic's full rules) and match
-their netlists in LVS. The rest of the stage is not drawn: the bias,
-switches, strobe, comparator, the capacitor arrays (Cs 1 pF, Cf 0.5 pF, Ch
-and Ct 0.25 pF and their dummies, the 1 pF input dummy) and gs_cal. The
-stage's area is therefore not given.
+their netlists in LVS, in the same CI run. The rest of the stage is not
+drawn: the bias, switches, strobe, comparator, the capacitor arrays (Cs
+1 pF, Cf 0.5 pF, Ch and Ct 0.25 pF and their dummies, the 1 pF input dummy)
+and gs_cal. The stage's area is therefore not given.
 
 ## Plots
 
-Each PNG is made by tools/plots.py (`make datasheet`, its last step). The
-plots of this page come from the runs of make datasheet at 7980b52 named
-above, drawn by tools/plots.py as committed with this page. Each plot names
-its run in its bottom line. All are of the extracted kind.
+tools/plots.py draws the three curves as the last step of make datasheet.
+Each plot names its run on its bottom line: make datasheet at commit
+a8a6134, with gs_ota and gs_rztrim extracted and the rest schematic. The
+run began at 19a4087; a8a6134 changes only doc/layout.md and a layout
+picture. All three are of the extracted kind.
 
 ![t_settle against code](ds_settle_code.png)
 
 t_settle of the 0.5 V step against the fixed trim code, at tt, ss_cold and
-ff_hot. This is the sweep bench with no calibration (make sweep; build/sweep
-and doc/sweep.md). The fastest code is 5 at all three corners. One code
-below it, the first peak leaves the 0.1 % band. The project's settle_fast row
-(40 ns) is drawn dashed.
+ff_hot: the sweep bench with no calibration (make sweep; build/sweep and
+doc/sweep.md). The fastest codes are 10 / 11 / 9. One code below the
+fastest, the first peak leaves the 0.1 % band and t_settle jumps by
+7-10 ns; above it t_settle grows by ~0.7 ns a code. The project's
+settle_fast row (40 ns) is drawn dashed.
 
 ![phase margin against code](ds_pm_code.png)
 
@@ -256,20 +344,24 @@ Loop phase margin against the trim code, from the ota bench in make sweep,
 by Tian's probe at the OTA's output. The phi2 (amplifying, beta ~0.33) loop
 is drawn solid and the phi1 (reset, beta = 1) loop dotted. The dashed lines
 are the rows' limits: 62 and 78 deg for the calibrated code's phi2 margin
-(phase_margin), 45 deg for the least over all codes and loops (stability).
+(phase_margin), and 45 deg for the least over all codes and loops
+(stability).
 
 ![wake-up at tt](ds_wake_tt.png)
 
-A wake-up at tt: the wakewave bench (the wake bench's deck with its
-waveform written in its run folder, build/datasheet/wake). out is at the
-top. After the pd release at 1.01 us and the bias start, out steps 0.3 V
+A wake-up at tt: the wakewave bench, which is the wake bench's deck with
+its waveform written in its run folder (build/datasheet/wake). out is at
+the top. After pd falls at 1.01 us and the bias starts, out steps 0.3 V
 (0.6 to 0.9 V) in every phi2 until ready: that is the stage in its
 calibration configuration, through the waiting periods and the 4 hold and
 compare pairs. After ready come the 0.5 V step, its 2 us phase and the two
 gain levels. The supply current is at the bottom, as its mean over each
-400 ns period. Calibration chose code 6; t_wake 8.44 us, i_active 305.7 uA.
+400 ns period. The calibration chose code 11: t_wake 8.44 us, i_active
+305.7 uA, err 0.0144 %, t_settle 26.0 ns. These equal CI 692c545's wake
+bench at tt.
 
-The drawn cells (`make layout-png`, doc/layout.md):
+The drawn cells (`make layout-png`, from build/gds as `make layout` draws
+it; doc/layout.md):
 
 ![gs_ota](layout_gs_ota.png)
 

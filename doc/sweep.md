@@ -2,7 +2,7 @@
 
 Written by `make sweep` (tools/sweep_table.py) from the sweep and ota
 benches; gs_ota and gs_rztrim as signoff/stage.toml gives them (extracted
-once drawn), the other blocks schematic. Run: commit 256cd22, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
+once drawn), the other blocks schematic. Run: commit a8a6134, signoff sim signoff/stage.toml sweep ota --corner tt,ss_cold,ff_hot --samples 0.
 
 The sweep bench (benches/sweep.py) holds each code fixed (no calibration)
 and gives the wake bench's 0.5 V step, phases and load: t_settle is phi2's
