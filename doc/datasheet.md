@@ -187,8 +187,10 @@ Notes on the rows:
   The two copies share only ground, so the drift comes from the
   simulation, not the circuit. The same deck reads 3.21 us with a 0.5 ns
   largest step in place of 2 ns, and 2.78 us with gear integration in
-  place of the trapezoidal default. Those are scratch runs, not figures of
-  the row. CI's extracted deck, rerun the same way, reads its 3.336 us on
+  place of the trapezoidal default. With gear the schematic decks at tt and
+  ff_hot read 2.03 and 1.62 us (2.07 and 1.65 us in sch), and CI's
+  extracted deck at ss_cold reads 2.93 us (3.336 us in CI). Those are
+  scratch runs, not figures of the row. CI's extracted deck, rerun the same way, reads its 3.336 us on
   the same kind of drift, there inside the band (-0.62 % at 10 us). So the row's figure at ss_cold
   measures the integration of the supply current, not the bias's start.
   The bench is not mended here.
@@ -207,7 +209,8 @@ Notes on the rows:
   41.6 ns (s7, code 0, extracted) and 40.1 ns (s3, code 0, schematic),
   against 26.0 / 25.6 ns nominal. The project's settle_fast row (40 ns) is
   judged at the three corners without mismatch, so no row reads these
-  samples' t_settle.
+  samples' t_settle. doc/mismatch.md has 30 samples at tt and ss_cold
+  (make mismatch, extracted), in which the code spreads the same way.
 - **active_current** at the other corners: 215.6 / 434.9 uA at ss_cold /
   ff_hot extracted (CI 692c545, wake bench), 207.3 / 422.1 uA on the
   schematic (sch). The specification sets the row at tt.
