@@ -175,7 +175,7 @@ Notes on the rows:
   reads 3.336 us at the same corner (CI 692c545). The bias bench
   (benches/bias.sp) takes the start as the last instant after pd's release
   at which the OTA's supply current lies outside 1 % of its final value.
-  Its deck, as the sch run wrote it, was rerun by hand in ngspice at
+  Its deck, as the sch run wrote it, was rerun in plain ngspice at
   ss_cold on the schematic cells (build/scratch, outside signoff), with
   more nodes saved. From ~5 us on, every saved node of the released copy
   was constant to five digits: vbn 0.7994 V, vbp 0.4032 V, gs_bias's
