@@ -10,7 +10,7 @@ gs_bias start-up on the stage's load: pd release at a steady supply, and a suppl
 *   reset switch (gs_tgate wn=12 wp=16, on), Cs (two 0.5 pF MIM) from x to
 *   bottom plates at vref through the vin switches (gs_tgate wn=10 wp=20, on),
 *   Cf (0.5 pF MIM) from x to out, and on out the hold and track dummies
-*   (0.25 pF MIM each through gs_tgate wn=1 wp=2, on), as out sees them in
+*   (0.25 pF MIM each through gs_tgate wn=2 wp=4, on), as out sees them in
 *   phi1; the stage's wire estimates on x, n1, cz and out.
 * Each copy has three supplies of one value: gs_bias's own (its current is
 * i_bias), the OTA's with its trim bank (its current is the OTA's supply
@@ -63,9 +63,9 @@ XCsa2 xa bsa2 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
 Xssa1 bsa1 vrefa vdla vdla vdla 0 gs_tgate wn=10 wp=20
 Xssa2 bsa2 vrefa vdla vdla vdla 0 gs_tgate wn=10 wp=20
 XCfa xa outa sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-Xhda outa hda vdla vdla vdla 0 gs_tgate wn=1 wp=2
+Xhda outa hda vdla vdla vdla 0 gs_tgate wn=2 wp=4
 XChda hda 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Xtda outa tda vdla vdla vdla 0 gs_tgate wn=1 wp=2
+Xtda outa tda vdla vdla vdla 0 gs_tgate wn=2 wp=4
 XCtda tda 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 Cwxa xa 0 10f
 Cwna n1a 0 10f
@@ -98,15 +98,23 @@ XCsb2 xb bsb2 sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
 Xssb1 bsb1 vrefb vdlb vdlb vdlb 0 gs_tgate wn=10 wp=20
 Xssb2 bsb2 vrefb vdlb vdlb vdlb 0 gs_tgate wn=10 wp=20
 XCfb xb outb sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1
-Xhdb outb hdb vdlb vdlb vdlb 0 gs_tgate wn=1 wp=2
+Xhdb outb hdb vdlb vdlb vdlb 0 gs_tgate wn=2 wp=4
 XChdb hdb 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Xtdb outb tdb vdlb vdlb vdlb 0 gs_tgate wn=1 wp=2
+Xtdb outb tdb vdlb vdlb vdlb 0 gs_tgate wn=2 wp=4
 XCtdb tdb 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 Cwxb xb 0 10f
 Cwnb n1b 0 10f
 Cwzb czb 0 10f
 Cwob outb 0 20f
 
+* Gear integration: the currents read here are supply currents, which
+* carry every capacitor's current. With the trapezoidal default the
+* schematic at ss_cold read its start at 5.8 us while every node of the
+* released copy stood still from ~5 us on: the supply currents sat 1 %
+* (the OTA's) and 11 % (gs_bias's) off their final values, point to point,
+* until the other copy's ramp ended at 10 us and its breakpoint reset the
+* step (trapezoidal ringing of capacitor currents; doc/design-notes.md 67).
+.options method=gear
 .control
 set num_threads=1
 save i(Vdoa) i(Vdob) i(Vdba)

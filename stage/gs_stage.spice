@@ -35,12 +35,13 @@
 *
 * Switch sizes (gs_tgate wn/wp, Ron from benches/tgate.sp at ss_cold):
 *   sig 10/20  vin sampling: <= 814 ohm over 0.35-1.2 V (limit 1 kohm)
-*   ht 0.42/1  hold and track, and their dummies: sized for charge injection,
-*              not Ron. They act only in calibration, at out 0.6-1.2 V, where
-*              the PMOS carries: Ron ~4 kohm, so h and t (0.25 pF plus the
-*              comparator's ~0.2 pF of gate) track out with tau ~2 ns, while
-*              opening injects ~1.7 mV (10/20 injected 27 mV, and unequal
-*              between the two caps by ~16 mV: 7 codes; design notes)
+*   ht 2/4     hold and track, and their dummies: sized between charge
+*              injection and tracking. They act only in calibration, at out
+*              0.6-1.2 V. At 1/2 um Ct lagged out by ~1.8 mV at the strobe
+*              at ss_cold (tau ~5 ns); at 2/4 um the lag and the two
+*              switches' charge leave a decision error of +0.3 to +0.8 mV at
+*              the three corners, one sign (10/20 injected 27 mV, unequal
+*              between the two caps by ~16 mV; doc/design-notes.md 43)
 *   ref  4/8   bottom plates to vref or vss: <= 372 ohm
 *   rst 12/16  phi1e, x to out: 115 ohm (limit 200 ohm, design review R2)
 *   rd  5 (NMOS alone, D and S on x)  the reset's dummy: takes back its charge
