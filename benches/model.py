@@ -11,14 +11,16 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
   ota/cN     benches/model_ota.cir at code N: gs_ota with gs_rztrim in the
              stage's phi2 network, clocked as the stage, three networks side
              by side, each with its own bias and vref: out steps up by
-             about 50 mV, 0.3 V and 0.5 V in each phi2 (the second phi2 is
-             read). Per code and step height, the first peak's height and
+             about 50 mV and 0.5 V in normal operation, and by the
+             calibration step (~0.29 V) in the stage's calibration
+             configuration (CsA from vref to vss), in each phi2 (the second
+             phi2 is read). Per code and step height, the first peak's height and
              time give the damping and natural frequency (the two-pole
              first-peak relations inverted; a step with no first peak above
              OS_MIN, its 50 % and 99.9 % times: fit_two_pole); the 0.5 V
              rise gives the rising slew rate (steepest 1 ns slope); code
              8's run gives the output offset (the 0.5 V network's out
-             before phi2, less vref); the 0.3 V step's height is
+             before phi2, less vref); the calibration step's height is
              cal_step_v. Each step is fitted with the slow tail (below)
              taken out of it, toward its final value after 2 us.
   tail       the same deck at code 8 with the 0.5 V network and one whose
@@ -36,8 +38,17 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
   strobe     benches/model_strobe.cir: gs_strobe alone at the stage's lr:
              t_stb_ns.
   dec        benches/model_dec.cir: gs_comp on the stage's hold and track
-             caps and switches: the flip point vos_mv, so vos_dec_mv =
-             -vos_mv (dec = (t - h + vos_dec) > 0).
+             caps and switches: the flip point vos_mv (the comparator's
+             offset and kickback, the switches' charge with stiff sources).
+  decstage   benches/model_decstage.cir: the whole stage at code 10 (where
+             the stage's searches end at the three corners, 9-11) through
+             a hold period and a compare period as gs_cal drives them:
+             err_mv, the decision path's own error, (t - h) just before
+             gs_comp fires less out at the strobe instant plus out where
+             the model holds h (phi2's fall in the hold period): Ct's lag,
+             the switches' charge with the OTA driving out, the hold
+             period's settling. vos_dec_mv = -vos_mv + err_mv (dec =
+             (t - h + vos_dec) > 0 in the model).
   bias       benches/bias.sp: t_bias_us = its t_start_pd_us (pd release
              to the bias current within 1 % of its final value).
 The model (Icarus, iverilog -g2012, standalone vvp) then runs:
@@ -65,7 +76,10 @@ transistors):
   model_t_settle_ns_cN the model's t_settle at each code
   fit_zeta_cN, fit_fn_mhz_cN, fit_zeta_big_cN  the fitted damping and
                        natural frequency (small step), damping (0.5 V)
-  fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns, fit_vos_dec_mv,
+  fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns, fit_vos_dec_mv (the
+  model's: fit_vos_comp_mv, -vos_mv of the dec deck, plus fit_dec_err_mv,
+  err_mv of the decision deck), tran_dec_c10 (the stage's own decision in
+  the decision deck: 1 overshoot),
   fit_t_bias_us, fit_gain, fit_tail_rise_per_v, fit_tail_fall_per_v,
   fit_tail_tau_ns (the slow tail after a rise and a fall)
 Exits non-zero, with the reason, when a simulation fails, a waveform or a
@@ -103,14 +117,24 @@ TAIL_FLOOR = 2e-6          # V: below this at every point of the window, no tail
 TAIL_NONE_TAU_NS = 1000.0  # the model's tau where no tail is seen (amplitude 0)
 # the deck's networks: name, instance line's vin node; the OTA deck's
 # outputs, and the fall deck's
-NET_LINE = "X{n} vin{n} vref0 vr{n} o{n} phi1 phi1e phi2 c0 c1 c2 c3 pd vdd gs_model_net"
-OTA_NETS, OTA_VECS = ("S", "M", "L"), "v(oS) v(oM) v(oL) v(vrL)"
+NET_LINE = "X{n} vin{n} vref0 vr{n} o{n} phi1 phi1e phi2 c0 c1 c2 c3 pd vdd {en} gs_model_net"
+NET_EN = {"S": "env dis", "C": "dis env", "L": "env dis", "D": "env dis"}  # normal; C: calibration
+OTA_NETS, OTA_VECS = ("S", "C", "L"), "v(oS) v(oC) v(oL) v(vrL)"
 TAIL_NETS, TAIL_VECS = ("L", "D"), "v(oL) v(vrL) v(oD)"
 T_FINAL_AVG = 10e-9        # the final value: mean of the phase's last 10 ns
 VIN_STEP = 0.25            # V: vin - vref in the 0.5 V network
 SR_WINDOW = 1e-9           # the slew rate: steepest slope over 1 ns
 SR_SPAN = 60e-9            # ... found in the phase's first 60 ns
 GAIN_CODE = 8              # the code of the tail deck and of the offset's run
+DEC_CODE = 10              # the decision deck's code
+T_HOLD_READ = 769.5e-9     # decision deck: out settled, just before phi2e falls in the
+                           # hold period (Ch opens; phi2's fall 5 ns later kicks out)
+T_CMP_RISE50 = 1025.5e-9   # ... phi2's rise in the compare period (50 %)
+T_FIRE_READ = 1.0e-9       # ... t - h read this long after the strobe (gs_comp
+                           # fires ~2 ns after it; Ct has opened on stbb)
+T_PRE = (1.0e-9, 0.3e-9)   # ... out at the strobe: extrapolated from these two
+                           # instants before it (the strobe's edge kicks out by
+                           # ~1 mV through the track switch from ~0.2 ns before)
 OS_MIN = 2e-4             # a first peak below 0.02 % of the step: fit the rise
 I_MIN_UA = 50.0            # uA a network at least draws with its bias up (~300 at tt)
 
@@ -313,10 +337,10 @@ def untail(t, v, tail_k, tail_tau):
 
 
 def fit_ota_wave(cols, tail_k=0.0, tail_tau=1e-6):
-    """The OTA deck's waveform [t, out_S, out_M, out_L, vref_L] at one
-    code, each step with the slow tail (tail_k per volt, tail_tau s:
-    fit_tail) taken out (untail). Returns dict: zeta, fn (small step),
-    zeta_cal, fn_cal, zeta_big, fn_big, a_small, a_cal, a_big (step
+    """The OTA deck's waveform [t, out_S, out_C, out_L, vref_L] at one
+    code (C: the calibration step), each step with the slow tail (tail_k
+    per volt, tail_tau s: fit_tail) taken out (untail). Returns dict: zeta,
+    fn (small step), zeta_cal, fn_cal (the calibration step), zeta_big, fn_big, a_small, a_cal, a_big (step
     heights, V), sr_pos (V/us: the steepest 1 ns slope of L rising),
     offset_mv (L's out before phi2, where the reset leaves it, less vref)."""
     t, vs, vm, vl, vr = cols
@@ -404,6 +428,26 @@ def fit_tail(cols):
         raise ValueError(f"the falling step's slew rate has the wrong sign: {sn:g} V/s")
     out["sr_neg"] = -sn / 1e6
     return out
+
+
+def decision_error(cols, t_stb_ns):
+    """The decision deck's waveform [t, out, h, t_cap, dec] and the strobe
+    instant (ns after phi2's rise): the decision path's error in mV, (t - h)
+    T_FIRE_READ after the strobe less (out at the strobe, extrapolated from
+    T_PRE before it, less out at T_HOLD_READ), and the stage's own decision
+    there (0 or 1, read 10 ns after the strobe)."""
+    t, vo, vh, vt, vd = cols
+    if not 0 < t_stb_ns < 150:
+        raise ValueError(f"the strobe instant {t_stb_ns!r} ns lies outside the phase")
+    ts = T_CMP_RISE50 + t_stb_ns * 1e-9
+    if t[0] > T_HOLD_READ or t[-1] < ts + 10e-9:
+        raise ValueError("the decision deck's waveform does not cover the hold and the strobe")
+    at = lambda v, x: sweep.value_at(t, v, x)  # noqa: E731
+    a, b = at(vo, ts - T_PRE[0]), at(vo, ts - T_PRE[1])
+    out_ts = b + (b - a) * T_PRE[1] / (T_PRE[0] - T_PRE[1])
+    err = (at(vt, ts + T_FIRE_READ) - at(vh, ts + T_FIRE_READ)) - (out_ts - at(vo, T_HOLD_READ))
+    vdd_half = max(vd) / 2 if max(vd) > 0.5 else 0.9
+    return err * 1e3, 1 if at(vd, ts + 10e-9) > vdd_half else 0
 
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -548,6 +592,11 @@ def run_deck(path, title, body, header, netlist):
     return run.stdout
 
 
+def net_line(n):
+    """The instance line of network n (NET_LINE with its enables)."""
+    return NET_LINE.format(n=n, en=NET_EN[n])
+
+
 def ota_deck(root, code, nets, vecs, long=False):
     """benches/model_ota.cir filled: the code's bits, the networks named
     (NET_LINE each), the vectors written; long: the second phi2 held 2 us
@@ -556,7 +605,7 @@ def ota_deck(root, code, nets, vecs, long=False):
     for key in ("@NETS@", "@VECS@", "@LONG@", "@TSTOP@"):
         if key not in body:
             raise ValueError(f"benches/model_ota.cir has no {key}")
-    body = body.replace("@NETS@", "\n".join(NET_LINE.format(n=n) for n in nets))
+    body = body.replace("@NETS@", "\n".join(net_line(n) for n in nets))
     body = body.replace("@VECS@", vecs)
     body = body.replace("@LONG@", "1" if long else "0")
     body = body.replace("@TSTOP@", f"{(T_STOP_LONG if long else T_STOP) * 1e9:g}n")
@@ -630,6 +679,25 @@ def dec_job(root, header, netlist, rundir):
     return -vos
 
 
+def decstage_job(root, header, netlist, rundir):
+    """The decision deck at DEC_CODE: its waveform's columns."""
+    body = open(os.path.join(root, "benches", "model_decstage.cir")).read()
+    for i in range(4):
+        body = body.replace(f"@B{i}@", str((DEC_CODE >> i) & 1))
+    body = body.replace("$ROOT", root)
+    d = os.path.join(rundir, "decstage")
+    wave = os.path.join(d, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    try:
+        run_deck(os.path.join(d, "decstage.sp"),
+                 f"grus-settle model bench: the stage's decision path at code {DEC_CODE}",
+                 body, header, netlist)
+        return read_columns(wave, 4)
+    except (OSError, ValueError) as e:
+        raise RuntimeError(f"decision deck of the stage: {e}")
+
+
 def bias_job(root, header, netlist, rundir):
     lines = open(os.path.join(root, "benches", "bias.sp")).read().split("\n", 1)
     text = run_deck(os.path.join(rundir, "bias", "bias.sp"), lines[0], lines[1], header, netlist)
@@ -676,6 +744,7 @@ def main():
             futs[pool.submit(ota_job, root, header, netlist, rundir, c)] = ("ota", c)
         futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
         futs[pool.submit(dec_job, root, header, netlist, rundir)] = ("dec", None)
+        futs[pool.submit(decstage_job, root, header, netlist, rundir)] = ("decstage", None)
         futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
         for fut in concurrent.futures.as_completed(futs):
             kind, c = futs[fut]
@@ -697,6 +766,10 @@ def main():
             fits[c] = fit_ota_wave(waves_ota[c], tail["tail_k"], tail["tail_tau"])
         except ValueError as e:
             failures.append(f"OTA deck, code {c}: {e}")
+    try:
+        err_mv, dec_stage = decision_error(other["decstage"], other["strobe"])
+    except ValueError as e:
+        failures.append(f"decision deck of the stage: {e}")
     if failures:
         sys.exit("model.py: " + "; ".join(failures))
 
@@ -704,7 +777,7 @@ def main():
     d = os.path.join(rundir, "model")
     os.makedirs(d, exist_ok=True)
     try:
-        ptext = params_text(fits, tail, other["strobe"], other["dec"], other["bias"],
+        ptext = params_text(fits, tail, other["strobe"], other["dec"] + err_mv, other["bias"],
                             fits[GAIN_CODE]["offset_mv"])
         with open(os.path.join(d, "model_params.txt"), "w") as f:
             f.write(ptext)
@@ -743,7 +816,9 @@ def main():
                     (f"fit_fn_big_mhz_c{c}", f["fn_big"] / 1e6)]
     printed += [("fit_sr_pos_vus", min(fits[c]["sr_pos"] for c in CODES)),
                 ("fit_sr_neg_vus", tail["sr_neg"]),
-                ("fit_t_stb_ns", other["strobe"]), ("fit_vos_dec_mv", other["dec"]),
+                ("fit_t_stb_ns", other["strobe"]), ("fit_vos_dec_mv", other["dec"] + err_mv),
+                ("fit_vos_comp_mv", other["dec"]), ("fit_dec_err_mv", err_mv),
+                (f"tran_dec_c{DEC_CODE}", dec_stage),
                 ("fit_t_bias_us", other["bias"]), ("fit_gain", tail["gain"]),
                 ("fit_tail_rise_per_v", tail["tail_k"]), ("fit_tail_tau_ns", tail["tail_tau"] * 1e9),
                 ("fit_tail_fall_per_v", tail["tail_k_fall"]),

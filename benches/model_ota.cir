@@ -1,12 +1,14 @@
 * Model bench, OTA deck body (benches/model.py fills it and runs it after
 * the sign-off's header and cells): gs_ota with gs_rztrim in the stage's
 * phi2 network, clocked as the stage is. gs_model_net below is one such
-* network, as gs_core in normal operation: Cs in the stage's two halves of
-* its 0.125 pF units (CsA 2, CsB 6) on x, each half's bottom plates on vin
-* through its own vin switch (gs_tgate 10/20) in phi1 and on vref through
-* its own ref switch (4/8) in phi2, with the calibration switches that stay
-* open (CsA's and CsB's vref switches of phi1, CsA's vss switch of phi2);
-* Cf 4 units from x to o; the reset switch (12/16) from x to o in phi1e
+* network, with gs_core's switches on Cs: Cs in the stage's two halves of
+* its 0.125 pF units (CsA 2, CsB 6) on x; in normal operation (en_n high,
+* en_c low) each half's bottom plates on vin through its own vin switch
+* (gs_tgate 10/20) in phi1 and on vref through its own ref switch (4/8) in
+* phi2; in the calibration configuration (en_n low, en_c high, as cal = 1)
+* both halves on vref in phi1, and in phi2 CsA on vss and CsB on vref (4/8
+* switches): CsA's 0.6 V fall is the calibration step; Cf 4 units from x
+* to o; the reset switch (12/16) from x to o in phi1e
 * with the stage's dummy on x (XMd, three inverter delays later); on o the
 * next stage's 1 pF through a 10/20 switch in phi2, reset to vref in phi1,
 * and the hold and track dummies (2/4, 0.25 pF); wire loads as the stage's
@@ -23,15 +25,17 @@
 * the networks of the run, VECS with their outputs, B3 .. B0 with the
 * code's bits (0 or 1), LONG with 1 where the second phi2 lasts 2 us more
 * (else 0) and TSTOP with the run's end:
-*   OTA deck at each code: S, M, L, the second phi2 150 ns;
+*   OTA deck at each code: S, C, L, the second phi2 150 ns;
 *   tail deck at code 8: L and D, the second phi2 held 2 us longer (as
 *   benches/sweep.cir's last phi2): out's slow tail after the phase, the
 *   final value, and the falling step.
 * Their vin (out steps by 2 (vin - vref) in each phi2):
 *   S  vref + 25 mV:  out rises 50 mV (x moves ~15 mV: the pair stays
 *      linear): the two-pole fit of a small step
-*   M  vref + 0.15 V: out rises 0.3 V, the calibration step's height (in
-*      the stage CsA alone falls 0.6 V: the same charge)
+*   C  the calibration configuration: out rises ~0.29 V, the step that the
+*      stage's search reads (a network stepped from vin = vref + 0.15 V in
+*      normal operation, the same charge, crossed its final value 2-3 ns
+*      later than the stage's own calibration step: doc/design-notes.md 66)
 *   L  vref + 0.25 V: out rises 0.5 V, the wake bench's step: its fit, the
 *      rising slew rate, the gain and the offset (its vref is written too)
 *   D  vref - 0.125 V: out falls 0.25 V (the wake bench's second level):
@@ -44,7 +48,7 @@
 * change. Time steps of 0.2 ns at most, as the sweep and wake benches
 * (0.1 ns moved the fits by under 0.4 %).
 
-.subckt gs_model_net vin vref0 vref o phi1 phi1e phi2 c0 c1 c2 c3 pd vdd
+.subckt gs_model_net vin vref0 vref o phi1 phi1e phi2 c0 c1 c2 c3 pd vdd en_n en_c
 Rref vref0 vref 50
 Xb pd vbp vbn vdd 0 gs_bias
 XO vref x o n1 cz vbp vbn pd vdd 0 gs_ota
@@ -57,13 +61,14 @@ XCb2 x b sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCb3 x b sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCb4 x b sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCb5 x b sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
-XSva vin a phi1 vdd vdd 0 gs_tgate wn=10 wp=20
-XSvb vin b phi1 vdd vdd 0 gs_tgate wn=10 wp=20
-XSca vref a vdd 0 vdd 0 gs_tgate wn=4 wp=8
-XScb vref b vdd 0 vdd 0 gs_tgate wn=4 wp=8
-XSra vref a phi2 vdd vdd 0 gs_tgate wn=4 wp=8
+* as gs_core's XsA1-XsA4 (a: CsA) and XsB1-XsB3 (b: CsB)
+XSva vin a phi1 en_n vdd 0 gs_tgate wn=10 wp=20
+XSca vref a phi1 en_c vdd 0 gs_tgate wn=4 wp=8
+XSra vref a phi2 en_n vdd 0 gs_tgate wn=4 wp=8
+XSsa 0 a phi2 en_c vdd 0 gs_tgate wn=4 wp=8
+XSvb vin b phi1 en_n vdd 0 gs_tgate wn=10 wp=20
+XScb vref b phi1 en_c vdd 0 gs_tgate wn=4 wp=8
 XSrb vref b phi2 vdd vdd 0 gs_tgate wn=4 wp=8
-XSsa 0 a phi2 0 vdd 0 gs_tgate wn=4 wp=8
 XCf0 x o sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCf1 x o sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCf2 x o sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
@@ -119,9 +124,12 @@ Vp2x p2s p2a PULSE(0 {@LONG@*vdd} 625n 1n 1n 1999n 10u 1)
 Rp2 p2s phi2 100
 
 VvS vinS 0 0.625
-VvM vinM 0 0.75
+VvC vinC 0 0.6
 VvL vinL 0 0.85
 VvD vinD 0 0.475
+* the two configurations' enables (logic levels, as gs_core's calb, cali)
+Ven env 0 {vdd}
+Vdis dis 0 0
 
 @NETS@
 

@@ -44,7 +44,12 @@ BAND = 0.001              # 0.1 % of the step
 NOT_SETTLED_NS = 150.0
 # ngspice processes at once (one thread each); SWEEP_JOBS overrides it
 JOBS = int(os.environ.get("SWEEP_JOBS", "4"))
-I_MIN_UA = 100.0
+# the stage's supply current below which its bias is taken as not running:
+# a stopped bias leaves ~0; a bias that runs low (its Rs too long, a planted
+# fault) still steps, and its settling is then the figure (the stage draws
+# ~215-400 uA over the corners, 86 uA with gs_bias's Rs at twice its length
+# at ss_cold)
+I_MIN_UA = 40.0
 
 
 # ---------------------------------------------------------------- waveforms

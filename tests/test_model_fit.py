@@ -328,12 +328,15 @@ def test_ota_deck_fills_every_key():
     assert "Vb0 q0 0 {0*vdd}" in body and "Vb1 q1 0 {1*vdd}" in body
     assert "Vb2 q2 0 {1*vdd}" in body and "Vb3 q3 0 {0*vdd}" in body
     for n in model.OTA_NETS:                  # once each, on a line of its own
-        assert body.count(model.NET_LINE.format(n=n)) == 1
-        assert "\n" + model.NET_LINE.format(n=n) + "\n" in body
+        assert body.count(model.net_line(n)) == 1
+        assert "\n" + model.net_line(n) + "\n" in body
     assert "XD " not in body
     assert "tran 0.1n 630n 0 0.2n" in body and "{-0*vdd}" in body
+    # the calibration network's enables are the other way round
+    assert model.net_line("C").endswith("vdd dis env gs_model_net")
+    assert model.net_line("S").endswith("vdd env dis gs_model_net")
     body = model.ota_deck(ROOT, 8, model.TAIL_NETS, model.TAIL_VECS, long=True)
-    assert model.NET_LINE.format(n="D") in body and "XS " not in body
+    assert model.net_line("D") in body and "XS " not in body
     assert "tran 0.1n 2620n 0 0.2n" in body and "{-1*vdd}" in body and "@" not in body
 
 
@@ -409,3 +412,33 @@ def test_sv_model_tail(tmp_path):
     s30 = model.two_pole_step(30e-9, 0.6, 40e6)
     added = model.sweep.value_at(t, v, t0 + 30e-9) - model.sweep.value_at(t_, v_, t0 + 30e-9)
     assert added == pytest.approx(0.5 * 3e-4 * s30 * math.exp(-30 / 350), rel=0.05)
+
+
+def test_decision_error_known():
+    # out: a ramp of 0.1 mV/ns through the strobe with a 1 mV kick from
+    # 0.2 ns before it; h held 0.17 mV above out's settled hold value; t
+    # 0.7 mV above out after the strobe: error = (t - h) - (out(ts) - hold)
+    # = (out(ts) + 0.7 - hold - 0.17) - (out(ts) - hold) = +0.53 mV
+    t_stb = 27.65
+    ts = model.T_CMP_RISE50 + t_stb * 1e-9
+    t = [i * 0.05e-9 for i in range(int(1100e-9 / 0.05e-9) + 1)]
+    hold = 0.9014
+    def out(x):
+        v = hold + 1e5 * (x - ts) if abs(x - ts) < 50e-9 else hold
+        return v + (1e-3 if ts - 0.2e-9 <= x < ts + 0.5e-9 else 0.0)
+    vo = [out(x) for x in t]
+    vh = [hold + 0.17e-3] * len(t)
+    vt = [out(x) if x < ts else hold + 0.7e-3 for x in t]
+    vd = [1.8 if x > ts + 2e-9 else 0.0 for x in t]
+    err, dec = model.decision_error([t, vo, vh, vt, vd], t_stb)
+    assert err == pytest.approx(0.53, abs=0.01)
+    assert dec == 1
+    # both orders: t below h
+    vt2 = [out(x) if x < ts else hold - 0.7e-3 for x in t]
+    err2, _ = model.decision_error([t, vo, vh, vt2, vd], t_stb)
+    assert err2 == pytest.approx(-0.87, abs=0.01)
+    with pytest.raises(ValueError):       # a strobe outside the phase
+        model.decision_error([t, vo, vh, vt, vd], 160.0)
+    with pytest.raises(ValueError):       # a waveform cut before the strobe
+        n = sum(1 for x in t if x < ts)
+        model.decision_error([c[:n] for c in (t, vo, vh, vt, vd)], t_stb)
