@@ -38,8 +38,9 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 `gs_comp.spice`, `gs_inv.spice`; the stage: `stage/gs_stage.spice`; the logic:
 `rtl/gs_cal.sv`; the stage's real-number model: `rtl/gs_stage_model.sv`
 (its parameters fitted from block decks at each corner by the model bench,
-`benches/model.py`, which is not yet a bench of the sign-off: see
-`signoff/pending`); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
+`benches/model.py`, which also runs the model's own calibration and steps
+the transistor stage at the model's code: rows model_agreement, cal_vs_best
+and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 

@@ -52,8 +52,17 @@ Every figure on this page names its run and its netlist source:
 
   Both stage runs went at two simulations at once (-j 2), beside make
   datasheet, to keep within four cores.
-- **model**: the real-number model through the model bench. model bench:
-  to be filled.
+- **model**: the real-number model (rtl/gs_stage_model.sv) through the
+  model bench, `MODEL_JOBS=2 signoff sim signoff/stage.toml model --corner
+  tt,ss_cold,ff_hot --samples 0 -j 3` at commit 975ac9c: its parameters
+  fitted at each corner from block decks with gs_ota and gs_rztrim
+  extracted (the OTA and trim bank in the stage's phi2 network at every
+  code, in normal operation and in the calibration configuration; the
+  slow tail and the falling step at code 8; the strobe, the comparator and
+  the whole stage's decision path; the bias), its settling at every code
+  and its own calibration with rtl/gs_cal.sv, and the transistor stage's
+  0.5 V step at the model's code. The model's column gives its own
+  figures; model_agreement compares them with the extracted stage.
 
 The corners (signoff/stage.limits.toml):
 
@@ -127,23 +136,24 @@ at tt.
 
 | row | what | figure | limit | unit | extracted (CI 692c545): least / tt / greatest | schematic (sch, sch-mm; sch-cells for the last two rows): least / tt / greatest | model |
 |---|---|---|---|---|---|---|---|
-| settle_error | Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | wake.err_pct | at most 0.1 | % | 0.0034 (ff_hot) / 0.0144 / 0.0164 (ss_cold) | 0.0052 (tt) / 0.0052 / 0.0076 (ss_cold) | model bench: to be filled |
-| phase_margin | Loop phase margin at the stage's feedback factor, at the code that calibration chose | loop.pm_deg | 62 to 78 | deg | 74.67 (ff_hot) / 75.71 / 77.11 (ss_cold) | 75.13 (ff_hot) / 76.23 / 77.51 (ss_cold) | model bench: to be filled |
-| dc_gain | Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | 67.19 (ff_hot) / 73.97 / 76.57 (ss_cold) | model bench: to be filled |
-| wake_time | Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | wake.t_wake_us | at most 20 | us | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | model bench: to be filled |
-| active_current | Active supply current of the whole stage, averaged over whole sample periods after calibration | wake.i_active_ua | at most 600 | uA | 305.7 (tt alone) | 295.7 (tt alone) | model bench: to be filled |
-| pd_current | Power-down supply current of the whole stage, taken from a transient | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot alone) | 0.0406 (ff_hot alone) | model bench: to be filled |
-| model_agreement | Settling time to 0.1% from the real-number model against the transistors, same code and step | model.agree_pct | at most 10 | % | model bench: to be filled | model bench: to be filled | model bench: to be filled |
-| settle_100ns (stretch) | Settling time to 0.1% of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 100 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | model bench: to be filled |
-| cal_vs_best (stretch) | How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | model bench: to be filled | model bench: to be filled | model bench: to be filled |
-| function_tt | Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0337 (tt alone) | 0.0432 (tt alone) | model bench: to be filled |
-| function | Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0213 (ss_cold) / 0.0337 / 0.1126 (ff_hot) | 0.0107 (ss_cold) / 0.0432 / 0.1186 (ff_hot) | model bench: to be filled |
-| stability | Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | ota.pm_min_deg | at least 45 | deg | 48.34 (ff_hot) / 50.46 / 53.55 (ss_cold) | 49.06 (ff_hot) / 51.48 / 54.58 (ss_cold) | model bench: to be filled |
-| startup | Bias start-up: power-down release to bias current within 1% of its final value | bias.t_start_us | at most 5 | us | 1.787 (ff_hot) / 2.325 / 3.336 (ss_cold) | 1.647 (ff_hot) / 2.073 / 5.809 (ss_cold); missed: 5.809 | model bench: to be filled |
-| settle_mismatch | Settling error after calibration, with mismatch, fixed seeds | wake.err_pct | at most 0.1 | % | 0.0100 (s2) .. 0.0190 (s3), 8 samples | 0.0016 (s8) .. 0.0086 (s3), 8 samples | model bench: to be filled |
-| phase_margin_mismatch | Loop phase margin at the calibrated code, with mismatch, fixed seeds | loop.pm_deg | 62 to 78 | deg | 72.64 (s8) .. 76.55 (s6), 8 samples | 72.34 (s3) .. 77.33 (s8), 8 samples | model bench: to be filled |
-| chain_settle (project's) | Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | wake2.err1_pct | at most 0.1 | % | 0.0194 (tt) / 0.0194 / 0.0200 (ff_hot) | 0.0094 (tt) / 0.0094 / 0.0196 (ff_hot) | model bench: to be filled |
-| settle_fast (project's) | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | wake.t_settle_ns | at most 40 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | model bench: to be filled |
+| settle_error | Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | wake.err_pct | at most 0.1 | % | 0.0034 (ff_hot) / 0.0144 / 0.0164 (ss_cold) | 0.0052 (tt) / 0.0052 / 0.0076 (ss_cold) | - |
+| phase_margin | Loop phase margin at the stage's feedback factor, at the code that calibration chose | loop.pm_deg | 62 to 78 | deg | 74.67 (ff_hot) / 75.71 / 77.11 (ss_cold) | 75.13 (ff_hot) / 76.23 / 77.51 (ss_cold) | - |
+| dc_gain | Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | 67.19 (ff_hot) / 73.97 / 76.57 (ss_cold) | - |
+| wake_time | Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | wake.t_wake_us | at most 20 | us | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | - |
+| active_current | Active supply current of the whole stage, averaged over whole sample periods after calibration | wake.i_active_ua | at most 600 | uA | 305.7 (tt alone) | 295.7 (tt alone) | - |
+| pd_current | Power-down supply current of the whole stage, taken from a transient | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot alone) | 0.0406 (ff_hot alone) | - |
+| model_agreement | Settling time to 0.1% from the real-number model against the transistors, same code and step | model.agree_pct | at most 10 | % | 0.141 (ss_cold) / 1.125 / 2.616 (ff_hot): against the transistors with gs_ota and gs_rztrim extracted (model bench at 975ac9c) | not run (the model bench compares with the extracted stage) | the model's t_settle 27.84 / 28.93 / 29.45 ns at tt / ss_cold / ff_hot (codes 13 / 11 / 5) |
+| settle_100ns (stretch) | Settling time to 0.1% of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 100 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | 27.84 (tt) / 27.84 / 29.45 (ff_hot): the model's t_settle at its own calibrated code (model bench at 975ac9c; 28.93 at ss_cold) |
+| cal_vs_best (stretch) | How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | - (a figure of the model alone; its parameters come from the extracted cells) | - | 0 (ss_cold) / 7.34 / 35.47 (ff_hot); missed: 35.47 (model bench at 975ac9c: the model's codes 13 / 11 / 5 against its fastest 10 / 11 / 9) |
+| function_tt | Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0337 (tt alone) | 0.0432 (tt alone) | - |
+| function | Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | wake.gain_err_pct | at most 0.5 | % | 0.0213 (ss_cold) / 0.0337 / 0.1126 (ff_hot) | 0.0107 (ss_cold) / 0.0432 / 0.1186 (ff_hot) | - |
+| stability | Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | ota.pm_min_deg | at least 45 | deg | 48.34 (ff_hot) / 50.46 / 53.55 (ss_cold) | 49.06 (ff_hot) / 51.48 / 54.58 (ss_cold) | - |
+| startup | Bias start-up: power-down release to bias current within 1% of its final value | bias.t_start_us | at most 5 | us | 1.787 (ff_hot) / 2.325 / 3.336 (ss_cold) | 1.647 (ff_hot) / 2.073 / 5.809 (ss_cold) with the bench's earlier trapezoidal integration; 2.783 at ss_cold with gear (the bench as mended, 41c61c5; see the note) | - |
+| settle_mismatch | Settling error after calibration, with mismatch, fixed seeds | wake.err_pct | at most 0.1 | % | 0.0100 (s2) .. 0.0190 (s3), 8 samples | 0.0016 (s8) .. 0.0086 (s3), 8 samples | - |
+| phase_margin_mismatch | Loop phase margin at the calibrated code, with mismatch, fixed seeds | loop.pm_deg | 62 to 78 | deg | 72.64 (s8) .. 76.55 (s6), 8 samples | 72.34 (s3) .. 77.33 (s8), 8 samples | - |
+| chain_settle (project's) | Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | wake2.err1_pct | at most 0.1 | % | 0.0194 (tt) / 0.0194 / 0.0200 (ff_hot) | 0.0094 (tt) / 0.0094 / 0.0196 (ff_hot) | - |
+| settle_fast (project's) | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | wake.t_settle_ns | at most 40 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | 27.84 (tt) / 27.84 / 29.45 (ff_hot): the model's t_settle at its own calibrated code (model bench at 975ac9c; 28.93 at ss_cold) |
+| model_settle (project's) | The model's settling time to 0.1 % of the 0.5 V step at its own calibrated code, parameters fitted at the corner | model.model_settle_ns | at most 40 | ns | - | - | 27.84 (tt) / 27.84 / 29.45 (ff_hot); 28.93 at ss_cold (model bench at 975ac9c) |
 | dc_gain (signoff/ota.toml) | Open-loop DC gain of gs_ota alone, least over out 0.6 .. 1.1 V | ota_dc.gain_db | at least 66 | dB | 66.88 (ff_hot) / 73.54 / 76.23 (ss_cold) | 67.20 (ff_hot) / 73.97 / 76.58 (ss_cold) | - |
 | rz_step_ratio (signoff/rztrim.toml) | Largest over least of the 15 code-to-code steps of Rz, gs_rztrim alone | rztrim.rz_step_ratio | at most 1.1 | | 1.003 (ff_hot) / 1.006 / 1.019 (ss_cold) | 1.003 (ff_hot) / 1.006 / 1.019 (ss_cold) | - |
 
@@ -170,7 +180,10 @@ What the table's words mean:
   occurs, and one note below says what it is.
 
 Notes on the rows:
-- **startup, schematic, ss_cold: 5.809 us, over the row's 5 us.** This is
+- **startup, schematic, ss_cold: 5.809 us, over the row's 5 us, in the
+  sch run; 2.783 us once the bench integrates with gear** (`signoff sim
+  signoff/stage.toml bias --corner ss_cold --schematic` at 41c61c5, which
+  also gives 2.928 us extracted; doc/design-notes.md 67). The 5.809 us was
   the only figure on this page outside its limit; the extracted netlist
   reads 3.336 us at the same corner (CI 692c545). The bias bench
   (benches/bias.sp) takes the start as the last instant after pd's release
@@ -193,7 +206,8 @@ Notes on the rows:
   scratch runs, not figures of the row. CI's extracted deck, rerun the same way, reads its 3.336 us on
   the same kind of drift, there inside the band (-0.62 % at 10 us). So the row's figure at ss_cold
   measures the integration of the supply current, not the bias's start.
-  The bench is not mended here.
+  The bench now integrates with gear (benches/bias.sp, 41c61c5); CI's
+  extracted figures for the row come from that bench from then on.
 - **Calibrated codes.** The wake's calibration chose codes 11 / 11 / 9 at
   tt / ss_cold / ff_hot on the extracted netlists (CI 692c545) and
   12 / 12 / 11 on the schematic (sch). The loop bench calibrates in its own

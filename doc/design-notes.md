@@ -803,3 +803,77 @@ extracted), outside signoff; they are named as such.
     the phase's start, and the slope of the largest magnitude was taken.
     Fix: the steepest slope in the step's own direction (steepest_slope,
     with a test of a slow rise after a fast dip).
+64. **The four networks of the OTA deck shared one vref, and the large
+    steps' kick on it reached the small one.** model at tt (commit 137b36d's
+    deck, scratch copies of its code-0 deck): taking the falling network
+    out of the deck moved the 50 mV step's first peak from 6.9 % to 10.9 %
+    of its height (the 0.3 and 0.5 V steps' by under 0.2 % of theirs):
+    through the one 50 ohm vref, the other networks' steps were part of the
+    small step's response. Fix: each network its own vref (0.6 V through
+    50 ohm) beside its own bias; with it, the small step's damping over the
+    codes is 0.86-0.99 at tt against 0.84-0.96 for the 0.5 V step (model at
+    tt, 59e39b2's deck): note 59's small step "much less damped" was mostly
+    that kick. The same change made the bench cheaper: three networks a
+    code (the falling step in a deck of its own at code 8), the first phi1
+    cut to 50 ns, no separate operating point: 3 min 52 s at tt with four
+    decks at once, where it took 6 min 15 s.
+65. **The model settled 10 ns faster than the stage at ss_cold: the stage
+    drifts after the phase.** model at tt, ss_cold, ff_hot (commit 59e39b2's
+    parent, per-network vref): agree_pct 6.4 / 25.8 / 2.0 % (row 10 %); at
+    ss_cold the model's code 10 took 28.8 ns and the stage's 38.8 ns, first
+    peaks 0.098 % against 0.120 % of 0.5 V. The model reproduced its deck's
+    peak to 0.0001 %; the deck read its final value at the phase's end, the
+    sweep and wake benches after a 2 us phi2. Between the two, out drifts:
+    -0.085 mV at ss_cold code 10 (sweep deck of that run: 1.101312 V at the
+    phase's end, 1.101227 V after 2 us), with one slow time constant of
+    ~0.33 us at ss_cold, two of opposite sign at tt and ff_hot (its node
+    not traced; gs_ota's g7, fed through XRF's ~0.3 Mohm onto XCB's 2 pF,
+    is the candidate). 0.017 % of the step moves the peak against the band
+    by as much. Fix: a tail deck (the 0.5 V and the falling network at code
+    8, the second phi2 held 2 us), the tail fitted inside the phase (80-145
+    ns after phi2's rise, time constant held in 0.15-1 us), every step
+    fitted with it taken out, and the model adding it back
+    (rtl/gs_stage_model.sv: tail_rise_per_v, tail_fall_per_v, tail_tau_ns).
+    A first fit over 0.08-1.2 us failed at tt and ff_hot ("the tail changes
+    sign"): the two components. After: agree_pct 1.1 / 0.14 / 2.6 % (model
+    at 975ac9c).
+66. **The model's search landed two codes below the stage's (cal_vs_best
+    open at ff_hot).** model at 59e39b2 with the tail: the model's codes
+    8 / 10 / 7 at tt / ss_cold / ff_hot, its fastest 10 / 11 / 9 (make
+    sweep's are 10 / 11 / 9), the stage's wake 11 / 11 / 9; cal_over_best
+    33 / 0 / 28 %. Two causes, both seen in a deck of the whole stage at
+    code 10 through a hold and a compare period (benches/model_decstage.cir):
+    - the model's calibration step came from a network stepped from vin in
+      normal operation (the same charge as CsA's 0.6 V fall); the stage's
+      own calibration step started 13 mV lower after its reset and crossed
+      its final value 2-3 ns sooner (tt: +0.19 mV above it at 28 ns where
+      that network was -0.06 mV). Fix: the network C of the OTA deck in the
+      stage's calibration configuration (CsA from vref to vss, CsB on vref,
+      the vin switches open), from which the calibration step is fitted;
+      it still lags the stage's by ~0.5 ns (tt at 25 ns: -0.49 mV against
+      -0.17 mV), not traced.
+    - the decision path adds its own error: out at the strobe against out
+      at the hold period's end reads +0.15 mV at tt where t - h reads
+      +0.66 mV (the track switch's charge lifts t by ~0.7 mV as the strobe
+      opens it, the hold switch's lifts h by 0.17 mV; at ff_hot h by 1.7
+      mV and t by 1.3 mV). Fix: the model's decision offset is the
+      comparator's (dec deck) plus this error (fit_dec_err_mv: +0.49 /
+      +0.05 / -0.54 mV).
+    After (model at 975ac9c): codes 13 / 11 / 5, fastest 10 / 11 / 9,
+    cal_over_best 7.3 / 0 / 35.5 % (stretch row 15 %: missed at ff_hot),
+    agree_pct 1.1 / 0.14 / 2.6 %. The search reads 0.1-0.25 mV a code near
+    its end (note 43); the model's calibration step still differs from the
+    stage's by 0.05-0.3 mV there, which is one to two codes. Open
+    (signoff/pending: cal-vs-best).
+67. **The start-up row on the schematic read 5.81 us at ss_cold (row 5
+    us) while the bias had started.** `signoff sim signoff/stage.toml bias
+    --corner ss_cold --schematic` (the datasheet's schematic runs): in the
+    deck rerun by hand with more nodes saved, every node of the released
+    copy stood still from ~5 us, while its supply currents sat 1 % (the
+    OTA's) and 11 % (gs_bias's) off their final values, point to point,
+    until the other copy's supply ramp ended at 10 us and its breakpoint
+    reset the step (moved to 15 us with the ramp): trapezoidal integration's
+    ringing of capacitor currents, which a supply current carries. Fix:
+    method=gear in benches/bias.sp (and the stage's 2/4 um dummies on out
+    where it had 1/2). bias at ss_cold after it: 2.93 us extracted (3.34 us
+    before), 2.78 us on the schematic.

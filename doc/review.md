@@ -15,9 +15,9 @@ circuits.
 | R3 | out sampled onto Ct through a switch identical to the hold switch (both 1/2 um with matched dummies); the comparator compares the two held caps; a reset PMOS on the comparator's tail | comparator bench, error at t = h: within 0.004 mV (the bench's search resolution) at tt, ss_cold and ff_hot (signoff sim comp, with the stage's 1/2 um switches). The wake bench's code equals the loop bench's at tt (9 and 9), ss_cold (0 and 0) and ff_hot (9 and 9) (the run). Against the model's best code: open (the model is not built). |
 | R4 | CsB's vin switch gated by phi1 and not cal, a phi1-and-cal switch to vref; while cal = 1 a 1 pF dummy samples vin in place of Cs | the wake bench runs calibration with vin a 0.2 V, 97.3 kHz tone (benches/wake_harness.inc): err_pct 0.0010 / 0.0028 / 0.0012 % at tt / ss_cold / ff_hot after calibration (the run; row: 0.1 %). |
 | R5 | stb made on chip from phi2 by gs_strobe, an RC of res_high_po and MIM against a divider of its own drive | strobe bench: delay / RC = 0.8406 / 0.8441 / 0.8414 at tt / ss_cold / ff_hot (signoff sim strobe), within 0.3 %; at the passives-against-transistors crossings +4.8 % / -3.4 % (reported by gs_strobe's first-cut work, doc/design-notes.md 13, not rerun since). Codes and loop PM at the three corners: 9 at 75.1 deg, 0 at 72.5 deg, 9 at 73.4 deg (loop bench, the run). ss_cold sits on code 0, the span's end: the search there would go lower (doc/design-notes.md, 18). |
-| R6 | the strobe (gs_strobe, lr = 134 um in the stage, ~27 ns at tt) set at the instant that puts the search on the 0.5 V step's fastest code or one above it, on the damped side (doc/design-notes.md 43, 44, 47) | CI of 256cd22: phase_margin 74.7-77.1 deg over the three corners at codes 11 / 12 / 10 (loop bench); phase_margin_mismatch 72.6-76.5 deg over 8 fixed-seed samples at tt (rows: 62-78); the wake's codes 11 / 11 / 9 against make sweep's fastest 10 / 11 / 9. cal_vs_best: open (the model bench is not yet in the sign-off; signoff/pending). |
-| R7 | per-code damping and natural frequency fitted from transients of the OTA and trim bank in gs_core's phi2 network, at three step heights (the small step is far less damped than the 0.3 and 0.5 V steps: doc/design-notes.md 59), slew separately (rtl/gs_stage_model.sv, benches/model.py) | open: the model bench ran once at tt on the earlier trim bank (agree_pct 2.27 %), not yet at ss_cold and ff_hot nor in the sign-off (signoff/pending: model, stage:spec:model_agreement) |
-| R8 | NB = 13 periods (rtl/gs_cal.sv); pd high during the supply ramp is an interface rule (README); the bias starts after a ramp with pd low too, and a weak pull-up keeps its start-up armed | bias bench, both starts: t_start_us 0.080 / 0.188 / 0.069 at tt / ss_cold / ff_hot from pd release; after a supply ramp with pd low the bias is within 1 % at the ramp's end (0) (the run; row: 5 us); the planted start-up fault is caught (the run, faults). The logic's reset test (RTL and a sky130_fd_sc_hd gate netlist, pd high from time 0 and at random moments): unknown_outputs 0; the logic bench with the bias 6.3 us after pd (beyond the wait) in the model: the trials before the bias clear their bits and gs_cal holds code 7 against a fastest 13, as the bench predicts; with the bias at 5.0 us it lands on 13 (signoff sim logic at 0345cfb, doc/logic.md). |
+| R6 | the strobe (gs_strobe, lr = 134 um in the stage, ~27 ns at tt) set at the instant that puts the search on the 0.5 V step's fastest code or one above it, on the damped side (doc/design-notes.md 43, 44, 47); the model's decision carries the decision path's own error, measured on the whole stage (benches/model_decstage.cir; note 66) | CI of 256cd22: phase_margin 74.7-77.1 deg over the three corners at codes 11 / 12 / 10 (loop bench); phase_margin_mismatch 72.6-76.5 deg over 8 fixed-seed samples at tt (rows: 62-78); the wake's codes 11 / 11 / 9 against make sweep's fastest 10 / 11 / 9. cal_vs_best (model bench at 975ac9c): 7.3 / 0 / 35.5 % at tt / ss_cold / ff_hot, missed at ff_hot (stretch row 15 %; the model's codes 13 / 11 / 5 against its fastest 10 / 11 / 9): open, signoff/pending cal-vs-best |
+| R7 | per-code damping and natural frequency fitted from first-peak height and time of transients of the OTA and trim bank in gs_core's phi2 network, each network with its own bias and vref (a shared vref had made the small step look far less damped: notes 59, 64), at three step heights (50 mV and 0.5 V in normal operation, the calibration step in the calibration configuration: note 66), with the slow tail after the phase fitted apart and added back (note 65), slew separately (rtl/gs_stage_model.sv, benches/model.py); both first peaks printed beside agree_pct | model bench at 975ac9c, the row model_agreement at every corner: agree_pct 1.1 / 0.14 / 2.6 % at tt / ss_cold / ff_hot (row 10 %), at the model's codes 13 / 11 / 5; first peaks model / transistors 0.041 / 0.038 %, 0.084 / 0.088 %, 0.224 / 0.235 % of 0.5 V. In CI's sign-off from the run that lands this (README) |
+| R8 | NB = 13 periods (rtl/gs_cal.sv); pd high during the supply ramp is an interface rule (README); the bias starts after a ramp with pd low too, and a weak pull-up keeps its start-up armed | bias bench, both starts, on the stage's own bias load (F7), integrated with gear (note 67): at ss_cold 2.93 us from pd release and 1.12 us from the end of a supply ramp with pd low (signoff sim bias at 41c61c5, gs_ota and gs_rztrim extracted; row: 5 us); every corner, and the planted start-up fault caught, in CI's sign-off (README). The logic's reset test (RTL and a sky130_fd_sc_hd gate netlist, pd high from time 0 and at random moments): unknown_outputs 0; the logic bench with the bias 6.3 us after pd (beyond the wait) in the model: the trials before the bias clear their bits and gs_cal holds code 7 against a fastest 13, as the bench predicts; with the bias at 5.0 us it lands on 13 (signoff sim logic at 0345cfb, doc/logic.md). |
 
 ## The first cut's review: F2, F4, F5, F7, G5
 
@@ -38,5 +38,5 @@ circuits.
 | F6 | one documentation folder, doc/: the design notes (doc/design-notes.md) and this table moved there from docs/ | the tree (no docs/) |
 | G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code, which settles within 10 % of it) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | met: doc/sweep.md (ratios 1.55-1.57, fastest codes 10 / 11 / 9) against the wake's codes 11 / 11 / 9 (extracted, lr 134); settle_fast 21.3-29.0 ns |
 | G2 | the calibration step stays at 0.3 V (linear; design note 4); the 0.5 V step's fastest code and the small step's search meet through the strobe's instant (lr 134) once the decision path's error was brought to one sign and ~0.35 mV across the corners (notes 43, 44, 47) | the wake against make sweep (F1's line); under mismatch the comparator's offset (1.1 mV sigma) moves the search over the whole span (note 46), so every code is kept inside the phase-margin row |
-| G3 | open: the model's own row (model_settle, the model's t_settle at its calibrated code) and its fault (gs_bias's Rs at twice its length, tests/faults/bias_rs_length.patch) are written but not yet in the sign-off | signoff/pending: model, fault-model |
+| G3 | the model's own row model_settle (signoff/stage.toml: the model's t_settle at its own calibrated code, at most 40 ns, every corner) and the circuit fault aimed at it (tests/faults/bias_rs_length.patch: gs_bias's Rs at twice its length) | the model bench on a copy with the fault applied (signoff sim, 975ac9c's benches): model_settle 85.0 / 99.9 / 66.4 ns at tt / ss_cold / ff_hot (row 40 ns: caught at every corner) while model_agreement held at 0.17 / 5.6 / 4.2 %, as G3 foresaw; without the fault 27.8 / 28.9 / 29.4 ns. The [[fault]] entry runs in CI's sign-off |
 | G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they stand only for the two links between the cells (~15 and ~11 um); the cells' own wiring comes with their extracted netlists (inside gs_ota n1 112.1 fF, 84.6 of it to g7 at XCB's edge, cz 21.2 fF; inside gs_rztrim a 7.4 fF, b 10.6 fF) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |
