@@ -45,27 +45,36 @@ and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 ## Results
 
 From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
-(`.ci/run`) made on a clean clone of 692c545 (SIGNOFF OPEN, open only on
-the model's agreement; wall time 30 min 6 s on 8 cores, with `make mismatch`
-running beside it; its analog figures equal those of the CI run of 256cd22,
-the same circuits). The calibration logic's rows come from its own
+(`.ci/run`) made on a clean clone of e6a7fc1: SIGNOFF PASS (and PASS for
+signoff/ota.toml and signoff/rztrim.toml), every row met but the stretch
+row cal_vs_best, which gates nothing; the four planted faults caught; wall
+time 35 min 46 s on 8 cores. The calibration logic's rows come from its own
 benches: the self-checking bench around the stage model and the reset test
 (doc/logic.md), and gs_cal through the kit's OpenROAD flow (slack 0.60 /
 0.15 ns at the slow and fast corners, no violation). gs_ota and
 gs_rztrim are simulated from their extracted netlists (capacitance only;
 signoff's notes name only gs_tgate, gs_inv, gs_bias, gs_strobe and gs_comp as
 simulated without a layout), the other blocks from their schematics with
-estimated wire loads; the status column's words are signoff's. Its verdict:
-every failing row is on `signoff/pending`. At tt the wake-up run chose code
-11 and settled the 0.5 V step to 0.0144 % at the end of the phase, within
-0.1 % after 26.0 ns (29.0 ns at ss_cold, code 11; 21.3 ns at ff_hot, code 9);
-it was back 8.44 us after pd fell, drawing 306 uA; the output offset was
-+1.05 mV (+1.37 / -3.41 mV at ss_cold / ff_hot). `make sweep` on the same
-cells (doc/sweep.md) puts the fastest of the 16 codes at 10 / 11 / 9 (25.3 /
-29.0 / 21.5 ns), the slowest 1.55-1.57 times as long: the calibrated code sets
-the settling. Two chained stages calibrate stage 1 two codes below the stage
-alone (codes 9 / 9 / 7, 33.8 / 39.1 / 27.8 ns; chain_settle met; on the
-pending list, not traced).
+estimated wire loads; the status column's words are signoff's. At tt the
+wake-up run chose code 11 and settled the 0.5 V step to 0.0144 % at the end
+of the phase, within 0.1 % after 26.0 ns (29.0 ns at ss_cold, code 11; 21.3
+ns at ff_hot, code 9); it was back 8.44 us after pd fell, drawing 306 uA;
+the output offset was +1.05 mV (+1.37 / -3.41 mV at ss_cold / ff_hot).
+`make sweep` on the same cells (doc/sweep.md) puts the fastest of the 16
+codes at 10 / 11 / 9 (25.3 / 29.0 / 21.5 ns), the slowest 1.55-1.57 times as
+long: the calibrated code sets the settling. Two chained stages calibrate
+stage 1 two codes below the stage alone (codes 9 / 9 / 7, 33.8 / 39.1 /
+27.8 ns; chain_settle met; on the pending list, not traced).
+
+The real-number model (model bench, same CI run; its figures are the
+model's, its parameters fitted at each corner from block decks with gs_ota
+and gs_rztrim extracted): its settling time agrees with the transistor
+stage's within 1.1 / 0.14 / 2.6 % at tt / ss_cold / ff_hot at the model's
+own calibrated codes 13 / 11 / 5 (first peaks 0.041 / 0.084 / 0.224 % of
+0.5 V, the transistors' 0.038 / 0.088 / 0.235 %); the model settles in
+27.8 / 28.9 / 29.4 ns there; its search ends 3 / 0 / 4 codes from its own
+fastest (10 / 11 / 9), 7.3 / 0 / 35.5 % slower than the best code
+(cal_vs_best, stretch, missed at ff_hot; doc/design-notes.md 66).
 
 The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
 same CI run): DRC zero and LVS match for both, and the planted layout fault
@@ -81,13 +90,13 @@ Rz step ratio at most 1.019 over the three corners; both SIGNOFF PASS.
 | Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 8.444 | us | ss_cold | 8.4363 | 8.444 | met on the schematic |
 | Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 305.66 | uA | tt | 305.66 | 305.66 | met on the schematic |
 | Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040574 | uA | ff_hot | 0.040574 | 0.040574 | met on the schematic |
-| Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 |  | % |  |  |  | not measured |
+| Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 | 2.6161 | % | ff_hot | 0.14067 | 2.6161 | met on the schematic |
 | Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 29.006 | ns | ss_cold | 21.341 | 29.006 | met on the schematic (stretch) |
-| How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 |  | % |  |  |  | not measured (stretch) |
+| How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 | 35.469 | % | ff_hot | 0 | 35.469 | missed on the schematic (stretch) |
 | Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.03368 | % | tt | 0.03368 | 0.03368 | met on the schematic |
 | Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.1126 | % | ff_hot | 0.021347 | 0.1126 | met on the schematic |
 | Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.338 | deg | ff_hot | 48.338 | 53.555 | met on the schematic |
-| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 3.3361 | us | ss_cold | 1.7874 | 3.3361 | met on the schematic |
+| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 2.9281 | us | ss_cold | 1.7215 | 2.9281 | met on the schematic |
 | Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.019 | % | tt sample 3 | 0.01 | 0.019 | met on the schematic |
 | Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.547 | deg | tt sample 6 | 72.635 | 76.547 | met on the schematic |
 | Failed checks of the self-checking bench of the calibration logic around the stage model | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -95,6 +104,7 @@ Rz step ratio at most 1.019 over the three corners; both SIGNOFF PASS.
 | Routing and DRC violations of the calibration logic through the kit's OpenROAD flow | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack of the calibration logic at the slow corner, 5% derate | at least 0 | 0.6004 | ns | tt | 0.6004 | 0.6004 | met |
 | Worst setup or hold slack of the calibration logic at the fast corner, 5% derate | at least 0 | 0.154 | ns | tt | 0.154 | 0.154 | met |
+| The model's settling time to 0.1 % of the 0.5 V step at its own calibrated code, parameters fitted at the corner (model) | at most 40 | 29.445 | ns | ff_hot | 27.836 | 29.445 | met on the schematic |
 | Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.02 | % | ff_hot | 0.0194 | 0.02 | met on the schematic |
 | Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 29.006 | ns | ss_cold | 21.341 | 29.006 | met on the schematic |
 
