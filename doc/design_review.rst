@@ -61,5 +61,11 @@ lands one code below its corner's fastest, where the first peak leaves the
 0.1 % band, and settles in 33.8 / 39.1 / 27.8 ns against the stage alone's
 26.0 / 29.0 / 21.3 ns; err1_pct 0.019-0.020 % (chain_settle met). The shift
 is two codes at every corner, about 0.4 deg of phase margin at ~0.2 deg a
-code, inside the decision's own spread (design notes 43, 48). Its cause is
-not traced; the case stays open in signoff/pending (chain-code).
+code, inside the decision's own spread (design notes 43, 48). CI of
+e6a7fc1 gives the same codes. Traced in part (design note 68, scratch
+decks of stage 1's hold and compare pair at tt): under stage 2's
+calibrating input (its 1 pF dummy through one switch), stage 1's t - h
+reads 0.4-0.5 mV below the stage alone at the same code; a dummy split as
+Cs is brings the step at the strobe back to the stage alone's, but the
+hold and track switches' charge still lands 0.2-0.5 mV lower. Not mended;
+the case stays open in signoff/pending (chain-code).

@@ -877,3 +877,36 @@ extracted), outside signoff; they are named as such.
     method=gear in benches/bias.sp (and the stage's 2/4 um dummies on out
     where it had 1/2). bias at ss_cold after it: 2.93 us extracted (3.34 us
     before), 2.78 us on the schematic.
+68. **Two chained stages: stage 1's calibration reads its step under a
+    different load (second review case 1; traced in part, open).** Scratch
+    decks outside the project, each benches/model_decstage.cir's deck at
+    tt (gs_ota and gs_rztrim extracted, CI e6a7fc1's header and cells)
+    with stage 1 at a fixed code through a hold and a compare period, and
+    in place of the bench's next-stage load either stage 2 in calibration
+    (cal = 1, code 8, its phases swapped, as wake2) or variants of it. At
+    code 10, out at the strobe less out at the hold period's end, and t - h
+    before gs_comp fires:
+    - stage alone (the bench's 1 pF to vref through a 10/20 switch in
+      phi2): +0.174 mV, t - h +0.661 mV;
+    - stage 2 in calibration (its 1 pF input-load dummy through one 10/20
+      switch): -0.032 mV, t - h +0.247 mV; codes 9 and 11 alike (0.4-0.5
+      mV lower than alone): two to three codes of the search's signal,
+      on the side that ends the search lower, as wake2 shows (9 / 9 / 7
+      against 11 / 11 / 9);
+    - stage 2 in calibration with its own vref: the same (vref's kick is
+      not the cause);
+    - stage 2 with its dummy split as Cs is (2 and 6 units, each half
+      through its own 10/20 vin switch, reset through its own 4/8): +0.200
+      mV (the step at the strobe as alone), t - h +0.386 mV: the hold and
+      track switches' charge lands 0.2 and 0.5 mV lower on h and t than
+      alone (h - out -0.03 against +0.17 mV; t - out +0.15 against +0.65
+      mV), not traced;
+    - stage 2 in normal operation (not a configuration the chain runs while
+      stage 1 calibrates): +1.34 mV, t - h +2.64 mV.
+    The same decks at codes 9-11 alone read t - h +0.76 to +0.51 mV, which
+    would carry the stage's search to ~14, where the wake (whose code and
+    caps change from trial to trial) lands 11: a fixed-code hold and
+    compare pair does not reproduce the wake's own decision either (note
+    66's decision deck shares this). Not mended: the split dummy is one
+    step (its step response), the switches' charge on h and t under the
+    chain's load is the other, and no change was made to the product.
