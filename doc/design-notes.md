@@ -907,6 +907,19 @@ extracted), outside signoff; they are named as such.
     would carry the stage's search to ~14, where the wake (whose code and
     caps change from trial to trial) lands 11: a fixed-code hold and
     compare pair does not reproduce the wake's own decision either (note
-    66's decision deck shares this). Not mended: the split dummy is one
-    step (its step response), the switches' charge on h and t under the
-    chain's load is the other, and no change was made to the product.
+    66's decision deck shares this).
+    Attempt, the dummy split as Cs is in stage/gs_stage.spice (a scratch
+    change, not committed): wake2 (signoff sim, tt / ss_cold / ff_hot)
+    stage 1 codes 10 / 10 / 9 (9 / 9 / 7 before), t_settle1 34.2 / 39.6 /
+    27.3 ns (33.8 / 39.1 / 27.8 before); wake unchanged (codes 11 / 11 / 9,
+    26.0 / 29.0 / 21.4 ns). The search moved up one to two codes, the
+    settling did not: in the chain stage 1 settles ~8 ns slower than alone
+    at the same code near the alone's fastest (ff_hot code 9: 27.3 against
+    21.4 ns), so the chain's fastest code lies elsewhere. Its running load
+    is stage 2's Cs into stage 2's x, held by stage 2's OTA in its reset,
+    which neither the dummy nor the benches' next-stage load (1 pF to vref
+    through a switch) is: with stage 2 in normal operation stage 1's step
+    stood +1.3 mV higher at the strobe (above). The stage alone's fastest
+    code is then not the chained stage's; the benches' load model of a
+    next stage is the place to mend first, and the calibration would have
+    to see that load. Not mended; the change was not kept.
