@@ -67,5 +67,9 @@ decks of stage 1's hold and compare pair at tt): under stage 2's
 calibrating input (its 1 pF dummy through one switch), stage 1's t - h
 reads 0.4-0.5 mV below the stage alone at the same code; a dummy split as
 Cs is brings the step at the strobe back to the stage alone's, but the
-hold and track switches' charge still lands 0.2-0.5 mV lower. Not mended;
-the case stays open in signoff/pending (chain-code).
+hold and track switches' charge still lands 0.2-0.5 mV lower. Tried in
+wake2 (not kept), that dummy moved stage 1 to codes 10 / 10 / 9 but its
+settling stayed at 34.2 / 39.6 / 27.3 ns: in the chain stage 1 settles
+slower than alone at the same code, since its running load is stage 2's Cs
+into stage 2's reset loop, not the benches' 1 pF. Not mended; the case
+stays open in signoff/pending (chain-code).
