@@ -27,10 +27,12 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
              out falls by 0.25 V, the second phi2 held 2 us longer (as
              benches/sweep.cir, whose final value the sweep and wake
              benches read): after the phase, out still drifts toward its
-             final value with one slow time constant (~0.35 us at tt:
-             gs_ota's class-AB gate g7 coming back through XRF), 0.017 % of
+             final value, slowly (~0.33 us at ss_cold; at tt and ff_hot two
+             slow parts of opposite sign; its node is not traced, gs_ota's
+             class-AB gate g7 fed through XRF is the candidate), 0.017 % of
              the step at the phase's end at ss_cold. fit_tail gives its
-             amplitude per volt of step and its time constant from the
+             amplitude per volt of step and one time constant, fitted
+             inside the phase (where the settling is judged), from the
              0.5 V network, and the amplitude after a fall (the class-AB
              stage is not symmetric) from the falling one; the gain (its final value after 2 us less its
              vref, over vin - vref); and the falling slew rate (the slew
@@ -44,8 +46,8 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
              the stage's searches end at the three corners, 9-11) through
              a hold period and a compare period as gs_cal drives them:
              err_mv, the decision path's own error, (t - h) just before
-             gs_comp fires less out at the strobe instant plus out where
-             the model holds h (phi2's fall in the hold period): Ct's lag,
+             gs_comp fires less out at the strobe instant plus out settled
+             at the hold period's end (just before phi2e falls): Ct's lag,
              the switches' charge with the OTA driving out, the hold
              period's settling. vos_dec_mv = -vos_mv + err_mv (dec =
              (t - h + vos_dec) > 0 in the model).

@@ -28,9 +28,10 @@
 // A' wn m(k) = SR, then follows the two-pole response of A' from there.
 //
 // Slow tail: after the loop has settled, out still drifts toward its final
-// value with one slow time constant (gs_ota's class-AB gate g7 coming back
-// through its resistor XRF, ~0.35 us), by ~0.02 % of the step at the phase's
-// end. With s the two-pole part's progress (0 to 1) and tt the time from
+// value, slowly (~0.3 us; its node is not traced: gs_ota's class-AB gate g7,
+// fed through its resistor XRF, is the candidate), by ~0.02 % of the step at
+// the phase's end. The model gives it one time constant, fitted inside the
+// phase, where the settling is judged (doc/design-notes.md 65). With s the two-pole part's progress (0 to 1) and tt the time from
 // phi2's rise, out gains
 //   vstep * tail * s * exp(-tt / tail_tau_ns),
 // tail = tail_rise_per_v for a rising step and tail_fall_per_v for a
@@ -40,8 +41,9 @@
 //
 // The damping and natural frequency depend on the step's height: the
 // class-AB output stage (XM7 coupled to n1) carries more current in a large
-// step, and the 0.5 V step is far better damped than a small one (design
-// notes 36 and 46). They are fitted, per code, from steps of three heights
+// step. With each fitting network on its own bias and vref, the three
+// heights' dampings lie within ~0.05 of one another (doc/design-notes.md 64;
+// a shared vref had made the small step look far less damped). They are fitted, per code, from steps of three heights
 // in the phi2 network (benches/model.py): a_small_v (the small step:
 // zeta_cN, fn_hz_cN), a_cal_v (the calibration step's height: zeta_cal_cN,
 // fn_cal_hz_cN) and a_big_v (the 0.5 V step: zeta_big_cN, fn_big_hz_cN);
