@@ -46,7 +46,7 @@ build/gs_cal_pair.vvp: benches/gs_cal_pair.sv rtl/gs_cal.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ -s gs_cal_pair benches/gs_cal_pair.sv rtl/gs_cal.sv
 
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/stage.toml wake --corner tt --samples 0
 
 pytest:

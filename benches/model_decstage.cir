@@ -44,7 +44,7 @@ Vp1e p1es 0 PULSE({vdd} 0 195n 1n 1n 204n 400n)
 Rp1e p1es phi1e 100
 Vp2 p2s 0 PULSE(0 {vdd} 225n 1n 1n 149n 400n)
 Rp2 p2s phi2 100
-Vp2e p2es 0 PULSE(0 {vdd} 225n 1n 1n 144n 400n)
+Vp2e p2es 0 PULSE(0 {vdd} 225n 1n 1n 137n 400n)
 Rp2e p2es phi2e 100
 
 Xcl1 out cl phi2 vdd vdd 0 gs_tgate wn=10 wp=20

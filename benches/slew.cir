@@ -29,14 +29,14 @@ Vc1 lc1 0 {@B1@*vdd}
 Vc0 lc0 0 {@B0@*vdd}
 
 * phases as the wake harness (period 400 ns; at 50%: phi1 0-200, phi1e 0-195,
-* phi2 225-375, phi2e 225-370 ns), 1 ns edges through 100 ohm, starting high
+* phi2 225-375, phi2e 225-363 ns), 1 ns edges through 100 ohm, starting high
 Vp1 p1 0 PULSE({vdd} 0 200n 1n 1n 199n 400n)
 Rp1 p1 phi1 100
 Vp1e p1e 0 PULSE({vdd} 0 195n 1n 1n 204n 400n)
 Rp1e p1e phi1e 100
 Vp2 p2 0 PULSE(0 {vdd} 225n 1n 1n 149n 400n)
 Rp2 p2 phi2 100
-Vp2e p2e 0 PULSE(0 {vdd} 225n 1n 1n 144n 400n)
+Vp2e p2e 0 PULSE(0 {vdd} 225n 1n 1n 137n 400n)
 Rp2e p2e phi2e 100
 
 Xcl1 out cl phi2 vdd vdd 0 gs_tgate wn=10 wp=20

@@ -5,7 +5,7 @@
 * 1) and @NP@ (the number of 150 ns periods before the 2 us one).
 *
 * Schedule (period 400 ns, as benches/wake_harness.inc; at 50%: phi1 0-200,
-* phi1e 0-195, phi2 225-375, phi2e 225-370 ns of each period):
+* phi1e 0-195, phi2 225-375, phi2e 225-363 ns of each period):
 *   periods 0 .. NP-1   vin = vref + 0.25 V: out steps 0.6 -> 1.1 V in
 *                       every phi2 (150 ns)
 *   period NP           the same, with a phi2 of 2 us: the final value
@@ -51,8 +51,8 @@ Rp1e p1eb phi1e 100
 Vp2a p2a 0 PULSE(0 {vdd} 225n 1n 1n 149n 400n {np})
 Vp2b p2b p2a PULSE(0 {vdd} {tl+225n} 1n 1n 1999n 10u 1)
 Rp2 p2b phi2 100
-Vp2ea p2ea 0 PULSE(0 {vdd} 225n 1n 1n 144n 400n {np})
-Vp2eb p2eb p2ea PULSE(0 {vdd} {tl+225n} 1n 1n 1994n 10u 1)
+Vp2ea p2ea 0 PULSE(0 {vdd} 225n 1n 1n 137n 400n {np})
+Vp2eb p2eb p2ea PULSE(0 {vdd} {tl+225n} 1n 1n 1987n 10u 1)
 Rp2e p2eb phi2e 100
 
 * the next stage's sampling capacitor (1 pF MIM) and its switches: to out in

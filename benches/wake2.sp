@@ -12,7 +12,7 @@ gs_stage chained wake-up: two stages in a chain sharing pd, calibrating at once
 *   err1_pct      stage 1: |out1(end of the 150 ns phase, period 23) -
 *                 out1(end of the 2 us phase, period 24)| / 0.5 V, as in the
 *                 wake bench, each read where stage 2 samples it: the fall of
-*                 its phi1e (stage 1's phi2e, 5 ns before phi2 ends), after
+*                 its phi1e (stage 1's phi2e, 12 ns before phi2 ends), after
 *                 which stage 2's own reset kicks out1. (Stage 2 clips on
 *                 the sample it takes then; it is only the load here.)
 *   t_settle1_ns  stage 1: phi2 rise to the last exit from +-0.1% of 0.5 V

@@ -2,7 +2,8 @@
 * reference, vin, phases and pd, with real source impedances and 1 ns edges;
 * each deck adds the load on out (the next stage's 1 pF and its switches).
 * Schedule (period 400 ns; phi1 0-200, phi1e 0-195, phi2 225-375, phi2e
-* 225-370 ns at 50%):
+* 225-363 ns at 50%; phi2e ends 12 ns before phi2, so that gs_comp
+* fires and decides on the held h and t before phi2 falls):
 *   pd high until 1.01 us; gs_cal waits 13 periods, runs 4 hold + compare
 *   pairs and sets ready at the end of phi2 of period 22 (9.175 us); vin is a
 *   tone through all of it (design review R4).
@@ -34,9 +35,9 @@ Vp2a p2a 0 DC 0 PULSE(0 {vdd} 225n 1n 1n 149n 400n 24)
 Vp2l p2l p2a PULSE(0 {vdd} 9.825u 1n 1n 1999n 1 1)
 Vp2b p2b p2l PULSE(0 {vdd} 12.075u 1n 1n 149n 400n 2)
 Rp2 p2b phi2 100
-Vp2ea p2ea 0 DC 0 PULSE(0 {vdd} 225n 1n 1n 144n 400n 24)
-Vp2el p2el p2ea PULSE(0 {vdd} 9.825u 1n 1n 1994n 1 1)
-Vp2eb p2eb p2el PULSE(0 {vdd} 12.075u 1n 1n 144n 400n 2)
+Vp2ea p2ea 0 DC 0 PULSE(0 {vdd} 225n 1n 1n 137n 400n 24)
+Vp2el p2el p2ea PULSE(0 {vdd} 9.825u 1n 1n 1987n 1 1)
+Vp2eb p2eb p2el PULSE(0 {vdd} 12.075u 1n 1n 137n 400n 2)
 Rp2e p2eb phi2e 100
 Vpd pd_s 0 PWL(0 {vdd} 1.01u {vdd} 1.011u 0)
 Rpd pd_s pd 100

@@ -37,7 +37,7 @@ module gs_cal #(
   output logic       ready         // calibration done
 );
 
-  typedef enum logic [1:0] {S_WAIT, S_HOLD, S_CMP, S_DONE} state_t;
+  typedef enum logic [1:0] {S_WAIT, S_CMP, S_DONE} state_t;
 
   state_t     state;
   logic [3:0] cnt;                 // wait-period counter
@@ -59,33 +59,28 @@ module gs_cal #(
         S_WAIT: begin
           cal <= 1'b1;
           if (cnt == 4'(NB - 1)) begin
-            state <= S_HOLD;
+            state <= S_CMP;
             bitn  <= 2'd3;
             code  <= 4'b1000;
             hold  <= 1'b1;
+            track <= 1'b1;
+            cmpen <= 1'b1;
           end else begin
             cnt <= cnt + 4'd1;
           end
         end
-        S_HOLD: begin
-          state <= S_CMP;
-          hold  <= 1'b0;
-          track <= 1'b1;
-          cmpen <= 1'b1;
-        end
         S_CMP: begin
-          track <= 1'b0;
-          cmpen <= 1'b0;
           if (!dec) code[bitn] <= 1'b0;       // undershoot: less damping
           if (bitn == 2'd0) begin
             state <= S_DONE;
             cal   <= 1'b0;
             ready <= 1'b1;
+            hold  <= 1'b0;
+            track <= 1'b0;
+            cmpen <= 1'b0;
           end else begin
-            state <= S_HOLD;
             bitn  <= bitn - 2'd1;
             code[bitn - 2'd1] <= 1'b1;          // next trial bit
-            hold  <= 1'b1;
           end
         end
         default: ;                              // S_DONE: hold the code

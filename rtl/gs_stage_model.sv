@@ -50,11 +50,11 @@
 // between those heights both are linear in the step's height, and held
 // outside them.
 //
-// Decision (as gs_strobe and gs_comp): in a period with hold = 1, Ch holds
-// out at the end of phi2 (h); in a period with track = 1 and cmpen = 1, Ct
-// holds out at the strobe, t_stb_ns after phi2 rises (t). From 3 ns after
-// the strobe until the next one, dec = (t - h + vos_dec) > 0. Before
-// bias_ok the strobe reads t = h, and dec = 0.
+// Decision (as gs_strobe and gs_comp): in a compare period (hold = track =
+// cmpen = 1) Ct holds out at the strobe, t_stb_ns after phi2 rises (t), and
+// Ch holds out at phi2e's fall, T_HOLD_NS after phi2 rises (h), in the same
+// phase. From 3 ns after that until the next decision, dec = (t - h +
+// vos_dec) > 0. Before bias_ok, dec = 0.
 `timescale 1ns/1ps
 
 module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
@@ -70,6 +70,8 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
 
   localparam real PI = 3.14159265358979;
   localparam real DT = 0.05;            // ns: out is re-evaluated this often
+  localparam real T_HOLD_NS = 137.0;    // ns: phi2e falls this long after phi2 rises
+                                        // (the harness's phi2e, 12 ns before phi2 ends)
 
   // ---- parameters (read at time 0) ----
   real fn_hz [16], zeta [16];           // small step
@@ -254,18 +256,19 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     end
   end
 
-  // Ct at the strobe of a compare period; the decision 3 ns later
+  // A compare period (hold, track and cmpen all 1): Ct holds out at the
+  // strobe, Ch at phi2e's fall (T_HOLD_NS after phi2 rises) in the same
+  // phase, and gs_comp decides 3 ns after that, before phi2 falls
   always @(posedge phi2) begin
-    if (track && cmpen) begin
+    if (track && cmpen && hold) begin
       #(t_stb_ns);
-      if (bias_ok && !pd) t = vo; else t = h;
+      t = vo;
+      #(T_HOLD_NS - t_stb_ns);
+      h = vo;
       #(3.0);
       dec = ((t - h) * 1e3 + vos_dec_mv) > 0.0;
       if (!bias_ok || pd) dec = 1'b0;
     end
   end
-
-  // Ch at the end of a hold period's phi2
-  always @(negedge phi2) if (hold) h = vo;
 
 endmodule

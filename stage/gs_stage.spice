@@ -5,8 +5,8 @@
 * Ports
 *   vin vref out          signal in, 0.6 V reference, signal out
 *   phi1 phi1e phi2 phi2e non-overlapping phases from the clock generator;
-*                         phi1e and phi2e are phi1 and phi2 ending about 5 ns
-*                         early. phi1e opens the reset (bottom-plate sampling);
+*                         phi1e is phi1 ending about 5 ns early, phi2e phi2
+*                         ending about 12 ns early. phi1e opens the reset (bottom-plate sampling);
 *                         phi2e opens the hold switch, so that Ch holds out
 *                         before the phi2 switches open and kick it
 *   pd                    power-down, active high (must be high while the
@@ -163,7 +163,22 @@ XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 * fastest), 134 -> 11 / 11 / 9, 143 -> 12 / 13 / 11 (doc/sweep.md: the
 * fastest code at each corner).
 Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=134
-Xcmp t h stb cmpeni dec vdd vss gs_comp
+* gs_comp fires on fire = phi2 AND NOT phi2e: from phi2e's fall (Ch has
+* just held out, settled, in the same phase as Ct's strobe sample) until
+* phi2 falls 12 ns later; gs_comp's own ~2 ns delay lets the hold switch
+* open fully first, and its SR latch holds the decision through phi2's fall,
+* where gs_cal reads it. t and h then come from one phase: the phi1 reset's
+* stored noise and offset are common to both, and a decision costs one
+* period. A NOR of phi2's complement and phi2e, sized as the hph gate above
+* (NMOS 0.84 L=0.18, PMOS 2 x 4 wn in series at L=0.35). At phi2's rise
+* phi2e rises with it and phi2b falls an inverter delay later, so fire stays
+* low there.
+Xp2i phi2 phi2b vdd vss gs_inv wn=0.84
+XFN1 fire phi2b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFN2 fire phi2e vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFP1 firem phi2b vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XFP2 fire phi2e firem vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+Xcmp t h fire cmpeni dec vdd vss gs_comp
 
 * ---- estimated wire loads outside the drawn cells. gs_ota and gs_rztrim
 * are drawn and extracted (their own wiring is in their netlists); what is
