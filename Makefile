@@ -13,7 +13,9 @@
 #   make crossings  each block's bench, the wake and the loop at the
 #                   crossings (doc/crossings.md)
 #   make mismatch   SAMPLES (30; at least 2) fixed-seed samples of wake and loop at
-#                   MCORNERS (tt ss_cold) (doc/mismatch.md)
+#                   MCORNERS (tt ss_cold) (doc/mismatch.md); NOISE=1: the
+#                   noisy wake and its loop margin (doc/mismatch_noise.md)
+#   make decision   the decision's noise budget at the corners and crossings
 #   make sweep      the sweep bench (the 0.5 V step at every trim code)
 #                   and the ota bench at tt, ss_cold and ff_hot (doc/sweep.md)
 PYTHON ?= python3
@@ -26,7 +28,7 @@ MJOBS ?= 3
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep datasheet
+.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep datasheet decision
 
 # Python with KLayout's module (layout/png.py runs in klayout itself)
 PYTHON_EXE ?= $(PYTHON)
@@ -88,15 +90,40 @@ crossings: rtl layout
 	  --out doc/crossings.md --run "make crossings, $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
 
 # SAMPLES fixed-seed mismatch samples of wake and loop at tt and ss_cold;
-# three simulations at once.
+# three simulations at once. NOISE=1: the noisy wake (benches/wakenoise.py:
+# the circuit's noise as seeded sources sized from .noise, each sample with
+# its own fixed noise seed) and the loop's margin at the code it chose, in
+# place of the noiseless wake and loop; its page is doc/mismatch_noise.md.
+NOISE ?= 0
+ifeq ($(NOISE),1)
+MBENCH := wakenoise
+MDIR := build/mismatch_noise
+MTABLE := noisemismatch
+MPAGE := doc/mismatch_noise.md
+else
+MBENCH := wake loop
+MDIR := build/mismatch
+MTABLE := mismatch
+MPAGE := doc/mismatch.md
+endif
 mismatch: rtl layout
-	mkdir -p build/mismatch
+	mkdir -p $(MDIR)
 	for c in $(MCORNERS); do \
-	  signoff sim signoff/stage.toml wake loop --corner $$c --samples $(SAMPLES) \
-	    -j $(MJOBS) --out build/mismatch/$$c > build/mismatch/$$c.log 2>&1; \
+	  signoff sim signoff/stage.toml $(MBENCH) --corner $$c --samples $(SAMPLES) \
+	    -j $(MJOBS) --out $(MDIR)/$$c > $(MDIR)/$$c.log 2>&1; \
 	done; \
-	$(PYTHON) tools/simlog.py mismatch $(foreach c,$(MCORNERS),build/mismatch/$(c)) \
-	  --out doc/mismatch.md --run "make mismatch SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
+	$(PYTHON) tools/simlog.py $(MTABLE) $(foreach c,$(MCORNERS),$(MDIR)/$(c)) \
+	  --out $(MPAGE) --run "make mismatch NOISE=$(NOISE) SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
+
+# The decision's noise budget (benches/decbudget.py, the decnoise bench) at
+# the three corners and the four crossings: its log for doc/decision.md.
+decision: rtl layout
+	mkdir -p build/decision
+	signoff sim signoff/stage.toml decnoise --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+	  --out build/decision/signoff > build/decision/decision.log 2>&1; \
+	signoff sim crossings/crossings.toml decnoise --corner $(XCORNERS) --samples 0 -j 2 \
+	  --out build/decision/crossings >> build/decision/decision.log 2>&1; \
+	rc=$$?; grep '^decnoise ' build/decision/decision.log; exit $$rc
 
 # The sweep bench is named by no row, so `signoff run` leaves it out (its
 # note says so); here it runs with the ota bench (phase margin per code) one

@@ -142,3 +142,30 @@ def test_cli_writes_and_refuses(tmp_path):
                         str(empty), "--out", str(tmp_path / "x.md")], capture_output=True, text=True)
     assert r.returncode == 2 and "no run of the mstop bench" in r.stderr
     assert not (tmp_path / "x.md").exists()
+
+
+NOISY = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "simlog_noisy")
+
+
+def test_noisy_table_known():
+    recs = simlog.sample_runs(NOISY, ("wakenoise",))
+    text = "\n".join(simlog.noisy_table(recs, simlog.parse_windows("tt=10-14")))
+    assert "Codes: 7: 1, 12: 1, 15: 1" in text
+    # margins 75.1, 61.5 and 78.4 (the least second, the greatest third):
+    # two outside 62-78
+    assert "Loop margin 61.50 .. 78.40 deg; outside 62-78 deg: 2 of 3" in text
+    # one of three codes in 10-14
+    assert "In the window 10-14: 1 of 3 (33 %, binomial standard error 27 %)" in text
+    assert "| 4 | FAILED |" in text
+    assert "sample 4: no figures: wakenoise.py: ngspice exited with 1; see wake.log" in text
+
+
+@pytest.mark.parametrize("bad", ["tt=14-10", "tt=3", "tt=10-16", "=1-2"])
+def test_noisy_window_garbled_fails(bad):
+    with pytest.raises(simlog.LogError):
+        simlog.parse_windows(bad)
+
+
+def test_noisy_without_samples_fails():
+    with pytest.raises(simlog.LogError, match="no sample"):
+        simlog.noisy_table(simlog.sample_runs(MM))

@@ -67,9 +67,8 @@ def diff_rms(f, dens, dt, points_per_period=40):
     grid = [x for x in f if x < f_lin]
     step = 1.0 / (points_per_period * dt)
     n = int((f[-1] - f_lin) / step)
-    grid += [f_lin + i * step for i in range(n + 1)]
-    if grid[-1] < f[-1]:
-        grid.append(f[-1])
+    grid += [x for x in (f_lin + i * step for i in range(n + 1)) if x < f[-1]]
+    grid.append(f[-1])
 
     def g(x):
         d = interp_loglog(f, dens, x)

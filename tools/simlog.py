@@ -271,6 +271,64 @@ def mismatch_table(recs):
     return lines
 
 
+NOISY = ("code", "t_settle_ns", "err_pct", "pm_deg", "noise_check_ratio", "noise_seed")
+
+
+def parse_windows(text):
+    """'tt=10-14,ss_cold=11-15' -> {'tt': (10, 14), ...}; a garbled entry
+    fails."""
+    out = {}
+    for item in filter(None, (x.strip() for x in (text or "").split(","))):
+        m = re.fullmatch(r"(\w+)=(\d+)-(\d+)", item)
+        if not m or int(m.group(2)) > int(m.group(3)) or int(m.group(3)) > 15:
+            raise LogError(f"window {item!r} is not CORNER=LO-HI with 0 <= LO <= HI <= 15")
+        out[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+    return out
+
+
+def noisy_table(recs, windows=None):
+    """The noisy wake's samples per corner: each sample's figures, the
+    codes' histogram, and where a window is given, the share of samples
+    whose code lies in it with its binomial standard error."""
+    rows = [r for r in recs if r["bench"] == "wakenoise" and r["sample"] is not None]
+    if not rows:
+        raise LogError("no sample of the wakenoise bench in the logs")
+    windows = windows or {}
+    lines = []
+    for c in sorted({r["corner"] for r in rows}):
+        got = sorted((r for r in rows if r["corner"] == c), key=lambda r: r["sample"])
+        lines += ["", f"### {c}", "", "| Sample | " + " | ".join(NOISY) + " |",
+                  "|" + "---|" * (len(NOISY) + 1)]
+        codes, pms = [], []
+        for r in got:
+            if r["error"]:
+                lines.append(f"| {r['sample']} | " + " | ".join(["FAILED"] * len(NOISY)) + " |")
+                continue
+            cells = [fmt(r["figures"][k], 5) if k in r["figures"] else "missing" for k in NOISY]
+            lines.append(f"| {r['sample']} | " + " | ".join(cells) + " |")
+            if "code" in r["figures"]:
+                codes.append(int(round(r["figures"]["code"])))
+            if "pm_deg" in r["figures"]:
+                pms.append(r["figures"]["pm_deg"])
+        hist = {k: codes.count(k) for k in sorted(set(codes))}
+        lines += ["", "Codes: " + (", ".join(f"{k}: {n}" for k, n in hist.items()) or "none")]
+        if pms:
+            out = [p for p in pms if not 62 <= p <= 78]
+            lines.append(f"Loop margin {min(pms):.2f} .. {max(pms):.2f} deg; outside 62-78 deg: "
+                         f"{len(out)} of {len(pms)}")
+        if c in windows and codes:
+            lo, hi = windows[c]
+            n_in = sum(lo <= k <= hi for k in codes)
+            p = n_in / len(codes)
+            se = math.sqrt(p * (1 - p) / len(codes))
+            lines.append(f"In the window {lo}-{hi}: {n_in} of {len(codes)} ({100 * p:.0f} %, "
+                         f"binomial standard error {100 * se:.0f} %)")
+        fails = [f"sample {r['sample']}: {r['error']}" for r in got if r["error"]]
+        if fails:
+            lines += ["", "Failed runs:"] + [f"- {f}" for f in fails]
+    return lines
+
+
 HEADS = {
     "mst": """# The OTA's MST operating point against the trim span
 
@@ -321,22 +379,40 @@ one summary line for all samples). The wake and the loop bench each
 calibrate in their own run, with the same sample's mismatch. The sign-off
 tool takes 0 or at least 2 samples.
 """,
+    "noisemismatch": """# Noisy wakes over mismatch samples
+
+Written by `make mismatch NOISE=1` (tools/simlog.py): `signoff sim
+signoff/stage.toml wakenoise --corner C --samples N` at tt and ss_cold, fixed
+seeds (the sign-off tool's mismatch seed; each sample's noise seed follows
+from it, benches/wakenoise.py). Each sample is one wake with the circuit's
+noise injected as seeded sources sized from .noise at the corner (the OTA
+network's noise at the OTA's input, held flat above 50 MHz and cut above 200
+MHz; the held caps' kT/C and the comparator's input noise as one step on h
+per decision), through calibration; the first sample after it is read
+noiselessly at the code the noisy calibration chose (t_settle_ns, err_pct),
+and pm_deg is the loop bench's network at that code (benches/loopcode.cir).
+noise_check_ratio: the injected source's t - h noise in the phi2 network
+over .noise's (the bench fails outside 0.8-1.25). Estimates: ngspice's
+devices are silent in transient, and these sources stand in for them.
+""",
 }
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="simlog.py", description=__doc__.split("\n\n")[0])
-    ap.add_argument("table", choices=("mst", "crossings", "mismatch"))
+    ap.add_argument("table", choices=("mst", "crossings", "mismatch", "noisemismatch"))
     ap.add_argument("logs", nargs="+")
     ap.add_argument("--out", required=True)
     ap.add_argument("--run", default="", help="what made the logs, for the page")
     ap.add_argument("--wake", nargs="*", default=[], help="logs of wake runs (mst: the wake's code)")
+    ap.add_argument("--window", default="", help="noisemismatch: CORNER=LO-HI,... the window of codes")
     args = ap.parse_args(argv)
     try:
-        if args.table == "mismatch":
+        if args.table in ("mismatch", "noisemismatch"):
             recs = []
+            benches = ("wakenoise",) if args.table == "noisemismatch" else ("wake", "loop")
             for d in args.logs:
-                recs += sample_runs(d)
+                recs += sample_runs(d, benches)
         else:
             recs = read_logs(args.logs)
         if args.table == "mst":
@@ -346,6 +422,8 @@ def main(argv=None):
             for p in args.logs:
                 text += open(p, encoding="utf-8").read()
             body = crossings_table(recs, row_lines(text))
+        elif args.table == "noisemismatch":
+            body = noisy_table(recs, parse_windows(args.window))
         else:
             body = mismatch_table(recs)
         head = HEADS[args.table]
