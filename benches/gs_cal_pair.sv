@@ -1,7 +1,10 @@
 // Bench top for the chained-wake run (benches/wake2.sp): two gs_cal, one for
 // each stage of a two-stage chain, in one Icarus run under one d_cosim
 // instance. Each stage's gs_cal is clocked by that stage's own phi2; pd is
-// shared (the chain wakes as one). Not part of the IP.
+// shared (the chain wakes as one). Both keep gs_cal's defaults (NB = 10 wait
+// periods, 3 + 5 + 5 + 5 compare periods), which the harness's schedule
+// (benches/wake_harness.inc) follows: stage 2, clocked by stage 1's phi1,
+// is ready one phase after stage 1. Not part of the IP.
 `timescale 1ns/1ps
 
 module gs_cal_pair (

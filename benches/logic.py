@@ -8,8 +8,15 @@
 (b) The self-checking bench, benches/logic_tb.sv, gs_cal around the stage
     model rtl/gs_stage_model.sv, once for each of the model's parameter
     files tests/cases/logic_params_*.txt (damping spreads, a decision error, a bias
-    at the wait's edge and one beyond it). Each prints failures, the
-    calibrated code and the fastest code.
+    at the wait's edge and one beyond it), with gs_cal's own wait and
+    decision counts. Each prints failures, the calibrated code and the
+    fastest code.
+(c) The same bench with a noisy comparator (NOISY below): the model's
+    decision reaches gs_cal flipped in 20 % of the compare periods (fixed
+    seed), once with gs_cal's counts and once with even counts (4 4 4 4),
+    where ties occur. Each must show at least one bit decided by its count
+    against its last decision (count_over_last), and the even counts at
+    least one tie, or it tested nothing.
 
 Printed figures:
   unknown_outputs  unknown outputs of both reset runs, summed
@@ -17,7 +24,8 @@ Printed figures:
                    failures and the reset runs' reset_errors, summed; each
                    is listed above the figures
 and per parameter file code_NAME, best_NAME (the calibrated and the fastest
-code) and, for the reset runs, checks_rtl and checks_gates.
+code), for the reset runs checks_rtl and checks_gates, and for the noisy
+runs code_NAME, best_NAME, flips_NAME, count_over_last_NAME and ties_NAME.
 
 Compiles with iverilog -g2012 (no -march=native anywhere), one simulation at
 a time, in $SIGNOFF_DIR. Exits non-zero, with the reason, when a compile or
@@ -32,6 +40,16 @@ import sys
 
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LISTED = re.compile(r"^(FAIL|UNKNOWN|RESET)\b")
+
+
+# the noisy-comparator runs: name, the model's parameter file, seed, and the
+# bench's parameters (FLIP_PCT: % of decisions flipped; ND_OVR = 1 gives
+# gs_cal the bench's counts)
+NOISY = (
+    ("noisy", "logic_params_spread_mid.txt", 101, {"FLIP_PCT": 20}),
+    ("ties", "logic_params_spread_mid.txt", 102,
+     {"FLIP_PCT": 20, "ND_OVR": 1, "ND3": 4, "ND2": 4, "ND1": 4, "ND0": 4}),
+)
 
 
 class BenchError(Exception):
@@ -87,6 +105,22 @@ def parse_tb(text, what):
     n_listed = sum(1 for l in listed(text) if l.startswith("FAIL"))
     if fig["failures"] < n_listed:
         raise BenchError(f"{what}: failures = {fig['failures']} but {n_listed} listed")
+    return fig
+
+
+def parse_noisy(text, what, even):
+    """A noisy run's figures: parse_tb's, and flips, count_over_last, ties.
+    It tested nothing unless decisions were flipped and at least one bit
+    was decided by its count against its last decision, and, with even
+    counts (even = True), at least one by a tie."""
+    fig = parse_tb(text, what)
+    fig.update(parse_figures(text, ("flips", "count_over_last", "ties"), what))
+    if fig["flips"] == 0:
+        raise BenchError(f"{what}: no decision was flipped: the noisy comparator tested nothing")
+    if fig["count_over_last"] == 0:
+        raise BenchError(f"{what}: no bit decided by its count against its last decision")
+    if even and fig["ties"] == 0:
+        raise BenchError(f"{what}: even counts, but no bit decided by a tie")
     return fig
 
 
@@ -181,6 +215,27 @@ def main():
             errors += t["failures"]
             fig[f"code_{short}"] = t["code"]
             fig[f"best_{short}"] = t["best"]
+            lines += [f"{name}: {l}" for l in listed(text)]
+            if t["failures"] > sum(1 for l in listed(text) if l.startswith("FAIL")):
+                lines.append(f"{name}: {t['failures']} failures, the first listed (its log: {name}.log)")
+        # (c) the noisy comparator
+        for short, pfile, seed, params in NOISY:
+            path = os.path.join(root, "tests", "cases", pfile)
+            if not os.path.isfile(path):
+                raise BenchError(f"{path}: missing")
+            name = f"logic_noisy_{short}"
+            vvp = f"{name}.vvp"
+            opts = [f"-Plogic_tb.{k}={v}" for k, v in params.items()]
+            run(["iverilog", "-g2012", f'-DGS_PARAMS="{path}"', f"-Plogic_tb.SEED={seed}"]
+                + opts + ["-o", vvp, tb, rtl, model],
+                work, f"iverilog ({name})", os.path.join(work, f"{name}.build.log"))
+            text = run(["vvp", "-n", vvp], work, f"logic bench ({name})",
+                       os.path.join(work, f"{name}.log"))
+            even = any(params.get(k, 1) % 2 == 0 for k in ("ND3", "ND2", "ND1", "ND0"))
+            t = parse_noisy(text, f"logic bench ({name})", even)
+            errors += t["failures"]
+            for k in ("code", "best", "flips", "count_over_last", "ties"):
+                fig[f"{k}_{short}"] = t[k]
             lines += [f"{name}: {l}" for l in listed(text)]
             if t["failures"] > sum(1 for l in listed(text) if l.startswith("FAIL")):
                 lines.append(f"{name}: {t['failures']} failures, the first listed (its log: {name}.log)")

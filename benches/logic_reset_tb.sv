@@ -1,8 +1,8 @@
 // Reset test of gs_cal (rtl/gs_cal.sv, or its gate netlist), Icarus -g2012:
 // no output unknown (x or z) at any clock edge once pd has been high, pd
 // asserted at random moments (fixed seed) in the wait, mid-search and after
-// ready, with random widths. gs_cal runs alone: dec is a random bit
-// (fixed seed) in each compare period, and outside them x (DEC_X = 1; the
+// ready, with random widths. gs_cal runs alone, with its default wait and
+// decision counts: dec is a random bit (fixed seed) in each compare period, and outside them x (DEC_X = 1; the
 // RTL must not read dec there) or a random bit (DEC_X = 0, for a gate
 // netlist, whose gates pass an x on a deselected input pessimistically).
 // benches/logic.py reads its last lines:
@@ -11,6 +11,8 @@
 // each listed above as "UNKNOWN ..." or "RESET ..." (the first 20).
 // Check instants: both edges of phi2 (gs_cal's clock), AFTER_NS after each
 // of them, and AFTER_NS after pd rises; from the first rise of pd at time 0.
+// The reset values are checked from AFTER_NS after pd rises on (a clock edge
+// less than that after pd's rise reads the gates' reset still on its way).
 `timescale 1ns/1ps
 
 module logic_reset_tb #(
@@ -20,8 +22,10 @@ module logic_reset_tb #(
   parameter real AFTER_NS = 1.0         // checks after an edge: 1 ns for the RTL,
                                         // more for a netlist with unit delays
 );
-  localparam int  NB = 13;
-  localparam real T  = 400.0;
+  localparam int  NB   = 10;          // gs_cal's defaults: the wait ...
+  localparam int  NCMP = 3 + 5 + 5 + 5; // ... and its compare periods (ND3..ND0)
+  localparam int  NCAL = NB + NCMP;     // periods from pd's fall to ready
+  localparam real T    = 400.0;
 
   logic phi2 = 0;
   initial begin
@@ -43,6 +47,8 @@ module logic_reset_tb #(
   always @(*) dec = cmpen ? dbit : (DEC_X ? 1'bx : dbit);
 
   integer n_unknown = 0, n_reset = 0, n_checks = 0, nlisted = 0;
+  real    t_pd_rose = 0.0;
+  always @(posedge pd) t_pd_rose = $realtime;
   logic   armed = 0;                    // pd has been high
 
   task automatic check(input string where);
@@ -60,7 +66,10 @@ module logic_reset_tb #(
                    $realtime / 1000.0, where, pd, v[8], v[7], v[6], v[5], v[4:1], v[0]);
         end
       end
-    if (pd === 1'b1 && v !== {4'b0000, 4'b1000, 1'b0}) begin
+    // the reset values from AFTER_NS after pd rose (a gate netlist's reset
+    // takes its unit delays through pd's buffers to the registers)
+    if (pd === 1'b1 && $realtime - t_pd_rose >= AFTER_NS - 0.001 &&
+        v !== {4'b0000, 4'b1000, 1'b0}) begin
       n_reset++;
       if (nlisted < 20) begin
         nlisted++;
@@ -92,17 +101,17 @@ module logic_reset_tb #(
     #1010.3;
     for (i = 0; i < NPULSE; i++) begin
       pd = 0;
-      // up to three periods past ready: the wait, every bit's trial, done
-      rnd_delay(10, integer'((NB + 11) * T));
+      // up to three periods past ready: the wait, every bit's decisions, done
+      rnd_delay(10, integer'((NCAL + 3) * T));
       pd = 1;
       rnd_delay(3, 700);
     end
     pd = 0;
-    repeat (NB + 12) @(negedge phi2);
+    repeat (NCAL + 1) @(negedge phi2);
     #5;
     if (!ready) begin
       n_reset++;
-      $display("RESET: ready not high %0d periods after the last release", NB + 12);
+      $display("RESET: ready not high %0d periods after the last release", NCAL + 1);
     end
     $display("checks = %0d", n_checks);
     $display("ready_seen = %0d", ready_seen);

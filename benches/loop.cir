@@ -53,12 +53,15 @@ Bc0 sc0 0 V = v(lc0) * (1 - v(sel)) + v(o0) * v(sel)
 .control
 set num_threads=1
 save v(out) v(lrdy) v(lc3) v(lc2) v(lc1) v(lc0) v(x) i(vtian)
-tran 0.1n 9.4u 0 0.5n
-meas tran b3 find v(lc3) at=9.3u
-meas tran b2 find v(lc2) at=9.3u
-meas tran b1 find v(lc1) at=9.3u
-meas tran b0 find v(lc0) at=9.3u
-meas tran rdy find v(lrdy) at=9.3u
+* the calibration (benches/wake_harness.inc: gs_cal's NB = 10 wait periods
+* and 3 + 5 + 5 + 5 compare periods from pd's fall at 1.01 us, ready at the
+* end of period 29's phi2, 11.975 us); the code read in period 30's phi1
+tran 0.1n 12.2u 0 0.5n
+meas tran b3 find v(lc3) at=12.1u
+meas tran b2 find v(lc2) at=12.1u
+meas tran b1 find v(lc1) at=12.1u
+meas tran b0 find v(lc0) at=12.1u
+meas tran rdy find v(lrdy) at=12.1u
 let vh = rdy / 2
 let code = 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
 let v3 = b3
