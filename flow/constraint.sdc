@@ -15,12 +15,17 @@ set_clock_uncertainty -setup 0.5 [get_clocks phi2]
 set_clock_uncertainty -hold 0.05 [get_clocks phi2]
 set_clock_transition 1.0 [get_clocks phi2]
 
-# dec: gs_comp fires 2 ns after the strobe and decides within 3 ns; the
-# strobe comes at most ~52 ns after phi2 rises (gs_strobe at the crossings,
-# doc/crossings.md), so dec is steady by 65 ns; it next changes at the
-# following strobe, no earlier than ~30 ns after a phi2 rise.
-set_input_delay -max 65.0 -clock phi2 [get_ports dec]
-set_input_delay -min 30.0 -clock phi2 [get_ports dec]
+# dec: gs_comp is fired by phi2 AND NOT phi2e (stage/gs_stage.spice), ~2 ns
+# after phi2e falls, 12 ns before phi2 falls, and its latch holds dec through
+# phi2's fall. Its slowest decision at the crossings, 6.45 ns from its
+# trigger (comp bench, t_dec_cm_ns at x_ss_hot, doc/crossings.md; that
+# figure counts from the strobe and includes a 3.25 ns strobe-to-fire delay
+# against the gate's ~2 ns), leaves dec steady 5.55 ns before phi2 falls;
+# that lead is analog, not halved: 75 - 5.5 = 69.5 ns after phi2 rises here.
+# dec next changes at the next period's firing, ~139 ns after phi2 rises
+# (no earlier than 64 ns in the halved clock).
+set_input_delay -max 69.5 -clock phi2 [get_ports dec]
+set_input_delay -min 64.0 -clock phi2 [get_ports dec]
 set_input_transition 1.0 [get_ports dec]
 
 # pd comes from the codec's power control with no phase relation to phi2,
@@ -28,7 +33,7 @@ set_input_transition 1.0 [get_ports dec]
 # Its release may fall in a register's recovery window, harmlessly: at the
 # first falling edge after it only cnt[0] (0 -> 1) and cal (0 -> 1) leave
 # their reset values (every other register's D equals its reset value), and
-# either one taking the next edge instead lengthens the 13-period wait by a
+# either one taking the next edge instead lengthens the 10-period wait by a
 # period at most.
 set_false_path -from [get_ports pd]
 set_input_transition 1.0 [get_ports pd]

@@ -89,11 +89,17 @@ module gs_cal #(
     endcase
   end
 
-  // with this period's decision: the count, and whether it keeps the bit
-  logic [3:0] ones_now;
-  logic       keep;
-  assign ones_now = ones + {3'd0, dec};
-  assign keep     = {ones_now, 1'b0} >= {1'b0, nd};   // 2 x ones >= ND
+  // with this period's decision: the count, and whether it keeps the bit.
+  // dec comes late (gs_comp fires after phi2e's fall, some 6 ns before phi2
+  // falls; flow/constraint.sdc), so both outcomes are formed from the
+  // registers and dec only selects between them.
+  logic [3:0] ones_inc, ones_now;
+  logic       keep0, keep1, keep;
+  assign ones_inc = ones + 4'd1;
+  assign keep0    = {ones, 1'b0}     >= {1'b0, nd};   // 2 x ones >= ND, dec = 0
+  assign keep1    = {ones_inc, 1'b0} >= {1'b0, nd};   // the same, dec = 1
+  assign ones_now = dec ? ones_inc : ones;
+  assign keep     = dec ? keep1 : keep0;
 
   always_ff @(negedge clk or posedge pd) begin
     if (pd) begin

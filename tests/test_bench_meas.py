@@ -296,3 +296,47 @@ def test_ota_without_running_bias_prints_no_figures(tmp_path):
     fig, stdout = run_ota(tmp_path, dict(a1=3000, a2=5000, vbpv=1.8))
     assert "not running" in stdout
     assert "gain_db" not in fig and "pm_min_deg" not in fig
+
+
+# ---- logic bench: the noisy comparator's runs (benches/logic.py) ---------
+
+import sys  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import logic  # noqa: E402
+
+
+def logic_case(name):
+    with open(os.path.join(ROOT, "tests", "cases", name)) as f:
+        return f.read()
+
+
+def test_logic_noisy_known():
+    fig = logic.parse_noisy(logic_case("logic_out_noisy.txt"), "noisy", even=False)
+    # code is the last whole calibration's (6), not the first one's (7)
+    assert fig == {"failures": 0, "code": 6, "best": 7, "flips": 18,
+                   "count_over_last": 2, "ties": 0}
+    fig = logic.parse_noisy(logic_case("logic_out_noisy_ties.txt"), "ties", even=True)
+    assert (fig["flips"], fig["count_over_last"], fig["ties"]) == (14, 4, 3)
+
+
+def test_logic_noisy_that_showed_nothing_fails():
+    text = logic_case("logic_out_noisy.txt")
+    with pytest.raises(logic.BenchError, match="against its last decision"):
+        logic.parse_noisy(text.replace("count_over_last = 2", "count_over_last = 0"),
+                          "noisy", even=False)
+    with pytest.raises(logic.BenchError, match="no decision was flipped"):
+        logic.parse_noisy(text.replace("flips = 18", "flips = 0"), "noisy", even=False)
+    # odd counts never tie; even counts must have tied at least once
+    with pytest.raises(logic.BenchError, match="no bit decided by a tie"):
+        logic.parse_noisy(text, "ties", even=True)
+
+
+def test_logic_noisy_cut_or_garbled_fails():
+    text = logic_case("logic_out_noisy_ties.txt")
+    with pytest.raises(logic.BenchError, match="no ties"):
+        logic.parse_noisy(text.replace("ties = 3\n", ""), "cut", even=True)
+    with pytest.raises(logic.BenchError, match="not a whole number"):
+        logic.parse_noisy(text.replace("flips = 14", "flips = many"), "garbled", even=True)
+    with pytest.raises(logic.BenchError, match="no failures, code, best"):
+        logic.parse_noisy("flips = 3\ncount_over_last = 1\nties = 1\n", "cut", even=True)

@@ -23,16 +23,19 @@ database with its OpenRCX parasitics, timed at each corner alone. The flow's
   takes its falling edge. The logic is timed at twice that rate: period
   200 ns, phi2 high 75 ns, the outputs due 12.5 ns after phi2 falls (half
   the 25 ns gap before phi1, where cal picks the sampling switches). The
-  comparator's decision is not scaled: dec is steady 65 ns after phi2 rises
-  (the strobe's latest delay at the crossings, ~52 ns, plus the comparator's
-  2 ns and 3 ns), so at 200 ns it has 10 ns to reach its registers, against
-  85 ns in the stage. Setup uncertainty 0.5 ns, hold 0.05 ns (jitter; the
+  comparator's decision is not scaled: gs_comp is fired by phi2 AND NOT
+  phi2e, ~2 ns after phi2e falls (12 ns before phi2 does), and decides
+  within 6.45 ns of its trigger at the slowest crossing (comp bench,
+  t_dec_cm_ns at x_ss_hot), so dec is steady 5.5 ns before phi2 falls, in
+  the stage as here (input delay 69.5 ns of the 75 ns phase). gs_cal forms
+  both outcomes of each decision (count and keep) from its registers, and
+  dec only selects between them. Setup uncertainty 0.5 ns, hold 0.05 ns (jitter; the
   tree's skew is in the propagated clock). The outputs' hold allows 4 ns:
   the stage last uses their old values at phi2e's fall, 5 ns before phi2's.
 - pd is not timed (a false path): it has no phase relation to phi2. Its
   release needs none: at the first falling edge after it, only cnt[0] and
   cal leave their reset values, and either one taking the next edge instead
-  lengthens the 13-period wait by one period at most.
+  lengthens the 10-period wait by one period at most.
 - Floorplan: a 60 x 60 um die (two of the platform's met4 straps cross the
   core).
 
