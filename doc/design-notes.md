@@ -923,3 +923,44 @@ extracted), outside signoff; they are named as such.
     code is then not the chained stage's; the benches' load model of a
     next stage is the place to mend first, and the calibration would have
     to see that load. Not mended; the change was not kept.
+69c. **The logic bench counted one period too many before ready (counted
+    decisions, NB = 10, 3 5 5 5).** benches/logic_tb.sv's whole calibration
+    read ready in the same time step as phi2's fall that sets it (before
+    gs_cal's nonblocking update), so it waited one more edge: "ready high 29
+    periods after pd fell, not 28" in every case. Cause: the bench's read,
+    not gs_cal. Fix: ready read 0.5 ns after each fall of phi2; the bench
+    now also fails a ready later than NB + ND3 + ND2 + ND1 + ND0 periods.
+69d. **The reset test failed on the gate netlist: one clock edge 0.7 ns
+    after pd rose read the outputs still at their old values.**
+    benches/logic.py (the new pd moments of the longer calibration): "RESET
+    335.425 us (phi2 rose): ... 1011 1, want 1000 0" on the yosys netlist
+    (unit delays), none on the RTL. Cause: the check at a clock edge came
+    before the netlist's reset had passed its unit delays from pd to the
+    registers (pd moves 0.3 ns past a whole ns, the edges on whole ns).
+    Fix: the reset values are checked from AFTER_NS after pd rises on (5 ns
+    for the netlist, 1 ns for the RTL, where the check after pd's rise
+    already stood); unknown outputs are still checked at every instant.
+69e. **The chained-wake deck read out1 7 ns after stage 2 samples it.**
+    benches/wake2.sp read err1_pct and its final value at 9.5705 and 11.8205
+    us, 145 ns after phi2 rose: the fall of the 144 ns phi2e it had before
+    phi2e was shortened to 137 ns (its header already said "12 ns before
+    phi2 ends"). Fix: with the new schedule, read at phi2e's fall, 12.3635
+    and 14.6135 us (138 ns after phi2 rises through 50 %); the settling
+    window ends there too.
+69f. **The flow timed dec as steady 65 ns after phi2 rose, the strobe's
+    instant, while gs_comp now fires after phi2e.** flow/constraint.sdc
+    still gave dec 10 ns to the registers; since gs_comp is fired by phi2
+    AND NOT phi2e, dec settles ~5.5 ns before phi2 falls at the slowest
+    crossing (6.45 ns from its trigger, comp bench at x_ss_hot), and the
+    counted decisions put an adder and a comparison behind it. Fix: input
+    delay 69.5 ns of the 75 ns phase (min 64), and gs_cal forms both
+    outcomes of a decision (ones + 1 or not, keep or clear) from its
+    registers, dec selecting. `signoff sim signoff/stage.toml flow` at
+    ffa1077: setup 1.532 ns slow, 4.131 ns fast; hold 0.747 / 0.204 ns. The
+    flow was not run with the old constraint on the counting gs_cal.
+69g. **The bias-edge case of the logic bench lay beyond the new wait.**
+    tests/cases/logic_params_bias_edge.txt started the bias 5.0 us after pd
+    fell, inside the 13-period wait (5.2 us) but after the 10-period one
+    (3.6-4.0 us to the first compare period's phi1), so it had become a
+    second late-bias case. Fix: t_bias_us 3.5, inside the shortest wait
+    (pd falling just before phi2 does); bias_late (6.3 us) stays beyond it.

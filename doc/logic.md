@@ -39,28 +39,28 @@ database with its OpenRCX parasitics, timed at each corner alone. The flow's
 - Floorplan: a 60 x 60 um die (two of the platform's met4 straps cross the
   core).
 
-`signoff sim signoff/stage.toml flow` at 6ac20c4 (one core; the flow in
-the bench's own folder):
+`signoff sim signoff/stage.toml flow` at ffa1077 (gs_cal with counted
+decisions; one core; the flow in the bench's own folder):
 
 | figure | value |
 |---|---|
 | violations (detailed routing 0, KLayout DRC 0, antenna 0) | 0 |
-| slack_slow_ns: worst of setup 7.856 ns and hold 0.600 ns | 0.600 |
-| slack_fast_ns: worst of setup 8.991 ns and hold 0.154 ns | 0.154 |
-| the flow's wall time (flow_s) | 79.2 s |
-| design area after routing (6_report.log) | 995 um^2, 41 % of the core |
+| slack_slow_ns: worst of setup 1.532 ns and hold 0.747 ns | 0.747 |
+| slack_fast_ns: worst of setup 4.131 ns and hold 0.204 ns | 0.204 |
+| the flow's wall time (flow_s) | 114.9 s |
+| design area after routing (6_report.log) | 1510 um^2, 63 % of the core |
+| cells (6_report.log), fill and tap cells left out | 146: 24 registers, 84 multi-input, 16 inverters, 14 repair buffers, 3 clock buffers, 5 clock inverters |
 
-The worst setup path at both corners is dec to a code register (its 10 ns
-budget); the worst hold path at the fast corner is state[2] to state[1], one
-register to the next through no gate. The same bench at 57883cb, before the
-hold uncertainty was split (0.5 ns for both, the outputs' hold at 0 ns),
-gave slack_slow_ns 1.372 and slack_fast_ns 0.137, but the flow had padded
-the paths with 34 dlygate4sd3 cells (1335 um^2).
+The worst setup path at both corners is dec to a code register (dec steady
+5.5 ns before phi2 falls); the worst hold path at both is ready to itself. The gs_cal of one decision a bit (13-period wait), at
+6ac20c4 with dec steady at 65 ns: slack_slow_ns 0.600, slack_fast_ns 0.154,
+995 um^2.
 
 ![gs_cal routed](layout_gs_cal.png)
 
 doc/layout_gs_cal.png: `make flow` then `make flow-png` at 6ac20c4 (the
-flow's 6_final.gds, 60 x 60 um; wells, diffusion, poly, li, metals and vias).
+gs_cal of one decision a bit; the flow's 6_final.gds, 60 x 60 um; wells,
+diffusion, poly, li, metals and vias). Not redrawn for the counting gs_cal.
 
 benches/flow.py reads the route log's last "Number of violations", the
 items of the KLayout report database, the route log's last antenna check
@@ -81,9 +81,13 @@ run to sky130_fd_sc_hd (typical Liberty, no lpflow cells), simulated with the
 kit's cell models and unit delays (checks 5 ns after each edge; dec a random
 bit outside the compare periods, since gates pass an x on a deselected input).
 
-`signoff sim signoff/stage.toml logic` at 0345cfb: unknown_outputs = 0 and
-no reset error, 3273 checks in each run, 10 calibrations reaching ready in
-each.
+The reset values are checked from 1 ns (RTL) or 5 ns (netlist) after pd
+rises on, while it stays high (design note 69d).
+
+`signoff sim signoff/stage.toml logic` at ffa1077 plus the reset test's
+change of 69d (the run's tree; gs_cal with counted decisions, NB = 10,
+3 5 5 5): unknown_outputs = 0 and no reset error, 4229 checks in each run,
+10 calibrations reaching ready in each.
 
 ## The self-checking bench (benches/logic_tb.sv)
 
@@ -95,15 +99,30 @@ parameter file tests/cases/logic_params_*.txt, each with its own seed.
 
 - 16 models at fixed codes 0-15 give the fastest code of the 0.5 V step
   (settling to 0.1 % within the 150 ns phase, against a 2 us phase's final
-  value), then each code's decision in a hold and a compare period.
+  value), then each code's decision in one compare period (t at the strobe,
+  h at phi2e's fall, the same phase).
 - gs_cal and one more model, vin a live tone: a whole calibration, eight pd
   pulses (every other one inside the search, the rest anywhere from the wait
   to after ready), a last whole calibration.
 - Checks: gs_cal's outputs against a reference of the search written in the
-  bench, every period; every output at reset while pd is high; each whole
-  calibration's code equal to the search over the models' decisions, within
-  one code of the fastest, and the same both times; the bias starting when
-  the parameter file says; at least four pulses mid-search.
+  bench, every period (NB wait periods; ND_i compare periods for bit i at
+  its trial code; the bit kept when 2 x ones >= ND_i over the decisions
+  gs_cal was given, a tie kept; then ready, no later than NB + ND3 + ND2 +
+  ND1 + ND0 periods after pd fell); every output at reset while pd is high;
+  each whole calibration's code equal to the search over the models'
+  decisions, counted as gs_cal counts, within one code of the fastest, and
+  the same both times; the bias starting when the parameter file says; at
+  least four pulses mid-search. gs_cal runs with its own defaults, so the
+  reference checks them too.
+- A noisy comparator, built in the bench around the model (the model stays
+  noiseless): the model's decision reaches gs_cal inverted in 20 % of the
+  periods, drawn at each rise of phi2 from a fixed seed, so decisions
+  alternate within a bit. Two runs on spread_mid: gs_cal's counts (3 5 5 5),
+  and even counts (4 4 4 4, given to gs_cal and the reference), where ties
+  occur. Each must show at least one bit whose count decided against its
+  last decision, the even counts at least one tie, or it tested nothing; the
+  period-by-period reference then shows that the count decides. The code
+  there is shown, not judged against the fastest.
 
 The parameter files (tools/logic_params.py writes them and checks each on
 the two-pole responses: one-sided decisions at the strobe, the search's code
@@ -119,33 +138,44 @@ model's three step heights; slew 160 / 140 V/us; gain 1.9966; offset 0.7 mV.
 | top_code | 0.80-0.915 | 20 | 75.33 | 1.5 | 15 | 15, 15 |
 | damped_all | 1.00-2.00 | 20 | 75.0 | 1.5 | 0 | 0, 0 |
 | decision_error (vos -0.05 mV) | 0.72-1.17 | 20 | 65.21 | 1.5 | 7 | 7, 7 |
-| bias_edge | 0.675-0.96 | 18-21 | 56.87 | 5.0 | 13 | 13, 13 |
-| bias_late | 0.675-0.96 | 18-21 | 56.87 | 6.3 | 13 | 7, 7 (predicted) |
+| bias_edge | 0.675-0.96 | 18-21 | 56.87 | 3.5 | 13 | 13, 13 |
+| bias_late | 0.675-0.96 | 18-21 | 56.87 | 6.3 | 13 | 3, 3 (predicted) |
 
-`signoff sim signoff/stage.toml logic` at 0345cfb: failures = 0 (rows
-logic_bench and logic_reset met).
+| noisy run (spread_mid) | counts | decisions flipped | bits decided against their last decision | ties | fastest | calibrated |
+|---|---|---|---|---|---|---|
+| noisy (seed 101) | 3 5 5 5 | 18 | 2 | 0 | 7 | 7, 7 |
+| ties (seed 102) | 4 4 4 4 | 14 | 4 | 2 | 7 | 7, 7 |
+
+`signoff sim signoff/stage.toml logic` at ffa1077 plus the reset test's
+change of design note 69d (the run's tree): failures = 0, unknown_outputs
+= 0 (rows logic_bench and logic_reset met); the figures of both tables are
+that run's. Its nine parameter files and two noisy runs take ~6 min of one
+core (Icarus, the 17 models evaluated every 0.05 ns).
 
 **A late bias (design review R8).** With the bias starting 6.3 us after pd
-falls, beyond the 13-period wait (5.2 us), gs_cal does not notice: bit 3's
-strobe comes before bias_ok, the model holds out at vref and reads t = h,
-so the trial reads undershoot and clears bit 3; bit 2's hold period ended
-before the bias and its strobe after it, so it compares a step against vref
-and keeps bit 2 whatever the damping; bits 1 and 0 are decided normally.
-gs_cal still sets ready after 13 + 8 periods and holds code 7 (0111) until
-the next pd, six codes below the fastest (13): underdamped. The bench checks
-exactly that (each trial's decision from the bias's timing and the models'
-decisions, bits tried before the bias cleared, the code held) rather than
-the fastest code. The start-up row (at most 5 us, bias bench 1.37 us at
-ss_cold) keeps the bias inside the wait; gs_cal has no bias-ready input.
+falls, beyond the 10-period wait (3.6-4.0 us to the first compare period),
+gs_cal does not notice: every compare period whose decision comes before
+bias_ok reads t = h (the model holds out at vref) and so undershoot; bit 3's
+three decisions all do and clear it, bit 2's five straddle the bias and its
+count decides on the decisions before and after; bits 1 and 0 are decided
+normally. gs_cal still sets ready after 10 + 18 periods and holds code 3
+(0011) until the next pd, ten codes below the fastest (13): underdamped. The
+bench checks exactly that (each compare period's decision from the bias's
+timing and the models' decisions, counted; each period decided before the
+bias read undershoot; the code held) rather than the fastest code. gs_bias
+starts within 2.93 us at ss_cold and 3.31 us at the slow hot crossing,
+inside the wait; gs_cal has no bias-ready input.
 
 ## The logic fault (tests/faults/cal_decision_inverted.patch)
 
-gs_cal reads the comparator with the wrong sense (`if (dec)` for
-`if (!dec)`): an overshoot clears the trial bit. signoff/stage.toml names it
-with fails = "spec:logic_bench". Run of benches/logic.py on a scratch copy
-of 0345cfb with the patch applied (the same model): failures = 1106, every
-parameter file failing (92-161 failures each: the calibrated code 15 where
-the fastest is 7, 6, 1 or 0, 0 where it is 13 or 15, and 8 with the late
-bias, where 7 was predicted; every period's outputs off the reference from
-the first decision on), unknown_outputs = 0 (the reset test does not read
-decisions, so it does not catch this slip).
+gs_cal reads the comparator's count with the wrong sense (`if (keep)` for
+`if (!keep)`): a bit whose decisions count overshoot is cleared.
+signoff/stage.toml names it with fails = "spec:logic_bench". Run of
+benches/logic.py on a scratch copy of the tree of the logic run above with
+the patch applied (the same model): failures = 2947, every run failing
+(186-332 failures each: the calibrated code 15 where the fastest is 7, 6, 1
+or 0, 0 where it is 13 or 15, 15 with the late bias, where 3 was predicted,
+and 15 in both noisy runs; every period's outputs off the reference from the
+first decided bit on), unknown_outputs = 0 (the reset test does not read
+decisions, so it does not catch this slip). The signoff fault run itself
+was not made here.
