@@ -84,9 +84,8 @@ bit outside the compare periods, since gates pass an x on a deselected input).
 The reset values are checked from 1 ns (RTL) or 5 ns (netlist) after pd
 rises on, while it stays high (design note 69d).
 
-`signoff sim signoff/stage.toml logic` at ffa1077 plus the reset test's
-change of 69d (the run's tree; gs_cal with counted decisions, NB = 10,
-3 5 5 5): unknown_outputs = 0 and no reset error, 4229 checks in each run,
+`signoff sim signoff/stage.toml logic` at ffa1077 (gs_cal with counted
+decisions, NB = 10, 3 5 5 5): unknown_outputs = 0 and no reset error, 4229 checks in each run,
 10 calibrations reaching ready in each.
 
 ## The self-checking bench (benches/logic_tb.sv)
@@ -146,8 +145,7 @@ model's three step heights; slew 160 / 140 V/us; gain 1.9966; offset 0.7 mV.
 | noisy (seed 101) | 3 5 5 5 | 18 | 2 | 0 | 7 | 7, 7 |
 | ties (seed 102) | 4 4 4 4 | 14 | 4 | 2 | 7 | 7, 7 |
 
-`signoff sim signoff/stage.toml logic` at ffa1077 plus the reset test's
-change of design note 69d (the run's tree): failures = 0, unknown_outputs
+`signoff sim signoff/stage.toml logic` at ffa1077: failures = 0, unknown_outputs
 = 0 (rows logic_bench and logic_reset met); the figures of both tables are
 that run's. Its nine parameter files and two noisy runs take ~6 min of one
 core (Icarus, the 17 models evaluated every 0.05 ns).
@@ -171,8 +169,7 @@ inside the wait; gs_cal has no bias-ready input.
 gs_cal reads the comparator's count with the wrong sense (`if (keep)` for
 `if (!keep)`): a bit whose decisions count overshoot is cleared.
 signoff/stage.toml names it with fails = "spec:logic_bench". Run of
-benches/logic.py on a scratch copy of the tree of the logic run above with
-the patch applied (the same model): failures = 2947, every run failing
+benches/logic.py on a scratch copy of ffa1077 with the patch applied (the same model): failures = 2947, every run failing
 (186-332 failures each: the calibrated code 15 where the fastest is 7, 6, 1
 or 0, 0 where it is 13 or 15, 15 with the late bias, where 3 was predicted,
 and 15 in both noisy runs; every period's outputs off the reference from the
