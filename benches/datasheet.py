@@ -62,7 +62,7 @@ T_RISE = 225.5e-9         # phi2 rises (50%), from the period's start
 T_PHASE = 149.5e-9        # phi2 rise to where phi2 starts to fall
 STEP_MIN_V = 0.3          # a step smaller than this was not seen
 I_MIN_UA = 100.0          # the network's least current with its bias running
-WAKE_STOP = 12.7e-6
+WAKE_STOP = 15.5e-6         # benches/wake.sp's tran stop
 
 
 # ---------------------------------------------------------------- reading

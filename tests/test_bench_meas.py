@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-T0 = 9.4255e-6            # phi2 of period 23 rises (50%)
+T0 = 12.2255e-6           # phi2 of period 30 (the first sample after ready) rises (50%)
 
 
 def control_block(deck):
@@ -75,7 +75,7 @@ WAKE = dict(ea=-0.5, tau="5e-9", per=0, rdyv=1.8, oo=0)
 def test_wake_settles_from_below(tmp_path):
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp")
     assert fig["t_settle_ns"] == pytest.approx(5 * math.log(1000), abs=0.3)
-    assert fig["t_wake_us"] == pytest.approx(9.4255 + 0.0345 - 1.0105, abs=1e-3)
+    assert fig["t_wake_us"] == pytest.approx(12.2255 + 0.0345 - 1.0105, abs=1e-3)
     assert fig["err_pct"] == pytest.approx(0, abs=1e-4)
     assert fig["gain_err_pct"] == pytest.approx(1.0, abs=0.01)   # 2.02, not -2.02
     assert fig["i_active_ua"] == pytest.approx(300, abs=1)       # the window only
@@ -91,7 +91,7 @@ def test_wake_settles_from_above(tmp_path):
 
 @pytest.mark.parametrize("per,edge", [(18e-9, "lo"), (22e-9, "hi")])
 def test_wake_ringing_takes_the_later_edge(tmp_path, per, edge):
-    want, got_edge = last_exit_ns(out_wave(-0.5, 8e-9, per), 9.575e-6)
+    want, got_edge = last_exit_ns(out_wave(-0.5, 8e-9, per), 12.375e-6)
     assert got_edge == edge
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp",
                  dict(WAKE, tau="8e-9", per=per))
@@ -104,11 +104,11 @@ def test_wake_not_settled(tmp_path):
     err = 100 * 0.5 * math.exp(-149.5 / 30) / 0.5
     assert fig["err_pct"] == pytest.approx(err, rel=0.01)
     assert fig["t_settle_ns"] == 150
-    assert fig["t_wake_us"] == pytest.approx(9.575 - 1.0105, abs=1e-4)
+    assert fig["t_wake_us"] == pytest.approx(12.375 - 1.0105, abs=1e-4)
 
 
 def test_wake_offset_known(tmp_path):
-    # 0 at period 23, -3 mV at period 25: the mean, -1.5 mV (not the sum)
+    # 0 at period 30, -3 mV at period 32: the mean, -1.5 mV (not the sum)
     fig, _ = run(tmp_path, "wake_synth.cir", "wake.sp")
     assert fig["offset_mv"] == pytest.approx(-1.5, abs=0.01)
     assert fig["offset_abs_mv"] == pytest.approx(1.5, abs=0.01)
@@ -156,8 +156,8 @@ def test_wake2_reads_stage1_and_both_codes(tmp_path):
 def test_wake2_not_settled(tmp_path):
     fig, _ = run(tmp_path, "wake2_synth.cir", "wake2.sp",
                  dict(ea=-0.5, tau="30e-9", rdy1=1.8))
-    # read at 9.5705 us, where stage 2 samples
-    err = 100 * 0.5 * math.exp(-145 / 30) / 0.5
+    # read at 12.3635 us, where stage 2 samples (phi2e's fall, 138 ns after phi2 rises)
+    err = 100 * 0.5 * math.exp(-138 / 30) / 0.5
     assert fig["err1_pct"] == pytest.approx(err, rel=0.01)
     assert fig["t_settle1_ns"] == 150
 

@@ -120,10 +120,10 @@ CASES = {
                          "damping 1.00-2.00: no code crosses, the search must end on code 0"),
     "decision_error": (0.72, 1.17, 20e6, 20e6, 1.5, -0.05,
                              "the mid-span spread with a decision error of -0.05 mV"),
-    "bias_edge": (0.675, 0.96, 18e6, 21e6, 5.0, 0.0,
-                  "the spread of spread_top (fastest code 13, bit 3 set) with the bias starting 5.0 us after pd falls, inside gs_cal's 13-period wait (5.2 us)"),
+    "bias_edge": (0.675, 0.96, 18e6, 21e6, 3.5, 0.0,
+                  "the spread of spread_top (fastest code 13, bit 3 set) with the bias starting 3.5 us after pd falls, inside gs_cal's 10-period wait\n# (its shortest: pd falling just before phi2 does leaves 3.6 us to the first compare period's phi1)"),
     "bias_late": (0.675, 0.96, 18e6, 21e6, 6.3, 0.0,
-                  "the spread of spread_top (fastest code 13, bit 3 set) with the bias starting 6.3 us after pd falls, beyond gs_cal's 13-period wait (design review R8)"),
+                  "the spread of spread_top (fastest code 13, bit 3 set) with the bias starting 6.3 us after pd falls, beyond gs_cal's 10-period wait (4.0 us at most) and into its compare periods (design review R8)"),
 }
 
 

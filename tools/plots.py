@@ -47,7 +47,7 @@ STYLE = {"tt": ("k", "o"), "ss_cold": ("tab:blue", "s"), "ff_hot": ("tab:red", "
 SIZE = (6.0, 3.6)          # inches at 100 dpi: 600 x 360 px
 DPI = 100
 PD_RELEASE = 1.0105e-6     # wake harness: pd falls (50%)
-READY = 9.175e-6           # gs_cal sets ready at the end of phi2 of period 22
+READY = 11.975e-6          # gs_cal sets ready at the end of phi2 of period 29
 PERIOD = 400e-9
 
 

@@ -1,12 +1,12 @@
 * Synthetic chained-wake waveforms of known figures (tests/test_bench_meas.py).
 * Written here. The test appends the .control block of benches/wake2.sp.
-*   out1: 0.6 V until 9.4255 us, then 1.1 + ea e^(-dt/tau)
+*   out1: 0.6 V until 12.2255 us, then 1.1 + ea e^(-dt/tau)
 *   out2: 0.9 V throughout
 *   stage 1 code bits 1 0 1 0 (code 10), stage 2 bits 0 1 0 1 (code 5)
 .param ea=-0.5 tau=5e-9 rdy1=1.8
 Vdd vdd 0 1.8
 Rld vdd 0 6k
-Bout1 out1 0 V = time < 9.4255e-6 ? 0.6 : 1.1 + ea*exp(-(time-9.4255e-6)/tau)
+Bout1 out1 0 V = time < 12.2255e-6 ? 0.6 : 1.1 + ea*exp(-(time-12.2255e-6)/tau)
 Vout2 out2 0 0.9
 Vp2 phi2 0 0
 Vr1 l1rdy 0 {rdy1}
