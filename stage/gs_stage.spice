@@ -153,16 +153,17 @@ XCt  t vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 Xtd  out td vdd  trackb vdd vss gs_tgate wn=2 wp=4
 XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 
-* ---- strobe (tracks 1/wu of the OTA, R5) and comparator (t against h)
-* lr = 134 um (~27 ns at tt): the instant that puts the search on the
-* fastest code of the 0.5 V step or one above it (on the damped side: one
-* code below it the first peak leaves the 0.1 % band, and settling jumps by
-* ~40 %). Wake runs with gs_ota and gs_rztrim extracted (this circuit, the
-* bank of 88-ohm units; doc/design-notes.md 43, 44, 47): lr 128 -> codes
-* 10 / 9 / 8 at tt / ss_cold / ff_hot (the last two a code below the
-* fastest), 134 -> 11 / 11 / 9, 143 -> 12 / 13 / 11 (doc/sweep.md: the
-* fastest code at each corner).
-Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=134
+* ---- strobe (an RC of res_high_po and MIM, R5) and comparator (t against h)
+* lr = 152 um (~31 ns at tt): the instant that puts the noiseless search high
+* in each window [fastest, fastest + k] (k: the codes within 15 % of the
+* fastest's settling). Noiseless wake runs at lr 152 (gs_ota and gs_rztrim
+* extracted, the counting gs_cal; doc/design-notes.md 69s3): codes 14 / 15
+* / 13 at tt / ss_cold / ff_hot (windows 10-15, 11-15, 9-14); at the
+* crossings x_ss_hot 10 (5-10), x_ff_lowv 14 (10-15), x_ss_rclo 15 (15),
+* x_ff_rchi 2 (2-6, its fastest code: the crossings' windows move against
+* the sign-off corners', 69s1). At lr 134 the search ended on code 0 at
+* x_ff_rchi (design notes 69s1; not rerun here).
+Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=152
 * gs_comp fires on fire = phi2 AND NOT phi2e: from phi2e's fall (Ch has
 * just held out, settled, in the same phase as Ct's strobe sample) until
 * phi2 falls 12 ns later; gs_comp's own ~2 ns delay lets the hold switch

@@ -964,3 +964,95 @@ extracted), outside signoff; they are named as such.
     (3.6-4.0 us to the first compare period's phi1), so it had become a
     second late-bias case. Fix: t_bias_us 3.5, inside the shortest wait
     (pd falling just before phi2 does); bias_late (6.3 us) stays beyond it.
+69s1. **gs_strobe's RC instant sends the search to a rail at x_ff_rchi
+    (code 0) and x_ss_rclo (code 15): what the instant has to follow.**
+    Cause, from runs at e00e36a (gs_ota and gs_rztrim extracted, the other
+    cells schematic; lr 134):
+    - strobetrack (`signoff sim ... strobetrack`, code 12): t_stb_ns /
+      fc_mhz / stb_fc = tt 27.65 / 23.02 / 0.637, ss_cold 34.20 / 20.82 /
+      0.712, ff_hot 21.75 / 26.44 / 0.575, x_ss_hot 36.05 / 18.90 / 0.681,
+      x_ff_lowv 22.25 / 25.78 / 0.574, x_ss_rclo 21.30 / 32.71 / 0.697,
+      x_ff_rchi 35.30 / 16.42 / 0.580. From ff_hot to x_ff_rchi (the same
+      transistors, passives low to high) the RC moves x1.62 and the loop's
+      1/fc x1.61: there the strobe follows the loop's time constant to 1 %.
+    - where the calibration step crosses its final value, by code: scratch
+      decks (not committed): gs_stage at one fixed code in calibration
+      (cal = hold = track = cmpen = 1, phases and load as the model's
+      decision deck), gs_strobe replaced by a stub that never strobes, so
+      Ct tracks out through the phase; tx = phi2's rise to out's first
+      reaching its own value at phi2e's fall (the step is 0.287-0.290 V).
+      tx in ns at codes 0 / 3 / 6 / 9 / 12 / 15:
+      tt 19.3 / 20.1 / 21.4 / 23.8 / 26.8 / 32.0;
+      ss_cold 23.6 / 24.7 / 26.2 / 28.6 / 31.0 / 34.0;
+      ff_hot 16.4 / 17.0 / 18.0 / 19.8 / 21.9 / 25.3;
+      x_ss_hot 27.5 / 29.6 / 31.9 / 36.6 / 41.5 / 51.0;
+      x_ff_lowv 17.3 / 17.9 / 18.8 / 20.3 / 22.0 / 24.3;
+      x_ff_rchi 33.3 / 38.9 / 43.1 / 53.9 / 60.6 / 72.8
+      (tt, ff_hot, x_ff_lowv and x_ff_rchi run without the sign-off's
+      .spiceinit, ss_cold and x_ss_hot with it; x_ss_rclo not run, see
+      69s2). The noiseless wake's landing at lr 134 (tt 11, ss_cold 11,
+      ff_hot 9, x_ff_rchi 0) sits where tx(code) = t_stb - 2 ns at tt,
+      ff_hot and x_ff_rchi, t_stb - 4 ns at ss_cold (the decision's own
+      offsets: Ct's lag, the switches' charge, the strobe's kick on out).
+    - so the x_ff_rchi rail is not a time-constant error of the strobe:
+      the window moves. The sweep at x_ff_rchi (build/sweepx1 of the main
+      tree) puts the fastest code at 2 (36.5 ns; window 2-6), against 9 at
+      ff_hot, and tx climbs ~3 ns a code there against ~0.6 at ff_hot: the
+      trim's step (res_high_po_5p73 units less the switches' Ron, both
+      against the second stage's 1/gm2) is a larger part of the loop's
+      damping when the passives are high and the transistors fast. At
+      x_ss_rclo every code settles within 7 % of the fastest (27.1-28.9
+      ns, fastest 15): window 15-15 by its definition, yet no code there
+      costs more than 7 %.
+    - the instant each corner needs for fastest + 3 (tx at that code plus
+      the offset above), in units of the loop's 1/fc: tt ~0.70, ff_hot
+      ~0.63, x_ff_lowv ~0.62 (if its window is ff_hot's), x_ff_rchi ~0.71,
+      ss_cold ~0.77. A strobe that follows 1/fc alone (a replica of the
+      input pair's gm into a MIM) would move x1.106 from tt to ss_cold
+      where ~x1.2 is needed (ss_cold onto its cliff) and x0.871 to ff_hot
+      where ~x0.78 is needed (above its window); the RC moves x1.24 and
+      x0.79, right there, and x1.28 to x_ff_rchi where x1.39-1.43 is
+      needed. Neither time constant alone, nor a sum of the two (which
+      would trade ss_cold for x_ff_rchi), gives all four.
+    Fix, first cut (69s3): lr raised so that the sign-off corners land
+    high in their windows and x_ff_rchi lands in its own; the redesign of
+    the instant is open (69s2).
+69s2. **A bias current into the strobe's RC node moved the instant the
+    wrong way at x_ff_rchi (attempt, not kept).** Scratch cell: gs_strobe
+    with a vbp port and a pfet_01v8 W=0.42 L=1 mirror of gs_bias's vbp
+    diode (~1 uA), switched by g, charging r beside the resistor; the cell
+    alone with the stage's loads and a gs_bias (scratch deck): t_stb at
+    lr 134 fell 3.6 % at tt, 3.4 % at ss_cold, 4.1 % at ff_hot, 4.2 % at
+    x_ff_rchi, 3.1 % at x_ss_rclo: the current times R over vdd is largest
+    at x_ff_rchi (85 C, mobility low), so the added current shortens the
+    instant most where it must be longest. The same figures say that a
+    current sink there (slowing) would act the right way at x_ff_rchi but
+    by only ~0.6 % per % of nominal slowing against tt: no lever. Also
+    met: the scratch decks without the sign-off's .spiceinit stopped at
+    -40 C ("doAnalyses: no such parameter on this device"); with it they
+    ran. The x_ss_rclo step run and a replica-gm strobe were not done.
+69s3. **First cut kept: the RC strobe at lr 152 (was 134); x_ff_rchi in its
+    window but on its fastest code.** The redesign of the instant (69s1,
+    69s2) was not finished in this cut; the strobe cell is unchanged and
+    the stage's Xstb takes lr 152 (t_stb 30.75 ns at tt). Noiseless wake,
+    `signoff sim signoff/stage.toml wake` and `crossings/crossings.toml
+    wake`, --samples 0, gs_ota and gs_rztrim extracted, the other cells
+    schematic, the counting gs_cal of e00e36a: code (window; t_settle):
+    tt 14 (10-15; 28.26 ns), ss_cold 15 (11-15; 31.87), ff_hot 13 (9-14;
+    23.77), x_ss_hot 10 (5-10; 35.88), x_ff_lowv 14 (10-15; 24.48),
+    x_ss_rclo 15 (15-15; 27.18), x_ff_rchi 2 (2-6; 36.53). settle_fast (40
+    ns) met at all seven. The windows at the crossings from the sweep bench
+    (`crossings/crossings.toml sweep`, runs in build/sweepx1 and
+    build/sweepx2 of the main tree, not rerun here): fastest code 5 / 10 /
+    15 / 2 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi; their phase
+    margins not checked against 62-78 deg here. strobetrack at lr 152
+    (t_stb_ns, stb_fc): tt 30.75, 0.708; ss_cold 38.05, 0.792; ff_hot
+    24.20, 0.640; x_ss_hot 40.10, 0.758; x_ff_lowv 24.70, 0.637; x_ss_rclo
+    23.60, 0.772; x_ff_rchi 39.35, 0.646. Still open: x_ff_rchi lands 4
+    codes lower in its window than the other six (+0 against +4 or +5),
+    on the cliff's edge, where the decision's noise will put many
+    landings below it; ss_cold, x_ss_hot and x_ss_rclo sit on their
+    windows' top code. Raising lr further moves x_ff_rchi up only by
+    pushing the others off their tops: the instant has to move ~8-10 %
+    later at x_ff_rchi against the others (69s1), which no single time
+    constant of the loop gives.
