@@ -26,7 +26,7 @@ MJOBS ?= 3
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep datasheet
+.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep datasheet calstats
 
 # Python with KLayout's module (layout/png.py runs in klayout itself)
 PYTHON_EXE ?= $(PYTHON)
@@ -135,6 +135,27 @@ datasheet: rtl layout
 	cat build/datasheet.wake.log build/datasheet.benches.log
 	$(PYTHON) tools/plots.py --sweep build/sweep --wake build/datasheet/wake --out doc \
 	  --run "$(DS_RUN)"
+
+# Calibration statistics (doc/calstats.md, doc/calstats.png): the model
+# bench at tt, ss_cold, ff_hot and the four crossings, one corner at a time
+# (each runs MODEL_JOBS ngspice processes, default 2), then tools/calstats.py:
+# 1000 wakes of each of 30 dies per corner from the model's decision with
+# the comparator's offset and the noise. A model run that leaves no figures
+# stops it (a row missed at a corner still leaves them, and is in its log).
+CAL_CORNERS := tt ss_cold ff_hot
+CAL_XCORNERS := x_ss_hot x_ff_lowv x_ss_rclo x_ff_rchi
+CAL_RUN = make calstats, commit $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic
+calstats: rtl layout
+	mkdir -p build/calstats
+	for c in $(CAL_CORNERS) $(CAL_XCORNERS); do \
+	  cfg=signoff/stage.toml; case $$c in x_*) cfg=crossings/crossings.toml;; esac; \
+	  rm -rf build/calstats/$$c; \
+	  MODEL_JOBS=$${MODEL_JOBS:-2} signoff sim $$cfg model --corner $$c --samples 0 \
+	    --out build/calstats/$$c > build/calstats/$$c.log 2>&1; \
+	  test -f build/calstats/$$c/spec/model/$$c/model/figures.txt || { tail -5 build/calstats/$$c.log; exit 1; }; \
+	done
+	$(PYTHON) tools/calstats.py $(foreach c,$(CAL_CORNERS) $(CAL_XCORNERS),build/calstats/$(c)/spec/model/$(c)) \
+	  --out doc/calstats.md --png doc/calstats.png --run "$(CAL_RUN)"
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models
 gmid:

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Model bench (a sign-off command bench): the real-number model of the
 stage (rtl/gs_stage_model.sv), its parameters fitted from block
-simulations at this corner, the model's settling at every code and its own
-calibration (rtl/gs_cal.sv), and the transistor stage's step at the code
-that the model's calibration chose.
+simulations at this corner and its decision's table from the whole stage's
+t - h at every code through the wake's sequence, the model's settling at
+every code and its own calibration (rtl/gs_cal.sv) without and with the
+comparator's offset and the decision's noise, the transistor wake at the
+corner, and the transistor stage's step at the code that the model's
+noiseless calibration chose.
 
 Block simulations, each its own ngspice process (one thread each, at most
 MODEL_JOBS, default 4, at once), after the sign-off's header and cells
@@ -39,18 +42,18 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
              is the OTA's current into its load, which Rz does not set).
   strobe     benches/model_strobe.cir: gs_strobe alone at the stage's lr:
              t_stb_ns.
-  dec        benches/model_dec.cir: gs_comp on the stage's hold and track
-             caps and switches: the flip point vos_mv (the comparator's
-             offset and kickback, the switches' charge with stiff sources).
-  decstage   benches/model_decstage.cir: the whole stage at code 10 (where
-             the stage's searches end at the three corners, 9-11) through
-             a hold period and a compare period as gs_cal drives them:
-             err_mv, the decision path's own error, (t - h) just before
-             gs_comp fires less out at the strobe instant plus out settled
-             at the hold period's end (just before phi2e falls): Ct's lag,
-             the switches' charge with the OTA driving out, the hold
-             period's settling. vos_dec_mv = -vos_mv + err_mv (dec =
-             (t - h + vos_dec) > 0 in the model).
+  decstage   benches/model_decstage.cir: the whole stage driven through the
+             wake's own sequence by piecewise-linear sources in the place
+             of gs_cal (pd release, DS_NB periods of wait with cal = 1,
+             then compare periods as gs_cal drives them, one at each code
+             0-15 and again at 8-13 after another code): t - h just before
+             gs_comp fires (1 ns after phi2e's fall) and the stage's own
+             decision, per period. The first reading per code is the
+             model's decision table tmh_mv (dec = (tmh_mv(code) +
+             vos_die_mv + n) > 0 in the model); the later ones show how
+             much the code before moves it (fit_tmh_hist_mv).
+  wake       benches/wake.sp: the transistor wake at the corner (gs_cal
+             through d_cosim), its code.
   bias       benches/bias.sp: t_bias_us = its t_start_pd_us (pd release
              to the bias current within 1 % of its final value).
 The model (Icarus, iverilog -g2012, standalone vvp) then runs:
@@ -60,7 +63,13 @@ The model (Icarus, iverilog -g2012, standalone vvp) then runs:
              the final value); t_settle and the first peak are measured by
              the same code as the sweep bench's (benches/sweep.py).
   cal        benches/model_cal_tb.sv: gs_cal around the model, pd release,
-             the binary search; its code.
+             the binary search; its code (noiseless: no offset, no noise).
+             Then the same driver without the model's waveform (WAVE = 0,
+             the decision from the table alone: tools/calstats.py) once
+             without offset or noise (it must land on the same code), and
+             BENCH_WAKES wakes of each of BENCH_DIES dies with the
+             comparator's offset per die and the decision's noise
+             (tools/calstats.py: SIGMA_VOS_MV, SIGMA_DEC_MV, fixed seeds).
 and the transistors:
   stage      benches/sweep.cir at the model's code (sweep.py's run_code):
              the whole stage's 0.5 V step.
@@ -70,20 +79,29 @@ transistors):
   agree_pct            |t_settle model - t_settle transistors| / t_settle
                        transistors x 100, at the model's calibrated code,
                        the same 0.5 V step
-  cal_over_best_pct    model: t_settle at its calibrated code over the
-                       least of its 16, minus 1, in %
+  cal_over_best_pct    model: t_settle at the landed code over the least
+                       of its 16, minus 1, in %: the 90th percentile over
+                       the noisy wakes (cal_over_best_noiseless_pct: the
+                       noiseless search's)
+  landing_off_codes    |the model's noiseless calibrated code - the
+                       transistor wake's code| (wake_code), a magnitude;
+                       16 (wake_code -1) when the wake did not finish
   overshoot_model_pct, overshoot_tran_pct   first peaks, % of 0.5 V, at
                        that code
   model_code, model_best_code, model_settle_ns, tran_settle_ns
   model_t_settle_ns_cN the model's t_settle at each code
   fit_zeta_cN, fit_fn_mhz_cN, fit_zeta_big_cN  the fitted damping and
                        natural frequency (small step), damping (0.5 V)
-  fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns, fit_vos_dec_mv (the
-  model's: fit_vos_comp_mv, -vos_mv of the dec deck, plus fit_dec_err_mv,
-  err_mv of the decision deck), tran_dec_c10 (the stage's own decision in
-  the decision deck: 1 overshoot),
+  fit_tmh_mv_cN, tran_dec_cN (the stage's t - h in mV and its own decision
+  at each code, decision deck), fit_tmh_hist_mv (the largest move of t -
+  h by the code before), tran_dec_disagree (periods where the stage's
+  decision has not the sign of t - h: the comparator's own offset),
+  stat_wakes, stat_sigma_vos_mv, stat_sigma_dec_mv,
+  fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns,
   fit_t_bias_us, fit_gain, fit_tail_rise_per_v, fit_tail_fall_per_v,
   fit_tail_tau_ns (the slow tail after a rise and a fall)
+The figures are also written in $SIGNOFF_DIR/model/figures.txt (with the
+model's parameter file beside it) for `make calstats`.
 Exits non-zero, with the reason, when a simulation fails, a waveform or a
 figure is missing or garbled, or a fit has no answer: a check that can't
 run fails.
@@ -99,6 +117,8 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sweep  # noqa: E402  (the sweep bench's waveform and settling code)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+import calstats  # noqa: E402  (the calibration statistics: dies, wakes, percentile)
 
 CODES = range(16)
 JOBS = 4
@@ -128,15 +148,20 @@ VIN_STEP = 0.25            # V: vin - vref in the 0.5 V network
 SR_WINDOW = 1e-9           # the slew rate: steepest slope over 1 ns
 SR_SPAN = 60e-9            # ... found in the phase's first 60 ns
 GAIN_CODE = 8              # the code of the tail deck and of the offset's run
-DEC_CODE = 10              # the decision deck's code
-T_HOLD_READ = 769.5e-9     # decision deck: out settled, just before phi2e falls in the
-                           # hold period (Ch opens; phi2's fall 5 ns later kicks out)
-T_CMP_RISE50 = 1025.5e-9   # ... phi2's rise in the compare period (50 %)
-T_FIRE_READ = 1.0e-9       # ... t - h read this long after the strobe (gs_comp
-                           # fires ~2 ns after it; Ct has opened on stbb)
-T_PRE = (1.0e-9, 0.3e-9)   # ... out at the strobe: extrapolated from these two
-                           # instants before it (the strobe's edge kicks out by
-                           # ~1 mV through the track switch from ~0.2 ns before)
+BENCH_DIES, BENCH_WAKES = 20, 20   # the noisy calibrations: 400 wakes
+# ---- the decision deck of the stage (benches/model_decstage.cir) ----
+DS_PERIOD_NS = 400.0
+DS_NB = 13                 # gs_cal's wait periods (rtl/gs_cal.sv, NB)
+DS_P0 = 2 + DS_NB          # the first compare period: gs_cal's first clock edge
+                           # after pd (1.01 us) is period 2's phi2 fall, its
+                           # NB-th ends the wait
+DS_EDGE_NS = 375.5         # gs_cal's levels change at phi2's fall (50 %) ...
+DS_RISE_NS = 0.2           # ... with the wake's bridge edges
+DS_READ_NS = 364.5         # t and h read 1 ns after phi2e's fall (50 %, 363.5 ns)
+DS_DEC_NS = 374.0          # the stage's own decision, before phi2 falls
+DS_SEQ = list(range(16)) + [8, 13, 9, 12, 10, 11]   # the trial codes in turn;
+                           # the last six after another code than the first time
+DS_WAIT_CODE = 8           # gs_cal's code through the wait
 OS_MIN = 2e-4             # a first peak below 0.02 % of the step: fit the rise
 I_MIN_UA = 50.0            # uA a network at least draws with its bias up (~300 at tt)
 
@@ -432,24 +457,94 @@ def fit_tail(cols):
     return out
 
 
-def decision_error(cols, t_stb_ns):
-    """The decision deck's waveform [t, out, h, t_cap, dec] and the strobe
-    instant (ns after phi2's rise): the decision path's error in mV, (t - h)
-    T_FIRE_READ after the strobe less (out at the strobe, extrapolated from
-    T_PRE before it, less out at T_HOLD_READ), and the stage's own decision
-    there (0 or 1, read 10 ns after the strobe)."""
-    t, vo, vh, vt, vd = cols
-    if not 0 < t_stb_ns < 150:
-        raise ValueError(f"the strobe instant {t_stb_ns!r} ns lies outside the phase")
-    ts = T_CMP_RISE50 + t_stb_ns * 1e-9
-    if t[0] > T_HOLD_READ or t[-1] < ts + 10e-9:
-        raise ValueError("the decision deck's waveform does not cover the hold and the strobe")
-    at = lambda v, x: sweep.value_at(t, v, x)  # noqa: E731
-    a, b = at(vo, ts - T_PRE[0]), at(vo, ts - T_PRE[1])
-    out_ts = b + (b - a) * T_PRE[1] / (T_PRE[0] - T_PRE[1])
-    err = (at(vt, ts + T_FIRE_READ) - at(vh, ts + T_FIRE_READ)) - (out_ts - at(vo, T_HOLD_READ))
-    vdd_half = max(vd) / 2 if max(vd) > 0.5 else 0.9
-    return err * 1e3, 1 if at(vd, ts + 10e-9) > vdd_half else 0
+def level_pwl(name, node, values, first):
+    """A PWL source line for one of gs_cal's outputs: value `first` (0 or 1)
+    until the first compare period's edge, then values[i] in compare period
+    DS_P0 + i, each changing at the edge before its period (DS_EDGE_NS, with
+    DS_RISE_NS edges); 1 is {vdd}."""
+    lv = lambda x: "{vdd}" if x else "0"  # noqa: E731
+    pts = ["0 " + lv(first)]
+    prev = first
+    for i, x in enumerate(values):
+        if x == prev:
+            continue
+        t = (DS_P0 + i - 1) * DS_PERIOD_NS + DS_EDGE_NS
+        pts += [f"{t:g}n {lv(prev)}", f"{t + DS_RISE_NS:g}n {lv(x)}"]
+        prev = x
+    lines, cur = [], f"{name} {node} 0 PWL("
+    for p in pts:
+        if len(cur) + len(p) > 76:
+            lines.append(cur)
+            cur = "+"
+        cur += " " + p if cur != f"{name} {node} 0 PWL(" else p
+    return "\n".join(lines + [cur + ")"])
+
+
+def decstage_deck(template, seq=DS_SEQ):
+    """benches/model_decstage.cir filled for the trial codes seq (one
+    compare period each, from period DS_P0): gs_cal's levels and the reads."""
+    for key in ("@LOGIC@", "@MEAS@", "@TSTOP@"):
+        if key not in template:
+            raise ValueError(f"benches/model_decstage.cir has no {key}")
+    if not seq or any(c not in CODES for c in seq):
+        raise ValueError(f"trial codes {seq!r} are not all in 0-15")
+    n = len(seq)
+    t_cal = 2 * DS_PERIOD_NS + DS_EDGE_NS
+    logic = [f"Vcal lcal 0 PWL(0 0 {t_cal:g}n 0 {t_cal + DS_RISE_NS:g}n {{vdd}})"]
+    for name, node in (("Vhold", "lhold"), ("Vtrack", "ltrack"), ("Vcmpen", "lcmpen")):
+        logic.append(level_pwl(name, node, [1] * n, 0))
+    for b in range(4):
+        logic.append(level_pwl(f"Vc{b}", f"lc{b}", [(c >> b) & 1 for c in seq],
+                               (DS_WAIT_CODE >> b) & 1))
+    meas = []
+    for i in range(n):
+        p = DS_P0 + i
+        t0 = p * DS_PERIOD_NS
+        meas += [f"meas tran t_p{p} find v(xst.xc.t) at={t0 + DS_READ_NS:g}n",
+                 f"meas tran h_p{p} find v(xst.xc.h) at={t0 + DS_READ_NS:g}n",
+                 f"meas tran d_p{p} find v(dec) at={t0 + DS_DEC_NS:g}n",
+                 f'echo "t_p{p} = $&t_p{p}"', f'echo "h_p{p} = $&h_p{p}"',
+                 f'echo "d_p{p} = $&d_p{p}"']
+    meas += ["meas tran vdd_v find v(vdd) at=1u", 'echo "vdd_v = $&vdd_v"']
+    t_stop = (DS_P0 + n - 1) * DS_PERIOD_NS + DS_DEC_NS + 2.0
+    return (template.replace("@LOGIC@", "\n".join(logic)).replace("@MEAS@", "\n".join(meas))
+            .replace("@TSTOP@", f"{t_stop:g}n"))
+
+
+def tmh_table(figs, seq=DS_SEQ):
+    """The decision deck's figures (printed_figures) for the trial codes
+    seq. Returns dict: tmh_mv {code: t - h in mV at its first compare
+    period}, again_mv {code: t - h at its later periods, list}, hist_mv (the
+    largest |later - first| over the codes read twice; 0 if none), dec
+    {code: the stage's own decision at its first period, 0 or 1}, and
+    disagree (compare periods where the stage's decision has not the sign of
+    t - h). Raises ValueError for a missing figure, a decision that is
+    neither low nor high, or a code of 0-15 not read."""
+    vdd = need(figs, "vdd_v", "decision deck of the stage")
+    if not vdd > 1.0:
+        raise ValueError(f"the decision deck's vdd reads {vdd} V")
+    out = {"tmh_mv": {}, "again_mv": {}, "dec": {}, "disagree": 0}
+    for i, c in enumerate(seq):
+        p = DS_P0 + i
+        tmh = (need(figs, f"t_p{p}", "decision deck of the stage") -
+               need(figs, f"h_p{p}", "decision deck of the stage")) * 1e3
+        d = need(figs, f"d_p{p}", "decision deck of the stage")
+        if 0.2 * vdd < d < 0.8 * vdd:
+            raise ValueError(f"period {p} (code {c}): the stage's decision reads {d:.3g} V, "
+                             "neither low nor high")
+        dec = 1 if d >= 0.8 * vdd else 0
+        if dec != (1 if tmh > 0 else 0):
+            out["disagree"] += 1
+        if c in out["tmh_mv"]:
+            out["again_mv"].setdefault(c, []).append(tmh)
+        else:
+            out["tmh_mv"][c], out["dec"][c] = tmh, dec
+    missing = [c for c in CODES if c not in out["tmh_mv"]]
+    if missing:
+        raise ValueError("the decision deck read no t - h at codes " + ", ".join(map(str, missing)))
+    out["hist_mv"] = max((abs(x - out["tmh_mv"][c]) for c, xs in out["again_mv"].items()
+                          for x in xs), default=0.0)
+    return out
 
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -478,9 +573,12 @@ def need(figs, name, where):
 
 # ---------------------------------------------------------------- params
 
-def params_text(fits, tail, t_stb_ns, vos_dec_mv, t_bias_us, offset_mv):
+def params_text(fits, tail, t_stb_ns, tmh_mv, t_bias_us, offset_mv):
     """The model's parameter file (rtl/gs_stage_model.sv's keys). fits:
-    {code: fit_ota_wave dict}; tail: fit_tail's dict."""
+    {code: fit_ota_wave dict}; tail: fit_tail's dict; tmh_mv: {code: the
+    stage's t - h, mV} (tmh_table), the decision's table. The decision's
+    offset and noise are 0 here (the noiseless model); vos_dec_mv, which the
+    model reads only without a table, is 0."""
     missing = [c for c in CODES if c not in fits]
     if missing:
         raise ValueError("codes without a fit: " + ", ".join(map(str, missing)))
@@ -497,11 +595,16 @@ def params_text(fits, tail, t_stb_ns, vos_dec_mv, t_bias_us, offset_mv):
               f"a_big_v {mean('a_big'):.6f}",
               f"sr_pos_vus {min(fits[c]['sr_pos'] for c in CODES):.4f}",
               f"sr_neg_vus {tail['sr_neg']:.4f}",
-              f"t_stb_ns {t_stb_ns:.4f}", f"vos_dec_mv {vos_dec_mv:.4f}",
+              f"t_stb_ns {t_stb_ns:.4f}", "vos_dec_mv 0",
               f"t_bias_us {t_bias_us:.4f}", f"gain {tail['gain']:.6f}",
               f"offset_mv {offset_mv:.4f}", f"cal_step_v {g['a_cal']:.6f}",
               f"tail_rise_per_v {tail['tail_k']:.6e}", f"tail_fall_per_v {tail['tail_k_fall']:.6e}",
               f"tail_tau_ns {tail['tail_tau'] * 1e9:.4f}"]
+    if sorted(tmh_mv) != list(CODES):
+        raise ValueError("the decision's table does not give every code 0-15")
+    lines += ["# the decision: the stage's t - h per code (mV), the die's offset and the noise"]
+    lines += [f"tmh_mv_c{c} {tmh_mv[c]:.5f}" for c in CODES]
+    lines += ["vos_die_mv 0", "sigma_dec_mv 0", "dec_seed 1"]
     return "\n".join(lines) + "\n"
 
 
@@ -576,7 +679,21 @@ def cal_over_best(times, code):
 
 # ---------------------------------------------------------------- running
 
-def run_deck(path, title, body, header, netlist):
+def deck_errors(log, may_fail=()):
+    """The lines of an ngspice log that void its run (sweep.is_error), but
+    those of a failed searched measure named in may_fail (its 'failed!'
+    line and its 'out of interval' error)."""
+    let = [re.compile(rf"\s*meas\s+tran\s+{m}\s.*failed", re.I) for m in may_fail] + \
+        [re.compile(rf"\s*error:\s*measure\s+{m}\s+when\(WHEN\)\s*:\s*out of interval\s*$", re.I)
+         for m in may_fail]
+    return [ln for ln in log.splitlines() if sweep.is_error(ln)
+            and not any(p.match(ln) for p in let)]
+
+
+def run_deck(path, title, body, header, netlist, may_fail=()):
+    """Run a deck after the header and cells; its stdout. Raises
+    RuntimeError when ngspice fails or reports an error, but for a failed
+    measure named in may_fail (a searched crossing that may not happen)."""
     d = os.path.dirname(path)
     os.makedirs(d, exist_ok=True)
     with open(path, "w") as f:
@@ -588,7 +705,7 @@ def run_deck(path, title, body, header, netlist):
         f.write(log)
     if run.returncode != 0:
         raise RuntimeError(f"{path}: ngspice exited with {run.returncode}")
-    errors = [ln for ln in log.splitlines() if sweep.is_error(ln)]
+    errors = deck_errors(log, may_fail)
     if errors:
         raise RuntimeError(f"{path}: ngspice reported: {errors[0].strip()}")
     return run.stdout
@@ -671,33 +788,69 @@ def strobe_job(root, header, netlist, rundir):
     return t
 
 
-def dec_job(root, header, netlist, rundir):
-    body = open(os.path.join(root, "benches", "model_dec.cir")).read()
-    text = run_deck(os.path.join(rundir, "dec", "dec.sp"),
-                    "grus-settle model bench: the decision path", body, header, netlist)
-    vos = need(printed_figures(text), "vos_mv", "decision deck")
-    if abs(vos) >= 16:
-        raise RuntimeError(f"decision deck: the flip point lies outside +-16 mV ({vos})")
-    return -vos
-
-
 def decstage_job(root, header, netlist, rundir):
-    """The decision deck at DEC_CODE: its waveform's columns."""
-    body = open(os.path.join(root, "benches", "model_decstage.cir")).read()
-    for i in range(4):
-        body = body.replace(f"@B{i}@", str((DEC_CODE >> i) & 1))
+    """The decision deck of the stage (benches/model_decstage.cir) through
+    the trial codes DS_SEQ: tmh_table's dict."""
+    body = decstage_deck(open(os.path.join(root, "benches", "model_decstage.cir")).read())
     body = body.replace("$ROOT", root)
-    d = os.path.join(rundir, "decstage")
-    wave = os.path.join(d, "wave.txt")
-    if os.path.exists(wave):
-        os.remove(wave)
     try:
-        run_deck(os.path.join(d, "decstage.sp"),
-                 f"grus-settle model bench: the stage's decision path at code {DEC_CODE}",
-                 body, header, netlist)
-        return read_columns(wave, 4)
-    except (OSError, ValueError) as e:
+        text = run_deck(os.path.join(rundir, "decstage", "decstage.sp"),
+                        "grus-settle model bench: the stage's t - h at every code, "
+                        "through the wake's sequence", body, header, netlist)
+        return tmh_table(printed_figures(text))
+    except ValueError as e:
         raise RuntimeError(f"decision deck of the stage: {e}")
+
+
+# the wake's searched crossings (its may_fail in signoff/stage.toml): the
+# band's upper edge is crossed only by an overshoot beyond 0.1 %
+WAKE_MAY_FAIL = ("thi", "tlo")
+WAKE_UNFINISHED = re.compile(r"^wake: ready is .* calibration did not finish", re.M)
+LANDING_NONE = 16          # landing_off_codes when the wake did not finish: beyond any code
+WAKE_CODE = re.compile(r"^code = (\S+)\s*$", re.M)
+
+
+def wake_job(root, header, netlist, rundir):
+    """The transistor wake (benches/wake.sp, gs_cal through d_cosim from
+    build/gs_cal.vvp): the code its calibration chose."""
+    if not os.path.exists(os.path.join(root, "build", "gs_cal.vvp")):
+        raise RuntimeError("wake: build/gs_cal.vvp is missing (make rtl)")
+    lines = open(os.path.join(root, "benches", "wake.sp")).read().split("\n", 1)
+    text = run_deck(os.path.join(rundir, "wake", "wake.sp"), lines[0],
+                    lines[1].replace("$ROOT", root), header, netlist, may_fail=WAKE_MAY_FAIL)
+    return read_wake_code(text)
+
+
+def read_wake_code(text):
+    """The wake deck's 'code = N' line: N (0-15); None when the wake says
+    that its calibration did not finish (ready low: it prints no figures).
+    Raises ValueError when the line is missing otherwise, repeated or not a
+    code."""
+    found = WAKE_CODE.findall(text)
+    if not found and WAKE_UNFINISHED.search(text):
+        return None
+    if len(found) != 1:
+        raise ValueError(f"the wake printed {len(found)} code lines (its calibration did not finish?)")
+    try:
+        x = float(found[0])
+    except ValueError:
+        raise ValueError(f"the wake's code {found[0]!r} is not a number")
+    if x != int(x) or int(x) not in CODES:
+        raise ValueError(f"the wake's code {found[0]} is not a code 0-15")
+    return int(x)
+
+
+def landing_off(model_code, wake_code):
+    """|model's code - the wake's code|, a magnitude; LANDING_NONE when the
+    wake did not finish its calibration (wake_code None)."""
+    if wake_code is None:
+        if model_code not in CODES:
+            raise ValueError(f"code {model_code!r} is not 0-15")
+        return LANDING_NONE
+    for c in (model_code, wake_code):
+        if c not in CODES:
+            raise ValueError(f"code {c!r} is not 0-15")
+    return abs(model_code - wake_code)
 
 
 def bias_job(root, header, netlist, rundir):
@@ -738,22 +891,22 @@ def main():
     jobs = max(1, min(jobs, JOBS))
     root = os.path.dirname(HERE)
 
-    # ---- block simulations (the longest, the tail deck, first) ----
+    # ---- block simulations and the transistor wake (the longest first) ----
     waves_ota, failures, other = {}, [], {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(tail_job, root, header, netlist, rundir): ("tail", None)}
+        futs = {pool.submit(decstage_job, root, header, netlist, rundir): ("decstage", None),
+                pool.submit(wake_job, root, header, netlist, rundir): ("wake", None),
+                pool.submit(tail_job, root, header, netlist, rundir): ("tail", None)}
         for c in CODES:
             futs[pool.submit(ota_job, root, header, netlist, rundir, c)] = ("ota", c)
         futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
-        futs[pool.submit(dec_job, root, header, netlist, rundir)] = ("dec", None)
-        futs[pool.submit(decstage_job, root, header, netlist, rundir)] = ("decstage", None)
         futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
         for fut in concurrent.futures.as_completed(futs):
             kind, c = futs[fut]
             try:
                 r = fut.result()
             except (RuntimeError, ValueError, OSError) as e:
-                failures.append(str(e))
+                failures.append(f"{kind}: {e}" if kind == "wake" else str(e))
                 continue
             if kind == "ota":
                 waves_ota[c] = r
@@ -768,18 +921,16 @@ def main():
             fits[c] = fit_ota_wave(waves_ota[c], tail["tail_k"], tail["tail_tau"])
         except ValueError as e:
             failures.append(f"OTA deck, code {c}: {e}")
-    try:
-        err_mv, dec_stage = decision_error(other["decstage"], other["strobe"])
-    except ValueError as e:
-        failures.append(f"decision deck of the stage: {e}")
     if failures:
         sys.exit("model.py: " + "; ".join(failures))
+    tmh = other["decstage"]
 
-    # ---- the model ----
+    # ---- the model: its settling per code, its noiseless calibration, and
+    #      its calibration with the comparator's offset and the noise ----
     d = os.path.join(rundir, "model")
     os.makedirs(d, exist_ok=True)
     try:
-        ptext = params_text(fits, tail, other["strobe"], other["dec"] + err_mv, other["bias"],
+        ptext = params_text(fits, tail, other["strobe"], tmh["tmh_mv"], other["bias"],
                             fits[GAIN_CODE]["offset_mv"])
         with open(os.path.join(d, "model_params.txt"), "w") as f:
             f.write(ptext)
@@ -790,7 +941,19 @@ def main():
                                    ["benches/model_cal_tb.sv", "rtl/gs_stage_model.sv",
                                     "rtl/gs_cal.sv"]))
         times = {c: settle[c][0] for c in CODES}
-        cob, best = cal_over_best(times, code)
+        cob0, best = cal_over_best(times, code)
+        # the decision-level model (WAVE = 0) without offset or noise must
+        # land where the whole model does
+        quiet = calstats.run_dies(root, os.path.join(d, "quiet"), ptext, [0.0], 1, 0.0)[0][0]
+        if quiet != code:
+            raise ValueError(f"the model without its waveform lands on code {quiet}, "
+                             f"with it on {code}")
+        offsets = calstats.die_offsets(BENCH_DIES, calstats.SIGMA_VOS_MV)
+        landed = calstats.run_dies(root, os.path.join(d, "noisy"), ptext, offsets,
+                                   BENCH_WAKES, calstats.SIGMA_DEC_MV)
+        over = [calstats.over_best_pct(times, c) for die in landed for c in die]
+        cob = calstats.percentile(over, 90)
+        landing = landing_off(code, other["wake"])
     except (RuntimeError, ValueError, OSError) as e:
         sys.exit(f"model.py: model: {e}")
 
@@ -801,16 +964,21 @@ def main():
     except (RuntimeError, ValueError) as e:
         sys.exit(f"model.py: transistor stage: {e}")
 
-    print("note: model_*, fit_*, agree_pct's first term and cal_over_best_pct come from "
-          "the model (rtl/gs_stage_model.sv, parameters fitted at this corner); tran_* "
-          "and overshoot_tran_pct from the transistor stage (benches/sweep.cir)")
     printed = [("agree_pct", agree), ("cal_over_best_pct", cob),
+               ("landing_off_codes", landing),
+               ("wake_code", -1 if other["wake"] is None else other["wake"]),
+               ("cal_over_best_noiseless_pct", cob0),
                ("overshoot_model_pct", settle[code][1]),
                ("overshoot_tran_pct", tran["overshoot_pct"]),
                ("model_code", code), ("model_best_code", best),
-               ("model_settle_ns", times[code]), ("tran_settle_ns", tran["t_settle_ns"])]
+               ("model_settle_ns", times[code]), ("tran_settle_ns", tran["t_settle_ns"]),
+               ("stat_wakes", len(over)), ("stat_sigma_vos_mv", calstats.SIGMA_VOS_MV),
+               ("stat_sigma_dec_mv", calstats.SIGMA_DEC_MV)]
     printed += [(f"model_t_settle_ns_c{c}", times[c]) for c in CODES]
     printed += [(f"model_overshoot_pct_c{c}", settle[c][1]) for c in CODES]
+    printed += [(f"fit_tmh_mv_c{c}", tmh["tmh_mv"][c]) for c in CODES]
+    printed += [(f"tran_dec_c{c}", tmh["dec"][c]) for c in CODES]
+    printed += [("fit_tmh_hist_mv", tmh["hist_mv"]), ("tran_dec_disagree", tmh["disagree"])]
     for c in CODES:
         f = fits[c]
         printed += [(f"fit_zeta_c{c}", f["zeta"]), (f"fit_fn_mhz_c{c}", f["fn"] / 1e6),
@@ -818,15 +986,26 @@ def main():
                     (f"fit_fn_big_mhz_c{c}", f["fn_big"] / 1e6)]
     printed += [("fit_sr_pos_vus", min(fits[c]["sr_pos"] for c in CODES)),
                 ("fit_sr_neg_vus", tail["sr_neg"]),
-                ("fit_t_stb_ns", other["strobe"]), ("fit_vos_dec_mv", other["dec"] + err_mv),
-                ("fit_vos_comp_mv", other["dec"]), ("fit_dec_err_mv", err_mv),
-                (f"tran_dec_c{DEC_CODE}", dec_stage),
+                ("fit_t_stb_ns", other["strobe"]),
                 ("fit_t_bias_us", other["bias"]), ("fit_gain", tail["gain"]),
                 ("fit_tail_rise_per_v", tail["tail_k"]), ("fit_tail_tau_ns", tail["tail_tau"] * 1e9),
                 ("fit_tail_fall_per_v", tail["tail_k_fall"]),
                 ("wall_s", time.time() - t_start)]
-    for name, value in printed:
-        print(f"{name} = {value:.6g}")
+    text = "\n".join(f"{name} = {value:.6g}" for name, value in printed)
+    with open(os.path.join(d, "figures.txt"), "w") as f:
+        f.write(text + "\n")
+    print("note: model_*, fit_* (but fit_tmh_*), agree_pct's first term and "
+          "cal_over_best_pct come from the model (rtl/gs_stage_model.sv, parameters "
+          "fitted at this corner; cal_over_best_pct the 90th percentile over "
+          f"{len(over)} wakes with the comparator's offset and the decision's noise, "
+          f"sigmas {calstats.SIGMA_VOS_MV} mV per die and {calstats.SIGMA_DEC_MV} mV per "
+          "decision, the latter a placeholder); tran_*, fit_tmh_* (the stage's t - h "
+          "through the wake's sequence), wake_code (benches/wake.sp) and "
+          "overshoot_tran_pct from the transistor stage")
+    if other["wake"] is None:
+        print("note: the transistor wake did not finish its calibration (ready low): "
+              f"wake_code = -1 and landing_off_codes = {LANDING_NONE}")
+    print(text)
 
 
 if __name__ == "__main__":

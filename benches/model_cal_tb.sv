@@ -1,46 +1,77 @@
-// Calibration driver of the model bench (benches/model.py): gs_cal around
-// gs_stage_model, as the wake bench puts gs_cal around the transistor
-// stage: phi1 and phi2 at 2.5 MS/s (phi1 0.5-200.5 ns, phi2 225.5-375.5 ns
-// of each 400 ns period; gs_cal clocks on phi2), vin = vref + 0.25 V,
-// pd high from 1 ns (gs_cal resets on its rising edge), released at 100 ns. gs_cal waits its NB periods, runs its binary
-// search (a hold and a compare period a bit) and raises ready; the driver
-// prints the code then ("model_code = N") and the time from pd's release
-// ("model_t_ready_us = T"). No ready inside 40 periods is a failure.
+// Calibration driver of the model bench (benches/model.py) and of the
+// calibration statistics (tools/calstats.py): gs_cal around gs_stage_model,
+// as the wake bench puts gs_cal around the transistor stage: phi1 and phi2
+// at 2.5 MS/s (phi1 0.5-200.5 ns, phi2 225.5-375.5 ns of each 400 ns period;
+// gs_cal clocks on phi2), vin = vref + 0.25 V. Each wake: pd high for one
+// period (gs_cal resets on its rising edge), released; gs_cal waits its NB
+// periods, runs its binary search (one compare period a decision) and
+// raises ready; the driver prints the code then. WAKES wakes in turn, one
+// model (one die: its vos_die_mv and dec_seed from the parameter file), so
+// that each wake's decisions take fresh draws of the noise.
+//   WAKES = 1: "model_code = N" and "model_t_ready_us = T" (from pd's
+//              release)
+//   and "wake K code N" for each wake K
+// WAVE = 0 runs the model without its waveform (the decision from its table
+// alone: rtl/gs_stage_model.sv). No ready inside 60 periods of a wake is a
+// failure.
+// gs_cal's counts: NB (its wait) always; ND3 .. ND0 (decisions counted per
+// bit) where gs_cal has them, compiled with -DGS_CAL_ND.
 `timescale 1ns/1ps
 
 module model_cal_tb;
+  parameter int WAKES = 1;
+  parameter int WAVE = 1;
+  parameter int NB = 13;
+  parameter int ND3 = 1, ND2 = 1, ND1 = 1, ND0 = 1;
   logic pd = 1'b0, phi1 = 1'b0, phi2 = 1'b0;
   logic cal, hold, track, cmpen, ready, dec, bias_ok;
   logic [3:0] code;
   real vref = 0.6, vin = 0.85, out;
 
-  gs_cal ucal (.clk(phi2), .pd(pd), .dec(dec), .cal(cal), .hold(hold), .track(track),
-               .cmpen(cmpen), .code(code), .ready(ready));
-  gs_stage_model u (.pd(pd), .phi1(phi1), .phi2(phi2), .cal(cal), .hold(hold),
+`ifdef GS_CAL_ND
+  gs_cal #(.NB(NB), .ND3(ND3), .ND2(ND2), .ND1(ND1), .ND0(ND0))
+`else
+  gs_cal #(.NB(NB))
+`endif
+    ucal (.clk(phi2), .pd(pd), .dec(dec), .cal(cal), .hold(hold), .track(track),
+          .cmpen(cmpen), .code(code), .ready(ready));
+  gs_stage_model #(.WAVE(WAVE)) u (.pd(pd), .phi1(phi1), .phi2(phi2), .cal(cal), .hold(hold),
                     .track(track), .cmpen(cmpen), .code(code), .vin(vin), .vref(vref),
                     .out(out), .dec(dec), .bias_ok(bias_ok));
 
-  // pd rises at 1 ns (gs_cal resets on its edge) and falls at 100 ns
-  initial begin
-    #1 pd = 1'b1;
-    #99 pd = 1'b0;
-    #300;
-    repeat (40) begin
-      #0.5   phi1 = 1'b1;
-      #200.0 phi1 = 1'b0;
-      #25.0  phi2 = 1'b1;
-      #150.0 phi2 = 1'b0;
-      #24.5;
-      if (ready) begin
-        $display("model_code = %0d", code);
-        $display("model_t_ready_us = %.4f", ($realtime - 100.0) / 1000.0);
-        $finish;
+  task automatic period();
+    #0.5   phi1 = 1'b1;
+    #200.0 phi1 = 1'b0;
+    #25.0  phi2 = 1'b1;
+    #150.0 phi2 = 1'b0;
+    #24.5;
+  endtask
+
+  initial begin : wakes
+    real t_rel;
+    int n;
+    for (int w = 0; w < WAKES; w++) begin
+      // pd rises 1 ns into a period (gs_cal resets on its edge) and falls
+      // 99 ns later; the phases run on through it
+      #1 pd = 1'b1;
+      #99 pd = 1'b0;
+      t_rel = $realtime;
+      #300;
+      n = 0;
+      while (!ready && n < 60) begin period(); n++; end
+      if (!ready) begin
+        $display("model_cal_tb: wake %0d: no ready within 60 periods", w);
+        $fatal(1, "model_cal_tb: calibration did not finish");
       end
+      if (WAKES == 1) begin
+        $display("model_code = %0d", code);
+        $display("model_t_ready_us = %.4f", ($realtime - t_rel) / 1000.0);
+      end
+      $display("wake %0d code %0d", w, code);
     end
-    $display("model_cal_tb: no ready within 40 periods");
-    $fatal(1, "model_cal_tb: calibration did not finish");
+    $finish;
   end
 
-  // each decision as the search reads it
-  always @(negedge phi2) if (cmpen) $display("trial code %b dec %b", code, dec);
+  // each decision as the search reads it (one wake only)
+  always @(negedge phi2) if (WAKES == 1 && cmpen) $display("trial code %b dec %b", code, dec);
 endmodule

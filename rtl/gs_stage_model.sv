@@ -53,11 +53,29 @@
 // Decision (as gs_strobe and gs_comp): in a compare period (hold = track =
 // cmpen = 1) Ct holds out at the strobe, t_stb_ns after phi2 rises (t), and
 // Ch holds out at phi2e's fall, T_HOLD_NS after phi2 rises (h), in the same
-// phase. From 3 ns after that until the next decision, dec = (t - h +
-// vos_dec) > 0. Before bias_ok, dec = 0.
+// phase. From 3 ns after that until the next decision, at the period's
+// trial code c,
+//   dec = (tmh_mv(c) + vos_die_mv + n) > 0                     (table)
+//   dec = ((t - h) in mV + vos_dec_mv + vos_die_mv + n) > 0     (no table)
+// tmh_mv(c) (keys tmh_mv_c0 .. tmh_mv_c15, all or none): the transistor
+// stage's own t - h just before gs_comp fires, read at each code through the
+// wake's sequence (benches/model.py, decision deck of the stage): it holds
+// what the model's out does not (the switches' charge, Ct's lag, the code
+// before's history). Without the table the model decides on its own t and h
+// with one offset, vos_dec_mv (the logic bench's cases). vos_die_mv: the
+// comparator's residual offset of one die; n: the decision's noise, a fresh
+// Gaussian draw of sigma sigma_dec_mv per decision from the seed dec_seed
+// ($dist_normal, so a run is repeatable). The three keys are optional (0, 0,
+// 1). Before bias_ok, dec = 0.
+//
+// WAVE = 0 leaves out at vref (no step is computed): the decision then
+// rests on the table alone, and a wake costs a few events a period, so that
+// tens of thousands of wakes run in minutes (the calibration statistics,
+// tools/calstats.py). Without a table WAVE must be 1.
 `timescale 1ns/1ps
 
-module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
+module gs_stage_model #(parameter string PARAMS = "model_params.txt",
+                        parameter int WAVE = 1) (
   input  logic       pd,
   input  logic       phi1, phi2,
   input  logic       cal, hold, track, cmpen,
@@ -81,6 +99,11 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
   real sr_pos_vus, sr_neg_vus, t_stb_ns, vos_dec_mv, t_bias_us;
   real gain, offset_mv, cal_step_v;
   real tail_rise_per_v, tail_fall_per_v, tail_tau_ns;
+  real tmh_mv [16];                     // the stage's t - h per code (optional)
+  real vos_die_mv = 0.0, sigma_dec_mv = 0.0;
+  integer dec_seed = 1;
+  bit have_table = 1'b0;
+  bit params_ok = 1'b0;                 // the file has been read and checked
 
   // one key: its value stored; returns the key's index, or -1 if unknown
   localparam int NKEYS = 6 * 16 + 14;
@@ -107,13 +130,19 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     if (name == "tail_rise_per_v") begin tail_rise_per_v = val; return 107; end
     if (name == "tail_fall_per_v") begin tail_fall_per_v = val; return 108; end
     if (name == "tail_tau_ns") begin tail_tau_ns = val; return 109; end
+    // optional: the decision's table and its offset and noise
+    for (int n = 0; n < 16; n++)
+      if (name == $sformatf("tmh_mv_c%0d", n)) begin tmh_mv[n] = val; return NKEYS + n; end
+    if (name == "vos_die_mv") begin vos_die_mv = val; return NKEYS + 16; end
+    if (name == "sigma_dec_mv") begin sigma_dec_mv = val; return NKEYS + 17; end
+    if (name == "dec_seed") begin dec_seed = $rtoi(val); return NKEYS + 18; end
     return -1;
   endfunction
 
-  bit seen [NKEYS];
+  bit seen [NKEYS + 19];
 
   initial begin : read_params
-    int fd, n, r, idx, nseen;
+    int fd, n, r, idx, nseen, ntable;
     string line, name, extra;
     real val;
     fd = $fopen(PARAMS, "r");
@@ -141,6 +170,15 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     for (int i = 0; i < NKEYS; i++) nseen += seen[i];
     if (nseen != NKEYS)
       $fatal(1, "gs_stage_model: %s gives %0d of the %0d keys", PARAMS, nseen, NKEYS);
+    ntable = 0;
+    for (int i = 0; i < 16; i++) ntable += seen[NKEYS + i];
+    if (ntable != 0 && ntable != 16)
+      $fatal(1, "gs_stage_model: %s gives %0d of the 16 tmh_mv_cN keys (all or none)", PARAMS, ntable);
+    have_table = (ntable == 16);
+    if (!(sigma_dec_mv >= 0.0))
+      $fatal(1, "gs_stage_model: sigma_dec_mv %g is negative", sigma_dec_mv);
+    if (!have_table && WAVE == 0)
+      $fatal(1, "gs_stage_model: WAVE = 0 needs the decision's table (tmh_mv_cN)");
     for (int c = 0; c < 16; c++)
       if (!(fn_hz[c] > 0 && zeta[c] > 0 && fn_cal_hz[c] > 0 && zeta_cal[c] > 0 &&
             fn_big_hz[c] > 0 && zeta_big[c] > 0))
@@ -151,6 +189,7 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     if (!(tail_tau_ns > 0 && tail_rise_per_v > -0.01 && tail_rise_per_v < 0.01 &&
           tail_fall_per_v > -0.01 && tail_fall_per_v < 0.01))
       $fatal(1, "gs_stage_model: the tail's time constant is not positive, or its amplitude is beyond 1 %% a volt");
+    params_ok = 1'b1;
   end
 
   // ---- the two-pole step response, normalised (Yang, eqs. 7-9) ----
@@ -205,17 +244,26 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
     stepping = 1'b0; t_pd_fall = 0.0;
   end
 
-  // bias: bias_ok t_bias_us after pd falls; pd resets it at once
+  // bias: bias_ok t_bias_us after pd's last fall; pd resets it at once. A
+  // wait that pd cuts short (pd high, or fallen again, when it ends) starts
+  // over from pd's last fall.
   always @(pd) begin
     if (pd) bias_ok <= 1'b0;
     else t_pd_fall = $realtime;
   end
-  always #(DT) if (!pd && !bias_ok && ($realtime - t_pd_fall) >= t_bias_us * 1000.0) bias_ok <= 1'b1;
+  always begin : bias_wait
+    real tf;
+    wait (params_ok && !pd && !bias_ok);
+    #0 tf = t_pd_fall;                   // after the block above has seen pd fall
+    #(t_bias_us * 1000.0 - ($realtime - tf));
+    if (!pd && t_pd_fall == tf) bias_ok = 1'b1;
+  end
 
   always @(negedge phi1) vin_s = vin;
 
-  // a phi2 step begins: its height, damping, frequency and slewing
-  always @(posedge phi2) begin : step_start
+  // a phi2 step begins: its height, damping, frequency and slewing (not
+  // with WAVE = 0: out is not computed)
+  always @(posedge phi2) if (WAVE) begin : step_start
     real a, fn, m, c;
     int cd;
     cd = code;
@@ -242,7 +290,8 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
   end
   always @(negedge phi2) stepping = 1'b0;
 
-  // out, re-evaluated every DT
+  // out, re-evaluated every DT (WAVE = 0: out stays at vref)
+  if (WAVE) begin : wave
   always #(DT) begin
     real tt, vl;
     if (pd || !bias_ok) vo = vref;
@@ -255,18 +304,27 @@ module gs_stage_model #(parameter string PARAMS = "model_params.txt") (
       if (vstep != 0.0) vo = vl + tail * (vl - v0) / vstep * $exp(-tt / tail_tau_ns);
     end
   end
+  end else begin : nowave
+    always @(vref or pd or bias_ok) vo = vref;
+  end
 
   // A compare period (hold, track and cmpen all 1): Ct holds out at the
   // strobe, Ch at phi2e's fall (T_HOLD_NS after phi2 rises) in the same
-  // phase, and gs_comp decides 3 ns after that, before phi2 falls
-  always @(posedge phi2) begin
+  // phase, and gs_comp decides 3 ns after that, before phi2 falls, at the
+  // period's trial code
+  always @(posedge phi2) begin : decide
+    int cd;
+    real n, tmh;
     if (track && cmpen && hold) begin
+      cd = code;
       #(t_stb_ns);
       t = vo;
       #(T_HOLD_NS - t_stb_ns);
       h = vo;
       #(3.0);
-      dec = ((t - h) * 1e3 + vos_dec_mv) > 0.0;
+      n = sigma_dec_mv * $itor($dist_normal(dec_seed, 0, 1000000)) * 1e-6;
+      tmh = have_table ? tmh_mv[cd] : (t - h) * 1e3 + vos_dec_mv;
+      dec = (tmh + vos_die_mv + n) > 0.0;
       if (!bias_ok || pd) dec = 1'b0;
     end
   end

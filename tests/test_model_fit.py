@@ -312,14 +312,20 @@ def test_params_text_refuses_a_missing_code():
     fits = {c: dict(fit) for c in range(16)}
     tail = {"tail_k": 2.8e-4, "tail_k_fall": 1.2e-4, "tail_tau": 335e-9, "gain": 1.999,
             "sr_neg": 54.0}
-    text = model.params_text(fits, tail, 29.0, 0.3, 1.4, 0.0)
+    tmh = {c: 0.125 * (10 - c) for c in range(16)}
+    text = model.params_text(fits, tail, 29.0, tmh, 1.4, 0.0)
     assert "zeta_cal_c15 0.800000" in text and "cal_step_v 0.300000" in text
+    assert "tmh_mv_c0 1.25000" in text and "tmh_mv_c15 -0.62500" in text
+    assert "vos_die_mv 0" in text and "sigma_dec_mv 0" in text
     assert "sr_pos_vus 56.0000" in text and "sr_neg_vus 54.0000" in text
     assert "tail_rise_per_v 2.800000e-04" in text and "tail_fall_per_v 1.200000e-04" in text
     assert "tail_tau_ns 335.0000" in text and "gain 1.999000" in text
+    del tmh[7]
+    with pytest.raises(ValueError):
+        model.params_text(fits, tail, 29.0, tmh, 1.4, 0.0)
     del fits[4]
     with pytest.raises(ValueError):
-        model.params_text(fits, tail, 29.0, 0.3, 1.4, 0.0)
+        model.params_text(fits, tail, 29.0, {c: 0.0 for c in range(16)}, 1.4, 0.0)
 
 
 def test_ota_deck_fills_every_key():
@@ -414,31 +420,113 @@ def test_sv_model_tail(tmp_path):
     assert added == pytest.approx(0.5 * 3e-4 * s30 * math.exp(-30 / 350), rel=0.05)
 
 
-def test_decision_error_known():
-    # out: a ramp of 0.1 mV/ns through the strobe with a 1 mV kick from
-    # 0.2 ns before it; h held 0.17 mV above out's settled hold value; t
-    # 0.7 mV above out after the strobe: error = (t - h) - (out(ts) - hold)
-    # = (out(ts) + 0.7 - hold - 0.17) - (out(ts) - hold) = +0.53 mV
-    t_stb = 27.65
-    ts = model.T_CMP_RISE50 + t_stb * 1e-9
-    t = [i * 0.05e-9 for i in range(int(1100e-9 / 0.05e-9) + 1)]
-    hold = 0.9014
-    def out(x):
-        v = hold + 1e5 * (x - ts) if abs(x - ts) < 50e-9 else hold
-        return v + (1e-3 if ts - 0.2e-9 <= x < ts + 0.5e-9 else 0.0)
-    vo = [out(x) for x in t]
-    vh = [hold + 0.17e-3] * len(t)
-    vt = [out(x) if x < ts else hold + 0.7e-3 for x in t]
-    vd = [1.8 if x > ts + 2e-9 else 0.0 for x in t]
-    err, dec = model.decision_error([t, vo, vh, vt, vd], t_stb)
-    assert err == pytest.approx(0.53, abs=0.01)
-    assert dec == 1
-    # both orders: t below h
-    vt2 = [out(x) if x < ts else hold - 0.7e-3 for x in t]
-    err2, _ = model.decision_error([t, vo, vh, vt2, vd], t_stb)
-    assert err2 == pytest.approx(-0.87, abs=0.01)
-    with pytest.raises(ValueError):       # a strobe outside the phase
-        model.decision_error([t, vo, vh, vt, vd], 160.0)
-    with pytest.raises(ValueError):       # a waveform cut before the strobe
-        n = sum(1 for x in t if x < ts)
-        model.decision_error([c[:n] for c in (t, vo, vh, vt, vd)], t_stb)
+# ---------------------------------------------------------------- the decision deck
+
+def decstage_figs(tmh_of, dec_of=None, vdd=1.8):
+    """Figures of the decision deck for DS_SEQ: t - h = tmh_of(i, code) mV
+    at compare period i (h at 0.9 V), the stage's decision dec_of(i, code)
+    (default: the sign of t - h)."""
+    figs = {"vdd_v": vdd}
+    for i, c in enumerate(model.DS_SEQ):
+        p = model.DS_P0 + i
+        x = tmh_of(i, c)
+        figs[f"h_p{p}"] = 0.9
+        figs[f"t_p{p}"] = 0.9 + x * 1e-3
+        d = dec_of(i, c) if dec_of else (1 if x > 0 else 0)
+        figs[f"d_p{p}"] = vdd * d
+    return figs
+
+
+def test_tmh_table_known():
+    # t - h = 0.125 mV x (10.5 - code) at the first reading, +0.05 mV more
+    # on a later one: the table keeps the first, hist_mv is 0.05
+    first = set()
+    def tmh(i, c):
+        again = c in first
+        first.add(c)
+        return 0.125 * (10.5 - c) + (0.05 if again else 0.0)
+    r = model.tmh_table(decstage_figs(tmh))
+    assert r["tmh_mv"][0] == pytest.approx(1.3125, abs=1e-6)
+    assert r["tmh_mv"][13] == pytest.approx(-0.3125, abs=1e-6)       # sign kept
+    assert r["hist_mv"] == pytest.approx(0.05, abs=1e-6)
+    assert r["again_mv"][8] == [pytest.approx(0.3625, abs=1e-6)]
+    assert r["dec"][10] == 1 and r["dec"][11] == 0 and r["disagree"] == 0
+    # the stage deciding against the sign at code 3 (first) is counted
+    r = model.tmh_table(decstage_figs(lambda i, c: 0.125 * (10.5 - c),
+                                      lambda i, c: 0 if (i == 3) else (1 if c < 11 else 0)))
+    assert r["disagree"] == 1 and r["dec"][3] == 0
+
+
+def test_tmh_table_from_a_deck_output():
+    text = open(os.path.join(CASES, "model_decstage_out.txt")).read()
+    r = model.tmh_table(model.printed_figures(text))
+    assert r["tmh_mv"][9] == pytest.approx(0.5, abs=1e-6)
+    assert r["tmh_mv"][12] == pytest.approx(-0.25, abs=1e-6)
+    assert r["hist_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_tmh_table_refuses():
+    good = decstage_figs(lambda i, c: 0.1)
+    for k in ("vdd_v", f"t_p{model.DS_P0 + 4}", f"d_p{model.DS_P0}"):
+        bad = dict(good)
+        del bad[k]
+        with pytest.raises(ValueError):
+            model.tmh_table(bad)
+    bad = dict(good)
+    bad[f"d_p{model.DS_P0 + 2}"] = 0.9            # neither low nor high
+    with pytest.raises(ValueError):
+        model.tmh_table(bad)
+    with pytest.raises(ValueError):               # a code never read
+        model.tmh_table(good, seq=list(range(15)))
+    with pytest.raises(ValueError):
+        model.printed_figures("t_p15 = nan\n")
+
+
+def test_decstage_deck_levels_and_reads():
+    body = model.decstage_deck(open(os.path.join(ROOT, "benches", "model_decstage.cir")).read())
+    assert "@" not in body
+    # the reads: 1 ns after phi2e's fall of each compare period
+    p = model.DS_P0 + 5
+    assert f"meas tran t_p{p} find v(xst.xc.t) at={p * 400 + 364.5:g}n" in body
+    assert f"meas tran d_p{p} find v(dec) at={p * 400 + 374:g}n" in body
+    # code bit 3 rises at the edge before code 8's first period (index 8)
+    t8 = (model.DS_P0 + 8 - 1) * 400 + 375.5
+    line = body[body.index("Vc3 lc3 0 PWL("):]
+    line = line[:line.index(")")]
+    assert line.startswith("Vc3 lc3 0 PWL(0 {vdd} ")               # code 8 in the wait
+    assert f"{t8:g}n 0 {t8 + 0.2:g}n {{vdd}}" in line.replace("\n+ ", " ")
+    # hold, track and cmpen rise once, at the wait's end
+    t0 = (model.DS_P0 - 1) * 400 + 375.5
+    assert f"Vhold lhold 0 PWL(0 0 {t0:g}n 0 {t0 + 0.2:g}n {{vdd}})" in body
+    with pytest.raises(ValueError):
+        model.decstage_deck("no keys")
+    with pytest.raises(ValueError):
+        model.decstage_deck("@LOGIC@ @MEAS@ @TSTOP@", seq=[3, 16])
+
+
+def test_read_wake_code_and_landing():
+    assert model.read_wake_code("err_pct = 0.01\ncode = 11\nready_v = 1.8\n") == 11
+    assert model.read_wake_code(
+        "wake: ready is 0.0001 V at 9.5 us: calibration did not finish; no figures\n") is None
+    assert model.landing_off(7, None) == model.LANDING_NONE > 15
+    for bad in ("nothing printed\n", "code = 11\ncode = 12\n", "code = 16\n", "code = 3.5\n", "code = x\n"):
+        with pytest.raises(ValueError):
+            model.read_wake_code(bad)
+    assert model.landing_off(13, 11) == 2 and model.landing_off(11, 13) == 2
+    assert model.landing_off(9, 9) == 0
+    with pytest.raises(ValueError):
+        model.landing_off(16, 3)
+
+
+def test_deck_errors_may_fail():
+    log = ("Note: ok\n meas tran thi when v(out)=1.1 cross=last from=9.4u to=9.5u failed!\n"
+           "meas tran o23 find v(out) at=9.575u failed!\n")
+    assert len(model.deck_errors(log)) == 2
+    left = model.deck_errors(log, model.WAKE_MAY_FAIL)
+    assert len(left) == 1 and "o23" in left[0]          # only the searched one is let through
+    assert model.deck_errors("Error: singular matrix\n", model.WAKE_MAY_FAIL)
+    # the wake's own log of a searched crossing that did not happen
+    log = open(os.path.join(CASES, "wake_thi_failed.log")).read()
+    assert len(model.deck_errors(log)) == 2
+    assert model.deck_errors(log, model.WAKE_MAY_FAIL) == []
+    assert len(model.deck_errors(log.replace("thi", "o23"), model.WAKE_MAY_FAIL)) == 2
