@@ -923,3 +923,65 @@ extracted), outside signoff; they are named as such.
     code is then not the chained stage's; the benches' load model of a
     next stage is the place to mend first, and the calibration would have
     to see that load. Not mended; the change was not kept.
+
+## The model's decision from the stage's own t - h, and its landing statistics
+
+"model" means `signoff sim signoff/stage.toml model --corner C --samples 0`
+(benches/model.py, MODEL_JOBS=2), gs_ota and gs_rztrim extracted, the other
+blocks schematic.
+
+69e. **The model bench's transistor wake voided its run on a searched
+    measure (twice).** model at tt (the wake added to the bench, commit
+    000f684 plus the change): "ngspice reported: meas tran thi when
+    v(out)=1.101322e+00 cross=last ... failed!"; with that line let
+    through, the next run stopped on the same measure's second line,
+    "Error: measure thi when(WHEN) : out of interval". At code 12 the
+    0.5 V step never crosses the band's upper edge (its first peak stays
+    inside), which the wake bench expects: signoff/stage.toml lists thi and
+    tlo in its may_fail. Cause: the model bench judged the wake's log with
+    the sweep's error filter, which knows no searched measure. Fix:
+    deck_errors lets the two lines of a failed measure named in may_fail
+    through (the wake's thi and tlo), and nothing else; its test reads that
+    run's log (tests/cases/wake_thi_failed.log). A wake whose calibration
+    does not finish prints no code: the bench then prints wake_code -1 and
+    landing_off_codes 16 (the row fails) rather than stopping.
+69f. **The model's bias never rose on a second wake.** Logic bench's
+    driver by hand (benches/logic_tb.sv with
+    tests/cases/logic_params_spread_mid.txt): "calibration 2: bias_ok
+    -1.000 us after pd fell ... code 0". The bias wait, rewritten to wait
+    on events instead of polling every 50 ps, read pd's last fall in the
+    same time step as pd fell, before the block that records the fall had
+    run, and waited from the first wake's fall: a negative delay. Fix: the
+    wait reads the fall time one delta later (#0); the logic bench's output
+    then matched the committed model's line for line (both 185 failures at
+    that case: that bench still drives a hold period before each compare
+    period, which gs_cal no longer has; not a file of the model's).
+69g. **A thousand wakes of the model without its waveform took 3 min 26
+    s.** The statistics driver (benches/model_cal_tb.sv, WAVE = 0) with a
+    table: each phi2 still computed the step's peak slope (2000 samples of
+    the two-pole response) though out was not computed. Fix: the step's
+    start is computed only with WAVE = 1; 1000 wakes then take 0.09 s, with
+    the same codes.
+69h. **With the comparator's offset and the decision's noise the search
+    lands anywhere from code 0 to 15 (cal_vs_best missed at tt).** model at
+    tt (commit 28b97e3): the stage's own t - h just before gs_comp fires,
+    read through the wake's sequence (benches/model_decstage.cir), falls
+    from +2.02 mV at code 0 to -0.20 mV at code 15, 0.09-0.17 mV a code
+    over codes 8-15, and crosses zero between codes 13 (+0.029 mV) and 14
+    (-0.091 mV); the code before moved it by 0.014 mV at most (codes 8-13
+    read again after 15, 8, 13, 9, 12, 10); the stage's own decision took
+    the sign of t - h in all 22 compare periods. The noiseless model lands
+    on 13 and the transistor wake on 12 (landing_off_codes 1, row
+    model_landing met; the wake's trial at 13 comes after 14 and at
+    another moment of vin's tone, and t - h there is within 0.03 mV of
+    zero); agree_pct 1.12 %, model_settle 27.8 ns at code 13, the noiseless
+    search 7.3 % slower than the model's fastest code 10. With a die's
+    comparator offset (sigma 1.0 mV, the committed StrongARM's 0.995 mV)
+    and a noise draw per decision (sigma 0.65 mV, a placeholder until the
+    .noise integration gives it per corner), 400 wakes (20 dies of 20) land
+    over all 16 codes; the 90th percentile of t_settle at the landed code
+    over the fastest's is 34.6 % (row cal_vs_best, stretch, 15 %: missed).
+    One code is ~0.13 mV against ~1.2 mV of offset and noise together: the
+    decision resolves about ten codes, as the design analysis said. Open:
+    the mended comparator's offset and counted decisions per bit (gs_cal's
+    ND3 .. ND0) are the means; doc/calstats.md holds the statistics.
