@@ -277,11 +277,11 @@ def main(argv=None):
         base = open(os.path.join(rd, "model", "model_params.txt")).read()
         if corner in sweep:
             times, pm = sweep[corner]
-            src = "make sweep (doc/sweep.md), transistors"
+            src = "make sweep (doc/sweep.md: the transistor stage, t_settle and the ota bench's phi2-loop margin; its run named there)"
         else:
             times = per_code(figs, "model_t_settle_ns_c", corner)
             pm = {c: two_pole_pm_deg(z) for c, z in per_code(figs, "fit_zeta_big_c", corner).items()}
-            src = "the model's own settling; phase margin from its fitted 0.5 V damping (two-pole)"
+            src = "the model's own settling per code; margin of the two-pole loop of its fitted 0.5 V damping"
         lo, hi = window(times, pm)
         for nd in splits:
             d = os.path.join(rd, "calstats", "nd" + ("".join(map(str, nd)) if nd else "1111"))
@@ -302,7 +302,7 @@ def main(argv=None):
 
 def write_page(out, png, run, results, counts, dies, wakes):
     lines = ["# Calibration statistics: where the wakes land", "",
-             f"Written by `make calstats` (tools/calstats.py). Run: {run}.", "",
+             f"Written by tools/calstats.py (`make calstats`). Run: {run}.", "",
              "From the real-number model (rtl/gs_stage_model.sv, its parameters fitted by the "
              "model bench at each corner, gs_ota and gs_rztrim extracted, the rest schematic): "
              "the model's decision is dec = (tmh_mv(code) + vos_die_mv + n) > 0, tmh_mv the "
@@ -348,11 +348,16 @@ def plot(png, results, run):
     for ax, r in zip([a for row in axs for a in row], rs):
         ax.axvspan(r["lo"] - 0.5, r["hi"] + 0.5, color="0.88", label="window")
         ax.bar(list(CODES), [r["hist"][c] / r["n"] * 100 for c in CODES], color="C0")
+        if r["noiseless"] in CODES:
+            ax.axvline(r["noiseless"], color="C3", ls="--", lw=1, label="noiseless model")
+        if r["wake"] in CODES:
+            ax.axvline(r["wake"], color="k", ls=":", lw=1, label="transistor wake")
         ax.set_title(f"{r['corner']}: {100 * r['share']:.0f} % in window", fontsize=8)
         ax.set_xticks(range(0, 16, 3))
         ax.tick_params(labelsize=7)
         ax.set_xlabel("landed code", fontsize=7)
         ax.set_ylabel("% of wakes", fontsize=7)
+    axs[0][0].legend(fontsize=6, loc="upper left")
     for ax in [a for row in axs for a in row][n:]:
         ax.axis("off")
     fig.suptitle(f"Model (tools/calstats.py), {run}", fontsize=7)
