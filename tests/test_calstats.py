@@ -174,6 +174,12 @@ def test_model_table_search_known(tmp_path):
     assert codes == [[12], [8], [15], [0]]
 
 
+def test_model_runs_from_a_relative_folder(tmp_path, monkeypatch):
+    need_icarus()
+    monkeypatch.chdir(tmp_path)
+    assert calstats.run_dies(ROOT, "rel", table_params(TMH), [0.0], 1, 0.0) == [[10]]
+
+
 def test_model_noise_spreads_and_repeats(tmp_path):
     need_icarus()
     a = calstats.run_dies(ROOT, str(tmp_path / "a"), table_params(TMH), [0.0, 0.0], 200, 0.65)

@@ -168,6 +168,7 @@ def build_driver(root, d, wakes, nd=None, nb=None):
     """benches/model_cal_tb.sv with the model (WAVE = 0) and gs_cal, for
     `wakes` wakes a run; nd (ND3..ND0) and nb only where gs_cal counts
     decisions. Returns the executable's path."""
+    d = os.path.abspath(d)
     os.makedirs(d, exist_ok=True)
     exe = os.path.join(d, "cal_stats.vvp")
     cmd = ["iverilog", "-g2012", "-o", exe, "-s", "model_cal_tb",
