@@ -985,3 +985,17 @@ blocks schematic.
     decision resolves about ten codes, as the design analysis said. Open:
     the mended comparator's offset and counted decisions per bit (gs_cal's
     ND3 .. ND0) are the means; doc/calstats.md holds the statistics.
+69i. **Wakes land in the window in 32-65 % of cases, not 90 %; at ss_cold
+    and ff_hot the code before moves t - h by more than a code.** model at
+    tt, ss_cold, ff_hot (commit 28b97e3) and tools/calstats.py (30 dies of
+    1000 wakes each, gs_cal's one decision per bit; doc/calstats.md): in
+    the window [fastest, fastest + k] (make sweep's t_settle and margins)
+    64.6 / 52.6 / 32.2 % of wakes; the 90th percentile of t_settle over the
+    fastest's 45.5 / 50.7 / 48.8 %; the noiseless model lands on 13 / 13 /
+    10 and the transistor wake on 12 / 12 / 10 (model_landing 1 / 1 / 0).
+    The decision deck's codes 8-13 read again after another trial code
+    moved t - h by up to 0.014 / 0.165 / 0.279 mV (fit_tmh_hist_mv), one to
+    two codes at ss_cold and ff_hot: the table's single reading per code
+    (after the code below it) is not the wake's history there. Open: the
+    sigmas are placeholders (decision noise 0.65 mV at every corner, offset
+    1.0 mV); the crossings and the counted-decision splits were not run.
