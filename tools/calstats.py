@@ -361,7 +361,8 @@ def plot(png, results, run):
     axs[0][0].legend(fontsize=6, loc="upper left")
     for ax in [a for row in axs for a in row][n:]:
         ax.axis("off")
-    fig.suptitle(f"Model (tools/calstats.py), {run}", fontsize=7)
+    import textwrap
+    fig.suptitle("\n".join(textwrap.wrap(f"Model (tools/calstats.py): {run}", 40 * cols)), fontsize=6)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 
