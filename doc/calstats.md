@@ -1,6 +1,6 @@
 # Calibration statistics: where the wakes land
 
-Written by tools/calstats.py (`make calstats`). Run: the model bench of commit 28b97e3 (signoff sim signoff/stage.toml model --corner C --samples 0, MODEL_JOBS=2) at tt, ss_cold and ff_hot, then python3 tools/calstats.py on those runs at commit 3a7e5e7, 2026-12-26; the four crossings of make calstats not run.
+Written by tools/calstats.py (`make calstats`). Run: the model bench of commit 28b97e3 (signoff sim signoff/stage.toml model --corner C --samples 0, MODEL_JOBS=2) at tt, ss_cold and ff_hot, then python3 tools/calstats.py on those runs at commit cbc823a, 2026-12-26; the four crossings of make calstats not run.
 
 From the real-number model (rtl/gs_stage_model.sv, its parameters fitted by the model bench at each corner, gs_ota and gs_rztrim extracted, the rest schematic): the model's decision is dec = (tmh_mv(code) + vos_die_mv + n) > 0, tmh_mv the transistor stage's own t - h per code read through the wake's sequence (benches/model_decstage.cir), around rtl/gs_cal.sv in Icarus (benches/model_cal_tb.sv, WAVE = 0). 30 dies of 1000 wakes per corner; vos_die_mv per die: sigma 1.0 mV (the committed StrongARM's 0.995 mV, comp bench, fixed-seed mismatch samples); n per decision: sigma placeholder 0.65 mV (design analysis at tt; tools/decnoise.py not yet on this branch); fixed seeds (tools/calstats.py SEED).
 
