@@ -119,9 +119,13 @@ sys.path.insert(0, HERE)
 import sweep  # noqa: E402  (the sweep bench's waveform and settling code)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 import calstats  # noqa: E402  (the calibration statistics: dies, wakes, percentile)
+import decbudget  # noqa: E402  (the decision's noise at the corner, from .noise)
 
 CODES = range(16)
 JOBS = 4
+# gs_comp's input-referred noise on t - h, mV rms (added to the decision's
+# noise from benches/decbudget.py in rms sum)
+COMP_NOISE_MV = 0.0
 
 # ---- the OTA deck's schedule (benches/model_ota.cir): its second phi2 ----
 T_EDGE = 475e-9            # phi2 starts to rise (before: the initial value)
@@ -151,7 +155,16 @@ GAIN_CODE = 8              # the code of the tail deck and of the offset's run
 BENCH_DIES, BENCH_WAKES = 20, 20   # the noisy calibrations: 400 wakes
 # ---- the decision deck of the stage (benches/model_decstage.cir) ----
 DS_PERIOD_NS = 400.0
-DS_NB = 13                 # gs_cal's wait periods (rtl/gs_cal.sv, NB)
+def gs_cal_nb(path=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "rtl", "gs_cal.sv")):
+    """gs_cal's wait periods: its parameter NB's default in rtl/gs_cal.sv."""
+    m = re.search(r"\bparameter\s+int\s+NB\s*=\s*(\d+)", open(path).read())
+    if not m:
+        raise ValueError(f"{path}: no 'parameter int NB = N'")
+    return int(m.group(1))
+
+
+DS_NB = gs_cal_nb()        # gs_cal's wait periods (rtl/gs_cal.sv, NB)
 DS_P0 = 2 + DS_NB          # the first compare period: gs_cal's first clock edge
                            # after pd (1.01 us) is period 2's phi2 fall, its
                            # NB-th ends the wait
@@ -876,6 +889,15 @@ def vvp(root, d, top, sources):
     return run.stdout
 
 
+def decnoise_job(rundir):
+    """The decision's noise on t - h at this corner, mV rms: benches/
+    decbudget.py's estimate (.noise of the phi2 network, the same-phase
+    difference, kT/C of the held caps) with gs_comp's input-referred
+    noise (COMP_NOISE_MV) in rms sum."""
+    figs = dict(decbudget.run(os.path.join(rundir, "decnoise")))
+    return math.hypot(figs["sigma_dec_uv"] * 1e-3, COMP_NOISE_MV)
+
+
 def main():
     t_start = time.time()
     try:
@@ -901,6 +923,7 @@ def main():
             futs[pool.submit(ota_job, root, header, netlist, rundir, c)] = ("ota", c)
         futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
         futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
+        futs[pool.submit(decnoise_job, rundir)] = ("decnoise", None)
         for fut in concurrent.futures.as_completed(futs):
             kind, c = futs[fut]
             try:
@@ -948,9 +971,10 @@ def main():
         if quiet != code:
             raise ValueError(f"the model without its waveform lands on code {quiet}, "
                              f"with it on {code}")
+        sigma_dec = other["decnoise"]
         offsets = calstats.die_offsets(BENCH_DIES, calstats.SIGMA_VOS_MV)
         landed = calstats.run_dies(root, os.path.join(d, "noisy"), ptext, offsets,
-                                   BENCH_WAKES, calstats.SIGMA_DEC_MV)
+                                   BENCH_WAKES, sigma_dec)
         over = [calstats.over_best_pct(times, c) for die in landed for c in die]
         cob = calstats.percentile(over, 90)
         landing = landing_off(code, other["wake"])
@@ -973,7 +997,7 @@ def main():
                ("model_code", code), ("model_best_code", best),
                ("model_settle_ns", times[code]), ("tran_settle_ns", tran["t_settle_ns"]),
                ("stat_wakes", len(over)), ("stat_sigma_vos_mv", calstats.SIGMA_VOS_MV),
-               ("stat_sigma_dec_mv", calstats.SIGMA_DEC_MV)]
+               ("stat_sigma_dec_mv", sigma_dec)]
     printed += [(f"model_t_settle_ns_c{c}", times[c]) for c in CODES]
     printed += [(f"model_overshoot_pct_c{c}", settle[c][1]) for c in CODES]
     printed += [(f"fit_tmh_mv_c{c}", tmh["tmh_mv"][c]) for c in CODES]
@@ -998,8 +1022,9 @@ def main():
           "cal_over_best_pct come from the model (rtl/gs_stage_model.sv, parameters "
           "fitted at this corner; cal_over_best_pct the 90th percentile over "
           f"{len(over)} wakes with the comparator's offset and the decision's noise, "
-          f"sigmas {calstats.SIGMA_VOS_MV} mV per die and {calstats.SIGMA_DEC_MV} mV per "
-          "decision, the latter a placeholder); tran_*, fit_tmh_* (the stage's t - h "
+          f"sigmas {calstats.SIGMA_VOS_MV} mV per die ({calstats.SIGMA_VOS_SOURCE}) and "
+          f"{sigma_dec:.3f} mV per decision (benches/decbudget.py at this corner, an estimate "
+          "from .noise)); tran_*, fit_tmh_* (the stage's t - h "
           "through the wake's sequence), wake_code (benches/wake.sp) and "
           "overshoot_tran_pct from the transistor stage")
     if other["wake"] is None:

@@ -14,15 +14,16 @@
 // WAVE = 0 runs the model without its waveform (the decision from its table
 // alone: rtl/gs_stage_model.sv). No ready inside 60 periods of a wake is a
 // failure.
-// gs_cal's counts: NB (its wait) always; ND3 .. ND0 (decisions counted per
-// bit) where gs_cal has them, compiled with -DGS_CAL_ND.
+// gs_cal runs with its own defaults (NB, ND3 .. ND0 as rtl/gs_cal.sv sets
+// them); compiled with -DGS_CAL_ND it takes this bench's NB and ND3 .. ND0
+// instead (the statistics' other splits, tools/calstats.py).
 `timescale 1ns/1ps
 
 module model_cal_tb;
   parameter int WAKES = 1;
   parameter int WAVE = 1;
-  parameter int NB = 13;
-  parameter int ND3 = 1, ND2 = 1, ND1 = 1, ND0 = 1;
+  parameter int NB = 10;
+  parameter int ND3 = 3, ND2 = 5, ND1 = 5, ND0 = 5;
   logic pd = 1'b0, phi1 = 1'b0, phi2 = 1'b0;
   logic cal, hold, track, cmpen, ready, dec, bias_ok;
   logic [3:0] code;
@@ -31,7 +32,7 @@ module model_cal_tb;
 `ifdef GS_CAL_ND
   gs_cal #(.NB(NB), .ND3(ND3), .ND2(ND2), .ND1(ND1), .ND0(ND0))
 `else
-  gs_cal #(.NB(NB))
+  gs_cal
 `endif
     ucal (.clk(phi2), .pd(pd), .dec(dec), .cal(cal), .hold(hold), .track(track),
           .cmpen(cmpen), .code(code), .ready(ready));

@@ -15,15 +15,15 @@ Used two ways:
     model/figures.txt), 1000 wakes of each of 30 dies per corner, for each
     split of gs_cal's decision counts; it writes the page and one PNG.
 
-Sigmas (each a constant here, with its source):
-  SIGMA_DEC_MV  the decision's noise on t - h, per decision: 0.65 mV, a
-                placeholder (the design analysis' figure at tt) until the
-                .noise integration of the phi2 network (tools/decnoise.py)
-                gives it per corner
-  SIGMA_VOS_MV  the comparator's residual offset per die: 1.0 mV, the
-                committed StrongARM's 0.995 mV over the comp bench's
-                fixed-seed mismatch samples, until the mended comparator's
-                figure is known
+Sigmas:
+  sigma_dec_mv  the decision's noise on t - h, per decision, per corner: the
+                model bench's own figure stat_sigma_dec_mv (benches/
+                decbudget.py at that corner: .noise of the phi2 network
+                weighted for t and h of one phase, kT/C of Ct and Ch, and
+                gs_comp's input-referred noise; an estimate); SIGMA_DEC_MV
+                is used only by callers that give no corner's figure
+  SIGMA_VOS_MV  the comparator's residual offset per die (a constant, with
+                its source in SIGMA_VOS_SOURCE)
 
 The window of good codes at a corner: [fastest, fastest + k], k the most
 codes above the fastest (each of them, in turn) whose t_settle stays within
@@ -39,7 +39,7 @@ import sys
 
 CODES = range(16)
 SIGMA_DEC_MV = 0.65
-SIGMA_DEC_SOURCE = "placeholder 0.65 mV (design analysis at tt; tools/decnoise.py not yet on this branch)"
+SIGMA_DEC_SOURCE = "the model bench's stat_sigma_dec_mv at each corner (benches/decbudget.py: .noise of the phi2 network for t and h of one phase, kT/C of Ct and Ch, gs_comp's input noise; an estimate)"
 SIGMA_VOS_MV = 1.0
 SIGMA_VOS_SOURCE = "1.0 mV (the committed StrongARM's 0.995 mV, comp bench, fixed-seed mismatch samples)"
 WINDOW_SLOWER = 0.15           # the window: within 15 % of the fastest's t_settle
@@ -286,7 +286,9 @@ def main(argv=None):
         lo, hi = window(times, pm)
         for nd in splits:
             d = os.path.join(rd, "calstats", "nd" + ("".join(map(str, nd)) if nd else "1111"))
-            codes = run_dies(root, d, base, offsets, a.wakes, SIGMA_DEC_MV,
+            if "stat_sigma_dec_mv" not in figs:
+                raise ValueError(f"{rd}: figures.txt has no stat_sigma_dec_mv")
+            codes = run_dies(root, d, base, offsets, a.wakes, figs["stat_sigma_dec_mv"],
                              nd=nd, nb=NB_ND if nd else None)
             flat = [c for die in codes for c in die]
             inw = sum(1 for c in flat if lo <= c <= hi) / len(flat)
@@ -297,7 +299,8 @@ def main(argv=None):
                             "worst_die": worst_die, "p50": percentile(ob, 50),
                             "p90": percentile(ob, 90), "p99": percentile(ob, 99),
                             "noiseless": int(figs.get("model_code", -1)),
-                            "wake": int(figs.get("wake_code", -1)), "n": len(flat)})
+                            "wake": int(figs.get("wake_code", -1)), "n": len(flat),
+                            "sigma": figs["stat_sigma_dec_mv"]})
     write_page(a.out, a.png, a.run, results, counts, a.dies, a.wakes)
 
 
@@ -320,13 +323,13 @@ def write_page(out, png, run, results, counts, dies, wakes):
               "t_settle stays within 15 % of the fastest's and whose phase margin stays "
               "inside 62-78 deg; its source per corner below. Over best: t_settle at the "
               "landed code over the fastest's, minus 1, in %, over all wakes.", "",
-              "| corner | ND3..ND0 | window | in window % | worst die % | over best p50 / p90 / p99 % | noiseless model code | wake code | t_settle source |",
-              "|---|---|---|---:|---:|---|---:|---:|---|"]
+              "| corner | ND3..ND0 | window | in window % | worst die % | over best p50 / p90 / p99 % | noiseless model code | wake code | sigma_dec mV | t_settle source |",
+              "|---|---|---|---:|---:|---|---:|---:|---:|---|"]
     for r in results:
         nd = ",".join(map(str, r["nd"])) if r["nd"] else "1,1,1,1"
         lines.append(f"| {r['corner']} | {nd} | {r['lo']}-{r['hi']} | {100 * r['share']:.1f} | "
                      f"{100 * r['worst_die']:.1f} | {r['p50']:.1f} / {r['p90']:.1f} / {r['p99']:.1f} | "
-                     f"{r['noiseless']} | {r['wake']} | {r['src']} |")
+                     f"{r['noiseless']} | {r['wake']} | {r['sigma']:.3f} | {r['src']} |")
     lines += ["", "Landed codes (all wakes of all dies), count per code 0-15:", ""]
     for r in results:
         nd = ",".join(map(str, r["nd"])) if r["nd"] else "1,1,1,1"
