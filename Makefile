@@ -22,6 +22,7 @@ PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 # the crossings of the specification's ranges (crossings/crossings.toml)
 XCORNERS := x_ss_hot,x_ff_lowv,x_ss_rclo,x_ff_rchi
+comma := ,
 SAMPLES ?= 30
 MCORNERS ?= tt ss_cold
 MJOBS ?= 3
@@ -132,15 +133,24 @@ SWEEP_CORNERS := tt,ss_cold,ff_hot
 export SWEEP_JOBS ?= 4
 SWEEP_SIM := signoff sim signoff/stage.toml sweep ota --corner $(SWEEP_CORNERS) --samples 0
 SWEEP_REV = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells stage benches layout || echo ' with uncommitted changes')
+# The same at the four crossings (crossings/crossings.toml): each crossing's
+# window of codes, which make crossings and make calstats judge against.
+SWEEP_XSIM := signoff sim crossings/crossings.toml sweep ota --corner $(XCORNERS) --samples 0
 sweep: rtl layout
 # A row that the ota bench misses (signoff sim then exits 1) still leaves its
 # figures: the table is written, failures too, and make reports the exit.
 # A table that can't be written (a figure missing) fails the target too.
 	$(SWEEP_SIM) -j 1 --out build/sweep; \
 	rc=$$?; \
-	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM)" > build/sweep/sweep.md || exit 2; \
+	$(SWEEP_XSIM) -j 1 --out build/sweepx; \
+	rcx=$$?; \
+	for b in sweep ota; do for c in $(subst $(comma), ,$(XCORNERS)); do \
+	  rm -rf build/sweep/spec/$$b/$$c; cp -r build/sweepx/spec/$$b/$$c build/sweep/spec/$$b/$$c || exit 2; \
+	done; done; \
+	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM); $(SWEEP_XSIM)" \
+	  tt ss_cold ff_hot $(subst $(comma), ,$(XCORNERS)) > build/sweep/sweep.md || exit 2; \
 	cp build/sweep/sweep.md doc/sweep.md; \
-	exit $$rc
+	[ $$rc -eq 0 ] && exit $$rcx; exit $$rc
 
 # The datasheet's runs (doc/datasheet.md names them): make sweep (its
 # ngspice processes at once: SWEEP_JOBS, default 4), the wake at tt through

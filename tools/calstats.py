@@ -262,12 +262,15 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--png", required=True)
     ap.add_argument("--run", required=True, help="what made the run: commit, date, command")
-    ap.add_argument("--sweep", default="doc/sweep.md")
+    ap.add_argument("--sweep", action="append", default=None,
+                    help="make sweep's pages (default doc/sweep.md and doc/sweep_crossings.md)")
     ap.add_argument("--dies", type=int, default=STAT_DIES)
     ap.add_argument("--wakes", type=int, default=STAT_WAKES)
     a = ap.parse_args(argv)
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    sweep = read_sweep_md(a.sweep)
+    sweep = {}
+    for page in a.sweep or ["doc/sweep.md", "doc/sweep_crossings.md"]:
+        sweep.update(read_sweep_md(page))
     counts = gs_cal_counts(root)
     splits = ND_SPLITS if counts else [None]
     offsets = die_offsets(a.dies, SIGMA_VOS_MV)

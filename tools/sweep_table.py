@@ -18,6 +18,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import calstats  # noqa: E402  (the window of good codes: calstats.window)
+
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 CODES = range(16)
 SUMMARY = ("best_code", "t_best_ns", "worst_code", "t_worst_ns", "slow_over_fast",
@@ -52,6 +55,17 @@ def corner_tables(outdir, corner):
     return sw, ota
 
 
+def window_line(sw, ota):
+    """The calibration's window at this corner (tools/calstats.py window:
+    the fastest code and the most codes above it within 15 % of its
+    t_settle and inside 62-78 deg of phi2-loop margin)."""
+    times = {c: sw[f"t_settle_ns_c{c}"] for c in CODES}
+    pm = {c: ota[f"pm_phi2_c{c}"] for c in CODES}
+    lo, hi = calstats.window(times, pm)
+    return (f"Window of the calibration (the fastest code and the codes above it within "
+            f"15 % of its t_settle, phi2-loop PM 62-78 deg): codes {lo}-{hi}.")
+
+
 def page(outdir, run, corners):
     out = ["# Settling of the 0.5 V step at every trim code",
            "",
@@ -77,6 +91,8 @@ def page(outdir, run, corners):
                 f"Periodic steady state: t_settle moves {sw['pss_dev_ns']:.2f} ns at most "
                 f"from the period before. Stage current {sw['i_stage_ua']:.0f} uA; OTA DC gain "
                 f"{ota['gain_db']:.1f} dB, least PM over codes and loops {ota['pm_min_deg']:.1f} deg.",
+                "",
+                window_line(sw, ota),
                 "",
                 "| code | t_settle ns | overshoot % | PM phi2 deg | PM phi1 deg |",
                 "|---:|---:|---:|---:|---:|"]
