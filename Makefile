@@ -174,23 +174,23 @@ datasheet: rtl layout
 	  --run "$(DS_RUN)"
 
 # Calibration statistics (doc/calstats.md, doc/calstats.png): the model
-# bench at tt, ss_cold, ff_hot and the four crossings, one corner at a time
-# (each runs MODEL_JOBS ngspice processes, default 2), then tools/calstats.py:
+# bench at tt, ss_cold, ff_hot and the four crossings, CAL_JOBS corners at a
+# time (each runs MODEL_JOBS ngspice processes, default 2), then tools/calstats.py:
 # 1000 wakes of each of 30 dies per corner from the model's decision with
 # the comparator's offset and the noise. A model run that leaves no figures
 # stops it (a row missed at a corner still leaves them, and is in its log).
 CAL_CORNERS := tt ss_cold ff_hot
 CAL_XCORNERS := x_ss_hot x_ff_lowv x_ss_rclo x_ff_rchi
 CAL_RUN = make calstats, commit $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic
+CAL_JOBS ?= 3
 calstats: rtl layout
 	mkdir -p build/calstats
-	for c in $(CAL_CORNERS) $(CAL_XCORNERS); do \
-	  cfg=signoff/stage.toml; case $$c in x_*) cfg=crossings/crossings.toml;; esac; \
+	printf '%s\n' $(CAL_CORNERS) $(CAL_XCORNERS) | xargs -P $(CAL_JOBS) -I{} sh -c '\
+	  c={}; cfg=signoff/stage.toml; case $$c in x_*) cfg=crossings/crossings.toml;; esac; \
 	  rm -rf build/calstats/$$c; \
 	  MODEL_JOBS=$${MODEL_JOBS:-2} signoff sim $$cfg model --corner $$c --samples 0 \
 	    --out build/calstats/$$c > build/calstats/$$c.log 2>&1; \
-	  test -f build/calstats/$$c/spec/model/$$c/model/figures.txt || { tail -5 build/calstats/$$c.log; exit 1; }; \
-	done
+	  test -f build/calstats/$$c/spec/model/$$c/model/figures.txt || { tail -5 build/calstats/$$c.log; exit 255; }'
 	$(PYTHON) tools/calstats.py $(foreach c,$(CAL_CORNERS) $(CAL_XCORNERS),build/calstats/$(c)/spec/model/$(c)) \
 	  --out doc/calstats.md --png doc/calstats.png --run "$(CAL_RUN)"
 
