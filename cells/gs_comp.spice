@@ -1,27 +1,126 @@
-* gs_comp: StrongARM latch with an SR latch after it.
-* Compares the two held caps of the stage (inp = t, inm = h). It fires about
-* 2 ns after stb rises, when en is high: the delay lets the track switch of t
-* open fully before the latch's kickback reaches t. q = 1 when inp > inm at
-* that instant; the SR latch holds q while the StrongARM resets (stb low) until
-* the next firing; en low clears q to 0 and holds the StrongARM in reset.
-* No static current: with stb or en low the tail is off and the reset PMOS
-* hold x1, x2, dp, dm and the tail node at vdd, so only leakage flows.
-* Logic gates use L = 0.18: at L = 0.15 a minimum inverter leaks ~30 nA at
-* ff, 1.9 V, 85 C (the cell ~250 nA); at 0.18 the whole cell leaks ~10 nA.
-* Offset (Pelgrom, kit matching constant 3.36 mV um for nfet_01v8 Vt, times
-* the model's size factors): the input pair sets ~1.0 mV sigma (W L = 24 um^2),
-* the cross-coupled NMOS ~0.43 mV (their Vt error reaches the input through
-* the pair's integration gain, ~1/9), the PMOS and reset devices < 0.1 mV:
-* about 1.1 mV sigma in all, against 1.5 mV.
+* gs_comp: auto-zeroed two-stage preamplifier, StrongARM latch, SR latch.
+* Compares the stage's track and hold caps (inp = t, inm = h).
+*
+* Ports
+*   inp inm  t and h
+*   stb      the strobe (gs_strobe's stb): the preamplifier auto-zeroes while
+*            stb is low and en is high, and stops at stb's rise, before stbb
+*            opens Ct's track switch (an inverter and gs_tgate's NAND later:
+*            with the az switches opening on the same gate delay as Ct's,
+*            ~2 % of t's switch charge was stored with the offset, -0.27 mV
+*            at ff_hot in the comp bench)
+*   fire     the latch fires a delay (~5 ns at tt) after fire rises, and
+*            resets when fire falls; the SR latch holds q meanwhile
+*   en       enable (cmpen): preamplifier, bias and latch run only while en;
+*            en low clears q to 0
+*   q        1 when inp > inm at the firing (after the auto-zero's reference)
+*
+* Offset: output offset storage in both preamplifier stages. While stb is low
+* t and h track out through identical switches, so the preamplifier's input
+* difference is zero (up to those switches' own mismatch); the latch-side
+* plates of the coupling caps Cc1 (stage 1 to stage 2) and Cc2 (stage 2 to
+* the latch) are held at vb, so each stage's output offset stands across its
+* coupling cap. At stb's rise the switches open, and afterwards each stage
+* passes only the change of its input: t - h against its value during the
+* auto-zero. Stage 1's and stage 2's offsets are stored; the latch's own
+* offset (~4 mV sigma, a small pair) reaches the input divided by the
+* preamplifier's gain (~50), and the az switches' charge mismatch divided by
+* the gain after it.
+* Speed: each stage's output pole is ~1 ns (RL times its load, the next
+* coupling cap in series with the next gates); the latch fires ~5 ns after
+* fire, so that h's hold-switch charge (at phi2e's fall, just before fire
+* rises) has passed both poles (the part not yet passed: (1 + 5) e^-5, ~4 %)
+* before the latch samples, as t's did at the strobe.
+* Current: only while en: ~4 uA reference, 24 uA stage 1, 20 uA stage 2 at
+* tt; with en low the reference's PMOS switch is off, the tails' gates fall
+* to vss, and only leakage flows. The StrongARM draws only while it fires.
+* Logic gates use L = 0.18 (NMOS) and L >= 0.35 (PMOS) for leakage in pd.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
-.subckt gs_comp inp inm stb en q vdd vss
+.subckt gs_comp inp inm stb fire en q vdd vss
 
-* ---- firing delay: stb -> slow inverter + MIM -> inverter -> AND en -> clk ----
-* long-L inverter (W/L 0.42/1) takes 72 fF to vdd/2 in ~1.6 ns of the 2 ns
-XD1N sd1 stb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1P sd1 stb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 6 x 6 um MIM, 72 fF: sets the delay with the inverter above
-XCD sd1 vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+* ---- enable, auto-zero gate ----
+XENN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* azg = NOR(stb, enb): high while stb is low and en is high: the az
+* switches' NMOS halves, one gate after stb (Ct's switch: stbb, then
+* gs_tgate's NAND and inverter, two and three gates after stb)
+XZN1 azg stb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZN2 azg enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZP1 azm stb vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XZP2 azg enb azm vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* the az switches' PMOS halves take stb itself on their gates (with en low
+* they may conduct: the reference is off and vb sits at vss then), so that
+* they open as stb rises, two gates before Ct's switch (stbb, then
+* gs_tgate's NAND); the NMOS halves one gate after stb (azg)
+
+* ---- reference: vdd -> PMOS switch -> Ra -> vb -> Rb -> diode NMOS (vbn) ----
+* I = (vdd - VGS) / (Ra + Rb), ~4 uA at tt; vb = VGS + I Rb ~1.0 V at every
+* corner (VGS falls as vdd rises): the latch-side bias of both coupling
+* caps, i.e. the common mode of stage 2's and the latch's inputs.
+* res_high_po_0p35 ~1 kohm/um (gs_strobe's divider: 150 um, ~150 kohm).
+XPE rt enb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRA rt vb vss sky130_fd_pr__res_high_po_0p35 l=180
+XRB vb vbn vss sky130_fd_pr__res_high_po_0p35 l=95
+* diode: nfet_01v8 L=1 W=2, 2 uA/um at 4 uA: gm/ID ~13 (gmid/ L=1.0 table),
+* so the tails mirrored from it keep saturation down to ~0.15 V
+XMD vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* with en low the diode's gate is pulled to vss (no floating mirror)
+XMDO vbn enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- preamplifier stage 1: t and h in, resistor loads ----
+* tail: 6 x the diode, ~24 uA
+XT1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pair: nfet_01v8_lvt for headroom (input common mode 0.9 V at ss_cold,
+* 1.7 V, -40 C with the tail's ~0.15 V below it); L=0.5, W=3: 4 uA/um at
+* 12 uA, gm/ID ~14 (gmid/ lvt L=0.5 table), gm ~0.17 mS; its offset (lvt,
+* W L = 1.5 um^2: ~6 mV sigma) is stored, so the area serves only the
+* loads on t and h (gate ~15 fF each, equal)
+XA1 o1m inp s1 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XA2 o1p inm s1 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* loads: 50 um (~50 kohm): 0.6 V drop at 12 uA, gain gm RL ~8; with the
+* load below, the pole is at ~0.6 ns
+XL1 vdd o1m vss sky130_fd_pr__res_high_po_0p35 l=50
+XL2 vdd o1p vss sky130_fd_pr__res_high_po_0p35 l=50
+* coupling caps: MIM 4.85 x 4.85 um (~50 fF), 5 x stage 2's gate (~10 fF):
+* ~0.83 of stage 1's output reaches stage 2
+XC1P o1p a2p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+XC1M o1m a2m sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+* az switches: transmission gates of lvt devices at the least size (their
+* charge is divided by the gain before them; the halves' charges partly
+* cancel). Both halves: an lvt NMOS alone, its source at vb ~1.07 V, stayed
+* off at ss_cold (1.7 V on the gate, body effect), and the PMOS alone is
+* weak where vb is low; together they hold the plates at every corner.
+XS1P a2p azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1M a2m azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1PP a2p stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1MP a2m stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- preamplifier stage 2 ----
+* tail: 5 x the diode, ~20 uA
+XT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair: lvt L=0.5 W=2: 5 uA/um at 10 uA, gm/ID ~13, gm ~0.13 mS; small,
+* so that it loads stage 1 lightly; its offset is stored on Cc2
+XB1 o2m a2p s2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2 o2p a2m s2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads: 60 um (~60 kohm): 0.6 V drop, gain ~8, pole ~1 ns with the latch
+XL3 vdd o2m vss sky130_fd_pr__res_high_po_0p35 l=60
+XL4 vdd o2p vss sky130_fd_pr__res_high_po_0p35 l=60
+* coupling caps: MIM 6 x 6 um (~76 fF), 5 x the latch's gate (~15 fF)
+XC2P o2p lp sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XC2M o2m lm sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+* the same transmission gates on the latch's inputs
+XS2P lp azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2M lm azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2PP lp stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2MP lm stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- firing delay: fire -> slow inverter + MIM -> inverter -> AND en -> clk ----
+* long-L inverter (W/L 0.42/1) into a 10 x 10 um MIM (~210 fF): ~5 ns at
+* tt to vdd/2, the time the preamplifier takes to pass h's hold-switch
+* charge (above); the decision still lands well inside phi2 after phi2e
+XD1N sd1 fire vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1P sd1 fire vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCD sd1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * restoring inverter after the slow node
 XD2N sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2P sd2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -34,51 +133,35 @@ XPA2 clkb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 p
 XCBN clk clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBP clk clkb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- StrongARM ----
-* tail: weak on purpose (W/L 1.5/0.5). A small tail current keeps the pair's
-* overdrive low for longer, so the pair integrates more gain before the
-* cross-coupled NMOS switch on: their offset reaches the input divided by ~9
-* (W/L 1/0.5: by ~11, W/L 4/0.15: by ~4). Of W = 1, 1.5, 2 (L = 0.5), 1.5 is
-* the weakest that keeps the decision within 3 ns of firing at ss, -40 C,
-* 1.7 V and 0.9 V common mode, where the tail node must first fall from vdd
-* to below the inputs.
+* ---- StrongARM, inputs lp lm at vb (~1 V) plus the preamplified difference ----
+* tail: W/L 1.5/0.5, weak, so the pair integrates before the cross-coupled
+* NMOS switch on (their offset reaches lp - lm divided by that gain)
 XT tail clk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* input pair: W L = 24 um^2 for ~1.0 mV sigma of the pair (3.36 mV um x 1.06
-* length factor x sqrt 2 / sqrt 24); L = 1 rather than 0.5 halves the drain
-* junction and overlap caps for the same area. nfet_01v8 (not lvt: 1.6x the
-* Vt mismatch) works down to 0.9 V common mode at ss, -40 C. The pair's
-* channel charge kicks both held caps by 0.2-0.3 V at firing, equally (both
-* are open 0.25 pF MIMs); separate instances, to mismatch independently.
-XM1 dp inp tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM2 dm inm tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* cross-coupled NMOS: W L = 2 um^2 keeps their input-referred share ~0.43 mV;
-* L = 0.5 for the kit's smaller short-channel mismatch factor
-XM3 x1 x2 dp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 x2 x1 dm vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled PMOS: act only after the NMOS have decided (input share
-* < 0.1 mV), so minimum L for fast regeneration
+* input pair: W=3 L=0.5 (W L = 1.5 um^2, ~4 mV sigma with the cross-coupled
+* pair: 3.36 mV um x sqrt 2 / sqrt 1.5 ~ 3.9 mV); divided by the
+* preamplifier's ~50 it is < 0.1 mV at the input; its gate (~15 fF) sets Cc2
+XM1 dp lp tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2 dm lm tail vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cross-coupled NMOS: L = 0.5 for the kit's smaller short-channel mismatch
+XM3 x1 x2 dp vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 x2 x1 dm vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled PMOS: act only after the NMOS have decided, minimum L
 XM5 x1 x2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset: outputs, both internal nodes and the tail node to vdd while clk is
-* low, so no decision is remembered; small (W = 1): their Vt error reaches the
-* input at < 0.3%. The tail node too: left floating, it creeps up for
-* hundreds of ns after each reset and the pair's gate charge changes with it,
-* so h (held longer) drifts against t (held 2 ns): 2-3 mV at 1.3 V common
-* mode. Held at vdd, the pair sits off with no channel and nothing drifts.
+* low (the tail node held, so the pair's gate charge does not drift); W = 1
 XR1 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR2 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR3 dp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR4 dm clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR5 tail clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- output buffers: identical loads on x1 and x2 (a load difference is an
-* offset); s = 1 when x1 falls (inp > inm), r = 1 when x2 falls ----
+* ---- output buffers: identical loads on x1 and x2; s = 1 when x1 falls
+* (inp > inm), r = 1 when x2 falls ----
 XB1N s x1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB1P s x1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB2N r x2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB2P r x2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XENN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- NOR SR latch: q = NOR3(r, qb, enb), qb = NOR2(s, q) ----
 * s and r are both low while the StrongARM resets: the latch holds. en low

@@ -122,16 +122,20 @@ Xrd3 rd2 rd3 vdd vss gs_inv wn=0.84
 XMrd x rd3 x vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- hold and track caps (matched pair side by side, identical switches, R3).
-* Each has a dummy that stands in on out whenever it is off line, so the
-* OTA's load is the same in hold, compare and normal periods. Ct is on out
-* through phi1 and phi2 until the strobe, and Ch, in its hold period, through
-* phi1 and phi2e (hph = phi1 OR phi2e): each is on out when phi1e opens the
-* reset switch, whose charge divides between x and out by their loads. With
-* Ch on out only in phi2e, the hold period's phi1 ran one cap (0.25 pF)
-* lighter, and its output settled 0.3-1.0 mV away from the compare period's
-* at the same code (a decision error of that size; doc/design-notes.md 43).
-* Only Ch, in its own hold period, starts phi2 from its last held value (that
-* period's step is not judged).
+* One phase a decision: in every compare period (hold = track = cmpen = 1)
+* Ct tracks out through phi1 and phi2 until the strobe (stbb), Ch through
+* phi1 and phi2e (hph = phi1 OR phi2e) and holds at phi2e's fall; gs_comp
+* fires after phi2e (fire, below). Both are on out when phi1e opens the
+* reset switch, whose charge divides between x and out by their loads (with
+* Ch off out in phi1 the output settled 0.3-1.0 mV away, doc/design-notes.md
+* 43). The OTA's load is the same in compare and normal periods: in normal
+* periods (hold = track = 0) the dummies Chd and Ctd stand on out in both
+* phases; in compare periods Ctd2 joins out after the strobe, where Ct
+* leaves it, and Chd2 after phi2e's fall, where Ch leaves it, both until
+* phi2 ends. Each of those two is switched by its edge delayed by two
+* inverters, so it joins out only after Ct or Ch has opened (a dummy holds
+* out's final value from the period before, and out at the strobe is the
+* step still settling: joining first would pull t toward that old value).
 * Switches wn=2 wp=4: at ss_cold (1.7 V, -40 C) with out at 0.9 V, the 1/2 um
 * switch gave Ct a time constant of ~5 ns, so t lagged out by ~1.8 mV at the
 * strobe; at 2/4 um the lag and the two switches' charge left a decision
@@ -152,6 +156,16 @@ Xts  out t  stbb tracki vdd vss gs_tgate wn=2 wp=4
 XCt  t vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 Xtd  out td vdd  trackb vdd vss gs_tgate wn=2 wp=4
 XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+* compare periods' dummies after the strobe (Ctd2) and after phi2e (Chd2):
+* stb and fire each through two minimum inverters (~0.2 ns each) first
+Xsd1 stb  stbd1  vdd vss gs_inv wn=0.42
+Xsd2 stbd1 stbd2 vdd vss gs_inv wn=0.42
+Xtd2  out td2 stbd2 tracki vdd vss gs_tgate wn=2 wp=4
+XCtd2 td2 vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+Xfd1 fire fired1 vdd vss gs_inv wn=0.42
+Xfd2 fired1 fired2 vdd vss gs_inv wn=0.42
+Xhd2  out hd2 fired2 holdi vdd vss gs_tgate wn=2 wp=4
+XChd2 hd2 vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 
 * ---- strobe (tracks 1/wu of the OTA, R5) and comparator (t against h)
 * lr = 134 um (~27 ns at tt): the instant that puts the search on the
@@ -161,24 +175,28 @@ XCtd td vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 * bank of 88-ohm units; doc/design-notes.md 43, 44, 47): lr 128 -> codes
 * 10 / 9 / 8 at tt / ss_cold / ff_hot (the last two a code below the
 * fastest), 134 -> 11 / 11 / 9, 143 -> 12 / 13 / 11 (doc/sweep.md: the
-* fastest code at each corner).
+* fastest code at each corner). Those runs had gs_comp without its
+* preamplifier, decided from t and h held in two periods.
 Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=134
 * gs_comp fires on fire = phi2 AND NOT phi2e: from phi2e's fall (Ch has
 * just held out, settled, in the same phase as Ct's strobe sample) until
-* phi2 falls 12 ns later; gs_comp's own ~2 ns delay lets the hold switch
-* open fully first, and its SR latch holds the decision through phi2's fall,
-* where gs_cal reads it. t and h then come from one phase: the phi1 reset's
-* stored noise and offset are common to both, and a decision costs one
-* period. A NOR of phi2's complement and phi2e, sized as the hph gate above
-* (NMOS 0.84 L=0.18, PMOS 2 x 4 wn in series at L=0.35). At phi2's rise
-* phi2e rises with it and phi2b falls an inverter delay later, so fire stays
-* low there.
+* phi2 falls 12 ns later; gs_comp's own ~5 ns delay lets its preamplifier
+* pass h's hold-switch charge first, and its SR latch holds the decision
+* through phi2's fall, where gs_cal reads it. t and h come from one phase:
+* the phi1 reset's stored noise and offset are common to both, and a
+* decision costs one period. gs_comp's preamplifier auto-zeroes while stb
+* is low (t and h both on out) and stops at stb's rise, just before stbb
+* opens Ct: its offset and the latch's are then out of the decision (cells/
+* gs_comp.spice). A NOR of phi2's complement and phi2e, sized as the hph
+* gate above (NMOS 0.84 L=0.18, PMOS 2 x 4 wn in series at L=0.35). At
+* phi2's rise phi2e rises with it and phi2b falls an inverter delay later,
+* so fire stays low there.
 Xp2i phi2 phi2b vdd vss gs_inv wn=0.84
 XFN1 fire phi2b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XFN2 fire phi2e vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XFP1 firem phi2b vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XFP2 fire phi2e firem vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-Xcmp t h fire cmpeni dec vdd vss gs_comp
+Xcmp t h stb fire cmpeni dec vdd vss gs_comp
 
 * ---- estimated wire loads outside the drawn cells. gs_ota and gs_rztrim
 * are drawn and extracted (their own wiring is in their netlists); what is
