@@ -39,7 +39,8 @@ gs_comp: input-referred error at t = h, decision time, sign, current
 *   i_en_ua      mean comparator supply current over a whole period with en
 *                high (event 3, vcm 0.9 V: auto-zero, amplification, one
 *                firing), the comparator's current while calibrating
-*   i_off_ua     |mean comparator supply current| with en low, 2150-2200 ns
+*   i_off_ua     |mean comparator supply current| with en low, 2400-2600 ns
+*                (en falls at 2100 ns; the coupling caps' charge has gone)
 * A missing crossing is printed as its bound (100 ns), a threshold outside
 * the search (or a q that can't be read) as +-16 mV, an unread kick as
 * 1000 mV and an unread current as 1e6 uA; q_pos, q_neg and q_cm_ok start
@@ -166,7 +167,7 @@ let qneg = 1
 let ncm = 0
 foreach vc 0.9 1.2 1.3
   alter vcm dc = $vc
-  tran 50p 2200n
+  tran 50p 2600n
   let vhh = v(vdd)[0]/2
   * q from 2 ns before phi2 falls to the next phi2e's fall: events 2 and
   * 4 at +5 mV, 3 at -5 mV
@@ -208,10 +209,11 @@ foreach vc 0.9 1.2 1.3
     let wi = (time gt 1200n) & (time lt 1600n)
     let qi = integ(i(vddc)*wi)
     let ien = abs(1e6*qi[length(qi)-1]/400n)
-    * mean current with en low, 2150-2200 ns
-    let wo = (time gt 2150n) & (time lt 2200n)
+    * mean current with en low, 2400-2600 ns (300 ns after en falls; no
+    * firing edge in it)
+    let wo = (time gt 2400n) & (time lt 2600n)
     let qo = integ(i(vddc)*wo)
-    let ioff = abs(1e6*qo[length(qo)-1]/50n)
+    let ioff = abs(1e6*qo[length(qo)-1]/200n)
     let qpos = pos
     let qneg = neg
   else

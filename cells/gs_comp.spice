@@ -114,12 +114,16 @@ XS2M lm azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218
 XS2PP lp stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2MP lm stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- firing delay: fire -> slow inverter + MIM -> inverter -> AND en -> clk ----
-* long-L inverter (W/L 0.42/1) into a 10 x 10 um MIM (~210 fF): ~5 ns at
-* tt to vdd/2, the time the preamplifier takes to pass h's hold-switch
-* charge (above); the decision still lands well inside phi2 after phi2e
-XD1N sd1 fire vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- firing delay: fire -> slow NAND (with en) + MIM -> inverter -> AND en -> clk ----
+* long-L NAND (W/L 0.42/1 pulling down, 0.84/1 up) into a 10 x 10 um MIM
+* (~210 fF): ~5 ns at tt to vdd/2, the time the preamplifier takes to pass
+* h's hold-switch charge (above); the decision still lands well inside phi2
+* after phi2e. Gated by en (XD1E, XD1Q), so that the MIM is not charged
+* every period in normal operation (210 fF x 1.8 V at 2.5 MS/s, ~1 uA).
+XD1N sd1 fire sd1n vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1E sd1n en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XD1P sd1 fire vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1Q sd1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCD sd1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * restoring inverter after the slow node
 XD2N sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
