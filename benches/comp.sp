@@ -1,17 +1,18 @@
 gs_comp: input-referred error at t = h, decision time, sign, current
 * t and h are the stage's 0.25 pF MIM caps (11.03 um) on one source, out,
 * each through the stage's 2/4 um gs_tgate, with the stage's timing and
-* gates (stage/gs_stage.spice): Ct tracks out until the strobe (stbb, an
-* inverter after stb), Ch through phi1 and phi2e (hph = phi1 OR phi2e), and
-* gs_comp fires on fire = phi2 AND NOT phi2e; it auto-zeroes while stb is
-* low. Period 400 ns as the wake harness: phi1 0-200, phi2 225-375, phi2e
-* 225-363, stb 252-376 ns (27 ns after phi2, low again as phi2 falls).
+* gates (stage/gs_stage.spice): gs_strobe (lr 134, as the stage's) makes
+* stb ~27 ns after phi2 rises at tt; Ct tracks out until the strobe
+* (stbb), Ch through phi1 and phi2e (hph = phi1 OR phi2e), and gs_comp
+* fires on fire = phi2 AND NOT phi2e; it auto-zeroes while stb is low.
+* Period 400 ns as the wake harness: phi1 0-200, phi2 225-375, phi2e
+* 225-363 ns.
 * Controls: 100 ohm, 1 ns edges; en high from 10 ns to 2100 ns.
 * out (100 ohm source): vcm - 0.3 V in phi1 (the reset level; the
-* calibration step is 0.3 V), ramping to vcm over 225-235 ns; 10 ns after
-* the strobe it steps by -(dv + dseq) until 385 ns, so that t (held at the
-* strobe) less h (held at phi2e's fall) is dv + dseq, while during the
-* auto-zero both follow the same out. dv is the searched differential (dc),
+* calibration step is 0.3 V), ramping to vcm over 225-235 ns; at 275 ns
+* (after the strobe at every corner) it steps by -(dv + dseq) until
+* 385 ns, so that t (held at the strobe) less h (held at phi2e's fall) is
+* dv + dseq, while during the auto-zero both follow the same out. dv is the searched differential (dc),
 * dseq a fixed sequence 0, 0, +5, -5, +5 mV over events 0..4 (event k:
 * period k), so that q rises (event 2), falls (3) and rises (4) through the
 * SR latch.
@@ -61,12 +62,11 @@ Vp2 p2_s 0 PULSE(0 {vdd} 225n 1n 1n 149n 400n)
 Rp2 p2_s phi2 100
 Vp2e p2e_s 0 PULSE(0 {vdd} 225n 1n 1n 137n 400n)
 Rp2e p2e_s phi2e 100
-Vstb stb_s 0 PULSE(0 {vdd} 252n 1n 1n 123n 400n)
-Rstb stb_s stb 100
 
-* the stage's gates (stage/gs_stage.spice): stbb, hph = phi1 OR phi2e, and
-* fire = phi2 AND NOT phi2e, with its devices
-Xsi stb stbb vdd 0 gs_inv wn=1
+* the stage's strobe and gates (stage/gs_stage.spice): gs_strobe at the
+* stage's lr (stb, stbb), hph = phi1 OR phi2e, and fire = phi2 AND NOT
+* phi2e, with its devices
+Xstb phi2 en stb stbb vdd 0 gs_strobe lr=134
 XHN1 hphb phi1  0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XHN2 hphb phi2e 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XHP1 hphm phi1  vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
@@ -83,7 +83,7 @@ Vcm cmn 0 0.9
 Vrst rstn 0 PULSE(-0.3 0 225n 10n 1n 155n 400n)
 Vdv dvn 0 0
 Vseq seqn 0 PWL(0 0 850n 0 851n 5m 1250n 5m 1251n -5m 1650n -5m 1651n 5m)
-Vpls pn 0 PULSE(0 1 262n 1n 1n 122n 400n)
+Vpls pn 0 PULSE(0 1 275n 1n 1n 109n 400n)
 Bo ob 0 V = v(cmn) + v(rstn) - (v(dvn) + v(seqn))*v(pn)
 Ro ob out 100
 

@@ -31,8 +31,8 @@
 * fire, so that h's hold-switch charge (at phi2e's fall, just before fire
 * rises) has passed both poles (the part not yet passed: (1 + 5) e^-5, ~4 %)
 * before the latch samples, as t's did at the strobe.
-* Current: only while en: ~4 uA reference, 24 uA stage 1, 20 uA stage 2 at
-* tt; with en low the reference's PMOS switch is off, the tails' gates fall
+* Current: only while en: ~4 uA reference, ~4.5 uA divider, 24 uA stage 1,
+* 20 uA stage 2 at tt (design values); with en low the reference's PMOS switch is off, the tails' gates fall
 * to vss, and only leakage flows. The StrongARM draws only while it fires.
 * Logic gates use L = 0.18 (NMOS) and L >= 0.35 (PMOS) for leakage in pd.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
@@ -53,14 +53,21 @@ XZP2 azg enb azm vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.35 ad=0.9744 as=0.9744 p
 * they open as stb rises, two gates before Ct's switch (stbb, then
 * gs_tgate's NAND); the NMOS halves one gate after stb (azg)
 
-* ---- reference: vdd -> PMOS switch -> Ra -> vb -> Rb -> diode NMOS (vbn) ----
-* I = (vdd - VGS) / (Ra + Rb), ~4 uA at tt; vb = VGS + I Rb ~1.0 V at every
-* corner (VGS falls as vdd rises): the latch-side bias of both coupling
-* caps, i.e. the common mode of stage 2's and the latch's inputs.
+* ---- reference: vdd -> PMOS switch (rt) -> Ra -> diode NMOS (vbn), and a
+* divider rt -> vb -> vss ----
+* I = (vdd - VGS) / Ra, ~4 uA at tt, mirrored into the tails. vb ~0.59 vdd
+* (~1.07 V at 1.8 V): the latch-side bias of both coupling caps, i.e. the
+* common mode of stage 2's and the latch's inputs. vb is its own divider:
+* with vb tapped from Ra (vb = VGS + I Rb), the coupling caps' charge on vb
+* during the auto-zero (out steps 0.3 V just before the strobe) still moved
+* vb by 28 mV as it ended, the tails' current by ~1 %, and the stage-1
+* tail node by 4.5 mV, which reached the held t (not the tracking h)
+* through the pair's gate: -0.15 mV of t - h at tt (comp bench, scratch).
 * res_high_po_0p35 ~1 kohm/um (gs_strobe's divider: 150 um, ~150 kohm).
 XPE rt enb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRA rt vb vss sky130_fd_pr__res_high_po_0p35 l=180
-XRB vb vbn vss sky130_fd_pr__res_high_po_0p35 l=95
+XRA rt vbn vss sky130_fd_pr__res_high_po_0p35 l=275
+XRV1 rt vb vss sky130_fd_pr__res_high_po_0p35 l=162
+XRV2 vb vss vss sky130_fd_pr__res_high_po_0p35 l=238
 * diode: nfet_01v8 L=1 W=2, 2 uA/um at 4 uA: gm/ID ~13 (gmid/ L=1.0 table),
 * so the tails mirrored from it keep saturation down to ~0.15 V
 XMD vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,6 +101,15 @@ XS1P a2p azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.121
 XS1M a2m azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1PP a2p stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1MP a2m stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* and a transmission gate between the two plates: it ends the auto-zero
+* with a2p = a2m whatever vb is doing. vb moves while the auto-zero ends:
+* at phi1's 0.6 V the tail of stage 1 is in triode, and out's 0.3 V step
+* ~25 ns before the strobe moves stage 1's output common mode by ~0.36 V,
+* which the coupling caps pass to vb (-125 mV, recovering with ~30 ns);
+* through the two sides' unequal switches alone that motion would leave
+* a difference (~0.3 mV here per 10 % of Ron mismatch).
+XE1N a2p azg a2m vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE1P a2p stb a2m vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- preamplifier stage 2 ----
 * tail: 5 x the diode, ~20 uA
@@ -113,6 +129,8 @@ XS2P lp azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218
 XS2M lm azg vb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2PP lp stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2MP lm stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE2N lp azg lm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE2P lp stb lm vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- firing delay: fire -> slow NAND (with en) + MIM -> inverter -> AND en -> clk ----
 * long-L NAND (W/L 0.42/1 pulling down, 0.84/1 up) into a 10 x 10 um MIM
