@@ -19,21 +19,34 @@
 * t and h track out through identical switches, so the preamplifier's input
 * difference is zero (up to those switches' own mismatch); the latch-side
 * plates of the coupling caps Cc1 (stage 1 to stage 2) and Cc2 (stage 2 to
-* the latch) are held at vb, so each stage's output offset stands across its
-* coupling cap. At stb's rise the switches open, and afterwards each stage
-* passes only the change of its input: t - h against its value during the
-* auto-zero. Stage 1's and stage 2's offsets are stored; the latch's own
-* offset (~4 mV sigma, a small pair) reaches the input divided by the
-* preamplifier's gain (~50), and the az switches' charge mismatch divided by
-* the gain after it.
+* the latch) are held at vb and to each other, so each stage's output offset
+* stands across its coupling cap. At stb's rise the switches open, and
+* afterwards each stage passes only the change of its input: t - h against
+* its value during the auto-zero. Stage 1's and stage 2's offsets are
+* stored; the latch's own offset (~4 mV sigma, a small pair) reaches the
+* input divided by the preamplifier's gain (~46), and the az switches'
+* charge mismatch divided by the gain before them.
 * Speed: each stage's output pole is ~1 ns (RL times its load, the next
-* coupling cap in series with the next gates); the latch fires ~5 ns after
-* fire, so that h's hold-switch charge (at phi2e's fall, just before fire
-* rises) has passed both poles (the part not yet passed: (1 + 5) e^-5, ~4 %)
-* before the latch samples, as t's did at the strobe.
+* coupling cap in series with the next gates; the two together 240 MHz at
+* tt); the latch fires ~5 ns after fire, so that h's hold-switch charge (at
+* phi2e's fall, just before fire rises) has passed both poles before the
+* latch samples, as t's did at the strobe.
 * Current: only while en: ~4 uA reference, ~4.5 uA divider, 24 uA stage 1,
-* 20 uA stage 2 at tt (design values); with en low the reference's PMOS switch is off, the tails' gates fall
-* to vss, and only leakage flows. The StrongARM draws only while it fires.
+* 20 uA stage 2 at tt (design values); with en low the reference's PMOS
+* switch is off, the tails' gates fall to vss, and only leakage flows. The
+* StrongARM draws only while it fires.
+* Figures (schematic, no mismatch; scratch runs of benches/comp.sp and of a
+* .noise deck of this cell at 0.9 V, tt / ss_cold / ff_hot, commit 2a2a0d3):
+*   gain to the latch's inputs 45.6 / 56.8 / 38.6, bandwidth 240 / 211 /
+*   281 MHz; decision 6.55 / 8.34 / 5.34 ns after phi2e's fall (phi2 falls
+*   at 12 ns); mean current while calibrating (en high, a whole period)
+*   45.4 / 37.3 / 55.5 uA; with en low 87 pA (operating point at tt).
+*   Noise: the output noise at the latch's inputs (1 MHz - 10 GHz, az open)
+*   over the gain is 0.35 / 0.27 / 0.42 mV rms at the input; the auto-zero
+*   stores one sample of it and the decision takes another, ~110 ns later
+*   and uncorrelated, so the decision sees sqrt 2 times that: 0.49 / 0.38 /
+*   0.60 mV rms referred to t - h (the az switches' kT/C on Cc1, 0.26 mV,
+*   adds ~0.04 mV over stage 1's gain).
 * Logic gates use L = 0.18 (NMOS) and L >= 0.35 (PMOS) for leakage in pd.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
 .subckt gs_comp inp inm stb fire en q vdd vss

@@ -923,3 +923,71 @@ extracted), outside signoff; they are named as such.
     code is then not the chained stage's; the benches' load model of a
     next stage is the place to mend first, and the calibration would have
     to see that load. Not mended; the change was not kept.
+
+## The decision path's comparator: an auto-zeroed preamplifier (gs_comp)
+
+gs_comp (cells/gs_comp.spice) puts a two-stage resistor-loaded
+preamplifier (gain ~46 at tt, 0.9 V) before its StrongARM latch, each stage
+with output offset storage: the latch-side plates of its coupling caps are
+held at vb while stb is low (t and h both tracking out), and released at
+stb's rise. "comp" is `signoff sim signoff/stage.toml comp` (the bench
+rewritten on the one-phase timing, gs_strobe making stb as in the stage);
+"scratch" runs are the same deck with the kit's corner files (no
+mismatch) and waveforms written out, outside the project.
+
+69a. **The az switches' NMOS alone stayed off at ss_cold.** Scratch comp at
+    ss_cold, first cut (lvt NMOS az switches, W 0.42): during the
+    auto-zero the latch's inputs read 0.5 V apart and stage 2's 0.12 V, at
+    every instant: an nfet_01v8_lvt with its source at vb ~1.07 V and 1.7
+    V on its gate sits below its threshold at -40 C (body effect). Fix:
+    transmission gates (lvt NMOS and PMOS at the least size).
+69b. **~2 % of t's switch charge was stored with the offset.** Scratch comp
+    at 1.2 V common mode: the az switches' PMOS halves opened on the same
+    gate delay as Ct's switch (both two gates after stb), and stage 1's
+    output read 1.6 mV (ff_hot) below its linear value for the same t - h:
+    -0.27 mV referred to t - h at ff_hot, -0.15 mV at tt. A deck with t
+    and h from ideal sources (no switch charge) read no such error (16 uV
+    4.5 ns after h's step). Fix: the PMOS halves take stb on their gates,
+    the NMOS halves NOR(stb, not en), one gate after; Ct's switch opens two
+    and three gates after stb.
+69c. **The comp bench printed passing figures with an input missing.** In
+    the rewritten deck at first (the same structure as the committed one):
+    with phi2e gone t_dec_ns read 0, and with q gone q_pos 1, q_neg 0 and
+    q_cm_ok 1, since each figure started at its passing value and kept it
+    when its expression failed. Fix: each figure starts at its failing
+    bound (100 ns, 16 mV, q_pos 0, q_neg 1, 1000 mV, 1e6 uA);
+    tests/test_comp_meas.py drops q, phi2e and the supply in turn.
+69d. **t drifted 0.15 mV after the strobe: the tails' bias moved.** Scratch
+    comp at tt, 0.9 V: t, held at the strobe, fell by 0.15 mV over the
+    next 20 ns while h tracked a still out. vb (tapped from the
+    reference's resistor, vb = VGS + I Rb) had the four coupling caps on it
+    during the auto-zero and was still 28 mV from its value when the
+    auto-zero ended; released, it moved the mirror's gate by 5 mV, the
+    tails' current by ~1 % and stage 1's tail node by -4.5 mV, which
+    reached the held t (not the driven h) through the pair's gate (~3 % of
+    Ct). Nominal vos_mv was +0.28 / +0.32 mV at tt / ss_cold. Fix: vb from
+    a divider of its own; the mirror's gate then stays within 0.1 mV
+    (scratch), vos_mv +0.08 / +0.07 mV (same bench).
+69e. **vb moves while the auto-zero ends.** Same scratch runs: in phi1 (t
+    and h at 0.6 V) stage 1's tail is in triode and its outputs sit near
+    vdd; out's 0.3 V step at phi2's start brings them down ~0.36 V, which
+    the coupling caps pass to vb (-125 mV at tt, recovering with ~30 ns),
+    still 46 mV off and moving at 2.6 mV/ns at the strobe. Through the two
+    sides' own az switches alone, a 10 % difference of their on-resistance
+    would leave ~0.3 mV between the plates of stage 2's input (~0.05 mV
+    referred to t - h). Fix: a transmission gate from plate to plate at
+    both coupling pairs, so the auto-zero ends with the plates equal
+    whatever vb does (vb's common mode is harmless).
+69f. **The t and h switches' own charge sets the decision's systematic
+    error (open).** Scratch comp at 0.9 V, stb from gs_strobe: t - h left by
+    the two switches when gs_comp fires reads -0.2 / -0.06 / +0.31 mV at
+    tt / ss_cold / ff_hot (vos_mv +0.20 / +0.06 / -0.31 mV; at ff_hot the
+    preamplifier's output 2 ns before firing, 1.82 mV at stage 2's input
+    for t - h = +0.306 mV, is that t - h times stage 1's gain of ~6: the
+    comparator's own share is under 0.02 mV). At ff_hot Ct's switch put +3.0 mV on t and Ch's
+    +2.8 mV on h; with stb from a 1 ns source edge in place of gs_strobe's
+    (the first bench) t took only +1.8 mV and vos_mv read +0.74 mV: the
+    charge follows the edge that opens each switch, and stbb (gs_strobe)
+    and hph (the stage's NOR and inverter) are not alike. Not mended here:
+    the strobe's instant sets against one sign, not a spread over the
+    corners of ~0.5 mV (~4 codes at ~0.125 mV a code).
