@@ -991,3 +991,19 @@ mismatch) and waveforms written out, outside the project.
     and hph (the stage's NOR and inverter) are not alike. Not mended here:
     the strobe's instant sets against one sign, not a spread over the
     corners of ~0.5 mV (~4 codes at ~0.125 mV a code).
+69g. **Under mismatch the residual reads 0.27 mV sigma at tt, not ~0.15
+    (open).** comp (commit 2a2a0d3, 16 fixed-seed samples, schematic):
+    vos_mv -0.38 .. +0.61 mV, sigma 0.268, at tt; -0.18 .. +0.35 mV,
+    sigma 0.162, at ss_cold (the StrongARM alone, the committed bench at
+    000f684, read 0.995 mV sigma at tt). Sample 2 at tt rerun with its
+    waveforms (scratch, dv = 0): the t and h switches left -0.11 mV
+    (nominal -0.20), and the comparator flipped at dv = -0.285 mV, so the
+    comparator's own share is +0.40 mV: ~18 mV at the latch's inputs over
+    the preamplifier's gain of ~46. The latch's pair is small (W L 1.5
+    um^2, ~4 mV sigma from Pelgrom) and its inputs are the coupling caps'
+    floating plates, so its kickback at firing (~0.2 V common mode) is not
+    held down by a driven source as the 0.25 pF caps held it for the
+    StrongARM alone; its mismatch adds to the latch's offset, which the
+    auto-zero does not store. Next: more gain before the latch (stage
+    gains are ~6.6 and ~7; resistor loads at gm/ID ~14 and 0.6 V allow
+    ~10 each), or the latch's own offset inside the auto-zero.
