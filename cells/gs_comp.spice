@@ -40,7 +40,8 @@
 *   gain to the latch's inputs 45.6 / 56.8 / 38.6, bandwidth 240 / 211 /
 *   281 MHz; decision 6.55 / 8.34 / 5.34 ns after phi2e's fall (phi2 falls
 *   at 12 ns); mean current while calibrating (en high, a whole period)
-*   45.4 / 37.3 / 55.5 uA; with en low 87 pA (operating point at tt).
+*   45.4 / 37.3 / 55.5 uA; with en low 87 pA / 5 nA at tt / ff_hot
+*   (operating point).
 *   Noise: the output noise at the latch's inputs (1 MHz - 10 GHz, az open)
 *   over the gain is 0.35 / 0.27 / 0.42 mV rms at the input; the auto-zero
 *   stores one sample of it and the decision takes another, ~110 ns later
