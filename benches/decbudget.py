@@ -10,6 +10,7 @@ Runs, in $SIGNOFF_DIR after the sign-off's header and cells:
   strobe   benches/model_strobe.cir: gs_strobe alone at the stage's lr
            (t_stb_ns), so that Dt = T_HOLD_NS - t_stb_ns is the time
            between Ct's sample (the strobe) and Ch's (phi2e's fall)
+  comp     benches/compnoise.cir: gs_comp's preamplifier, .noise
 
 Printed figures (uV rms unless named otherwise; all estimates):
   out_uv        out's noise, the density integrated 1 kHz - 1 GHz
@@ -19,9 +20,12 @@ Printed figures (uV rms unless named otherwise; all estimates):
                 is common to t and h and cancels as slow noise does
   ktc_uv        kT/Ct + kT/Ch, computed for the two held caps (11.03 um
                 square MIMs, scaled from the measured Cu/4 unit by area)
-  sigma_dec_uv  tmh_ota_uv and ktc_uv in rms sum: one decision's noise on
-                t - h, without the comparator's own (printed by the comp
-                bench's noise figure where it has one)
+  comp_uv       gs_comp's preamplifier noise referred to t - h: .noise of
+                the latch's inputs (benches/compnoise.cir, 1 MHz - 10 GHz)
+                over the gain at 10 MHz (comp_gain), times sqrt 2 (the
+                auto-zero's stored sample and the decision's own)
+  sigma_dec_uv  tmh_ota_uv, ktc_uv and comp_uv in rms sum: one decision's
+                noise on t - h
   t_stb_ns, dt_ns, code, temp_c, ct_ff
 Exits non-zero, with the reason, when a simulation fails or a figure is
 missing: a check that can't run fails.
@@ -37,6 +41,10 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import datasheet  # noqa: E402
 import decnoise  # noqa: E402
 
+# gs_comp's preamplifier noise reaches a decision twice: the auto-zero
+# stores one sample of it, the decision takes another, ~110 ns later and
+# uncorrelated (its band is ~240 MHz)
+COMP_SAMPLES = 2
 # the trim code of the network: the noise moves little with Rz (a few %
 # over the span); the codes the wake lands on are 9-12 at the corners
 CODE = 11
@@ -79,13 +87,22 @@ def run(rundir):
     t_stb = datasheet.need(datasheet.figures(sout), "t_stb_ns")
     if not 0 < t_stb < T_HOLD_NS:
         raise RuntimeError(f"the strobe reads {t_stb} ns: not inside the phase before phi2e falls")
+    cout = datasheet.simulate(os.path.join(rundir, "comp"), "comp",
+                              datasheet.build_deck("decision noise: gs_comp's preamplifier",
+                                                   "compnoise.cir"), ("compnoise.txt",))
+    gain = datasheet.need(datasheet.figures(cout), "comp_gain")
+    if not 5 < gain < 1000:
+        raise RuntimeError(f"gs_comp's gain to its latch reads {gain}: the preamplifier is not running")
+    fc, oc = datasheet.read_columns(os.path.join(rundir, "comp", "compnoise.txt"), 2)
+    comp = decnoise.band_rms(fc, oc) / gain * COMP_SAMPLES ** 0.5
     dt = (T_HOLD_NS - t_stb) * 1e-9
     ct = hold_cap(cu)
     out_v = decnoise.band_rms(f, on)
     tmh = decnoise.diff_rms(f, on, dt)
     ktc = decnoise.ktc_rms(temp_c, ct, ct)
     return [("out_uv", out_v * 1e6), ("tmh_ota_uv", tmh * 1e6), ("ktc_uv", ktc * 1e6),
-            ("sigma_dec_uv", decnoise.rss(tmh, ktc) * 1e6), ("t_stb_ns", t_stb),
+            ("comp_uv", comp * 1e6), ("comp_gain", gain),
+            ("sigma_dec_uv", decnoise.rss(tmh, ktc, comp) * 1e6), ("t_stb_ns", t_stb),
             ("dt_ns", dt * 1e9), ("code", CODE), ("temp_c", temp_c), ("ct_ff", ct * 1e15)]
 
 
