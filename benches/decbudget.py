@@ -67,6 +67,19 @@ def hold_cap(cu_f):
     return cu_f * ((HOLD_SIDE + EDGE) / (UNIT_SIDE + EDGE)) ** 2
 
 
+def comp_noise(rundir):
+    """(V rms on t - h, gain): gs_comp's preamplifier noise referred to its
+    input, both samples counted (benches/compnoise.cir)."""
+    cout = datasheet.simulate(rundir, "comp",
+                              datasheet.build_deck("decision noise: gs_comp's preamplifier",
+                                                   "compnoise.cir"), ("compnoise.txt",))
+    gain = datasheet.need(datasheet.figures(cout), "comp_gain")
+    if not 5 < gain < 1000:
+        raise RuntimeError(f"gs_comp's gain to its latch reads {gain}: the preamplifier is not running")
+    fc, oc = datasheet.read_columns(os.path.join(rundir, "compnoise.txt"), 2)
+    return decnoise.band_rms(fc, oc) / gain * COMP_SAMPLES ** 0.5, gain
+
+
 def run(rundir):
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not -60 < temp_c < 150:
@@ -87,14 +100,7 @@ def run(rundir):
     t_stb = datasheet.need(datasheet.figures(sout), "t_stb_ns")
     if not 0 < t_stb < T_HOLD_NS:
         raise RuntimeError(f"the strobe reads {t_stb} ns: not inside the phase before phi2e falls")
-    cout = datasheet.simulate(os.path.join(rundir, "comp"), "comp",
-                              datasheet.build_deck("decision noise: gs_comp's preamplifier",
-                                                   "compnoise.cir"), ("compnoise.txt",))
-    gain = datasheet.need(datasheet.figures(cout), "comp_gain")
-    if not 5 < gain < 1000:
-        raise RuntimeError(f"gs_comp's gain to its latch reads {gain}: the preamplifier is not running")
-    fc, oc = datasheet.read_columns(os.path.join(rundir, "comp", "compnoise.txt"), 2)
-    comp = decnoise.band_rms(fc, oc) / gain * COMP_SAMPLES ** 0.5
+    comp, gain = comp_noise(os.path.join(rundir, "comp"))
     dt = (T_HOLD_NS - t_stb) * 1e-9
     ct = hold_cap(cu)
     out_v = decnoise.band_rms(f, on)

@@ -123,9 +123,6 @@ import decbudget  # noqa: E402  (the decision's noise at the corner, from .noise
 
 CODES = range(16)
 JOBS = 4
-# gs_comp's input-referred noise on t - h, mV rms (added to the decision's
-# noise from benches/decbudget.py in rms sum)
-COMP_NOISE_MV = 0.0
 
 # ---- the OTA deck's schedule (benches/model_ota.cir): its second phi2 ----
 T_EDGE = 475e-9            # phi2 starts to rise (before: the initial value)
@@ -891,11 +888,10 @@ def vvp(root, d, top, sources):
 
 def decnoise_job(rundir):
     """The decision's noise on t - h at this corner, mV rms: benches/
-    decbudget.py's estimate (.noise of the phi2 network, the same-phase
-    difference, kT/C of the held caps) with gs_comp's input-referred
-    noise (COMP_NOISE_MV) in rms sum."""
+    decbudget.py's estimate (.noise of the phi2 network for t and h of one
+    phase, kT/C of the held caps, gs_comp's preamplifier noise)."""
     figs = dict(decbudget.run(os.path.join(rundir, "decnoise")))
-    return math.hypot(figs["sigma_dec_uv"] * 1e-3, COMP_NOISE_MV)
+    return figs["sigma_dec_uv"] * 1e-3
 
 
 def main():

@@ -28,8 +28,10 @@ Runs in $SIGNOFF_DIR after the sign-off's header and cells:
             Vnch   in series with Ch's bottom plate: one Gaussian value a
                    period, applied just after Ch opens at phi2e's fall and
                    before gs_comp fires, removed in the next phi1: the held
-                   caps' kT/C (kT/Ct + kT/Ch) and gs_comp's input-referred
-                   noise (COMP_NOISE_UV) on t - h
+                   caps' kT/C (kT/Ct + kT/Ch) and gs_comp's preamplifier
+                   noise referred to t - h (benches/compnoise.cir through
+                   benches/decbudget.py: its auto-zero's sample and the
+                   decision's)
           Both stop at the start of the first sample's period (the period
           in which the deck reads the code): calibration runs noisy, the
           step after it is read noiselessly, so that its figures are those
@@ -53,6 +55,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import datasheet  # noqa: E402
 import decnoise  # noqa: E402
 import noisesrc  # noqa: E402
+import decbudget  # noqa: E402
 
 CODE = 11                  # the noise network's code (the noise moves little with it)
 F_FLAT = 50e6              # the OTA's input density is held flat above this ...
@@ -60,12 +63,10 @@ F_CUT = 200e6              # ... and cut above this (below the loops' crossovers
                            # the input-referred density is the OTA's own)
 DT_SRC = 1e-9              # the shaped source's step (0.5 ns stopped a wake at
                            # 3.9 us: "timestep too small"; 1 ns ran)
-NCHECK_US = 10.0           # the check's transient length
+NCHECK_US = 4.0            # the check's transient length (~400 correlation
+                           # times of out's noise: the ratio to a few %)
 CHECK_DT = 110e-9          # the check's pair spacing (~Dt of t and h at tt)
 CHECK_BOUNDS = (0.8, 1.25)
-# gs_comp's input-referred noise on t - h, uV rms: 0 until its own estimate
-# is known (its bench prints none yet); written here with its source
-COMP_NOISE_UV = 0.0
 PERIOD = 400e-9
 T_STEP_ON = 364.5e-9       # phi2e's fall (50%, 363.5 ns) plus ~1 ns: Ch is open,
                            # gs_comp not yet fired (~2 ns after phi2e's fall)
@@ -179,7 +180,8 @@ def run(rundir):
         raise RuntimeError(f"the injected source gives {ratio:.3f} x .noise's t - h noise "
                            f"(bounds {CHECK_BOUNDS})")
     ct = cu * ((HOLD_SIDE + EDGE) / (UNIT_SIDE + EDGE)) ** 2
-    sigma_step = decnoise.rss(decnoise.ktc_rms(temp_c, ct, ct), COMP_NOISE_UV * 1e-6)
+    comp_v, _ = decbudget.comp_noise(os.path.join(rundir, "comp"))
+    sigma_step = decnoise.rss(decnoise.ktc_rms(temp_c, ct, ct), comp_v)
     n_per = int(round(t_end / PERIOD))
     st, sv = noisesrc.steps(seed + 1, sigma_step, n_per, PERIOD, T_STEP_ON, T_STEP_OFF)
     stage = noisy_stage(noisesrc.pwl("Vnota", "vrefota", "vref", src_t, src_v),
@@ -202,7 +204,7 @@ def run(rundir):
     lf = datasheet.figures(lout)
     datasheet.bias_running(lf, "i_op_ua")
     printed += [("pm_deg", datasheet.need(lf, "pm_deg")), ("noise_check_ratio", ratio),
-                ("sigma_step_uv", sigma_step * 1e6), ("noise_seed", seed),
+                ("sigma_step_uv", sigma_step * 1e6), ("comp_uv", comp_v * 1e6), ("noise_seed", seed),
                 ("t_noise_end_us", t_end * 1e6)]
     return printed
 

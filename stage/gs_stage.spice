@@ -176,7 +176,7 @@ XChd2 hd2 vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 * wake runs with the auto-zeroed gs_comp (gs_ota and gs_rztrim extracted,
 * the counting gs_cal; doc/design-notes.md): lr 152 -> codes 11 / 11 at tt /
 * ff_hot; lr 162 -> 13 / 14 / 11 at tt / ss_cold / ff_hot (windows 10-15,
-* 11-15, 9-14), x_ss_hot 9 (5-10), x_ff_lowv 15 (10-15), x_ss_rclo @XC@
+* 11-15, 9-14), x_ss_hot 9 (5-10), x_ff_lowv 15 (10-15), x_ss_rclo 15
 * (15), x_ff_rchi 2 (2-6, its fastest code: the crossings' windows move
 * against the sign-off corners', and there the crossing time climbs ~3 ns a
 * code, so lr hardly moves the landing; design notes on the strobe).
