@@ -52,7 +52,7 @@
 *   --samples 16`, commit 2a2a0d3, schematic): vos_mv sigma 0.268 / 0.162
 *   mV at tt / ss_cold, the t and h switches' charge included (the
 *   StrongARM alone: 0.995 at tt); the latch's own offset with its kickback
-*   is the larger share (doc/design-notes.md 69g).
+*   is the larger share (doc/design-notes.md 88).
 * Logic gates use L = 0.18 (NMOS) and L >= 0.35 (PMOS) for leakage in pd.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
 .subckt gs_comp inp inm stb fire en q vdd vss

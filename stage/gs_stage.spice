@@ -173,13 +173,13 @@ XChd2 hd2 vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 * within 15 % of its settling, doc/sweep.md): a landing below the window
 * costs ~30 % of settling, the top codes little, and each decision errs by
 * several codes of noise, spent by gs_cal's counted decisions. Noiseless
-* wake runs with the auto-zeroed gs_comp (gs_ota and gs_rztrim extracted,
-* the counting gs_cal; doc/design-notes.md): lr 152 -> codes 11 / 11 at tt /
-* ff_hot; lr 162 -> 13 / 14 / 11 at tt / ss_cold / ff_hot (windows 10-15,
-* 11-15, 9-14), x_ss_hot 9 (5-10), x_ff_lowv 15 (10-15), x_ss_rclo 15
+* wake runs with the auto-zeroed gs_comp at reltol 1e-5 (gs_ota and
+* gs_rztrim extracted, the counting gs_cal; doc/design-notes.md 90, 91):
+* lr 162 -> codes 12 / 14 / 12 at tt / ss_cold / ff_hot (windows 10-15,
+* 11-15, 9-14), x_ss_hot 9 (5-10), x_ff_lowv 13 (10-15), x_ss_rclo 15
 * (15), x_ff_rchi 2 (2-6, its fastest code: the crossings' windows move
 * against the sign-off corners', and there the crossing time climbs ~3 ns a
-* code, so lr hardly moves the landing; design notes on the strobe).
+* code, so lr hardly moves the landing; doc/design-notes.md 74-76).
 Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=162
 * gs_comp fires on fire = phi2 AND NOT phi2e: from phi2e's fall (Ch has
 * just held out, settled, in the same phase as Ct's strobe sample) until

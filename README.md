@@ -18,7 +18,7 @@ extracted netlists; the other blocks are schematic.
 ## Block diagram
 
 ```
- clock generator: phi1 phi1e phi2 phi2e (non-overlapping; the e phases end ~5 ns early)
+ clock generator: phi1 phi1e phi2 phi2e (non-overlapping; phi1e ends ~5 ns early, phi2e ~12 ns)
  vin --tg(phi1.!cal)--+-- bA ==CsA (2 Cu/4)== x      vref --(+)
  vref-tg(phi1.cal)----+                       |              gs_ota --+-- out --> next stage (1 pF)
  vref-tg(phi2.!cal)---+                       +---------(-)   n1  cz  |
@@ -27,8 +27,10 @@ extracted netlists; the other blocks are schematic.
  vref-tg(phi1.cal)----+                       +==Cf (4 Cu/4)==========+
  vref-tg(phi2)--------+                       +--tg(phi1e)------------+
  vin --tg(phi1.cal)------ bD ==1 pF dummy (input load while calibrating)
- out --tg(phi2e.hold)-- h ==Ch   out --tg(!stb.track)-- t ==Ct   (+ matched dummies)
- phi2 --> gs_strobe (res_high_po x MIM delay, tracks Cc/gm1) --> stb --> gs_comp(t, h) --> dec
+ in a compare period (hold = track = cmpen = 1), one phase:
+   out --tg(!stb)-- t ==Ct        out --tg(phi1 | phi2e)-- h ==Ch     (+ matched dummies)
+ phi2 --> gs_strobe (res_high_po x MIM delay) --> stb: Ct holds out, gs_comp's auto-zero ends
+ phi2 & !phi2e --> gs_comp (auto-zeroed preamplifier, StrongARM, SR latch)(t, h) --> dec
  pd --> gs_bias (beta multiplier, start-up branch) --> vbp vbn
  dec, phi2, pd --> gs_cal (rtl/gs_cal.sv) --> cal hold track cmpen code[3:0] ready
 ```
@@ -128,9 +130,20 @@ Records made outside CI, each writing a page in doc/ that names its run:
                     # crossings (crossings/crossings.toml): doc/crossings.md
     make mismatch   # 30 fixed-seed samples of wake and loop at tt and
                     # ss_cold (SAMPLES=, MCORNERS= to change): doc/mismatch.md
+    make mismatch NOISE=1  # the same samples as noisy wakes: the circuit's
+                    # noise injected as seeded sources sized from .noise
+                    # (benches/wakenoise.py), the loop's margin at the code
+                    # each chose: doc/mismatch_noise.md
+    make decision   # the decision's noise budget (benches/decbudget.py) at
+                    # the three corners and the crossings: doc/decision.md
+    make calstats   # the model's calibration with the comparator's offset
+                    # per die and the decision's noise per decision: 1000
+                    # wakes of 30 dies at the corners and crossings, where
+                    # they land against each window: doc/calstats.md
     make sweep      # the 0.5 V step at each fixed trim code 0-15 and the
                     # ota bench's phase margin per code, at the three
-                    # corners: doc/sweep.md
+                    # corners and the crossings, each corner's window of
+                    # codes: doc/sweep.md
     make datasheet  # make sweep, the wake at tt with its waveform, and the
                     # psrr, noise and slew benches at the three corners; the
                     # datasheet's plots (tools/plots.py): doc/ds_*.png
@@ -153,9 +166,13 @@ figure; CI prints that list.
 - pd must be high while the supply ramps (the codec's power-on reset holds
   it); pd high at any moment resets gs_cal, and the next wake recalibrates
   from scratch.
-- The clock generator supplies phi2e beside phi1e (phi2 ending about 5 ns
-  early): the hold capacitor samples on it, before the phi2 switches open.
-- Calibration takes 13 + 8 periods after pd falls; vin may carry signal
+- The clock generator supplies phi2e beside phi1e: phi2 ending about 12 ns
+  early (phi1e: phi1 ending about 5 ns early). The hold capacitor samples on
+  phi2e's fall, before the phi2 switches open, and the comparator decides
+  in the 12 ns before phi2 falls, where gs_cal reads it.
+- Calibration takes 10 + 18 periods after pd falls (a 10-period wait for
+  the bias, then 3, 5, 5 and 5 counted decisions for bits 3 to 0, one
+  period each); the first sample follows; vin may carry signal
   throughout (the sampling capacitors never see it while cal = 1), and the
   stage loads its driver the same as in operation (a 1 pF dummy samples vin
   in place of Cs).

@@ -12,4 +12,53 @@ the schematic with gs_ota and gs_rztrim extracted unless a line says
 otherwise, and every noise figure is an estimate (ngspice has no periodic
 noise analysis and its devices are silent in transient).
 
-@@SECTIONS@@
+## What one decision reads, and what it errs by
+
+One decision is t - h: out held on Ct at the strobe against out held on
+Ch at phi2e's fall, both in one compare period (hold = track = cmpen = 1),
+~100 ns apart. Referred to t - h, per decision:
+
+| source | tt | ss_cold | ff_hot | x_ss_hot | x_ff_lowv | x_ss_rclo | x_ff_rchi | from |
+|---|---:|---:|---:|---:|---:|---:|---:|---|
+| signal of one code near the window's bottom, mV | @SIG@ | the stage's own t - h per code through the wake's sequence (model bench's decision deck, fit_tmh_mv_cN), its mean slope over the window's bottom three codes |
+| OTA network's noise, t and h of one phase, mV rms | 0.636 | 0.466 | 0.897 | 0.736 | 0.893 | 0.467 | 0.784 | decnoise bench (tmh_ota_uv): .noise of the phi2 network 1 kHz - 1 GHz weighted by 2 (1 - cos 2 pi f Dt), Dt = 137 ns - t_stb (95-112 ns); the phi1 reset's stored sample is common to t and h and cancels |
+| kT/C of Ct and Ch, mV rms | 0.182 | 0.150 | 0.213 | 0.186 | 0.213 | 0.172 | 0.186 | computed (ktc_uv), the caps at the corner |
+| gs_comp's preamplifier noise, both samples, mV rms | 0.468 | 0.360 | 0.568 | 0.544 | 0.608 | 0.409 | 0.505 | decnoise bench (comp_uv): .noise of its latch inputs (benches/compnoise.cir, 1 MHz - 10 GHz) over its gain, x sqrt 2 (the auto-zero's stored sample and the decision's) |
+| all noise, mV rms | 0.811 | 0.608 | 1.083 | 0.934 | 1.101 | 0.644 | 0.951 | their rms sum (sigma_dec_uv) |
+| gs_comp's residual offset per die, mV sigma | 0.268 | 0.162 | - | - | - | - | - | comp bench, 16 fixed-seed mismatch samples (`signoff sim signoff/stage.toml comp --samples 16`, schematic, design note 88); before the auto-zero (the StrongARM alone) 0.995 at tt |
+| systematic error, one sign a corner | ~0.5 mV spread over tt / ss_cold / ff_hot | | | | | | | the t and h switches' own charge, which the edges that open them set (design note 87); set against by the strobe's instant (lr 162) |
+
+Run of the noise rows: `make decision` (the decnoise bench, benches/
+decbudget.py, at the three corners and the four crossings), commit 3beea45,
+gs_ota and gs_rztrim extracted, the rest schematic; estimates from .noise
+(ngspice has no periodic noise analysis; its devices are silent in
+transient). The earlier scheme (h held a period before t) carried ~1.0-1.25
+mV of OTA noise per decision at tt (../shared/design-review.md, N1), and the
+StrongARM's 0.995 mV of offset.
+
+So at tt one decision errs by ~0.81 mV of noise, some @NOISECODES@ codes,
+and by a die's offset of ~0.27 mV (~2 codes). Counted decisions (gs_cal:
+3, 5, 5, 5 for bits 3 to 0) spend the wake's periods against the noise; the
+offset and the systematic error are per die and per corner, and the
+strobe's instant (lr 162) sets the noiseless landing high in each window,
+where the cost is small (a code below the window costs ~30 % of settling
+time, the top codes 0-15 %).
+
+## The wake's periods
+
+| step | periods | time | note |
+|---|---:|---:|---|
+| pd's fall to gs_cal's first edge (phi2's fall) | - | <= 0.4 us | 0.165 us in the wake bench |
+| wait for the bias and the OTA (NB) | 10 | 4.0 us | gs_bias starts within 2.93 us at ss_cold, 3.31 us at x_ss_hot; g7 after it |
+| bit 3: compare periods at the trial code 1000 | 3 | 1.2 us | one decision a period, counted; a tie keeps the bit |
+| bit 2 | 5 | 2.0 us | |
+| bit 1 | 5 | 2.0 us | |
+| bit 0 | 5 | 2.0 us | |
+| the first sample: phi1, then phi2 to 0.1 % | 1 | 0.225 us + t_settle | |
+| pd's fall to the first sample settled | 29 | ~11.2 us | wake bench at tt: t_wake_us 11.24 (limit 20; aim 12) |
+
+The earlier scheme took 13 + 4 x 2 periods (a hold period and a compare
+period per bit): 8.44 us at tt, one decision per bit.
+
+@STATS@
+

@@ -923,14 +923,16 @@ extracted), outside signoff; they are named as such.
     code is then not the chained stage's; the benches' load model of a
     next stage is the place to mend first, and the calibration would have
     to see that load. Not mended; the change was not kept.
-69c. **The logic bench counted one period too many before ready (counted
+## The counted decisions (gs_cal) and the wake's schedule
+
+69. **The logic bench counted one period too many before ready (counted
     decisions, NB = 10, 3 5 5 5).** benches/logic_tb.sv's whole calibration
     read ready in the same time step as phi2's fall that sets it (before
     gs_cal's nonblocking update), so it waited one more edge: "ready high 29
     periods after pd fell, not 28" in every case. Cause: the bench's read,
     not gs_cal. Fix: ready read 0.5 ns after each fall of phi2; the bench
     now also fails a ready later than NB + ND3 + ND2 + ND1 + ND0 periods.
-69d. **The reset test failed on the gate netlist: one clock edge 0.7 ns
+70. **The reset test failed on the gate netlist: one clock edge 0.7 ns
     after pd rose read the outputs still at their old values.**
     benches/logic.py (the new pd moments of the longer calibration): "RESET
     335.425 us (phi2 rose): ... 1011 1, want 1000 0" on the yosys netlist
@@ -940,14 +942,14 @@ extracted), outside signoff; they are named as such.
     Fix: the reset values are checked from AFTER_NS after pd rises on (5 ns
     for the netlist, 1 ns for the RTL, where the check after pd's rise
     already stood); unknown outputs are still checked at every instant.
-69e. **The chained-wake deck read out1 7 ns after stage 2 samples it.**
+71. **The chained-wake deck read out1 7 ns after stage 2 samples it.**
     benches/wake2.sp read err1_pct and its final value at 9.5705 and 11.8205
     us, 145 ns after phi2 rose: the fall of the 144 ns phi2e it had before
     phi2e was shortened to 137 ns (its header already said "12 ns before
     phi2 ends"). Fix: with the new schedule, read at phi2e's fall, 12.3635
     and 14.6135 us (138 ns after phi2 rises through 50 %); the settling
     window ends there too.
-69f. **The flow timed dec as steady 65 ns after phi2 rose, the strobe's
+72. **The flow timed dec as steady 65 ns after phi2 rose, the strobe's
     instant, while gs_comp now fires after phi2e.** flow/constraint.sdc
     still gave dec 10 ns to the registers; since gs_comp is fired by phi2
     AND NOT phi2e, dec settles ~5.5 ns before phi2 falls at the slowest
@@ -958,13 +960,15 @@ extracted), outside signoff; they are named as such.
     registers, dec selecting. `signoff sim signoff/stage.toml flow` at
     ffa1077: setup 1.532 ns slow, 4.131 ns fast; hold 0.747 / 0.204 ns. The
     flow was not run with the old constraint on the counting gs_cal.
-69g. **The bias-edge case of the logic bench lay beyond the new wait.**
+73. **The bias-edge case of the logic bench lay beyond the new wait.**
     tests/cases/logic_params_bias_edge.txt started the bias 5.0 us after pd
     fell, inside the 13-period wait (5.2 us) but after the 10-period one
     (3.6-4.0 us to the first compare period's phi1), so it had become a
     second late-bias case. Fix: t_bias_us 3.5, inside the shortest wait
     (pd falling just before phi2 does); bias_late (6.3 us) stays beyond it.
-69s1. **gs_strobe's RC instant sends the search to a rail at x_ff_rchi
+## The strobe's instant against the crossings (gs_strobe)
+
+74. **gs_strobe's RC instant sends the search to a rail at x_ff_rchi
     (code 0) and x_ss_rclo (code 15): what the instant has to follow.**
     Cause, from runs at e00e36a (gs_ota and gs_rztrim extracted, the other
     cells schematic; lr 134):
@@ -990,7 +994,7 @@ extracted), outside signoff; they are named as such.
       x_ff_rchi 33.3 / 38.9 / 43.1 / 53.9 / 60.6 / 72.8
       (tt, ff_hot, x_ff_lowv and x_ff_rchi run without the sign-off's
       .spiceinit, ss_cold and x_ss_hot with it; x_ss_rclo not run, see
-      69s2). The noiseless wake's landing at lr 134 (tt 11, ss_cold 11,
+      75). The noiseless wake's landing at lr 134 (tt 11, ss_cold 11,
       ff_hot 9, x_ff_rchi 0) sits where tx(code) = t_stb - 2 ns at tt,
       ff_hot and x_ff_rchi, t_stb - 4 ns at ss_cold (the decision's own
       offsets: Ct's lag, the switches' charge, the strobe's kick on out).
@@ -1014,10 +1018,10 @@ extracted), outside signoff; they are named as such.
       x0.79, right there, and x1.28 to x_ff_rchi where x1.39-1.43 is
       needed. Neither time constant alone, nor a sum of the two (which
       would trade ss_cold for x_ff_rchi), gives all four.
-    Fix, first cut (69s3): lr raised so that the sign-off corners land
+    Fix, first cut (76): lr raised so that the sign-off corners land
     high in their windows and x_ff_rchi lands in its own; the redesign of
-    the instant is open (69s2).
-69s2. **A bias current into the strobe's RC node moved the instant the
+    the instant is open (75).
+75. **A bias current into the strobe's RC node moved the instant the
     wrong way at x_ff_rchi (attempt, not kept).** Scratch cell: gs_strobe
     with a vbp port and a pfet_01v8 W=0.42 L=1 mirror of gs_bias's vbp
     diode (~1 uA), switched by g, charging r beside the resistor; the cell
@@ -1031,9 +1035,9 @@ extracted), outside signoff; they are named as such.
     met: the scratch decks without the sign-off's .spiceinit stopped at
     -40 C ("doAnalyses: no such parameter on this device"); with it they
     ran. The x_ss_rclo step run and a replica-gm strobe were not done.
-69s3. **First cut kept: the RC strobe at lr 152 (was 134); x_ff_rchi in its
-    window but on its fastest code.** The redesign of the instant (69s1,
-    69s2) was not finished in this cut; the strobe cell is unchanged and
+76. **First cut kept: the RC strobe at lr 152 (was 134); x_ff_rchi in its
+    window but on its fastest code.** The redesign of the instant (74,
+    75) was not finished in this cut; the strobe cell is unchanged and
     the stage's Xstb takes lr 152 (t_stb 30.75 ns at tt). Noiseless wake,
     `signoff sim signoff/stage.toml wake` and `crossings/crossings.toml
     wake`, --samples 0, gs_ota and gs_rztrim extracted, the other cells
@@ -1054,7 +1058,7 @@ extracted), outside signoff; they are named as such.
     landings below it; ss_cold, x_ss_hot and x_ss_rclo sit on their
     windows' top code. Raising lr further moves x_ff_rchi up only by
     pushing the others off their tops: the instant has to move ~8-10 %
-    later at x_ff_rchi against the others (69s1), which no single time
+    later at x_ff_rchi against the others (74), which no single time
     constant of the loop gives.
 
 ## The model's decision from the stage's own t - h, and its landing statistics
@@ -1063,7 +1067,7 @@ extracted), outside signoff; they are named as such.
 (benches/model.py, MODEL_JOBS=2), gs_ota and gs_rztrim extracted, the other
 blocks schematic.
 
-69e. **The model bench's transistor wake voided its run on a searched
+77. **The model bench's transistor wake voided its run on a searched
     measure (twice).** model at tt (the wake added to the bench, commit
     000f684 plus the change): "ngspice reported: meas tran thi when
     v(out)=1.101322e+00 cross=last ... failed!"; with that line let
@@ -1078,7 +1082,7 @@ blocks schematic.
     run's log (tests/cases/wake_thi_failed.log). A wake whose calibration
     does not finish prints no code: the bench then prints wake_code -1 and
     landing_off_codes 16 (the row fails) rather than stopping.
-69f. **The model's bias never rose on a second wake.** Logic bench's
+78. **The model's bias never rose on a second wake.** Logic bench's
     driver by hand (benches/logic_tb.sv with
     tests/cases/logic_params_spread_mid.txt): "calibration 2: bias_ok
     -1.000 us after pd fell ... code 0". The bias wait, rewritten to wait
@@ -1089,13 +1093,13 @@ blocks schematic.
     then matched the committed model's line for line (both 185 failures at
     that case: that bench still drives a hold period before each compare
     period, which gs_cal no longer has; not a file of the model's).
-69g. **A thousand wakes of the model without its waveform took 3 min 26
+79. **A thousand wakes of the model without its waveform took 3 min 26
     s.** The statistics driver (benches/model_cal_tb.sv, WAVE = 0) with a
     table: each phi2 still computed the step's peak slope (2000 samples of
     the two-pole response) though out was not computed. Fix: the step's
     start is computed only with WAVE = 1; 1000 wakes then take 0.09 s, with
     the same codes.
-69h. **With the comparator's offset and the decision's noise the search
+80. **With the comparator's offset and the decision's noise the search
     lands anywhere from code 0 to 15 (cal_vs_best missed at tt).** model at
     tt (commit 28b97e3): the stage's own t - h just before gs_comp fires,
     read through the wake's sequence (benches/model_decstage.cir), falls
@@ -1118,7 +1122,7 @@ blocks schematic.
     decision resolves about ten codes, as the design analysis said. Open:
     the mended comparator's offset and counted decisions per bit (gs_cal's
     ND3 .. ND0) are the means; doc/calstats.md holds the statistics.
-69i. **Wakes land in the window in 32-65 % of cases, not 90 %; at ss_cold
+81. **Wakes land in the window in 32-65 % of cases, not 90 %; at ss_cold
     and ff_hot the code before moves t - h by more than a code.** model at
     tt, ss_cold, ff_hot (commit 28b97e3) and tools/calstats.py (30 dies of
     1000 wakes each, gs_cal's one decision per bit; doc/calstats.md): in
@@ -1144,13 +1148,13 @@ rewritten on the one-phase timing, gs_strobe making stb as in the stage);
 "scratch" runs are the same deck with the kit's corner files (no
 mismatch) and waveforms written out, outside the project.
 
-69a. **The az switches' NMOS alone stayed off at ss_cold.** Scratch comp at
+82. **The az switches' NMOS alone stayed off at ss_cold.** Scratch comp at
     ss_cold, first cut (lvt NMOS az switches, W 0.42): during the
     auto-zero the latch's inputs read 0.5 V apart and stage 2's 0.12 V, at
     every instant: an nfet_01v8_lvt with its source at vb ~1.07 V and 1.7
     V on its gate sits below its threshold at -40 C (body effect). Fix:
     transmission gates (lvt NMOS and PMOS at the least size).
-69b. **~2 % of t's switch charge was stored with the offset.** Scratch comp
+83. **~2 % of t's switch charge was stored with the offset.** Scratch comp
     at 1.2 V common mode: the az switches' PMOS halves opened on the same
     gate delay as Ct's switch (both two gates after stb), and stage 1's
     output read 1.6 mV (ff_hot) below its linear value for the same t - h:
@@ -1159,14 +1163,14 @@ mismatch) and waveforms written out, outside the project.
     4.5 ns after h's step). Fix: the PMOS halves take stb on their gates,
     the NMOS halves NOR(stb, not en), one gate after; Ct's switch opens two
     and three gates after stb.
-69c. **The comp bench printed passing figures with an input missing.** In
+84. **The comp bench printed passing figures with an input missing.** In
     the rewritten deck at first (the same structure as the committed one):
     with phi2e gone t_dec_ns read 0, and with q gone q_pos 1, q_neg 0 and
     q_cm_ok 1, since each figure started at its passing value and kept it
     when its expression failed. Fix: each figure starts at its failing
     bound (100 ns, 16 mV, q_pos 0, q_neg 1, 1000 mV, 1e6 uA);
     tests/test_comp_meas.py drops q, phi2e and the supply in turn.
-69d. **t drifted 0.15 mV after the strobe: the tails' bias moved.** Scratch
+85. **t drifted 0.15 mV after the strobe: the tails' bias moved.** Scratch
     comp at tt, 0.9 V: t, held at the strobe, fell by 0.15 mV over the
     next 20 ns while h tracked a still out. vb (tapped from the
     reference's resistor, vb = VGS + I Rb) had the four coupling caps on it
@@ -1177,7 +1181,7 @@ mismatch) and waveforms written out, outside the project.
     Ct). Nominal vos_mv was +0.28 / +0.32 mV at tt / ss_cold. Fix: vb from
     a divider of its own; the mirror's gate then stays within 0.1 mV
     (scratch), vos_mv +0.08 / +0.07 mV (same bench).
-69e. **vb moves while the auto-zero ends.** Same scratch runs: in phi1 (t
+86. **vb moves while the auto-zero ends.** Same scratch runs: in phi1 (t
     and h at 0.6 V) stage 1's tail is in triode and its outputs sit near
     vdd; out's 0.3 V step at phi2's start brings them down ~0.36 V, which
     the coupling caps pass to vb (-125 mV at tt, recovering with ~30 ns),
@@ -1187,7 +1191,7 @@ mismatch) and waveforms written out, outside the project.
     referred to t - h). Fix: a transmission gate from plate to plate at
     both coupling pairs, so the auto-zero ends with the plates equal
     whatever vb does (vb's common mode is harmless).
-69f. **The t and h switches' own charge sets the decision's systematic
+87. **The t and h switches' own charge sets the decision's systematic
     error (open).** Scratch comp at 0.9 V, stb from gs_strobe: t - h left by
     the two switches when gs_comp fires reads -0.2 / -0.06 / +0.31 mV at
     tt / ss_cold / ff_hot (vos_mv +0.20 / +0.06 / -0.31 mV; at ff_hot the
@@ -1200,7 +1204,7 @@ mismatch) and waveforms written out, outside the project.
     and hph (the stage's NOR and inverter) are not alike. Not mended here:
     the strobe's instant sets against one sign, not a spread over the
     corners of ~0.5 mV (~4 codes at ~0.125 mV a code).
-69g. **Under mismatch the residual reads 0.27 mV sigma at tt, not ~0.15
+88. **Under mismatch the residual reads 0.27 mV sigma at tt, not ~0.15
     (open).** comp (commit 2a2a0d3, 16 fixed-seed samples, schematic):
     vos_mv -0.38 .. +0.61 mV, sigma 0.268, at tt; -0.18 .. +0.35 mV,
     sigma 0.162, at ss_cold (the StrongARM alone, the committed bench at
@@ -1216,3 +1220,74 @@ mismatch) and waveforms written out, outside the project.
     auto-zero does not store. Next: more gain before the latch (stage
     gains are ~6.6 and ~7; resistor loads at gm/ID ~14 and 0.6 V allow
     ~10 each), or the latch's own offset inside the auto-zero.
+
+## The decision's noise in simulation, and the strobe with the auto-zeroed comparator
+
+89. **The noisy wake stopped at 3.9 us ("timestep too small"), and its
+    first sample read noisy.** benches/wakenoise.py, first runs at tt
+    (`signoff sim signoff/stage.toml wakenoise --corner tt`, commit
+    833a3c8): with the OTA's noise as a PWL source of 0.5 ns steps the
+    wake's transient stopped at 3.9 us with "Timestep too small ... trouble
+    with node bvin#branch"; the same deck without that source ran, and with
+    its points taken every 1 ns ran too (scratch copies, 4.5 us each): the
+    source's step is 1 ns (its density cut at 200 MHz, so the steps'
+    linear interpolation loses ~12 % of amplitude only there). The next run
+    landed on code 7 (noiseless 12) and read err_pct 0.136 % on its first
+    sample: out's own noise (~0.5 mV rms) against the 0.5 mV band, read on
+    both the sample and the final value. The figures of the landed code are
+    what the record is for, so both sources now stop at the start of the
+    first sample's period (the period in which the wake deck reads the
+    code): the calibration runs noisy, the sample after it is read
+    noiselessly (rerun: code 7, t_settle 34.4 ns, err_pct 0.0142 %, loop
+    margin 74.5 deg at code 7). The injected source's check against .noise
+    (out(t) - out(t + 110 ns) in the phi2 network): 0.944 of .noise's.
+90. **With the auto-zeroed comparator the noiseless search landed ~3 codes
+    lower.** Noiseless wakes at lr 152 on a trial merge of the comparator
+    (`signoff sim ... wake`, gs_ota and gs_rztrim extracted): codes 11 / 11
+    at tt / ff_hot, where the StrongARM alone had landed 14 / 13 (design
+    note 76): its systematic part of t - h (kickback and switch charge on
+    the held caps, note 87) had leaned toward overshoot. lr 162 (scratch
+    runs of the same merge, then the stage as committed in 3beea45, whose
+    gs_comp differs from the trial only in comments): tt 13, ss_cold 14,
+    ff_hot 11, x_ss_hot 9, x_ff_lowv 15, x_ss_rclo 15, x_ff_rchi 2 (t_settle
+    27.4 / 31.2 / 22.3 / 35.1 / 24.9 / 27.2 / 36.5 ns), each inside its
+    window (tt 10-15, ss_cold 11-15, ff_hot 9-14, x_ss_hot 5-10, x_ff_lowv
+    10-15, x_ss_rclo 15-15, x_ff_rchi 2-6; doc/sweep.md,
+    doc/sweep_crossings.md). x_ff_rchi stays on its window's bottom code at
+    both lengths (its crossing time climbs ~3 ns a code, note 74): kept lr
+    162; the strobe that would move x_ff_rchi alone is open (notes 74-76).
+91. **The model's trial deck and the wake read t - h 0.4 mV apart at the
+    same codes: the transient's tolerance, not the circuit.** Model bench
+    at tt and ff_hot (make calstats, commit 3beea45): the noiseless model
+    landed on 15 / 6 where the wake landed on 13 / 11 (row model_landing,
+    1 code: missed by 2 and 5), the deck's t - h at tt falling only from
+    1.05 to 0.33 mV over codes 2-15, all positive. A wake at tt with t, h
+    and dec read in every compare period (a scratch copy of benches/wake.sp)
+    read t - h 0.29 / 0.31 / 0.32 mV at code 8 (periods 12-14), 0.05-0.09
+    at 12, -0.02 to -0.09 at 14, about 0 at 13; the deck, driven through
+    the wake's own sequence of codes (8 8 8, 12 x 5, 14 x 5, 13 x 5; a
+    scratch run of benches/model_decstage.cir), read 0.33 mV in its first
+    compare period and 0.73 in the next two at the same code 8, then 0.49,
+    0.37 and 0.42 at 12, 14 and 13: h agreed within 0.03 mV, t differed by
+    ~0.4 mV. The control levels in the wake (lcmpen, lhold, ltrack and
+    their buffered copies inside the stage) held steady through every
+    compare period (its waveform written out). Both decks again with
+    `.options reltol=1e-5`: t - h at code 8 read 0.275 / 0.275 / 0.275 mV
+    in the deck and 0.2743 / 0.2744 / 0.2742 mV in the wake, within 1 uV
+    of one another and steady from period to period. ngspice's default
+    reltol (1e-3, ~0.9 mV on the calibration's 0.9 V level) had let t at
+    the strobe, where out still moves, wander by ~0.4 mV: several codes of
+    the search's signal, which is ~0.05 mV a code at tt at the strobe of
+    lr 162 (the deck's slope over codes 10-15). Fix: signoff/stage.toml
+    sets `reltol=1e-5` for every simulation ([spice] options; the wake ran
+    about as fast). Every landing and every record of the decision before
+    this (the noiseless landings of notes 47, 76, 90, the trial deck's
+    tables, the first noisy wakes) was simulated at the default and is
+    void as a figure of the decision; the sweep's windows (t_settle to 0.5
+    mV) came from the default too and were not rerun. Noiseless wakes at
+    reltol 1e-5, lr 162 (`signoff sim signoff/stage.toml wake` and
+    `crossings/crossings.toml wake`, --samples 0, gs_ota and gs_rztrim
+    extracted): codes 12 / 14 / 12 at tt / ss_cold / ff_hot, 9 / 13 / 15 /
+    2 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each in its window;
+    t_settle 26.7 / 31.1 / 23.1 / 35.1 / 23.9 / 27.2 / 36.5 ns; t_wake
+    11.24-11.25 us.

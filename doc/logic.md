@@ -82,7 +82,7 @@ kit's cell models and unit delays (checks 5 ns after each edge; dec a random
 bit outside the compare periods, since gates pass an x on a deselected input).
 
 The reset values are checked from 1 ns (RTL) or 5 ns (netlist) after pd
-rises on, while it stays high (design note 69d).
+rises on, while it stays high (design note 70).
 
 `signoff sim signoff/stage.toml logic` at ffa1077 (gs_cal with counted
 decisions, NB = 10, 3 5 5 5): unknown_outputs = 0 and no reset error, 4229 checks in each run,

@@ -40,3 +40,23 @@ circuits.
 | G2 | the calibration step stays at 0.3 V (linear; design note 4); the 0.5 V step's fastest code and the small step's search meet through the strobe's instant (lr 134) once the decision path's error was brought to one sign and ~0.35 mV across the corners (notes 43, 44, 47) | the wake against make sweep (F1's line); under mismatch the comparator's offset (1.1 mV sigma) moves the search over the whole span (note 46), so every code is kept inside the phase-margin row |
 | G3 | the model's own row model_settle (signoff/stage.toml: the model's t_settle at its own calibrated code, at most 40 ns, every corner) and the circuit fault aimed at it (tests/faults/bias_rs_length.patch: gs_bias's Rs at twice its length) | the model bench on a copy with the fault applied (signoff sim, 975ac9c's benches): model_settle 85.0 / 99.9 / 66.4 ns at tt / ss_cold / ff_hot (row 40 ns: caught at every corner) while model_agreement held at 0.17 / 5.6 / 4.2 %, as G3 foresaw; without the fault 27.8 / 28.9 / 29.4 ns. The [[fault]] entry runs in CI's sign-off |
 | G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they stand only for the two links between the cells (~15 and ~11 um); the cells' own wiring comes with their extracted netlists (inside gs_ota n1 112.1 fF, 84.6 of it to g7 at XCB's edge, cz 21.2 fF; inside gs_rztrim a 7.4 fF, b 10.6 fF) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |
+
+## The review of the landed specification: N1-N7, V1-V5
+
+Figures name their run; "CI" is the whole `signoff run` of every
+configuration on a clean clone of the commit named in the README's results.
+
+| # | handled by | shown by, and result |
+|---|---|---|
+| N1 | the decision's budget measured (doc/decision.md); h and t from one phase (Ch held at phi2e's fall of the compare period itself, gs_comp fired after it: the reset's stored noise cancels, ~0.64 mV of OTA noise at tt against ~1.0-1.25 before); gs_comp's offset auto-zeroed in a preamplifier (0.995 -> 0.268 mV sigma at tt); counted decisions (gs_cal: 3, 5, 5, 5 per bit); noise injected in simulation as seeded sources sized from .noise (benches/wakenoise.py) | @N1@ |
+| N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | @N2@ |
+| N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76: from ff_hot to x_ff_rchi the strobe follows the loop's 1/fc within 1 %; the window itself moves, fastest code 2); a strobe that follows the crossing time at every corner not built | noiseless wakes at lr 162, reltol 1e-5 (design note 91): codes 12 / 14 / 12 at tt / ss_cold / ff_hot, 9 / 13 / 15 / 2 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (doc/sweep.md, doc/sweep_crossings.md); x_ff_rchi on its window's bottom code; settle_fast (40 ns) met at all seven (36.5 ns at x_ff_rchi) |
+| N4 | open: the chained stages (their own later work) | signoff/pending chain-code |
+| N5 | open: tools/mst.py's class-AB model (later work) | signoff/pending mst-span |
+| N6 | follows from N1: the auto-zeroed comparator and the landing high in each window | @N6@ |
+| N7 | open: overload recovery (later work) | not built; listed in signoff/pending |
+| V1 | the target is the window [fastest, fastest + k] (tools/calstats.py window; tools/sweep_table.py prints it per corner), the noiseless landing placed high in it by the strobe (lr 162), where the one-sided cost is small | @V1@ |
+| V2 | the span kept (~0.25 deg a code); the signal raised by less noise and offset per decision, not by a coarser span | ota bench's pm_min_deg in CI (the stability row), unchanged trim bank |
+| V3 | one period a decision: h at phi2e's fall of the compare period itself, gs_comp after it, gs_cal reading at phi2's fall 12 ns later; the wake's periods tabled (doc/decision.md) | @V3@ |
+| V4 | the model's decision from the stage's own t - h per code read through the wake's sequence (benches/model_decstage.cir); the row model_landing (the model's noiseless code against the transistor wake's, at most 1 code) | @V4@ |
+| V5 | open: calibration under the next stage running (the chained stages' later work) | signoff/pending chain-code |
