@@ -24,7 +24,9 @@ import math
 K_BOLTZMANN = 1.380649e-23
 
 
-def _check_spectrum(f, dens):
+def check_spectrum(f, dens):
+    """A spectrum must be two equal lists of at least 2, its frequencies
+    positive and rising, its densities positive numbers: else ValueError."""
     if len(f) != len(dens) or len(f) < 2:
         raise ValueError("spectrum: frequencies and densities must be two equal lists of at least 2")
     for a, b in zip(f, f[1:]):
@@ -60,7 +62,7 @@ def diff_rms(f, dens, dt, points_per_period=40):
     Below 1/(20 dt) the spectrum's own points carry the integral (the
     weight is smooth there); above it a linear grid of points_per_period
     points per period 1/dt of the weight, so that its cosine is resolved."""
-    _check_spectrum(f, dens)
+    check_spectrum(f, dens)
     if not (dt > 0 and math.isfinite(dt)):
         raise ValueError(f"dt must be a positive time: {dt!r}")
     f_lin = min(1.0 / (20.0 * dt), f[-1])
@@ -86,7 +88,7 @@ def diff_rms(f, dens, dt, points_per_period=40):
 def band_rms(f, dens):
     """rms (V) of the density over f[0] .. f[-1] (no weighting): the plain
     output noise, for comparison."""
-    _check_spectrum(f, dens)
+    check_spectrum(f, dens)
     total = 0.0
     for i in range(1, len(f)):
         # power-law segment between two points, integrated exactly

@@ -24,18 +24,18 @@ would pass the wider phi1 reset loop and be stored there).
 """
 import math
 
+import os
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decnoise  # noqa: E402  (the spectrum's checks)
 
 
 def _check(f, dens):
-    if len(f) != len(dens) or len(f) < 2:
-        raise ValueError("spectrum: frequencies and densities must be two equal lists of at least 2")
-    for a, b in zip(f, f[1:]):
-        if not (a > 0 and b > a):
-            raise ValueError(f"spectrum: frequencies must be positive and rising ({a!r}, {b!r})")
-    for d in dens:
-        if not (math.isfinite(d) and d > 0):
-            raise ValueError(f"spectrum: density not a positive number: {d!r}")
+    """The spectrum's checks, as tools/decnoise.py makes them."""
+    decnoise.check_spectrum(f, dens)
 
 
 def density_on(freqs, f, dens, f_flat, f_cut):

@@ -47,36 +47,46 @@ and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 ## Results
 
 From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
-(`.ci/run`) made on a clean clone of e6a7fc1: SIGNOFF PASS (and PASS for
-signoff/ota.toml and signoff/rztrim.toml), every row met but the stretch
-row cal_vs_best, which gates nothing; the four planted faults caught; wall
-time 35 min 46 s on 8 cores. The calibration logic's rows come from its own
-benches: the self-checking bench around the stage model and the reset test
-(doc/logic.md), and gs_cal through the kit's OpenROAD flow (slack 0.60 /
-0.15 ns at the slow and fast corners, no violation). gs_ota and
-gs_rztrim are simulated from their extracted netlists (capacitance only;
-signoff's notes name only gs_tgate, gs_inv, gs_bias, gs_strobe and gs_comp as
-simulated without a layout), the other blocks from their schematics with
-estimated wire loads; the status column's words are signoff's. At tt the
-wake-up run chose code 11 and settled the 0.5 V step to 0.0144 % at the end
-of the phase, within 0.1 % after 26.0 ns (29.0 ns at ss_cold, code 11; 21.3
-ns at ff_hot, code 9); it was back 8.44 us after pd fell, drawing 306 uA;
-the output offset was +1.05 mV (+1.37 / -3.41 mV at ss_cold / ff_hot).
-`make sweep` on the same cells (doc/sweep.md) puts the fastest of the 16
-codes at 10 / 11 / 9 (25.3 / 29.0 / 21.5 ns), the slowest 1.55-1.57 times as
-long: the calibrated code sets the settling. Two chained stages calibrate
-stage 1 two codes below the stage alone (codes 9 / 9 / 7, 33.8 / 39.1 /
-27.8 ns; chain_settle met; on the pending list, not traced).
+(`.ci/run`) made on a clean clone of 596d850: @VERDICT@ (and PASS for
+signoff/ota.toml and signoff/rztrim.toml); @ROWS@; wall time @WALL@ on 8
+cores, with the machine shared by other simulations for its first quarter
+hour. Every simulation runs at reltol 1e-5: at ngspice's default the
+decision's t - h wandered by ~0.4 mV, several codes of its signal
+(doc/design-notes.md 91). The calibration logic's rows come from its own
+benches: the self-checking bench around the stage model, with a noisy
+comparator among its cases, and the reset test (doc/logic.md), and gs_cal
+through the kit's OpenROAD flow. gs_ota and gs_rztrim are simulated from
+their extracted netlists (capacitance only), the other blocks from their
+schematics with estimated wire loads; the status column's words are
+signoff's. Each decision of the search now takes t and h from one phase,
+the comparator (gs_comp) has an auto-zeroed preamplifier, and gs_cal counts
+3, 5, 5 and 5 decisions for bits 3 to 0 (doc/decision.md). At tt the
+wake-up run chose code 12 and settled the 0.5 V step to 0.0148 % at the end
+of the phase, within 0.1 % after 26.7 ns (31.1 ns at ss_cold, code 14; 23.1
+ns at ff_hot, code 12); it was back 11.24 us after pd fell (11.25 us at
+ss_cold), drawing 306 uA; the output offset was +1.00 mV (+1.37 / -3.54 mV
+at ss_cold / ff_hot). The windows of good codes from `make sweep` (doc/
+sweep.md, doc/sweep_crossings.md): 10-15 / 11-15 / 9-14 at tt / ss_cold /
+ff_hot; every noiseless landing at the three corners and the four
+crossings lies in its window (design note 91; x_ff_rchi on its bottom
+code). In the 8 fixed-seed mismatch samples at tt (noiseless) the search
+landed on codes 8, 6, 15, 15, 13, 0, 5, 15 (the comparator's residual offset is
+~5 codes of the signal) and settled in 26.5-38.2 ns (row
+settle_fast_mismatch, 40 ns). With the circuit's noise the search does not
+yet land in its window in 90 % of wakes: the model's calibration with the
+comparator's residual offset (0.268 mV sigma) and the decision's noise
+(0.81 mV rms at tt, ~15 codes of its signal) lands there in 56 % of wakes at
+tt and 53 % at ff_hot (doc/calstats.md; signoff/pending calstats-window).
 
 The real-number model (model bench, same CI run; its figures are the
 model's, its parameters fitted at each corner from block decks with gs_ota
-and gs_rztrim extracted): its settling time agrees with the transistor
-stage's within 1.1 / 0.14 / 2.6 % at tt / ss_cold / ff_hot at the model's
-own calibrated codes 13 / 11 / 5 (first peaks 0.041 / 0.084 / 0.224 % of
-0.5 V, the transistors' 0.038 / 0.088 / 0.235 %); the model settles in
-27.8 / 28.9 / 29.4 ns there; its search ends 3 / 0 / 4 codes from its own
-fastest (10 / 11 / 9), 7.3 / 0 / 35.5 % slower than the best code
-(cal_vs_best, stretch, missed at ff_hot; doc/design-notes.md 66).
+and gs_rztrim extracted, its decision from the stage's own t - h per code
+read through the wake's sequence): its noiseless search lands on 12 / 15 /
+12 at tt / ss_cold / ff_hot where the transistor wake lands on 12 / 14 / 12
+(row model_landing: 0 / 1 / 0 codes, at most 1); its settling time agrees
+with the transistor stage's within 3.3 / 1.4 / 3.9 % at its code; the
+90th percentile of its noisy calibrations (400 wakes) settles 37.7 / 41.3 /
+35.5 % slower than the best code (cal_vs_best, stretch, missed).
 
 The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
 same CI run): DRC zero and LVS match for both, and the planted layout fault

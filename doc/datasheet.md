@@ -109,8 +109,9 @@ ngspice's d_cosim (Icarus).
 
 Phases, at 50 % of each edge within a 400 ns period (the benches' clock,
 1 ns edges through 100 ohm): phi1 0-200 ns, phi1e 0-195 ns, phi2
-225-375 ns, phi2e 225-370 ns. They do not overlap: 25 ns lie between phi1
-and phi2.
+225-375 ns, phi2e 225-363 ns. They do not overlap: 25 ns lie between phi1
+and phi2. phi2e ends 12 ns before phi2: the hold capacitor holds out at its
+fall, and the comparator decides in the 12 ns before phi2 falls.
 
 The benches read out over 0.35-1.1 V: the wake bench's two gain levels, and
 the 0.6-1.1 V over which the DC gain row holds. The slew bench's falling step
@@ -121,12 +122,50 @@ pd and the wake:
   it there.
 - pd high at any moment resets gs_cal (code 1000b, cal low); the next wake
   recalibrates from scratch.
-- After pd falls, gs_cal waits 13 periods for the bias and the OTA, then
-  runs 4 hold and compare pairs (8 periods) and sets ready: in the wake
-  bench pd falls at 1.01 us and ready rises at 9.175 us.
+- After pd falls, gs_cal waits 10 periods for the bias and the OTA, then
+  runs 3, 5, 5 and 5 compare periods for bits 3 to 0 (one counted decision
+  a period, t and h held in the same phase; a tie keeps the bit) and sets
+  ready: in the wake bench pd falls at 1.01 us and ready rises at 11.975
+  us; the first sample follows in the next period (doc/decision.md).
 - vin may carry signal all through the wake.
 
 ## Figures against the specification
+
+### On the mended decision path (CI on a clean clone of 596d850)
+
+The circuit of this page's deliverables: t and h held in one phase, gs_comp
+with its auto-zeroed preamplifier, gs_cal counting 3, 5, 5, 5 decisions,
+the strobe at lr 162, every simulation at reltol 1e-5 (doc/decision.md,
+doc/design-notes.md 69-92). Extracted (gs_ota and gs_rztrim), the rest
+schematic; figures from the CI run's benches at tt / ss_cold / ff_hot
+(build/signoff/stage/spec of that run):
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---:|---:|---:|
+| settle_error | wake.err_pct, % | at most 0.1 | 0.0148 | 0.0164 | 0.0012 |
+| settle_fast (project's), settle_100ns (stretch) | wake.t_settle_ns, ns | at most 40 / 100 | 26.72 | 31.09 | 23.06 |
+| wake_time | wake.t_wake_us, us | at most 20 | 11.242 | 11.246 | 11.238 |
+| active_current | wake.i_active_ua, uA (tt) | at most 600 | 305.9 | - | - |
+| function, function_tt | wake.gain_err_pct, % | at most 0.5 | 0.0321 | 0.0217 | 0.1136 |
+| the calibrated code | wake.code | - | 12 | 14 | 12 |
+| output offset | wake.offset_mv, mV | - | +1.00 | +1.37 | -3.54 |
+| phase_margin | loop.pm_deg, deg (the loop bench's own calibration: codes 13 / 15 / 13) | 62 to 78 | 76.22 | 77.67 | 75.28 |
+| dc_gain | ota.gain_db, dB | at least 66 | 73.54 | 76.23 | 66.80 |
+| stability | ota.pm_min_deg, deg | at least 45 | 50.46 | 53.55 | 48.34 |
+| startup | bias.t_start_us, us | at most 5 | 2.229 | 2.928 | 1.723 |
+| pd_current | pd.i_pd_ua, uA (ff_hot) | at most 2 | - | - | 0.0407 |
+| model_agreement | model.agree_pct, % | at most 10 | 3.34 | 1.41 | 3.86 |
+| model_landing (project's) | model.landing_off_codes (model / wake codes) | at most 1 | 0 (12 / 12) | 1 (15 / 14) | 0 (12 / 12) |
+| model_settle (project's) | model.model_settle_ns, ns (model) | at most 40 | 27.58 | 32.13 | 23.94 |
+| cal_vs_best (stretch) | model.cal_over_best_pct, % (model: the 90th percentile of 400 noisy calibrations) | at most 15 | 37.69 | 41.34 | 35.47 |
+| settle_mismatch, settle_fast_mismatch | wake.err_pct, t_settle_ns over 8 fixed-seed samples at tt | 0.1 %, 40 ns | 0.0112-0.0174 %, 26.5-38.2 ns (codes 0-15) | - | - |
+
+The tables below are of the circuit before the decision path's mend (one
+decision per bit, the StrongARM alone, lr 134, ngspice's default reltol):
+kept for the figures this run did not reread (the schematic column, the
+further figures, the plots), each with its own run.
+
+### Before the decision path's mend
 
 Every row of signoff/stage.limits.toml (locked) and signoff/stage.toml (the
 project's own), and the one row each of signoff/ota.toml and

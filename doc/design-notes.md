@@ -1291,3 +1291,25 @@ mismatch) and waveforms written out, outside the project.
     2 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each in its window;
     t_settle 26.7 / 31.1 / 23.1 / 35.1 / 23.9 / 27.2 / 36.5 ns; t_wake
     11.24-11.25 us.
+92. **Noisy wakes land in their window in 53-78 % of cases, not 90 %
+    (open; three attempts).** The model's calibration with the comparator's
+    offset per die and the decision's noise per decision (doc/calstats.md:
+    30 dies x 1000 wakes, tools/calstats.py on the model bench's runs at tt
+    and ff_hot, reltol 1e-5, circuits of 596d850):
+    - attempt 1, one decision per bit, the StrongARM alone (1.0 mV offset),
+      strobe lr 134, default reltol (note 81, void as to the decision's
+      level, note 91): 32-65 % at the three corners;
+    - attempt 2, the auto-zeroed gs_comp (0.268 mV), counted decisions 3, 5,
+      5, 5, lr 162: 56.3 % at tt, 53.0 % at ff_hot;
+    - attempt 3, the same with the counts 2, 4, 6, 6 (ties, which keep the
+      bit, lean the search toward damping) and 4, 4, 5, 5: 77.5 / 72.8 % at
+      tt, 60.9 / 65.3 % at ff_hot.
+    The cause is the decision's signal against its noise (doc/decision.md):
+    at lr 162 one code moves t - h by ~0.055 mV at tt and ~0.079 mV at
+    ff_hot, against 0.81 / 1.08 mV rms of noise per decision (the OTA
+    network's 0.64 / 0.90, gs_comp's preamplifier 0.47 / 0.57, kT/C 0.18 /
+    0.21): some 15 codes a decision, which 18 decisions cannot resolve to a
+    five-code window. gs_cal's counts stay 3, 5, 5, 5 in this cut (the logic
+    bench, the flow and the wake's schedule were built on them); the split
+    2, 4, 6, 6 is the better of those tried. Listed in signoff/pending
+    (calstats-window).
