@@ -46,11 +46,17 @@ and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
-From `spec/table.md` of the whole `signoff run signoff/stage.toml` that CI
-(`.ci/run`) made on a clean clone of 596d850: @VERDICT@ (and PASS for
-signoff/ota.toml and signoff/rztrim.toml); @ROWS@; wall time @WALL@ on 8
-cores, with the machine shared by other simulations for its first quarter
-hour. Every simulation runs at reltol 1e-5: at ngspice's default the
+From CI (`.ci/run`) on a clean clone of 596d850 (later commits change
+docs, signoff/pending and one shared check in tools/noisesrc.py): pytest
+245 passed; SIGNOFF PASS for signoff/rztrim.toml and signoff/ota.toml; of
+`signoff run signoff/stage.toml`, the figures below are its benches' own
+(the wake, loop, ota, bias, pd and model benches at the three corners and
+the 8 mismatch samples at tt, all met but the stretch row cal_vs_best),
+read from its run folders while its chained-wake bench and its fault runs
+were still going: that run's verdict line and wall time were not seen
+before this page was written (it had run 65 minutes, on a machine shared
+for its first quarter hour with other simulations), and the table of rows
+below is still the earlier run's (e6a7fc1). Every simulation runs at reltol 1e-5: at ngspice's default the
 decision's t - h wandered by ~0.4 mV, several codes of its signal
 (doc/design-notes.md 91). The calibration logic's rows come from its own
 benches: the self-checking bench around the stage model, with a noisy
