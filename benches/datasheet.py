@@ -61,7 +61,12 @@ PERIOD = 400e-9
 T_RISE = 225.5e-9         # phi2 rises (50%), from the period's start
 T_PHASE = 149.5e-9        # phi2 rise to where phi2 starts to fall
 STEP_MIN_V = 0.3          # a step smaller than this was not seen
-I_MIN_UA = 100.0          # the network's least current with its bias running
+# the network's current below which its bias is taken as not running: a
+# stopped bias leaves ~0 (power-down 0.04 uA); one that runs low (gs_bias's Rs
+# at twice its length, a planted fault) still works, and its figures are then
+# the result: the phi2 network drew 85 uA so at ss_cold (fault bias_rs_length
+# in CI of 596d850), which the earlier 100 uA took for a stopped bias
+I_MIN_UA = 40.0
 WAKE_STOP = 15.5e-6         # benches/wake.sp's tran stop
 
 

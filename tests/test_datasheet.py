@@ -182,3 +182,16 @@ def test_an_unknown_or_missing_corner_fails():
     for corner in ("x_ss_hot", "", "TT"):
         with pytest.raises(RuntimeError):
             ds.corner_code(corner)
+
+
+# ---- the bias guard ----
+
+def test_a_weak_bias_is_running_and_a_stopped_one_is_not():
+    # 85 uA: the phi2 network at ss_cold with gs_bias's Rs at twice its
+    # length, a bias that runs low and whose figures are the result
+    assert ds.bias_running({"i_op_ua": 85.0}, "i_op_ua") == 85.0
+    # a stopped bias leaves ~0 (power-down draws 0.04 uA)
+    with pytest.raises(RuntimeError, match="not running"):
+        ds.bias_running({"i_op_ua": 0.8}, "i_op_ua")
+    with pytest.raises(RuntimeError, match="missing"):
+        ds.bias_running({}, "i_op_ua")
