@@ -101,6 +101,10 @@ MBENCH := wakenoise
 MDIR := build/mismatch_noise
 MTABLE := noisemismatch
 MPAGE := doc/mismatch_noise.md
+# the windows of good codes that the noisy samples' share is counted in:
+# make sweep's (doc/sweep.md) at tt and ss_cold
+MWINDOWS ?= tt=10-15,ss_cold=11-15
+MWINDOWARG := --window $(MWINDOWS)
 else
 MBENCH := wake loop
 MDIR := build/mismatch
@@ -113,7 +117,7 @@ mismatch: rtl layout
 	  signoff sim signoff/stage.toml $(MBENCH) --corner $$c --samples $(SAMPLES) \
 	    -j $(MJOBS) --out $(MDIR)/$$c > $(MDIR)/$$c.log 2>&1; \
 	done; \
-	$(PYTHON) tools/simlog.py $(MTABLE) $(foreach c,$(MCORNERS),$(MDIR)/$(c)) \
+	$(PYTHON) tools/simlog.py $(MTABLE) $(foreach c,$(MCORNERS),$(MDIR)/$(c)) $(MWINDOWARG) \
 	  --out $(MPAGE) --run "make mismatch NOISE=$(NOISE) SAMPLES=$(SAMPLES) MCORNERS='$(MCORNERS)', $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
 
 # The decision's noise budget (benches/decbudget.py, the decnoise bench) at

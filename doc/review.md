@@ -49,7 +49,7 @@ configuration on a clean clone of the commit named in the README's results.
 | # | handled by | shown by, and result |
 |---|---|---|
 | N1 | the decision's budget measured (doc/decision.md); h and t from one phase (Ch held at phi2e's fall of the compare period itself, gs_comp fired after it: the reset's stored noise cancels, ~0.64 mV of OTA noise at tt against ~1.0-1.25 before); gs_comp's offset auto-zeroed in a preamplifier (0.995 -> 0.268 mV sigma at tt); counted decisions (gs_cal: 3, 5, 5, 5 per bit); noise injected in simulation as seeded sources sized from .noise (benches/wakenoise.py) | open in part: doc/decision.md gives the budget at the three corners and four crossings (make decision, commit 596d850's circuits): 0.81 / 0.61 / 1.08 mV rms of noise per decision at tt / ss_cold / ff_hot (the OTA network's 0.64 / 0.47 / 0.90 of it), gs_comp's residual offset 0.268 mV sigma at tt (16 fixed-seed samples, was 0.995); but one code moves t - h by only ~0.055 mV at tt at the strobe of lr 162, so the noise is ~15 codes a decision and the model's noisy calibration lands in the window in 56 % of wakes at tt, 53 % at ff_hot (doc/calstats.md; best split 2, 4, 6, 6: 77.5 % at tt); CI's 8 noiseless mismatch samples at tt land on codes 0-15 (the residual offset is ~5 codes), settle_fast_mismatch met (at most 38.2 ns). signoff/pending calstats-window |
-| N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a clean clone: CI's clone of 596d850 built the layout before its stage run; make sim runs rtl and layout first (not run alone on a fresh clone in this session) |
+| N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a fresh clone of 2e9fd7f with an empty HOME: it built gs_cal and both drawn cells, then ran the wake at tt and exited 0 (code 12, t_settle 26.72 ns) |
 | N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76: from ff_hot to x_ff_rchi the strobe follows the loop's 1/fc within 1 %; the window itself moves, fastest code 2); a strobe that follows the crossing time at every corner not built | noiseless wakes at lr 162, reltol 1e-5 (design note 91): codes 12 / 14 / 12 at tt / ss_cold / ff_hot, 9 / 13 / 15 / 2 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (doc/sweep.md, doc/sweep_crossings.md); x_ff_rchi on its window's bottom code; settle_fast (40 ns) met at all seven (36.5 ns at x_ff_rchi) |
 | N4 | open: the chained stages (their own later work) | signoff/pending chain-code |
 | N5 | open: tools/mst.py's class-AB model (later work) | signoff/pending mst-span |
