@@ -20,7 +20,7 @@ Ch at phi2e's fall, both in one compare period (hold = track = cmpen = 1),
 
 | source | tt | ss_cold | ff_hot | x_ss_hot | x_ff_lowv | x_ss_rclo | x_ff_rchi | from |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| signal of one code near the window's bottom, mV | 0.055 | not run | 0.079 | not run | not run | not run | not run | the stage's own t - h per code read through the wake's sequence (the model bench's decision deck, fit_tmh_mv_cN, reltol 1e-5, commit 596d850's circuits), its mean slope over the window's bottom three codes; where it crosses zero: between codes 12 and 13 at both corners |
+| signal of one code near the window's bottom, mV | 0.055 | 0.031 | 0.079 | no figures (design note 93) | 0.076 | no figures (design note 94) | 0.073 | the stage's own t - h per code read through the wake's sequence (the model bench's decision deck, fit_tmh_mv_cN, reltol 1e-5; make calstats, commit 2e9fd7f), its mean slope over the window's bottom three codes; where it crosses zero: between codes 12 and 13 at tt and ff_hot, 13 and 14 at x_ff_lowv, 2 and 3 at x_ff_rchi; at ss_cold it stays above zero to code 15 (+0.013 mV) |
 | OTA network's noise, t and h of one phase, mV rms | 0.636 | 0.466 | 0.897 | 0.736 | 0.893 | 0.467 | 0.784 | decnoise bench (tmh_ota_uv): .noise of the phi2 network 1 kHz - 1 GHz weighted by 2 (1 - cos 2 pi f Dt), Dt = 137 ns - t_stb (95-112 ns); the phi1 reset's stored sample is common to t and h and cancels |
 | kT/C of Ct and Ch, mV rms | 0.182 | 0.150 | 0.213 | 0.186 | 0.213 | 0.172 | 0.186 | computed (ktc_uv), the caps at the corner |
 | gs_comp's preamplifier noise, both samples, mV rms | 0.468 | 0.360 | 0.568 | 0.544 | 0.608 | 0.409 | 0.505 | decnoise bench (comp_uv): .noise of its latch inputs (benches/compnoise.cir, 1 MHz - 10 GHz) over its gain, x sqrt 2 (the auto-zero's stored sample and the decision's) |
@@ -38,7 +38,7 @@ StrongARM's 0.995 mV of offset.
 
 So at tt one decision errs by ~0.81 mV of noise, some 15 codes of its
 signal at the strobe of lr 162 (14 at ff_hot),
-and by a die's offset of ~0.27 mV (~2 codes). Counted decisions (gs_cal:
+and by a die's offset of ~0.27 mV (~5 codes). Counted decisions (gs_cal:
 3, 5, 5, 5 for bits 3 to 0) spend the wake's periods against the noise; the
 offset and the systematic error are per die and per corner, and the
 strobe's instant (lr 162) sets the noiseless landing high in each window,
@@ -63,23 +63,42 @@ period per bit): 8.44 us at tt, one decision per bit.
 
 ## Where the wakes land (the model, with offset and noise)
 
-doc/calstats.md (tools/calstats.py on the model bench's runs at tt and
-ff_hot, reltol 1e-5): 30 dies of 1000 wakes each, the model's decision dec
-= (t - h(code) + vos_die + n) > 0 with t - h(code) the stage's own table,
-vos_die of sigma 0.268 mV, n per decision of the sigma above:
+doc/calstats.md (`make calstats`, commit 2e9fd7f, reltol 1e-5): 30 dies
+of 1000 wakes each, the model's decision dec = (t - h(code) + vos_die + n)
+> 0 with t - h(code) the stage's own table at the corner, vos_die of sigma
+0.268 mV, n per decision of the sigma above; the window from make sweep
+(doc/sweep.md):
 
 | corner | window | noiseless code (model / wake) | in window, ND 3,5,5,5 | ND 2,4,6,6 | ND 4,4,5,5 |
 |---|---|---|---:|---:|---:|
 | tt | 10-15 | 12 / 12 | 56.3 % | 77.5 % | 72.8 % |
+| ss_cold | 11-15 | 15 / 14 | 58.8 % | 77.5 % | 73.8 % |
 | ff_hot | 9-14 | 12 / 12 | 53.0 % | 60.9 % | 65.3 % |
+| x_ss_hot | 5-10 | no figures: the model bench's decision deck read dec mid-swing (design note 93) | - | - | - |
+| x_ff_lowv | 10-15 | 13 / 13 | 62.2 % | 82.3 % | 78.8 % |
+| x_ss_rclo | 15-15 | no figures: an OTA deck found no operating point (design note 94) | - | - | - |
+| x_ff_rchi | 2-6 | 2 / 2 | 47.6 % | 32.5 % | 42.6 % |
 
-None reaches 90 %: with ~15 codes of noise per decision and 18 decisions,
-the search's last bits are set by the noise. ss_cold and the crossings were
-not run in this record. What would raise the share, in order of what it
-buys: more signal a code at the strobe (an earlier strobe reads ~0.13 mV
-a code against ~0.05 at lr 162, design notes 43, 91, at the cost of a
-landing lower in the window), less of gs_comp's noise (0.47 mV at tt, half
-the OTA's share: more preamplifier current while calibrating), and more
-decisions (20 us holds ~40 periods of them against 18 now).
+None reaches 90 %: with ~13-20 codes of noise per decision and 18
+decisions, the search's last bits are set by the noise. The transistor
+wakes with noise (`make mismatch NOISE=1`, doc/mismatch_noise.md) landed
+in the window in 11 of 30 fixed seeds at tt (37 %, binomial standard error
+9 %), about two standard errors below the model's 56.3 %, and in 14 of the
+27 seeds that ran at ss_cold (52 %, standard error 10 %) against 58.8 %
+(design note 95).
 
-
+How many decisions a window needs (an estimate computed here, not
+simulated): n decisions of noise sigma (in codes) locate the zero of t - h
+to about 1.25 sigma / sqrt(n) at best (a decision's sign keeps 2/pi of a
+sample's information), and a window of six codes with the noiseless
+landing in its middle wants that below ~1.5 codes for 90 %. At the strobe
+of lr 162 (sigma ~15 codes at tt) that is ~150 decisions, beyond the ~40
+that 20 us holds; with the ~0.13 mV a code of an earlier strobe (sigma ~6
+codes) it is ~26, inside them, if the noiseless landing is put back in
+the window's middle by other means than the strobe's instant. What else
+would raise the share: a search that can undo an early error (the
+histograms of doc/calstats.png peak at code 7, and less at 3, where bit 3,
+then bit 2, was cleared wrongly and every later bit then set: a binary
+search cannot climb back; steps with redundancy, or a last walk of single
+codes, can), and less of gs_comp's noise (0.47 mV at tt, half the OTA's
+share: more preamplifier current while calibrating).

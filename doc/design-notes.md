@@ -1313,3 +1313,49 @@ mismatch) and waveforms written out, outside the project.
     bench, the flow and the wake's schedule were built on them); the split
     2, 4, 6, 6 is the better of those tried. Listed in signoff/pending
     (calstats-window).
+93. **At x_ss_hot gs_comp's decision comes 1.5 ns before gs_cal reads it,
+    not the 5.5 ns that the flow's constraint sets.** The model bench at
+    x_ss_hot (`make calstats`, commit 2e9fd7f) stopped: its decision deck
+    read dec at 1.31 V, 374 ns into compare period 28 (code 8, t - h
+    +0.084 mV). A copy of that deck with dec, fire, phi2 and phi2e written
+    out (the same header and cells) shows why: fire rises 0.4 ns after
+    phi2e falls (363.9 ns), and dec moves 373.9-374.3 ns in every period
+    whatever t - h is (+0.084, -0.122, +0.020 mV in periods 28-30), ~10.2
+    ns after fire; phi2 falls at 375.5 ns, where gs_cal's flip-flops take
+    dec. Cause: gs_comp's firing delay (a long-L NAND into its 10 x 10 um
+    MIM, ~5 ns at tt to half the supply) at ss, 1.7 V, 85 C and the MIM's
+    high corner; the latch itself resolves within ~0.5 ns of firing. The
+    noiseless wake at x_ss_hot still landed on code 9, in its window
+    (note 91), with ~1.5 ns of setup left. Fix, not built in this cut: a
+    firing delay that holds ~5 ns at the slow crossing (a smaller MIM or
+    a wider NAND; the delay only has to outlast the preamplifier passing
+    h's hold-switch charge), then the comparator's offset record and the
+    landings again. Listed in signoff/pending (comp-timing).
+94. **The model bench's OTA deck at x_ss_rclo, code 9, found no operating
+    point** ("timestep too small", initial timepoint, at the body node of
+    XN1 in the gate driver of the deck's load switch XSl; `make calstats`, commit
+    2e9fd7f): the run gave no figures, so x_ss_rclo has no model landing and
+    no landing statistics in this record. The wake at x_ss_rclo ran (code
+    15, note 91). Not traced further in this cut; listed in signoff/pending
+    (model-x-ss-rclo).
+95. **Transistor wakes with noise land in their window less often than the
+    model says.** `make mismatch NOISE=1` at tt (30 fixed seeds of
+    mismatch, each with its own noise seed; doc/mismatch_noise.md, commit
+    2e9fd7f): 11 of 30 in the window 10-15 (37 %, binomial standard error
+    9 %) against the model's 56.3 % (doc/calstats.md: gs_comp's residual
+    offset per die and the decision's noise, no other mismatch), about two
+    standard errors apart; every sample's loop margin inside 62-78 deg
+    (72.5-77.0). At ss_cold 14 of the 27 seeds that ran (samples 22-24
+    stopped at signoff's 30-minute time-out, the machine then shared with
+    CI) landed in 11-15 (52 %, standard error 10 %) against the model's
+    58.8 %; one margin above 78 deg (sample 13, code 13, 78.49 deg), and 8
+    samples settled in 40.1-47.0 ns, the slowest on codes 13-15 that the
+    nominal window counts good: mismatch moves each die's window. Likely
+    cause of tt's gap, not shown: each transistor sample carries
+    the mismatch of the whole stage (Ct and Ch and their switches, the OTA),
+    which moves its t - h per code and its window, where the model moves
+    only gs_comp's offset. The model's statistics at five corners (x_ss_hot
+    and x_ss_rclo gave no figures, notes 93 and 94): 47.6-62.2 % with the
+    counts 3, 5, 5, 5; the split 2, 4, 6, 6 gives 60.9-82.3 % at tt,
+    ss_cold, ff_hot and x_ff_lowv but 32.5 % at x_ff_rchi (its window 2-6
+    at the span's foot), so no split of those tried is better everywhere.
