@@ -46,85 +46,102 @@ and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
-From CI (`.ci/run`) on a clean clone of 596d850 (later commits change
-docs, signoff/pending and one shared check in tools/noisesrc.py): pytest
-245 passed; SIGNOFF PASS for signoff/rztrim.toml and signoff/ota.toml; of
-`signoff run signoff/stage.toml`, the figures below are its benches' own
-(the wake, loop, ota, bias, pd and model benches at the three corners and
-the 8 mismatch samples at tt, all met but the stretch row cal_vs_best),
-read from its run folders while its chained-wake bench and its fault runs
-were still going: that run's verdict line and wall time were not seen
-before this page was written (it had run 65 minutes, on a machine shared
-for its first quarter hour with other simulations), and the table of rows
-below is still the earlier run's (e6a7fc1). Every simulation runs at reltol 1e-5: at ngspice's default the
-decision's t - h wandered by ~0.4 mV, several codes of its signal
-(doc/design-notes.md 91). The calibration logic's rows come from its own
-benches: the self-checking bench around the stage model, with a noisy
-comparator among its cases, and the reset test (doc/logic.md), and gs_cal
-through the kit's OpenROAD flow. gs_ota and gs_rztrim are simulated from
-their extracted netlists (capacitance only), the other blocks from their
-schematics with estimated wire loads; the status column's words are
-signoff's. Each decision of the search now takes t and h from one phase,
-the comparator (gs_comp) has an auto-zeroed preamplifier, and gs_cal counts
-3, 5, 5 and 5 decisions for bits 3 to 0 (doc/decision.md). At tt the
-wake-up run chose code 12 and settled the 0.5 V step to 0.0148 % at the end
-of the phase, within 0.1 % after 26.7 ns (31.1 ns at ss_cold, code 14; 23.1
-ns at ff_hot, code 12); it was back 11.24 us after pd fell (11.25 us at
-ss_cold), drawing 306 uA; the output offset was +1.00 mV (+1.37 / -3.54 mV
-at ss_cold / ff_hot). The windows of good codes from `make sweep` (doc/
-sweep.md, doc/sweep_crossings.md): 10-15 / 11-15 / 9-14 at tt / ss_cold /
-ff_hot; every noiseless landing at the three corners and the four
-crossings lies in its window (design note 91; x_ff_rchi on its bottom
-code). In the 8 fixed-seed mismatch samples at tt (noiseless) the search
-landed on codes 8, 6, 15, 15, 13, 0, 5, 15 (the comparator's residual offset is
-~5 codes of the signal) and settled in 26.5-38.2 ns (row
-settle_fast_mismatch, 40 ns). With the circuit's noise the search does not
-yet land in its window in 90 % of wakes: the model's calibration with the
-comparator's residual offset (0.268 mV sigma) and the decision's noise
-(0.81 mV rms at tt, ~15 codes of its signal) lands there in 56 % of wakes at
-tt and 53 % at ff_hot (doc/calstats.md; signoff/pending calstats-window).
+From CI (`.ci/run`) on a clean clone of 06a11c8 with an empty HOME, run
+while the noisy mismatch record at ss_cold still shared the machine for
+its first 70 minutes: pytest 246 passed; SIGNOFF PASS for
+signoff/rztrim.toml and signoff/ota.toml (DRC zero, LVS match, the planted
+layout fault caught); `signoff run signoff/stage.toml` ended SIGNOFF FAIL,
+not on a figure but on time: its model and chained-wake benches had not
+finished within signoff's 30-minute time-out at any corner (rows
+model_agreement, model_settle, model_landing, cal_vs_best and chain_settle
+not measured), and the fault runs that lean on the model bench failed with
+them. Both benches now have 60 minutes (signoff/stage.toml, `minutes`).
+The table below is that run's table of rows as signoff printed it; the
+rows it did not measure are given below it from their own runs. Every
+simulation runs at reltol 1e-5: at ngspice's default the decision's t - h
+wandered by ~0.4 mV, several codes of its signal (doc/design-notes.md 91).
+gs_ota and gs_rztrim are simulated from their extracted netlists
+(capacitance only), the other blocks from their schematics with estimated
+wire loads; the status column's words are signoff's. The calibration
+logic's rows come from its own benches: the self-checking bench around the
+stage model, with a noisy comparator among its cases, the reset test (doc/
+logic.md), and gs_cal through the kit's OpenROAD flow.
 
-The real-number model (model bench, same CI run; its figures are the
-model's, its parameters fitted at each corner from block decks with gs_ota
-and gs_rztrim extracted, its decision from the stage's own t - h per code
-read through the wake's sequence): its noiseless search lands on 12 / 15 /
-12 at tt / ss_cold / ff_hot where the transistor wake lands on 12 / 14 / 12
-(row model_landing: 0 / 1 / 0 codes, at most 1); its settling time agrees
-with the transistor stage's within 3.3 / 1.4 / 3.9 % at its code; the
-90th percentile of its noisy calibrations (400 wakes) settles 37.7 / 41.3 /
-35.5 % slower than the best code (cal_vs_best, stretch, missed).
+Each decision of the search takes t and h from one phase, the comparator
+(gs_comp) has an auto-zeroed preamplifier, and gs_cal counts 3, 5, 5 and 5
+decisions for bits 3 to 0 (doc/decision.md). At tt the wake-up run chose
+code 12 and settled the 0.5 V step to 0.0148 % at the end of the phase,
+within 0.1 % after 26.7 ns (31.1 ns at ss_cold, code 14; 23.1 ns at ff_hot,
+code 12); it was back 11.24 us after pd fell (11.25 us at ss_cold), drawing
+306 uA. The windows of good codes from `make sweep` (doc/sweep.md, doc/
+sweep_crossings.md): 10-15 / 11-15 / 9-14 at tt / ss_cold / ff_hot; every
+noiseless landing at the three corners and the four crossings lies in its
+window (design note 91; x_ff_rchi on its bottom code). In CI's 8
+fixed-seed mismatch samples at tt (noiseless) the search settled in
+26.5-38.2 ns (row settle_fast_mismatch, 40 ns).
+
+With the circuit's noise the search does not yet land in its window in 90
+% of wakes (signoff/pending calstats-window): one decision carries ~13-20
+codes of noise at the strobe. The model's calibration with the
+comparator's residual offset (0.268 mV sigma) and the decision's noise
+lands there in 56.3 / 58.8 / 53.0 % of wakes at tt / ss_cold / ff_hot and
+62.2 / 47.6 % at x_ff_lowv / x_ff_rchi (`make calstats` at 2e9fd7f, doc/
+calstats.md); the transistor wakes with noise injected as seeded sources
+in 11 of 30 fixed seeds at tt and 14 of 27 at ss_cold (`make mismatch
+NOISE=1` at 2e9fd7f, doc/mismatch_noise.md). At x_ss_hot gs_comp's
+decision settles only ~1.5 ns before gs_cal takes it (design note 93,
+signoff/pending comp-timing).
 
 The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
 same CI run): DRC zero and LVS match for both, and the planted layout fault
-caught; gs_ota 3381 um^2, its DC gain least 66.88 dB (ff_hot), 73.54 dB at
-tt, 76.23 dB at ss_cold (ota_dc bench, extracted); gs_rztrim 8522 um^2, its
-Rz step ratio at most 1.019 over the three corners; both SIGNOFF PASS.
+caught; gs_ota 3381 um^2, gs_rztrim 8522 um^2; both SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0164 | % | ss_cold | 0.0034 | 0.0164 | met on the schematic |
-| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 77.108 | deg | ss_cold | 74.667 | 77.108 | met on the schematic |
-| Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 66.803 | dB | ff_hot | 66.803 | 76.233 | met on the schematic |
-| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 8.444 | us | ss_cold | 8.4363 | 8.444 | met on the schematic |
-| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 305.66 | uA | tt | 305.66 | 305.66 | met on the schematic |
-| Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040574 | uA | ff_hot | 0.040574 | 0.040574 | met on the schematic |
-| Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 | 2.6161 | % | ff_hot | 0.14067 | 2.6161 | met on the schematic |
-| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 29.006 | ns | ss_cold | 21.341 | 29.006 | met on the schematic (stretch) |
-| How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 | 35.469 | % | ff_hot | 0 | 35.469 | missed on the schematic (stretch) |
-| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.03368 | % | tt | 0.03368 | 0.03368 | met on the schematic |
-| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.1126 | % | ff_hot | 0.021347 | 0.1126 | met on the schematic |
+| Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0164 | % | ss_cold | 0.0012 | 0.0164 | met on the schematic |
+| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 77.671 | deg | ss_cold | 75.284 | 77.671 | met on the schematic |
+| Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 66.803 | dB | ff_hot | 66.803 | 76.23 | met on the schematic |
+| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 11.246 | us | ss_cold | 11.238 | 11.246 | met on the schematic |
+| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 305.92 | uA | tt | 305.92 | 305.92 | met on the schematic |
+| Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040696 | uA | ff_hot | 0.040696 | 0.040696 | met on the schematic |
+| Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 |  | % |  |  |  | not measured |
+| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 31.09 | ns | ss_cold | 23.06 | 31.09 | met on the schematic (stretch) |
+| How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 |  | % |  |  |  | not measured (stretch) |
+| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.032107 | % | tt | 0.032107 | 0.032107 | met on the schematic |
+| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.11363 | % | ff_hot | 0.021707 | 0.11363 | met on the schematic |
 | Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.338 | deg | ff_hot | 48.338 | 53.555 | met on the schematic |
-| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 2.9281 | us | ss_cold | 1.7215 | 2.9281 | met on the schematic |
-| Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.019 | % | tt sample 3 | 0.01 | 0.019 | met on the schematic |
-| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.547 | deg | tt sample 6 | 72.635 | 76.547 | met on the schematic |
+| Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 2.928 | us | ss_cold | 1.7232 | 2.928 | met on the schematic |
+| Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.0174 | % | tt sample 3 | 0.0112 | 0.0174 | met on the schematic |
+| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.984 | deg | tt sample 4 | 72.521 | 76.984 | met on the schematic |
 | Failed checks of the self-checking bench of the calibration logic around the stage model | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the calibration logic still unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the calibration logic through the kit's OpenROAD flow | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup or hold slack of the calibration logic at the slow corner, 5% derate | at least 0 | 0.6004 | ns | tt | 0.6004 | 0.6004 | met |
-| Worst setup or hold slack of the calibration logic at the fast corner, 5% derate | at least 0 | 0.154 | ns | tt | 0.154 | 0.154 | met |
-| The model's settling time to 0.1 % of the 0.5 V step at its own calibrated code, parameters fitted at the corner (model) | at most 40 | 29.445 | ns | ff_hot | 27.836 | 29.445 | met on the schematic |
-| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.02 | % | ff_hot | 0.0194 | 0.02 | met on the schematic |
-| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 29.006 | ns | ss_cold | 21.341 | 29.006 | met on the schematic |
+| Worst setup or hold slack of the calibration logic at the slow corner, 5% derate | at least 0 | 0.7467 | ns | tt | 0.7467 | 0.7467 | met |
+| Worst setup or hold slack of the calibration logic at the fast corner, 5% derate | at least 0 | 0.2036 | ns | tt | 0.2036 | 0.2036 | met |
+| The model's settling time to 0.1 % of the 0.5 V step at its own calibrated code, parameters fitted at the corner (model) | at most 40 |  | ns |  |  |  | not measured |
+| The model's noiseless calibrated code against the transistor wake's at the same corner, \|difference\| (model and wake) | at most 1 |  | codes |  |  |  | not measured |
+| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 |  | % |  |  |  | not measured |
+| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 31.09 | ns | ss_cold | 23.06 | 31.09 | met on the schematic |
+| Settling time to 0.1 % of the 0.5 V step after calibration, with mismatch, fixed seeds (the project's own, noiseless) | at most 40 | 38.16 | ns | tt sample 6 | 26.47 | 38.16 | met on the schematic |
+
+Rows that CI's run did not measure, from their own runs of the same
+circuits and benches (commit 2e9fd7f; only signoff/stage.toml's time-outs
+have changed since):
+- the model bench (`make calstats`'s model runs at tt, ss_cold, ff_hot;
+  figures of the model, its parameters fitted at each corner from block
+  decks with gs_ota and gs_rztrim extracted): settling time against the
+  transistor stage within 3.34 / 1.41 / 3.86 % (model_agreement, at most
+  10); its own settling 27.58 / 32.13 / 23.94 ns (model_settle, at most
+  40); its noiseless code 12 / 15 / 12 against the wake's 12 / 14 / 12
+  (model_landing 0 / 1 / 0 codes, at most 1); the 90th percentile of its
+  noisy calibrations (400 wakes) 37.7 / 41.3 / 35.5 % slower than the best
+  code (cal_vs_best, stretch, 15 %: missed);
+- the chained wake (`signoff sim signoff/stage.toml wake2 --corner
+  tt,ss_cold,ff_hot` at 06a11c8's circuits, alone on the machine, 29-32
+  minutes a corner): stage 1's error at the end of its phase 0.0184 /
+  0.0208 / 0.0032 % (chain_settle, at most 0.1: met), its code 11 / 13 /
+  10 against the stage alone's 12 / 14 / 12, its t_settle 30.55 / 33.80 /
+  27.41 ns against 26.72 / 31.09 / 23.06 ns (signoff/pending chain-code).
 
 ## Commands
 

@@ -131,14 +131,19 @@ pd and the wake:
 
 ## Figures against the specification
 
-### On the mended decision path (CI on a clean clone of 596d850)
+### On the mended decision path (CI on clean clones of 596d850 and 06a11c8)
 
 The circuit of this page's deliverables: t and h held in one phase, gs_comp
 with its auto-zeroed preamplifier, gs_cal counting 3, 5, 5, 5 decisions,
 the strobe at lr 162, every simulation at reltol 1e-5 (doc/decision.md,
-doc/design-notes.md 69-92). Extracted (gs_ota and gs_rztrim), the rest
-schematic; figures from the CI run's benches at tt / ss_cold / ff_hot
-(build/signoff/stage/spec of that run):
+doc/design-notes.md 69-95). Extracted (gs_ota and gs_rztrim), the rest
+schematic; figures from the benches at tt / ss_cold / ff_hot of CI's run
+on a clean clone of 596d850 (build/signoff/stage/spec of that run), the
+same circuits and benches as now. CI's run on a clean clone of 06a11c8
+read the same figures to the digits shown for every row it measured; its
+model and chained-wake benches ran past signoff's time-out there, and the
+model rows below were read again by make calstats's model runs at 2e9fd7f,
+with the same figures:
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---:|---:|---:|
@@ -159,6 +164,7 @@ schematic; figures from the CI run's benches at tt / ss_cold / ff_hot
 | model_settle (project's) | model.model_settle_ns, ns (model) | at most 40 | 27.58 | 32.13 | 23.94 |
 | cal_vs_best (stretch) | model.cal_over_best_pct, % (model: the 90th percentile of 400 noisy calibrations) | at most 15 | 37.69 | 41.34 | 35.47 |
 | settle_mismatch, settle_fast_mismatch | wake.err_pct, t_settle_ns over 8 fixed-seed samples at tt | 0.1 %, 40 ns | 0.0112-0.0174 %, 26.5-38.2 ns (codes 0-15) | - | - |
+| chain_settle (project's) | wake2.err1_pct, % (stage 1 of two chained stages; its code, its t_settle1): `signoff sim signoff/stage.toml wake2` at 06a11c8's circuits | at most 0.1 | 0.0184 (11, 30.55 ns) | 0.0208 (13, 33.80 ns) | 0.0032 (10, 27.41 ns) |
 
 The tables below are of the circuit before the decision path's mend (one
 decision per bit, the StrongARM alone, lr 134, ngspice's default reltol):
