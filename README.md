@@ -54,8 +54,12 @@ layout fault caught); `signoff run signoff/stage.toml` ended SIGNOFF FAIL,
 not on a figure but on time: its model and chained-wake benches had not
 finished within signoff's 30-minute time-out at any corner (rows
 model_agreement, model_settle, model_landing, cal_vs_best and chain_settle
-not measured), and the fault runs that lean on the model bench failed with
-them. Both benches now have 60 minutes (signoff/stage.toml, `minutes`).
+not measured). Its fault runs (cal_decision_inverted, bias_rs_length) were
+stopped by hand once that verdict was known (signoff reports exit 143), so
+the run says nothing of them; the fault bias_rs_length was run alone in a
+patched copy (`signoff sim signoff/stage.toml model` at tt, ss_cold and
+ff_hot, 2e9fd7f): model_settle 85.0 / 99.9 / 66.4 ns against 40, caught.
+Both benches now have 60 minutes (signoff/stage.toml, `minutes`).
 The table below is that run's table of rows as signoff printed it; the
 rows it did not measure are given below it from their own runs. Every
 simulation runs at reltol 1e-5: at ngspice's default the decision's t - h
