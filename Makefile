@@ -10,8 +10,9 @@
 # Records outside CI (each writes its page in doc/, its logs in build/):
 #   make mst        the OTA's MST Rz against the trim span, every corner and
 #                   crossing (doc/mst.md)
-#   make crossings  each block's bench, the wake and the loop at the
-#                   crossings (doc/crossings.md)
+#   make crossings  each block's bench, the wake, the loop and the model at
+#                   the crossings, each wake code against its window
+#                   (doc/crossings.md)
 #   make mismatch   SAMPLES (30; at least 2) fixed-seed samples of wake and loop at
 #                   MCORNERS (tt ss_cold) (doc/mismatch.md); NOISE=1: the
 #                   noisy wake and its loop margin (doc/mismatch_noise.md)
@@ -80,14 +81,19 @@ mst: rtl
 	  --wake $(wildcard build/crossings/crossings.log build/wake/*.log) \
 	  --out doc/mst.md --run "make mst, $(RUNID); schematic"
 
-# Each block's shortest bench, the wake and the loop at the four crossings,
-# once; three simulations at once.
+# Each block's shortest bench, the wake, the loop and the model (its
+# noiseless landing against its own transistor wake, row model_landing) at
+# the four crossings, once; three simulations at once (the model bench runs
+# MODEL_JOBS ngspice processes itself, default 2). The page gives each
+# crossing's wake code against its window, XWINDOWS: make sweep's at the
+# crossings (doc/sweep_crossings.md); a code outside it fails the target.
+XWINDOWS ?= x_ss_hot=5-10,x_ff_lowv=10-15,x_ss_rclo=15-15,x_ff_rchi=2-6
 crossings: rtl layout
 	mkdir -p build/crossings
-	signoff sim crossings/crossings.toml ota bias tgate comp rztrim strobe pd wake loop \
+	signoff sim crossings/crossings.toml ota bias tgate comp rztrim strobe pd wake loop model \
 	  --corner $(XCORNERS) --samples 0 -j 3 --out build/crossings/signoff \
 	  > build/crossings/crossings.log 2>&1; \
-	$(PYTHON) tools/simlog.py crossings build/crossings/crossings.log \
+	$(PYTHON) tools/simlog.py crossings build/crossings/crossings.log --window $(XWINDOWS) \
 	  --out doc/crossings.md --run "make crossings, $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic"
 
 # SAMPLES fixed-seed mismatch samples of wake and loop at tt and ss_cold;
@@ -178,24 +184,35 @@ datasheet: rtl layout
 	  --run "$(DS_RUN)"
 
 # Calibration statistics (doc/calstats.md, doc/calstats.png): the model
-# bench at tt, ss_cold, ff_hot and the four crossings, CAL_JOBS corners at a
-# time (each runs MODEL_JOBS ngspice processes, default 2), then tools/calstats.py:
-# 1000 wakes of each of 30 dies per corner from the model's decision with
-# the comparator's offset and the noise. A model run that leaves no figures
-# stops it (a row missed at a corner still leaves them, and is in its log).
+# bench at tt, ss_cold and ff_hot (CAL_JOBS corners at a time, each running
+# MODEL_JOBS ngspice processes, default 2), and at the four crossings the
+# model runs of make crossings (build/crossings/signoff), which must exist
+# and be newer than every source that they simulate (else: run make
+# crossings first); then tools/calstats.py: 1000 wakes of each of 30 dies
+# per corner from the model's decision with the comparator's offset and the
+# noise. A model run that leaves no figures stops it (a row missed at a
+# corner still leaves them, and is in its log).
 CAL_CORNERS := tt ss_cold ff_hot
 CAL_XCORNERS := x_ss_hot x_ff_lowv x_ss_rclo x_ff_rchi
-CAL_RUN = make calstats, commit $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic
+CAL_XDIR := build/crossings/signoff/spec/model
+CAL_SRC := cells stage benches rtl layout signoff/stage.toml signoff/stage.limits.toml crossings tools/calstats.py
+CAL_RUN = make calstats, commit $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic; the crossings' model runs from make crossings
 CAL_JOBS ?= 3
 calstats: rtl layout
+	for c in $(CAL_XCORNERS); do \
+	  f=$(CAL_XDIR)/$$c/model/figures.txt; \
+	  test -f $$f || { echo "calstats: no model run at $$c ($$f): run make crossings first"; exit 2; }; \
+	  n=$$(find $(CAL_SRC) -type f -newer $$f | head -1); \
+	  test -z "$$n" || { echo "calstats: $$n is newer than $$f: run make crossings again"; exit 2; }; \
+	done
 	mkdir -p build/calstats
-	printf '%s\n' $(CAL_CORNERS) $(CAL_XCORNERS) | xargs -P $(CAL_JOBS) -I{} sh -c '\
-	  c={}; cfg=signoff/stage.toml; case $$c in x_*) cfg=crossings/crossings.toml;; esac; \
-	  rm -rf build/calstats/$$c; \
-	  MODEL_JOBS=$${MODEL_JOBS:-2} signoff sim $$cfg model --corner $$c --samples 0 \
+	printf '%s\n' $(CAL_CORNERS) | xargs -P $(CAL_JOBS) -I{} sh -c '\
+	  c={}; rm -rf build/calstats/$$c; \
+	  MODEL_JOBS=$${MODEL_JOBS:-2} signoff sim signoff/stage.toml model --corner $$c --samples 0 \
 	    --out build/calstats/$$c > build/calstats/$$c.log 2>&1; \
 	  test -f build/calstats/$$c/spec/model/$$c/model/figures.txt || { tail -5 build/calstats/$$c.log; exit 255; }'
-	$(PYTHON) tools/calstats.py $(foreach c,$(CAL_CORNERS) $(CAL_XCORNERS),build/calstats/$(c)/spec/model/$(c)) \
+	$(PYTHON) tools/calstats.py $(foreach c,$(CAL_CORNERS),build/calstats/$(c)/spec/model/$(c)) \
+	  $(foreach c,$(CAL_XCORNERS),$(CAL_XDIR)/$(c)) \
 	  --out doc/calstats.md --png doc/calstats.png --run "$(CAL_RUN)"
 
 # gm/ID tables (gmid/*.csv, gmid/summary.md) from the kit's models

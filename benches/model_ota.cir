@@ -133,7 +133,12 @@ Vdis dis 0 0
 
 @NETS@
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+* rshunt: 1e-15 S from every node to ground, so that the operating point
+* converges at every code and corner (at x_ss_rclo, code 9, gmin and source
+* stepping both failed without it, at the body node of a load switch's
+* gate driver; with it that deck runs, and code 8's waves there move by
+* 2.5 uV at most: doc/design-notes.md 97)
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 rshunt=1e15
 .control
 set num_threads=1
 set wr_singlescale

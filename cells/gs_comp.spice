@@ -9,7 +9,7 @@
 *            with the az switches opening on the same gate delay as Ct's,
 *            ~2 % of t's switch charge was stored with the offset, -0.27 mV
 *            at ff_hot in the comp bench)
-*   fire     the latch fires a delay (~5 ns at tt) after fire rises, and
+*   fire     the latch fires a delay (~2.5 ns at tt) after fire rises, and
 *            resets when fire falls; the SR latch holds q meanwhile
 *   en       enable (cmpen): preamplifier, bias and latch run only while en;
 *            en low clears q to 0
@@ -28,9 +28,11 @@
 * charge mismatch divided by the gain before them.
 * Speed: each stage's output pole is ~1 ns (RL times its load, the next
 * coupling cap in series with the next gates; the two together 240 MHz at
-* tt); the latch fires ~5 ns after fire, so that h's hold-switch charge (at
-* phi2e's fall, just before fire rises) has passed both poles before the
-* latch samples, as t's did at the strobe.
+* tt); the latch fires ~2.5 ns after fire (the firing delay below), when
+* h's hold-switch charge (at phi2e's fall, just before fire rises, with
+* its dummy) has passed both poles: the residual offset moved by 0.016 /
+* 0.008 / -0.023 mV at tt / ss_cold / ff_hot against a firing ~5 ns after
+* fire (comp bench, doc/design-notes.md 96).
 * Current: only while en: ~4 uA reference, ~4.5 uA divider, 24 uA stage 1,
 * 20 uA stage 2 at tt (design values); with en low the reference's PMOS
 * switch is off, the tails' gates fall to vss, and only leakage flows. The
@@ -38,8 +40,7 @@
 * Figures (schematic, no mismatch; scratch runs of benches/comp.sp and of a
 * .noise deck of this cell at 0.9 V, tt / ss_cold / ff_hot, commit 2a2a0d3):
 *   gain to the latch's inputs 45.6 / 56.8 / 38.6, bandwidth 240 / 211 /
-*   281 MHz; decision 6.55 / 8.34 / 5.34 ns after phi2e's fall (phi2 falls
-*   at 12 ns); mean current while calibrating (en high, a whole period)
+*   281 MHz; mean current while calibrating (en high, a whole period)
 *   45.4 / 37.3 / 55.5 uA; with en low 87 pA / 5 nA at tt / ff_hot
 *   (operating point).
 *   Noise: the output noise at the latch's inputs (1 MHz - 10 GHz, az open)
@@ -48,6 +49,12 @@
 *   and uncorrelated, so the decision sees sqrt 2 times that: 0.49 / 0.38 /
 *   0.60 mV rms referred to t - h (the az switches' kT/C on Cc1, 0.26 mV,
 *   adds ~0.04 mV over stage 1's gain).
+*   Decision (comp bench, schematic, no mismatch; the runs of
+*   doc/design-notes.md 96): 4.32 / 6.13 / 3.36 ns after phi2e's fall at tt /
+*   ss_cold / ff_hot, 5.64 / 3.79 / 5.02 / 4.42 ns at x_ss_hot / x_ff_lowv
+*   / x_ss_rclo / x_ff_rchi (phi2 falls at 12 ns); residual offset without
+*   mismatch 0.090 / 0.043 / 0.129 mV and 0.004 / -0.043 / 0.027 / 0.090
+*   mV.
 *   Residual offset under mismatch (`signoff sim signoff/stage.toml comp
 *   --samples 16`, commit 2a2a0d3, schematic): vos_mv sigma 0.268 / 0.162
 *   mV at tt / ss_cold, the t and h switches' charge included (the
@@ -151,16 +158,30 @@ XS2MP lm stb vb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.121
 XE2N lp azg lm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE2P lp stb lm vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- firing delay: fire -> slow NAND (with en) + MIM -> inverter -> AND en -> clk ----
-* long-L NAND (W/L 0.42/1 pulling down, 0.84/1 up) into a 10 x 10 um MIM
-* (~210 fF): ~5 ns at tt to vdd/2, the time the preamplifier takes to pass
-* h's hold-switch charge (above); the decision still lands well inside phi2
-* after phi2e. Gated by en (XD1E, XD1Q), so that the MIM is not charged
-* every period in normal operation (210 fF x 1.8 V at 2.5 MS/s, ~1 uA).
-XD1N sd1 fire sd1n vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- firing delay: fire -> NAND (with en) -> R -> MIM -> inverter -> AND en -> clk ----
+* An RC of the preamplifier's own kinds of passive: res_high_po (its loads
+* RL) into a MIM (its coupling caps), so that the delay follows the
+* preamplifier's poles (RL times its load) over the passives' corners while
+* gs_cal's reading instant, phi2's fall 12 ns after phi2e's, stays fixed.
+* Its purpose: the latch fires after the preamplifier has passed h's
+* hold-switch charge (at phi2e's fall, just before fire rises), as it passed
+* t's at the strobe. R 10 um (~10 kohm) into the 10 x 10 um MIM (~210 fF):
+* ~1.5 ns at tt to half the supply, 2.9 ns from phi2e's fall to the latch's
+* clock, and the decision 4.3 / 6.1 / 3.4 ns after phi2e's fall at tt /
+* ss_cold / ff_hot (comp bench; doc/design-notes.md 96): dec steady more
+* than the 5.5 ns before phi2 falls that gs_cal's timing takes
+* (flow/constraint.sdc) at every corner and crossing. The long-L NAND that
+* was here (a current-limited pull-down, ~5 ns at tt) doubled at ss, 1.7 V,
+* 85 C (dec 10.2 ns after fire at x_ss_hot, note 93). Gated by en (XD1E,
+* XD1Q), so that the MIM is not charged every period in normal operation
+* (210 fF x 1.8 V at 2.5 MS/s, ~1 uA).
+XD1N sd0 fire sd1n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XD1E sd1n en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XD1P sd1 fire vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XD1Q sd1 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1P sd0 fire vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XD1Q sd0 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the NAND's ~1.5 kohm pull-down is ~15 % of R: the transistors' share of
+* the delay
+XRD sd0 sd1 vss sky130_fd_pr__res_high_po_0p35 l=10
 XCD sd1 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * restoring inverter after the slow node
 XD2N sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

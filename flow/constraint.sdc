@@ -15,15 +15,13 @@ set_clock_uncertainty -setup 0.5 [get_clocks phi2]
 set_clock_uncertainty -hold 0.05 [get_clocks phi2]
 set_clock_transition 1.0 [get_clocks phi2]
 
-# dec: gs_comp is fired by phi2 AND NOT phi2e (stage/gs_stage.spice), ~2 ns
-# after phi2e falls, 12 ns before phi2 falls, and its latch holds dec through
-# phi2's fall. Its slowest decision at the crossings, 6.45 ns from its
-# trigger (comp bench, t_dec_cm_ns at x_ss_hot, doc/crossings.md; that
-# figure counts from the strobe and includes a 3.25 ns strobe-to-fire delay
-# against the gate's ~2 ns), leaves dec steady 5.55 ns before phi2 falls;
-# that lead is analog, not halved: 75 - 5.5 = 69.5 ns after phi2 rises here.
-# dec next changes at the next period's firing, ~139 ns after phi2 rises
-# (no earlier than 64 ns in the halved clock).
+# dec: gs_comp is fired by phi2 AND NOT phi2e (stage/gs_stage.spice), ~0.4 ns
+# after phi2e falls, 12 ns before phi2 falls, and its SR latch holds dec
+# through phi2's fall. Its slowest decision over the corners and crossings,
+# 6.13 ns after phi2e's fall (comp bench, t_dec_ns at ss_cold; 5.64 ns at
+# x_ss_hot; doc/design-notes.md 96), leaves dec steady 5.87 ns before phi2
+# falls; taken here as 5.5 ns. That lead is analog, not halved: 75 - 5.5 =
+# 69.5 ns after phi2 rises here.
 set_input_delay -max 69.5 -clock phi2 [get_ports dec]
 set_input_delay -min 64.0 -clock phi2 [get_ports dec]
 set_input_transition 1.0 [get_ports dec]

@@ -169,3 +169,45 @@ def test_noisy_window_garbled_fails(bad):
 def test_noisy_without_samples_fails():
     with pytest.raises(simlog.LogError, match="no sample"):
         simlog.noisy_table(simlog.sample_runs(MM))
+
+
+def test_crossings_landing_in_and_out_of_window():
+    recs = simlog.parse(case("simlog_landing.txt"))
+    lines, misses = simlog.landing_lines(recs, {"x_a": (5, 10), "x_b": (2, 6)})
+    # x_a's code 9 lies in 5-10, x_b's code 1 lies below 2-6
+    assert misses == 1
+    assert lines[0].startswith("- x_a: window 5-10; wake code 9, in the window, t_settle 35.1 ns")
+    assert "model code 10 (landing 1 codes off" in lines[0]
+    assert "wake code 1, outside the window: MISSED" in lines[1]
+    assert "model: failed (ngspice exited with 1)" in lines[1]
+    # the same corners with their windows swapped: each verdict follows its
+    # own code, not the order
+    lines, misses = simlog.landing_lines(recs, {"x_b": (0, 2), "x_a": (10, 14)})
+    assert misses == 1
+    assert "wake code 1, in the window" in lines[0]
+    assert "wake code 9, outside the window: MISSED" in lines[1]
+    # a top edge taken as exclusive, or the window's ends swapped, would miss these
+    assert simlog.landing_lines(recs, {"x_a": (9, 9)})[1] == 0
+    assert simlog.landing_lines(recs, {"x_a": (10, 15)})[1] == 1
+
+
+def test_crossings_landing_without_a_wake_is_a_miss():
+    recs = simlog.parse(case("simlog_landing.txt"))
+    lines, misses = simlog.landing_lines(recs, {"x_c": (0, 15), "x_d": (0, 15)})
+    assert misses == 2
+    assert "no code (timed out after 30 minutes): MISSED" in lines[0]
+    assert "no code (not run): MISSED" in lines[1]
+
+
+def test_crossings_cli_window_miss_exits_1(tmp_path):
+    out = tmp_path / "crossings.md"
+    log = tmp_path / "ok.log"
+    log.write_text("wake x_a: code=9, err_pct=0.0125, t_settle_ns=35.1\n")
+    cmd = [sys.executable, os.path.join(ROOT, "tools", "simlog.py"), "crossings", str(log),
+           "--out", str(out)]
+    assert subprocess.run(cmd + ["--window", "x_a=5-10"], capture_output=True).returncode == 0
+    assert "Outside the window or without a code: 0 of 1" in out.read_text()
+    r = subprocess.run(cmd + ["--window", "x_a=10-15"], capture_output=True, text=True)
+    assert r.returncode == 1 and "without a wake code in the window" in r.stderr
+    r = subprocess.run(cmd + ["--window", "x_a=10"], capture_output=True, text=True)
+    assert r.returncode == 2 and "is not CORNER=LO-HI" in r.stderr

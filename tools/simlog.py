@@ -201,7 +201,46 @@ def row_lines(text):
     return [l.strip() for l in text.splitlines() if l.startswith("row ")]
 
 
-def crossings_table(recs, rows=()):
+def landing_lines(recs, windows):
+    """Where the wake's search lands at each corner given a window of codes
+    (make sweep's fastest code and the codes above it that stay good), and
+    the model's noiseless landing there where the model bench ran. Returns
+    (lines, misses): a wake code outside its window, or a corner with a
+    window but no wake code (not run, failed, or no code printed), is a
+    miss; the model's landing is reported, its row judged by the sign-off."""
+    lines, misses = [], 0
+    for c, (lo, hi) in windows.items():
+        wake = [r for r in recs if r["bench"] == "wake" and r["corner"] == c and r["sample"] is None]
+        model = [r for r in recs if r["bench"] == "model" and r["corner"] == c and r["sample"] is None]
+        text = f"- {c}: window {lo}-{hi}; "
+        w = wake[0] if wake else None
+        if w is None or w["error"] or "code" not in w["figures"]:
+            misses += 1
+            why = "not run" if w is None else (w["error"] or "no code printed")
+            text += f"wake: no code ({why}): MISSED"
+        else:
+            k = int(round(w["figures"]["code"]))
+            ok = lo <= k <= hi
+            misses += not ok
+            text += f"wake code {k}, " + ("in the window" if ok else "outside the window: MISSED")
+            if "t_settle_ns" in w["figures"]:
+                text += f", t_settle {fmt(w['figures']['t_settle_ns'], 4)} ns"
+        m = model[0] if model else None
+        if m is not None:
+            f = m["figures"]
+            if m["error"]:
+                text += f"; model: failed ({m['error']})"
+            elif "model_code" in f:
+                text += f"; model code {int(round(f['model_code']))}"
+                if "landing_off_codes" in f:
+                    text += f" (landing {fmt(f['landing_off_codes'], 3)} codes off its own wake's)"
+            else:
+                text += "; model: its code not in the printed line"
+        lines.append(text)
+    return lines, misses
+
+
+def crossings_table(recs, rows=(), windows=None):
     if not recs:
         raise LogError("no bench run in the logs")
     lines = []
@@ -223,6 +262,14 @@ def crossings_table(recs, rows=()):
     if rows:
         lines += ["", "### Rows at these corners, as the sign-off tool judged them", ""]
         lines += [f"- {r}" for r in rows]
+    if windows:
+        land, misses = landing_lines(recs, windows)
+        lines += ["", "### The wake's code against each corner's window", "",
+                  "The window: make sweep's fastest code at the corner and the codes above it "
+                  "that stay within 15 % of its t_settle and inside 62-78 deg "
+                  "(doc/sweep_crossings.md); passed to make crossings as XWINDOWS.", ""]
+        lines += land
+        lines += ["", f"Outside the window or without a code: {misses} of {len(windows)}"]
     return lines
 
 
@@ -351,7 +398,7 @@ fixed in gs_ota; Cc MST is what the equations would choose with Rz.
     "crossings": """# Each block's bench at the crossings
 
 Written by `make crossings` (tools/simlog.py): each block's shortest bench
-(ota, bias, tgate, comp, rztrim, strobe, pd) and the wake and loop benches,
+(ota, bias, tgate, comp, rztrim, strobe, pd) and the wake, loop and model benches,
 once each, at the crossings of the specification's ranges, from
 crossings/crossings.toml (the stage's configuration with four corners added):
   x_ss_hot   ss, 1.7 V, 85 C, res and cap high (slow and hot)
@@ -405,7 +452,7 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--run", default="", help="what made the logs, for the page")
     ap.add_argument("--wake", nargs="*", default=[], help="logs of wake runs (mst: the wake's code)")
-    ap.add_argument("--window", default="", help="noisemismatch: CORNER=LO-HI,... the window of codes")
+    ap.add_argument("--window", default="", help="noisemismatch, crossings: CORNER=LO-HI,... the window of codes")
     args = ap.parse_args(argv)
     try:
         if args.table in ("mismatch", "noisemismatch"):
@@ -421,7 +468,9 @@ def main(argv=None):
             text = ""
             for p in args.logs:
                 text += open(p, encoding="utf-8").read()
-            body = crossings_table(recs, row_lines(text))
+            windows = parse_windows(args.window)
+            body = crossings_table(recs, row_lines(text), windows)
+            misses = landing_lines(recs, windows)[1] if windows else 0
         elif args.table == "noisemismatch":
             body = noisy_table(recs, parse_windows(args.window))
         else:
@@ -436,6 +485,10 @@ def main(argv=None):
     failed = [r for r in recs if r["error"]]
     if failed:
         print(f"simlog.py: {len(failed)} run(s) failed; recorded in {args.out}", file=sys.stderr)
+        return 1
+    if args.table == "crossings" and misses:
+        print(f"simlog.py: {misses} corner(s) without a wake code in the window; recorded in {args.out}",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -1359,3 +1359,46 @@ mismatch) and waveforms written out, outside the project.
     counts 3, 5, 5, 5; the split 2, 4, 6, 6 gives 60.9-82.3 % at tt,
     ss_cold, ff_hot and x_ff_lowv but 32.5 % at x_ff_rchi (its window 2-6
     at the span's foot), so no split of those tried is better everywhere.
+
+## The comparator's firing delay and the model's operating point at the crossings
+
+96. **gs_comp decided after gs_cal's setup window at ss_cold and x_ss_hot,
+    and not at all before phi2's fall at x_ss_hot in the comp bench (note
+    93).** The comp bench on the cell of e464965 (`signoff sim
+    signoff/stage.toml comp` and `crossings/crossings.toml comp`, schematic,
+    no mismatch): t_dec_ns 6.49 / 8.37 / 5.25 ns after phi2e's fall at tt /
+    ss_cold / ff_hot, and at x_ss_hot q_pos = 0, q_neg = 1 (q not settled 2
+    ns before phi2 falls) with the latch's clock 8.08 ns after phi2e's fall;
+    phi2 falls 12 ns after phi2e, and flow/constraint.sdc takes dec steady
+    5.5 ns before that, so 6.5 ns is the latest decision it allows. Cause:
+    the firing delay was a long-L NAND's current-limited pull-down into a
+    10 x 10 um MIM, ~5 ns at tt, and a transistor's current at ss, 1.7 V
+    and 85 C (or -40 C) is about half of tt's. Fix: the delay is an RC of
+    the preamplifier's own kinds of passive (res_high_po, MIM), so that it
+    follows the preamplifier's poles rather than the transistors: a NAND
+    of minimum length, 10 um of res_high_po_0p35 (~10 kohm), the same MIM.
+    A scratch copy of the comp bench with only its 0, 0, +5, -5, +5 mV
+    sequence gave t_dec 5.96 / 4.80 / 4.32 ns at tt and 7.60 / 6.23 / 5.64
+    ns at x_ss_hot for R of 20 / 13 / 10 um; 10 um kept. The whole comp
+    bench with it: t_dec_ns 4.32 / 6.13 / 3.36 ns at tt / ss_cold / ff_hot,
+    5.64 / 3.79 / 5.02 / 4.42 ns at x_ss_hot / x_ff_lowv / x_ss_rclo /
+    x_ff_rchi, q_pos, q_neg and q_cm_ok right at all seven; the slowest,
+    ss_cold, leaves dec steady 5.87 ns before phi2 falls. The residual
+    offset (no mismatch) moved by at most 0.023 mV: 0.074 -> 0.090, 0.035
+    -> 0.043, 0.152 -> 0.129 mV at tt / ss_cold / ff_hot, 0.012 -> 0.004 at
+    x_ss_hot: the preamplifier has passed h's hold-switch charge by the
+    earlier firing too. The transistors' share left in the delay (the
+    gates before and after the RC, the latch's resolution) is what makes
+    ss_cold the slowest.
+97. **The model bench's OTA deck at x_ss_rclo, code 9, found no operating
+    point (note 94): a convergence failure, not the circuit.** Rerun of the
+    model bench at x_ss_rclo on e464965's circuits (`signoff sim
+    crossings/crossings.toml model --corner x_ss_rclo`): the same stop at
+    code 9 (gmin stepping and source stepping failed, "trouble with node"
+    at the body node of a load switch's gate driver), every other code ran.
+    Copies of that deck: with itl1 = itl6 = 1000 and 50 gmin and source
+    steps it still failed; with rshunt = 1e15 (1e-15 S from every node to
+    ground) or with reltol 1e-4 it ran. rshunt kept (reltol 1e-5 is what
+    makes the decision's t - h right, note 91): code 8's deck at x_ss_rclo
+    with and without it gives waves within 2.5 uV of each other on the
+    same time points. benches/model_ota.cir sets it.
