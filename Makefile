@@ -195,7 +195,10 @@ datasheet: rtl layout
 CAL_CORNERS := tt ss_cold ff_hot
 CAL_XCORNERS := x_ss_hot x_ff_lowv x_ss_rclo x_ff_rchi
 CAL_XDIR := build/crossings/signoff/spec/model
-CAL_SRC := cells stage benches rtl layout signoff/stage.toml signoff/stage.limits.toml crossings tools/calstats.py
+# what the crossings' model runs simulate (tools/calstats.py sets the model
+# bench's own 400-wake statistic, not the landings or decision tables read
+# here, and calstats.py's dies run at page time with its current sigmas)
+CAL_SRC := cells stage benches rtl layout signoff/stage.toml signoff/stage.limits.toml crossings
 CAL_RUN = make calstats, commit $(RUNID); gs_ota and gs_rztrim extracted, the rest schematic; the crossings' model runs from make crossings
 CAL_JOBS ?= 3
 calstats: rtl layout

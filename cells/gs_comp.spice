@@ -56,10 +56,11 @@
 *   mismatch 0.090 / 0.043 / 0.129 mV and 0.004 / -0.043 / 0.027 / 0.090
 *   mV.
 *   Residual offset under mismatch (`signoff sim signoff/stage.toml comp
-*   --samples 16`, commit 2a2a0d3, schematic): vos_mv sigma 0.268 / 0.162
-*   mV at tt / ss_cold, the t and h switches' charge included (the
-*   StrongARM alone: 0.995 at tt); the latch's own offset with its kickback
-*   is the larger share (doc/design-notes.md 88).
+*   --corner tt --samples 16`, schematic, doc/design-notes.md 98): vos_mv
+*   sigma 0.309 mV at tt (-0.37 .. +0.72 mV), the t and h switches' charge
+*   included; with the long-L firing delay before it, 0.268 / 0.162 mV at
+*   tt / ss_cold (commit 2a2a0d3; the StrongARM alone: 0.995 at tt); the
+*   latch's own offset with its kickback is the larger share (note 88).
 * Logic gates use L = 0.18 (NMOS) and L >= 0.35 (PMOS) for leakage in pd.
 * Junction areas: ad = as = W * 0.29 um, pd = ps = 2 (W + 0.29) um.
 .subckt gs_comp inp inm stb fire en q vdd vss

@@ -40,8 +40,8 @@ import sys
 CODES = range(16)
 SIGMA_DEC_MV = 0.65
 SIGMA_DEC_SOURCE = "the model bench's stat_sigma_dec_mv at each corner (benches/decbudget.py: .noise of the phi2 network for t and h of one phase, kT/C of Ct and Ch, gs_comp's input noise; an estimate)"
-SIGMA_VOS_MV = 0.268
-SIGMA_VOS_SOURCE = "0.268 mV (gs_comp with its auto-zeroed preamplifier at tt: the comp bench over 16 fixed-seed mismatch samples, the t and h switches' charge included; design note 88; 0.162 mV at ss_cold, and 0.995 mV for the StrongARM alone before)"
+SIGMA_VOS_MV = 0.309
+SIGMA_VOS_SOURCE = "0.309 mV (gs_comp with its auto-zeroed preamplifier and its RC firing delay at tt: the comp bench over 16 fixed-seed mismatch samples, the t and h switches' charge included; design note 98; 0.268 mV with the firing delay before, 0.995 mV for the StrongARM alone)"
 WINDOW_SLOWER = 0.15           # the window: within 15 % of the fastest's t_settle
 PM_RANGE = (62.0, 78.0)        # ... and the phase margin inside the row's range
 SEED = 20260101                # the dies' offsets; each die's noise seed follows

@@ -163,8 +163,9 @@ Records made outside CI, each writing a page in doc/ that names its run:
     make mst        # the OTA's MST Rz and Cc (tools/mst.py on the mstop
                     # bench's operating point) against the trim span, at the
                     # three corners and the four crossings: doc/mst.md
-    make crossings  # each block's bench, the wake and the loop at the
-                    # crossings (crossings/crossings.toml): doc/crossings.md
+    make crossings  # each block's bench, the wake, the loop and the model
+                    # at the crossings (crossings/crossings.toml), each
+                    # wake code against its window: doc/crossings.md
     make mismatch   # 30 fixed-seed samples of wake and loop at tt and
                     # ss_cold (SAMPLES=, MCORNERS= to change): doc/mismatch.md
     make mismatch NOISE=1  # the same samples as noisy wakes: the circuit's
@@ -176,7 +177,8 @@ Records made outside CI, each writing a page in doc/ that names its run:
     make calstats   # the model's calibration with the comparator's offset
                     # per die and the decision's noise per decision: 1000
                     # wakes of 30 dies at the corners and crossings, where
-                    # they land against each window: doc/calstats.md
+                    # they land against each window: doc/calstats.md (the
+                    # crossings' model runs are make crossings': run it first)
     make sweep      # the 0.5 V step at each fixed trim code 0-15 and the
                     # ota bench's phase margin per code, at the three
                     # corners and the crossings, each corner's window of

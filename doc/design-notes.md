@@ -1402,3 +1402,15 @@ mismatch) and waveforms written out, outside the project.
     makes the decision's t - h right, note 91): code 8's deck at x_ss_rclo
     with and without it gives waves within 2.5 uV of each other on the
     same time points. benches/model_ota.cir sets it.
+98. **The comparator's residual offset with the RC firing delay: 0.309 mV
+    sigma at tt, from 0.268.** `signoff sim signoff/stage.toml comp --corner
+    tt --samples 16` on a1e5181 (schematic, the signoff's fixed seeds):
+    vos_mv -0.37 .. +0.72 mV, sigma 0.309 mV; t_dec_ns 4.16-4.45 ns (phi2
+    falls 12 ns after phi2e); q right in every sample. The same seeds with
+    the long-L delay (commit 2a2a0d3) gave 0.268 mV: the latch now fires
+    ~2.5 ns earlier, so its own offset and kickback meet a preamplifier
+    output that has had less time to grow, and reach the input divided by
+    a slightly smaller gain (16 samples: the sigma's own standard error is
+    ~0.05 mV). tools/calstats.py takes 0.309 mV per die (SIGMA_VOS_MV) for
+    the model's landing statistics and the model bench's cal_vs_best.
+    ss_cold's sample set was not rerun.
