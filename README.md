@@ -87,14 +87,21 @@ fixed-seed mismatch samples at tt (noiseless) the search settled in
 With the circuit's noise the search does not yet land in its window in 90
 % of wakes (signoff/pending calstats-window): one decision carries ~13-20
 codes of noise at the strobe. The model's calibration with the
-comparator's residual offset (0.268 mV sigma) and the decision's noise
-lands there in 56.3 / 58.8 / 53.0 % of wakes at tt / ss_cold / ff_hot and
-62.2 / 47.6 % at x_ff_lowv / x_ff_rchi (`make calstats` at 2e9fd7f, doc/
-calstats.md); the transistor wakes with noise injected as seeded sources
-in 11 of 30 fixed seeds at tt and 14 of 27 at ss_cold (`make mismatch
-NOISE=1` at 2e9fd7f, doc/mismatch_noise.md). At x_ss_hot gs_comp's
-decision settles only ~1.5 ns before gs_cal takes it (design note 93,
-signoff/pending comp-timing).
+comparator's residual offset (0.309 mV sigma) and the decision's noise
+lands there in 57.8 / 59.0 / 52.7 % of wakes at tt / ss_cold / ff_hot and
+41.8 / 66.9 / 76.6 / 45.6 % at x_ss_hot / x_ff_lowv / x_ss_rclo /
+x_ff_rchi (make calstats's steps on 38a0917 with make crossings' model
+runs at a1e5181, doc/calstats.md); the transistor wakes with noise
+injected as seeded sources, on the circuit before gs_comp's RC firing
+delay, in 11 of 30 fixed seeds at tt and 14 of 27 at ss_cold (`make
+mismatch NOISE=1` at 2e9fd7f, doc/mismatch_noise.md). gs_comp decides
+3.4-6.1 ns after phi2e's fall at every corner and crossing, inside the
+6.5 ns that gs_cal's setup leaves (design note 96). At the crossings
+(`make crossings` at a1e5181, doc/crossings.md) the noiseless wake lands
+on 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each
+in its window (the first three on its top code), settling in 24.9-38.3
+ns; the model's noiseless code is within one code of the wake's at three
+of them and 2 below at x_ff_rchi (signoff/pending model-landing-x-ff-rchi).
 
 The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
 same CI run): DRC zero and LVS match for both, and the planted layout fault

@@ -20,12 +20,12 @@ Ch at phi2e's fall, both in one compare period (hold = track = cmpen = 1),
 
 | source | tt | ss_cold | ff_hot | x_ss_hot | x_ff_lowv | x_ss_rclo | x_ff_rchi | from |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| signal of one code near the window's bottom, mV | 0.055 | 0.031 | 0.079 | no figures (design note 93) | 0.076 | no figures (design note 94) | 0.073 | the stage's own t - h per code read through the wake's sequence (the model bench's decision deck, fit_tmh_mv_cN, reltol 1e-5; make calstats, commit 2e9fd7f), its mean slope over the window's bottom three codes; where it crosses zero: between codes 12 and 13 at tt and ff_hot, 13 and 14 at x_ff_lowv, 2 and 3 at x_ff_rchi; at ss_cold it stays above zero to code 15 (+0.013 mV) |
+| signal of one code near the window's bottom, mV | 0.055 | 0.032 | 0.079 | 0.042 | 0.080 | 0.033 (codes 13-15) | 0.073 | the stage's own t - h per code read through the wake's sequence (the model bench's decision deck, fit_tmh_mv_cN, reltol 1e-5; the model bench at tt, ss_cold, ff_hot on 38a0917 and make crossings' at a1e5181), its mean slope over the window's bottom three codes; where it crosses zero: between codes 12 and 13 at tt and ff_hot, 10 and 11 at x_ss_hot, 14 and 15 at x_ff_lowv, 2 and 3 at x_ff_rchi; at ss_cold and x_ss_rclo it stays above zero to code 15 (+0.022 and +0.548 mV) |
 | OTA network's noise, t and h of one phase, mV rms | 0.636 | 0.466 | 0.897 | 0.736 | 0.893 | 0.467 | 0.784 | decnoise bench (tmh_ota_uv): .noise of the phi2 network 1 kHz - 1 GHz weighted by 2 (1 - cos 2 pi f Dt), Dt = 137 ns - t_stb (95-112 ns); the phi1 reset's stored sample is common to t and h and cancels |
 | kT/C of Ct and Ch, mV rms | 0.182 | 0.150 | 0.213 | 0.186 | 0.213 | 0.172 | 0.186 | computed (ktc_uv), the caps at the corner |
 | gs_comp's preamplifier noise, both samples, mV rms | 0.468 | 0.360 | 0.568 | 0.544 | 0.608 | 0.409 | 0.505 | decnoise bench (comp_uv): .noise of its latch inputs (benches/compnoise.cir, 1 MHz - 10 GHz) over its gain, x sqrt 2 (the auto-zero's stored sample and the decision's) |
 | all noise, mV rms | 0.811 | 0.608 | 1.083 | 0.934 | 1.101 | 0.644 | 0.951 | their rms sum (sigma_dec_uv) |
-| gs_comp's residual offset per die, mV sigma | 0.268 | 0.162 | - | - | - | - | - | comp bench, 16 fixed-seed mismatch samples (`signoff sim signoff/stage.toml comp --samples 16`, schematic, design note 88); before the auto-zero (the StrongARM alone) 0.995 at tt |
+| gs_comp's residual offset per die, mV sigma | 0.309 | - | - | - | - | - | - | comp bench, 16 fixed-seed mismatch samples at tt with the RC firing delay (`signoff sim signoff/stage.toml comp --corner tt --samples 16`, a1e5181, schematic, design note 98); with the long-L delay 0.268 / 0.162 at tt / ss_cold (note 88); before the auto-zero (the StrongARM alone) 0.995 at tt |
 | systematic error, one sign a corner | ~0.5 mV spread over tt / ss_cold / ff_hot | | | | | | | the t and h switches' own charge, which the edges that open them set (design note 87); set against by the strobe's instant (lr 162) |
 
 Run of the noise rows: `make decision` (the decnoise bench, benches/
@@ -63,29 +63,38 @@ period per bit): 8.44 us at tt, one decision per bit.
 
 ## Where the wakes land (the model, with offset and noise)
 
-doc/calstats.md (`make calstats`, commit 2e9fd7f, reltol 1e-5): 30 dies
-of 1000 wakes each, the model's decision dec = (t - h(code) + vos_die + n)
-> 0 with t - h(code) the stage's own table at the corner, vos_die of sigma
-0.268 mV, n per decision of the sigma above; the window from make sweep
-(doc/sweep.md):
+doc/calstats.md (make calstats's steps on 38a0917's circuits, the
+crossings' model runs from make crossings at a1e5181, reltol 1e-5): 30
+dies of 1000 wakes each, the model's decision dec = (t - h(code) + vos_die
++ n) > 0 with t - h(code) the stage's own table at the corner, vos_die of
+sigma 0.309 mV (design note 98), n per decision of the sigma above; the
+window from make sweep (doc/sweep.md, doc/sweep_crossings.md). gs_comp
+fires through its RC delay (design note 96); the records of 2e9fd7f
+(the long-L delay) are in git's history of this page.
 
 | corner | window | noiseless code (model / wake) | in window, ND 3,5,5,5 | ND 2,4,6,6 | ND 4,4,5,5 |
 |---|---|---|---:|---:|---:|
-| tt | 10-15 | 12 / 12 | 56.3 % | 77.5 % | 72.8 % |
-| ss_cold | 11-15 | 15 / 14 | 58.8 % | 77.5 % | 73.8 % |
-| ff_hot | 9-14 | 12 / 12 | 53.0 % | 60.9 % | 65.3 % |
-| x_ss_hot | 5-10 | no figures: the model bench's decision deck read dec mid-swing (design note 93) | - | - | - |
-| x_ff_lowv | 10-15 | 13 / 13 | 62.2 % | 82.3 % | 78.8 % |
-| x_ss_rclo | 15-15 | no figures: an OTA deck found no operating point (design note 94) | - | - | - |
-| x_ff_rchi | 2-6 | 2 / 2 | 47.6 % | 32.5 % | 42.6 % |
+| tt | 10-15 | 12 / 12 | 57.8 % | 77.7 % | 73.5 % |
+| ss_cold | 11-15 | 15 / 14 | 59.0 % | 76.6 % | 73.0 % |
+| ff_hot | 9-14 | 12 / 13 | 52.7 % | 57.0 % | 63.5 % |
+| x_ss_hot | 5-10 | 10 / 10 | 41.8 % | 32.2 % | 34.1 % |
+| x_ff_lowv | 10-15 | 14 / 15 | 66.9 % | 84.8 % | 82.0 % |
+| x_ss_rclo | 15-15 | 15 / 15 | 76.6 % | 87.7 % | 80.6 % |
+| x_ff_rchi | 2-6 | 2 / 4 | 45.6 % | 30.2 % | 39.8 % |
 
 None reaches 90 %: with ~13-20 codes of noise per decision and 18
-decisions, the search's last bits are set by the noise. The transistor
-wakes with noise (`make mismatch NOISE=1`, doc/mismatch_noise.md) landed
-in the window in 11 of 30 fixed seeds at tt (37 %, binomial standard error
-9 %), about two standard errors below the model's 56.3 %, and in 14 of the
-27 seeds that ran at ss_cold (52 %, standard error 10 %) against 58.8 %
-(design note 95).
+decisions, the search's last bits are set by the noise. At x_ff_rchi the
+model's noiseless code is 2 codes below the wake's (row model_landing, at
+most 1: signoff/pending model-landing-x-ff-rchi): the stage's t - h there
+reads +0.144 / -0.035 / -0.003 mV at codes 2 / 3 / 4, and the comparator's
+own residual offset at that corner (+0.090 mV in the comp bench, no
+mismatch) is not in the model's noiseless decision. The transistor wakes
+with noise (`make mismatch NOISE=1` at 2e9fd7f, with the long-L firing
+delay; doc/mismatch_noise.md) landed in the window in 11 of 30 fixed seeds
+at tt (37 %, binomial standard error 9 %), about two standard errors below
+that circuit's model figure (56.3 %), and in 14 of the 27 seeds that ran
+at ss_cold (52 %, standard error 10 %) against 58.8 % (design note 95); not
+rerun with the RC delay.
 
 How many decisions a window needs (an estimate computed here, not
 simulated): n decisions of noise sigma (in codes) locate the zero of t - h

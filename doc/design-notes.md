@@ -1414,3 +1414,30 @@ mismatch) and waveforms written out, outside the project.
     ~0.05 mV). tools/calstats.py takes 0.309 mV per die (SIGMA_VOS_MV) for
     the model's landing statistics and the model bench's cal_vs_best.
     ss_cold's sample set was not rerun.
+99. **With the RC firing delay the noiseless landings moved up by 0-2
+    codes, and at x_ff_rchi the model's landing is 2 codes off the wake's.**
+    make crossings at a1e5181 (doc/crossings.md: every block's bench, the
+    wake, the loop and now the model bench at the four crossings; the ota
+    bench at x_ss_rclo timed out at signoff's 30 minutes while five model
+    runs shared the machine, rerun alone below) and the model bench at tt,
+    ss_cold and ff_hot on 38a0917 (make calstats's steps; doc/calstats.md).
+    The wake's codes: 12 / 14 / 13 at tt / ss_cold / ff_hot (12 / 14 / 12
+    with the long-L delay, note 91), 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv
+    / x_ss_rclo / x_ff_rchi (9 / 13 / 15 / 2), each inside its window;
+    t_settle 35.76 / 24.87 / 27.15 / 38.29 ns at the crossings (settle_fast,
+    40 ns, met). The model bench now runs at every crossing: x_ss_hot
+    (dec read mid-swing before, note 93) gives model code 10 against the
+    wake's 10, x_ss_rclo (no operating point before, notes 94, 97) 15 against
+    15, x_ff_lowv 14 against 15, x_ff_rchi 2 against 4: row model_landing
+    (at most 1 code) missed at x_ff_rchi by one code. The stage's t - h
+    there (the model's decision deck, fit_tmh_mv): +0.144 / -0.035 / -0.003
+    mV at codes 2 / 3 / 4, nearly flat over codes 3-4; the model's
+    noiseless decision takes t - h alone, while gs_comp's residual offset
+    at x_ff_rchi without mismatch is +0.090 mV (comp bench, note 96), about
+    a code and a half of that corner's signal; the firing's earlier instant
+    moved it, and with it the wake's landing. Not mended: the model would
+    carry the comparator's nominal offset per corner (a comp bench run
+    inside the model bench), listed in signoff/pending
+    (model-landing-x-ff-rchi). The landed shares with offset and noise:
+    doc/calstats.md (57.8 / 59.0 / 52.7 % at tt / ss_cold / ff_hot, 41.8 /
+    66.9 / 76.6 / 45.6 % at the crossings, counts 3, 5, 5, 5).
