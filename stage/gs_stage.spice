@@ -183,9 +183,11 @@ XChd2 hd2 vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=162
 * gs_comp fires on fire = phi2 AND NOT phi2e: from phi2e's fall (Ch has
 * just held out, settled, in the same phase as Ct's strobe sample) until
-* phi2 falls 12 ns later; gs_comp's own ~5 ns delay lets its preamplifier
-* pass h's hold-switch charge first, and its SR latch holds the decision
-* through phi2's fall, where gs_cal reads it. t and h come from one phase:
+* phi2 falls 12 ns later; gs_comp's own firing delay (an RC, ~2.5 ns at
+* tt) lets its preamplifier pass h's hold-switch charge first, its decision
+* comes 3.4-6.1 ns after phi2e's fall over the corners and crossings
+* (doc/design-notes.md 96), and its SR latch holds it through phi2's fall,
+* where gs_cal reads it. t and h come from one phase:
 * the phi1 reset's stored noise and offset are common to both, and a
 * decision costs one period. gs_comp's preamplifier auto-zeroes while stb
 * is low (t and h both on out) and stops at stb's rise, just before stbb
