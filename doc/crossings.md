@@ -16,7 +16,7 @@ reason. Rows: the sign-off rows of those benches, judged at these corners,
 are in the log (build/crossings/crossings.log) and summarised below the
 tables by `make crossings`.
 
-Run: make crossings, a1e5181, 2026-12-26; gs_ota and gs_rztrim extracted, the rest schematic
+Run: make crossings, a1e5181, 2026-12-26; gs_ota and gs_rztrim extracted, the rest schematic. Its ota bench at x_ss_rclo stopped at signoff's 30-minute time-out while five model runs shared the machine (listed as failed below); rerun alone on the same commit's circuits (signoff sim crossings/crossings.toml ota --corner x_ss_rclo, its log build/crossings/ota_x_ss_rclo.log), listed after it
 
 
 ### wake
@@ -45,6 +45,7 @@ Run: make crossings, a1e5181, 2026-12-26; gs_ota and gs_rztrim extracted, the re
 | x_ff_lowv | vd0 = -0.00039557, gain_db = 66.989, pm_min_deg = 48.735, ugf_mhz = 25.188, i_ota_ua = 382.87, pm_phi2_c0 = 71.757, pm_phi2_c1 = 71.894, pm_phi2_c2 = 72.098, pm_phi2_c3 = 72.232, pm_phi2_c4 = 72.732, pm_phi2_c5 = 72.658, pm_phi2_c6 = 72.862, pm_phi2_c7 = 72.991, pm_phi2_c8 = 73.48, pm_phi2_c9 = 73.607, pm_phi2_c10 = 73.812, pm_phi2_c11 = 73.938, pm_phi2_c12 = 74.235, pm_phi2_c13 = 74.359, pm_phi2_c14 = 74.564, pm_phi2_c15 = 74.686, pm_phi1_c0 = 48.735, pm_phi1_c1 = 49.007, pm_phi1_c2 = 49.442, pm_phi1_c3 = 49.721, pm_phi1_c4 = 50.348, pm_phi1_c5 = 50.617, pm_phi1_c6 = 51.016, pm_phi1_c7 = 51.309, pm_phi1_c8 = 52.277, and 7 more (in the run's own log) |
 | x_ss_rclo | FAILED: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/signoff/spec/ota/x_ss_rclo/run.log |
 | x_ff_rchi | vd0 = -0.0001802, gain_db = 69.943, pm_min_deg = 54.301, ugf_mhz = 16.067, i_ota_ua = 252.06, pm_phi2_c0 = 73.703, pm_phi2_c1 = 73.938, pm_phi2_c2 = 74.195, pm_phi2_c3 = 74.424, pm_phi2_c4 = 74.766, pm_phi2_c5 = 74.989, pm_phi2_c6 = 75.249, pm_phi2_c7 = 75.466, pm_phi2_c8 = 76.06, pm_phi2_c9 = 76.27, pm_phi2_c10 = 76.535, pm_phi2_c11 = 76.741, pm_phi2_c12 = 77.106, pm_phi2_c13 = 77.306, pm_phi2_c14 = 77.574, pm_phi2_c15 = 77.77, pm_phi1_c0 = 54.301, pm_phi1_c1 = 54.76, pm_phi1_c2 = 55.405, pm_phi1_c3 = 55.861, pm_phi1_c4 = 56.731, pm_phi1_c5 = 57.193, pm_phi1_c6 = 57.788, pm_phi1_c7 = 58.256, pm_phi1_c8 = 59.641, and 7 more (in the run's own log) |
+| x_ss_rclo | vd0 = -0.00019881, gain_db = 75.278, pm_min_deg = 47.591, ugf_mhz = 31.783, i_ota_ua = 304.77, pm_phi2_c0 = 70.655, pm_phi2_c1 = 70.757, pm_phi2_c2 = 70.945, pm_phi2_c3 = 71.046, pm_phi2_c4 = 71.324, pm_phi2_c5 = 71.426, pm_phi2_c6 = 71.611, pm_phi2_c7 = 71.714, pm_phi2_c8 = 72.164, pm_phi2_c9 = 72.267, pm_phi2_c10 = 72.45, pm_phi2_c11 = 72.554, pm_phi2_c12 = 72.823, pm_phi2_c13 = 72.928, pm_phi2_c14 = 73.108, pm_phi2_c15 = 73.214, pm_phi1_c0 = 47.591, pm_phi1_c1 = 47.824, pm_phi1_c2 = 48.151, pm_phi1_c3 = 48.389, pm_phi1_c4 = 48.837, pm_phi1_c5 = 49.08, pm_phi1_c6 = 49.373, pm_phi1_c7 = 49.621, pm_phi1_c8 = 50.351, and 7 more (in the run's own log) |
 
 ### pd
 
@@ -127,6 +128,8 @@ Run: make crossings, a1e5181, 2026-12-26; gs_ota and gs_rztrim extracted, the re
 - row model_settle, met on the schematic: 37.5711 ns (at most 40) at x_ff_rchi; 4 values from 25.005 to 37.571
 - row model_landing, missed on the schematic: 2 codes (at most 1) at x_ff_rchi; 4 values from 0 to 2, 1 outside
 - row settle_fast, met on the schematic: 38.29 ns (at most 40) at x_ff_rchi; 4 values from 24.87 to 38.29
+- row dc_gain, met on the schematic: 75.2777 dB (at least 66) at x_ss_rclo
+- row stability, met on the schematic: 47.5907 deg (at least 45) at x_ss_rclo
 
 ### The wake's code against each corner's window
 
