@@ -48,6 +48,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cosim import cosim_body  # noqa: E402  (gs_cal's d_cosim file, by a lowercase path)
 # The trim code that psrr, noise and slew hold, at each corner: the code
 # that the wake bench's calibration chose there (wake.code, 11 / 11 / 9 in
 # CI's signoff run of 692c545, the committed circuits; make sweep's fastest
@@ -376,7 +378,7 @@ def wake_with_wave():
 
 def bench_wakewave(rundir):
     deck_text = wake_with_wave()
-    body = deck_text.split("\n", 1)[1].replace("$ROOT", ROOT)
+    body = cosim_body(ROOT, deck_text.split("\n", 1)[1], rundir)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     deck = (f"grus-settle wake bench with its waveform\n.include {header}\n"
             f".include {netlist}\n" + body)

@@ -117,6 +117,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import sweep  # noqa: E402  (the sweep bench's waveform and settling code)
+from cosim import cosim_body  # noqa: E402  (gs_cal's d_cosim file, by a lowercase path)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 import calstats  # noqa: E402  (the calibration statistics: dies, wakes, percentile)
 import decbudget  # noqa: E402  (the decision's noise at the corner, from .noise)
@@ -823,11 +824,10 @@ WAKE_CODE = re.compile(r"^code = (\S+)\s*$", re.M)
 def wake_job(root, header, netlist, rundir):
     """The transistor wake (benches/wake.sp, gs_cal through d_cosim from
     build/gs_cal.vvp): the code its calibration chose."""
-    if not os.path.exists(os.path.join(root, "build", "gs_cal.vvp")):
-        raise RuntimeError("wake: build/gs_cal.vvp is missing (make rtl)")
     lines = open(os.path.join(root, "benches", "wake.sp")).read().split("\n", 1)
-    text = run_deck(os.path.join(rundir, "wake", "wake.sp"), lines[0],
-                    lines[1].replace("$ROOT", root), header, netlist, may_fail=WAKE_MAY_FAIL)
+    deckdir = os.path.join(rundir, "wake")
+    text = run_deck(os.path.join(deckdir, "wake.sp"), lines[0],
+                    cosim_body(root, lines[1], deckdir), header, netlist, may_fail=WAKE_MAY_FAIL)
     return read_wake_code(text)
 
 

@@ -56,6 +56,7 @@ import datasheet  # noqa: E402
 import decnoise  # noqa: E402
 import noisesrc  # noqa: E402
 import decbudget  # noqa: E402
+from cosim import cosim_body  # noqa: E402
 
 CODE = 11                  # the noise network's code (the noise moves little with it)
 F_FLAT = 50e6              # the OTA's input density is held flat above this ...
@@ -191,7 +192,7 @@ def run(rundir):
         fh.write(stage)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     deck = (f"grus-settle noisy wake\n.include {header}\n.include {netlist}\n"
-            + body.replace("$ROOT", ROOT))
+            + cosim_body(ROOT, body, os.path.join(rundir, "wake")))
     wout = datasheet.simulate(os.path.join(rundir, "wake"), "wake", deck, may_fail=("thi", "tlo"))
     wf = datasheet.figures(wout)
     printed = [(name, datasheet.need(wf, name)) for name in WAKE_FIGS]

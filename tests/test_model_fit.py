@@ -14,6 +14,7 @@ ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
+import cosim  # noqa: E402
 
 TWO_PI = 2 * math.pi
 
@@ -530,3 +531,34 @@ def test_deck_errors_may_fail():
     assert len(model.deck_errors(log)) == 2
     assert model.deck_errors(log, model.WAKE_MAY_FAIL) == []
     assert len(model.deck_errors(log.replace("thi", "o23"), model.WAKE_MAY_FAIL)) == 2
+
+
+def test_cosim_body_names_gs_cal_by_a_lowercase_relative_path(tmp_path):
+    # a project root with capitals, as a clone in a mktemp folder may have:
+    # ngspice lowercases the d_cosim line, so the deck must not name it
+    root = tmp_path / "Clone_ABC"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "gs_cal.vvp").write_text("vvp stand-in\n")
+    body = ('.include $ROOT/stage/gs_stage.spice\n'
+            '.model gscal d_cosim(simulation="ivlng" sim_args=["$ROOT/build/gs_cal.vvp"])\n')
+    deckdir = tmp_path / "run" / "wake"
+    out = cosim.cosim_body(str(root), body, str(deckdir))
+    assert 'sim_args=["./gs_cal.vvp"]' in out
+    # the include keeps its absolute path (includes are not lowercased)
+    assert f".include {root}/stage/gs_stage.spice" in out
+    assert "$ROOT" not in out
+    link = deckdir / "gs_cal.vvp"
+    assert link.is_symlink() and link.read_text() == "vvp stand-in\n"
+    # run again into the same folder: the link is replaced, not an error
+    assert cosim.cosim_body(str(root), body, str(deckdir)) == out
+
+
+def test_cosim_body_missing_vvp_or_line_fails(tmp_path):
+    root = tmp_path / "Root"
+    (root / "build").mkdir(parents=True)
+    body = '.model gscal d_cosim(simulation="ivlng" sim_args=["$ROOT/build/gs_cal.vvp"])\n'
+    with pytest.raises(RuntimeError, match="gs_cal.vvp is missing"):
+        cosim.cosim_body(str(root), body, str(tmp_path / "d"))
+    (root / "build" / "gs_cal.vvp").write_text("x")
+    with pytest.raises(RuntimeError, match="does not name"):
+        cosim.cosim_body(str(root), body.replace("gs_cal.vvp", "other.vvp"), str(tmp_path / "d"))
