@@ -1441,3 +1441,16 @@ mismatch) and waveforms written out, outside the project.
     (model-landing-x-ff-rchi). The landed shares with offset and noise:
     doc/calstats.md (57.8 / 59.0 / 52.7 % at tt / ss_cold / ff_hot, 41.8 /
     66.9 / 76.6 / 45.6 % at the crossings, counts 3, 5, 5, 5).
+100. **In CI's run on a clean clone in a folder with capitals (/tmp/ciOXDS)
+    the model bench's own transistor wake never finished calibrating, and
+    model_landing read 16 codes at every corner.** Its log: "Unable to open
+    input file" for /tmp/cioxds/main/build/gs_cal.vvp: ngspice lowercases
+    the d_cosim .model line, and benches/model.py wrote the file's absolute
+    path into it (the sign-off's own wake bench, which signoff runs, names
+    a link in its run folder, and benches/loop.py did so too; every earlier
+    run had a lowercase path). Fix: benches/cosim.py links build/gs_cal.vvp
+    into the deck's folder and names it ./gs_cal.vvp; the model bench's
+    wake, the datasheet's wakewave and the noisy wake use it (tests in
+    tests/test_model_fit.py: a root with capitals, a missing file, a deck
+    that does not name it). Rerun below (the model bench at tt in a clone
+    at /tmp/Fix_Check).
