@@ -46,6 +46,27 @@ and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
+The table below is from CI (`.ci/run`) on a clean clone of 06a11c8 (its
+time-outs named below it). The last CI run of this project's own, on a
+clean clone of 717ea2f (the RC firing delay of gs_comp; empty HOME, in a
+folder with capitals, /tmp/ciOXDS), passed pytest (249) and SIGNOFF PASS
+for signoff/rztrim.toml and signoff/ota.toml; in signoff/stage.toml it
+read the wake at tt / ss_cold / ff_hot as code 12 / 14 / 13, err_pct
+0.0148 / 0.0164 / 0.0012 %, t_settle 26.72 / 31.09 / 23.68 ns, t_wake
+11.242 / 11.246 / 11.239 us, the loop's margin 76.22 / 77.67 / 75.52 deg,
+the ota bench's gain 73.54 / - / 66.80 dB and pm_min 50.46 / - / 48.34
+deg, bias start 2.229 / 2.928 / 1.723 us, pd current 0.0407 uA; but three
+things in it did not hold, and it ran past 120 minutes, so it is not a
+green run: the model bench's own transistor wake never calibrated
+(ngspice lowercases the d_cosim path, and the folder had capitals:
+model_landing read 16 codes; fixed in benches/cosim.py and rerun at tt in
+a clone at /tmp/Fix_Check: wake code 12, model code 12, model_landing 0,
+model_settle 27.58 ns; design note 100), the ota bench at ss_cold and two
+of the eight wake mismatch samples stopped at the default 30-minute
+time-out (both benches now have 60 minutes), and the chained wake ran
+past 45 minutes a corner on the loaded machine. The README's table stays
+that of 06a11c8 until a CI run on a clean clone is green.
+
 From CI (`.ci/run`) on a clean clone of 06a11c8 with an empty HOME, run
 while the noisy mismatch record at ss_cold still shared the machine for
 its first 70 minutes: pytest 246 passed; SIGNOFF PASS for
