@@ -14,6 +14,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cosim import link_cosim  # noqa: E402  (gs_cal's d_cosim file, by a lowercase path)
+
 FIGURES = ("pm_deg", "code", "fc_mhz", "ready_v")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 
@@ -64,20 +67,6 @@ def build_deck(root, header, netlist):
     body = body.replace("$ROOT", root)
     return ("grus-settle loop bench: calibration, then Tian's loop gain at x\n"
             f".include {header}\n.include {netlist}\n" + body)
-
-
-def link_cosim(root, rundir):
-    """Link build/gs_cal.vvp into the run folder as gs_cal.vvp: ngspice
-    lowercases the d_cosim .model line, so the deck names the file by a
-    relative, lowercase path (an absolute path with capitals would not open)."""
-    vvp = os.path.join(root, "build", "gs_cal.vvp")
-    if not os.path.isfile(vvp):
-        raise FileNotFoundError(f"{vvp} is missing (make rtl builds it)")
-    link = os.path.join(rundir, "gs_cal.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(vvp, link)
-    return link
 
 
 def main():
