@@ -66,7 +66,15 @@ signoff: rtl layout
 	echo "== signoff/pending: every figure or part not met yet =="; \
 	cat signoff/pending; exit $$rc
 
-test: rtl layout pytest signoff
+# pytest runs beside the sign-off (one core of eight; its log is printed
+# after the sign-off's): both must pass
+test: rtl layout
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	$(MAKE) --no-print-directory signoff; rc=$$?; \
+	wait $$pid; prc=$$?; \
+	echo "== pytest (run beside the sign-off): exit $$prc =="; cat build/pytest.log; \
+	[ $$rc -eq 0 ] && [ $$prc -eq 0 ]
 
 # The mstop bench at the three sign-off corners and the four crossings, with
 # the schematic (it probes devices); the wake's code from any wake log in

@@ -3,16 +3,20 @@
 * the phi2 loop at the summing node x with Tian's probe at the chosen code.
 * The stage is gs_core, the same netlist as gs_stage with x and the OTA's
 * inverting input as two ports; Vtian (in series, network side x to OTA
-* side xo) and Itian (into x) are the probe. Rdc (1 Gohm, x to out) only
-* gives x a DC level in the small-signal analysis (it must beat gmin, 1e-12 S;
-* at 1 MHz Cf is 0.3 Mohm, and its corner is 0.3 kHz).
+* side xo) and Itian (into x) are the probe. Bdc (1 Gohm, x to out, in the
+* small-signal analysis alone: sel = 1) only gives x a DC level there (it
+* must beat gmin, 1e-12 S; at 1 MHz Cf is 0.3 Mohm, and its corner is
+* 0.3 kHz). In the calibrating transient it carries nothing: a resistor
+* there fed ~0.3 nA into x through each calibration step, ~0.1 mV at the
+* strobe, one or two codes of the decision's signal, and the loop bench
+* landed one code above the wake at every corner (design note 101).
 * The operating point of the loop gain is the phi2 configuration of normal
 * operation (cal = 0, phi2 on, phi1 and phi1e off, pd low) at out near vref.
 .include $ROOT/stage/gs_stage.spice
 Xc vin vref out phi1 phi1e phi2 phi2e pd scal shold strack scmpen sc3 sc2 sc1 sc0 dec x xo vdd 0 gs_core
 Vtian x xo DC 0 AC 0
 Itian 0 x DC 0 AC 0
-Rdc x out 1G
+Bdc x out I = v(sel) * (v(x) - v(out)) / 1e9
 
 .include $ROOT/benches/wake_harness.inc
 
@@ -55,7 +59,9 @@ set num_threads=1
 save v(out) v(lrdy) v(lc3) v(lc2) v(lc1) v(lc0) v(x) i(vtian)
 * the calibration (benches/wake_harness.inc: gs_cal's NB = 10 wait periods
 * and 3 + 5 + 5 + 5 compare periods from pd's fall at 1.01 us, ready at the
-* end of period 29's phi2, 11.975 us); the code read in period 30's phi1
+* end of period 29's phi2, 11.975 us); the code read in period 30's phi1.
+* The wake bench's time step and largest step (benches/wake.sp), so that
+* the calibration is the wake's own and lands on its code.
 tran 0.1n 12.2u 0 0.5n
 meas tran b3 find v(lc3) at=12.1u
 meas tran b2 find v(lc2) at=12.1u

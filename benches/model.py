@@ -821,13 +821,55 @@ LANDING_NONE = 16          # landing_off_codes when the wake did not finish: bey
 WAKE_CODE = re.compile(r"^code = (\S+)\s*$", re.M)
 
 
+WAKE_TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", re.M)
+WAKE_CODE_READ = re.compile(r"^meas tran b3 find v\(lc3\) at=(\S+)u\s*$", re.M)
+WAKE_AFTER_READ_US = 0.05  # the code deck runs this far past the wake's read
+
+
+def wake_code_deck(body):
+    """benches/wake.sp's netlist (all before its .control) with a control
+    of its own that runs the same transient (its time step and largest
+    step) only until just after the wake reads gs_cal's code, and prints
+    that code (or, ready low, the wake's own 'calibration did not finish'
+    line). The wake's step and its final-value phases after ready are the
+    wake bench's; this bench needs only where the calibration landed, and
+    stopping there saves a fifth of the run. Raises ValueError when the
+    wake deck's tran line or code read is not found as written."""
+    if body.count(".control") != 1:
+        raise ValueError("benches/wake.sp: not one .control section")
+    net, ctrl = body.split(".control", 1)
+    tran = WAKE_TRAN.findall(ctrl)
+    read = WAKE_CODE_READ.findall(ctrl)
+    if len(tran) != 1 or len(read) != 1:
+        raise ValueError("benches/wake.sp: its tran line or its code read "
+                         "('meas tran b3 find v(lc3) at=...u') is not found once")
+    tstep, _, tmax = tran[0]
+    t_read = float(read[0])
+    t_stop = t_read + WAKE_AFTER_READ_US
+    lines = [".control", "set num_threads=1",
+             "save v(lc3) v(lc2) v(lc1) v(lc0) v(lrdy) v(vdd)",
+             f"tran {tstep} {t_stop:g}u 0 {tmax}"]
+    for name, node in (("b3", "lc3"), ("b2", "lc2"), ("b1", "lc1"), ("b0", "lc0"),
+                       ("rdy", "lrdy"), ("vdd_v", "vdd")):
+        lines.append(f"meas tran {name} find v({node}) at={t_read:g}u")
+    lines += ["let vh = rdy / 2",
+              "let code = 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)",
+              "if rdy gt vdd_v / 2",
+              '  echo "code = $&code"',
+              "else",
+              f'  echo "wake: ready is $&rdy V at {t_read:g} us: calibration did not finish; no figures"',
+              "end", ".endc", ".end", ""]
+    return net + "\n".join(lines)
+
+
 def wake_job(root, header, netlist, rundir):
-    """The transistor wake (benches/wake.sp, gs_cal through d_cosim from
-    build/gs_cal.vvp): the code its calibration chose."""
+    """The transistor wake (benches/wake.sp's circuit, gs_cal through
+    d_cosim from build/gs_cal.vvp) until its code is read: the code its
+    calibration chose (wake_code_deck)."""
     lines = open(os.path.join(root, "benches", "wake.sp")).read().split("\n", 1)
     deckdir = os.path.join(rundir, "wake")
     text = run_deck(os.path.join(deckdir, "wake.sp"), lines[0],
-                    cosim_body(root, lines[1], deckdir), header, netlist, may_fail=WAKE_MAY_FAIL)
+                    cosim_body(root, wake_code_deck(lines[1]), deckdir), header, netlist)
     return read_wake_code(text)
 
 

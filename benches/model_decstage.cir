@@ -54,7 +54,9 @@ XCL cl vref sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 .control
 set num_threads=1
 save v(xst.xc.h) v(xst.xc.t) v(dec) v(vdd)
-tran 0.1n @TSTOP@ 0 0.2n
+* Largest time step 0.5 ns, as the wake bench: at tt the table moved by
+* 2 uV at most from 0.2 ns (design note 101)
+tran 0.1n @TSTOP@ 0 0.5n
 @MEAS@
 .endc
 .end

@@ -118,6 +118,14 @@ set num_threads=1
 * each step moves og by 10 mV or more. (One sweep of 10 uV steps over
 * +-4 mV read 0.1 dB more at ff_hot, 66.26 against 66.15 dB; 2 and 5 uV
 * steps here read alike.)
+* The two loop copies are unpowered for the sweeps (Vda = Vdb = 0): with
+* their closed loops powered, the Newton iteration from one sweep point to
+* the next failed at every point under the sign-off's HSPICE compatibility
+* mode and gmin stepping ran each time (~6 s a point, 13 minutes for the
+* bench at tt alone); unpowered they draw nothing from the bias lines that
+* XG shares (gates only), so XG's points are the same (design note 101).
+alter Vda dc = 0
+alter Vdb dc = 0
 dc Vvd -4m 4m 200u
 meas dc vd0 when v(og)=0.85 fall=1
 let vlo = vd0 - 200e-6
@@ -139,6 +147,10 @@ else
   echo "ota: the output does not span 0.6 .. 1.1 V in the offset sweep; gain_db = 0"
 end
 set gain_db = "$&gdb"
+* the loop copies powered again, from vdd's own level
+let vsup = v(vdd)[0]
+alter Vda dc = $&vsup
+alter Vdb dc = $&vsup
 * ---- supply current of one OTA (with its trim bank) at the mid code ----
 op
 let iota = -i(vda) * 1e6

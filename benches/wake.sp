@@ -47,7 +47,12 @@ Adac [dcal dhold dtrack dcmpen dc3 dc2 dc1 dc0 drdy] [lcal lhold ltrack lcmpen l
 .control
 set num_threads=1
 save v(out) v(vin) v(vref) v(vdd) v(phi2) v(lrdy) v(lc3) v(lc2) v(lc1) v(lc0) i(Vdd) v(xst.x) v(xst.xc.n1) v(xst.xc.h) v(xst.xc.t) v(xst.xc.vbn) v(lcal)
-tran 0.1n 15.5u 0 0.2n
+* Largest time step 0.5 ns: at tt this deck read code 12, t_settle 26.73 ns
+* and err_pct 0.015 % with it, code 12, 26.72 ns and 0.0148 % with 0.2 ns
+* (the same i_active_ua), and the decision deck's t - h moved by 2 uV at
+* most at any code (a code's signal at tt is ~0.05 mV); 0.2 ns took a fifth
+* longer (design note 101).
+tran 0.1n 15.5u 0 0.5n
 * ---- values at the ends of phases (where phi2 starts to fall)
 *      the first sample (period 30), the final value (period 31), the second
 *      level (period 32); vin read inside each level's period

@@ -48,7 +48,9 @@ Adac [d1cal d1hold d1track d1cmpen d1c3 d1c2 d1c1 d1c0 d1rdy d2cal d2hold d2trac
 .control
 set num_threads=1
 save v(out1) v(out2) v(vdd) v(phi2) v(l1rdy) v(l2rdy) v(l1c3) v(l1c2) v(l1c1) v(l1c0) v(l2c3) v(l2c2) v(l2c1) v(l2c0) v(l1cal) v(l2cal)
-tran 0.1n 14.7u 0 0.2n
+* Largest time step 0.5 ns, as the wake bench (benches/wake.sp; design
+* note 101)
+tran 0.1n 14.7u 0 0.5n
 * ---- out1 where stage 2 samples it: phi2e's fall, periods 30 and 31
 meas tran o30 find v(out1) at=12.3635u
 meas tran ofin find v(out1) at=14.6135u

@@ -562,3 +562,32 @@ def test_cosim_body_missing_vvp_or_line_fails(tmp_path):
     (root / "build" / "gs_cal.vvp").write_text("x")
     with pytest.raises(RuntimeError, match="does not name"):
         cosim.cosim_body(str(root), body.replace("gs_cal.vvp", "other.vvp"), str(tmp_path / "d"))
+
+
+def test_wake_code_deck_runs_the_wake_until_its_code_read():
+    body = open(os.path.join(ROOT, "benches", "wake.sp")).read().split("\n", 1)[1]
+    deck = model.wake_code_deck(body)
+    net, ctrl = deck.split(".control", 1)
+    # the circuit is the wake bench's, line for line
+    assert net == body.split(".control", 1)[0]
+    # the same time step and largest step; the end just past the code read
+    assert "\ntran 0.1n 12.35u 0 0.5n\n" in ctrl
+    assert "meas tran b3 find v(lc3) at=12.3u" in ctrl
+    assert "meas tran rdy find v(lrdy) at=12.3u" in ctrl
+    # a bit's weight: b3 is 8 and b0 is 1, not the other way round
+    assert "8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)" in ctrl
+    # a wake that did not finish says so in the words read_wake_code knows
+    assert model.WAKE_UNFINISHED.search(
+        "wake: ready is 0.0 V at 12.3 us: calibration did not finish; no figures")
+    # none of the wake's later figures (they need its step and final phase)
+    assert "err_pct" not in ctrl and "15.5u" not in ctrl
+
+
+def test_wake_code_deck_refuses_a_wake_it_can_not_read():
+    body = open(os.path.join(ROOT, "benches", "wake.sp")).read().split("\n", 1)[1]
+    with pytest.raises(ValueError, match="tran line"):
+        model.wake_code_deck(body.replace("tran 0.1n 15.5u 0 0.5n", "tran 0.1n 15.5u"))
+    with pytest.raises(ValueError, match="code read"):
+        model.wake_code_deck(body.replace("find v(lc3) at=12.3u", "find v(lc3) at=12.3e-6"))
+    with pytest.raises(ValueError, match="one .control"):
+        model.wake_code_deck(body.replace(".control", ""))

@@ -1454,3 +1454,48 @@ mismatch) and waveforms written out, outside the project.
     tests/test_model_fit.py: a root with capitals, a missing file, a deck
     that does not name it). Rerun below (the model bench at tt in a clone
     at /tmp/Fix_Check).
+101. **CI did not finish within its 120 minutes (the run on a clean clone
+    of 3524a9a stopped at 7200 s inside signoff/stage.toml).** Cause, read
+    from the stage run's folders of CI's run of 717ea2f and from benches
+    run at tt on this machine (`signoff sim ... --corner tt`, several at
+    once, so each time below is on a shared machine): signoff starts the
+    benches in the order of the rows, locked rows first, eight at a time;
+    the chained wake (row chain_settle, the project's own) therefore
+    started only after 68 minutes, behind the 16 mismatch runs, ran ~49
+    minutes a corner, and the fault bias_rs_length then reran the model
+    bench at three corners. The parts: the ota bench 804 s, of which its
+    two DC sweeps (41 + 81 points) took ~12 minutes: under the sign-off's
+    .spiceinit (ngbehavior=hsa; "hs" alone does it) Newton failed from one
+    sweep point to the next and gmin stepping ran at every point, because
+    of the two closed-loop copies of the OTA in the deck (the sweep with
+    them taken out: 0.9 s); the wake 924 s (the circuits of e464965: 734
+    s; gs_comp's RC firing delay, note 96, costs a quarter); the loop 754
+    s; the model bench 1008 s and 3425 s of processor time (16 OTA decks
+    ~90 s each, its decision deck and its own wake ~12 minutes each).
+    Changes, each read against the run before it:
+    - the ota bench unpowers the two loop copies for its sweeps (Vda = Vdb
+      = 0; they take nothing from the bias lines that the open-loop copy
+      shares but gate charge): 233 s at tt, every figure the same to the
+      digit printed (gain_db 73.541, vd0, pm_min_deg 50.465, each code's
+      margins);
+    - the largest time step of the wake, wake2 and decision decks is 0.5 ns
+      (0.2 ns before): the wake at tt read code 12, t_settle 26.73 ns,
+      err_pct 0.015 %, the same i_active_ua and offset (0.2 ns: 12, 26.72,
+      0.0148 %), in 12.6 minutes against ~15; the decision deck's t - h
+      moved by 2 uV at most at any of its 22 compare periods (1 ns: 7 uV;
+      a code's signal at tt is ~0.05 mV). The sweep, OTA-fit and strobe
+      decks, which read waveforms within a phase, keep their steps;
+    - the model bench's own wake stops just after the code is read (12.35
+      of 15.5 us; benches/model.py wake_code_deck, with tests);
+    - pytest runs beside the sign-off in `make test`.
+    Found on the way, and mended: the loop bench's Rdc (1 Gohm from x to
+    out, there for the small-signal analysis's DC level) was in the
+    calibrating transient too, feeding ~0.3 nA into x through each
+    calibration step, ~0.1 mV at the strobe (one or two codes of the
+    decision's signal): the loop bench landed one code above the wake at
+    every corner (13 / 15 / 14 against 12 / 14 / 13 in CI's run of
+    717ea2f), so its margin was read at a code the wake did not choose.
+    It is now a current source that conducts only in the small-signal
+    analysis (Bdc, sel = 1); with it and the wake's 0.5 ns step, the loop
+    at tt lands on code 12 as the wake does, pm_deg 76.05 (76.22 at code
+    13 before), 685 s.
