@@ -1,16 +1,32 @@
 #!/usr/bin/env python3
 """Model bench (a sign-off command bench): the real-number model of the
-stage (rtl/gs_stage_model.sv), its parameters fitted from block
-simulations at this corner and its decision's table from the whole stage's
-t - h at every code through the wake's sequence, the model's settling at
-every code and its own calibration (rtl/gs_cal.sv) without and with the
-comparator's offset and the decision's noise, the transistor wake at the
-corner, and the transistor stage's step at the code that the model's
-noiseless calibration chose.
+stage (rtl/gs_stage_model.sv) with its parameters at this corner, the
+model's settling at every code and its own calibration (rtl/gs_cal.sv)
+without and with the comparator's offset and the decision's noise, the
+transistor wake at the corner until its code, and the transistor stage's
+step at the code that the model's noiseless calibration chose.
+
+Two modes:
+  model.py fit   (bench modelfit; make model-params) fits the parameters
+                 from block simulations at this corner and the decision's
+                 table from the whole stage's t - h at every code through
+                 the wake's sequence (ota, tail, strobe, decstage, bias
+                 below), and writes them with the corner and the digest of
+                 the sources they were fitted from (FIT_SOURCES) in
+                 $SIGNOFF_DIR/model/model_params.txt; make model-params
+                 commits them as model/params/CORNER.txt.
+  model.py       (bench model, in CI) reads model/params/CORNER.txt (or
+                 $MODEL_PARAMS_DIR/CORNER.txt, as make crossings gives it),
+                 runs the model (settle, cal below), the transistor wake
+                 and the transistor stage, and compares. A circuit that
+                 has moved since the fit shows in model_agreement against
+                 the transistors; pytest's tests/test_model_params.py fails
+                 when the committed files' digest is not the sources'.
 
 Block simulations, each its own ngspice process (one thread each, at most
 MODEL_JOBS, default 4, at once), after the sign-off's header and cells
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR (the fit's: ota,
+tail, strobe, decstage, bias; the check's: wake):
   ota/cN     benches/model_ota.cir at code N: gs_ota with gs_rztrim in the
              stage's phi2 network, clocked as the stage, three networks side
              by side, each with its own bias and vref: out steps up by
@@ -52,8 +68,8 @@ MODEL_JOBS, default 4, at once), after the sign-off's header and cells
              model's decision table tmh_mv (dec = (tmh_mv(code) +
              vos_die_mv + n) > 0 in the model); the later ones show how
              much the code before moves it (fit_tmh_hist_mv).
-  wake       benches/wake.sp: the transistor wake at the corner (gs_cal
-             through d_cosim), its code.
+  wake       benches/wake.sp's circuit: the transistor wake at the corner
+             (gs_cal through d_cosim) until its code is read, its code.
   bias       benches/bias.sp: t_bias_us = its t_start_pd_us (pd release
              to the bias current within 1 % of its final value).
 The model (Icarus, iverilog -g2012, standalone vvp) then runs:
@@ -100,8 +116,11 @@ transistors):
   fit_sr_pos_vus, fit_sr_neg_vus, fit_t_stb_ns,
   fit_t_bias_us, fit_gain, fit_tail_rise_per_v, fit_tail_fall_per_v,
   fit_tail_tau_ns (the slow tail after a rise and a fall)
-The figures are also written in $SIGNOFF_DIR/model/figures.txt (with the
-model's parameter file beside it) for `make calstats`.
+The fit prints fit_* and tran_dec_* from its decks; the model bench prints
+fit_* (but tran_dec_*, fit_tmh_hist_mv and tran_dec_disagree) read back from
+the parameter file. The model bench's figures are also written in
+$SIGNOFF_DIR/model/figures.txt (with the parameter file beside it) for
+`make calstats`.
 Exits non-zero, with the reason, when a simulation fails, a waveform or a
 figure is missing or garbled, or a fit has no answer: a check that can't
 run fails.
@@ -936,32 +955,106 @@ def decnoise_job(rundir):
     return figs["sigma_dec_uv"] * 1e-3
 
 
-def main():
-    t_start = time.time()
+# ---- the committed parameters (make model-params) ----
+PARAMS_DIR = os.path.join(os.path.dirname(HERE), "model", "params")
+# what the fit reads: the blocks, the stage, the drawn cells' scripts (their
+# extracted netlists), the fit's decks and code, gs_cal's wait, the corners;
+# a change to any of them makes the committed parameters stale (pytest's
+# tests/test_model_params.py fails until make model-params is run)
+FIT_SOURCES = ("cells/*.spice", "stage/*.spice", "layout/*.py", "benches/model_ota.cir",
+               "benches/model_decstage.cir", "benches/model_strobe.cir", "benches/bias.sp",
+               "benches/model.py", "benches/sweep.py", "rtl/gs_cal.sv",
+               "signoff/stage.limits.toml")
+SPICE_OPTIONS = re.compile(r'^\[spice\]\s*\noptions\s*=\s*"([^"]*)"', re.M)
+
+
+def sources_digest(root):
+    """SHA-256 over the fit's sources (FIT_SOURCES, each file's path and
+    bytes, in sorted order) and the sign-off's [spice] options line of
+    signoff/stage.toml. Raises ValueError when a pattern matches nothing or
+    the options line is missing."""
+    import glob
+    import hashlib
+    h = hashlib.sha256()
+    for pat in FIT_SOURCES:
+        files = sorted(glob.glob(os.path.join(root, pat)))
+        if not files:
+            raise ValueError(f"no file matches {pat}")
+        for f in files:
+            h.update(os.path.relpath(f, root).encode() + b"\0")
+            with open(f, "rb") as fh:
+                h.update(fh.read())
+            h.update(b"\0")
+    m = SPICE_OPTIONS.search(open(os.path.join(root, "signoff", "stage.toml")).read())
+    if not m:
+        raise ValueError("signoff/stage.toml: no [spice] options line")
+    h.update(m.group(1).encode())
+    return h.hexdigest()
+
+
+PARAMS_CORNER = re.compile(r"^# corner: (\S+)\s*$", re.M)
+PARAMS_SOURCES = re.compile(r"^# sources: ([0-9a-f]{64})\s*$", re.M)
+
+
+def params_file_text(corner, digest, ptext):
+    """The parameter file as the fit writes it: its corner and the digest of
+    the sources it was fitted from, then params_text's lines."""
+    return f"# corner: {corner}\n# sources: {digest}\n" + ptext
+
+
+def read_params(path, corner):
+    """A committed parameter file: (its text, the sources' digest it names).
+    Raises ValueError when it is missing, names another corner or none, or
+    has no digest."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no parameter file for corner {corner} (make model-params)")
+    text = open(path).read()
+    c = PARAMS_CORNER.findall(text)
+    if c != [corner]:
+        raise ValueError(f"{path}: fitted at corner {c[0] if c else 'none named'}, "
+                         f"not {corner}")
+    d = PARAMS_SOURCES.findall(text)
+    if len(d) != 1:
+        raise ValueError(f"{path}: no sources digest")
+    return text, d[0]
+
+
+PARAM_LINE = re.compile(r"^([a-z_0-9]+)\s+(\S+)\s*$", re.M)
+
+
+def params_values(text):
+    """{key: float} of a parameter file's 'key value' lines."""
+    out = {}
+    for k, v in PARAM_LINE.findall(text):
+        try:
+            out[k] = float(v)
+        except ValueError:
+            raise ValueError(f"parameter {k}: not a number: {v!r}")
+    return out
+
+
+def bench_env():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         rundir = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as e:
         sys.exit(f"model.py: {e.args[0]} is not set (run it through signoff)")
     try:
         jobs = int(os.environ.get("MODEL_JOBS", JOBS))
     except ValueError:
         sys.exit("model.py: MODEL_JOBS is not a number")
-    jobs = max(1, min(jobs, JOBS))
-    root = os.path.dirname(HERE)
+    return header, netlist, rundir, corner, max(1, min(jobs, JOBS))
 
-    # ---- block simulations and the transistor wake (the longest first) ----
-    waves_ota, failures, other = {}, [], {}
+
+def run_pool(submit, jobs):
+    """Run the jobs that submit(pool) returns ({future: (kind, code)}), at
+    most jobs at once; {kind: result} with the OTA decks' under "ota" as
+    {code: result}. Exits with every failure named."""
+    failures, out = [], {"ota": {}}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(decstage_job, root, header, netlist, rundir): ("decstage", None),
-                pool.submit(wake_job, root, header, netlist, rundir): ("wake", None),
-                pool.submit(tail_job, root, header, netlist, rundir): ("tail", None)}
-        for c in CODES:
-            futs[pool.submit(ota_job, root, header, netlist, rundir, c)] = ("ota", c)
-        futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
-        futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
-        futs[pool.submit(decnoise_job, rundir)] = ("decnoise", None)
+        futs = submit(pool)
         for fut in concurrent.futures.as_completed(futs):
             kind, c = futs[fut]
             try:
@@ -970,29 +1063,120 @@ def main():
                 failures.append(f"{kind}: {e}" if kind == "wake" else str(e))
                 continue
             if kind == "ota":
-                waves_ota[c] = r
+                out["ota"][c] = r
             else:
-                other[kind] = r
+                out[kind] = r
     if failures:
         sys.exit("model.py: " + "; ".join(sorted(failures)))
+    return out
+
+
+def fit_main():
+    """`model.py fit` (bench modelfit): the block decks and the decision deck
+    at this corner, the fits, and the parameter file in $SIGNOFF_DIR/model/
+    (make model-params commits it as model/params/CORNER.txt)."""
+    t_start = time.time()
+    header, netlist, rundir, corner, jobs = bench_env()
+    root = os.path.dirname(HERE)
+    try:
+        digest = sources_digest(root)
+    except (ValueError, OSError) as e:
+        sys.exit(f"model.py fit: {e}")
+
+    def submit(pool):
+        futs = {pool.submit(decstage_job, root, header, netlist, rundir): ("decstage", None),
+                pool.submit(tail_job, root, header, netlist, rundir): ("tail", None)}
+        for c in CODES:
+            futs[pool.submit(ota_job, root, header, netlist, rundir, c)] = ("ota", c)
+        futs[pool.submit(strobe_job, root, header, netlist, rundir)] = ("strobe", None)
+        futs[pool.submit(bias_job, root, header, netlist, rundir)] = ("bias", None)
+        return futs
+    other = run_pool(submit, jobs)
     tail = other["tail"]
-    fits = {}
+    fits, failures = {}, []
     for c in CODES:
         try:
-            fits[c] = fit_ota_wave(waves_ota[c], tail["tail_k"], tail["tail_tau"])
+            fits[c] = fit_ota_wave(other["ota"][c], tail["tail_k"], tail["tail_tau"])
         except ValueError as e:
             failures.append(f"OTA deck, code {c}: {e}")
     if failures:
-        sys.exit("model.py: " + "; ".join(failures))
+        sys.exit("model.py fit: " + "; ".join(failures))
     tmh = other["decstage"]
+    d = os.path.join(rundir, "model")
+    os.makedirs(d, exist_ok=True)
+    try:
+        ptext = params_text(fits, tail, other["strobe"], tmh["tmh_mv"], other["bias"],
+                            fits[GAIN_CODE]["offset_mv"])
+    except ValueError as e:
+        sys.exit(f"model.py fit: {e}")
+    with open(os.path.join(d, "model_params.txt"), "w") as f:
+        f.write(params_file_text(corner, digest, ptext))
+    printed = [(f"fit_tmh_mv_c{c}", tmh["tmh_mv"][c]) for c in CODES]
+    printed += [(f"tran_dec_c{c}", tmh["dec"][c]) for c in CODES]
+    printed += [("fit_tmh_hist_mv", tmh["hist_mv"]), ("tran_dec_disagree", tmh["disagree"])]
+    for c in CODES:
+        f = fits[c]
+        printed += [(f"fit_zeta_c{c}", f["zeta"]), (f"fit_fn_mhz_c{c}", f["fn"] / 1e6),
+                    (f"fit_zeta_cal_c{c}", f["zeta_cal"]), (f"fit_zeta_big_c{c}", f["zeta_big"]),
+                    (f"fit_fn_big_mhz_c{c}", f["fn_big"] / 1e6)]
+    printed += [("fit_sr_pos_vus", min(fits[c]["sr_pos"] for c in CODES)),
+                ("fit_sr_neg_vus", tail["sr_neg"]), ("fit_t_stb_ns", other["strobe"]),
+                ("fit_t_bias_us", other["bias"]), ("fit_gain", tail["gain"]),
+                ("fit_tail_rise_per_v", tail["tail_k"]), ("fit_tail_tau_ns", tail["tail_tau"] * 1e9),
+                ("fit_tail_fall_per_v", tail["tail_k_fall"]), ("wall_s", time.time() - t_start)]
+    text = "\n".join(f"{name} = {value:.6g}" for name, value in printed)
+    print(f"note: the model's parameters at {corner}, fitted from the transistor decks "
+          f"(sources digest {digest[:12]}), in {d}/model_params.txt")
+    print(text)
+
+
+def param_figures(pv):
+    """The fit's figures as the model bench prints them, read back from a
+    parameter file's values (params_values)."""
+    printed = [(f"fit_tmh_mv_c{c}", pv[f"tmh_mv_c{c}"]) for c in CODES]
+    for c in CODES:
+        printed += [(f"fit_zeta_c{c}", pv[f"zeta_c{c}"]), (f"fit_fn_mhz_c{c}", pv[f"fn_hz_c{c}"] / 1e6),
+                    (f"fit_zeta_cal_c{c}", pv[f"zeta_cal_c{c}"]),
+                    (f"fit_zeta_big_c{c}", pv[f"zeta_big_c{c}"]),
+                    (f"fit_fn_big_mhz_c{c}", pv[f"fn_big_hz_c{c}"] / 1e6)]
+    printed += [("fit_sr_pos_vus", pv["sr_pos_vus"]), ("fit_sr_neg_vus", pv["sr_neg_vus"]),
+                ("fit_t_stb_ns", pv["t_stb_ns"]), ("fit_t_bias_us", pv["t_bias_us"]),
+                ("fit_gain", pv["gain"]), ("fit_tail_rise_per_v", pv["tail_rise_per_v"]),
+                ("fit_tail_tau_ns", pv["tail_tau_ns"]), ("fit_tail_fall_per_v", pv["tail_fall_per_v"])]
+    return printed
+
+
+def main():
+    """The model bench: the committed parameters at this corner (make
+    model-params; $MODEL_PARAMS_DIR in their place, as make crossings
+    does), the model's runs, the transistor wake until its code, and the
+    transistor stage's step at the model's code."""
+    if sys.argv[1:] == ["fit"]:
+        return fit_main()
+    if sys.argv[1:]:
+        sys.exit(f"model.py: unknown arguments {sys.argv[1:]} (none, or fit)")
+    t_start = time.time()
+    header, netlist, rundir, corner, jobs = bench_env()
+    root = os.path.dirname(HERE)
+    pdir = os.environ.get("MODEL_PARAMS_DIR", PARAMS_DIR)
+    try:
+        ptext, fitted_from = read_params(os.path.join(pdir, corner + ".txt"), corner)
+        pv = params_values(ptext)
+        now = sources_digest(root)
+    except (ValueError, OSError) as e:
+        sys.exit(f"model.py: {e}")
+
+    # ---- the transistor wake and the decision's noise, beside each other ----
+    def submit(pool):
+        return {pool.submit(wake_job, root, header, netlist, rundir): ("wake", None),
+                pool.submit(decnoise_job, rundir): ("decnoise", None)}
+    other = run_pool(submit, jobs)
 
     # ---- the model: its settling per code, its noiseless calibration, and
     #      its calibration with the comparator's offset and the noise ----
     d = os.path.join(rundir, "model")
     os.makedirs(d, exist_ok=True)
     try:
-        ptext = params_text(fits, tail, other["strobe"], tmh["tmh_mv"], other["bias"],
-                            fits[GAIN_CODE]["offset_mv"])
         with open(os.path.join(d, "model_params.txt"), "w") as f:
             f.write(ptext)
         waves = read_model_waves(vvp(root, d, "model_settle_tb",
@@ -1038,24 +1222,16 @@ def main():
                ("stat_sigma_dec_mv", sigma_dec)]
     printed += [(f"model_t_settle_ns_c{c}", times[c]) for c in CODES]
     printed += [(f"model_overshoot_pct_c{c}", settle[c][1]) for c in CODES]
-    printed += [(f"fit_tmh_mv_c{c}", tmh["tmh_mv"][c]) for c in CODES]
-    printed += [(f"tran_dec_c{c}", tmh["dec"][c]) for c in CODES]
-    printed += [("fit_tmh_hist_mv", tmh["hist_mv"]), ("tran_dec_disagree", tmh["disagree"])]
-    for c in CODES:
-        f = fits[c]
-        printed += [(f"fit_zeta_c{c}", f["zeta"]), (f"fit_fn_mhz_c{c}", f["fn"] / 1e6),
-                    (f"fit_zeta_cal_c{c}", f["zeta_cal"]), (f"fit_zeta_big_c{c}", f["zeta_big"]),
-                    (f"fit_fn_big_mhz_c{c}", f["fn_big"] / 1e6)]
-    printed += [("fit_sr_pos_vus", min(fits[c]["sr_pos"] for c in CODES)),
-                ("fit_sr_neg_vus", tail["sr_neg"]),
-                ("fit_t_stb_ns", other["strobe"]),
-                ("fit_t_bias_us", other["bias"]), ("fit_gain", tail["gain"]),
-                ("fit_tail_rise_per_v", tail["tail_k"]), ("fit_tail_tau_ns", tail["tail_tau"] * 1e9),
-                ("fit_tail_fall_per_v", tail["tail_k_fall"]),
-                ("wall_s", time.time() - t_start)]
+    printed += param_figures(pv) + [("wall_s", time.time() - t_start)]
     text = "\n".join(f"{name} = {value:.6g}" for name, value in printed)
     with open(os.path.join(d, "figures.txt"), "w") as f:
         f.write(text + "\n")
+    print(f"note: the model's parameters: {os.path.join(pdir, corner + '.txt')}, fitted at "
+          f"this corner by make model-params from sources of digest {fitted_from[:12]}")
+    if fitted_from != now:
+        print(f"note: these sources' digest is {now[:12]}: the parameters were fitted from "
+              "other sources (stale; make model-params fits them again; pytest's "
+              "tests/test_model_params.py fails on a stale committed file)")
     print("note: model_*, fit_* (but fit_tmh_*), agree_pct's first term and "
           "cal_over_best_pct come from the model (rtl/gs_stage_model.sv, parameters "
           "fitted at this corner; cal_over_best_pct the 90th percentile over "
