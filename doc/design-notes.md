@@ -1499,3 +1499,25 @@ mismatch) and waveforms written out, outside the project.
     analysis (Bdc, sel = 1); with it and the wake's 0.5 ns step, the loop
     at tt lands on code 12 as the wake does, pm_deg 76.05 (76.22 at code
     13 before), 685 s.
+102. **The model bench refitted the model in every CI run, at three
+    corners, and again in the fault run: about a third of CI's processor
+    time.** Each corner's fit is 16 OTA decks (~90 s each), the tail,
+    strobe and bias decks and the decision deck (a whole-stage run through
+    the wake's sequence, ~12 minutes), 3425 s of processor time at tt
+    (note 101); the fault bias_rs_length reran all of it at three corners
+    after every other bench had finished, since a model fitted from the
+    faulty circuit follows it and only the model's own row could see the
+    fault (review G3). Fix: the fit is its own bench (modelfit, `model.py
+    fit`), run by `make model-params`, which commits the parameters at tt,
+    ss_cold and ff_hot in model/params with the corner and a digest of
+    every source the fit reads (benches/model.py FIT_SOURCES: the cells,
+    the stage, the layout scripts, the fit's decks and code, gs_cal, the
+    corners, the sign-off's simulator options). The model bench in CI reads
+    them and runs the model, the transistor wake until its code and the
+    transistor stage's step at the model's code. A stale file fails pytest
+    (tests/test_model_params.py, the digest against the sources now), and
+    a circuit fault planted after the fit leaves the model where the
+    intended circuit put it, so model_agreement, against the transistors,
+    is the row that sees it: the fault bias_rs_length is now aimed at it.
+    make crossings fits at the crossings first (build/crossings/params,
+    named by MODEL_PARAMS_DIR).
