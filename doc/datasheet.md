@@ -64,7 +64,11 @@ Every figure on this page names its run and its netlist source:
   0.5 V step at the model's code. The model's column gives its own
   figures; model_agreement compares them with the extracted stage. CI on a
   clean clone of e6a7fc1 (SIGNOFF PASS) ran the same bench at the three
-  corners and gave the same figures.
+  corners and gave the same figures. Since design note 102 the fit is its
+  own bench (modelfit), run by `make model-params`, whose parameters at
+  the three corners are committed in model/params with a digest of the
+  sources they were fitted from (pytest fails on a stale file); the model
+  bench in CI reads them.
 
 The corners (signoff/stage.limits.toml):
 

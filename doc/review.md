@@ -38,7 +38,7 @@ circuits.
 | F6 | one documentation folder, doc/: the design notes (doc/design-notes.md) and this table moved there from docs/ | the tree (no docs/) |
 | G1 | the gate of the mend is the sweep's ratio (slowest code at least 1.3x the fastest, fastest in codes 2-13, within one code of the wake's code, which settles within 10 % of it) and the project's own row settle_fast (wake.t_settle_ns at most 40 ns at every corner) in signoff/stage.toml | met: doc/sweep.md (ratios 1.55-1.57, fastest codes 10 / 11 / 9) against the wake's codes 11 / 11 / 9 (extracted, lr 134); settle_fast 21.3-29.0 ns |
 | G2 | the calibration step stays at 0.3 V (linear; design note 4); the 0.5 V step's fastest code and the small step's search meet through the strobe's instant (lr 134) once the decision path's error was brought to one sign and ~0.35 mV across the corners (notes 43, 44, 47) | the wake against make sweep (F1's line); under mismatch the comparator's offset (1.1 mV sigma) moves the search over the whole span (note 46), so every code is kept inside the phase-margin row |
-| G3 | the model's own row model_settle (signoff/stage.toml: the model's t_settle at its own calibrated code, at most 40 ns, every corner) and the circuit fault aimed at it (tests/faults/bias_rs_length.patch: gs_bias's Rs at twice its length) | the model bench on a copy with the fault applied (signoff sim, 975ac9c's benches): model_settle 85.0 / 99.9 / 66.4 ns at tt / ss_cold / ff_hot (row 40 ns: caught at every corner) while model_agreement held at 0.17 / 5.6 / 4.2 %, as G3 foresaw; without the fault 27.8 / 28.9 / 29.4 ns. The [[fault]] entry runs in CI's sign-off |
+| G3 | the model's own row model_settle (signoff/stage.toml: the model's t_settle at its own calibrated code, at most 40 ns, every corner) and the circuit fault aimed at it (tests/faults/bias_rs_length.patch: gs_bias's Rs at twice its length) | the model bench on a copy with the fault applied (signoff sim, 975ac9c's benches): model_settle 85.0 / 99.9 / 66.4 ns at tt / ss_cold / ff_hot (row 40 ns: caught at every corner) while model_agreement held at 0.17 / 5.6 / 4.2 %, as G3 foresaw; without the fault 27.8 / 28.9 / 29.4 ns. The [[fault]] entry runs in CI's sign-off. Since design note 102 the model's parameters are fitted once (make model-params) and committed with the digest of their sources, so a fault planted after the fit no longer moves the model: the fault is now aimed at model_agreement, against the transistors (CI's sign-off), and a circuit changed without a refit fails pytest (tests/test_model_params.py) |
 | G4 | with gs_ota and gs_rztrim drawn, stage/gs_stage.spice keeps the wire loads on x, out, h and t (outside the drawn cells) and takes the n1 and cz estimates from 10 to 3 fF each: they stand only for the two links between the cells (~15 and ~11 um); the cells' own wiring comes with their extracted netlists (inside gs_ota n1 112.1 fF, 84.6 of it to g7 at XCB's edge, cz 21.2 fF; inside gs_rztrim a 7.4 fF, b 10.6 fF) | doc/layout.md (signoff run signoff/ota.toml and signoff/rztrim.toml, extracted); the ota bench keeps its own 20 fF on n1, cz, x and out on top of the extracted cells, which counts the drawn wiring on n1 and cz twice (pessimistic for the phi1 loop's margin, not optimistic) |
 
 ## The review of the landed specification: N1-N7, V1-V5
