@@ -60,14 +60,20 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off.
-# The drawn cells first: each alone (DRC, LVS, extraction, its own row and
-# the layout fault), then the stage on their extracted netlists.
+# The chain (signoff/chain.toml: two stages waking together, the longest
+# simulation) starts first and runs beside the rest on three cores; then
+# the drawn cells, each alone (DRC, LVS, extraction, its own row and the
+# layout fault), and the stage on their extracted netlists. Each
+# configuration's output is printed whole; all must pass.
 signoff: rtl layout
-	signoff run signoff/rztrim.toml
-	signoff run signoff/ota.toml
+	@mkdir -p build
+	signoff run signoff/chain.toml -j 3 > build/signoff-chain.log 2>&1 & cpid=$$!; \
+	signoff run signoff/rztrim.toml && signoff run signoff/ota.toml; crc0=$$?; \
 	signoff run signoff/stage.toml; rc=$$?; \
+	wait $$cpid; crc=$$?; \
+	echo "== signoff run signoff/chain.toml (run beside the others): =="; cat build/signoff-chain.log; \
 	echo "== signoff/pending: every figure or part not met yet =="; \
-	cat signoff/pending; exit $$rc
+	cat signoff/pending; [ $$crc0 -eq 0 ] && [ $$rc -eq 0 ] && [ $$crc -eq 0 ]
 
 # pytest runs beside the sign-off (one core of eight; its log is printed
 # after the sign-off's): both must pass

@@ -39,10 +39,12 @@ Cells (one subcircuit a file, each size with its reason): `cells/gs_ota.spice`,
 `gs_rztrim.spice`, `gs_bias.spice`, `gs_tgate.spice`, `gs_strobe.spice`,
 `gs_comp.spice`, `gs_inv.spice`; the stage: `stage/gs_stage.spice`; the logic:
 `rtl/gs_cal.sv`; the stage's real-number model: `rtl/gs_stage_model.sv`
-(its parameters fitted from block decks at each corner by the model bench,
-`benches/model.py`, which also runs the model's own calibration and steps
-the transistor stage at the model's code: rows model_agreement, cal_vs_best
-and model_settle); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
+(its parameters fitted from block decks at each corner by `make
+model-params` and committed in `model/params` with a digest of their
+sources; the model bench, `benches/model.py`, runs the model's own
+calibration, the transistor wake until its code, and steps the transistor
+stage at the model's code: rows model_agreement, cal_vs_best, model_settle
+and model_landing); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
@@ -188,12 +190,18 @@ On a fresh machine with the kit and tools of this project's environment
 
 Records made outside CI, each writing a page in doc/ that names its run:
 
+    make model-params  # the model's fit at tt, ss_cold and ff_hot (the
+                    # bench modelfit), committed in model/params: run it
+                    # after a change to what the fit reads, which pytest
+                    # reports (tests/test_model_params.py)
+
     make mst        # the OTA's MST Rz and Cc (tools/mst.py on the mstop
                     # bench's operating point) against the trim span, at the
                     # three corners and the four crossings: doc/mst.md
     make crossings  # each block's bench, the wake, the loop and the model
-                    # at the crossings (crossings/crossings.toml), each
-                    # wake code against its window: doc/crossings.md
+                    # at the crossings (crossings/crossings.toml; the
+                    # model's fit there first), each wake code against its
+                    # window: doc/crossings.md
     make mismatch   # 30 fixed-seed samples of wake and loop at tt and
                     # ss_cold (SAMPLES=, MCORNERS= to change): doc/mismatch.md
     make mismatch NOISE=1  # the same samples as noisy wakes: the circuit's

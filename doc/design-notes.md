@@ -1521,3 +1521,21 @@ mismatch) and waveforms written out, outside the project.
     is the row that sees it: the fault bias_rs_length is now aimed at it.
     make crossings fits at the crossings first (build/crossings/params,
     named by MODEL_PARAMS_DIR).
+103. **The chained wake ran last in CI and set its length.** signoff starts
+    a configuration's runs in the order of its rows, the specification's
+    (locked) rows first, and row chain_settle, the project's own, named
+    wake2: two whole stages to 14.7 us, the longest single simulation (past
+    45 minutes a corner with CI's other benches beside it). In CI's run of
+    717ea2f it started 68 minutes into the stage's sign-off, and in the run
+    on a clean clone of df19fa5 (stopped by hand at 25 minutes, to change
+    this) its turn was still ~30 minutes away, behind the 16 mismatch runs;
+    with the faults after it, the whole came to about two hours. Fix: the
+    chain is its own configuration, signoff/chain.toml (the stage's
+    library, drawn cells, options and corners; the bench wake2 and the row
+    chain_settle, moved out of signoff/stage.toml unchanged), and `make
+    signoff` starts it first, on three cores, beside the drawn cells'
+    configurations and the stage's. The chain's time-out is 90 minutes, as
+    it now shares the machine from the start. The stage's runs measured in
+    that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
+    loop 17-18 at the three corners, the ota bench 5 (with the model bench
+    and a model run of this note's check beside them).
