@@ -48,64 +48,49 @@ and model_landing); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
 
 ## Results
 
-The table below is from CI (`.ci/run`) on a clean clone of 06a11c8 (its
-time-outs named below it). The last CI run of this project's own, on a
-clean clone of 717ea2f (the RC firing delay of gs_comp; empty HOME, in a
-folder with capitals, /tmp/ciOXDS), passed pytest (249) and SIGNOFF PASS
-for signoff/rztrim.toml and signoff/ota.toml; in signoff/stage.toml it
-read the wake at tt / ss_cold / ff_hot as code 12 / 14 / 13, err_pct
-0.0148 / 0.0164 / 0.0012 %, t_settle 26.72 / 31.09 / 23.68 ns, t_wake
-11.242 / 11.246 / 11.239 us, the loop's margin 76.22 / 77.67 / 75.52 deg,
-the ota bench's gain 73.54 / - / 66.80 dB and pm_min 50.46 / - / 48.34
-deg, bias start 2.229 / 2.928 / 1.723 us, pd current 0.0407 uA; but three
-things in it did not hold, and it ran past 120 minutes, so it is not a
-green run: the model bench's own transistor wake never calibrated
-(ngspice lowercases the d_cosim path, and the folder had capitals:
-model_landing read 16 codes; fixed in benches/cosim.py and rerun at tt in
-a clone at /tmp/Fix_Check: wake code 12, model code 12, model_landing 0,
-model_settle 27.58 ns; design note 100), the ota bench at ss_cold and two
-of the eight wake mismatch samples stopped at the default 30-minute
-time-out (both benches now have 60 minutes), and the chained wake ran
-past 45 minutes a corner on the loaded machine. The README's table stays
-that of 06a11c8 until a CI run on a clean clone is green.
-
-From CI (`.ci/run`) on a clean clone of 06a11c8 with an empty HOME, run
-while the noisy mismatch record at ss_cold still shared the machine for
-its first 70 minutes: pytest 246 passed; SIGNOFF PASS for
-signoff/rztrim.toml and signoff/ota.toml (DRC zero, LVS match, the planted
-layout fault caught); `signoff run signoff/stage.toml` ended SIGNOFF FAIL,
-not on a figure but on time: its model and chained-wake benches had not
-finished within signoff's 30-minute time-out at any corner (rows
-model_agreement, model_settle, model_landing, cal_vs_best and chain_settle
-not measured). Its fault runs (cal_decision_inverted, bias_rs_length) were
-stopped by hand once that verdict was known (signoff reports exit 143), so
-the run says nothing of them; the fault bias_rs_length was run alone in a
-patched copy (`signoff sim signoff/stage.toml model` at tt, ss_cold and
-ff_hot, 2e9fd7f): model_settle 85.0 / 99.9 / 66.4 ns against 40, caught.
-Both benches now have 60 minutes (signoff/stage.toml, `minutes`).
-The table below is that run's table of rows as signoff printed it; the
-rows it did not measure are given below it from their own runs. Every
-simulation runs at reltol 1e-5: at ngspice's default the decision's t - h
-wandered by ~0.4 mV, several codes of its signal (doc/design-notes.md 91).
-gs_ota and gs_rztrim are simulated from their extracted netlists
-(capacitance only), the other blocks from their schematics with estimated
-wire loads; the status column's words are signoff's. The calibration
-logic's rows come from its own benches: the self-checking bench around the
-stage model, with a noisy comparator among its cases, the reset test (doc/
-logic.md), and gs_cal through the kit's OpenROAD flow.
+The tables below are from CI (`.ci/run`) on a clean clone of 355783f (empty
+HOME, ../shared beside it), run alone on this machine (8 cores): pytest
+261 passed; SIGNOFF PASS for signoff/rztrim.toml and signoff/ota.toml
+(DRC zero, LVS match; gs_ota's planted layout fault caught), signoff/chain.toml
+and signoff/stage.toml (every row met but the stretch row cal_vs_best; the
+three planted faults caught: bias_startup by startup, bias_rs_length by
+model_agreement, cal_decision_inverted by logic_bench); 94 minutes in
+all: the stage's rows 73 minutes, the chain beside them 77 minutes, the
+faults after them 20 minutes (design notes 101-103 give what was cut
+to bring CI within its two hours). gs_ota and gs_rztrim are simulated from
+their extracted netlists (capacitance only), the other blocks from their
+schematics with estimated wire loads; the status column's words are
+signoff's. Every simulation runs at reltol 1e-5 (design note 91); the
+model's parameters are those committed in model/params (make model-params
+at 6482c4a, design note 102).
 
 Each decision of the search takes t and h from one phase, the comparator
 (gs_comp) has an auto-zeroed preamplifier, and gs_cal counts 3, 5, 5 and 5
 decisions for bits 3 to 0 (doc/decision.md). At tt the wake-up run chose
 code 12 and settled the 0.5 V step to 0.0148 % at the end of the phase,
-within 0.1 % after 26.7 ns (31.1 ns at ss_cold, code 14; 23.1 ns at ff_hot,
-code 12); it was back 11.24 us after pd fell (11.25 us at ss_cold), drawing
-306 uA. The windows of good codes from `make sweep` (doc/sweep.md, doc/
-sweep_crossings.md): 10-15 / 11-15 / 9-14 at tt / ss_cold / ff_hot; every
-noiseless landing at the three corners and the four crossings lies in its
-window (design note 91; x_ff_rchi on its bottom code). In CI's 8
-fixed-seed mismatch samples at tt (noiseless) the search settled in
-26.5-38.2 ns (row settle_fast_mismatch, 40 ns).
+within 0.1 % after 26.69 ns (31.06 ns at ss_cold, code 14; 23.64 ns at
+ff_hot, code 13); it was back 11.242 us after pd fell (11.246 us at
+ss_cold), drawing 305.9 uA. The loop bench's own calibration now lands on
+the wake's code at every corner and mismatch sample (its probe's DC
+resistor is out of the calibrating transient, design note 101): margin
+76.05 / 77.49 / 75.28 deg. The windows of good codes from `make sweep`
+(doc/sweep.md, doc/sweep_crossings.md): 10-15 / 11-15 / 9-14 at tt /
+ss_cold / ff_hot; every noiseless landing at the three corners and the four
+crossings lies in its window (x_ff_rchi on its bottom code). In CI's 8
+fixed-seed mismatch samples at tt (noiseless) the search landed on codes
+12, 6, 15, 15, 14, 0, 6, 15, settled in 26.4-38.1 ns (row
+settle_fast_mismatch, 40 ns) with loop margins 72.5-77.0 deg. The model,
+with its committed parameters: within 3.20 / 1.41 / 4.14 % of the
+transistor stage's settling at its code (model_agreement), its own 27.58 /
+32.13 / 24.01 ns (model_settle), its noiseless code 12 / 15 / 12 against
+the wake's 12 / 14 / 13 (model_landing 0 / 1 / 1 code), and 37.7 / 41.3 /
+30.8 % over the best code in the 90th percentile of its 400 noisy wakes
+(cal_vs_best, stretch, 15 %: missed; signoff/pending cal-vs-best). Two
+stages in a chain (signoff/chain.toml): stage 1's error 0.0188 / 0.0208 /
+0.0032 % at the end of its phase (chain_settle, 0.1 %), its code 12 / 13 /
+11 against the stage alone's 12 / 14 / 13, its t_settle 31.25 / 34.70 /
+18.88 ns against 26.69 / 31.06 / 23.64 ns alone (signoff/pending
+chain-code).
 
 With the circuit's noise the search does not yet land in its window in 90
 % of wakes (signoff/pending calstats-window): one decision carries ~13-20
@@ -130,52 +115,40 @@ The drawn cells alone (`signoff run signoff/ota.toml`, `signoff/rztrim.toml`,
 same CI run): DRC zero and LVS match for both, and the planted layout fault
 caught; gs_ota 3381 um^2, gs_rztrim 8522 um^2; both SIGNOFF PASS.
 
+signoff/stage.toml (its spec/table.md):
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Settling error at the end of the 150 ns amplification phase, 0.5 V output step, after calibration (OTA and trim bank extracted once drawn) | at most 0.1 | 0.0164 | % | ss_cold | 0.0012 | 0.0164 | met on the schematic |
-| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 77.671 | deg | ss_cold | 75.284 | 77.671 | met on the schematic |
+| Loop phase margin at the stage's feedback factor, at the code that calibration chose | at least 62, at most 78 | 77.495 | deg | ss_cold | 75.284 | 77.495 | met on the schematic |
 | Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | at least 66 | 66.803 | dB | ff_hot | 66.803 | 76.23 | met on the schematic |
-| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 11.246 | us | ss_cold | 11.238 | 11.246 | met on the schematic |
-| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 305.92 | uA | tt | 305.92 | 305.92 | met on the schematic |
+| Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | at most 20 | 11.246 | us | ss_cold | 11.239 | 11.246 | met on the schematic |
+| Active supply current of the whole stage, averaged over whole sample periods after calibration | at most 600 | 305.9 | uA | tt | 305.9 | 305.9 | met on the schematic |
 | Power-down supply current of the whole stage, taken from a transient | at most 2 | 0.040696 | uA | ff_hot | 0.040696 | 0.040696 | met on the schematic |
-| Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 |  | % |  |  |  | not measured |
-| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 31.09 | ns | ss_cold | 23.06 | 31.09 | met on the schematic (stretch) |
-| How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 |  | % |  |  |  | not measured (stretch) |
-| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.032107 | % | tt | 0.032107 | 0.032107 | met on the schematic |
-| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.11363 | % | ff_hot | 0.021707 | 0.11363 | met on the schematic |
+| Settling time to 0.1% from the real-number model against the transistors, same code and step | at most 10 | 4.1433 | % | ff_hot | 1.4113 | 4.1433 | met on the schematic |
+| Settling time to 0.1% of the 0.5 V step after calibration, at every corner | at most 100 | 31.06 | ns | ss_cold | 23.64 | 31.06 | met on the schematic (stretch) |
+| How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | at most 15 | 41.34 | % | ss_cold | 30.826 | 41.34 | missed on the schematic (stretch) |
+| Gain-of-two error at the typical corner: two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.03212 | % | tt | 0.03212 | 0.03212 | met on the schematic |
+| Gain-of-two error from two samples at 2.5 MS/s, each read at the end of its 150 ns phase, after calibration | at most 0.5 | 0.11361 | % | ff_hot | 0.022253 | 0.11361 | met on the schematic |
 | Least loop phase margin over all 16 trim codes, in every feedback configuration that the stage uses | at least 45 | 48.338 | deg | ff_hot | 48.338 | 53.555 | met on the schematic |
 | Bias start-up: power-down release to bias current within 1% of its final value | at most 5 | 2.928 | us | ss_cold | 1.7232 | 2.928 | met on the schematic |
 | Settling error after calibration, with mismatch, fixed seeds | at most 0.1 | 0.0174 | % | tt sample 3 | 0.0112 | 0.0174 | met on the schematic |
-| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.984 | deg | tt sample 4 | 72.521 | 76.984 | met on the schematic |
+| Loop phase margin at the calibrated code, with mismatch, fixed seeds | at least 62, at most 78 | 76.99 | deg | tt sample 4 | 72.518 | 76.99 | met on the schematic |
 | Failed checks of the self-checking bench of the calibration logic around the stage model | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs of the calibration logic still unknown after reset | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the calibration logic through the kit's OpenROAD flow | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack of the calibration logic at the slow corner, 5% derate | at least 0 | 0.7467 | ns | tt | 0.7467 | 0.7467 | met |
 | Worst setup or hold slack of the calibration logic at the fast corner, 5% derate | at least 0 | 0.2036 | ns | tt | 0.2036 | 0.2036 | met |
-| The model's settling time to 0.1 % of the 0.5 V step at its own calibrated code, parameters fitted at the corner (model) | at most 40 |  | ns |  |  |  | not measured |
-| The model's noiseless calibrated code against the transistor wake's at the same corner, \|difference\| (model and wake) | at most 1 |  | codes |  |  |  | not measured |
-| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 |  | % |  |  |  | not measured |
-| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 31.09 | ns | ss_cold | 23.06 | 31.09 | met on the schematic |
-| Settling time to 0.1 % of the 0.5 V step after calibration, with mismatch, fixed seeds (the project's own, noiseless) | at most 40 | 38.16 | ns | tt sample 6 | 26.47 | 38.16 | met on the schematic |
+| The model's settling time to 0.1 % of the 0.5 V step at its own calibrated code, parameters fitted at the corner (model) | at most 40 | 32.128 | ns | ss_cold | 24.005 | 32.128 | met on the schematic |
+| The model's noiseless calibrated code against the transistor wake's at the same corner, \|difference\| (model and wake) | at most 1 | 1 | codes | ss_cold | 0 | 1 | met on the schematic |
+| Settling time to 0.1 % of the 0.5 V step after calibration, at every corner (the project's own: the calibrated damping, not a tail, sets it) | at most 40 | 31.06 | ns | ss_cold | 23.64 | 31.06 | met on the schematic |
+| Settling time to 0.1 % of the 0.5 V step after calibration, with mismatch, fixed seeds (the project's own, noiseless) | at most 40 | 38.12 | ns | tt sample 6 | 26.42 | 38.12 | met on the schematic |
 
-Rows that CI's run did not measure, from their own runs of the same
-circuits and benches (commit 2e9fd7f; only signoff/stage.toml's time-outs
-have changed since):
-- the model bench (`make calstats`'s model runs at tt, ss_cold, ff_hot;
-  figures of the model, its parameters fitted at each corner from block
-  decks with gs_ota and gs_rztrim extracted): settling time against the
-  transistor stage within 3.34 / 1.41 / 3.86 % (model_agreement, at most
-  10); its own settling 27.58 / 32.13 / 23.94 ns (model_settle, at most
-  40); its noiseless code 12 / 15 / 12 against the wake's 12 / 14 / 12
-  (model_landing 0 / 1 / 0 codes, at most 1); the 90th percentile of its
-  noisy calibrations (400 wakes) 37.7 / 41.3 / 35.5 % slower than the best
-  code (cal_vs_best, stretch, 15 %: missed);
-- the chained wake (`signoff sim signoff/stage.toml wake2 --corner
-  tt,ss_cold,ff_hot` at 06a11c8's circuits, alone on the machine, 29-32
-  minutes a corner): stage 1's error at the end of its phase 0.0184 /
-  0.0208 / 0.0032 % (chain_settle, at most 0.1: met), its code 11 / 13 /
-  10 against the stage alone's 12 / 14 / 12, its t_settle 30.55 / 33.80 /
-  27.41 ns against 26.72 / 31.09 / 23.06 ns (signoff/pending chain-code).
+signoff/chain.toml (its spec/table.md):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Stage 1 of two chained stages that woke together: error at the end of its 150 ns phase, read where stage 2 samples, after both calibrated | at most 0.1 | 0.0208 | % | ss_cold | 0.0032 | 0.0208 | met on the schematic |
 
 ## Commands
 

@@ -135,40 +135,39 @@ pd and the wake:
 
 ## Figures against the specification
 
-### On the mended decision path (CI on clean clones of 596d850 and 06a11c8)
+### On the mended decision path (CI on a clean clone of 355783f)
 
 The circuit of this page's deliverables: t and h held in one phase, gs_comp
-with its auto-zeroed preamplifier, gs_cal counting 3, 5, 5, 5 decisions,
-the strobe at lr 162, every simulation at reltol 1e-5 (doc/decision.md,
-doc/design-notes.md 69-95). Extracted (gs_ota and gs_rztrim), the rest
-schematic; figures from the benches at tt / ss_cold / ff_hot of CI's run
-on a clean clone of 596d850 (build/signoff/stage/spec of that run), the
-same circuits and benches as now. CI's run on a clean clone of 06a11c8
-read the same figures to the digits shown for every row it measured; its
-model and chained-wake benches ran past signoff's time-out there, and the
-model rows below were read again by make calstats's model runs at 2e9fd7f,
-with the same figures:
+with its auto-zeroed preamplifier and its RC firing delay, gs_cal counting
+3, 5, 5, 5 decisions, the strobe at lr 162, every simulation at reltol 1e-5
+(doc/decision.md, doc/design-notes.md 69-103). Extracted (gs_ota and
+gs_rztrim), the rest schematic; figures from the benches at tt / ss_cold /
+ff_hot of CI's run on a clean clone of 355783f (build/signoff/stage/spec
+and build/signoff/chain/spec of that run; SIGNOFF PASS on every
+configuration, 94 minutes); the model's figures from its parameters
+committed in model/params (make model-params at 6482c4a):
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---:|---:|---:|
 | settle_error | wake.err_pct, % | at most 0.1 | 0.0148 | 0.0164 | 0.0012 |
-| settle_fast (project's), settle_100ns (stretch) | wake.t_settle_ns, ns | at most 40 / 100 | 26.72 | 31.09 | 23.06 |
-| wake_time | wake.t_wake_us, us | at most 20 | 11.242 | 11.246 | 11.238 |
+| settle_fast (project's), settle_100ns (stretch) | wake.t_settle_ns, ns | at most 40 / 100 | 26.69 | 31.06 | 23.64 |
+| wake_time | wake.t_wake_us, us | at most 20 | 11.242 | 11.246 | 11.239 |
 | active_current | wake.i_active_ua, uA (tt) | at most 600 | 305.9 | - | - |
-| function, function_tt | wake.gain_err_pct, % | at most 0.5 | 0.0321 | 0.0217 | 0.1136 |
-| the calibrated code | wake.code | - | 12 | 14 | 12 |
-| output offset | wake.offset_mv, mV | - | +1.00 | +1.37 | -3.54 |
-| phase_margin | loop.pm_deg, deg (the loop bench's own calibration: codes 13 / 15 / 13) | 62 to 78 | 76.22 | 77.67 | 75.28 |
+| function, function_tt | wake.gain_err_pct, % | at most 0.5 | 0.0321 | 0.0223 | 0.1136 |
+| the calibrated code | wake.code | - | 12 | 14 | 13 |
+| output offset | wake.offset_mv, mV | - | +1.00 | +1.37 | -3.53 |
+| phase_margin | loop.pm_deg, deg (the loop bench's own calibration: codes 12 / 14 / 13, the wake's) | 62 to 78 | 76.05 | 77.49 | 75.28 |
 | dc_gain | ota.gain_db, dB | at least 66 | 73.54 | 76.23 | 66.80 |
 | stability | ota.pm_min_deg, deg | at least 45 | 50.46 | 53.55 | 48.34 |
 | startup | bias.t_start_us, us | at most 5 | 2.229 | 2.928 | 1.723 |
 | pd_current | pd.i_pd_ua, uA (ff_hot) | at most 2 | - | - | 0.0407 |
-| model_agreement | model.agree_pct, % | at most 10 | 3.34 | 1.41 | 3.86 |
-| model_landing (project's) | model.landing_off_codes (model / wake codes) | at most 1 | 0 (12 / 12) | 1 (15 / 14) | 0 (12 / 12) |
-| model_settle (project's) | model.model_settle_ns, ns (model) | at most 40 | 27.58 | 32.13 | 23.94 |
-| cal_vs_best (stretch) | model.cal_over_best_pct, % (model: the 90th percentile of 400 noisy calibrations) | at most 15 | 37.69 | 41.34 | 35.47 |
-| settle_mismatch, settle_fast_mismatch | wake.err_pct, t_settle_ns over 8 fixed-seed samples at tt | 0.1 %, 40 ns | 0.0112-0.0174 %, 26.5-38.2 ns (codes 0-15) | - | - |
-| chain_settle (project's) | wake2.err1_pct, % (stage 1 of two chained stages; its code, its t_settle1): `signoff sim signoff/stage.toml wake2` at 06a11c8's circuits | at most 0.1 | 0.0184 (11, 30.55 ns) | 0.0208 (13, 33.80 ns) | 0.0032 (10, 27.41 ns) |
+| model_agreement | model.agree_pct, % | at most 10 | 3.20 | 1.41 | 4.14 |
+| model_landing (project's) | model.landing_off_codes (model / wake codes) | at most 1 | 0 (12 / 12) | 1 (15 / 14) | 1 (12 / 13) |
+| model_settle (project's) | model.model_settle_ns, ns (model) | at most 40 | 27.58 | 32.13 | 24.01 |
+| cal_vs_best (stretch) | model.cal_over_best_pct, % (model: the 90th percentile of 400 noisy calibrations) | at most 15 | 37.69 | 41.34 | 30.83 |
+| settle_mismatch, settle_fast_mismatch | wake.err_pct, t_settle_ns over 8 fixed-seed samples at tt | 0.1 %, 40 ns | 0.0112-0.0174 %, 26.4-38.1 ns (codes 0-15) | - | - |
+| phase_margin_mismatch | loop.pm_deg over the same 8 samples at tt | 62 to 78 | 72.5-77.0 | - | - |
+| chain_settle (project's) | wake2.err1_pct, % (stage 1 of two chained stages; its code, its t_settle1): signoff/chain.toml | at most 0.1 | 0.0188 (12, 31.25 ns) | 0.0208 (13, 34.70 ns) | 0.0032 (11, 18.88 ns) |
 
 The tables below are of the circuit before the decision path's mend (one
 decision per bit, the StrongARM alone, lr 134, ngspice's default reltol):
