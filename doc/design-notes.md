@@ -1534,8 +1534,11 @@ mismatch) and waveforms written out, outside the project.
     library, drawn cells, options and corners; the bench wake2 and the row
     chain_settle, moved out of signoff/stage.toml unchanged), and `make
     signoff` starts it first, on three cores, beside the drawn cells'
-    configurations and the stage's. The chain's time-out is 90 minutes, as
-    it now shares the machine from the start. The stage's runs measured in
+    configurations and the stage's. CI's run on a clean clone of 355783f:
+    SIGNOFF PASS on every configuration, pytest 261 passed, 94 minutes in
+    all (the stage's rows 73 minutes, the chain 70-77 minutes a corner
+    beside them, the stage's three faults 20 minutes after); the chain's
+    time-out is now 110 minutes (it was 90 in that run). The stage's runs measured in
     that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).

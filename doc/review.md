@@ -49,7 +49,7 @@ configuration on a clean clone of the commit named in the README's results.
 | # | handled by | shown by, and result |
 |---|---|---|
 | N1 | the decision's budget measured (doc/decision.md); h and t from one phase (Ch held at phi2e's fall of the compare period itself, gs_comp fired after it: the reset's stored noise cancels, ~0.64 mV of OTA noise at tt against ~1.0-1.25 before); gs_comp's offset auto-zeroed in a preamplifier (0.995 -> 0.268 mV sigma at tt; 0.309 with its RC firing delay, design note 98); counted decisions (gs_cal: 3, 5, 5, 5 per bit); noise injected in simulation as seeded sources sized from .noise (benches/wakenoise.py) | open in part: doc/decision.md gives the budget at the three corners and four crossings (make decision, commit 596d850's circuits): 0.81 / 0.61 / 1.08 mV rms of noise per decision at tt / ss_cold / ff_hot (the OTA network's 0.64 / 0.47 / 0.90 of it); but one code moves t - h by only 0.032-0.080 mV at the strobe of lr 162, so the noise is ~13-20 codes a decision: the model's noisy calibration lands in the window in 41.8-76.6 % of wakes at the three corners and four crossings (doc/calstats.md: make calstats's steps on 38a0917, the crossings' model runs of make crossings at a1e5181), the transistor wakes with noise in 11 of 30 seeds at tt and 14 of 27 at ss_cold (make mismatch NOISE=1 at 2e9fd7f, the long-L firing delay; doc/mismatch_noise.md); CI's 8 noiseless mismatch samples at tt land over much of the span (the residual offset is ~5 codes), settle_fast_mismatch met. signoff/pending calstats-window |
-| N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a fresh clone of 2e9fd7f with an empty HOME: it built gs_cal and both drawn cells, then ran the wake at tt and exited 0 (code 12, t_settle 26.72 ns) |
+| N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a fresh clone of 2e9fd7f with an empty HOME: it built gs_cal and both drawn cells, then ran the wake at tt and exited 0 (code 12, t_settle 26.72 ns); again on a fresh clone of d273dcc (the wake at 0.5 ns largest step): code 12, t_settle 26.69 ns, t_wake 11.242 us, 12 minutes |
 | N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76); gs_comp's firing delay an RC of the preamplifier's own kinds of passive, so that its decision holds gs_cal's setup at every crossing (design note 96); make crossings judges each wake code against its window (tools/simlog.py) | make crossings at a1e5181 (doc/crossings.md): codes 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (5-10 / 10-15 / 15-15 / 2-6), t_settle 35.76 / 24.87 / 27.15 / 38.29 ns (settle_fast met); but on their windows' top codes at x_ss_hot, x_ff_lowv and x_ss_rclo (signoff/pending crossing-window); gs_comp's decision 3.79-5.64 ns after phi2e's fall at the crossings and 6.13 ns at ss_cold, against the 6.5 ns that gs_cal's setup leaves (comp bench, design note 96) |
 | N4 | open: the chained stages (their own later work) | signoff/pending chain-code |
 | N5 | open: tools/mst.py's class-AB model (later work) | signoff/pending mst-span |
@@ -58,5 +58,5 @@ configuration on a clean clone of the commit named in the README's results.
 | V1 | the target is the window [fastest, fastest + k] (tools/calstats.py window; tools/sweep_table.py prints it per corner), the noiseless landing placed high in it by the strobe (lr 162), where the one-sided cost is small | the windows 10-15 / 11-15 / 9-14 at tt / ss_cold / ff_hot, 5-10 / 10-15 / 15-15 / 2-6 at the crossings; noiseless landings 12 / 14 / 12 and 9 / 13 / 15 / 2 (design note 91); the landed share with noise below 90 % (N1) |
 | V2 | the span kept (~0.25 deg a code); the signal raised by less noise and offset per decision, not by a coarser span | ota bench's pm_min_deg in CI (the stability row), unchanged trim bank |
 | V3 | one period a decision: h at phi2e's fall of the compare period itself, gs_comp after it, gs_cal reading at phi2's fall 12 ns later; the wake's periods tabled (doc/decision.md) | the wake bench: ready after 10 + 18 periods, t_wake 11.24-11.25 us at the three corners (CI), 11.24-11.25 us at the crossings (design note 91); the model's trial deck: a code's t - h moves by at most 5-8 uV with the code before it (fit_tmh_hist_mv, model bench at tt and ff_hot) |
-| V4 | the model's decision from the stage's own t - h per code read through the wake's sequence (benches/model_decstage.cir); the row model_landing (the model's noiseless code against the transistor wake's, at most 1 code), at the three corners in CI and at the crossings in make crossings | the model bench on 38a0917 (CI's own run in the README): the model's noiseless codes 12 / 15 / 12 against the wake's 12 / 14 / 13 at tt / ss_cold / ff_hot (0 / 1 / 1 codes, met); make crossings at a1e5181: 10 / 14 / 15 / 2 against 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi (0 / 1 / 0 / 2 codes): missed at x_ff_rchi, signoff/pending model-landing-x-ff-rchi (gs_comp's nominal offset is not in the model's noiseless decision, design note 99) |
+| V4 | the model's decision from the stage's own t - h per code read through the wake's sequence (benches/model_decstage.cir); the row model_landing (the model's noiseless code against the transistor wake's, at most 1 code), at the three corners in CI and at the crossings in make crossings | CI's run on a clean clone of 355783f (the model's committed parameters, design note 102): the model's noiseless codes 12 / 15 / 12 against the wake's 12 / 14 / 13 at tt / ss_cold / ff_hot (0 / 1 / 1 codes, met; the same on 38a0917, when the model bench still fitted at every run); make crossings at a1e5181: 10 / 14 / 15 / 2 against 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi (0 / 1 / 0 / 2 codes): missed at x_ff_rchi, signoff/pending model-landing-x-ff-rchi (gs_comp's nominal offset is not in the model's noiseless decision, design note 99) |
 | V5 | open: calibration under the next stage running (the chained stages' later work) | signoff/pending chain-code |
