@@ -1542,3 +1542,32 @@ mismatch) and waveforms written out, outside the project.
     that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).
+122. **CI's run of 3f67b7c did not finish within its 120 minutes** (the
+    stage's rows took 5401 s there, 4374 s in the run on a clean clone of
+    355783f on this machine; the faults and the chain after them were cut
+    off). Cause: every transistor wake (the wake, the loop and the model
+    benches each run one, 25 in the stage's sign-off and three two-stage
+    wakes in the chain's) ran at ngspice's sparse solver and at trtol 1:
+    ngspice lowers the truncation-error tolerance from 7 to 1 for any
+    circuit holding an XSPICE 'A' device (gs_cal's d_cosim and its bridges),
+    which it prints as "Reducing trtol to 1 for xspice 'A' devices". The
+    wake at tt (the deck of CI's run, alone beside other simulations)
+    spent 72 % of its analysis evaluating devices (497 of 692 s with KLU),
+    over 105 000 timepoints (19 000 rejected) and 3.1 iterations each; a
+    larger time-step bound did not help (1 ns: 92 500 timepoints, 651 s;
+    2 ns: 86 700, 596 s; the steps are set by the truncation error, not the
+    bound), and device bypass (bypass=1, 455 s) moved err_pct from 0.0148
+    to 0.0078 % and the offset by 25 uV, so it was not taken. Fix: the KLU
+    solver (options "reltol=1e-5 klu") and `set xtrtol=7` ([spice] init of
+    signoff/stage.toml and signoff/chain.toml, which reaches every ngspice
+    run of the sign-off, command benches too, through its .spiceinit).
+    The same wake deck at tt: sparse, trtol 1: 793 s, code 12, t_settle
+    26.69 ns, err_pct 0.0148 %, gain_err 0.0321 %, offset 0.9985 mV; KLU,
+    trtol 1: 692 s, the same figures; KLU, trtol 7: 489 s, 68 700
+    timepoints, code 12, 26.68 ns, 0.0148 %, 0.0320 %, 0.999 mV, i_active
+    305.9 uA alike. signoff sim loop at tt: 6.6 minutes (17-21 in CI's
+    run), pm 76.05 deg at code 12 as there; ota at tt: 2.8 minutes (7),
+    gain 73.54 dB, pm_min 50.47 deg as there. The chained wake at tt with
+    KLU and trtol 7 (a copy of CI's deck) is in note 123's run. The
+    model's parameters are refitted under these options (make
+    model-params: the options are among the fit's sources).
