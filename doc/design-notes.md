@@ -1567,7 +1567,11 @@ mismatch) and waveforms written out, outside the project.
     timepoints, code 12, 26.68 ns, 0.0148 %, 0.0320 %, 0.999 mV, i_active
     305.9 uA alike. signoff sim loop at tt: 6.6 minutes (17-21 in CI's
     run), pm 76.05 deg at code 12 as there; ota at tt: 2.8 minutes (7),
-    gain 73.54 dB, pm_min 50.47 deg as there. The chained wake at tt with
-    KLU and trtol 7 (a copy of CI's deck) is in note 123's run. The
+    gain 73.54 dB, pm_min 50.47 deg as there. The chained wake at tt (a copy
+    of CI's deck, beside other simulations): sparse, trtol 1 in CI's run
+    70-77 minutes a corner; KLU, trtol 1: 36.6 minutes, 129 000
+    timepoints; KLU, trtol 7: 19.4 minutes, 79 100 timepoints, codes 12
+    and 15, t_settle1 31.23 ns and err1 0.0184 % (CI's run: 12 and 15,
+    31.25 ns, 0.0188 %). The
     model's parameters are refitted under these options (make
     model-params: the options are among the fit's sources).
