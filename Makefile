@@ -11,7 +11,8 @@
 #   make model-params  the model's parameters fitted at tt, ss_cold and
 #                   ff_hot, committed in model/params (the model bench reads
 #                   them)
-#   make mst        the OTA's MST Rz against the trim span, every corner and
+#   make mst        the OTA's MST Rz (class AB, gs_ota's Cc) against the trim
+#                   span and make sweep's fastest code, every corner and
 #                   crossing (doc/mst.md)
 #   make crossings  each block's bench, the wake, the loop and the model at
 #                   the crossings, each wake code against its window
@@ -87,7 +88,11 @@ test: rtl layout
 
 # The mstop bench at the three sign-off corners and the four crossings, with
 # the schematic (it probes devices); the wake's code from any wake log in
-# build/crossings or build/wake. Two simulations at once.
+# build/crossings or build/wake. Two simulations at once. Each corner's MST
+# code is judged against make sweep's fastest code of the 0.5 V step there,
+# MST_FASTEST (doc/sweep.md at tt, ss_cold, ff_hot; doc/sweep_crossings.md at
+# the crossings).
+MST_FASTEST ?= tt=10,ss_cold=11,ff_hot=9,x_ss_hot=5,x_ff_lowv=10,x_ss_rclo=15,x_ff_rchi=2
 mst: rtl
 	mkdir -p build/mst
 	signoff sim signoff/stage.toml mstop --corner tt,ss_cold,ff_hot --schematic \
@@ -96,7 +101,7 @@ mst: rtl
 	  -j 2 --out build/mst/crossings >> build/mst/mst.log 2>&1; \
 	$(PYTHON) tools/simlog.py mst build/mst/mst.log \
 	  --wake $(wildcard build/crossings/crossings.log build/wake/*.log) \
-	  --out doc/mst.md --run "make mst, $(RUNID); schematic"
+	  --fastest $(MST_FASTEST) --out doc/mst.md --run "make mst, $(RUNID); schematic"
 
 # The model's parameters at the three sign-off corners (benches/model.py
 # fit, the bench modelfit: its OTA, tail, strobe, bias and decision decks),

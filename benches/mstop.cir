@@ -171,5 +171,10 @@ let cbr = cb
 let ccr = cc
 echo "c_out_stage_pd = $&cbr"
 echo "c_out_ota_pd = $&ccr"
+* the class-AB divider: g7 follows n1 by XCB/(XCB + C_g7) above g7's
+* corner (~1 MHz); read at 20 MHz, near the phi2 loop's crossover
+ac lin 1 20meg 20meg
+let h7m = mag(v(xa.xota.g7) / v(xa.n1))
+echo "h7_ac = $&h7m"
 .endc
 .end

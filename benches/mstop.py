@@ -14,13 +14,29 @@ schematic: run it as
     signoff sim signoff/stage.toml mstop --corner C --schematic
 (an extracted netlist renumbers the devices and the probes then fail).
 
-It writes mstop_op.txt (tools/mst.py's device form, with f and cl) and
-mstop.log into $SIGNOFF_DIR, runs tools/mst.py on the file, and prints
-    rz_mst_ohm, cc_mst_pf, pm_design_deg, pm_network_deg   (tools/mst.py)
+Besides, for the class-AB second stage (tools/mst.py): XCB's and Cc's
+capacitance and XRF's resistance at the corner (probed inside gs_ota), and
+the divider v(g7)/v(n1) from an ac run at 20 MHz (h7_ac).
+
+It writes mstop_op.txt (tools/mst.py's device form, with f, cl, xcb, xrf and
+gs_ota's Cc as cc, fixed) and mstop.log into $SIGNOFF_DIR, runs tools/mst.py
+on the file, and prints
+    rz_mst_ohm                 Rz from Yang's (24) at gs_ota's Cc, class AB
+    cc_mst_pf                  that Cc (gs_ota's own, probed)
+    pm_design_deg, pm_network_deg   (tools/mst.py)
     rz_c0_ohm, rz_c15_ohm      the trim span, as benches/rztrim.sp measures it
     rz_mst_code                where the MST Rz falls in the span, a
                                fractional code (outside 0..15: beyond an end,
                                by the end step)
+    rz_cancel_ohm, rz_cancel_code  the Rz that (25a) needs at that Cc, and
+                               its code
+    rz_net_ohm, rz_net_at_lower_end  the full small-signal network's own
+                               fastest Rz (tools/mst.py), 1 if on its
+                               search's lower end
+    gm6_ms, gm7_ms, cg7_pf, xcb_pf, xrf_kohm   the class-AB term's inputs
+    f7_mhz, h7, h7_ac, gm2_ms, c1_pf   g7's corner, XCB/(XCB + C_g7) and
+                               the deck's measured divider, the second
+                               stage's gm and n1's C1 that the equations take
     f, cl_pf, i_stage_ua, out_v
 Exits non-zero, with the reason, when ngspice fails, a value is missing or
 not a finite number, the bias is not running, or tools/mst.py refuses the
@@ -35,6 +51,11 @@ import sys
 ROLES = (("in", "XM2"), ("mir", "XM4"), ("drv", "XM6"), ("src", "XM7"))
 KEYS = ("gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo", "capbd")
 WIRES = ("cw1", "cw2")
+# the class-AB second stage and the OTA's own Cc (tools/mst.py): XCB and Cc
+# (the kit's MIM, its capacitor c1), XRF (res_high_po: its head and body
+# resistors), probed at the corner; h7_ac the divider v(g7)/v(n1) that the
+# deck measures at F_H7 (a check on XCB/(XCB + C_g7))
+CLASS_AB = ("xcb", "xrf", "cc_ota", "h7_ac")
 NET = ("f", "cl")
 BANK = tuple(f"rz{c}" for c in range(16))
 OTHER = ("i_stage_ua", "out_v", "n1_v", "gate_excursion_v")
@@ -46,7 +67,7 @@ I_STAGE_MIN_UA = 100.0
 def op_names():
     """Every name that the deck must print."""
     return ([f"{r}.{k}" for r, _ in ROLES for k in KEYS]
-            + list(WIRES) + list(NET) + list(BANK) + list(OTHER))
+            + list(WIRES) + list(NET) + list(BANK) + list(OTHER) + list(CLASS_AB))
 
 
 def parse_values(text, names):
@@ -117,6 +138,18 @@ def probe_lines(models, ota_path):
     return out
 
 
+def class_ab_probe_lines(ota_path):
+    """ngspice echo lines for XCB, XRF and the OTA's Cc (XCC) inside gs_ota
+    at ota_path: the kit's cap_mim_m3_1 is one capacitor c1, its
+    res_high_po_0p35 a res_high_po x0 of a head and a body resistor."""
+    return [
+        f'echo "xcb = $&@c.{ota_path}.xcb.c1[capacitance]"',
+        f'let xrfv = @r.{ota_path}.xrf.x0.rhead[resistance] + @r.{ota_path}.xrf.x0.rbody[resistance]',
+        'echo "xrf = $&xrfv"',
+        f'echo "cc_ota = $&@c.{ota_path}.xcc.c1[capacitance]"',
+    ]
+
+
 def fractional_code(rz, bank):
     """Where rz falls among the 16 codes' resistances bank[0..15] (rising),
     as a fractional code: linear between neighbours, and beyond an end by
@@ -155,10 +188,15 @@ def op_file_text(values, corner=""):
             lines.append(f"{role}.{k} = {values[f'{role}.{k}']:.6g}")
     for k in WIRES + NET:
         lines.append(f"{k} = {values[k]:.6g}")
+    lines += ["# class AB: XCB, XRF (g7 to p8), and gs_ota's own Cc, fixed",
+              f"xcb = {values['xcb']:.6g}", f"xrf = {values['xrf']:.6g}",
+              f"cc = {values['cc_ota']:.6g}"]
     return "\n".join(lines) + "\n"
 
 
-MST_FIGURES = ("rz_ohm", "cc_f", "pm_deg", "pm_network_deg", "damping", "ugf_hz")
+MST_FIGURES = ("rz_ohm", "cc_f", "pm_deg", "pm_network_deg", "damping", "ugf_hz",
+               "gm2_s", "c1_f", "rz_cancel_ohm", "rz_network_ohm", "rz_network_at_lower_end",
+               "h7", "f7_hz")
 
 
 def run_mst(root, opfile):
@@ -174,6 +212,8 @@ def run_mst(root, opfile):
 def figures(values, mst):
     """The bench's printed figures, from the deck's values and mst.py's."""
     bank = [values[f"rz{c}"] for c in range(16)]
+    cg7 = (values["src.cgg"] + values["src.cgso"] + values["src.cgdo"]
+           + values["src.cgbo"])
     return {
         "rz_mst_ohm": mst["rz_ohm"],
         "cc_mst_pf": mst["cc_f"] * 1e12,
@@ -182,6 +222,20 @@ def figures(values, mst):
         "rz_c0_ohm": bank[0],
         "rz_c15_ohm": bank[15],
         "rz_mst_code": fractional_code(mst["rz_ohm"], bank),
+        "rz_cancel_ohm": mst["rz_cancel_ohm"],
+        "rz_cancel_code": fractional_code(mst["rz_cancel_ohm"], bank),
+        "rz_net_ohm": mst["rz_network_ohm"],
+        "rz_net_at_lower_end": mst["rz_network_at_lower_end"],
+        "gm6_ms": values["drv.gm"] * 1e3,
+        "gm7_ms": values["src.gm"] * 1e3,
+        "cg7_pf": cg7 * 1e12,
+        "xcb_pf": values["xcb"] * 1e12,
+        "xrf_kohm": values["xrf"] * 1e-3,
+        "f7_mhz": mst["f7_hz"] * 1e-6,
+        "h7": mst["h7"],
+        "h7_ac": values["h7_ac"],
+        "gm2_ms": mst["gm2_s"] * 1e3,
+        "c1_pf": mst["c1_f"] * 1e12,
         "f": values["f"],
         "cl_pf": values["cl"] * 1e12,
         "i_stage_ua": values["i_stage_ua"],
@@ -201,6 +255,12 @@ def check_values(values):
         raise ValueError(f"feedback factor f = {values['f']:g} is not in (0, 1]")
     if not values["cl"] > 0:
         raise ValueError(f"load cl = {values['cl']:g} F is not positive")
+    for k in ("xcb", "xrf", "cc_ota"):
+        if not values[k] > 0:
+            raise ValueError(f"{k} = {values[k]:g} is not positive")
+    if not 0 < values["h7_ac"] < 1:
+        raise ValueError(f"g7 follows n1 by {values['h7_ac']:g}: not a divider "
+                         "(XCB or g7 not as gs_ota draws them)")
 
 
 ERROR_LINE = re.compile(r"^\s*error\b|\baborted\b|timestep too small|singular matrix", re.I)
@@ -221,7 +281,8 @@ def build_deck(root, header, netlist_path):
     body = open(os.path.join(root, "benches", "mstop.cir")).read().replace("$ROOT", root)
     if "* @probes@" not in body:
         raise ValueError("benches/mstop.cir lacks its '* @probes@' line")
-    body = body.replace("* @probes@", "\n".join(probe_lines(models, ota)))
+    body = body.replace("* @probes@", "\n".join(probe_lines(models, ota)
+                                                + class_ab_probe_lines(ota)))
     return ("grus-settle mstop bench: the OTA's operating point in phi2, and the trim span\n"
             f".include {header}\n.include {netlist_path}\n" + body)
 

@@ -19,20 +19,46 @@ def case_text():
 
 
 def test_known_answer_through_mst(tmp_path):
-    # the device values of mst_ota_tt.txt at f = 0.32, cl = 1.85 pF give
-    # Rz = 3459 ohm, Cc = 0.2995 pF (tests/test_mst.py); the case's bank is
-    # 1700 + 200 code ohm, so the MST Rz sits at code 8.80
+    # the device values of mst_ota_tt.txt at f = 0.32, cl = 1.85 pF, with the
+    # class-AB second stage: h7 = 2p / (2p + C_g7 0.6537p) = 0.7537, so
+    # gm2 = 2.560 m + 0.7537 x 1.780 m = 3.902 mS and C1 = C1' + 0.4927 pF;
+    # at gs_ota's Cc of 0.45 pF, (24) gives Rz = 2337.5 ohm (the XM6-only
+    # stage with its own Cc gave 3459 ohm, tests/test_mst.py); the case's bank
+    # is 1700 + 200 code ohm, so the MST Rz sits at code 3.19
     values = mstop.parse_values(case_text(), mstop.op_names())
     mstop.check_values(values)
     op = tmp_path / "op.txt"
     op.write_text(mstop.op_file_text(values, "tt"))
+    assert "cc = 4.5e-13" in op.read_text() and "xcb = 2e-12" in op.read_text()
     fig = mstop.figures(values, mstop.run_mst(ROOT, str(op)))
-    assert fig["rz_mst_ohm"] == pytest.approx(3459, rel=0.01)
-    assert fig["cc_mst_pf"] == pytest.approx(0.2995, rel=0.01)
+    assert fig["h7"] == pytest.approx(0.7537, abs=0.0002)
+    assert fig["gm2_ms"] == pytest.approx(3.902, rel=0.001)
+    assert fig["gm6_ms"] == pytest.approx(2.560, rel=0.001)
+    assert fig["gm7_ms"] == pytest.approx(1.780, rel=0.001)
+    assert fig["f7_mhz"] == pytest.approx(1 / (2 * 3.14159265 * 60e3 * 2.6537e-12) / 1e6, rel=0.001)
+    assert fig["rz_mst_ohm"] == pytest.approx(2337.5, rel=0.002)
+    assert fig["cc_mst_pf"] == pytest.approx(0.45, rel=1e-6)
     assert fig["pm_design_deg"] == pytest.approx(74.1, abs=0.3)
     assert fig["rz_c0_ohm"] == 1700 and fig["rz_c15_ohm"] == 4700
-    assert fig["rz_mst_code"] == pytest.approx((3459 - 1700) / 200, abs=0.05)
+    assert fig["rz_mst_code"] == pytest.approx((2337.5 - 1700) / 200, abs=0.02)
+    assert fig["h7_ac"] == 0.75
     assert fig["cl_pf"] == pytest.approx(1.85)
+
+
+def test_class_ab_probes_and_divider_check():
+    lines = mstop.class_ab_probe_lines("xa.xota")
+    assert lines[0] == 'echo "xcb = $&@c.xa.xota.xcb.c1[capacitance]"'
+    assert "@r.xa.xota.xrf.x0.rhead[resistance] + @r.xa.xota.xrf.x0.rbody[resistance]" in lines[1]
+    assert lines[3] == 'echo "cc_ota = $&@c.xa.xota.xcc.c1[capacitance]"'
+    values = mstop.parse_values(case_text(), mstop.op_names())
+    # g7 not following n1 (an XCB or g7 not as drawn), or a value not positive
+    for bad in (dict(values, h7_ac=0.0), dict(values, h7_ac=1.2), dict(values, xcb=0.0),
+                dict(values, cc_ota=-1e-13)):
+        with pytest.raises(ValueError):
+            mstop.check_values(bad)
+    # an absent XCB probe prints 'xcb = ' with nothing after it
+    with pytest.raises(ValueError, match="xcb"):
+        mstop.parse_values(case_text().replace("xcb = 2E-12", "xcb = "), mstop.op_names())
 
 
 def test_fractional_code():

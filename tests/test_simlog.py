@@ -56,15 +56,45 @@ def test_shortened_line_keeps_its_figures():
 def test_mst_table_known():
     recs = simlog.parse(case("simlog_mst.txt"))
     wake = simlog.parse("wake tt: err_pct=0.001, code=9\nwake ss_cold: err_pct=0.002, code=0\n")
-    lines = simlog.mst_table(recs, wake)
+    lines = simlog.mst_table(recs, wake, {"tt": 11, "x_lo": 4, "x_hi": 13})
     tt = next(l for l in lines if l.startswith("| tt "))
     assert "| 3514 |" in tt and "| 9.14 |" in tt and "inside, 2 codes spare" in tt and "| 9 |" in tt
+    # 9.14 against 11: within two codes, below by 1.9
+    assert "| 11 | within 2 codes (-1.9) |" in tt
+    assert "| 0.754 / 0.758 |" in tt and "| 3.835 |" in tt and "| 2100 |" in tt
     lo = next(l for l in lines if l.startswith("| x_lo "))
     assert "| 1.50 |" in lo and "fewer than 2 codes spare" in lo and "| not run |" in lo
+    # 1.5 against 4: 2.5 below, a miss; the network's search on its end
+    assert "| 4 | misses by -2.5 codes |" in lo and "| 21 (its search's lower end) |" in lo
     hi = next(l for l in lines if l.startswith("| x_hi "))
     assert "| 16.20 |" in hi and "outside the span" in hi
+    assert "| 13 | misses by +3.2 codes |" in hi
     bad = next(l for l in lines if l.startswith("| x_bad "))
     assert "failed: the command of bench mstop exited with 1" in bad
+    # a corner without a fastest code is not judged
+    lines = simlog.mst_table(recs, wake)
+    assert "| - | no sweep given |" in next(l for l in lines if l.startswith("| tt "))
+
+
+@pytest.mark.parametrize("code,fastest,words", [
+    (12.0, 10, "within 2 codes (+2.0)"), (8.0, 10, "within 2 codes (-2.0)"),
+    (12.01, 10, "misses by +2.0 codes"), (7.99, 10, "misses by -2.0 codes"),
+    (30.5, 10, "misses by +20.5 codes")])
+def test_fastest_verdict_both_sides(code, fastest, words):
+    assert simlog.fastest_verdict(code, fastest) == words
+
+
+@pytest.mark.parametrize("bad", ["tt=16", "tt=a", "tt", "tt=-1"])
+def test_fastest_codes_garbled_fail(bad):
+    with pytest.raises(simlog.LogError, match="not CORNER=N"):
+        simlog.parse_codes(bad)
+
+
+def test_mst_table_needs_the_class_ab_figures():
+    line = open(os.path.join(CASES, "simlog_mst.txt")).read().splitlines()[0]
+    recs = simlog.parse(line.replace(", h7_ac=0.75811", ""))
+    with pytest.raises(simlog.LogError, match="missing h7_ac"):
+        simlog.mst_table(recs)
 
 
 @pytest.mark.parametrize("code,words", [

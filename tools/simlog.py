@@ -13,6 +13,7 @@ instead. Lines of other forms ("row ...", "Not a sign-off ...") are skipped.
 
 Usage
   python3 tools/simlog.py mst LOG... --out doc/mst.md [--run TEXT] [--wake LOG...]
+                    [--fastest CORNER=N,...]
   python3 tools/simlog.py crossings LOG... --out doc/crossings.md [--run TEXT]
   python3 tools/simlog.py mismatch OUTDIR... --out doc/mismatch.md [--run TEXT]
 (mismatch reads the run folders of `signoff sim ... --samples N --out
@@ -164,7 +165,37 @@ def span_verdict(code):
     return f"inside, {SPARE} codes spare"
 
 
-def mst_table(recs, wake_recs=()):
+def fastest_verdict(code, fastest):
+    """The MST code against make sweep's fastest code: within SPARE codes,
+    or by how much it misses (signed: MST code - fastest)."""
+    if fastest is None:
+        return "no sweep given"
+    d = code - fastest
+    if abs(d) <= SPARE:
+        return f"within {SPARE} codes ({d:+.1f})"
+    return f"misses by {d:+.1f} codes"
+
+
+def parse_codes(text):
+    """'tt=10,ss_cold=11' -> {'tt': 10, ...}; a garbled entry fails."""
+    out = {}
+    for item in filter(None, (x.strip() for x in (text or "").split(","))):
+        m = re.fullmatch(r"(\w+)=(\d+)", item)
+        if not m or int(m.group(2)) > 15:
+            raise LogError(f"fastest code {item!r} is not CORNER=N with 0 <= N <= 15")
+        out[m.group(1)] = int(m.group(2))
+    return out
+
+
+MST_NEED = ("rz_mst_ohm", "cc_mst_pf", "rz_c0_ohm", "rz_c15_ohm", "rz_mst_code",
+            "rz_cancel_code", "rz_net_ohm", "rz_net_at_lower_end", "pm_network_deg",
+            "gm2_ms", "h7", "h7_ac", "f", "cl_pf")
+
+
+def mst_table(recs, wake_recs=(), fastest=None):
+    """The page's table: one row a corner. fastest: {corner: make sweep's
+    fastest code}, the code that the MST code is judged against."""
+    fastest = fastest or {}
     rows = [r for r in recs if r["bench"] == "mstop"]
     if not rows:
         raise LogError("no run of the mstop bench in the logs")
@@ -172,24 +203,30 @@ def mst_table(recs, wake_recs=()):
                  for r in wake_recs if r["bench"] == "wake" and r["sample"] is None
                  and not r["error"] and "code" in r["figures"]}
     lines = [
-        "| Corner | Rz MST (ohm) | Cc MST (pF) | PM design (deg) | Span code 0 .. 15 (ohm) | MST code | Two codes spare each end | Wake's code | f | cl (pF) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Rz MST (24) (ohm) | Cc, gs_ota's (pF) | MST code | Sweep's fastest code | MST against fastest "
+        "| Rz (25a) code | Network's own fastest Rz (ohm) | Network PM at Rz MST (deg) "
+        "| gm2 = gm6 + gm7 h7 (mS) | h7: model / ac | Span code 0 .. 15 (ohm) | In the span "
+        "| Wake's code | f | cl (pF) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         f = r["figures"]
         if r["error"]:
-            lines.append(f"| {r['corner']} | failed: {r['error']} | | | | | | | | |")
+            lines.append(f"| {r['corner']} | failed: {r['error']} |" + " |" * 15)
             continue
-        need = ("rz_mst_ohm", "cc_mst_pf", "pm_design_deg", "rz_c0_ohm", "rz_c15_ohm",
-                "rz_mst_code", "f", "cl_pf")
-        missing = [k for k in need if k not in f]
+        missing = [k for k in MST_NEED if k not in f]
         if missing:
             raise LogError(f"mstop {r['corner']}: missing " + ", ".join(missing))
         code = f["rz_mst_code"]
         wc = wake_code.get(r["corner"])
+        fc = fastest.get(r["corner"])
+        net = f"{f['rz_net_ohm']:.0f}" + (" (its search's lower end)" if f["rz_net_at_lower_end"] else "")
         lines.append(
-            f"| {r['corner']} | {f['rz_mst_ohm']:.0f} | {f['cc_mst_pf']:.3f} | {f['pm_design_deg']:.1f} "
-            f"| {f['rz_c0_ohm']:.0f} .. {f['rz_c15_ohm']:.0f} | {code:.2f} | {span_verdict(code)} "
+            f"| {r['corner']} | {f['rz_mst_ohm']:.0f} | {f['cc_mst_pf']:.3f} | {code:.2f} "
+            f"| {fc if fc is not None else '-'} | {fastest_verdict(code, fc)} "
+            f"| {f['rz_cancel_code']:.2f} | {net} | {f['pm_network_deg']:.1f} "
+            f"| {f['gm2_ms']:.3f} | {f['h7']:.3f} / {f['h7_ac']:.3f} "
+            f"| {f['rz_c0_ohm']:.0f} .. {f['rz_c15_ohm']:.0f} | {span_verdict(code)} "
             f"| {fmt(wc) if wc is not None else 'not run'} | {f['f']:.4f} | {f['cl_pf']:.3f} |")
     return lines
 
@@ -377,23 +414,32 @@ def noisy_table(recs, windows=None):
 
 
 HEADS = {
-    "mst": """# The OTA's MST operating point against the trim span
+    "mst": """# The OTA's MST Rz against the sweep's fastest code
 
 Written by `make mst` (tools/simlog.py) from the mstop bench
 (benches/mstop.py) at the sign-off corners (signoff/stage.toml) and at the
 crossings (crossings/crossings.toml), each run as `signoff sim CONFIG mstop
 --corner C --schematic` (schematic: the bench probes devices). For each
-corner: the MST Rz and Cc that tools/mst.py gives for gs_ota's operating point
-inside the stage in phi2 (code 8, out at its DC rest), the trim bank's Rz at
-codes 0 and 15 at the same corner (on transistors, end a at n1's level), and
-where the MST Rz falls among the 16 codes (a fractional code, by linear
-interpolation between codes; beyond an end by the end step). The span holds
-the MST point with two codes spare at each end when that code lies in
-2 .. 13. f and cl: the feedback factor and the load of the stage's phi2
-network, measured in the same deck (benches/mstop.cir). The wake's code is
-the code that calibration chose in a wake run at that corner, where a log of
-one was given (make crossings; make sim), else 'not run'. The OTA's own Cc is
-fixed in gs_ota; Cc MST is what the equations would choose with Rz.
+corner: gs_ota's operating point inside the stage in phi2 (code 8, out at
+its DC rest) in tools/mst.py's Miller-resistance model with the class-AB
+second stage (Yang, "Design Considerations for Fast-Settling Operational
+Amplifiers", Sections 2.3 and 3.2; XM7 driven from n1 through XCB above
+g7's corner: gm2 = gm6 + gm7 h7, h7 = XCB/(XCB + C_g7), and XCB in series
+with C_g7 on n1), at gs_ota's own Cc (0.45 pF, probed), Rz solved alone
+from Yang's (24) for D = 0.001 at the loop's feedback factor f. MST code:
+where that Rz falls among the trim bank's 16 codes at the same corner (a
+fractional code, linear between codes, beyond an end by the end step),
+judged against make sweep's fastest code of the 0.5 V step (doc/sweep.md,
+doc/sweep_crossings.md): within two codes, or by how much it misses. Beside
+it: the code of the Rz that Yang's (25a) (the zero on the first
+non-dominant pole) would need at that Cc; the Rz at which tools/mst.py's
+full small-signal network (Yang's Fig. 6(a) with Rz, Cc and the g7 node)
+settles fastest, and that network's phase margin at the MST Rz; the
+divider h7 from the model and as the deck measures it at 20 MHz. f and cl:
+the feedback factor and the load of the stage's phi2 network, measured in
+the same deck (benches/mstop.cir). The wake's code is the code that
+calibration chose in a wake run at that corner, where a log of one was
+given (make crossings; make sim), else 'not run'.
 """,
     "crossings": """# Each block's bench at the crossings
 
@@ -453,6 +499,7 @@ def main(argv=None):
     ap.add_argument("--run", default="", help="what made the logs, for the page")
     ap.add_argument("--wake", nargs="*", default=[], help="logs of wake runs (mst: the wake's code)")
     ap.add_argument("--window", default="", help="noisemismatch, crossings: CORNER=LO-HI,... the window of codes")
+    ap.add_argument("--fastest", default="", help="mst: CORNER=N,... make sweep's fastest code")
     args = ap.parse_args(argv)
     try:
         if args.table in ("mismatch", "noisemismatch"):
@@ -463,7 +510,7 @@ def main(argv=None):
         else:
             recs = read_logs(args.logs)
         if args.table == "mst":
-            body = mst_table(recs, read_logs(args.wake))
+            body = mst_table(recs, read_logs(args.wake), parse_codes(args.fastest))
         elif args.table == "crossings":
             text = ""
             for p in args.logs:
