@@ -17,7 +17,8 @@ stage's phi2 network, at the corner's code (CODES), continuous time)
                 (from Cs's bottom plates, ~2) over the supply's gain to out
   g_vdd_db      20 log10 |out/vdd| at 100 kHz
   g_sig_db      20 log10 |out/vsig| at 100 kHz
-noise (benches/noise.cir on the same network; estimates: ngspice has no
+noise (benches/noise.cir on the same network, and benches/noise1.cir on the
+phi1 reset network; estimates: ngspice has no
 periodic noise analysis, and its devices are silent in transient)
   ota_out_uv    rms output noise of the phi2 network from .noise, the output
                 density integrated from 1 kHz to 1 GHz (the closed loop
@@ -33,6 +34,26 @@ periodic noise analysis, and its devices are silent in transient)
                 (cu_ff), T the corner's temperature
   total_in_uv   both, in rms sum, referred to the stage's input by Cs/Cf
   cs_pf, cf_pf  the capacitances used
+  and the sample that each phi1 reset stores (benches/noise1.cir on
+  benches/phi1_net.inc: the OTA and trim bank in unity gain through the
+  reset switch, Cs on vin, Cf shorted; the closed switches noiseless
+  resistors of the on-resistance measured at the corner, their own noise
+  being ktc_out_uv):
+  ota1_out_uv   the charge that the reset leaves on the floating island (x
+                with Cs's and Cf's top plates), read at out through Cf, as
+                phi2 reads it: .noise of the island's current density
+                i(f), its charge i / (2 pi f), integrated 1 kHz - 10 GHz,
+                over Cf
+  ron_rst_ohm, ron_sig_ohm  the reset and sampling switches' on-resistance
+  sample_out_uv the per-sample output noise: ota_out_uv, ota1_out_uv and
+                ktc_out_uv in rms sum, each taken as independent (an
+                estimate: the OTA's slow noise, 1/f, is common to the
+                stored and the phi2 sample and cancels between them, so the
+                sum counts it twice and errs high by it)
+  sample_in_uv  that referred to the stage's input (/ Cs/Cf)
+  snr_db        20 log10 of a full-scale sine's rms at out (0.5 V
+                amplitude about the reset level, 0.354 V rms) over
+                sample_out_uv
 slew (benches/slew.cir: the whole stage at the corner's code (CODES), 0.5 V steps)
   sr_rise_vus   out's mean slope from 20 % to 80 % of the rising 0.5 V step
                 (0.6 -> 1.1 V), V/us
@@ -50,11 +71,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cosim import cosim_body  # noqa: E402  (gs_cal's d_cosim file, by a lowercase path)
-# The trim code that psrr, noise and slew hold, at each corner: the code
-# that the wake bench's calibration chose there (wake.code, 11 / 11 / 9 in
-# CI's signoff run of 692c545, the committed circuits; make sweep's fastest
-# codes are 10 / 11 / 9, doc/sweep.md). A corner not listed here fails.
-CODES = {"tt": 11, "ss_cold": 11, "ff_hot": 9}
+# The trim code that psrr, noise, slew and steps hold, at each corner: the
+# code that the wake bench's calibration chose there (wake.code, 12 / 14 / 13
+# in CI's run on a clean clone of 355783f, the committed circuits; make
+# sweep's fastest codes are 10 / 11 / 9, doc/sweep.md). A corner not listed
+# here fails.
+CODES = {"tt": 12, "ss_cold": 14, "ff_hot": 13}
 F_PSRR = 100e3
 F_SPOT = 1e6
 K_B = 1.380649e-23
@@ -63,6 +85,9 @@ PERIOD = 400e-9
 T_RISE = 225.5e-9         # phi2 rises (50%), from the period's start
 T_PHASE = 149.5e-9        # phi2 rise to where phi2 starts to fall
 STEP_MIN_V = 0.3          # a step smaller than this was not seen
+# the datasheet's full scale at out: a sine of 0.5 V amplitude about the
+# reset level (out 0.1-1.1 V), rms 0.5 / sqrt 2
+FS_AMP_V = 0.5
 # the network's current below which its bias is taken as not running: a
 # stopped bias leaves ~0 (power-down 0.04 uA); one that runs low (gs_bias's Rs
 # at twice its length, a planted fault) still works, and its figures are then
@@ -170,6 +195,27 @@ def ktc_out_v(temp_c, cs, cf):
     if t <= 0:
         raise ValueError(f"temperature {temp_c} C is below absolute zero")
     return math.sqrt(K_B * t * (cs + cf)) / cf
+
+
+def stored_sample_v(f, iq, cf):
+    """rms at out of the charge that the phi1 reset stores on the floating
+    island: iq is the island's current density (A/rtHz) at f, iq / (2 pi f)
+    its charge density, over Cf at out; integrated as integrate_density."""
+    if cf <= 0:
+        raise ValueError("Cf must be positive")
+    return integrate_density(f, [i / (2 * math.pi * fx * cf) for fx, i in zip(f, iq)])
+
+
+def rss(*terms):
+    """Root of the sum of squares: independent noise terms."""
+    return math.sqrt(sum(x * x for x in terms))
+
+
+def snr_db(noise_v, amp_v=FS_AMP_V):
+    """20 log10 of a sine of amplitude amp_v (rms amp/sqrt 2) over noise_v rms."""
+    if noise_v <= 0 or amp_v <= 0:
+        raise ValueError("noise and amplitude must be positive")
+    return 20 * math.log10(amp_v / math.sqrt(2) / noise_v)
 
 
 def value_at(t, v, tx):
@@ -342,10 +388,26 @@ def bench_noise(rundir):
     ktc = ktc_out_v(temp, cs, cf)
     gain = cs / cf
     total_in = math.sqrt(out_rms ** 2 + ktc ** 2) / gain
+    # the phi1 reset's stored sample (benches/noise1.cir)
+    out1 = simulate(rundir, "noise1",
+                    build_deck("noise bench, phi1 reset", "noise1.cir", code_params(code)),
+                    ("noise1.txt",))
+    figs1 = figures(out1)
+    bias_running(figs1, "i_op1_ua")
+    ron_rst, ron_sig = need(figs1, "ron_rst_ohm"), need(figs1, "ron_sig_ohm")
+    for name, r in (("reset", ron_rst), ("sampling", ron_sig)):
+        if not 10 < r < 5000:
+            raise RuntimeError(f"the {name} switch reads {r:.4g} ohm on: not a closed switch")
+    f1, iq = read_columns(os.path.join(rundir, "noise1.txt"), 2)
+    stored = stored_sample_v(f1, iq, cf)
+    sample = rss(out_rms, stored, ktc)
     return [("ota_out_uv", out_rms * 1e6), ("ota_in_uv", out_rms / ng * 1e6),
             ("ota_in_nv_rthz", interp_log(f, inn, F_SPOT) * 1e9), ("noise_gain", ng),
             ("ktc_out_uv", ktc * 1e6), ("ktc_in_uv", ktc / gain * 1e6),
             ("total_in_uv", total_in * 1e6), ("cs_pf", cs * 1e12), ("cf_pf", cf * 1e12),
+            ("ota1_out_uv", stored * 1e6), ("ron_rst_ohm", ron_rst), ("ron_sig_ohm", ron_sig),
+            ("sample_out_uv", sample * 1e6), ("sample_in_uv", sample / gain * 1e6),
+            ("snr_db", snr_db(sample)),
             ("i_op_ua", i), ("code", code)]
 
 

@@ -37,6 +37,9 @@ on the file, and prints
     f7_mhz, h7, h7_ac, gm2_ms, c1_pf   g7's corner, XCB/(XCB + C_g7) and
                                the deck's measured divider, the second
                                stage's gm and n1's C1 that the equations take
+    pm_net_c8_deg              the full network's loop phase margin at code
+                               8's Rz (against the ota bench's pm_phi2_c8:
+                               the phase that the network leaves out)
     f, cl_pf, i_stage_ua, out_v
 Exits non-zero, with the reason, when ngspice fails, a value is missing or
 not a finite number, the bias is not running, or tools/mst.py refuses the
@@ -209,8 +212,27 @@ def run_mst(root, opfile):
     return parse_values(r.stdout, MST_FIGURES)
 
 
-def figures(values, mst):
-    """The bench's printed figures, from the deck's values and mst.py's."""
+# the code of the operating point (gs_cal's first trial), at whose Rz the
+# full network's phase margin is printed beside the ota bench's pm_phi2_c8
+MID_CODE = 8
+
+
+def network_pm_at(opfile, rz):
+    """tools/mst.py's full small-signal network (class AB, gs_ota's Cc) for
+    the operating point in opfile: its loop phase margin at Rz (deg)."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                    "tools"))
+    import mst
+    try:
+        v = mst.read_op(opfile)
+        return mst.network_pm(mst.stage_params(v), v["cl"], v["f"], rz, v["cc"])[1]
+    except (mst.OpError, KeyError) as e:
+        raise ValueError(f"tools/mst.py's network at Rz = {rz:g} ohm: {e}")
+
+
+def figures(values, mst, pm_mid=None):
+    """The bench's printed figures, from the deck's values and mst.py's;
+    pm_mid: the network's phase margin at code MID_CODE's Rz, if given."""
     bank = [values[f"rz{c}"] for c in range(16)]
     cg7 = (values["src.cgg"] + values["src.cgso"] + values["src.cgdo"]
            + values["src.cgbo"])
@@ -236,6 +258,7 @@ def figures(values, mst):
         "h7_ac": values["h7_ac"],
         "gm2_ms": mst["gm2_s"] * 1e3,
         "c1_pf": mst["c1_f"] * 1e12,
+        **({f"pm_net_c{MID_CODE}_deg": pm_mid} if pm_mid is not None else {}),
         "f": values["f"],
         "cl_pf": values["cl"] * 1e12,
         "i_stage_ua": values["i_stage_ua"],
@@ -316,7 +339,8 @@ def main():
         opfile = os.path.join(rundir, "mstop_op.txt")
         with open(opfile, "w") as f:
             f.write(op_file_text(values, os.environ.get("SIGNOFF_CORNER", "")))
-        fig = figures(values, run_mst(root, opfile))
+        fig = figures(values, run_mst(root, opfile),
+                      network_pm_at(opfile, values[f"rz{MID_CODE}"]))
     except (OSError, ValueError) as e:
         sys.exit(f"mstop.py: {e}")
     for name, value in fig.items():

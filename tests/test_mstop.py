@@ -43,6 +43,14 @@ def test_known_answer_through_mst(tmp_path):
     assert fig["rz_mst_code"] == pytest.approx((2337.5 - 1700) / 200, abs=0.02)
     assert fig["h7_ac"] == 0.75
     assert fig["cl_pf"] == pytest.approx(1.85)
+    # the network's phase margin at a given Rz: at the MST Rz it is the
+    # pm_network_deg that tools/mst.py printed; more Rz, more margin
+    mst_out = mstop.run_mst(ROOT, str(op))
+    at = mstop.network_pm_at(str(op), fig["rz_mst_ohm"])
+    assert at == pytest.approx(mst_out["pm_network_deg"], abs=0.01)
+    assert mstop.network_pm_at(str(op), 500) < at
+    fig8 = mstop.figures(values, mst_out, mstop.network_pm_at(str(op), values["rz8"]))
+    assert fig8["pm_net_c8_deg"] == pytest.approx(mstop.network_pm_at(str(op), 3300), abs=1e-9)
 
 
 def test_class_ab_probes_and_divider_check():

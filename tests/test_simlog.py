@@ -62,6 +62,7 @@ def test_mst_table_known():
     # 9.14 against 11: within two codes, below by 1.9
     assert "| 11 | within 2 codes (-1.9) |" in tt
     assert "| 0.754 / 0.758 |" in tt and "| 3.835 |" in tt and "| 2100 |" in tt
+    assert "| 78.2 |" in tt
     lo = next(l for l in lines if l.startswith("| x_lo "))
     assert "| 1.50 |" in lo and "fewer than 2 codes spare" in lo and "| not run |" in lo
     # 1.5 against 4: 2.5 below, a miss; the network's search on its end

@@ -206,13 +206,13 @@ def mst_table(recs, wake_recs=(), fastest=None):
         "| Corner | Rz MST (24) (ohm) | Cc, gs_ota's (pF) | MST code | Sweep's fastest code | MST against fastest "
         "| Rz (25a) code | Network's own fastest Rz (ohm) | Network PM at Rz MST (deg) "
         "| gm2 = gm6 + gm7 h7 (mS) | h7: model / ac | Span code 0 .. 15 (ohm) | In the span "
-        "| Wake's code | f | cl (pF) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Network PM at code 8 (deg) | Wake's code | f | cl (pF) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         f = r["figures"]
         if r["error"]:
-            lines.append(f"| {r['corner']} | failed: {r['error']} |" + " |" * 15)
+            lines.append(f"| {r['corner']} | failed: {r['error']} |" + " |" * 16)
             continue
         missing = [k for k in MST_NEED if k not in f]
         if missing:
@@ -227,6 +227,7 @@ def mst_table(recs, wake_recs=(), fastest=None):
             f"| {f['rz_cancel_code']:.2f} | {net} | {f['pm_network_deg']:.1f} "
             f"| {f['gm2_ms']:.3f} | {f['h7']:.3f} / {f['h7_ac']:.3f} "
             f"| {f['rz_c0_ohm']:.0f} .. {f['rz_c15_ohm']:.0f} | {span_verdict(code)} "
+            f"| {fmt(f.get('pm_net_c8_deg'), 3) if 'pm_net_c8_deg' in f else '-'} "
             f"| {fmt(wc) if wc is not None else 'not run'} | {f['f']:.4f} | {f['cl_pf']:.3f} |")
     return lines
 
@@ -435,7 +436,9 @@ it: the code of the Rz that Yang's (25a) (the zero on the first
 non-dominant pole) would need at that Cc; the Rz at which tools/mst.py's
 full small-signal network (Yang's Fig. 6(a) with Rz, Cc and the g7 node)
 settles fastest, and that network's phase margin at the MST Rz; the
-divider h7 from the model and as the deck measures it at 20 MHz. f and cl:
+divider h7 from the model and as the deck measures it at 20 MHz; the
+network's phase margin at code 8's Rz (the ota bench's pm_phi2_c8 reads the
+transistor loop at the same code: doc/sweep.md). f and cl:
 the feedback factor and the load of the stage's phi2 network, measured in
 the same deck (benches/mstop.cir). The wake's code is the code that
 calibration chose in a wake run at that corner, where a log of one was
