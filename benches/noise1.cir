@@ -28,7 +28,9 @@ echo "i_op1_ua = $&i_op_ua"
 let vx = v(x)
 echo "x_v = $&vx"
 noise v(q) Vn dec 20 1k 10g
-setplot noise1
+* the density curves: the plot before the integrated one that noise leaves
+* current (its number follows the deck's earlier plots)
+setplot previous
 wrdata noise1.txt onoise_spectrum
 .endc
 .end

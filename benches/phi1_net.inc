@@ -16,7 +16,7 @@
 *   inp    the reference through Vn (0 V; the noise bench's input source)
 * The closed switches are noiseless resistors (R ... noisy=0) of the on
 * resistance that the deck measures at the corner on the real switches
-* (XtR: the reset's gs_tgate wn=12 wp=16; XtS: a sampling gs_tgate wn=10
+* (XonR: the reset's gs_tgate wn=12 wp=16; XonS: a sampling gs_tgate wn=10
 * wp=20, each at 0.6 V with 1 uA through it): their own noise is the
 * sampling switches' kT/C, computed apart by the bench, and would be
 * counted twice here. The island that phi1e leaves floating (x with Cs's and
@@ -93,8 +93,8 @@ Cwo out 0 20f
 
 * the closed switches' on-resistance at this corner, on the real switches
 Vtr tra 0 0.6
-XtR tra trb vdd vdd vdd 0 gs_tgate wn=12 wp=16
+XonR tra trb vdd vdd vdd 0 gs_tgate wn=12 wp=16
 Itr trb 0 dc 1u
 Vts tsa 0 0.6
-XtS tsa tsb vdd vdd vdd 0 gs_tgate wn=10 wp=20
+XonS tsa tsb vdd vdd vdd 0 gs_tgate wn=10 wp=20
 Its tsb 0 dc 1u

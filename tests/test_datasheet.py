@@ -92,6 +92,49 @@ def test_ktc_known_answer_and_swapped_caps():
     assert ds.ktc_out_v(85.0, 1e-12, 0.5e-12) > ds.ktc_out_v(-40.0, 1e-12, 0.5e-12)
 
 
+# ---- the phi1 reset's stored sample, the per-sample noise and SNR ----
+
+def test_stored_sample_white_charge_known_answer():
+    # an island current density rising as 2 pi f x 1e-18 C/rtHz is a white
+    # charge density of 1e-18 C/rtHz; over Cf = 0.5 pF that is 2 uV/rtHz at
+    # out, over 1 kHz .. 1 MHz: 2e-6 sqrt(999000) = 1.999 mV
+    f = [1e3 * 10 ** (k / 20) for k in range(61)]
+    iq = [2 * math.pi * x * 1e-18 for x in f]
+    v = ds.stored_sample_v(f, iq, 0.5e-12)
+    assert v == pytest.approx(2e-6 * math.sqrt(1e6 - 1e3), rel=1e-6)
+    # a Cf twice as large reads half (the charge read through Cf)
+    assert ds.stored_sample_v(f, iq, 1e-12) == pytest.approx(v / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        ds.stored_sample_v(f, iq, 0.0)
+    iq[5] = 0.0
+    with pytest.raises(ValueError):
+        ds.stored_sample_v(f, iq, 0.5e-12)
+
+
+def test_rss_and_snr_known_answers():
+    assert ds.rss(3e-4, 4e-4) == pytest.approx(5e-4, rel=1e-12)
+    assert ds.rss(4e-4, 3e-4, 0.0) == pytest.approx(5e-4, rel=1e-12)
+    # a 0.5 V amplitude sine (0.3536 V rms) over 0.3536 mV rms: 60 dB
+    assert ds.snr_db(0.5 / math.sqrt(2) * 1e-3) == pytest.approx(60.0, abs=1e-9)
+    # twice the noise, 6.02 dB less; amplitude and noise not swapped
+    assert ds.snr_db(2 * 0.5 / math.sqrt(2) * 1e-3) == pytest.approx(53.98, abs=0.01)
+    assert ds.snr_db(1e-3, amp_v=1e-3 * math.sqrt(2)) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        ds.snr_db(0.0)
+
+
+def test_the_phi1_deck_reads_its_density_plot():
+    # noise1.cir writes the density curves (the plot before the integrated
+    # one) and measures both switches before it alters the resistors
+    body = open(os.path.join(HERE, "..", "benches", "noise1.cir")).read()
+    assert body.index("setplot previous") > body.index("noise v(q) Vn")
+    assert body.index("alter Rrst") < body.index("noise v(q)")
+    net = open(os.path.join(HERE, "..", "benches", "phi1_net.inc")).read()
+    for name in ("Rrst", "RsA", "RsB"):
+        line = next(l for l in net.splitlines() if l.startswith(name + " "))
+        assert line.endswith("noisy=0")
+
+
 def test_ktc_bad_inputs_fail():
     with pytest.raises(ValueError):
         ds.ktc_out_v(27.0, 0.0, 0.5e-12)
@@ -170,12 +213,14 @@ def test_a_failed_search_measure_is_not_an_error_but_others_are():
 # ---- the code held at each corner ----
 
 def test_corner_code_known_answers():
-    # the wake's calibrated codes: 11 at tt and ss_cold, 9 at ff_hot
-    assert ds.corner_code("tt") == 11
-    assert ds.corner_code("ss_cold") == 11
-    assert ds.corner_code("ff_hot") == 9
-    assert ds.code_params(11) == "b0=1 b1=1 b2=0 b3=1"
-    assert ds.code_params(9) == "b0=1 b1=0 b2=0 b3=1"
+    # the wake's calibrated codes in CI's run on a clean clone of 355783f:
+    # 12 / 14 / 13 at tt / ss_cold / ff_hot
+    assert ds.corner_code("tt") == 12
+    assert ds.corner_code("ss_cold") == 14
+    assert ds.corner_code("ff_hot") == 13
+    assert ds.code_params(12) == "b0=0 b1=0 b2=1 b3=1"
+    assert ds.code_params(14) == "b0=0 b1=1 b2=1 b3=1"
+    assert ds.code_params(13) == "b0=1 b1=0 b2=1 b3=1"
 
 
 def test_an_unknown_or_missing_corner_fails():
