@@ -212,8 +212,9 @@ sweep: rtl layout
 # The datasheet's runs (doc/datasheet.md names them): make sweep (its
 # ngspice processes at once: SWEEP_JOBS, default 4), the wake at tt through
 # the wakewave bench (benches/datasheet.py: wake.sp with its waveform written
-# in build/datasheet/wake), the psrr, noise and slew benches at the three
-# corners one at a time (their figures in build/datasheet.benches.log),
+# in build/datasheet/wake), the psrr, noise, slew and steps benches at the
+# three corners one at a time (their figures in build/datasheet.benches.log;
+# steps runs STEPS_JOBS ngspice processes itself, default 2),
 # then tools/plots.py. A bench that fails stops the target, and so does make
 # sweep whenever it exits non-zero, for any reason: a row that the ota bench
 # missed still leaves its table in doc/sweep.md (make sweep writes it
@@ -224,7 +225,7 @@ datasheet: rtl layout
 	mkdir -p build/datasheet
 	signoff sim signoff/stage.toml wakewave --corner tt --samples 0 --out build/datasheet/wake \
 	  > build/datasheet.wake.log 2>&1 || { tail -20 build/datasheet.wake.log; exit 1; }
-	signoff sim signoff/stage.toml psrr noise slew --corner $(SWEEP_CORNERS) --samples 0 -j 1 \
+	signoff sim signoff/stage.toml psrr noise slew steps --corner $(SWEEP_CORNERS) --samples 0 -j 1 \
 	  --out build/datasheet/benches > build/datasheet.benches.log 2>&1 || { tail -20 build/datasheet.benches.log; exit 1; }
 	cat build/datasheet.wake.log build/datasheet.benches.log
 	$(PYTHON) tools/plots.py --sweep build/sweep --wake build/datasheet/wake --out doc \

@@ -1542,3 +1542,63 @@ mismatch) and waveforms written out, outside the project.
     that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).
+
+## The MST equations for the class-AB OTA, and the datasheet's operating figures
+
+116. **tools/mst.py with the class-AB second stage at gs_ota's fixed Cc:
+    Yang's (24) puts Rz 10-32 codes above make sweep's fastest code (first
+    attempt at the mst-span row, design review N5).** Before: the two-pole
+    model took gm2 from XM6 alone and chose its own Cc: 2.6-4.4 kohm at Cc
+    0.30-0.36 pF, codes 50-59 (make mst at d1dd323). Changed: XM7 drives
+    out through XCB above g7's corner, gm2 = gm6 + gm7 XCB/(XCB + C_g7) (h7
+    0.723-0.781 over the corners and crossings, the deck's own ac at 20 MHz
+    within 0.7 % of it), XCB in series with C_g7 loads n1 (C1 0.89-0.93 pF,
+    of which 0.48-0.51 pF is that load), Cc fixed at gs_ota's probed value
+    (0.395 / 0.450 / 0.508 pF at ff / tt / ss capacitors), Rz from (24)
+    alone for D = 0.001 at the measured f. After (make mst, RUNMST,
+    schematic): Rz 2116 / 2321 / 1818 ohm at tt / ss_cold / ff_hot and
+    2590 / 1866 / 1448 / 3026 ohm at x_ss_hot / x_ff_lowv / x_ss_rclo /
+    x_ff_rchi, codes 28.5 / 30.2 / 27.3 and 33.4 / 30.0 / 25.1 / 34.3
+    against the fastest 10 / 11 / 9 and 5 / 10 / 15 / 2: missed by
+    +10.1 to +32.3 codes. The term: (24) takes the third pole (20) as
+    1/(Rz C1), which holds for C1 << Cc, C2; with XCB's load C1 is twice
+    Cc, and at the (24) Rz the pole that (23) places reads 3.4x its target
+    at tt (tools/mst.py's check w3/(beta_o w1), 3.44). The class-AB gm2
+    itself moves (24) little: gm2 cancels in its leading term, Rz ~ kd Cc /
+    (4 f gm1 C1), and what moved Rz from 3.4 to 2.1 kohm at tt is C1 (0.41
+    -> 0.91 pF) and the fixed Cc (0.32 -> 0.45 pF).
+117. **(25a) alone at the fixed Cc: no nearer (second attempt).** The Rz that
+    puts the zero on the first non-dominant pole at gs_ota's Cc, 1/gm2 +
+    (C1 + C2)/(Cc (gm2 + g1 + g2)): codes 26.0 / 25.5 / 28.1 and 25.4 /
+    31.4 / 33.4 / 23.9 (make mst, RUNMST, column Rz (25a) code), 14-22
+    codes above the fastest. With Cc fixed, (22) and (23) cannot both hold:
+    each alone lands off the span, on the same side.
+118. **The full small-signal network's own fastest Rz lies below the span
+    (third attempt); it leaves out 2.6-3.6 deg of phase lag.** tools/mst.py
+    now steps its full network (Yang's Fig. 6(a) with Rz, Cc and the g7
+    node: XCB, C_g7, XRF to an AC ground, gm7) in the closed loop at f and
+    searches the Rz that settles it fastest to 0.1 %: 18-30 ohm, the
+    search's lower end, at six of the seven corners (codes -4.1 to -10.6:
+    the network's margin is 73.77-76.38 deg already at Rz = 0 there, about
+    Yang's MST margin of 73.8 deg for D = 0.001: at gs_ota's Cc with the
+    class-AB gm2 the small-signal loop needs no Rz), and 447 ohm at
+    x_ss_rclo (code -4.3; margin 71.68 deg at Rz = 0).
+    The network against the transistors at the same Rz: its margin at the
+    Rz of make sweep's fastest code is 77.66 / 78.29 / 76.78 and 77.93 /
+    76.85 / 76.21 / 77.79 deg, where the ota bench reads 74.5 / 75.7 /
+    73.5 and 75.1 / 73.8 / 73.2 / 74.2 deg (doc/sweep.md,
+    doc/sweep_crossings.md, extracted cells): 2.6-3.6 deg more (tools/mst.py
+    network_pm on make mst's RUNMST operating points, schematic, a scratch
+    script; make mst's page gives the network's margin at code 8 beside
+    the ota bench's pm_phi2_c8). Estimated parts of it, not in the network:
+    the mirror's pole (gm3 over ~0.12 pF at nm, ~460 MHz: ~1.5 deg on the
+    half of the signal that passes it at 24 MHz) and Cs's bottom-plate
+    switches (~370 ohm with 1 pF, ~430 MHz: ~2 deg on the feedback
+    factor). In phase margin the sweep's fastest code is Yang's MST point
+    within 2 deg (73.2-75.7 deg against 73.8 deg): what the equations miss
+    is the mapping from Rz to margin (this lag, ~0.3 deg per 100 ohm of
+    Rz, i.e. ~1 kohm), and at ss_cold the large step, whose fastest Rz lies
+    above the small step's (note 36). Not mended; signoff/pending mst-span
+    keeps the figures. Next: the mirror node and x with Cs's switch
+    resistance in tools/mst.py's network, and the small step's fastest
+    code from a sweep at 0.1 V to judge the equations against.
