@@ -25,7 +25,10 @@ sweep bench reads them; the final value where the 2 us phase ends):
   os_S_pct    the first peak beyond the final value, % of the step's
               height (negative: the closest approach of a step that never
               crosses)
-  step_S_v    the step seen: final value less out at phi2's rise (signed)
+  err_S_pct   |out - final value| where the phase ends, % of the step's
+              height (the settle_error row's figure for this step)
+  step_S_v    the step's height: final value less out's reset level (out
+              5 ns before phi1e opens, in the same period), signed
 and code, i_stage_ua (mean supply current of the stage over the r500 deck's
 last short period).
 
@@ -54,6 +57,8 @@ BAND = 0.001               # 0.1 % of the step's height
 ABS_BAND_V = 0.5e-3        # 0.1 % of 0.5 V
 JOBS = int(os.environ.get("STEPS_JOBS", "2"))
 VIN_LINE = "Vvin vin_s 0 0.85"
+# out's reset level: read 5 ns before phi1e falls (195 ns into the period)
+T_RESET = 190e-9
 I_MIN_UA = 40.0
 
 
@@ -73,11 +78,14 @@ def build_deck(root, header, netlist, code, step):
 
 def measure(t, v, step, np_=sweep.NP):
     """One step's figures from its waveform (see the module's docstring).
+    The step's height is the final value less out's reset level (out at
+    T_RESET in the same period, while phi1e still holds x to out): out at
+    phi2's rise already carries the clock edges' kick (~30 mV up at tt).
     ValueError when the step runs the wrong way or is far from nominal."""
     fin = sweep.value_at(t, v, np_ * sweep.PERIOD + sweep.T_FINAL)
     t0 = (np_ - 1) * sweep.PERIOD + sweep.T_RISE
     t1 = t0 + sweep.T_PHASE
-    seen = fin - sweep.value_at(t, v, t0)
+    seen = fin - sweep.value_at(t, v, (np_ - 1) * sweep.PERIOD + T_RESET)
     if seen * step <= 0:
         raise ValueError(f"out steps {seen:+.4f} V where {step:+g} V was set")
     if not 0.5 < seen / step < 2:
@@ -86,6 +94,7 @@ def measure(t, v, step, np_=sweep.NP):
     return {"t_ns": sweep.settle_time_ns(t, v, t0, t1, fin, BAND * h),
             "tabs_ns": sweep.settle_time_ns(t, v, t0, t1, fin, ABS_BAND_V),
             "os_pct": sweep.overshoot_pct(t, v, t0, t1, fin, h),
+            "err_pct": 100 * abs(sweep.value_at(t, v, t1) - fin) / h,
             "step_v": seen}
 
 
@@ -135,7 +144,8 @@ def summarise(figs, code):
     out = []
     for s in STEPS:
         out += [(f"t_{s}_ns", figs[s]["t_ns"]), (f"tabs_{s}_ns", figs[s]["tabs_ns"]),
-                (f"os_{s}_pct", figs[s]["os_pct"]), (f"step_{s}_v", figs[s]["step_v"])]
+                (f"os_{s}_pct", figs[s]["os_pct"]), (f"err_{s}_pct", figs[s]["err_pct"]),
+                (f"step_{s}_v", figs[s]["step_v"])]
     return out + [("code", code), ("i_stage_ua", figs["r500"]["i_stage_ua"])]
 
 

@@ -72,6 +72,26 @@ def test_overshoot_of_a_falling_step_is_positive_beyond_its_final_value():
     assert v[-1] == pytest.approx(fin, abs=1e-9)
 
 
+def test_the_step_is_read_from_the_reset_level_not_the_kicked_edge():
+    # out kicked 30 mV up at phi2's rise (as the clock edges do): the step's
+    # height is still final - reset level, and the band 0.1 % of it
+    t, v = wave(-0.5, 3e-9)
+    v = [y + 0.03 * math.exp(-(x - T0) / 1e-9) if x > T0 else y for x, y in zip(t, v)]
+    fig = steps.measure(t, v, -0.5)
+    assert fig["step_v"] == pytest.approx(-0.5, rel=1e-6)
+    # settled well inside the phase: its error at the phase's end is ~0
+    assert fig["err_pct"] < 1e-6
+
+
+def test_error_at_the_phase_end_known_answer():
+    # tau 30 ns: at the phase's end (149.5 ns) the error is exp(-149.5/30)
+    # of the step: 0.685 %, and the step is not inside 0.1 %: 150 ns
+    t, v = wave(0.25, 30e-9)
+    fig = steps.measure(t, v, 0.25)
+    assert fig["err_pct"] == pytest.approx(100 * math.exp(-149.5 / 30), rel=0.001)
+    assert fig["t_ns"] == 150.0
+
+
 def test_a_step_the_wrong_way_or_of_another_height_fails():
     t, v = wave(0.25, 3e-9)
     with pytest.raises(ValueError, match="where -0.25 V was set"):
@@ -100,7 +120,8 @@ def test_a_deck_without_its_vin_line_fails(monkeypatch):
 
 
 def test_summary_needs_every_step():
-    one = {"t_ns": 20.0, "tabs_ns": 20.0, "os_pct": -0.01, "step_v": 0.5, "i_stage_ua": 300.0}
+    one = {"t_ns": 20.0, "tabs_ns": 20.0, "os_pct": -0.01, "err_pct": 0.001, "step_v": 0.5,
+           "i_stage_ua": 300.0}
     figs = {s: dict(one) for s in steps.STEPS}
     out = dict(steps.summarise(figs, 12))
     assert out["code"] == 12 and out["t_f250_ns"] == 20.0 and out["i_stage_ua"] == 300.0
