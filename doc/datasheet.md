@@ -297,10 +297,16 @@ Notes on the rows:
 
 ## Further figures (no row)
 
-Each figure names its bench, run and netlist. The psrr, noise and slew
-benches hold the trim code that the wake's calibration chose at each corner
-on the extracted netlists: 11 / 11 / 9 at tt / ss_cold / ff_hot
-(benches/datasheet.py, CODES).
+Each figure names its bench, run and netlist. The psrr, noise, slew and
+steps benches hold the trim code that the wake's calibration chose at each
+corner on the extracted netlists (benches/datasheet.py, CODES): 12 / 14 /
+13 at tt / ss_cold / ff_hot since CI's run on a clean clone of 355783f
+(the noise and steps figures, run **ds-bf21efb**: `signoff sim
+signoff/stage.toml noise --corner C --samples 0` and `signoff sim
+signoff/stage.toml steps --corner C --samples 0` at each corner alone, on
+commit bf21efb, gs_ota and gs_rztrim extracted, the rest schematic); the
+psrr and slew figures are make datasheet's, at the earlier codes 11 / 11 /
+9.
 
 | figure | ss_cold | tt | ff_hot | unit | bench.figure; run; netlist |
 |---|---|---|---|---|---|
@@ -314,12 +320,17 @@ on the extracted netlists: 11 / 11 / 9 at tt / ss_cold / ff_hot
 | slew rate, falling 0.5 V step (0.6 -> 0.1 V), mean slope 20-80 % | 35.2 | 41.4 | 49.6 | V/us | slew.sr_fall_vus; make datasheet; extracted |
 | PSRR, vdd to out at 100 kHz, against the signal gain | 38.5 | 38.7 | 38.5 | dB | psrr.psrr_db; make datasheet; extracted |
 | supply to out gain at 100 kHz | -32.6 | -32.8 | -32.5 | dB | psrr.g_vdd_db; make datasheet; extracted |
-| OTA input-referred noise density at 1 MHz (estimate, .noise) | 37.3 | 43.2 | 48.5 | nV/rtHz | noise.ota_in_nv_rthz; make datasheet; extracted |
-| phi2 network's output noise, 1 kHz - 1 GHz (estimate, .noise) | 380 | 499 | 680 | uV rms | noise.ota_out_uv; make datasheet; extracted |
-| the same referred to the OTA's input (/ noise gain 3.01 / 3.03 / 3.08) | 126 | 165 | 221 | uV rms | noise.ota_in_uv; make datasheet; extracted |
-| sampled kT/C at out, sqrt(kT (Cs + Cf)) / Cf (computed, not simulated) | 130 | 158 | 185 | uV rms | noise.ktc_out_uv; make datasheet |
-| both, rms sum, referred to the stage's input (/ Cs/Cf = 2) (estimate) | 201 | 262 | 352 | uV rms | noise.total_in_uv; make datasheet; extracted |
-| Cs, Cf at the corner (8 and 4 units of the measured Cu/4) | 1.140, 0.570 | 0.999, 0.499 | 0.867, 0.434 | pF | noise.cs_pf, cf_pf; make datasheet |
+| OTA input-referred noise density at 1 MHz (estimate, .noise) | 37.3 | 43.2 | 48.5 | nV/rtHz | noise.ota_in_nv_rthz; ds-bf21efb; extracted |
+| phi2 network's output noise, 1 kHz - 1 GHz (estimate, .noise) | 380 | 499 | 680 | uV rms | noise.ota_out_uv; ds-bf21efb; extracted |
+| the same referred to the OTA's input (/ noise gain 3.01 / 3.03 / 3.08) | 126 | 165 | 221 | uV rms | noise.ota_in_uv; ds-bf21efb; extracted |
+| the sample that each phi1 reset stores, read at out (estimate, .noise of the reset network, 1 kHz - 10 GHz) | 573 | 740 | 919 | uV rms | noise.ota1_out_uv; ds-bf21efb; extracted |
+| sampled kT/C at out, sqrt(kT (Cs + Cf)) / Cf (computed, not simulated) | 130 | 158 | 185 | uV rms | noise.ktc_out_uv; ds-bf21efb |
+| per-sample output noise: the three above in rms sum (estimate) | 700 | 906 | 1158 | uV rms | noise.sample_out_uv; ds-bf21efb; extracted |
+| the same referred to the stage's input (/ Cs/Cf = 2) | 350 | 453 | 579 | uV rms | noise.sample_in_uv; ds-bf21efb; extracted |
+| SNR of a full-scale sample: a sine of 0.5 V amplitude at out (0.354 V rms) over the per-sample noise | 54.1 | 51.8 | 49.7 | dB | noise.snr_db; ds-bf21efb; extracted |
+| the phi2 network's noise and kT/C alone, rms sum, referred to the stage's input (the earlier figure, without the stored sample) | 201 | 262 | 353 | uV rms | noise.total_in_uv; ds-bf21efb; extracted |
+| reset and sampling switches' on-resistance at 0.6 V (gs_tgate 12/16 and 10/20) | 114, 138 | 103, 122 | 94, 110 | ohm | noise.ron_rst_ohm, ron_sig_ohm; ds-bf21efb |
+| Cs, Cf at the corner (8 and 4 units of the measured Cu/4) | 1.140, 0.570 | 0.999, 0.499 | 0.867, 0.434 | pF | noise.cs_pf, cf_pf; ds-bf21efb |
 | fastest fixed code of the 0.5 V step, and its t_settle | 11, 29.0 | 10, 25.3 | 9, 21.5 | -, ns | sweep.best_code, t_best_ns; make datasheet (make sweep); extracted |
 | slowest code (0) over fastest, t_settle | 1.57 | 1.57 | 1.55 | - | sweep.slow_over_fast; make datasheet (make sweep); extracted |
 | stage supply current at the fastest code, one short period | 215 | 305 | 434 | uA | sweep.i_stage_ua; make datasheet (make sweep); extracted |
@@ -349,24 +360,44 @@ What each figure is, and what it leaves out:
   on Cf, and the effect of that on a supply tone (a sampled,
   correlated-double-sampling rejection) is not in it.
 - **Noise**: estimates. ngspice has no periodic noise analysis, and its
-  devices are silent in transient.
-  - The OTA's part is .noise of the same phi2 network: the output density
-    of the OTA, bias, trim bank and closed phi2 switches, integrated from
-    1 kHz to 1 GHz. The closed loop has cut it off by 1 GHz. Referred to
-    the OTA's input, it is divided by the noise gain (1/beta, out / inp at
-    1 kHz).
-  - The sampled part is computed, not simulated: the kT (Cs + Cf) of charge
-    that the phi1 sampling and reset leave on the summing node, read at out
-    through Cf. Cs and Cf come from the unit capacitance that the bench
-    measures at the corner (ac of one Cu/4), and T is the corner's
-    temperature.
-  - Left out: the phi1 reset samples the OTA's noise once more. Its stored
-    sample cancels the noise slower than a period (1/f), and adds the
-    wideband part a second time. The next stage's own kT/C on its 1 pF
-    belongs to that stage.
-  - The 0.1 % settling band is 0.5 mV, so the estimated rms noise at out
-    (0.38-0.68 mV from the OTA's part alone) is of the same order as the
-    band.
+  devices are silent in transient. The per-sample output noise is what the
+  next stage (the next integrator of a filter bank) reads in each sample:
+  three terms, each computed apart and taken as independent, in rms sum.
+  - The phi2 network's part is .noise of the OTA and trim bank in the
+    stage's phi2 network (benches/phi2_net.inc): the output density of the
+    OTA, bias, trim bank and closed phi2 switches, integrated from 1 kHz to
+    1 GHz. The closed loop has cut it off by 1 GHz. Referred to the OTA's
+    input, it is divided by the noise gain (1/beta, out / inp at 1 kHz).
+  - The phi1 reset's stored sample is .noise of the reset network
+    (benches/phi1_net.inc, benches/noise1.cir): the OTA and trim bank in
+    unity gain through the reset switch, Cs's bottom plates on vin, Cf
+    shorted, the phi1 load on out. When phi1e opens, the island of x with
+    Cs's and Cf's top plates and the OTA's input floats and keeps its
+    charge, and in phi2 the loop reads that charge at out through Cf. The
+    bench takes the density of the current onto the island through the
+    reset switch, divides it by 2 pi f (the island's charge density) and
+    by Cf, and integrates it from 1 kHz to 10 GHz (the phi1 loop crosses
+    near 90 MHz; 95 % of the figure's variance lies between 1 MHz and 1 GHz
+    at tt).
+    The closed switches there are noiseless resistors of the on-resistance
+    that the same deck measures on the real switches at the corner: their
+    own noise is the next term.
+  - The sampled kT/C is computed, not simulated: the kT (Cs + Cf) of
+    charge that the phi1 sampling and reset leave on the summing node,
+    read at out through Cf. Cs and Cf come from the unit capacitance that
+    the bench measures at the corner (ac of one Cu/4), and T is the
+    corner's temperature.
+  - The sum errs high by the OTA's slow noise: its 1/f part is common to
+    the stored sample and the phi2 sample of the same period and cancels
+    between them (correlated double sampling), and the sum counts it in
+    both (the band 1 kHz - 100 kHz gives 116 uV of the stored sample's 740
+    uV at tt). The next stage's own kT/C on its 1 pF belongs to that stage.
+  - SNR: a full-scale sample is taken as a sine of 0.5 V amplitude at out
+    about the reset level (out 0.1-1.1 V; 0.354 V rms), over the
+    per-sample output noise.
+  - The 0.1 % settling band is 0.5 mV, so the estimated per-sample noise at
+    out (0.70-1.16 mV rms) is larger than the band: one sample's settling
+    error is read through noise of that size.
 - **Crossover and OTA current**: the ota bench's ugf_mhz is the phi2 loop's
   crossover at code 8, found by Tian's probe at the OTA's output. i_ota_ua
   is the OTA's supply current with its trim bank.

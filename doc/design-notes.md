@@ -1555,7 +1555,7 @@ mismatch) and waveforms written out, outside the project.
     within 0.7 % of it), XCB in series with C_g7 loads n1 (C1 0.89-0.93 pF,
     of which 0.48-0.51 pF is that load), Cc fixed at gs_ota's probed value
     (0.395 / 0.450 / 0.508 pF at ff / tt / ss capacitors), Rz from (24)
-    alone for D = 0.001 at the measured f. After (make mst, RUNMST,
+    alone for D = 0.001 at the measured f. After (make mst at bf21efb,
     schematic): Rz 2116 / 2321 / 1818 ohm at tt / ss_cold / ff_hot and
     2590 / 1866 / 1448 / 3026 ohm at x_ss_hot / x_ff_lowv / x_ss_rclo /
     x_ff_rchi, codes 28.5 / 30.2 / 27.3 and 33.4 / 30.0 / 25.1 / 34.3
@@ -1570,11 +1570,11 @@ mismatch) and waveforms written out, outside the project.
 117. **(25a) alone at the fixed Cc: no nearer (second attempt).** The Rz that
     puts the zero on the first non-dominant pole at gs_ota's Cc, 1/gm2 +
     (C1 + C2)/(Cc (gm2 + g1 + g2)): codes 26.0 / 25.5 / 28.1 and 25.4 /
-    31.4 / 33.4 / 23.9 (make mst, RUNMST, column Rz (25a) code), 14-22
+    31.4 / 33.4 / 23.9 (make mst at bf21efb, column Rz (25a) code), 14-22
     codes above the fastest. With Cc fixed, (22) and (23) cannot both hold:
     each alone lands off the span, on the same side.
 118. **The full small-signal network's own fastest Rz lies below the span
-    (third attempt); it leaves out 2.6-3.6 deg of phase lag.** tools/mst.py
+    (third attempt); it leaves out 2.5-3.6 deg of phase lag.** tools/mst.py
     now steps its full network (Yang's Fig. 6(a) with Rz, Cc and the g7
     node: XCB, C_g7, XRF to an AC ground, gm7) in the closed loop at f and
     searches the Rz that settles it fastest to 0.1 %: 18-30 ohm, the
@@ -1583,14 +1583,15 @@ mismatch) and waveforms written out, outside the project.
     Yang's MST margin of 73.8 deg for D = 0.001: at gs_ota's Cc with the
     class-AB gm2 the small-signal loop needs no Rz), and 447 ohm at
     x_ss_rclo (code -4.3; margin 71.68 deg at Rz = 0).
-    The network against the transistors at the same Rz: its margin at the
-    Rz of make sweep's fastest code is 77.66 / 78.29 / 76.78 and 77.93 /
-    76.85 / 76.21 / 77.79 deg, where the ota bench reads 74.5 / 75.7 /
-    73.5 and 75.1 / 73.8 / 73.2 / 74.2 deg (doc/sweep.md,
-    doc/sweep_crossings.md, extracted cells): 2.6-3.6 deg more (tools/mst.py
-    network_pm on make mst's RUNMST operating points, schematic, a scratch
-    script; make mst's page gives the network's margin at code 8 beside
-    the ota bench's pm_phi2_c8). Estimated parts of it, not in the network:
+    The network against the transistors at the same Rz: at code 8 its
+    margin is 77.3 / 77.7 / 76.6 and 78.5 / 76.5 / 75.2 / 79.1 deg (make
+    mst at bf21efb, schematic), where the ota bench's phi2 loop reads 74.1
+    / 75.1 / 73.3 and 76.0 / 73.5 / 72.2 / 76.1 deg (doc/sweep.md,
+    doc/sweep_crossings.md, extracted cells): 2.5-3.3 deg more; at the Rz
+    of make sweep's fastest code, 2.6-3.6 deg more (tools/mst.py's
+    network_pm on the same operating points, a scratch script, against
+    the ota bench's 74.5 / 75.7 / 73.5 and 75.1 / 73.8 / 73.2 / 74.2 deg).
+    Estimated parts of it, not in the network:
     the mirror's pole (gm3 over ~0.12 pF at nm, ~460 MHz: ~1.5 deg on the
     half of the signal that passes it at 24 MHz) and Cs's bottom-plate
     switches (~370 ohm with 1 pF, ~430 MHz: ~2 deg on the feedback
@@ -1602,3 +1603,26 @@ mismatch) and waveforms written out, outside the project.
     keeps the figures. Next: the mirror node and x with Cs's switch
     resistance in tools/mst.py's network, and the small step's fastest
     code from a sweep at 0.1 V to judge the equations against.
+119. **The per-sample output noise with the phi1 reset's stored sample:
+    0.91 / 0.70 / 1.16 mV rms at out at tt / ss_cold / ff_hot, SNR 51.8 /
+    54.1 / 49.7 dB for a 0.5 V amplitude sine (estimates; run ds-bf21efb,
+    the noise bench at codes 12 / 14 / 13, extracted).** The datasheet's
+    noise was the phi2 network's .noise and kT/C alone (0.52 / 0.40 / 0.71
+    mV at out). Added: .noise of the phi1 reset network
+    (benches/phi1_net.inc), the charge that the floating island keeps when
+    phi1e opens (the reset switch's current density over 2 pi f, over Cf):
+    0.74 / 0.57 / 0.92 mV at out, more than the phi2 network's own 0.50 /
+    0.38 / 0.68 (the reset loop, at beta = 1, crosses near 90 MHz against
+    the phi2 loop's ~24 MHz). Its closed
+    switches are noiseless resistors of the measured on-resistance
+    (103 and 122 ohm at tt), so that their noise is counted once, in kT/C. Two
+    failures of the first deck, both mended before any figure: its on-
+    resistance probes XtR and XtS clashed with the stage's own instance Xts
+    (ngspice's names are case-blind: "device already exists"), renamed XonR
+    and XonS; and `setplot noise1` found no plot, because a noise plot's
+    number follows the deck's earlier plots (two op runs before it made the
+    density plot noise2): the deck takes the plot before the integrated one
+    (`setplot previous`). The sum takes the three terms as independent; the
+    OTA's 1/f part, common to the stored and the phi2 sample, cancels
+    between them, so the estimate errs high by it (116 uV of the stored
+    sample's 740 uV at tt lies in 1 kHz - 100 kHz).
