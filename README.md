@@ -44,7 +44,8 @@ model-params` and committed in `model/params` with a digest of their
 sources; the model bench, `benches/model.py`, runs the model's own
 calibration, the transistor wake until its code, and steps the transistor
 stage at the model's code: rows model_agreement, cal_vs_best, model_settle
-and model_landing); benches: `benches/`; the OTA's Rz and Cc: `tools/mst.py`.
+and model_landing); benches: `benches/`; the OTA's MST Rz (class-AB second stage, gs_ota's
+Cc): `tools/mst.py`.
 
 ## Results
 
@@ -168,9 +169,10 @@ Records made outside CI, each writing a page in doc/ that names its run:
                     # after a change to what the fit reads, which pytest
                     # reports (tests/test_model_params.py)
 
-    make mst        # the OTA's MST Rz and Cc (tools/mst.py on the mstop
-                    # bench's operating point) against the trim span, at the
-                    # three corners and the four crossings: doc/mst.md
+    make mst        # the OTA's MST Rz at gs_ota's Cc (tools/mst.py, class
+                    # AB, on the mstop bench's operating point) against the
+                    # trim span and make sweep's fastest code, at the three
+                    # corners and the four crossings: doc/mst.md
     make crossings  # each block's bench, the wake, the loop and the model
                     # at the crossings (crossings/crossings.toml; the
                     # model's fit there first), each wake code against its
