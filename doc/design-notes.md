@@ -1593,15 +1593,19 @@ mismatch) and waveforms written out, outside the project.
     the ota bench's 74.5 / 75.7 / 73.5 and 75.1 / 73.8 / 73.2 / 74.2 deg).
     Estimated parts of it, not in the network:
     the mirror's pole (gm3 over ~0.12 pF at nm, ~460 MHz: ~1.5 deg on the
-    half of the signal that passes it at 24 MHz) and Cs's bottom-plate
-    switches (~370 ohm with 1 pF, ~430 MHz: ~2 deg on the feedback
-    factor). In phase margin the sweep's fastest code is Yang's MST point
+    half of the signal that passes it at 24 MHz), and the drawn cells'
+    wiring, which the ota bench simulates extracted and the mstop bench
+    does not (the ota bench on the schematic reads ~1 deg more: least
+    margin 51.48 against 50.46 deg at tt, doc/datasheet.md); the switches'
+    resistance in series with Cs and with the next stage's 1 pF gives lead,
+    not lag. In phase margin the sweep's fastest code is Yang's MST point
     within 2 deg (73.2-75.7 deg against 73.8 deg): what the equations miss
     is the mapping from Rz to margin (this lag, ~0.3 deg per 100 ohm of
     Rz, i.e. ~1 kohm), and at ss_cold the large step, whose fastest Rz lies
     above the small step's (note 36). Not mended; signoff/pending mst-span
-    keeps the figures. Next: the mirror node and x with Cs's switch
-    resistance in tools/mst.py's network, and the small step's fastest
+    keeps the figures. Next: the mirror node in tools/mst.py's network, the
+    operating point from the extracted cells (the mstop bench probes
+    devices, so it runs on the schematic), and the small step's fastest
     code from a sweep at 0.1 V to judge the equations against.
 119. **The per-sample output noise with the phi1 reset's stored sample:
     0.91 / 0.70 / 1.16 mV rms at out at tt / ss_cold / ff_hot, SNR 51.8 /
