@@ -402,6 +402,46 @@ What each figure is, and what it leaves out:
   crossover at code 8, found by Tian's probe at the OTA's output. i_ota_ua
   is the OTA's supply current with its trim bank.
 
+### Settling at the calibrated code: steps of both signs and three heights
+
+The steps bench (benches/steps.py; run ds-bf21efb, gs_ota and gs_rztrim
+extracted, the rest schematic) holds the code that the wake calibrates to
+at each corner (12 / 14 / 13 at tt / ss_cold / ff_hot) and gives the sweep
+bench's deck (the wake bench's phases, sources and 1 pF next-stage load,
+normal operation, no calibration) one step a run: out steps from its reset
+level (~0.6 V) by 2 (vin - vref) in each phi2. t_settle: phi2's rise to the
+last exit from +-0.1 % of the step's own height about the final value (the
+end of a 2 us phase); in brackets, the same to +-0.5 mV (0.1 % of 0.5 V)
+for every step; "> 150" where out is outside the band at the phase's end,
+with its error there in % of the step. The step's height is read from the
+reset level (out 5 ns before phi1e opens): phi2's edges kick out ~30 mV up
+before it moves.
+
+| step at out | tt (code 12) | ss_cold (code 14) | ff_hot (code 13) |
+|---|---|---|---|
+| +0.5 V (0.6 -> 1.1 V; the calibration's step) | 26.72 ns (26.72) | 31.02 ns (31.02) | 23.68 ns (23.66) |
+| -0.5 V (0.6 -> 0.1 V) | > 150 ns: 0.131 % at the phase's end | 69.50 ns (69.41) | > 150 ns: 0.150 % at the phase's end |
+| +0.25 V | 27.60 ns (25.97) | 33.56 ns (31.42) | 23.83 ns (22.23) |
+| -0.25 V | 32.84 ns (30.36) | 39.21 ns (35.97) | 28.43 ns (26.28) |
+| +0.1 V | 27.18 ns (22.54) | 34.23 ns (27.58) | 23.40 ns (18.61) |
+| -0.1 V | 31.84 ns (26.66) | 38.70 ns (31.41) | 26.26 ns (22.49) |
+
+- The +0.5 V step at the calibrated code agrees with the wake bench's
+  t_settle in CI's run on a clean clone of 355783f (26.69 / 31.06 / 23.64
+  ns): the same deck's step and code, without calibration.
+- Falling steps settle later than rising ones of the same height at every
+  corner: by 4.6-5.7 ns at 0.25 V and 2.9-4.7 ns at 0.1 V. The falling
+  0.5 V step, which ends at 0.1 V, does not settle to 0.1 % inside the
+  150 ns phase at tt and ff_hot: its error at the phase's end is 0.65 and
+  0.74 mV (0.131 and 0.150 % of the step), in a slow tail: at out = 0.1 V
+  XM6 leaves saturation, n1 has to rise ~27 mV (against ~4 mV down for the
+  rising step), XCB carries that onto g7, and g7 relaxes through XRF over
+  ~0.16 us (doc/design-notes.md 121). The 0.5 V step that the
+  specification's figure and the calibration take is the rising one.
+- Smaller steps do not settle faster to their own 0.1 % at the code that
+  the 0.5 V step calibrates: the band shrinks with the step, and the
+  code's damping is set for the large step (doc/design-notes.md 36).
+
 ## Area of the drawn cells
 
 From signoff's CELL.area_um2 (CI 692c545, `signoff run signoff/ota.toml`

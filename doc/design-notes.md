@@ -1630,3 +1630,39 @@ mismatch) and waveforms written out, outside the project.
     OTA's 1/f part, common to the stored and the phi2 sample, cancels
     between them, so the estimate errs high by it (116 uV of the stored
     sample's 740 uV at tt lies in 1 kHz - 100 kHz).
+120. **The steps bench: the stage at the wake's code for steps of +-0.5,
+    +-0.25 and +-0.1 V (run ds-bf21efb: `signoff sim signoff/stage.toml
+    steps --corner C --samples 0` at tt, ss_cold and ff_hot, codes 12 / 14
+    / 13, extracted; doc/datasheet.md's table).** The +0.5 V step reads
+    26.72 / 31.02 / 23.68 ns, the wake bench's 26.69 / 31.06 / 23.64 ns in
+    CI's run on a clean clone of 355783f (same deck and code). Falling
+    steps settle later than rising ones: 4.6-5.7 ns at 0.25 V, 2.9-4.7 ns
+    at 0.1 V; the -0.5 V step does not settle inside the phase at tt and
+    ff_hot (0.131 and 0.150 % at its end; 69.50 ns at ss_cold; note 121).
+    A failure of the bench's first measure, mended before these figures:
+    it read each step's height from out at phi2's rise, where the clock
+    edges have already kicked out ~30 mV up (0.6229 V against a reset level
+    of 0.5998 V for the rising 0.5 V step at tt), so the steps read 0.478
+    and -0.533 V for +-0.5 V and the 0.1 % band was taken of the wrong
+    height; the height is now the final value less out 5 ns before phi1e
+    opens (0.501 and -0.496 V).
+121. **The falling 0.5 V step (out 0.6 -> 0.1 V) keeps a tail of ~0.7 mV at
+    the phase's end at tt and ff_hot: g7's slow return through XRF.** A
+    scratch copy of the steps bench's decks at tt (code 12, saving n1, g7
+    and x): for the rising step n1 ends 4.4 mV below its reset level
+    (0.7290 -> 0.7248 V at the phase's end) and g7 within 1 mV of where it
+    started, and out is settled by 27 ns; for the falling one n1 has to
+    rise 21 mV by the phase's end and 27 mV by the end of the 2 us phase
+    (0.7306 -> 0.7520 -> 0.7578 V): at out = 0.1 V XM6 works at VDS = 0.1
+    V, below its saturation voltage, and needs more gate voltage for the
+    same current. XCB carries n1's rise onto g7 (+9.0 mV at 40-80 ns),
+    which then returns toward p8 through XRF (g7's corner ~1 MHz,
+    XRF (XCB + C_g7) ~0.16 us; 0.5764 V at the phase's end, 0.5710 V at 2
+    us), and as XM7's gate returns, XM7 gives more current, which n1 and
+    out must follow: the tail of a pole-zero doublet at g7's corner, whose
+    size grows with n1's shift between the reset and the step's end (the
+    same path that design review N7 names for the overload). ss_cold
+    settles it in 69.50 ns. Not mended, no attempt made: a smaller XRF
+    shortens the tail but lets g7 drift inside the phase (gs_ota's
+    comment); the datasheet states the falling 0.5 V step's figure as it
+    is, and signoff/pending is proposed a line for it.
