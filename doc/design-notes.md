@@ -1665,4 +1665,4 @@ mismatch) and waveforms written out, outside the project.
     settles it in 69.50 ns. Not mended, no attempt made: a smaller XRF
     shortens the tail but lets g7 drift inside the phase (gs_ota's
     comment); the datasheet states the falling 0.5 V step's figure as it
-    is, and signoff/pending is proposed a line for it.
+    is.
