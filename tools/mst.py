@@ -37,7 +37,10 @@ gate-drain overlap (~9 fF against XCB's 2 pF) stays in C2' as before.
 Cc fixed (the OTA's own capacitor, key cc): Yang's (22)-(23) are two
 conditions for two unknowns; with Cc given, Rz is solved alone from (24),
 the condition (23) that puts the remaining pole at beta_o times the
-dominant one (the MST damping for D). (25a), the zero on the first
+dominant one (the MST damping for D). (24) reads that pole, (20), as
+1/(Rz C1), which holds for C1 << Cc, C2: the printed check w3/(beta_o w1)
+says how far (20) itself lies from the target at the Rz found (with
+XCB's load C1 is twice gs_ota's Cc, and the check reads ~3.4 at tt). (25a), the zero on the first
 non-dominant pole, then holds only if Cc happens to be its own optimum: the
 Rz that (25a) would need at that Cc is printed beside it (rz_cancel_ohm).
 Without cc, Rz and Cc are solved together from (24) and (25), as Yang does.
@@ -46,9 +49,12 @@ Checks beside the design point: the full small-signal network of Yang's
 Fig. 6(a) with Rz, Cc (and, for class AB, XCB, C_g7, XRF and gm7 on their
 own node): its loop phase margin at the design's Rz (pm_network_deg), and
 its closed-loop small-signal step at feedback factor f, from which the Rz
-that settles fastest to +-D is searched over 0.1-10 times the design's Rz
+that settles fastest to +-D is searched over 0.01-10 times the design's Rz
 (rz_network_ohm, ts_network_s: the same network's small-signal MST, with
-no slewing).
+no slewing; rz_network_at_lower_end = 1 when it lies on the search's lower
+end, where less Rz would settle faster still). The network has no mirror
+node, no summing node x (f is a constant) and no parasitic of the drawn
+cells: the transistor loop reads ~3 deg less margin at the same Rz.
 
 Usage
   python3 tools/mst.py OPFILE [--f F] [--cl CL] [--cc CC] [--d D]
