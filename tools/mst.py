@@ -40,9 +40,10 @@ the condition (23) that puts the remaining pole at beta_o times the
 dominant one (the MST damping for D). (24) reads that pole, (20), as
 1/(Rz C1), which holds for C1 << Cc, C2: the printed check w3/(beta_o w1)
 says how far (20) itself lies from the target at the Rz found (with
-XCB's load C1 is twice gs_ota's Cc, and the check reads ~3.4 at tt). (25a), the zero on the first
-non-dominant pole, then holds only if Cc happens to be its own optimum: the
-Rz that (25a) would need at that Cc is printed beside it (rz_cancel_ohm).
+XCB's load C1 is twice gs_ota's Cc, and the check reads ~3.4 at tt).
+(25a), the zero on the first non-dominant pole, then holds only if Cc
+happens to be its own optimum: the Rz that (25a) would need at that Cc is
+printed beside it (rz_cancel_ohm).
 Without cc, Rz and Cc are solved together from (24) and (25), as Yang does.
 
 Checks beside the design point: the full small-signal network of Yang's
