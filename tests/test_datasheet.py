@@ -111,6 +111,21 @@ def test_stored_sample_white_charge_known_answer():
         ds.stored_sample_v(f, iq, 0.5e-12)
 
 
+def test_stored_sample_through_ngspice_known_answer():
+    # benches/noise1.cir's method on an island of 1 pF charged through 1 kohm
+    # (tests/cases/noise_island_rc.cir): the island's voltage, its charge
+    # over C, has variance (2 kT / (pi C)) atan(2 pi R C f) up to f, i.e.
+    # kT/C (64.4 uV rms at 27 C) less what lies above 10 GHz
+    f, iq = ds.read_columns(case("noise_island_rc.txt"), 2)
+    kt = 1.380649e-23 * 300.15
+    rc = 1e3 * 1e-12
+    band = (2 * kt / (math.pi * 1e-12)) * (math.atan(2 * math.pi * rc * f[-1])
+                                           - math.atan(2 * math.pi * rc * f[0]))
+    v = ds.stored_sample_v(f, iq, 1e-12)
+    assert v == pytest.approx(math.sqrt(band), rel=0.003)
+    assert v == pytest.approx(math.sqrt(kt / 1e-12), rel=0.01)
+
+
 def test_rss_and_snr_known_answers():
     assert ds.rss(3e-4, 4e-4) == pytest.approx(5e-4, rel=1e-12)
     assert ds.rss(4e-4, 3e-4, 0.0) == pytest.approx(5e-4, rel=1e-12)
