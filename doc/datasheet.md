@@ -428,7 +428,8 @@ before it moves.
 
 - The +0.5 V step at the calibrated code agrees with the wake bench's
   t_settle in CI's run on a clean clone of 355783f (26.69 / 31.06 / 23.64
-  ns): the same deck's step and code, without calibration.
+  ns): the wake's step at the code it calibrated to, here held without
+  calibration.
 - Falling steps settle later than rising ones of the same height at every
   corner: by 4.6-5.7 ns at 0.25 V and 2.9-4.7 ns at 0.1 V. The falling
   0.5 V step, which ends at 0.1 V, does not settle to 0.1 % inside the
