@@ -443,6 +443,14 @@ before it moves.
   the 0.5 V step calibrates: the band shrinks with the step, and the
   code's damping is set for the large step (doc/design-notes.md 36).
 
+![steps at tt](ds_steps_tt.png)
+
+The six steps at tt (tools/plot_steps.py from the same run's waveforms):
+|out - final value| in % of each step's height, rising steps solid and
+falling ones dashed, the 0.1 % band dotted. The falling 0.5 V step's tail
+stays above the band through the phase; the blip near 137 ns comes at
+phi2e's fall.
+
 ## Area of the drawn cells
 
 From signoff's CELL.area_um2 (CI 692c545, `signoff run signoff/ota.toml`
