@@ -1602,11 +1602,18 @@ mismatch) and waveforms written out, outside the project.
     within 2 deg (73.2-75.7 deg against 73.8 deg): what the equations miss
     is the mapping from Rz to margin (this lag, ~0.3 deg per 100 ohm of
     Rz, i.e. ~1 kohm), and at ss_cold the large step, whose fastest Rz lies
-    above the small step's (note 36). Not mended; signoff/pending mst-span
-    keeps the figures. Next: the mirror node in tools/mst.py's network, the
-    operating point from the extracted cells (the mstop bench probes
-    devices, so it runs on the schematic), and the small step's fastest
-    code from a sweep at 0.1 V to judge the equations against.
+    above the small step's (note 36). A scratch copy of the network with
+    the mirror's node added (XM3 taken as XM4's copy, nm's capacitance from
+    XM3's and XM4's gates and XM1's and XM3's drains, on the same operating
+    points): its margin at code 8 falls by 1.1-1.8 deg (75.77 / 76.25 /
+    75.04 and 77.11 / 74.98 / 73.42 / 77.86 deg against the ota bench's
+    74.1 / 75.1 / 73.3 and 76.0 / 73.5 / 72.2 / 76.1), and its own fastest
+    Rz stays below code 0 at six corners (codes -4.4 to -10.9; 4.5 at
+    x_ss_rclo against its fastest 15): not kept. Not mended;
+    signoff/pending mst-span keeps the figures. Next: the operating point
+    from the extracted cells (the mstop bench probes devices, so it runs on
+    the schematic), and the small step's fastest code from a sweep at
+    0.1 V to judge the equations against.
 119. **The per-sample output noise with the phi1 reset's stored sample:
     0.91 / 0.70 / 1.16 mV rms at out at tt / ss_cold / ff_hot, SNR 51.8 /
     54.1 / 49.7 dB for a 0.5 V amplitude sine (estimates; run ds-bf21efb,
