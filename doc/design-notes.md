@@ -1542,6 +1542,139 @@ mismatch) and waveforms written out, outside the project.
     that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).
+
+## The MST equations for the class-AB OTA, and the datasheet's operating figures
+
+116. **tools/mst.py with the class-AB second stage at gs_ota's fixed Cc:
+    Yang's (24) puts Rz 10-32 codes above make sweep's fastest code (first
+    attempt at the mst-span row, design review N5).** Before: the two-pole
+    model took gm2 from XM6 alone and chose its own Cc: 2.6-4.4 kohm at Cc
+    0.30-0.36 pF, codes 50-59 (make mst at d1dd323). Changed: XM7 drives
+    out through XCB above g7's corner, gm2 = gm6 + gm7 XCB/(XCB + C_g7) (h7
+    0.723-0.781 over the corners and crossings, the deck's own ac at 20 MHz
+    within 0.7 % of it), XCB in series with C_g7 loads n1 (C1 0.89-0.93 pF,
+    of which 0.48-0.51 pF is that load), Cc fixed at gs_ota's probed value
+    (0.395 / 0.450 / 0.508 pF at ff / tt / ss capacitors), Rz from (24)
+    alone for D = 0.001 at the measured f. After (make mst at bf21efb,
+    schematic): Rz 2116 / 2321 / 1818 ohm at tt / ss_cold / ff_hot and
+    2590 / 1866 / 1448 / 3026 ohm at x_ss_hot / x_ff_lowv / x_ss_rclo /
+    x_ff_rchi, codes 28.5 / 30.2 / 27.3 and 33.4 / 30.0 / 25.1 / 34.3
+    against the fastest 10 / 11 / 9 and 5 / 10 / 15 / 2: missed by
+    +10.1 to +32.3 codes. The term: (24) takes the third pole (20) as
+    1/(Rz C1), which holds for C1 << Cc, C2; with XCB's load C1 is twice
+    Cc, and at the (24) Rz the pole that (23) places reads 3.4x its target
+    at tt (tools/mst.py's check w3/(beta_o w1), 3.44). The class-AB gm2
+    itself moves (24) little: gm2 cancels in its leading term, Rz ~ kd Cc /
+    (4 f gm1 C1), and what moved Rz from 3.4 to 2.1 kohm at tt is C1 (0.41
+    -> 0.91 pF) and the fixed Cc (0.32 -> 0.45 pF).
+117. **(25a) alone at the fixed Cc: no nearer (second attempt).** The Rz that
+    puts the zero on the first non-dominant pole at gs_ota's Cc, 1/gm2 +
+    (C1 + C2)/(Cc (gm2 + g1 + g2)): codes 26.0 / 25.5 / 28.1 and 25.4 /
+    31.4 / 33.4 / 23.9 (make mst at bf21efb, column Rz (25a) code), 14-22
+    codes above the fastest. With Cc fixed, (22) and (23) cannot both hold:
+    each alone lands off the span, on the same side.
+118. **The full small-signal network's own fastest Rz lies below the span
+    (third attempt); it leaves out 2.5-3.6 deg of phase lag.** tools/mst.py
+    now steps its full network (Yang's Fig. 6(a) with Rz, Cc and the g7
+    node: XCB, C_g7, XRF to an AC ground, gm7) in the closed loop at f and
+    searches the Rz that settles it fastest to 0.1 %: 18-30 ohm, the
+    search's lower end, at six of the seven corners (codes -4.1 to -10.6:
+    the network's margin is 73.77-76.38 deg already at Rz = 0 there, about
+    Yang's MST margin of 73.8 deg for D = 0.001: at gs_ota's Cc with the
+    class-AB gm2 the small-signal loop needs no Rz), and 447 ohm at
+    x_ss_rclo (code -4.3; margin 71.68 deg at Rz = 0).
+    The network against the transistors at the same Rz: at code 8 its
+    margin is 77.3 / 77.7 / 76.6 and 78.5 / 76.5 / 75.2 / 79.1 deg (make
+    mst at bf21efb, schematic), where the ota bench's phi2 loop reads 74.1
+    / 75.1 / 73.3 and 76.0 / 73.5 / 72.2 / 76.1 deg (doc/sweep.md,
+    doc/sweep_crossings.md, extracted cells): 2.5-3.3 deg more; at the Rz
+    of make sweep's fastest code, 2.6-3.6 deg more (tools/mst.py's
+    network_pm on the same operating points, a scratch script, against
+    the ota bench's 74.5 / 75.7 / 73.5 and 75.1 / 73.8 / 73.2 / 74.2 deg).
+    Estimated parts of it, not in the network:
+    the mirror's pole (gm3 over ~0.12 pF at nm, ~460 MHz: ~1.5 deg on the
+    half of the signal that passes it at 24 MHz), and the drawn cells'
+    wiring, which the ota bench simulates extracted and the mstop bench
+    does not (the ota bench on the schematic reads ~1 deg more: least
+    margin 51.48 against 50.46 deg at tt, doc/datasheet.md); the switches'
+    resistance in series with Cs and with the next stage's 1 pF gives lead,
+    not lag. In phase margin the sweep's fastest code is Yang's MST point
+    within 2 deg (73.2-75.7 deg against 73.8 deg): what the equations miss
+    is the mapping from Rz to margin (this lag, ~0.3 deg per 100 ohm of
+    Rz, i.e. ~1 kohm), and at ss_cold the large step, whose fastest Rz lies
+    above the small step's (note 36). A scratch copy of the network with
+    the mirror's node added (XM3 taken as XM4's copy, nm's capacitance from
+    XM3's and XM4's gates and XM1's and XM3's drains, on the same operating
+    points): its margin at code 8 falls by 1.1-1.8 deg (75.77 / 76.25 /
+    75.04 and 77.11 / 74.98 / 73.42 / 77.86 deg against the ota bench's
+    74.1 / 75.1 / 73.3 and 76.0 / 73.5 / 72.2 / 76.1), and its own fastest
+    Rz stays below code 0 at six corners (codes -4.4 to -10.9; 4.5 at
+    x_ss_rclo against its fastest 15): not kept. Not mended;
+    signoff/pending mst-span keeps the figures. Next: the operating point
+    from the extracted cells (the mstop bench probes devices, so it runs on
+    the schematic), and the small step's fastest code from a sweep at
+    0.1 V to judge the equations against.
+119. **The per-sample output noise with the phi1 reset's stored sample:
+    0.91 / 0.70 / 1.16 mV rms at out at tt / ss_cold / ff_hot, SNR 51.8 /
+    54.1 / 49.7 dB for a 0.5 V amplitude sine (estimates; run ds-bf21efb,
+    the noise bench at codes 12 / 14 / 13, extracted).** The datasheet's
+    noise was the phi2 network's .noise and kT/C alone (0.52 / 0.40 / 0.71
+    mV at out). Added: .noise of the phi1 reset network
+    (benches/phi1_net.inc), the charge that the floating island keeps when
+    phi1e opens (the reset switch's current density over 2 pi f, over Cf):
+    0.74 / 0.57 / 0.92 mV at out, more than the phi2 network's own 0.50 /
+    0.38 / 0.68 (the reset loop, at beta = 1, crosses near 90 MHz against
+    the phi2 loop's ~24 MHz). Its closed
+    switches are noiseless resistors of the measured on-resistance
+    (103 and 122 ohm at tt), so that their noise is counted once, in kT/C. Two
+    failures of the first deck, both mended before any figure: its on-
+    resistance probes XtR and XtS clashed with the stage's own instance Xts
+    (ngspice's names are case-blind: "device already exists"), renamed XonR
+    and XonS; and `setplot noise1` found no plot, because a noise plot's
+    number follows the deck's earlier plots (two op runs before it made the
+    density plot noise2): the deck takes the plot before the integrated one
+    (`setplot previous`). The sum takes the three terms as independent; the
+    OTA's 1/f part, common to the stored and the phi2 sample, cancels
+    between them, so the estimate errs high by it (116 uV of the stored
+    sample's 740 uV at tt lies in 1 kHz - 100 kHz).
+120. **The steps bench: the stage at the wake's code for steps of +-0.5,
+    +-0.25 and +-0.1 V (run ds-bf21efb: `signoff sim signoff/stage.toml
+    steps --corner C --samples 0` at tt, ss_cold and ff_hot, codes 12 / 14
+    / 13, extracted; doc/datasheet.md's table).** The +0.5 V step reads
+    26.72 / 31.02 / 23.68 ns, the wake bench's 26.69 / 31.06 / 23.64 ns in
+    CI's run on a clean clone of 355783f (same deck and code). Falling
+    steps settle later than rising ones: 4.6-5.7 ns at 0.25 V, 2.9-4.7 ns
+    at 0.1 V; the -0.5 V step does not settle inside the phase at tt and
+    ff_hot (0.131 and 0.150 % at its end; 69.50 ns at ss_cold; note 121).
+    A failure of the bench's first measure, mended before these figures:
+    it read each step's height from out at phi2's rise, where the clock
+    edges have already kicked out ~30 mV up (0.6229 V against a reset level
+    of 0.5998 V for the rising 0.5 V step at tt), so the steps read 0.478
+    and -0.533 V for +-0.5 V and the 0.1 % band was taken of the wrong
+    height; the height is now the final value less out 5 ns before phi1e
+    opens (0.501 and -0.496 V).
+121. **The falling 0.5 V step (out 0.6 -> 0.1 V) keeps a tail of ~0.7 mV at
+    the phase's end at tt and ff_hot: g7's slow return through XRF.** A
+    scratch copy of the steps bench's decks at tt (code 12, saving n1, g7
+    and x): for the rising step n1 ends 4.4 mV below its reset level
+    (0.7290 -> 0.7248 V at the phase's end) and g7 within 1 mV of where it
+    started, and out is settled by 27 ns; for the falling one n1 has to
+    rise 21 mV by the phase's end and 27 mV by the end of the 2 us phase
+    (0.7306 -> 0.7520 -> 0.7578 V): at out = 0.1 V XM6 works at VDS = 0.1
+    V, below its saturation voltage, and needs more gate voltage for the
+    same current. XCB carries n1's rise onto g7 (+9.0 mV at 40-80 ns),
+    which then returns toward p8 through XRF (g7's corner ~1 MHz,
+    XRF (XCB + C_g7) ~0.16 us; 0.5764 V at the phase's end, 0.5710 V at 2
+    us), and as XM7's gate returns, XM7 gives more current, which n1 and
+    out must follow: the tail of a pole-zero doublet at g7's corner, whose
+    size grows with n1's shift between the reset and the step's end (the
+    same path that design review N7 names for the overload). ss_cold
+    settles it in 69.50 ns. Not mended, no attempt made: a smaller XRF
+    shortens the tail but lets g7 drift inside the phase (gs_ota's
+    comment); the datasheet states the falling 0.5 V step's figure as it
+    is.
+## The sign-off's simulator options
+
 122. **CI's run of 3f67b7c did not finish within its 120 minutes** (the
     stage's rows took 5401 s there, 4374 s in the run on a clean clone of
     355783f on this machine; the faults and the chain after them were cut
