@@ -1673,6 +1673,7 @@ mismatch) and waveforms written out, outside the project.
     shortens the tail but lets g7 drift inside the phase (gs_ota's
     comment); the datasheet states the falling 0.5 V step's figure as it
     is.
+
 ## The sign-off's simulator options
 
 122. **CI's run of 3f67b7c did not finish within its 120 minutes** (the
