@@ -52,7 +52,7 @@ configuration on a clean clone of the commit named in the README's results.
 | N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a fresh clone of 2e9fd7f with an empty HOME: it built gs_cal and both drawn cells, then ran the wake at tt and exited 0 (code 12, t_settle 26.72 ns); again on a fresh clone of d273dcc (the wake at 0.5 ns largest step): code 12, t_settle 26.69 ns, t_wake 11.242 us, 12 minutes |
 | N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76); gs_comp's firing delay an RC of the preamplifier's own kinds of passive, so that its decision holds gs_cal's setup at every crossing (design note 96); make crossings judges each wake code against its window (tools/simlog.py) | make crossings at a1e5181 (doc/crossings.md): codes 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (5-10 / 10-15 / 15-15 / 2-6), t_settle 35.76 / 24.87 / 27.15 / 38.29 ns (settle_fast met); but on their windows' top codes at x_ss_hot, x_ff_lowv and x_ss_rclo (signoff/pending crossing-window); gs_comp's decision 3.79-5.64 ns after phi2e's fall at the crossings and 6.13 ns at ss_cold, against the 6.5 ns that gs_cal's setup leaves (comp bench, design note 96) |
 | N4 | open: the chained stages (their own later work) | signoff/pending chain-code |
-| N5 | open: tools/mst.py's class-AB model (later work) | signoff/pending mst-span |
+| N5 | tools/mst.py's Miller-resistance model with the class-AB second stage (gm2 = gm6 + gm7 XCB/(XCB + C_g7) above g7's corner, XCB's series load on n1) at gs_ota's probed Cc, Rz from Yang's (24) alone; the mstop bench probes XCB, XRF and Cc and measures the g7/n1 divider (within 0.7 % of XCB/(XCB + C_g7)); make mst judges the predicted code against make sweep's fastest | open: make mst at bf21efb (doc/mst.md, schematic): codes 25.1-34.3 against the fastest 2-15, 10-32 codes above at every corner and crossing; the terms missed are named in design notes 116-118 ((24)'s C1 << Cc, with C1 ~0.9 pF against Cc 0.45 pF; 2.5-3.6 deg of lag outside the small-signal network); tests/test_mst.py: the class-AB known answer, gm7 = 0 reducing to the XM6-only answer at the same Cc, garbled inputs refused (pytest); signoff/pending mst-span |
 | N6 | follows from N1: the auto-zeroed comparator and the landing high in each window | open: the noisy record (make mismatch NOISE=1, 2e9fd7f): every loop margin inside 62-78 deg at tt (72.5-77.0, 30 seeds); at ss_cold one of 27 above (78.49 deg, code 13) and 8 settling in 40.1-47.0 ns; samples 22-24 at ss_cold stopped at signoff's time-out; the noiseless mismatch record at ss_cold not rerun on the mended path; signoff/pending mismatch-ss-cold |
 | N7 | open: overload recovery (later work) | not built; listed in signoff/pending |
 | V1 | the target is the window [fastest, fastest + k] (tools/calstats.py window; tools/sweep_table.py prints it per corner), the noiseless landing placed high in it by the strobe (lr 162), where the one-sided cost is small | the windows 10-15 / 11-15 / 9-14 at tt / ss_cold / ff_hot, 5-10 / 10-15 / 15-15 / 2-6 at the crossings; noiseless landings 12 / 14 / 12 and 9 / 13 / 15 / 2 (design note 91); the landed share with noise below 90 % (N1) |
