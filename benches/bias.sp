@@ -47,7 +47,9 @@ Rpda pdas pda 100
 Xpa1 pda pdab vdla 0 gs_inv wn=0.84
 Xpa2 pdab pdia vdla 0 gs_inv wn=0.84
 Xba pdia vbpa vbna vdba 0 gs_bias
-XOa vrefa xa outa n1a cza vbpa vbna pdia vdoa 0 gs_ota
+XOa vrefa xa outa n1a cza vbpa vbna pdia vdoa 0 g7a p8a gs_ota
+* the stage's g7 reset and p8 copies (no phases here: the switch open)
+Xg7a g7a p8a 0 vbna vdoa 0 gs_g7rst
 XRa n1a cza c0a c1a c2a c3a vdoa 0 gs_rztrim
 Xca0 0 c0ab vdla 0 gs_inv wn=0.84
 Xca0b c0ab c0a vdla 0 gs_inv wn=0.84
@@ -82,7 +84,8 @@ Rpdb pdb 0 100
 Xpb1 pdb pdbb vdlb 0 gs_inv wn=0.84
 Xpb2 pdbb pdib vdlb 0 gs_inv wn=0.84
 Xbb pdib vbpb vbnb vdbb 0 gs_bias
-XOb vrefb xb outb n1b czb vbpb vbnb pdib vdob 0 gs_ota
+XOb vrefb xb outb n1b czb vbpb vbnb pdib vdob 0 g7b p8b gs_ota
+Xg7b g7b p8b 0 vbnb vdob 0 gs_g7rst
 XRb n1b czb c0b c1b c2b c3b vdob 0 gs_rztrim
 Xcb0 0 c0bb vdlb 0 gs_inv wn=0.84
 Xcb0b c0bb c0b vdlb 0 gs_inv wn=0.84

@@ -756,6 +756,7 @@ def ota_deck(root, code, nets, vecs, long=False):
             raise ValueError(f"benches/model_ota.cir has no {key}")
     body = body.replace("@NETS@", "\n".join(net_line(n) for n in nets))
     body = body.replace("@VECS@", vecs)
+    body = body.replace("$ROOT", root)
     body = body.replace("@LONG@", "1" if long else "0")
     body = body.replace("@TSTOP@", f"{(T_STOP_LONG if long else T_STOP) * 1e9:g}n")
     for i in range(4):

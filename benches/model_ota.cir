@@ -48,10 +48,14 @@
 * change. Time steps of 0.2 ns at most, as the sweep and wake benches
 * (0.1 ns moved the fits by under 0.4 %).
 
+* gs_g7rst (g7's phi1e reset and p8's copies) from the stage's file
+.include $ROOT/stage/gs_stage.spice
 .subckt gs_model_net vin vref0 vref o phi1 phi1e phi2 c0 c1 c2 c3 pd vdd en_n en_c
 Rref vref0 vref 50
 Xb pd vbp vbn vdd 0 gs_bias
-XO vref x o n1 cz vbp vbn pd vdd 0 gs_ota
+XO vref x o n1 cz vbp vbn pd vdd 0 g7 p8 gs_ota
+* the stage's g7 reset (phi1e) and p8 copies (stage/gs_stage.spice)
+Xg7 g7 p8 phi1e vbn vdd 0 gs_g7rst
 XT n1 cz c0 c1 c2 c3 vdd 0 gs_rztrim
 XCa0 x a sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCa1 x a sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75

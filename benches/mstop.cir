@@ -75,7 +75,7 @@ XCLb clb vrefb sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 Vddc vddc 0 {vdd}
 Vrefc vrefc 0 0.6
 XbiasC vddc vbpc vbnc vddc 0 gs_bias
-XotaC vrefc vrefc outc n1c czc vbpc vbnc vddc vddc 0 gs_ota
+XotaC vrefc vrefc outc n1c czc vbpc vbnc vddc vddc 0 g7c p8c gs_ota
 XrzC n1c czc 0 0 0 vddc vddc 0 gs_rztrim
 Voc outc 0 dc 0.6 ac 1
 

@@ -8,6 +8,8 @@
 *   ac      Vcu ac 1 across one Cu/4 unit alone: its capacitance at this
 *           corner (|i| / (2 pi f)), for the computed kT/C figures
 * KLU breaks .noise in ngspice 45: the sparse solver is set.
+* gs_g7rst (g7's phi1e reset and p8's copies) from the stage's file
+.include $ROOT/stage/gs_stage.spice
 .include $ROOT/benches/phi2_net.inc
 Vcu cu 0 dc 0 ac 0
 XCu cu 0 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75

@@ -27,6 +27,8 @@ gs_ota with gs_rztrim: open-loop gain, and loop gain in the phi2 and phi1 loops 
 * the code is changed by alterparam and reset.
 
 .param b0=0 b1=0 b2=0 b3=1 vd=0
+* gs_g7rst (g7's phi1e reset and p8's copies) from the stage's file
+.include $ROOT/stage/gs_stage.spice
 
 * ---- supplies, reference, bias ----
 Vdd vdd 0 {vdd}
@@ -67,7 +69,9 @@ Xi3a q3 r3 vdd 0 gs_inv
 Xi3b r3 c3 vdd 0 gs_inv
 
 * ---- phi2 loop ----
-XA vref xa oa n1a cza vbp vbn pd vda 0 gs_ota
+XA vref xa oa n1a cza vbp vbn pd vda 0 g7a p8a gs_ota
+* the stage's g7 reset: open in phi2
+Xg7A g7a p8a 0 vbn vda 0 gs_g7rst
 XTA n1a cza c0 c1 c2 c3 vda 0 gs_rztrim
 VinjA la oa dc 0 ac 0
 IinjA 0 oa dc 0 ac 0
@@ -89,7 +93,9 @@ CwoA la 0 20f
 RdcA xa la 1T
 
 * ---- phi1 reset loop ----
-XB vref xb ob n1b czb vbp vbn pd vdb 0 gs_ota
+XB vref xb ob n1b czb vbp vbn pd vdb 0 g7b p8b gs_ota
+* the stage's g7 reset: closed in phi1e, as the reset switch XSE
+Xg7B g7b p8b vdb vbn vdb 0 gs_g7rst
 XTB n1b czb c0 c1 c2 c3 vdb 0 gs_rztrim
 VinjB lb ob dc 0 ac 0
 IinjB 0 ob dc 0 ac 0
@@ -106,7 +112,8 @@ CwoB lb 0 20f
 
 * ---- open loop, DC gain ----
 Vvd xg vref {vd}
-XG vref xg og n1g czg vbp vbn pd vdg 0 gs_ota
+XG vref xg og n1g czg vbp vbn pd vdg 0 g7g p8g gs_ota
+Xg7G g7g p8g 0 vbn vdg 0 gs_g7rst
 XTG n1g czg c0 c1 c2 c3 vdg 0 gs_rztrim
 XCfG og 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 

@@ -30,7 +30,8 @@ XBP4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps
 .nodeset v(vbp)=1.0 v(vbn)=0.75
 Vref vref 0 0.6
 Vvd xg vref {vd}
-XOTA vref xg og n1 cz vbp vbn 0 vdo 0 gs_ota
+* g7 and p8 (ports for the stage's g7 reset) left to the cell alone here
+XOTA vref xg og n1 cz vbp vbn 0 vdo 0 g7 p8 gs_ota
 Rz n1 cz 1k
 Cl og 0 1p
 .control

@@ -66,19 +66,23 @@ Vp2e p2e 0 PULSE(0 {vdd} 225n 1n 1n 137n 400n 12)
 
 .control
 set num_threads=1
-save v(outa) v(outr) i(Vdd)
+save v(outa) v(outr) v(vdd) i(Vdd)
 * 0.5 ns steps at most, as the wake bench (design note 101)
 tran 0.1n 4.8u 0 0.5n
-* each period's out at the end of its 150 ns phase, both copies
+* each period's out at the end of its 150 ns phase, both copies, and their
+* difference in uV (printed to 6 digits, where out itself reads to 10 uV)
 let k = 2
 while k < 12
   let tk = k * 400e-9 + 375e-9
   meas tran oa find v(outa) at=$&tk
   meas tran or find v(outr) at=$&tk
+  let duv = (oa - or) * 1e6
   echo "oa_$&k = $&oa"
   echo "or_$&k = $&or"
+  echo "duv_$&k = $&duv"
   let oa = -99
   let or = -99
+  let duv = -99e6
   let k = k + 1
 end
 * the supply current of the two stages over period 2 (normal samples in both)

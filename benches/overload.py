@@ -13,7 +13,8 @@ rail) and period 9 (vin = 0: the low rail); XR, the reference, samples 0.85
 V in every period. Each period's out is read at the end of its 150 ns
 phase (where phi2 starts to fall), as the wake bench reads its samples.
 
-Figures (errors in % of the 0.5 V step; XA's sample minus XR's, same period)
+Figures (errors in % of the 0.5 V step; XA's sample minus XR's, same period,
+from the difference the deck prints in uV)
   err_hi_pct            |error| of the first normal sample after the high
                         overload (period 4)
   err_lo_pct            |error| of the first normal sample after the low
@@ -57,16 +58,20 @@ RAIL_MARGIN_V = 0.15
 # the reference's normal sample must lie this close to 1.1 V (the stage's
 # offset and gain error are a few mV): else the stage is not amplifying
 REF_TOL_V = 0.02
+# duv_K against oa_K - or_K, each read to 6 digits (10 uV at 1.1 V, 1 mV
+# at 1.8 V in the overloaded period): a difference beyond this is a garbled
+# line
+DUV_TOL_V = 2e-3
 # the stage's supply current below which its bias is taken as not running
 # (the stage draws ~215-400 uA over the corners; as benches/sweep.py)
 I_MIN_UA = 40.0
 
-LINE = re.compile(r"^\s*(o[ar]_\d+|i_stage_ua|vdd_v)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*(o[ar]_\d+|duv_\d+|i_stage_ua|vdd_v)\s*=\s*(\S+)\s*$")
 
 
 def parse(text):
-    """name -> value for the deck's printed lines (oa_K, or_K, i_stage_ua,
-    vdd_v). Raises ValueError for a value that is not a finite number or a
+    """name -> value for the deck's printed lines (oa_K, or_K, duv_K: XA's
+    minus XR's in uV, i_stage_ua, vdd_v). Raises ValueError for a value that is not a finite number or a
     name printed twice."""
     vals = {}
     for line in text.splitlines():
@@ -99,6 +104,12 @@ def figures(vals):
     normal level, the bias running)."""
     oa = {k: need(vals, f"oa_{k}") for k in PERIODS}
     orf = {k: need(vals, f"or_{k}") for k in PERIODS}
+    duv = {k: need(vals, f"duv_{k}") for k in PERIODS}
+    for k in PERIODS:
+        # the difference the deck printed finer must be the readings' own
+        if abs(duv[k] * 1e-6 - (oa[k] - orf[k])) > DUV_TOL_V:
+            raise ValueError(f"duv_{k} = {duv[k]:g} uV is not oa_{k} - or_{k} = "
+                             f"{(oa[k] - orf[k]) * 1e6:g} uV")
     vdd = need(vals, "vdd_v")
     i_ua = need(vals, "i_stage_ua")
     if i_ua < I_MIN_UA:
@@ -115,7 +126,7 @@ def figures(vals):
                              f"{NORMAL_OUT_V} V within {REF_TOL_V} V")
 
     def err(k):
-        return 100.0 * (oa[k] - orf[k]) / STEP_V
+        return 100.0 * duv[k] * 1e-6 / STEP_V
 
     e_hi, e_lo = err(P_HI + 1), err(P_LO + 1)
     return [("err_hi_pct", abs(e_hi)), ("err_lo_pct", abs(e_lo)),

@@ -39,7 +39,10 @@ Xi3a q3 r3 vdd 0 gs_inv wn=0.84
 Xi3b r3 c3 vdd 0 gs_inv wn=0.84
 
 Vn inp vref dc 0 ac 0
-Xota inp x out n1 cz vbp vbn pd vdd 0 gs_ota
+Xota inp x out n1 cz vbp vbn pd vdd 0 g7 p8 gs_ota
+* the stage's g7 reset (open in phi2) and p8 copies: gs_g7rst, from
+* stage/gs_stage.spice, which the deck that includes this file includes
+Xg7 g7 p8 0 vbn vdd 0 gs_g7rst
 Xrz n1 cz c0 c1 c2 c3 vdd 0 gs_rztrim
 Cwn1 n1 0 3f
 Cwcz cz 0 3f

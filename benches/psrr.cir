@@ -5,6 +5,8 @@
 *   run 2  Vsig ac 1 (Cs's bottom plates, as vin's step in phi2): out / vsig,
 *          the signal gain (-Cs/Cf, ~2 in magnitude at low frequency)
 * Each writes |v(out)| against frequency; datasheet.py reads both at 100 kHz.
+* gs_g7rst (g7's phi1e reset and p8's copies) from the stage's file
+.include $ROOT/stage/gs_stage.spice
 .include $ROOT/benches/phi2_net.inc
 .control
 set num_threads=1

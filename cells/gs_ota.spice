@@ -2,7 +2,9 @@
 * Ports: inp (non-inverting; the stage ties it to vref), inn (inverting; the
 * summing node x), out, n1 (first-stage output = second-stage gate), cz (the
 * top of Cc), vbp, vbn (bias: the tail mirrors vbp; XN8 mirrors vbn for the
-* local copy of vbp at XM7's gate), pd (active high), vdd, vss.
+* local copy of vbp at XM7's gate), pd (active high), vdd, vss; g7 and p8
+* (XM7's gate and its local bias level, brought out so that the stage resets
+* g7 to p8 in every phi1e and stiffens p8: stage/gs_stage.spice, gs_g7rst).
 * The nulling resistor is outside: the stage connects gs_rztrim from n1 (a) to
 * cz (b). Cc (MIM) is here, cz to out.
 * Sized from gmid/*.csv (tt, 27 C, |VDS| 0.6 V) at these currents (tt, Iref
@@ -34,7 +36,7 @@
 * than that two-pole model (the sweep bench), and Cc and the trim span here
 * are set from the sweep bench: the fastest code of the 0.5 V step is 6 / 7 / 5
 * at tt / ss_cold / ff_hot, where the phi2 loop reads ~75 deg (ota bench).
-.subckt gs_ota inp inn out n1 cz vbp vbn pd vdd vss
+.subckt gs_ota inp inn out n1 cz vbp vbn pd vdd vss g7 p8
 * tail: pfet_01v8 L=1 as the vbp diode (W=5, 10 uA); W ratio 6.9 -> 59 uA
 * (the diode sits at |VDS| = VSG, the tail at 0.5 V). Slew on Cc:
 * 59 uA / 0.45 pF = 130 V/us.
@@ -85,7 +87,13 @@ XIP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2
 * below the loop's crossover, so XM7 follows n1 through XCB in every step;
 * g7 reaches p8 within 1 mV ~1 us after p8 itself. A larger resistor keeps
 * the kick from out on g7 longer and slows the start-up; a smaller one lets
-* g7 drift toward p8 within the 150 ns phase.
+* g7 drift toward p8 within the 150 ns phase. After an overload (n1 at a
+* rail for a phase) g7's charge recovers through XRF over several periods,
+* and while it does, XCB's current into n1 is an offset of the first stage
+* that differs between the phi1e reset and the end of phi2: the stage
+* therefore resets g7 to p8 in every phi1e through a switch and stiffens p8
+* (gs_g7rst in stage/gs_stage.spice; doc/design-notes.md 110-113). XRF at
+* 20 um (~20 kohm) left the first sample after an overload 10 mV off at tt.
 XRF p8 g7 vss sky130_fd_pr__res_high_po_0p35 l=60
 * XCB: MIM 31.47 x 31.47 um = 2.0 pF from g7 to n1 (the bottom plate on g7,
 * the node that carries no signal of its own): XM7's gate (~0.5 pF) follows

@@ -735,7 +735,8 @@ def build_ota():
     c.box("m1", xg7 - 0.145, b7[1], b7[0] + 0.3, b7[3])
     via(c, xg7, yb7, "m1", "m3")
     strap(c, "m3", cb_bot[2] - 0.3, yb7, xg7, yb7, M3_W)
-    c.label("g7", "m3", xg7 - 1.0, yb7 - 0.2, xg7, yb7 + 0.2)
+    # a port: the stage resets g7 to p8 in every phi1e (gs_g7rst)
+    c.label("g7", "m3", xg7 - 1.0, yb7 - 0.2, xg7, yb7 + 0.2, port=True)
 
     # ---- the small NMOS: XN8 (vbn: p8 to vss), XIN (pd: pdb to vss), XMPD
     # (pd: n1 to vss); sources on a metal2 vss line below them
@@ -798,7 +799,9 @@ def build_ota():
     via(c, p8_end[0], p8_end[1], "m1", "m2")
     strap(c, "m2", p8_end[0], p8_end[1], p8_end[0], y_p8, TRK_W)
     strap(c, "m2", p8_end[0], y_p8, x, y_p8, TRK_W)
-    c.label("p8", "m2", p8_end[0] + 0.3, y_p8 - 0.15, p8_end[0] + 1.0, y_p8 + 0.15)
+    # a port: the stage stiffens p8 and resets g7 to it (gs_g7rst)
+    c.label("p8", "m2", p8_end[0] + 0.3, y_p8 - 0.15, p8_end[0] + 1.0, y_p8 + 0.15,
+            port=True)
     # pd: XIN's gate pad up to XIP's
     bi, bq = nin.bus["pd"], ip.bus["pd"]
     c.box("m1", bi[0], bi[1], bi[2], bq[3])

@@ -68,10 +68,11 @@ Xbc01  c0 c0b vdd vss gs_inv wn=0.84
 Xbc02  c0b c0i vdd vss gs_inv wn=0.84
 
 * ---- bias and OTA (inp = vref, inn = xo: x as gs_stage wires it), Rz trim
-* from n1 to cz
+* from n1 to cz; g7 reset to p8 in every phi1e (gs_g7rst, below)
 Xbias pdi vbp vbn vdd vss gs_bias
-Xota  vref xo out n1 cz vbp vbn pdi vdd vss gs_ota
+Xota  vref xo out n1 cz vbp vbn pdi vdd vss g7 p8 gs_ota
 Xrz   n1 cz c0i c1i c2i c3i vdd vss gs_rztrim
+Xg7   g7 p8 phi1e vbn vdd vss gs_g7rst
 
 * ---- sampling capacitor A (2 units): vin in phi1 (not cal); in cal, vref in
 * phi1 and vss in phi2, so out steps by CsA/Cf * 0.6 V = 0.3 V
@@ -221,10 +222,55 @@ Xcmp t h stb fire cmpeni dec vdd vss gs_comp
 Cwx  x   vss 10f
 Cwn1 n1  vss 3f
 Cwcz cz  vss 3f
+*   g7, p8  gs_ota's XM7 gate and its local bias level to gs_g7rst beside
+*           it: ~3 fF each, as n1 and cz
+Cwg7 g7  vss 3f
+Cwp8 p8  vss 3f
 Cwo  out vss 20f
 Cwh  h   vss 5f
 Cwt  t   vss 5f
 .ends gs_core
+
+* gs_g7rst: the reset of gs_ota's g7 (XM7's gate) to its bias level p8 in
+* every phi1e, and p8 made stiff enough to take it (doc/design-notes.md
+* 110-113). Why: g7 is coupled to n1 by XCB (2 pF) and fed from p8 through
+* XRF (~60 kohm), ~0.3 us with XCB and the loop's Miller effect on it. A
+* sample that drives out into a rail holds n1 at a rail for the phase; g7
+* follows n1 and XRF moves XCB's charge meanwhile; once n1 is back, g7 sits
+* ~0.1 V off p8 and recovers over several periods. While it recovers, XCB's
+* current into n1 is an input offset of the first stage (its current over
+* gm1), one at the phi1e reset, which stores it on x, and a smaller one at
+* the end of phi2: the next sample read 1.5 mV low after the high overload
+* and 1.5 mV high after the low one (overload bench, tt). Reset in phi1e,
+* g7 starts every phase from p8 whatever came before; in phi2 the switch is
+* open and g7 follows n1 through XCB as before (class AB).
+*   Xsw   gs_tgate wn=1 wp=2 on phi1e: ~1 kohm at g7's level (0.57 V at
+*         tt), a third of p8's stiffened resistance; its channel charge
+*         (~1 fC) moves g7 by well under 1 mV on its ~4 pF, the same every
+*         period. Opens with the reset switch (Xrst), so the offset stored
+*         on x is that of g7 at p8.
+*   XM8b-d, XN8b-d  three more copies of gs_ota's XM8 (p8 diode, pfet W=5
+*         L=1) and XN8 (vbn mirror, nfet W=2 L=1), the same sizes so that
+*         p8 keeps its level (a single XM8 of W=20 and XN8 of W=8 drew 378 uA
+*         for the stage against 296 uA in a scratch run at tt: the wider
+*         devices' thresholds differ, p8 sat lower and XM7 carried more),
+*         each its own mismatch draw: p8's resistance ~13 kohm ->
+*         ~3.3 kohm, so the reset's time constant with g7's ~4 pF is ~20 ns
+*         and the 195 ns of phi1e leave nothing of the overload (with XM8 and
+*         XN8 alone, the switch pushed g7's charge into p8, which was still
+*         10 mV off at phi1e's end: 6.3 mV low after the high overload,
+*         scratch run at tt). 30 uA more (the overload bench at tt: 334.6
+*         uA a stage against 304.7 uA before). In pd vbn is at vss
+*         (XN8b-d off) and gs_ota's XPU lifts p8 to vdd (XM8b-d off).
+.subckt gs_g7rst g7 p8 phi vbn vdd vss
+Xsw  g7 p8 phi vdd vdd vss gs_tgate wn=1 wp=2
+XM8b p8 p8 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM8c p8 p8 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM8d p8 p8 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN8b p8 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN8c p8 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN8d p8 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends gs_g7rst
 
 * gs_stage: the stage as a block. gs_core with the summing node x wired to the
 * OTA's inverting input; gs_core keeps the two apart only so that the loop

@@ -26,6 +26,7 @@ def readings(oa=None, orf=None, vdd=1.8, i_ua=305.0):
     for k in overload.PERIODS:
         lines.append(f"oa_{k} = {a[k]:.9g}")
         lines.append(f"or_{k} = {r[k]:.9g}")
+        lines.append(f"duv_{k} = {(a[k] - r[k]) * 1e6:.9g}")
     lines += [f"i_stage_ua = {i_ua}", f"vdd_v = {vdd}"]
     return "\n".join(lines) + "\n"
 
@@ -101,6 +102,14 @@ def test_a_run_that_did_not_overload_fails():
 def test_reference_off_its_level_fails():
     with pytest.raises(ValueError, match="reference"):
         figs(readings(orf={6: 1.05}))
+
+
+def test_difference_not_the_readings_fails():
+    # a duv line that disagrees with its two readings by more than their
+    # rounding is garbled
+    text = readings(oa={4: 1.0985}).replace("duv_4 = -1500", "duv_4 = -15000")
+    with pytest.raises(ValueError, match="duv_4"):
+        figs(text)
 
 
 def test_bias_not_running_fails():
