@@ -278,6 +278,7 @@ def run_ota(tmp_path, params=None):
         parts.append(open(os.path.join(ROOT, "cells", cell + ".spice")).read())
     parts.append(case_text("ota_synth.cir", params))
     title, body = open(os.path.join(ROOT, "benches", "ota.sp")).read().split("\n", 1)
+    body = body.replace("$ROOT", ROOT)          # as signoff does (gs_stage's gs_g7rst)
     path = tmp_path / "ota.sp"
     path.write_text(title + "\n" + "\n".join(parts) + "\n" + body)
     return simulate(path, tmp_path, timeout=300)

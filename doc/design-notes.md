@@ -1542,3 +1542,74 @@ mismatch) and waveforms written out, outside the project.
     that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).
+
+## Recovery from an overload (g7's reset in phi1e)
+
+110. **A sample driven into a rail left the next normal sample 0.3 % of
+    0.5 V off (the second review, N7).** The overload bench
+    (benches/overload.py, benches/overload.cir: two copies of the stage at
+    the corner's wake code, no calibration, the bias started from the DC
+    point as the sweep bench; one copy samples vin = vdd in period 3 and
+    vin = 0 in period 9, 0.85 V otherwise, the other 0.85 V throughout;
+    out read where phi2 starts to fall), at tt on the circuit of 3f67b7c
+    (gs_ota and gs_rztrim extracted, the rest schematic): the first normal
+    sample after the high overload 1.54 mV low (-0.308 %), after the low
+    one 1.49 mV high (+0.298 %); the second after each -0.09 / +0.08 %,
+    the third -0.02 %: a decay of ~3.6 a period. (That run's deck read
+    v(vdd) unsaved and stopped after printing its readings, from which
+    these are; the deck saves it since.) Cause, from scratch copies of the
+    deck on the schematic with g7, p8, n1 and x saved (tt): in the high
+    overload n1 falls to 8 mV, g7 follows it through XCB (0.36 V below the
+    reference copy's) and XRF moves XCB's charge meanwhile; once the reset
+    brings n1 back, g7 sits 0.095 V above the reference's at phi1e's end
+    and 0.053 V at the next phi2's end: it recovers with ~0.3 us (XRF with
+    XCB times the loop's Miller factor on it, ~4 pF, and XM7's gate; p8,
+    XM8's diode, follows g7 by ~0.18 of its swing, ~13 kohm). While g7 and
+    n1 move, the first stage supplies XCB's current, an input offset of
+    C_XCB d(n1 - g7)/dt / gm1: x reads 4.1 mV above the reference at
+    phi1e's end, the reset stores that on Cf, and at phi2's end the offset
+    is smaller: the sample carries the difference times the stage's noise
+    gain. The low overload is the same with the signs turned (n1 towards
+    the tail, g7 up, XM7 off).
+111. **Attempt 1: a faster restoring path, XRF 20 um (~20 kohm) in place
+    of 60: worse, 2.16 / 1.92 %.** Scratch copy of the overload deck on the
+    schematic at tt (before: the same copy with 60 um read -0.37 / +0.36
+    %): first normal sample 10.8 mV low after the high overload and 9.6 mV
+    high after the low one; the second sample -0.12 / +0.09 %. With the
+    faster path more of g7's excursion moves XCB's charge during the
+    overloaded phase, XRF's larger current pulls p8 (XM8's diode) 60 mV
+    off, and the recovery (~0.14 us) is still fast-moving between phi1e's
+    end and phi2's end, so the offset stored and the offset at the end
+    differ more. (The reverse, XRF 150 um, ~150 kohm: +0.032 / -0.038 % in
+    the same copy, the error falling about as the cube of the time
+    constant; not taken: g7 reaches p8 after pd through the same path, and
+    at 2.5 times the time constant XM7's current would come within 1 % of
+    its final value ~4.5 us after p8 at tt, against the start-up row's 5 us
+    from pd with the bias's own ~1.7-2.9 us before it.)
+112. **Attempt 2: g7 reset to p8 in every phi1e through a switch, p8 as it
+    was: 1.26 / 0.59 %.** A gs_tgate wn=1 wp=2 from g7 to p8 on phi1e (g7
+    and p8 brought out of gs_ota for it), scratch copy at tt on the
+    schematic: the first sample 6.3 mV low after the high overload and 3.0
+    mV high after the low one, the second within 0.02 %. The switch pushes
+    g7's excess charge into p8, whose only paths are XM8's diode (~13
+    kohm) and XN8's 10 uA: at phi1e's end p8 was still 10 mV above its
+    level and g7 11 mV, both falling at ~0.25 mV/ns, so x stored a 3.2 mV
+    offset that was gone by phi2's end. A wider switch (wn=4 wp=8) read
+    the same (-1.15 / +0.49 %): p8, not the switch, sets the reset's pace.
+113. **Attempt 3: the same switch with p8 stiffened four times: met,
+    0.0040 / 0.0020 % at tt.** gs_g7rst in stage/gs_stage.spice: the
+    switch and three more copies of XM8 (pfet W=5 L=1) and XN8 (nfet W=2
+    L=1) on p8, the same sizes as gs_ota's own (a scratch copy with one
+    XM8 of W=20 and one XN8 of W=8 met too, within 0.002 %, but the stage
+    drew 378 uA against 296: the wider devices' thresholds differ and p8
+    sat lower). p8's resistance falls to ~3.3 kohm and the reset's time
+    constant with g7's ~4 pF to ~20 ns, so phi1e's 195 ns leave nothing
+    of the overload; in phi2 the switch is open and g7 follows n1 through
+    XCB as before. The overload bench at tt on fd5e70b's circuit (gs_ota
+    extracted with its g7 and p8 pins, LVS 16 devices and 12 ports
+    matched, signoff run signoff/ota.toml SIGNOFF PASS, dc_gain 66.88 dB
+    at ff_hot as before): the first normal sample 0.02 mV low after the
+    high overload and 0.01 mV high after the low one (0.0040 / 0.0020 %;
+    the run stopped on the same unsaved v(vdd) after its readings); the
+    stage draws 334.6 uA against 304.7 (XN8b-d's 30 uA). The other
+    corners and the rest of the rows: note 114.
