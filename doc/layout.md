@@ -92,8 +92,10 @@ tt, ss_cold and ff_hot on the extracted netlist). The stage
   tail's and XM7's n-wells (vdd), one metal1 rail across.
 - Ports on metal: inp, inn (the pair's gate buses), out, n1 (XCB's top
   plate), cz (Cc's top plate), vbp (XM5's gate bus), vbn (XN8's gate pad),
-  pd (XIN's and XMPD's gate pads), vdd, vss; inner labels nm, tail, g7, p8
-  and pdb.
+  pd (XIN's and XMPD's gate pads), vdd, vss, g7 (metal3, left of XM7's
+  gate bus) and p8 (metal2, beside XRF's right end), which the stage's
+  gs_g7rst (g7's reset in phi1e, p8's copies; stage/gs_stage.spice)
+  joins; inner labels nm, tail and pdb.
 - 91.4 x 37.0 um.
 - The two MIMs are painted in core.py (`mim`) in the kit generator's
   geometry rather than taken from the generator: the generator limits w
