@@ -70,18 +70,19 @@ save v(outa) v(outr) v(vdd) i(Vdd)
 * 0.5 ns steps at most, as the wake bench (design note 101)
 tran 0.1n 4.8u 0 0.5n
 * each period's out at the end of its 150 ns phase, both copies, and their
-* difference in uV (printed to 6 digits, where out itself reads to 10 uV)
+* difference in uV (printed to 6 digits, where out itself reads to 10 uV);
+* the vectors are va and vr ("or" is an operator in ngspice's expressions)
 let k = 2
 while k < 12
   let tk = k * 400e-9 + 375e-9
-  meas tran oa find v(outa) at=$&tk
-  meas tran or find v(outr) at=$&tk
-  let duv = (oa - or) * 1e6
-  echo "oa_$&k = $&oa"
-  echo "or_$&k = $&or"
+  meas tran va find v(outa) at=$&tk
+  meas tran vr find v(outr) at=$&tk
+  let duv = (va - vr) * 1e6
+  echo "oa_$&k = $&va"
+  echo "or_$&k = $&vr"
   echo "duv_$&k = $&duv"
-  let oa = -99
-  let or = -99
+  let va = -99
+  let vr = -99
   let duv = -99e6
   let k = k + 1
 end
