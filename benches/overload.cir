@@ -70,7 +70,8 @@ save v(outa) v(outr) v(vdd) i(Vdd)
 * 0.5 ns steps at most, as the wake bench (design note 101)
 tran 0.1n 4.8u 0 0.5n
 * each period's out at the end of its 150 ns phase, both copies, and their
-* difference in uV (printed to 6 digits, where out itself reads to 10 uV);
+* difference in uV (meas keeps ~7 digits: 1 uV at 1.1 V; echo prints out
+* itself to 6, 10 uV);
 * the vectors are va and vr ("or" is an operator in ngspice's expressions)
 let k = 2
 while k < 12
@@ -90,7 +91,9 @@ end
 meas tran iavg avg i(Vdd) from=0.8u to=1.2u
 let i_stage_ua = -iavg * 1e6 / 2
 echo "i_stage_ua = $&i_stage_ua"
-meas tran vdd_v find v(vdd) at=1u
+* (meas prints its own "name = value" line: the printed vdd_v is a let's)
+meas tran vddm find v(vdd) at=1u
+let vdd_v = vddm
 echo "vdd_v = $&vdd_v"
 .endc
 .end
