@@ -117,6 +117,20 @@ def test_bias_not_running_fails():
         figs(readings(i_ua=0.5))
 
 
+def test_the_deck_output_of_a_run():
+    # ngspice's lines from the bench's run at ss_cold (tests/cases/
+    # overload_out_ss_cold.txt): meas's own "va = ..." lines are not read,
+    # the echoed ones are; the first sample after the high overload 61 uV
+    # low, after the low one 43 uV high
+    text = open(os.path.join(CASES, "overload_out_ss_cold.txt")).read()
+    f = figs(text)
+    assert f["err_hi_signed_pct"] == pytest.approx(-0.0122, abs=1e-9)
+    assert f["err_lo_signed_pct"] == pytest.approx(0.0086, abs=1e-9)
+    assert f["overload_err_pct"] == pytest.approx(0.0122, abs=1e-9)
+    assert f["out_hi_v"] == pytest.approx(1.70012)
+    assert f["i_stage_ua"] == pytest.approx(236.554)
+
+
 def test_corner_code_and_deck():
     assert overload.corner_code("tt") == 12
     assert overload.corner_code("ss_cold") == 14
