@@ -36,6 +36,9 @@ gs_bias start-up on the stage's load: pd release at a steady supply, and a suppl
 * iref_ua (half of it: the two branches of the core carry Iref each),
 * i_bias_pd_na (gs_bias's supply current in pd, (a), before the release).
 
+* gs_g7rst (g7's phi1e reset and p8's copies) from the stage's file
+.include $ROOT/stage/gs_stage.spice
+
 * ---- (a) pd release at a steady supply ----
 Vdba vdba 0 {vdd}
 Vdoa vdoa 0 {vdd}
