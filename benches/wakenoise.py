@@ -147,7 +147,7 @@ def check_injection(rundir, f, onoise, src_t, src_v):
     deck = (f"grus-settle noisy wake: injection check\n.include {header}\n.include {netlist}\n"
             f".param {datasheet.code_params(CODE)}\n"
             # gs_g7rst, which the network holds, is in the stage's file
-            f".include {os.path.join(os.path.dirname(HERE), 'stage', 'gs_stage.spice')}\n{net}\n"
+            f".include {os.path.join(ROOT, 'stage', 'gs_stage.spice')}\n{net}\n"
             ".control\nset num_threads=1\nset wr_singlescale\n"
             f"tran {DT_SRC:g} {NCHECK_US:g}u 0 {DT_SRC:g}\n"
             "linearize v(out)\nwrdata check.txt v(out)\n.endc\n.end\n")
