@@ -927,7 +927,9 @@ def landing_off(model_code, wake_code):
 
 def bias_job(root, header, netlist, rundir):
     lines = open(os.path.join(root, "benches", "bias.sp")).read().split("\n", 1)
-    text = run_deck(os.path.join(rundir, "bias", "bias.sp"), lines[0], lines[1], header, netlist)
+    # bias.sp includes the stage's file (gs_g7rst) by $ROOT
+    text = run_deck(os.path.join(rundir, "bias", "bias.sp"), lines[0],
+                    lines[1].replace("$ROOT", root), header, netlist)
     t = need(printed_figures(text), "t_start_pd_us", "bias deck")
     if not 0 < t < 20:
         raise RuntimeError(f"bias deck: the bias did not start (t_start_pd_us = {t})")
