@@ -295,6 +295,26 @@ Notes on the rows:
   (signoff's notes name only gs_tgate, gs_inv, gs_bias, gs_strobe and
   gs_comp as simulated without a layout).
 
+### Recovery from an overload (the overload bench, row overload_recovery)
+
+The first normal sample (vin = vref + 0.25 V, out at the end of its 150 ns
+phase) after a sample with vin = vdd (out into the high rail) and after one
+with vin = 0 (the low rail), against a reference copy of the stage that
+samples the normal level throughout, in % of 0.5 V (benches/overload.py;
+the corner's wake code 12 / 14 / 13 held; gs_ota and gs_rztrim extracted,
+the rest schematic). Run: `signoff sim signoff/stage.toml overload` at each
+corner on dc763fb, with g7's reset in phi1e (gs_g7rst, doc/design-notes.md
+110-114); the row before it from the same bench at tt on 3f67b7c's circuit.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---:|---:|---:|
+| overload_recovery: overload.overload_err_pct, % | at most 0.1 | 0.0040 | 0.0122 | 0.0004 |
+| after the high overload, signed, % | | -0.0040 | -0.0122 | -0.0004 |
+| after the low overload, signed, % | | +0.0026 | +0.0086 | +0.0004 |
+| the second normal sample after each, % | | 0 / 0 | 0 / 0 | 0 / 0 |
+| the stage's supply current in these runs (overload.i_stage_ua), uA | | 334.6 | 236.6 | 475.2 |
+| before the reset (3f67b7c's circuit): after the high / low overload, % | | -0.308 / +0.298 | - | - |
+
 ## Further figures (no row)
 
 Each figure names its bench, run and netlist. The psrr, noise and slew
