@@ -1613,3 +1613,32 @@ mismatch) and waveforms written out, outside the project.
     the run stopped on the same unsaved v(vdd) after its readings); the
     stage draws 334.6 uA against 304.7 (XN8b-d's 30 uA). The other
     corners and the rest of the rows: note 114.
+114. **g7's reset at the three corners and what it costs the other rows.**
+    The overload bench on dc763fb (gs_g7rst in the stage; gs_ota and
+    gs_rztrim extracted, the rest schematic; `signoff sim
+    signoff/stage.toml overload --corner C --samples 0`): overload_err_pct
+    0.0040 / 0.0122 / 0.0004 % at tt / ss_cold / ff_hot (after the high
+    overload -0.0040 / -0.0122 / -0.0004 %, after the low one +0.0026 /
+    +0.0086 / +0.0004 %; the second sample after each within 1 uV of the
+    reference), row overload_recovery (0.1 %) met at all three; 9-12
+    minutes a corner (two stages to 4.8 us). The rest, each one corner
+    alone on the same circuit (fd5e70b or later, the benches' own wiring of
+    g7 and p8 since): signoff run signoff/ota.toml SIGNOFF PASS (DRC clean,
+    LVS 16 devices and 12 ports, dc_gain 66.88 dB at ff_hot, the planted
+    layout fault caught); the ota bench at ff_hot: gain_db 66.803 (66.803
+    before), pm_min_deg 52.45 (48.34 before: the phi1 loop at every code
+    ~4 deg up, 52.4-60.0 deg, with g7 tied to the stiffened p8 in phi1e;
+    the phi2 loop 71.3-74.7 deg, as before to 0.1 deg); the sweep bench at
+    tt: fastest code 10, 25.32 ns (25.3), code 12 26.79 ns (26.8), code 0
+    40.05 ns (39.8), slowest / fastest 1.58 (1.57), overshoots as before
+    to 0.01 %, pss_dev 0.006 ns, stage current 334.7 uA (305); the bias
+    bench at ss_cold: t_start_us 2.374 (2.928 in CI's run of 355783f: g7
+    now reaches p8 through ~3.3 kohm of p8 rather than ~13), i_ota 219.3
+    uA. The supply current rises by the three XN8 copies: 334.6 / 236.6 /
+    475.2 uA a stage at tt / ss_cold / ff_hot in the overload bench
+    (active_current, at tt, 600 uA). Not rerun here: the wake at any corner
+    (its code, t_settle, offset; the loop bench's calibration at tt stands
+    for the code, note 115), the ota bench at ss_cold, mismatch, the
+    crossings, the model's fit (gs_ota, the stage, the layout script,
+    model_ota.cir, bias.sp and model.py are among its sources: make
+    model-params is to be rerun).
