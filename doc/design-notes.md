@@ -1627,7 +1627,7 @@ mismatch) and waveforms written out, outside the project.
     LVS 16 devices and 12 ports, dc_gain 66.88 dB at ff_hot, the planted
     layout fault caught); the ota bench at ff_hot: gain_db 66.803 (66.803
     before), pm_min_deg 52.45 (48.34 before: the phi1 loop at every code
-    ~4 deg up, 52.4-60.0 deg, with g7 tied to the stiffened p8 in phi1e;
+    ~4 deg up, 52.4-58.9 deg, with g7 tied to the stiffened p8 in phi1e;
     the phi2 loop 71.3-74.7 deg, as before to 0.1 deg); the sweep bench at
     tt: fastest code 10, 25.32 ns (25.3), code 12 26.79 ns (26.8), code 0
     40.05 ns (39.8), slowest / fastest 1.58 (1.57), overshoots as before
