@@ -1638,7 +1638,17 @@ mismatch) and waveforms written out, outside the project.
     475.2 uA a stage at tt / ss_cold / ff_hot in the overload bench
     (active_current, at tt, 600 uA). Not rerun here: the wake at any corner
     (its code, t_settle, offset; the loop bench's calibration at tt stands
-    for the code, note 115), the ota bench at ss_cold, mismatch, the
+    for the code, note 115), the loop at ss_cold and ff_hot, mismatch, the
     crossings, the model's fit (gs_ota, the stage, the layout script,
     model_ota.cir, bias.sp and model.py are among its sources: make
     model-params is to be rerun).
+115. **The loop's margin and the OTA's rows at tt and ss_cold with g7's
+    reset.** Same circuit, each bench alone at one corner: the loop bench
+    at tt (its own calibration through d_cosim, then the phi2 loop at the
+    code it chose): code 12, pm_deg 76.06 (76.05 in CI's run of 355783f),
+    fc 22.97 MHz; the ota bench at tt: gain_db 73.54 (73.5), pm_min_deg
+    54.59 (50.5), the phi2 loop 71.9-75.7 deg over the codes (as before to
+    0.1 deg); at ss_cold: gain_db 76.23 (76.2), pm_min_deg 57.59 (53.6),
+    the phi2 loop 73.0-76.6 deg. With ff_hot (note 114) the OTA's rows
+    hold at the three corners, the least phase margin over codes and loops
+    now 52.45 deg at ff_hot.
