@@ -756,6 +756,7 @@ def ota_deck(root, code, nets, vecs, long=False):
             raise ValueError(f"benches/model_ota.cir has no {key}")
     body = body.replace("@NETS@", "\n".join(net_line(n) for n in nets))
     body = body.replace("@VECS@", vecs)
+    body = body.replace("$ROOT", root)
     body = body.replace("@LONG@", "1" if long else "0")
     body = body.replace("@TSTOP@", f"{(T_STOP_LONG if long else T_STOP) * 1e9:g}n")
     for i in range(4):
@@ -926,7 +927,9 @@ def landing_off(model_code, wake_code):
 
 def bias_job(root, header, netlist, rundir):
     lines = open(os.path.join(root, "benches", "bias.sp")).read().split("\n", 1)
-    text = run_deck(os.path.join(rundir, "bias", "bias.sp"), lines[0], lines[1], header, netlist)
+    # bias.sp includes the stage's file (gs_g7rst) by $ROOT
+    text = run_deck(os.path.join(rundir, "bias", "bias.sp"), lines[0],
+                    lines[1].replace("$ROOT", root), header, netlist)
     t = need(printed_figures(text), "t_start_pd_us", "bias deck")
     if not 0 < t < 20:
         raise RuntimeError(f"bias deck: the bias did not start (t_start_pd_us = {t})")
