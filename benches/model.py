@@ -969,13 +969,17 @@ FIT_SOURCES = ("cells/*.spice", "stage/*.spice", "layout/*.py", "benches/model_o
                "benches/model.py", "benches/sweep.py", "rtl/gs_cal.sv",
                "signoff/stage.limits.toml")
 SPICE_OPTIONS = re.compile(r'^\[spice\]\s*\noptions\s*=\s*"([^"]*)"', re.M)
+# the ngspice init lines of the same section (set xtrtol=7 for the decks with
+# gs_cal's 'A' devices), where the configuration gives them
+SPICE_INIT = re.compile(r'^init\s*=\s*(\[[^\]]*\])', re.M)
 
 
 def sources_digest(root):
     """SHA-256 over the fit's sources (FIT_SOURCES, each file's path and
     bytes, in sorted order) and the sign-off's [spice] options line of
-    signoff/stage.toml. Raises ValueError when a pattern matches nothing or
-    the options line is missing."""
+    signoff/stage.toml, with its init lines where it has them. Raises
+    ValueError when a pattern matches nothing or the options line is
+    missing."""
     import glob
     import hashlib
     h = hashlib.sha256()
@@ -988,10 +992,14 @@ def sources_digest(root):
             with open(f, "rb") as fh:
                 h.update(fh.read())
             h.update(b"\0")
-    m = SPICE_OPTIONS.search(open(os.path.join(root, "signoff", "stage.toml")).read())
+    toml = open(os.path.join(root, "signoff", "stage.toml")).read()
+    m = SPICE_OPTIONS.search(toml)
     if not m:
         raise ValueError("signoff/stage.toml: no [spice] options line")
     h.update(m.group(1).encode())
+    mi = SPICE_INIT.search(toml)
+    if mi:
+        h.update(b"\0" + mi.group(1).encode())
     return h.hexdigest()
 
 

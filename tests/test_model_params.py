@@ -53,7 +53,16 @@ def test_sources_digest_moves_with_any_source_and_the_options(tmp_path):
     d1 = model.sources_digest(str(root))
     assert d1 != d0
     (root / "signoff" / "stage.toml").write_text('[spice]\noptions = "reltol=1e-4"\n')
-    assert model.sources_digest(str(root)) not in (d0, d1)
+    d2 = model.sources_digest(str(root))
+    assert d2 not in (d0, d1)
+    # the init lines count, and a changed one moves it again
+    (root / "signoff" / "stage.toml").write_text(
+        '[spice]\noptions = "reltol=1e-4"\ninit = ["set xtrtol=7"]\n')
+    d3 = model.sources_digest(str(root))
+    assert d3 not in (d0, d1, d2)
+    (root / "signoff" / "stage.toml").write_text(
+        '[spice]\noptions = "reltol=1e-4"\ninit = ["set xtrtol=1"]\n')
+    assert model.sources_digest(str(root)) not in (d0, d1, d2, d3)
     # a new file under a pattern counts too
     (root / "stage" / "y.spice").write_text("new\n")
     assert model.sources_digest(str(root)) not in (d0, d1)
