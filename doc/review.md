@@ -54,7 +54,7 @@ configuration on a clean clone of the commit named in the README's results.
 | N4 | open: the chained stages (their own later work) | signoff/pending chain-code |
 | N5 | tools/mst.py's Miller-resistance model with the class-AB second stage (gm2 = gm6 + gm7 XCB/(XCB + C_g7) above g7's corner, XCB's series load on n1) at gs_ota's probed Cc, Rz from Yang's (24) alone; the mstop bench probes XCB, XRF and Cc and measures the g7/n1 divider (within 0.7 % of XCB/(XCB + C_g7)); make mst judges the predicted code against make sweep's fastest | open: make mst at bf21efb (doc/mst.md, schematic): codes 25.1-34.3 against the fastest 2-15, 10-32 codes above at every corner and crossing; the terms missed are named in design notes 116-118 ((24)'s C1 << Cc, with C1 ~0.9 pF against Cc 0.45 pF; 2.5-3.6 deg of lag outside the small-signal network); tests/test_mst.py: the class-AB known answer, gm7 = 0 reducing to the XM6-only answer at the same Cc, garbled inputs refused (pytest); signoff/pending mst-span |
 | N6 | follows from N1: the auto-zeroed comparator and the landing high in each window | open: the noisy record (make mismatch NOISE=1, 2e9fd7f): every loop margin inside 62-78 deg at tt (72.5-77.0, 30 seeds); at ss_cold one of 27 above (78.49 deg, code 13) and 8 settling in 40.1-47.0 ns; samples 22-24 at ss_cold stopped at signoff's time-out; the noiseless mismatch record at ss_cold not rerun on the mended path; signoff/pending mismatch-ss-cold |
-| N7 | open: overload recovery (later work) | not built; listed in signoff/pending |
+| N7 | a bench and a row of the project's own (benches/overload.py with benches/overload.cir, row overload_recovery, at most 0.1 % of 0.5 V): a sample past each rail, then normal ones, against a reference copy of the stage in the same run; the cause (g7 left ~0.1 V off p8 after n1 sat at a rail, recovering through XRF in ~0.3 us while the first stage supplies XCB's current, an offset that the phi1e reset stores and phi2 no longer has) mended by resetting g7 to p8 in every phi1e with p8 stiffened four times (gs_g7rst, stage/gs_stage.spice; design notes 110-115) | the overload bench on dc763fb's circuit: 0.0040 / 0.0122 / 0.0004 % at tt / ss_cold / ff_hot (0.308 / 0.298 % after the high / low overload at tt before the mend); the ota bench: pm_min 54.59 / 57.59 / 52.45 deg, gain unchanged; the loop bench at tt code 12, 76.06 deg; ~30 uA more a stage; CI's row in the README's run |
 | V1 | the target is the window [fastest, fastest + k] (tools/calstats.py window; tools/sweep_table.py prints it per corner), the noiseless landing placed high in it by the strobe (lr 162), where the one-sided cost is small | the windows 10-15 / 11-15 / 9-14 at tt / ss_cold / ff_hot, 5-10 / 10-15 / 15-15 / 2-6 at the crossings; noiseless landings 12 / 14 / 12 and 9 / 13 / 15 / 2 (design note 91); the landed share with noise below 90 % (N1) |
 | V2 | the span kept (~0.25 deg a code); the signal raised by less noise and offset per decision, not by a coarser span | ota bench's pm_min_deg in CI (the stability row), unchanged trim bank |
 | V3 | one period a decision: h at phi2e's fall of the compare period itself, gs_comp after it, gs_cal reading at phi2's fall 12 ns later; the wake's periods tabled (doc/decision.md) | the wake bench: ready after 10 + 18 periods, t_wake 11.24-11.25 us at the three corners (CI), 11.24-11.25 us at the crossings (design note 91); the model's trial deck: a code's t - h moves by at most 5-8 uV with the code before it (fit_tmh_hist_mv, model bench at tt and ff_hot) |
