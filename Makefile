@@ -21,7 +21,9 @@
 #                   noisy wake and its loop margin (doc/mismatch_noise.md)
 #   make decision   the decision's noise budget at the corners and crossings
 #   make sweep      the sweep bench (the 0.5 V step at every trim code)
-#                   and the ota bench at tt, ss_cold and ff_hot (doc/sweep.md)
+#                   and the ota bench at tt, ss_cold and ff_hot, and the
+#                   chain sweep (stage 1's codes with stage 2 running)
+#                   (doc/sweep.md)
 PYTHON ?= python3
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 # the crossings of the specification's ranges (crossings/crossings.toml)
@@ -188,6 +190,15 @@ SWEEP_REV = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cel
 # The same at the four crossings (crossings/crossings.toml): each crossing's
 # window of codes, which make crossings and make calstats judge against.
 SWEEP_XSIM := signoff sim crossings/crossings.toml sweep ota --corner $(XCORNERS) --samples 0
+# The chain sweep (signoff/chain.toml, bench chainsweep: stage 1 at every
+# code with stage 2 running) at the same three corners, CHAIN_JOBS ngspice
+# processes at once (two whole stages each); its table follows the stage
+# alone's in doc/sweep.md, with stage 1's calibrated code in the chained
+# wake at each corner, CHAIN_WAKE2 (wake2 in CI's run on a clean clone of
+# 355783f), against the chain's window.
+CHAIN_JOBS ?= 2
+CHAIN_WAKE2 ?= tt=12,ss_cold=13,ff_hot=11
+CHAIN_SIM := signoff sim signoff/chain.toml chainsweep --corner $(SWEEP_CORNERS) --samples 0
 sweep: rtl layout
 # A row that the ota bench misses (signoff sim then exits 1) still leaves its
 # figures: the table is written, failures too, and make reports the exit.
@@ -196,13 +207,17 @@ sweep: rtl layout
 	rc=$$?; \
 	$(SWEEP_XSIM) -j 1 --out build/sweepx; \
 	rcx=$$?; \
+	SWEEP_JOBS=$(CHAIN_JOBS) $(CHAIN_SIM) -j 1 --out build/sweepchain; \
+	rcc=$$?; \
 	for b in sweep ota; do for c in $(subst $(comma), ,$(XCORNERS)); do \
 	  rm -rf build/sweep/spec/$$b/$$c; cp -r build/sweepx/spec/$$b/$$c build/sweep/spec/$$b/$$c || exit 2; \
 	done; done; \
 	$(PYTHON) tools/sweep_table.py build/sweep "$(SWEEP_REV), $(SWEEP_SIM); $(SWEEP_XSIM)" \
-	  tt ss_cold ff_hot $(subst $(comma), ,$(XCORNERS)) > build/sweep/sweep.md || exit 2; \
+	  tt ss_cold ff_hot $(subst $(comma), ,$(XCORNERS)) \
+	  --chain build/sweepchain "$(SWEEP_REV), SWEEP_JOBS=$(CHAIN_JOBS) $(CHAIN_SIM)" \
+	  --wake2 $(CHAIN_WAKE2) > build/sweep/sweep.md || exit 2; \
 	cp build/sweep/sweep.md doc/sweep.md; \
-	[ $$rc -eq 0 ] && exit $$rcx; exit $$rc
+	[ $$rc -eq 0 ] && [ $$rcx -eq 0 ] && exit $$rcc; [ $$rc -eq 0 ] && exit $$rcx; exit $$rc
 
 # The datasheet's runs (doc/datasheet.md names them): make sweep (its
 # ngspice processes at once: SWEEP_JOBS, default 4), the wake at tt through
