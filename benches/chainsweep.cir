@@ -73,12 +73,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out1) i(Vdd)
-* the waveform is kept from phi1 of period NP-2 on; 0.2 ns steps at most,
-* as the sweep bench
+* the waveform is kept from phi1 of period NP-2 on; 0.5 ns steps at most,
+* as the chained wake (benches/wake2.sp, whose t_settle1 this sweep
+* stands beside; design note 104: at 0.2 ns, as the sweep bench, one code
+* of two whole stages took over 20 minutes on the shared machine)
 let np = @NP@
 let tstart = (np - 2) * 400e-9
 let tstop = np * 400e-9 + 2.3e-6
-tran 0.1n $&tstop $&tstart 0.2n
+tran 0.1n $&tstop $&tstart 0.5n
 wrdata out.txt v(out1)
 * the two stages' mean supply current over the last short period
 let t1 = (np - 1) * 400e-9

@@ -1542,3 +1542,59 @@ mismatch) and waveforms written out, outside the project.
     that stopped run (stage start 03:10:32): the wake 19-21 minutes and the
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).
+
+## Two stages in a chain: the next stage's reset as a load
+
+104. **The chain sweep bench, and what it costs.** benches/chainsweep.py
+    (signoff/chain.toml, bench chainsweep; tests/test_chainsweep.py): stage
+    1 at each fixed code 0-15 with stage 2 running at a fixed code of its
+    own (the stage alone's noiseless wake code, 12 / 14 / 13 at tt /
+    ss_cold / ff_hot), stage 2 sampling stage 1 in its phi2 with wake2.sp's
+    phases, the step read where stage 2 samples it (phi2e's fall, 138 ns
+    after phi2's rise) against out1 where the 2 us phi2e falls; the window
+    [fastest, fastest + k] as tools/calstats.py's, 15 %. make sweep runs it
+    beside the stage alone (CHAIN_JOBS = 2 ngspice processes at a corner)
+    and tools/sweep_table.py writes the chain's table into doc/sweep.md
+    with wake2's stage 1 code (CHAIN_WAKE2) against the chain's window.
+    What failed: at the sweep bench's 0.2 ns largest step one code of the
+    two whole stages ran past 20 minutes on the shared machine (8 cores
+    loaded; the same deck with the reset's head start of note 105 took 20
+    minutes, the circuit before it had reached 1.5 of 3.5 us when stopped at
+    22 minutes: stage 2's clipped output and its reset's slewing take many
+    small steps). Fix: the chain sweep takes wake2.sp's 0.5 ns largest step
+    (design note 101), whose t_settle1 it stands beside; three corners of
+    16 codes are still hours, so make sweep runs them outside CI. Found on
+    the way: a deck written from a command bench's header and cells and run
+    by hand needs the sign-off's ngspice init ($SPICE_USERINIT_DIR, set ng_nomodcheck
+    among others): without it ngspice stops at ss_cold on gs_bias's XSW2
+    (pfet_01v8 W=0.42 L=20, bin 41: "Fatal: Pclm is not positive").
+105. **What slows stage 1 in the chain: stage 2's reset starts from its
+    clipped output; attempt 1, the reset's head start.** A scratch deck of
+    the chain sweep (tt, stage 1 and stage 2 at code 12, gs_ota and
+    gs_rztrim extracted, ngspice without the sign-off's init) with x2 and
+    out2 saved. In stage 1's phi1 stage 2 amplifies stage 1's 0.5 V sample
+    by two: out2 heads for 1.6 V and clips. At stage 1's phi2 rise stage
+    2's phi1 and phi1e rise together: its reset switch joins out2 (~0.5
+    pF at ~1.6 V: Cf, the hold and track dummies, the wire) to x2 (Cs2's 1
+    pF, its bottom plates now on out1 at ~0.6 V), so x2 jumps ~0.3 V, and
+    stage 2's OTA, in its unity-feedback reset (phase margin 48-58 deg),
+    slews out2 and x2 back by ~1 V and rings; every volt x2 moves is
+    pushed through Cs2 into out1 while stage 1 settles. Neither the
+    benches' next-stage load (1 pF to vref through a switch, reset to vref
+    in phi1) nor stage 2's input-load dummy (1 pF to vss) moves, so the
+    stage alone and the calibration never see it. Fix (stage/gs_stage.spice,
+    the reset's head start): from phi2's fall to phi1's rise (the gap after
+    the amplifying phase; an SR latch of two NOR2 set by phi2 and cleared
+    by phi1, and a NOR2 of the phases) x is tied to out (12/16, the reset
+    switch's size) and to vref (10/20): the OTA, in unity feedback through
+    the gap, follows x down, and at phi1's rise x and out stand at vref.
+    Nothing is sampled in that gap (the next stage took out at phi2e's
+    fall, gs_cal read dec at phi2's fall and gs_comp's latch holds it), and
+    the reset loop sets x's charge again before phi1e falls. Figure before
+    and after, stage 1's t_settle at code 12, tt: 31.25 ns in the chained
+    wake before (CI's run on a clean clone of 355783f; the stage alone's
+    wake 26.69 ns, its sweep 26.8 ns); 25.08 ns after, read where stage 2
+    samples (the scratch deck, with the vref switch at 4/8: x2 was then
+    still 17 mV above vref at phi1's rise, out2 having come down from 1.6 V
+    with a ~9 ns time constant, hence 10/20 in the product; x2 within 5 mV
+    of vref 20 ns into the phase, 0.2 mV at 25 ns).
