@@ -162,6 +162,18 @@ XGP2 gap phi2 gm  vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 
 * gap; vref takes out's and Cf's charge, ~0.6 pC a period.
 Xgo1 x out  gap q vdd vss gs_tgate wn=12 wp=16
 Xgo2 x vref gap q vdd vss gs_tgate wn=10 wp=20
+* Xgo3: x held at vref on into phi1, from phi1's rise until hsd rises
+* ~15 ns later (a gs_strobe on phi1, lr = 60: RC ln 2 ~11 ns at tt plus ~3
+* ns of its comparator), beside the reset switch: in a chain the previous
+* stage steps into this stage's Cs at phi1's rise, and its charge then goes
+* to vref through this switch (as into the benches' 1 pF next-stage load)
+* instead of ringing the OTA's reset loop (phase margin 48-58 deg), which
+* holds x alone only once the step is mostly done; x is released well
+* before phi1e falls, so the reset loop still stores the OTA's offset.
+* With the gap alone, stage 1 of the chained wake at ss_cold read a first
+* peak 0.3 mV above the stage alone's (design note 106). 10/20 as Xgo2.
+Xhsd phi1 vdd hsd hsdb vdd vss gs_strobe lr=60
+Xgo3 x vref phi1 hsdb vdd vss gs_tgate wn=10 wp=20
 
 * ---- hold and track caps (matched pair side by side, identical switches, R3).
 * One phase a decision: in every compare period (hold = track = cmpen = 1)
