@@ -1598,3 +1598,23 @@ mismatch) and waveforms written out, outside the project.
     still 17 mV above vref at phi1's rise, out2 having come down from 1.6 V
     with a ~9 ns time constant, hence 10/20 in the product; x2 within 5 mV
     of vref 20 ns into the phase, 0.2 mV at 25 ns).
+106. **The chained wake at ss_cold with the reset's head start: stage 1
+    lands on the stage alone's code but settles slower (attempt 1 of row
+    chain_fast, missed).** wake2 (signoff sim signoff/chain.toml wake2
+    --corner ss_cold, gs_ota and gs_rztrim extracted, commit 6011f38):
+    code1 14 (13 before; the stage alone's wake 14), code2 15, err1_pct
+    0.067 % (0.0208 % before; chain_settle 0.1 %), t_settle1 38.14 ns
+    (34.70 ns before at code 13, CI's run on a clean clone of 355783f; row
+    chain_fast 32 ns; the stage alone 31.06 ns at code 14). out1 at stage
+    2's sample stood 0.40 mV above its final value (1.1015 against 1.1011
+    V) and crossed the band's upper edge last at 38.1 ns: the first peak
+    and the slow tail after it sit ~0.3 mV higher than the stage alone's
+    (its sweep: 0.04 % first peak at code 14). The scratch deck at tt (note
+    105) showed the same, smaller: out1 +0.45 mV at 35 ns, +0.2 mV at 138
+    ns, a 0.091 % first peak against the stage alone's 0.06 % at code 12.
+    Cause: with the gap's charge gone, what is left is stage 2's reset
+    loop holding x2 against stage 1's step charge (1 pF x 0.5 V in ~10
+    ns): x2 rose 65 mV at 3 ns, fell 12 mV below vref at 10 ns and came
+    back by 25 ns (the tt deck), and that return pushes charge through Cs2
+    into out1 after stage 1's own first peak. Attempt 2: x held at vref
+    through a switch for the first ~15 ns of phi1 as well (note 107).
