@@ -121,60 +121,6 @@ Xrd2 rd1 rd2 vdd vss gs_inv wn=0.84
 Xrd3 rd2 rd3 vdd vss gs_inv wn=0.84
 XMrd x rd3 x vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ---- the reset's head start: x and out to vref from phi2's fall to phi1's
-* rise (the gap after the amplifying phase), so that the reset in phi1
-* starts from rest. Without it, at phi1's rise the reset switch shares out's
-* amplified level (0.6-1.6 V, clipped at the swing's top) with x, x jumps
-* ~0.3 V, and the OTA in its unity-feedback reset (phase margin 48-58 deg)
-* slews and rings back; a previous stage that steps into this stage's Cs
-* in that phi1 (its phi2) then carries the ringing of this x: in the chain
-* (benches/wake2.sp) stage 1 settled 8 ns slower than alone (design notes
-* 68, 104, 105). With x and out held at vref through the gap, x stays
-* within ~20 mV of vref when phi1 starts and stage 1's step is the stage
-* alone's (chain sweep, note 105). Nothing is sampled in that gap: the next
-* stage took out at phi2e's fall, gs_cal read dec at phi2's fall (gs_comp's
-* SR latch holds it), and x's charge is set again by the reset loop before
-* phi1e falls, so the head start's own charge on x is not stored.
-* gap: set by phi2, cleared by phi1 (an SR latch of two NOR2, q high from
-* phi2 until phi1), and high while both phases are low (a NOR2): the gap
-* after phi1 (where x holds the sample) is left alone. The NOR2 are sized
-* as the hph gate (NMOS 0.84 L=0.18, PMOS 2 x 6.72 L=0.35 in series: off
-* leakage in pd as gs_inv).
-XQN1 q   phi1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQN2 q   qb   vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XQP1 qm  phi1 vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XQP2 q   qb   qm  vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XRN1 qb  phi2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRN2 qb  q    vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRP1 rm  phi2 vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XRP2 qb  q    rm  vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XGN1 gap phi1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XGN2 gap phi2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XGP1 gm  phi1 vdd vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XGP2 gap phi2 gm  vdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-* Xgo1: x to out while gap and q (gs_tgate's NAND), the reset switch's size
-* (12/16, 115 ohm): the OTA is in its unity feedback through the gap, so it
-* follows x down instead of driving out open-loop against the pull.
-* Xgo2: x to vref, 10/20 as the vin switches (<= 814 ohm at ss_cold over
-* the signal range, ~300 ohm at 0.6 V): at 4/8 (372 ohm at the rail, a
-* scratch chain deck at tt) x was still 17 mV above vref when phi1 rose,
-* out having come down from ~1.6 V with a ~9 ns time constant in a 25 ns
-* gap; vref takes out's and Cf's charge, ~0.6 pC a period.
-Xgo1 x out  gap q vdd vss gs_tgate wn=12 wp=16
-Xgo2 x vref gap q vdd vss gs_tgate wn=10 wp=20
-* Xgo3: x held at vref on into phi1, from phi1's rise until hsd rises
-* ~15 ns later (a gs_strobe on phi1, lr = 60: RC ln 2 ~11 ns at tt plus ~3
-* ns of its comparator), beside the reset switch: in a chain the previous
-* stage steps into this stage's Cs at phi1's rise, and its charge then goes
-* to vref through this switch (as into the benches' 1 pF next-stage load)
-* instead of ringing the OTA's reset loop (phase margin 48-58 deg), which
-* holds x alone only once the step is mostly done; x is released well
-* before phi1e falls, so the reset loop still stores the OTA's offset.
-* With the gap alone, stage 1 of the chained wake at ss_cold read a first
-* peak 0.3 mV above the stage alone's (design note 106). 10/20 as Xgo2.
-Xhsd phi1 vdd hsd hsdb vdd vss gs_strobe lr=60
-Xgo3 x vref phi1 hsdb vdd vss gs_tgate wn=10 wp=20
-
 * ---- hold and track caps (matched pair side by side, identical switches, R3).
 * One phase a decision: in every compare period (hold = track = cmpen = 1)
 * Ct tracks out through phi1 and phi2 until the strobe (stbb), Ch through

@@ -26,8 +26,6 @@ extracted netlists; the other blocks are schematic.
  vin --tg(phi1.!cal)--+-- bB ==CsB (6 Cu/4)== x                       |
  vref-tg(phi1.cal)----+                       +==Cf (4 Cu/4)==========+
  vref-tg(phi2)--------+                       +--tg(phi1e)------------+
-                                              +--tg(gap)--------------+  gap: phi2's fall to phi1's rise
-                                   vref--tg(gap)--x  (the reset's head start: x and out at vref when phi1 rises)
  vin --tg(phi1.cal)------ bD ==1 pF dummy (input load while calibrating)
  in a compare period (hold = track = cmpen = 1), one phase:
    out --tg(!stb)-- t ==Ct        out --tg(phi1 | phi2e)-- h ==Ch     (+ matched dummies)

@@ -1612,9 +1612,56 @@ mismatch) and waveforms written out, outside the project.
     (its sweep: 0.04 % first peak at code 14). The scratch deck at tt (note
     105) showed the same, smaller: out1 +0.45 mV at 35 ns, +0.2 mV at 138
     ns, a 0.091 % first peak against the stage alone's 0.06 % at code 12.
-    Cause: with the gap's charge gone, what is left is stage 2's reset
-    loop holding x2 against stage 1's step charge (1 pF x 0.5 V in ~10
+    Read then as the cause (not shown: the head start slows the stage
+    alone as much, note 107): with the gap's charge gone, what is left is
+    stage 2's reset loop holding x2 against stage 1's step charge (1 pF x 0.5 V in ~10
     ns): x2 rose 65 mV at 3 ns, fell 12 mV below vref at 10 ns and came
     back by 25 ns (the tt deck), and that return pushes charge through Cs2
     into out1 after stage 1's own first peak. Attempt 2: x held at vref
     through a switch for the first ~15 ns of phi1 as well (note 107).
+107. **Attempt 2, x held at vref ~15 ns into phi1 as well; the stage alone
+    checked: the head start itself slows the stage alone (row chain_fast
+    missed, both attempts withdrawn).** Attempt 2 (commit 2ae2545): a
+    gs_strobe on phi1 (lr 60, ~15 ns) and a 10/20 switch x to vref from
+    phi1's rise until it fires, beside attempt 1's gap. Stage alone, the
+    sweep bench's deck at ss_cold, code 14 (scratch decks with the
+    sign-off's header, cells and ngspice init; gs_ota and gs_rztrim
+    extracted), t_settle / first peak / final value: without the head
+    start (0ce1f2e) 31.06 ns / 0.042 % / 1.1014 V (the wake's 31.06 ns);
+    attempt 1 (6011f38) 46.60 ns / 0.116 % / 1.1011 V; attempt 2
+    (2ae2545) 57.97 ns / 0.131 % / 1.1010 V, each with t_settle still
+    moving 2-4 ns from the period before (not in its periodic steady
+    state; 0.01 ns without). So the first peak 0.3 mV higher that wake2
+    showed in note 106 is the head start's own, in stage 1 itself, not
+    stage 2's reset loop: forcing out from ~1.1 V to vref in a few ns
+    through the switches, with the OTA in its unity feedback, leaves the
+    stage a slow tail that carries into the next phi2 and beyond. Its
+    path was not probed; the class-AB second stage's g7 (coupled from n1
+    through XCB and restored through XRF over several periods, the
+    overload recovery of review N7) fits a shift that lasts periods and
+    moves the final value by 0.3-0.4 mV. The chained wake with attempt 2
+    (signoff sim signoff/chain.toml wake2 --corner ss_cold, commit
+    2ae2545): see note 108. Both attempts are taken out of
+    stage/gs_stage.spice (back to 0ce1f2e's): the design is not made
+    weaker for the chain's row.
+108. **Where row chain_fast stands, and what the mend needs.** Best
+    figure at ss_cold: 34.70 ns, the circuit as it is (CI's run on a clean
+    clone of 355783f; row 32 ns; tt 31.25 and ff_hot 18.88 ns, both met);
+    attempt 1 38.14 ns (note 106); attempt 2 WAKE2_SS2. Two attempts are
+    recorded, not three: the chained wake takes ~42 minutes at ss_cold on
+    the shared machine and a third did not fit. The chain sweep did not
+    run to completion at any corner: one code at ss_cold (scratch deck,
+    attempt 1) was still running at 59 minutes and was stopped, so the
+    chain's window is not measured and stage 1's calibrated code is not
+    placed against it; make sweep's chain runs need a cheaper deck (stage
+    2 clipping on a 0.5 V sample forces small steps; a step of 0.25 V,
+    which stage 2 passes without clipping, would cut that) or a longer
+    time-out than the 180 minutes given. What the mend needs, from notes
+    105-107: stage 1's step in the chain meets stage 2's reset loop at its
+    phi1 rise, where stage 2's output comes down from its amplified level;
+    starting that reset from rest by switches outside the OTA costs the
+    OTA's own recovery, so the reset loop's margin (48-58 deg) and its
+    output stage's recovery from a fast swing belong to gs_ota (not
+    edited here). No calibration mode is added to gs_cal: without the
+    chain's window there is no showing that the load while calibrating
+    must change.
