@@ -1647,8 +1647,10 @@ mismatch) and waveforms written out, outside the project.
 108. **Where row chain_fast stands, and what the mend needs.** Best
     figure at ss_cold: 34.70 ns, the circuit as it is (CI's run on a clean
     clone of 355783f; row 32 ns; tt 31.25 and ff_hot 18.88 ns, both met);
-    attempt 1 38.14 ns (note 106); attempt 2 51.78 ns at code 15 (code2 15, err1_pct 0.0798 %; signoff sim signoff/chain.toml wake2 --corner ss_cold, commit 2ae2545, gs_ota and gs_rztrim extracted), the stage alone's slowing again. Two attempts are
-    recorded, not three: the chained wake takes ~42 minutes at ss_cold on
+    attempt 1 38.14 ns (note 106); attempt 2 51.78 ns at code 15 (code2
+    15, err1_pct 0.0798 %; signoff sim signoff/chain.toml wake2 --corner
+    ss_cold, commit 2ae2545, gs_ota and gs_rztrim extracted: 55 minutes),
+    the stage alone's slowing again. Two attempts are recorded, not three: the chained wake takes ~42 minutes at ss_cold on
     the shared machine and a third did not fit. The chain sweep did not
     run to completion at any corner: one code at ss_cold (scratch deck,
     attempt 1) was still running at 59 minutes and was stopped, so the
