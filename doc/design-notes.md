@@ -1543,6 +1543,131 @@ mismatch) and waveforms written out, outside the project.
     loop 17-18 at the three corners, the ota bench 5 (with the model bench
     and a model run of this note's check beside them).
 
+## Two stages in a chain: the next stage's reset as a load
+
+104. **The chain sweep bench, and what it costs.** benches/chainsweep.py
+    (signoff/chain.toml, bench chainsweep; tests/test_chainsweep.py): stage
+    1 at each fixed code 0-15 with stage 2 running at a fixed code of its
+    own (the stage alone's noiseless wake code, 12 / 14 / 13 at tt /
+    ss_cold / ff_hot), stage 2 sampling stage 1 in its phi2 with wake2.sp's
+    phases, the step read where stage 2 samples it (phi2e's fall, 138 ns
+    after phi2's rise) against out1 where the 2 us phi2e falls; the window
+    [fastest, fastest + k] as tools/calstats.py's, 15 %. make sweep runs it
+    beside the stage alone (CHAIN_JOBS = 2 ngspice processes at a corner)
+    and tools/sweep_table.py writes the chain's table into doc/sweep.md
+    with wake2's stage 1 code (CHAIN_WAKE2) against the chain's window.
+    What failed: at the sweep bench's 0.2 ns largest step one code of the
+    two whole stages ran past 20 minutes on the shared machine (8 cores
+    loaded; the same deck with the reset's head start of note 105 took 20
+    minutes, the circuit before it had reached 1.5 of 3.5 us when stopped at
+    22 minutes: stage 2's clipped output and its reset's slewing take many
+    small steps). Fix: the chain sweep takes wake2.sp's 0.5 ns largest step
+    (design note 101), whose t_settle1 it stands beside; three corners of
+    16 codes are still hours, so make sweep runs them outside CI. Found on
+    the way: a deck written from a command bench's header and cells and run
+    by hand needs the sign-off's ngspice init ($SPICE_USERINIT_DIR, set ng_nomodcheck
+    among others): without it ngspice stops at ss_cold on gs_bias's XSW2
+    (pfet_01v8 W=0.42 L=20, bin 41: "Fatal: Pclm is not positive").
+105. **What slows stage 1 in the chain: stage 2's reset starts from its
+    clipped output; attempt 1, the reset's head start.** A scratch deck of
+    the chain sweep (tt, stage 1 and stage 2 at code 12, gs_ota and
+    gs_rztrim extracted, ngspice without the sign-off's init) with x2 and
+    out2 saved. In stage 1's phi1 stage 2 amplifies stage 1's 0.5 V sample
+    by two: out2 heads for 1.6 V and clips. At stage 1's phi2 rise stage
+    2's phi1 and phi1e rise together: its reset switch joins out2 (~0.5
+    pF at ~1.6 V: Cf, the hold and track dummies, the wire) to x2 (Cs2's 1
+    pF, its bottom plates now on out1 at ~0.6 V), so x2 jumps ~0.3 V, and
+    stage 2's OTA, in its unity-feedback reset (phase margin 48-58 deg),
+    slews out2 and x2 back by ~1 V and rings; every volt x2 moves is
+    pushed through Cs2 into out1 while stage 1 settles. Neither the
+    benches' next-stage load (1 pF to vref through a switch, reset to vref
+    in phi1) nor stage 2's input-load dummy (1 pF to vss) moves, so the
+    stage alone and the calibration never see it. Fix (stage/gs_stage.spice,
+    the reset's head start): from phi2's fall to phi1's rise (the gap after
+    the amplifying phase; an SR latch of two NOR2 set by phi2 and cleared
+    by phi1, and a NOR2 of the phases) x is tied to out (12/16, the reset
+    switch's size) and to vref (10/20): the OTA, in unity feedback through
+    the gap, follows x down, and at phi1's rise x and out stand at vref.
+    Nothing is sampled in that gap (the next stage took out at phi2e's
+    fall, gs_cal read dec at phi2's fall and gs_comp's latch holds it), and
+    the reset loop sets x's charge again before phi1e falls. Figure before
+    and after, stage 1's t_settle at code 12, tt: 31.25 ns in the chained
+    wake before (CI's run on a clean clone of 355783f; the stage alone's
+    wake 26.69 ns, its sweep 26.8 ns); 25.08 ns after, read where stage 2
+    samples (the scratch deck, with the vref switch at 4/8: x2 was then
+    still 17 mV above vref at phi1's rise, out2 having come down from 1.6 V
+    with a ~9 ns time constant, hence 10/20 in the product; x2 within 5 mV
+    of vref 20 ns into the phase, 0.2 mV at 25 ns).
+106. **The chained wake at ss_cold with the reset's head start: stage 1
+    lands on the stage alone's code but settles slower (attempt 1 of row
+    chain_fast, missed).** wake2 (signoff sim signoff/chain.toml wake2
+    --corner ss_cold, gs_ota and gs_rztrim extracted, commit 6011f38):
+    code1 14 (13 before; the stage alone's wake 14), code2 15, err1_pct
+    0.067 % (0.0208 % before; chain_settle 0.1 %), t_settle1 38.14 ns
+    (34.70 ns before at code 13, CI's run on a clean clone of 355783f; row
+    chain_fast 32 ns; the stage alone 31.06 ns at code 14). out1 at stage
+    2's sample stood 0.40 mV above its final value (1.1015 against 1.1011
+    V) and crossed the band's upper edge last at 38.1 ns: the first peak
+    and the slow tail after it sit ~0.3 mV higher than the stage alone's
+    (its sweep: 0.04 % first peak at code 14). The scratch deck at tt (note
+    105) showed the same, smaller: out1 +0.45 mV at 35 ns, +0.2 mV at 138
+    ns, a 0.091 % first peak against the stage alone's 0.06 % at code 12.
+    Read then as the cause (not shown: the head start slows the stage
+    alone as much, note 107): with the gap's charge gone, what is left is
+    stage 2's reset loop holding x2 against stage 1's step charge (1 pF x 0.5 V in ~10
+    ns): x2 rose 65 mV at 3 ns, fell 12 mV below vref at 10 ns and came
+    back by 25 ns (the tt deck), and that return pushes charge through Cs2
+    into out1 after stage 1's own first peak. Attempt 2: x held at vref
+    through a switch for the first ~15 ns of phi1 as well (note 107).
+107. **Attempt 2, x held at vref ~15 ns into phi1 as well; the stage alone
+    checked: the head start itself slows the stage alone (row chain_fast
+    missed, both attempts withdrawn).** Attempt 2 (commit 2ae2545): a
+    gs_strobe on phi1 (lr 60, ~15 ns) and a 10/20 switch x to vref from
+    phi1's rise until it fires, beside attempt 1's gap. Stage alone, the
+    sweep bench's deck at ss_cold, code 14 (scratch decks with the
+    sign-off's header, cells and ngspice init; gs_ota and gs_rztrim
+    extracted), t_settle / first peak / final value: without the head
+    start (0ce1f2e) 31.06 ns / 0.042 % / 1.1014 V (the wake's 31.06 ns);
+    attempt 1 (6011f38) 46.60 ns / 0.116 % / 1.1011 V; attempt 2
+    (2ae2545) 57.97 ns / 0.131 % / 1.1010 V, each with t_settle still
+    moving 2-4 ns from the period before (not in its periodic steady
+    state; 0.01 ns without). So the first peak 0.3 mV higher that wake2
+    showed in note 106 is the head start's own, in stage 1 itself, not
+    stage 2's reset loop: forcing out from ~1.1 V to vref in a few ns
+    through the switches, with the OTA in its unity feedback, leaves the
+    stage a slow tail that carries into the next phi2 and beyond. Its
+    path was not probed; the class-AB second stage's g7 (coupled from n1
+    through XCB and restored through XRF over several periods, the
+    overload recovery of review N7) fits a shift that lasts periods and
+    moves the final value by 0.3-0.4 mV. The chained wake with attempt 2
+    (signoff sim signoff/chain.toml wake2 --corner ss_cold, commit
+    2ae2545): 51.78 ns at code 15 (note 108). Both attempts are taken out of
+    stage/gs_stage.spice (back to 0ce1f2e's): the design is not made
+    weaker for the chain's row.
+108. **Where row chain_fast stands, and what the mend needs.** Best
+    figure at ss_cold: 34.70 ns, the circuit as it is (CI's run on a clean
+    clone of 355783f; row 32 ns; tt 31.25 and ff_hot 18.88 ns, both met);
+    attempt 1 38.14 ns (note 106); attempt 2 51.78 ns at code 15 (code2
+    15, err1_pct 0.0798 %; signoff sim signoff/chain.toml wake2 --corner
+    ss_cold, commit 2ae2545, gs_ota and gs_rztrim extracted: 55 minutes),
+    the stage alone's slowing again. Two attempts are recorded, not three: the chained wake takes ~42 minutes at ss_cold on
+    the shared machine and a third did not fit. The chain sweep did not
+    run to completion at any corner: one code at ss_cold (scratch deck,
+    attempt 1) was still running at 59 minutes and was stopped, so the
+    chain's window is not measured and stage 1's calibrated code is not
+    placed against it; make sweep's chain runs need a cheaper deck (stage
+    2 clipping on a 0.5 V sample forces small steps; a step of 0.25 V,
+    which stage 2 passes without clipping, would cut that) or a longer
+    time-out than the 180 minutes given. What the mend needs, from notes
+    105-107: stage 1's step in the chain meets stage 2's reset loop at its
+    phi1 rise, where stage 2's output comes down from its amplified level;
+    starting that reset from rest by switches outside the OTA costs the
+    OTA's own recovery, so the reset loop's margin (48-58 deg) and its
+    output stage's recovery from a fast swing belong to gs_ota (not
+    edited here). No calibration mode is added to gs_cal: without the
+    chain's window there is no showing that the load while calibrating
+    must change.
+
 ## Recovery from an overload (g7's reset in phi1e)
 
 110. **A sample driven into a rail left the next normal sample 0.3 % of
