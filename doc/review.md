@@ -51,7 +51,7 @@ configuration on a clean clone of the commit named in the README's results.
 | N1 | the decision's budget measured (doc/decision.md); h and t from one phase (Ch held at phi2e's fall of the compare period itself, gs_comp fired after it: the reset's stored noise cancels, ~0.64 mV of OTA noise at tt against ~1.0-1.25 before); gs_comp's offset auto-zeroed in a preamplifier (0.995 -> 0.268 mV sigma at tt; 0.309 with its RC firing delay, design note 98); counted decisions (gs_cal: 3, 5, 5, 5 per bit); noise injected in simulation as seeded sources sized from .noise (benches/wakenoise.py) | open in part: doc/decision.md gives the budget at the three corners and four crossings (make decision, commit 596d850's circuits): 0.81 / 0.61 / 1.08 mV rms of noise per decision at tt / ss_cold / ff_hot (the OTA network's 0.64 / 0.47 / 0.90 of it); but one code moves t - h by only 0.032-0.080 mV at the strobe of lr 162, so the noise is ~13-20 codes a decision: the model's noisy calibration lands in the window in 41.8-76.6 % of wakes at the three corners and four crossings (doc/calstats.md: make calstats's steps on 38a0917, the crossings' model runs of make crossings at a1e5181), the transistor wakes with noise in 11 of 30 seeds at tt and 14 of 27 at ss_cold (make mismatch NOISE=1 at 2e9fd7f, the long-L firing delay; doc/mismatch_noise.md); CI's 8 noiseless mismatch samples at tt land over much of the span (the residual offset is ~5 codes), settle_fast_mismatch met. signoff/pending calstats-window |
 | N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a fresh clone of 2e9fd7f with an empty HOME: it built gs_cal and both drawn cells, then ran the wake at tt and exited 0 (code 12, t_settle 26.72 ns); again on a fresh clone of d273dcc (the wake at 0.5 ns largest step): code 12, t_settle 26.69 ns, t_wake 11.242 us, 12 minutes |
 | N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76); gs_comp's firing delay an RC of the preamplifier's own kinds of passive, so that its decision holds gs_cal's setup at every crossing (design note 96); make crossings judges each wake code against its window (tools/simlog.py) | make crossings at a1e5181 (doc/crossings.md): codes 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (5-10 / 10-15 / 15-15 / 2-6), t_settle 35.76 / 24.87 / 27.15 / 38.29 ns (settle_fast met); but on their windows' top codes at x_ss_hot, x_ff_lowv and x_ss_rclo (signoff/pending crossing-window); gs_comp's decision 3.79-5.64 ns after phi2e's fall at the crossings and 6.13 ns at ss_cold, against the 6.5 ns that gs_cal's setup leaves (comp bench, design note 96) |
-| N4 | open: the chained stages (their own later work) | signoff/pending chain-code |
+| N4 | open in part: a chain sweep bench of the project's own (benches/chainsweep.py with chainsweep.cir, signoff/chain.toml; tests/test_chainsweep.py; make sweep runs it at the three corners and tools/sweep_table.py places wake2's code against the chain's window); the row chain_fast (wake2.t_settle1_ns at most 32 ns) in signoff/chain.toml; two mends by switches outside the OTA tried and withdrawn (x and out held at vref in the gap after phi2, and ~15 ns into phi1: each slowed the stage alone, 31.06 -> 46.60 / 57.97 ns at ss_cold; design notes 105-108) | the chain sweep not run to completion at any corner (one code ran past 59 minutes at ss_cold), so the chain's window is not measured; wake2 at ss_cold: 34.70 ns before (CI of 355783f), 38.14 / 51.78 ns with the two attempts; CI's chain_fast in the README's run; signoff/pending chain:spec:chain_fast, chain-code |
 | N5 | tools/mst.py's Miller-resistance model with the class-AB second stage (gm2 = gm6 + gm7 XCB/(XCB + C_g7) above g7's corner, XCB's series load on n1) at gs_ota's probed Cc, Rz from Yang's (24) alone; the mstop bench probes XCB, XRF and Cc and measures the g7/n1 divider (within 0.7 % of XCB/(XCB + C_g7)); make mst judges the predicted code against make sweep's fastest | open: make mst at bf21efb (doc/mst.md, schematic): codes 25.1-34.3 against the fastest 2-15, 10-32 codes above at every corner and crossing; the terms missed are named in design notes 116-118 ((24)'s C1 << Cc, with C1 ~0.9 pF against Cc 0.45 pF; 2.5-3.6 deg of lag outside the small-signal network); tests/test_mst.py: the class-AB known answer, gm7 = 0 reducing to the XM6-only answer at the same Cc, garbled inputs refused (pytest); signoff/pending mst-span |
 | N6 | follows from N1: the auto-zeroed comparator and the landing high in each window | open: the noisy record (make mismatch NOISE=1, 2e9fd7f): every loop margin inside 62-78 deg at tt (72.5-77.0, 30 seeds); at ss_cold one of 27 above (78.49 deg, code 13) and 8 settling in 40.1-47.0 ns; samples 22-24 at ss_cold stopped at signoff's time-out; the noiseless mismatch record at ss_cold not rerun on the mended path; signoff/pending mismatch-ss-cold |
 | N7 | a bench and a row of the project's own (benches/overload.py with benches/overload.cir, row overload_recovery, at most 0.1 % of 0.5 V): a sample past each rail, then normal ones, against a reference copy of the stage in the same run; the cause (g7 left ~0.1 V off p8 after n1 sat at a rail, recovering through XRF in ~0.3 us while the first stage supplies XCB's current, an offset that the phi1e reset stores and phi2 no longer has) mended by resetting g7 to p8 in every phi1e with p8 stiffened four times (gs_g7rst, stage/gs_stage.spice; design notes 110-115) | the overload bench on dc763fb's circuit: 0.0040 / 0.0122 / 0.0004 % at tt / ss_cold / ff_hot (0.308 / 0.298 % after the high / low overload at tt before the mend); the ota bench: pm_min 54.59 / 57.59 / 52.45 deg, gain unchanged; the loop bench at tt code 12, 76.06 deg; ~30 uA more a stage; CI's row in the README's run |
@@ -59,4 +59,4 @@ configuration on a clean clone of the commit named in the README's results.
 | V2 | the span kept (~0.25 deg a code); the signal raised by less noise and offset per decision, not by a coarser span | ota bench's pm_min_deg in CI (the stability row), unchanged trim bank |
 | V3 | one period a decision: h at phi2e's fall of the compare period itself, gs_comp after it, gs_cal reading at phi2's fall 12 ns later; the wake's periods tabled (doc/decision.md) | the wake bench: ready after 10 + 18 periods, t_wake 11.24-11.25 us at the three corners (CI), 11.24-11.25 us at the crossings (design note 91); the model's trial deck: a code's t - h moves by at most 5-8 uV with the code before it (fit_tmh_hist_mv, model bench at tt and ff_hot) |
 | V4 | the model's decision from the stage's own t - h per code read through the wake's sequence (benches/model_decstage.cir); the row model_landing (the model's noiseless code against the transistor wake's, at most 1 code), at the three corners in CI and at the crossings in make crossings | CI's run on a clean clone of 355783f (the model's committed parameters, design note 102): the model's noiseless codes 12 / 15 / 12 against the wake's 12 / 14 / 13 at tt / ss_cold / ff_hot (0 / 1 / 1 codes, met; the same on 38a0917, when the model bench still fitted at every run); make crossings at a1e5181: 10 / 14 / 15 / 2 against 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi (0 / 1 / 0 / 2 codes): missed at x_ff_rchi, signoff/pending model-landing-x-ff-rchi (gs_comp's nominal offset is not in the model's noiseless decision, design note 99) |
-| V5 | open: calibration under the next stage running (the chained stages' later work) | signoff/pending chain-code |
+| V5 | open: no calibration mode for the next stage's state is built (rtl/gs_cal.sv unchanged): with the chain's window unmeasured nothing shows which load the calibration must see | signoff/pending chain-code, chain:spec:chain_fast |
