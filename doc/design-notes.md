@@ -1943,4 +1943,11 @@ mismatch) and waveforms written out, outside the project.
     and 15, t_settle1 31.23 ns and err1 0.0184 % (CI's run: 12 and 15,
     31.25 ns, 0.0188 %). The
     model's parameters are refitted under these options (make
-    model-params: the options are among the fit's sources).
+    model-params: the options are among the fit's sources). What failed
+    then: the refit with KLU ran the fit's OTA decks (four copies of the
+    phi2 network, no 'A' device, 630 ns) at ~15 minutes each, and a copy
+    of one (tt, code 0) alone beside the same load took 221 s of analysis
+    with the sparse solver and more than twice that with KLU (4 221
+    timepoints, device evaluation 163 s of it with the sparse solver):
+    KLU is not taken, and the sign-off runs at the sparse solver with
+    trtol 7 (options "reltol=1e-5", init "set xtrtol=7").
