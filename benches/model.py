@@ -764,13 +764,64 @@ def ota_deck(root, code, nets, vecs, long=False):
     return body
 
 
+OP_NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def op_nodesets(text):
+    """The .nodeset lines of every node voltage that ngspice's `print all`
+    after an `op` printed ("name = value"; branch currents, "x#branch",
+    left out). Raises ValueError when none is found or a value is not a
+    finite number."""
+    lines = []
+    for line in text.splitlines():
+        m = OP_NODE.match(line)
+        if not m or "#" in m.group(1):
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise ValueError(f"operating point: {m.group(1)} = {m.group(2)!r} is not a number")
+        if not math.isfinite(v):
+            raise ValueError(f"operating point: {m.group(1)} is not finite")
+        lines.append(f".nodeset v({m.group(1)})={v:.10e}")
+    if not lines:
+        raise ValueError("operating point: no node voltage printed")
+    return lines
+
+
+def with_op_start(body, nodesets):
+    """body with its .control section after the .nodeset lines."""
+    i = body.find(".control")
+    if i < 0:
+        raise ValueError("the deck has no .control section")
+    return body[:i] + "\n".join(nodesets) + "\n" + body[i:]
+
+
+def op_body(body):
+    """body with its .control section replaced by an operating point that
+    prints every vector."""
+    i = body.find(".control")
+    if i < 0:
+        raise ValueError("the deck has no .control section")
+    return body[:i] + ".control\nset num_threads=1\nop\nprint all\n.endc\n.end\n"
+
+
 def wave_job(root, header, netlist, rundir, name, code, nets, vecs, title, long=False):
-    """One OTA deck run in rundir/name: its waveform's columns (read_columns)."""
+    """One OTA deck run in rundir/name: its waveform's columns (read_columns).
+    The transient starts from the networks' DC operating point, found first
+    by an `op` of the same deck and handed to the transient as .nodeset
+    lines: with gs_g7rst in the networks the transient's own operating
+    point failed gmin and source stepping at ss_cold on 11 of 16 codes and
+    fell back to ngspice's transient operating point, a state drawing
+    717 uA (or less than nothing at t = 0) where the DC point draws 702.4
+    uA, as `op` alone finds it (doc/design-notes.md 123)."""
     body = ota_deck(root, code, nets, vecs, long)
     d = os.path.join(rundir, name)
     wave = os.path.join(d, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
+    optext = run_deck(os.path.join(d, "op.sp"), title, op_body(body), header, netlist)
+    body = with_op_start(body, op_nodesets(optext))
     text = run_deck(os.path.join(d, "ota.sp"), title, body, header, netlist)
     figs = printed_figures(text)
     i_ua = need(figs, "i_bias_ua", title)

@@ -591,3 +591,27 @@ def test_wake_code_deck_refuses_a_wake_it_can_not_read():
         model.wake_code_deck(body.replace("find v(lc3) at=12.3u", "find v(lc3) at=12.3e-6"))
     with pytest.raises(ValueError, match="one .control"):
         model.wake_code_deck(body.replace(".control", ""))
+
+
+def test_op_nodesets_takes_node_voltages_not_branch_currents():
+    text = ("Note: Starting source stepping\n"
+            "xs.xo.n1 = 1.2500000000e+00\n"
+            "vdd#branch = -7.0238801009e-04\n"
+            "c0 = 1.6999999959e+00\n")
+    lines = model.op_nodesets(text)
+    assert lines == [".nodeset v(xs.xo.n1)=1.2500000000e+00",
+                     ".nodeset v(c0)=1.6999999959e+00"]
+    body = "t\nR1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n"
+    out = model.with_op_start(body, lines)
+    assert out.index(".nodeset v(c0)") < out.index(".control") < out.index("tran 1n")
+    op = model.op_body(body)
+    assert "\nop\nprint all\n" in op and "tran" not in op
+
+
+def test_op_nodesets_refuses_a_garbled_or_empty_operating_point():
+    with pytest.raises(ValueError, match="not a number"):
+        model.op_nodesets("x = 1.2.3\n")
+    with pytest.raises(ValueError, match="no node voltage"):
+        model.op_nodesets("vdd#branch = 1e-3\nNote: nothing\n")
+    with pytest.raises(ValueError, match="control"):
+        model.op_body("t\nR1 a 0 1\n.end\n")

@@ -1951,3 +1951,21 @@ mismatch) and waveforms written out, outside the project.
     timepoints, device evaluation 163 s of it with the sparse solver):
     KLU is not taken, and the sign-off runs at the sparse solver with
     trtol 7 (options "reltol=1e-5", init "set xtrtol=7").
+123. **The model's refit stopped at ss_cold: its OTA decks started from a
+    wrong state.** make model-params on 2ac624e (g7's reset, gs_g7rst, in
+    every network of benches/model_ota.cir): tt and ff_hot fitted, and at
+    ss_cold model.py refused two codes ("it draws -1146.5 uA: its bias is
+    not running", codes 15 and 7). Cause: at ss_cold the transient's own
+    operating point failed gmin and source stepping on 11 of the 16
+    codes' decks and fell back to ngspice's transient operating point;
+    i(vdd) at t = 0 read 409-730 uA, or less than nothing, where the five
+    decks whose operating point converged read 702.388 uA each. An `op`
+    of the same deck (c15 and c1) converged (source stepping) to 702.388
+    uA; ngspice's optran with a 3 us supply ramp to 10 or 40 us settled
+    at 717 uA instead, another state. Fix (benches/model.py, wave_job):
+    each OTA deck first runs as an `op`, whose node voltages go into the
+    transient deck as .nodeset lines; the transient's operating point then
+    converges to the DC point (702.388 uA at codes 15 and 7 at ss_cold,
+    a scratch copy of those decks). Tests: tests/test_model_fit.py
+    (the nodesets from a printed operating point, branch currents left
+    out, a garbled or empty one refused).
