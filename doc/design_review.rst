@@ -73,3 +73,20 @@ settling stayed at 34.2 / 39.6 / 27.3 ns: in the chain stage 1 settles
 slower than alone at the same code, since its running load is stage 2's Cs
 into stage 2's reset loop, not the benches' 1 pF. Not mended; the case
 stays open in signoff/pending (chain-code).
+
+*The chain's own load.* The next stage's reset was traced as stage 1's
+running load (design notes 104-108): at stage 1's phi2 rise, stage 2's
+phi1e joins its clipped output (~1.6 V after amplifying the previous
+sample) to its summing node, and its OTA in the unity-feedback reset
+(48-58 deg) slews and rings while stage 1 settles through stage 2's Cs.
+A chain sweep bench (``benches/chainsweep.py``, signoff/chain.toml; `make
+sweep`) reads stage 1 at each fixed code with stage 2 running, where stage
+2 samples; it did not run to completion at any corner, so the chain's
+window of good codes is not measured. Two mends by switches outside the
+OTA (x and out held at vref in the gap after phi2, and x held on ~15 ns
+into phi1) each slowed the stage alone (31.06 to 46.60 / 57.97 ns at
+ss_cold, code 14) and were taken out. The row ``chain_fast`` (wake2's
+stage 1 at most 32 ns at every corner, signoff/chain.toml) is on the
+pending list with its best figure (34.70 ns at ss_cold, CI of 355783f),
+and the case stays open in signoff/pending (chain-code,
+chain:spec:chain_fast).
