@@ -49,6 +49,30 @@ Cc): `tools/mst.py`.
 
 ## Results
 
+Since the CI run that the tables below come from, the stage changed: g7 in
+gs_ota is reset to p8 in every phi1e (gs_g7rst in stage/gs_stage.spice;
+gs_ota brings g7 and p8 out as ports), so that a sample past a rail no
+longer leaves the next one off (row overload_recovery, 0.1 %: the
+overload bench at 0.0040 / 0.0122 / 0.0004 % at tt / ss_cold / ff_hot,
+against 0.308 % at tt before; signoff sim at each corner on dc763fb,
+gs_ota and gs_rztrim extracted; design notes 110-115), at ~30 uA more;
+the ota bench's least margin rose to 54.59 / 57.59 / 52.45 deg (same
+runs). Every sign-off simulation runs at ngspice's trtol 7 (it lowered it
+to 1 for the decks with gs_cal's 'A' devices): the wake at tt takes 30 %
+less time with the same figures (design note 122). The model's
+parameters were refitted on that circuit and those options (make
+model-params, design note 123). The datasheet gains the per-sample output
+noise with the phi1 reset's stored sample (an estimate: 906 / 700 / 1158
+uV rms at out, SNR 51.8 / 54.1 / 49.7 dB for a 0.5 V-amplitude sine) and
+t_settle for rising and falling steps of 0.1-0.5 V (the steps bench,
+before g7's reset: the falling 0.5 V step misses 0.1 % at tt and ff_hot,
+signoff/pending falling-step); tools/mst.py models the class-AB second
+stage at gs_ota's Cc (make mst: 10-32 codes above the fastest,
+signoff/pending mst-span); two chained stages have a row chain_fast
+(stage 1 at most 32 ns; pending at ss_cold) and a chain sweep bench
+(doc/design_review.rst, case 1). These figures are from the schematic
+with gs_ota and gs_rztrim extracted, each from the bench and run named.
+
 The tables below are from CI (`.ci/run`) on a clean clone of 355783f (empty
 HOME, ../shared beside it), run alone on this machine (8 cores): pytest
 261 passed; SIGNOFF PASS for signoff/rztrim.toml and signoff/ota.toml
@@ -193,7 +217,9 @@ Records made outside CI, each writing a page in doc/ that names its run:
     make sweep      # the 0.5 V step at each fixed trim code 0-15 and the
                     # ota bench's phase margin per code, at the three
                     # corners and the crossings, each corner's window of
-                    # codes: doc/sweep.md
+                    # codes, and the chain sweep (benches/chainsweep.py:
+                    # stage 1 at each code with stage 2 running; hours a
+                    # corner): doc/sweep.md
     make datasheet  # make sweep, the wake at tt with its waveform, and the
                     # psrr, noise and slew benches at the three corners; the
                     # datasheet's plots (tools/plots.py): doc/ds_*.png
