@@ -169,11 +169,14 @@ XE2P lp stb lm vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218
 * t's at the strobe. R 10 um (~10 kohm) into the 10 x 10 um MIM (~210 fF):
 * ~1.5 ns at tt to half the supply, 2.9 ns from phi2e's fall to the latch's
 * clock, and the decision 4.3 / 6.1 / 3.4 ns after phi2e's fall at tt /
-* ss_cold / ff_hot (comp bench; doc/design-notes.md 96): dec steady more
-* than the 5.5 ns before phi2 falls that gs_cal's timing takes
-* (flow/constraint.sdc) at every corner and crossing. The long-L NAND that
-* was here (a current-limited pull-down, ~5 ns at tt) doubled at ss, 1.7 V,
-* 85 C (dec 10.2 ns after fire at x_ss_hot, note 93). Gated by en (XD1E,
+* ss_cold / ff_hot (comp bench; doc/design-notes.md 96): for the comp
+* bench's inputs (t - h 5 mV from the threshold) dec is steady more than the
+* 5.5 ns before phi2 falls that gs_cal's timing takes (flow/constraint.sdc)
+* at every corner and crossing. A smaller input regenerates more slowly:
+* near the search's landing, where t - h is a fraction of a code's signal,
+* a decision at ss_cold comes after 6.5 ns, still before phi2 falls. The
+* long-L NAND that was here (a current-limited pull-down, ~5 ns at tt)
+* doubled at ss, 1.7 V, 85 C (dec 10.2 ns after fire at x_ss_hot, note 93). Gated by en (XD1E,
 * XD1Q), so that the MIM is not charged every period in normal operation
 * (210 fF x 1.8 V at 2.5 MS/s, ~1 uA).
 XD1N sd0 fire sd1n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -90,3 +90,10 @@ stage 1 at most 32 ns at every corner, signoff/chain.toml) is on the
 pending list with its best figure (34.70 ns at ss_cold, CI of 355783f),
 and the case stays open in signoff/pending (chain-code,
 chain:spec:chain_fast).
+
+Later findings
+--------------
+
+The pd_current figure holds with the phases held low; running phases draw
+more than the row. gs_comp's 3.4-6.1 ns decision holds for the comp bench's
+5 mV inputs; a decision near the search's landing comes later.

@@ -21,7 +21,10 @@ set_clock_transition 1.0 [get_clocks phi2]
 # 6.13 ns after phi2e's fall (comp bench, t_dec_ns at ss_cold; 5.64 ns at
 # x_ss_hot; doc/design-notes.md 96), leaves dec steady 5.87 ns before phi2
 # falls; taken here as 5.5 ns. That lead is analog, not halved: 75 - 5.5 =
-# 69.5 ns after phi2 rises here.
+# 69.5 ns after phi2 rises here. It is the comp bench's case (t - h 5 mV
+# from the threshold), not a bound: a decision near the search's landing,
+# where t - h is a fraction of a code's signal, comes later (at ss_cold
+# after 6.5 ns from phi2e's fall, still before phi2 falls).
 set_input_delay -max 69.5 -clock phi2 [get_ports dec]
 set_input_delay -min 64.0 -clock phi2 [get_ports dec]
 set_input_transition 1.0 [get_ports dec]

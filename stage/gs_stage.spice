@@ -186,9 +186,11 @@ Xstb phi2 cmpeni stb stbb vdd vss gs_strobe lr=162
 * just held out, settled, in the same phase as Ct's strobe sample) until
 * phi2 falls 12 ns later; gs_comp's own firing delay (an RC, ~2.5 ns at
 * tt) lets its preamplifier pass h's hold-switch charge first, its decision
-* comes 3.4-6.1 ns after phi2e's fall over the corners and crossings
-* (doc/design-notes.md 96), and its SR latch holds it through phi2's fall,
-* where gs_cal reads it. t and h come from one phase:
+* comes 3.4-6.1 ns after phi2e's fall over the corners and crossings for
+* the comp bench's inputs (t - h 5 mV from the threshold; doc/design-notes.md
+* 96; a smaller input near the search's landing decides later, at ss_cold
+* after 6.5 ns, still before phi2 falls), and its SR latch holds it
+* through phi2's fall, where gs_cal reads it. t and h come from one phase:
 * the phi1 reset's stored noise and offset are common to both, and a
 * decision costs one period. gs_comp's preamplifier auto-zeroes while stb
 * is low (t and h both on out) and stops at stb's rise, just before stbb

@@ -127,9 +127,12 @@ x_ff_rchi (make calstats's steps on 38a0917 with make crossings' model
 runs at a1e5181, doc/calstats.md); the transistor wakes with noise
 injected as seeded sources, on the circuit before gs_comp's RC firing
 delay, in 11 of 30 fixed seeds at tt and 14 of 27 at ss_cold (`make
-mismatch NOISE=1` at 2e9fd7f, doc/mismatch_noise.md). gs_comp decides
-3.4-6.1 ns after phi2e's fall at every corner and crossing, inside the
-6.5 ns that gs_cal's setup leaves (design note 96). At the crossings
+mismatch NOISE=1` at 2e9fd7f, doc/mismatch_noise.md). For the comp bench's
+inputs (t - h 5 mV from the threshold), gs_comp decides 3.4-6.1 ns after
+phi2e's fall at every corner and crossing (design note 96). A smaller input
+decides later. Near the search's landing, where t - h is a fraction of a
+code's signal, a decision at ss_cold comes after the 6.5 ns that gs_cal's
+timing assumes, though still before phi2 falls. At the crossings
 (`make crossings` at a1e5181, doc/crossings.md) the noiseless wake lands
 on 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each
 in its window (the first three on its top code), settling in 24.9-38.3
@@ -242,6 +245,9 @@ figure; CI prints that list.
 - pd must be high while the supply ramps (the codec's power-on reset holds
   it); pd high at any moment resets gs_cal, and the next wake recalibrates
   from scratch.
+- The phases (phi1, phi1e, phi2, phi2e) must be held low while pd is high.
+  With them running, the stage's switch drivers keep switching, and the
+  stage draws more than the 2 uA of the power-down row.
 - The clock generator supplies phi2e beside phi1e: phi2 ending about 12 ns
   early (phi1e: phi1 ending about 5 ns early). The hold capacitor samples on
   phi2e's fall, before the phi2 switches open, and the comparator decides

@@ -132,6 +132,9 @@ pd and the wake:
   ready: in the wake bench pd falls at 1.01 us and ready rises at 11.975
   us; the first sample follows in the next period (doc/decision.md).
 - vin may carry signal all through the wake.
+- The phases (phi1, phi1e, phi2, phi2e) must be held low while pd is high.
+  With them running, the stage's switch drivers keep switching, and the
+  stage draws more than the 2 uA of the power-down row.
 
 ## Figures against the specification
 
@@ -160,7 +163,7 @@ committed in model/params (make model-params at 6482c4a):
 | dc_gain | ota.gain_db, dB | at least 66 | 73.54 | 76.23 | 66.80 |
 | stability | ota.pm_min_deg, deg | at least 45 | 50.46 | 53.55 | 48.34 |
 | startup | bias.t_start_us, us | at most 5 | 2.229 | 2.928 | 1.723 |
-| pd_current | pd.i_pd_ua, uA (ff_hot) | at most 2 | - | - | 0.0407 |
+| pd_current | pd.i_pd_ua, uA (ff_hot; phases held low) | at most 2 | - | - | 0.0407 |
 | model_agreement | model.agree_pct, % | at most 10 | 3.20 | 1.41 | 4.14 |
 | model_landing (project's) | model.landing_off_codes (model / wake codes) | at most 1 | 0 (12 / 12) | 1 (15 / 14) | 1 (12 / 13) |
 | model_settle (project's) | model.model_settle_ns, ns (model) | at most 40 | 27.58 | 32.13 | 24.01 |
@@ -191,7 +194,7 @@ at tt.
 | dc_gain | Open-loop DC gain of the OTA at the stage's operating point (extracted once drawn) | ota.gain_db | at least 66 | dB | 66.80 (ff_hot) / 73.54 / 76.23 (ss_cold) | 67.19 (ff_hot) / 73.97 / 76.57 (ss_cold) | - |
 | wake_time | Power-down release through bias start-up and calibration to the first sample settled to 0.1%, whole stage | wake.t_wake_us | at most 20 | us | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | 8.436 (ff_hot) / 8.441 / 8.444 (ss_cold) | - |
 | active_current | Active supply current of the whole stage, averaged over whole sample periods after calibration | wake.i_active_ua | at most 600 | uA | 305.7 (tt alone) | 295.7 (tt alone) | - |
-| pd_current | Power-down supply current of the whole stage, taken from a transient | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot alone) | 0.0406 (ff_hot alone) | - |
+| pd_current | Power-down supply current of the whole stage, taken from a transient | pd.i_pd_ua | at most 2 | uA | 0.0406 (ff_hot alone; phases held low) | 0.0406 (ff_hot alone; phases held low) | - |
 | model_agreement | Settling time to 0.1% from the real-number model against the transistors, same code and step | model.agree_pct | at most 10 | % | 0.141 (ss_cold) / 1.125 / 2.616 (ff_hot): against the transistors with gs_ota and gs_rztrim extracted (model bench at 975ac9c) | not run (the model bench compares with the extracted stage) | the model's t_settle 27.84 / 28.93 / 29.45 ns at tt / ss_cold / ff_hot (codes 13 / 11 / 5) |
 | settle_100ns (stretch) | Settling time to 0.1% of the 0.5 V step after calibration, at every corner | wake.t_settle_ns | at most 100 | ns | 21.34 (ff_hot) / 26.03 / 29.01 (ss_cold) | 20.88 (ff_hot) / 25.58 / 28.95 (ss_cold) | 27.84 (tt) / 27.84 / 29.45 (ff_hot): the model's t_settle at its own calibrated code (model bench at 975ac9c; 28.93 at ss_cold) |
 | cal_vs_best (stretch) | How much longer the calibrated code takes to settle to 0.1% than the best of all 16 codes, from the model | model.cal_over_best_pct | at most 15 | % | - (a figure of the model alone; its parameters come from the extracted cells) | - | 0 (ss_cold) / 7.34 / 35.47 (ff_hot); missed: 35.47 (model bench at 975ac9c: the model's codes 13 / 11 / 5 against its fastest 10 / 11 / 9) |
@@ -278,8 +281,8 @@ Notes on the rows:
 - **active_current** at the other corners: 215.6 / 434.9 uA at ss_cold /
   ff_hot extracted (CI 692c545, wake bench), 207.3 / 422.1 uA on the
   schematic (sch). The specification sets the row at tt.
-- **pd_current** at tt / ss_cold on the schematic (sch): 0.0005 / 0.0002 uA.
-  CI runs the pd bench at ff_hot alone.
+- **pd_current** at tt / ss_cold on the schematic (sch), phases held low:
+  0.0005 / 0.0002 uA. CI runs the pd bench at ff_hot alone.
 - **function_tt and function** are the same figure: function_tt holds it
   at tt alone.
 - **The drawn cells' own rows** (signoff/ota.toml, signoff/rztrim.toml):

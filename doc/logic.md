@@ -24,10 +24,14 @@ database with its OpenRCX parasitics, timed at each corner alone. The flow's
   200 ns, phi2 high 75 ns, the outputs due 12.5 ns after phi2 falls (half
   the 25 ns gap before phi1, where cal picks the sampling switches). The
   comparator's decision is not scaled: gs_comp is fired by phi2 AND NOT
-  phi2e, ~2 ns after phi2e falls (12 ns before phi2 does), and decides
-  within 6.45 ns of its trigger at the slowest crossing (comp bench,
-  t_dec_cm_ns at x_ss_hot), so dec is steady 5.5 ns before phi2 falls, in
-  the stage as here (input delay 69.5 ns of the 75 ns phase). gs_cal forms
+  phi2e, ~2 ns after phi2e falls (12 ns before phi2 does). For the comp
+  bench's inputs (t - h 5 mV from the threshold) it decides within 6.45 ns
+  of its trigger at the slowest crossing (comp bench, t_dec_cm_ns at
+  x_ss_hot), so dec is steady 5.5 ns before phi2 falls for inputs of that
+  size (input delay 69.5 ns of the 75 ns phase). A decision near the
+  search's landing, where t - h is a fraction of a code's signal, comes
+  later (at ss_cold after 6.5 ns, still before phi2 falls), so the 69.5 ns
+  input delay is the comp bench's case and not a bound. gs_cal forms
   both outcomes of each decision (count and keep) from its registers, and
   dec only selects between them. Setup uncertainty 0.5 ns, hold 0.05 ns (jitter; the
   tree's skew is in the propagated clock). The outputs' hold allows 4 ns:
@@ -52,7 +56,7 @@ decisions; one core; the flow in the bench's own folder):
 | cells (6_report.log), fill and tap cells left out | 146: 24 registers, 84 multi-input, 16 inverters, 14 repair buffers, 3 clock buffers, 5 clock inverters |
 
 The worst setup path at both corners is dec to a code register (dec steady
-5.5 ns before phi2 falls); the worst hold path at both is ready to itself. The gs_cal of one decision a bit (13-period wait), at
+5.5 ns before phi2 falls, the comp bench's case); the worst hold path at both is ready to itself. The gs_cal of one decision a bit (13-period wait), at
 6ac20c4 with dec steady at 65 ns: slack_slow_ns 0.600, slack_fast_ns 0.154,
 995 um^2.
 

@@ -50,7 +50,7 @@ configuration on a clean clone of the commit named in the README's results.
 |---|---|---|
 | N1 | the decision's budget measured (doc/decision.md); h and t from one phase (Ch held at phi2e's fall of the compare period itself, gs_comp fired after it: the reset's stored noise cancels, ~0.64 mV of OTA noise at tt against ~1.0-1.25 before); gs_comp's offset auto-zeroed in a preamplifier (0.995 -> 0.268 mV sigma at tt; 0.309 with its RC firing delay, design note 98); counted decisions (gs_cal: 3, 5, 5, 5 per bit); noise injected in simulation as seeded sources sized from .noise (benches/wakenoise.py) | open in part: doc/decision.md gives the budget at the three corners and four crossings (make decision, commit 596d850's circuits): 0.81 / 0.61 / 1.08 mV rms of noise per decision at tt / ss_cold / ff_hot (the OTA network's 0.64 / 0.47 / 0.90 of it); but one code moves t - h by only 0.032-0.080 mV at the strobe of lr 162, so the noise is ~13-20 codes a decision: the model's noisy calibration lands in the window in 41.8-76.6 % of wakes at the three corners and four crossings (doc/calstats.md: make calstats's steps on 38a0917, the crossings' model runs of make crossings at a1e5181), the transistor wakes with noise in 11 of 30 seeds at tt and 14 of 27 at ss_cold (make mismatch NOISE=1 at 2e9fd7f, the long-L firing delay; doc/mismatch_noise.md); CI's 8 noiseless mismatch samples at tt land over much of the span (the residual offset is ~5 codes), settle_fast_mismatch met. signoff/pending calstats-window |
 | N2 | make sim depends on layout (Makefile: `sim: rtl layout`) | `make sim` on a fresh clone of 2e9fd7f with an empty HOME: it built gs_cal and both drawn cells, then ran the wake at tt and exited 0 (code 12, t_settle 26.72 ns); again on a fresh clone of d273dcc (the wake at 0.5 ns largest step): code 12, t_settle 26.69 ns, t_wake 11.242 us, 12 minutes |
-| N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76); gs_comp's firing delay an RC of the preamplifier's own kinds of passive, so that its decision holds gs_cal's setup at every crossing (design note 96); make crossings judges each wake code against its window (tools/simlog.py) | make crossings at a1e5181 (doc/crossings.md): codes 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (5-10 / 10-15 / 15-15 / 2-6), t_settle 35.76 / 24.87 / 27.15 / 38.29 ns (settle_fast met); but on their windows' top codes at x_ss_hot, x_ff_lowv and x_ss_rclo (signoff/pending crossing-window); gs_comp's decision 3.79-5.64 ns after phi2e's fall at the crossings and 6.13 ns at ss_cold, against the 6.5 ns that gs_cal's setup leaves (comp bench, design note 96) |
+| N3 | open in part: the strobe's instant set again (lr 162) so that every corner's and crossing's noiseless landing lies in its window; the crossing's cause traced (design notes 74-76); gs_comp's firing delay an RC of the preamplifier's own kinds of passive, so that its decision holds gs_cal's setup at every crossing for the comp bench's inputs (design note 96); make crossings judges each wake code against its window (tools/simlog.py) | make crossings at a1e5181 (doc/crossings.md): codes 10 / 15 / 15 / 4 at x_ss_hot / x_ff_lowv / x_ss_rclo / x_ff_rchi, each inside its window (5-10 / 10-15 / 15-15 / 2-6), t_settle 35.76 / 24.87 / 27.15 / 38.29 ns (settle_fast met); but on their windows' top codes at x_ss_hot, x_ff_lowv and x_ss_rclo (signoff/pending crossing-window); gs_comp's decision 3.79-5.64 ns after phi2e's fall at the crossings and 6.13 ns at ss_cold, against the 6.5 ns that gs_cal's setup leaves (comp bench, design note 96) |
 | N4 | open in part: a chain sweep bench of the project's own (benches/chainsweep.py with chainsweep.cir, signoff/chain.toml; tests/test_chainsweep.py; make sweep runs it at the three corners and tools/sweep_table.py places wake2's code against the chain's window); the row chain_fast (wake2.t_settle1_ns at most 32 ns) in signoff/chain.toml; two mends by switches outside the OTA tried and withdrawn (x and out held at vref in the gap after phi2, and ~15 ns into phi1: each slowed the stage alone, 31.06 -> 46.60 / 57.97 ns at ss_cold; design notes 105-108) | the chain sweep not run to completion at any corner (one code ran past 59 minutes at ss_cold), so the chain's window is not measured; wake2 at ss_cold: 34.70 ns before (CI of 355783f), 38.14 / 51.78 ns with the two attempts; CI's chain_fast in the README's run; signoff/pending chain:spec:chain_fast, chain-code |
 | N5 | tools/mst.py's Miller-resistance model with the class-AB second stage (gm2 = gm6 + gm7 XCB/(XCB + C_g7) above g7's corner, XCB's series load on n1) at gs_ota's probed Cc, Rz from Yang's (24) alone; the mstop bench probes XCB, XRF and Cc and measures the g7/n1 divider (within 0.7 % of XCB/(XCB + C_g7)); make mst judges the predicted code against make sweep's fastest | open: make mst at bf21efb (doc/mst.md, schematic): codes 25.1-34.3 against the fastest 2-15, 10-32 codes above at every corner and crossing; the terms missed are named in design notes 116-118 ((24)'s C1 << Cc, with C1 ~0.9 pF against Cc 0.45 pF; 2.5-3.6 deg of lag outside the small-signal network); tests/test_mst.py: the class-AB known answer, gm7 = 0 reducing to the XM6-only answer at the same Cc, garbled inputs refused (pytest); signoff/pending mst-span |
 | N6 | follows from N1: the auto-zeroed comparator and the landing high in each window | open: the noisy record (make mismatch NOISE=1, 2e9fd7f): every loop margin inside 62-78 deg at tt (72.5-77.0, 30 seeds); at ss_cold one of 27 above (78.49 deg, code 13) and 8 settling in 40.1-47.0 ns; samples 22-24 at ss_cold stopped at signoff's time-out; the noiseless mismatch record at ss_cold not rerun on the mended path; signoff/pending mismatch-ss-cold |
