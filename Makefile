@@ -1,8 +1,10 @@
 # grus-settle: build, the main wake-up run, and the tests that CI runs.
 #   make sim    the wake-up run at tt (pd release, bias start, calibration
 #               through d_cosim, then the 0.5 V step), printing its figures
-#   make test   what CI runs: build (gs_cal, the drawn cells), pytest, the
-#               whole sign-off, the pending list
+#   make test   what CI runs: the Python packages (make deps), build (gs_cal,
+#               the drawn cells), pytest, the whole sign-off, the pending list
+#   make deps   the Python packages that the tests, the noisy records and the
+#               plots import (pinned, from PyPI)
 #   make layout gs_ota and gs_rztrim drawn: build/gds/*.gds (Magic)
 #   make flow   gs_cal through the kit's OpenROAD flow (flow/run.sh) in
 #               build/flow; its final GDS as build/gds/gs_cal.gds
@@ -26,6 +28,8 @@
 #                   chain sweep (stage 1's codes with stage 2 running)
 #                   (doc/sweep.md)
 PYTHON ?= python3
+# the Python packages that the tests, the noisy records and the plots import
+PIP_PKGS = pytest==9.2.0 numpy==2.4.6 matplotlib==3.11.2
 VVP    := build/gs_cal.vvp build/gs_cal_pair.vvp
 # the crossings of the specification's ranges (crossings/crossings.toml)
 XCORNERS := x_ss_hot,x_ff_lowv,x_ss_rclo,x_ff_rchi
@@ -36,7 +40,7 @@ MJOBS ?= 3
 # what made a record: the commit (dirty if the tree differs) and the date
 RUNID = $(shell git describe --always --dirty 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep datasheet decision calstats model-params
+.PHONY: all deps rtl sim test pytest signoff gmid clean layout layout-png flow flow-png mst crossings mismatch sweep datasheet decision calstats model-params
 
 # Python with KLayout's module (layout/png.py runs in klayout itself)
 PYTHON_EXE ?= $(PYTHON)
@@ -59,7 +63,10 @@ build/gs_cal_pair.vvp: benches/gs_cal_pair.sv rtl/gs_cal.sv
 sim: rtl layout
 	signoff sim signoff/stage.toml wake --corner tt --samples 0
 
-pytest:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PIP_PKGS)
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off.
@@ -80,7 +87,7 @@ signoff: rtl layout
 
 # pytest runs beside the sign-off (one core of eight; its log is printed
 # after the sign-off's): both must pass
-test: rtl layout
+test: deps rtl layout
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
 	$(MAKE) --no-print-directory signoff; rc=$$?; \

@@ -186,8 +186,10 @@ On a fresh machine with the kit and tools of this project's environment
 
     make sim     # the wake-up run at tt: pd release, bias start, calibration
                  # through d_cosim, the 0.5 V step; prints its figures
-    make test    # what CI runs (.ci/run): build, pytest, the whole sign-off,
-                 # and the list of what is not met yet (signoff/pending)
+    make test    # what CI runs (.ci/run): the pinned Python packages
+                 # (pip: pytest, numpy, matplotlib), build, pytest, the whole
+                 # sign-off, and the list of what is not met yet
+                 # (signoff/pending)
 
 Records made outside CI, each writing a page in doc/ that names its run:
 
