@@ -1969,3 +1969,14 @@ mismatch) and waveforms written out, outside the project.
     a scratch copy of those decks). Tests: tests/test_model_fit.py
     (the nodesets from a printed operating point, branch currents left
     out, a garbled or empty one refused).
+124. **CI's chained wake stopped at ff_hot at its 60-minute time-out.** In
+    CI's run on a clean clone of 30d9b30 (8 cores; the stage's sign-off
+    and pytest beside the chain's three corners), wake2 took 59.4 and
+    58.1 minutes at tt and ss_cold, and at ff_hot ngspice had not finished
+    after 60 minutes, so chain_settle and chain_fast had no value there and
+    signoff/chain.toml failed. Cause: the bench's time-out (minutes = 60)
+    sat at the run's own length under CI's load: two whole stages to 14.7
+    us at reltol 1e-5, trtol 7 and the sparse solver (note 122). Fix: the
+    bench's time-out set to 90 minutes in signoff/chain.toml; the deck,
+    its rows and their limits are as before. The chain runs beside the
+    stage's own sign-off, so CI's length stays that of the longer of the two.
